@@ -1,0 +1,165 @@
+sampler trim codes, clk-to-q and cal isolation
+
+.param code=32 vin=0 vtog=0 calon=0 cm=1.025
+.param b5={floor(code/32)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vdut vdut 0 {vdd}
+ib vdd ibias 50u
+xbias ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u
+
+* CLOCK AND CONTROLS
+vclk clk 0 pulse(0 {vdd} 0.2n 35p 35p 465p 1n)
+vcal cal 0 {calon*vdd}
+vt5 trim5 0 {b5*vdd}
+vt4 trim4 0 {b4*vdd}
+vt3 trim3 0 {b3*vdd}
+vt2 trim2 0 {b2*vdd}
+vt1 trim1 0 {b1*vdd}
+vt0 trim0 0 {b0*vdd}
+
+* AMPLIFIER SIDE
+* With vtog set, the input alternates between vin-vtog and vin+vtog at the middle of each low clock phase.
+vsrcp srcp 0 pulse({cm+(vin-vtog)/2} {cm+(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
+vsrcn srcn 0 pulse({cm-(vin-vtog)/2} {cm-(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
+rsrcp srcp inp 300
+rsrcn srcn inn 300
+
+* DEVICE UNDER TEST
+xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vdut 0 sampler
+cloadq q 0 3f     ; demux input
+cloadqb qb 0 3f   ; demux input
+
+.control
+* Control vectors are made before the first run because vectors made later are lost with each new plot.
+let codes = vector(6)
+let codes[0] = 0
+let codes[1] = 31
+let codes[2] = 32
+let codes[3] = 63
+let codes[4] = 30
+let codes[5] = 34
+let thr = vector(6)
+let polarity = vector(2)
+let polarity[0] = 0.15
+let polarity[1] = -0.15
+let found = vector(2)
+let j = 0
+let n = 0
+let c = 0
+let k = 0
+let trial = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let half = 0
+let vq = 0
+let vbig = 0
+let vcentre = 0
+
+* THRESHOLD BY BISECTION
+let j = 0
+while j < 6
+  let c = codes[j]
+  alterparam code = $&c
+  let lo = -0.25
+  let hi = 0.25
+  let n = 0
+  while n < 12
+    let mid = (lo+hi)/2
+    alterparam vin = $&mid
+    reset
+    tran 1p 1.6n 0 5p
+    let half = v(vdd)[0]/2
+    let vq = v(q)[length(v(q))-1]
+    if vq > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let thr[j] = (lo+hi)/2*1000
+  let j = j + 1
+end
+
+let thr_code0_mv = thr[0]
+let thr_code31_mv = thr[1]
+let thr_code32_mv = thr[2]
+let thr_code63_mv = thr[3]
+let step_mv = (thr[5]-thr[4])/4
+let step_mid_mv = thr[2]-thr[1]
+echo "thr_code0_mv = $&thr_code0_mv"
+echo "thr_code31_mv = $&thr_code31_mv"
+echo "thr_code32_mv = $&thr_code32_mv"
+echo "thr_code63_mv = $&thr_code63_mv"
+echo "step_mv = $&step_mv"
+echo "step_mid_mv = $&step_mid_mv"
+
+* CLK-TO-Q WITH 10 MV OVERDRIVE
+alterparam code = 32
+let vcentre = thr[2]/1000
+alterparam vin = $&vcentre
+alterparam vtog = 0.01
+reset
+tran 1p 3.6n 0 2p
+let half = v(vdd)[0]/2
+meas tran tq_rise trig v(clk) val=$&half rise=1 td=3.1n targ v(q) val=$&half rise=1 td=3.1n
+meas tran tq_fall trig v(clk) val=$&half rise=1 td=2.1n targ v(q) val=$&half fall=1 td=2.1n
+meas tran tqb_rise trig v(clk) val=$&half rise=1 td=2.1n targ v(qb) val=$&half rise=1 td=2.1n
+meas tran tqb_fall trig v(clk) val=$&half rise=1 td=3.1n targ v(qb) val=$&half fall=1 td=3.1n
+let tcq_ps = 1e12*max(max(tq_rise,tq_fall),max(tqb_rise,tqb_fall))
+echo "tcq_ps = $&tcq_ps"
+
+* CURRENT AND CLOCK LOAD
+meas tran idut avg i(vdut) from=1.2n to=3.2n
+meas tran qclk integ i(vclk) from=3.15n to=3.5n
+let idd_ua = -1e6*idut
+let cclk_ff = -1e15*qclk/v(vdd)[0]
+echo "idd_ua = $&idd_ua"
+echo "cclk_ff = $&cclk_ff"
+
+* CAL ISOLATION
+* With cal asserted, a successive-approximation search of the code must end at the same code for either input sign.
+alterparam calon = 1
+alterparam vtog = 0
+let j = 0
+while j < 2
+  let vbig = polarity[j]
+  alterparam vin = $&vbig
+  let c = 0
+  let k = 32
+  while k >= 1
+    let trial = c + k
+    alterparam code = $&trial
+    reset
+    tran 1p 1.6n 0 5p
+    let half = v(vdd)[0]/2
+    let vq = v(q)[length(v(q))-1]
+    if vq > half
+      let c = trial
+    end
+    let k = k/2
+  end
+  let found[j] = c
+  let j = j + 1
+end
+let gate_diff_v = v(xdut.gatep)-v(xdut.gaten)
+meas tran gate_diff avg gate_diff_v from=0.2n to=1.6n
+meas tran gate_cm avg v(xdut.gatep) from=0.2n to=1.6n
+let cal_code_pos = found[0]
+let cal_code_neg = found[1]
+let cal_leak_mv = 1000*gate_diff
+echo "cal_code_pos = $&cal_code_pos"
+echo "cal_code_neg = $&cal_code_neg"
+echo "cal_leak_mv = $&cal_leak_mv"
+echo "cal_cm_v = $&gate_cm"
+.endc
+
+.end

@@ -1,0 +1,42 @@
+.subckt bias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd vss
+* CONSTANT-GM CORE
+* The core pair is short-channel like the amplifier's input devices, so that gm*R of the
+* CML stages follows the rsil resistor over corners. gm of xmn1 is set by xrs.
+xmp1 vn vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmp2 vp vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmn1 vn vn vss vss sg13_lv_nmos w=1u l=0.13u
+xmn2 vp vn vs vss sg13_lv_nmos w=1u l=0.13u m=2
+xrs vs vss vss rsil w=0.5u l=85.53u   ; 1.19 kohm
+xcvp vdd vp cap_cmim w=10u l=10u   ; holds the PMOS gate line to the supply
+
+* START-UP FROM IREF
+* While the core is off, st is high and a mirror of the 50 uA reference pulls vp down.
+* Once vn rises, xms3 pulls st low and the start-up path carries no current.
+xmr iref iref vss vss sg13_lv_nmos w=2u l=0.5u
+xms1 vp st sx vss sg13_lv_nmos w=1u l=0.13u
+xms2 sx iref vss vss sg13_lv_nmos w=0.5u l=0.5u
+xms3 st vn vss vss sg13_lv_nmos w=1u l=0.5u
+xms4 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, about 2 uA
+
+* OUTPUT REFERENCES
+xmo_la ibias_la vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmd_la ibias_la ibias_la vss vss sg13_lv_nmos w=2u l=0.5u
+xmo_pi ibias_pi vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmd_pi ibias_pi ibias_pi vss vss sg13_lv_nmos w=2u l=0.5u
+xmo_c2c ibias_c2c vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmd_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=2u l=0.5u
+xmo_dac ibias_dac vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmd_dac ibias_dac ibias_dac vss vss sg13_lv_nmos w=2u l=0.5u
+
+* COMMON-MODE REPLICA
+* Half of the third stage, scaled down in current and up in resistance.
+xrrep vdd vcm_ref vss rsil w=0.5u l=142.8u   ; 1.98 kohm
+xmrep vcm_ref ibias_la vss vss sg13_lv_nmos w=4u l=0.5u   ; 0.1 mA
+
+* WIRE
+cw_la ibias_la vss 50f    ; wire estimate
+cw_pi ibias_pi vss 50f    ; wire estimate
+cw_c2c ibias_c2c vss 50f  ; wire estimate
+cw_dac ibias_dac vss 50f  ; wire estimate
+cw_vcm vcm_ref vss 50f    ; wire estimate
+.ends bias

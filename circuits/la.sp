@@ -1,0 +1,49 @@
+.subckt la inp inn outp outn vcm_ref ibias vdd vss
+* TERMINATION
+xrt1 inp tap vss rsil w=2u l=13.07u   ; 50 ohm
+xrt2 inn tap vss rsil w=2u l=13.07u
+xrtap tap vcm_ref vss rsil w=0.5u l=71.55u   ; 1 kohm, keeps the bias line off the input
+xctap tap vss cap_cmim w=25.8u l=25.8u   ; 1 pF
+
+* STAGE 1
+xm1a o1n inp t1 vss sg13_lv_nmos w=20u l=0.13u ng=8   ; its input sits on the 25 ohm termination
+xm1b o1p inn t1 vss sg13_lv_nmos w=20u l=0.13u ng=8
+xr1a vdd o1n vss rsil w=0.5u l=46.8u   ; 660 ohm
+xr1b vdd o1p vss rsil w=0.5u l=46.8u
+xm1t t1 ibias vss vss sg13_lv_nmos w=26u l=0.5u ng=6   ; 0.65 mA
+xc1a inp o1p cap_cmim w=2.71u l=2.71u   ; 11.4 fF, 1.3 x Cgd
+xc1b inn o1n cap_cmim w=2.71u l=2.71u
+
+* STAGE 2
+xm2a o2n o1p t2 vss sg13_lv_nmos w=26u l=0.13u ng=10   ; sized against the stage 1 pole
+xm2b o2p o1n t2 vss sg13_lv_nmos w=26u l=0.13u ng=10
+xr2a vdd o2n vss rsil w=0.75u l=51.22u   ; 484 ohm
+xr2b vdd o2p vss rsil w=0.75u l=51.22u
+xm2t t2 ibias vss vss sg13_lv_nmos w=43u l=0.5u ng=11   ; 1.075 mA
+xc2a o1p o2p cap_cmim w=3.08u l=3.08u   ; 14.7 fF, 1.3 x Cgd
+xc2b o1n o2n cap_cmim w=3.08u l=3.08u
+
+* STAGE 3
+xm3a outn o2p t3 vss sg13_lv_nmos w=40u l=0.13u ng=16   ; drives four samplers and 30 fF of wire
+xm3b outp o2n t3 vss sg13_lv_nmos w=40u l=0.13u ng=16
+xr3a vdd outn vss rsil w=1.1u l=45.02u   ; 292 ohm
+xr3b vdd outp vss rsil w=1.1u l=45.02u
+xm3t t3 ibias vss vss sg13_lv_nmos w=63u l=0.5u ng=16   ; 1.575 mA
+xc3a o2p outp cap_cmim w=3.81u l=3.81u   ; 22.4 fF, 1.3 x Cgd
+xc3b o2n outn cap_cmim w=3.81u l=3.81u
+
+* OFFSET LOOP
+* The PMOS resistors are about 1.7 Mohm each, so with the 1 pF across fp and fn the
+* filter sits near 50 kHz and the loop corner stays below 1 MHz at every corner.
+xmfa outp vss fp vdd sg13_lv_pmos w=0.15u l=20u
+xmfb outn vss fn vdd sg13_lv_pmos w=0.15u l=20u
+xcf fp fn cap_cmim w=25.8u l=25.8u
+xmoa o1p fp ta vss sg13_lv_nmos w=8u l=0.2u ng=4   ; pulls the high side of stage 1 down
+xmob o1n fn ta vss sg13_lv_nmos w=8u l=0.2u ng=4
+xmot ta ibias vss vss sg13_lv_nmos w=5u l=0.5u   ; 0.125 mA
+
+* DECOUPLING AND WIRE
+xcb ibias vss cap_cmim w=10u l=10u
+cwp outp vss 30f   ; wire estimate
+cwn outn vss 30f   ; wire estimate
+.ends la

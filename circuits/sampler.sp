@@ -1,0 +1,97 @@
+.subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vdd vss
+
+* CAL CONTROL
+xcal1 calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcal2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* INPUT SWITCHES
+xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u
+xsw2 inn cal gaten vdd sg13_lv_pmos w=1u l=0.13u
+xsw3 calcm calb gatep vdd sg13_lv_pmos w=0.5u l=0.13u
+xsw4 calcm calb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* CAL COMMON MODE
+* The 150 mV drop below vdd is made only while cal is asserted, so the divider costs nothing in operation.
+xrcm vdd calcm vss rsil w=0.5u l=420u
+xcm1 calcm ibias cmsrc vss sg13_lv_nmos w=1u l=0.5u
+xcm2 cmsrc cal vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* STRONGARM
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xin1 drainp gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xin2 drainn gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xn1 setb resetb drainp vss sg13_lv_nmos w=2u l=0.13u
+xn2 resetb setb drainn vss sg13_lv_nmos w=2u l=0.13u
+xp1 setb resetb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 resetb setb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpre1 setb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre2 resetb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xeq setb clk resetb vdd sg13_lv_pmos w=0.5u l=0.13u   ; equalizer, clears the last vote before the next edge at slow
+xpre3 drainp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre4 drainn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* OUTPUT LATCH
+* Each output is pulled up by its own StrongARM node and pulled down through an inverter from the
+* other, so q rises and falls with the same delay. A NAND latch lags by a gate on the falling edge.
+xi1 set setb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi2 set setb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi3 reset resetb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi4 reset resetb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xd1 q setb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd2 q reset vss vss sg13_lv_nmos w=1u l=0.13u
+xd3 qb resetb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd4 qb set vss vss sg13_lv_nmos w=1u l=0.13u
+* The gate load of xd1 depends on the level of q, which left a hysteresis of about 2 mV.
+* Each dummy adds the same load from the opposite output, so the load no longer depends on the last vote.
+xdum1 qb setb qb vdd sg13_lv_pmos w=0.5u l=0.13u
+xdum2 q resetb q vdd sg13_lv_pmos w=0.5u l=0.13u
+xk1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; keeper
+xk2 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xk3 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xk4 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u
+cwq q vss 5f    ; wire estimate
+cwqb qb vss 5f  ; wire estimate
+
+* TRIM DAC
+* The code steers cells between two PMOS diodes, and one fixed mirror on each drain injects the copy,
+* so the drains see the same load at every code (1 fF of imbalance there is some 40 mV of offset).
+* The injectors carry no current while the drains are precharged at vdd.
+xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
+xdion sourcen sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
+xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
+
+xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn5 trimb5 trim5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtp4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn4 trimb4 trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtp3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn3 trimb3 trim3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtp2 trimb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn2 trimb2 trim2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtp1 trimb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn1 trimb1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xtp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xtn0 trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xu5 cell5 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=32
+xu4 cell4 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=16
+xu3 cell3 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=8
+xu2 cell2 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=4
+xu1 cell1 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
+xu0 cell0 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=1
+
+xsp5 sourcep trim5 cell5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xsn5 sourcen trimb5 cell5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xsp4 sourcep trim4 cell4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xsn4 sourcen trimb4 cell4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xsp3 sourcep trim3 cell3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xsn3 sourcen trimb3 cell3 vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xsp2 sourcep trim2 cell2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xsn2 sourcen trimb2 cell2 vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xsp1 sourcep trim1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xsn1 sourcen trimb1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xsp0 sourcep trim0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
+xsn0 sourcen trimb0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
+
+.ends sampler

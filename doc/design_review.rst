@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They
+worked concrete cases through it by arithmetic and small numpy models, and simulated no
+circuit. A second reading later added two cases. Every case below is a fault that the
+plan had. The last column says which run covers it now, or that the run is still to come.
+
+Runs marked *exists* are in this repository and run in CI. Runs marked *to come* are
+listed in ``signoff/pending`` under the part that will carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - With fixed tail currents, rsil at 0.735x typical (fast) leaves three stages of 2.3
+       at 16 to 17 dB after the termination loss, and at 1.44x (slow) the poles fall to
+       0.69x and the tail headroom to 0.25 V.
+     - serious
+     - Constant-gm bias on an rsil resistor holds gm times R. Gain is budgeted at fast,
+       bandwidth at slow, headroom checked at slow.
+     - ``la_ac`` at tt, slow and fast, printing the three tail voltages and vcm_ref
+       (*exists*).
+   * - 2
+     - Each demultiplexer divided its own clock with no reset, so the 250 MHz load could
+       land on a changing bit or pair the wrong bits, and the load register raced clk250.
+     - serious
+     - ``clkdiv`` makes clk500, clk250 and clk125 from one reset chain for every
+       demultiplexer, clocked from the falling edge of clk_d, so the load edge sits half
+       a clk_d period from the shift edge.
+     - ``divider_states`` at tt, started from each divider state by ``.ic``, printing
+       the word-order mismatches and the load register's slack (*exists*). The same
+       deck at slow and fast (*to come*, with the corners).
+   * - 3
+     - A binary code into a static decoder glitches the interpolators. At 31 to 32 all
+       six bits flip, and a 30 ps skew passes through codes far from both, putting runts
+       on clk_d, which clocks the divider and the logic.
+     - serious
+     - Gray code from the logic, registered inside ``pi`` and decoded so that each step
+       moves exactly one unit cell. Overrides walk one code a word clock.
+     - A pi, c2c and clkdiv deck stepping the code every word clock through all 64 codes
+       both ways with bit skew, printing the largest phase step a cycle and the clk_d
+       edges per clk125 (*to come*, with the logic).
+   * - 4
+     - The calibration short sat behind 50 ohm, so live data reached the samplers and
+       every search step voted near 50%.
+     - serious
+     - Switches at each sampler's inputs open the path from the amplifier and tie both
+       inputs to the common mode while cal is asserted.
+     - ``sampler_codes`` checks the vote with cal asserted and a large input
+       (*exists*). The logic-bench case that calibrates with PRBS7 at the far end
+       (*to come*, with the logic).
+   * - 5
+     - The amplifier's own output offset (about 36 mV sigma) added to the sampler's,
+       against a trim of +-100 mV, so all four trims could end at the rail together.
+     - serious
+     - An offset loop around ``la`` removes its own offset, so the trim covers only the
+       sampler (+-60 mV, step at most 2 mV, DAC current tracking the bias).
+     - The sampler bench's mismatch row and a la mismatch run with the loop
+       (*to come*).
+   * - 6
+     - 50 mVppd times 2.3 cubed is about 600 mVppd against a 400 mVppd swing, so the
+       third stage limits and superposition of pulse responses fails.
+     - serious
+     - The amplifier is treated as limiting. The model uses a linear pulse response
+       followed by the static transfer curve, both measured at each corner.
+     - ``la_compression`` at the largest input, printing the compression (*exists*).
+       model_agreement at every corner and the model's tanh-stage test (*to come*, with
+       the model).
+   * - 7
+     - Interpolating clocks with 100 ps edges gave 18 to 30 deg INL with steps from 0.6
+       to 52 deg.
+     - serious
+     - Slew-limited input buffers in ``pi``, with edges of at least 250 ps at fast.
+     - The ``pi`` bench at every corner with 100 ps-edge bench clocks.
+   * - 8
+     - clk_d drove two samplers, four demultiplexer stages and the divider while clk_e
+       drove two samplers, which put the data samplers 0.1 to 0.2 UI late once the loop
+       centred the edges.
+     - serious
+     - Each c2c drives one sampler on each output plus small equal clock-buffer loads,
+       and every clock pin of ``clkdiv`` and ``demux14`` is one minimum inverter.
+     - The lane prints the clk_d to clk_e delay at the sampler pins, held to 250 ps
+       +- 10 ps by the rows ``clock_skew_min`` and ``clock_skew_max`` (*exists*).
+   * - 9
+     - The loop latency left out the two word clocks from sample to word and the
+       interpolator, so a bang-bang loop with the Kp needed for the 1 MHz slope dithered
+       0.13 to 0.44 UIpp.
+     - serious
+     - Votes on each half-word as it is registered and a code update within one word
+       clock, at most 3 word clocks in all, with Kp between 0.35 and 0.5 code a word.
+     - A logic-bench case that steps the model's phase and counts word clocks until the
+       code moves, and the model bench's dither beside cdr_jtol (*to come*).
+   * - 10
+     - A 294-bit run compares at most 239 to 246 bits after alignment, below 254.
+     - serious
+     - 381 bits are sent and at least 254 compared.
+     - The lane prints bits_sent (row ``bits_sent``) and bits_compared (rows
+       prbs_bits_typ and prbs_bits_corners) (*exists*).
+   * - 11
+     - No row checked the edge samples on transistors. The 270 deg edge bit, retimed on
+       clk_d at 1000 ps, had 250 ps for the latch and set-up at slow, so half the votes
+       could be random while every row passed.
+     - serious
+     - The 270 deg edge bit is retimed on clk_e at 1250 ps, half a period after it is
+       taken. The d0, e90 and d180 bits are retimed on the next clk_d rise.
+     - Short lane runs with the code 8 steps early and 8 late, whose transistor
+       half-words go through the RTL, requiring every vote to have the expected sign
+       (*to come*, with the logic).
+   * - 12
+     - The sampler's trim and the calibration logic could read the code differently
+       (sign and magnitude against offset binary), and every row would still pass.
+     - serious
+     - The trim is offset binary 0 to 63 with 32 at the centre, for the sampler and the
+       logic alike. A higher code raises the sampler's threshold.
+     - ``sampler_codes`` prints the threshold at raw codes 0, 31, 32 and 63 (*exists*).
+       The model's use of those values for the RTL's codes (*to come*, with the model).

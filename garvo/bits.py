@@ -1,0 +1,193 @@
+"""Received bit stream from the data demultiplexers, and its alignment with the sent bits.
+
+Each data demultiplexer presents a 4-bit word (q0 oldest, q3 newest) on every rising
+edge of clk250. The words are read in the middle of their 4 ns hold and interleaved
+into a serial stream of 8 bits per word. The demultiplexer fed by the 0 deg sampler
+should hold the even bits, but both interleavings are tried (even bit first or odd bit
+first), and the one that matches the sent bits is kept.
+
+Every received bit carries the time of the clk250 edge that presented its word. The
+latency of a bit is that time less the start of the same bit at the source, in UI, and
+the reported latency is the worst bit of the word (its oldest). PRBS7 repeats every 127
+bits, so latencies L and L + 127 can match equally well. The search therefore covers at
+most 127 consecutive offsets, starting at a minimum physical latency. The default
+minimum of 8 UI holds because a word cannot be presented before its eight bits have
+arrived. A latency below the minimum shows up 127 UI later.
+"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 500e-12
+PRBS7_PERIOD = 127
+ORDERS = ("even first", "odd first")
+
+
+class AlignmentError(ValueError):
+    """No usable stream, or no offset matches the sent bits well enough."""
+
+
+@dataclass
+class Stream:
+    bits: np.ndarray        # serial order, oldest first, uint8
+    times: np.ndarray       # clk250 edge that presented each bit's word (s)
+    order: str = "serial"
+
+
+@dataclass
+class Alignment:
+    bits_compared: int
+    bit_errors: int
+    latency_ui: float       # worst bit, source bit start to word edge
+    offset: int             # received[j] is compared with sent[j - offset]
+    order: str
+    error_positions: np.ndarray   # sent indices of the errors
+
+
+def rising_edges(time, clock, threshold):
+    """Times at which clock rises through threshold, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.ndim != 1 or clock.shape != time.shape or time.size < 2:
+        raise AlignmentError("clock and time must be 1-D arrays of equal length")
+    if not np.all(np.isfinite(clock)) or not np.all(np.isfinite(time)):
+        raise AlignmentError("clock or time holds non-finite values")
+    index = np.nonzero((clock[:-1] < threshold) & (clock[1:] >= threshold))[0]
+    fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _word_samples(time, demux, name, sample_times, threshold):
+    keys = ("q0", "q1", "q2", "q3")
+    missing = [key for key in keys if key not in demux]
+    if missing:
+        raise AlignmentError(f"{name} demux lacks {', '.join(missing)}")
+    columns = []
+    for key in keys:
+        wave = np.asarray(demux[key], dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise AlignmentError(f"{name} {key} must be finite and as long as time")
+        columns.append(np.interp(sample_times, time, wave) > threshold)
+    return np.array(columns, dtype=np.uint8).T
+
+
+def recover_streams(time, demux_even, demux_odd, clk250, threshold):
+    """Both interleavings of the demultiplexer words, as (even first, odd first) Streams.
+
+    demux_even and demux_odd map "q0".."q3" to waveforms of the demultiplexers fed by
+    the 0 deg and the 180 deg data samplers. Words are read half a clk250 period after
+    each rising edge; an edge whose hold runs past the data is dropped.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
+        raise AlignmentError("time must be a monotonic 1-D array")
+    edges = rising_edges(time, clk250, threshold)
+    if edges.size < 2:
+        raise AlignmentError(f"clk250 has {edges.size} rising edges through {threshold} V")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[edges + period / 2 <= time[-1]]
+    sample_times = edges + period / 2
+
+    even = _word_samples(time, demux_even, "even", sample_times, threshold)
+    odd = _word_samples(time, demux_odd, "odd", sample_times, threshold)
+    times = np.repeat(edges, 8)
+    streams = []
+    for order, first, second in ((ORDERS[0], even, odd), (ORDERS[1], odd, even)):
+        words = np.empty((len(edges), 8), dtype=np.uint8)
+        words[:, 0::2] = first
+        words[:, 1::2] = second
+        streams.append(Stream(words.reshape(-1), times.copy(), order))
+    return tuple(streams)
+
+
+def serial_stream(bits, start, ui=UI):
+    """A Stream whose bit j is presented at start + j*ui, for bit-level cases."""
+    bits = np.asarray(bits, dtype=np.uint8)
+    return Stream(bits, start + ui * np.arange(len(bits)), "serial")
+
+
+def _check_bits(bits, what):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0:
+        raise AlignmentError(f"{what} stream is empty")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise AlignmentError(f"{what} stream holds values other than 0 and 1")
+    if np.all(bits == bits[0]):
+        raise AlignmentError(f"{what} stream is constant {bits[0]}")
+    return bits.astype(np.uint8)
+
+
+def _best_offset(stream, sent, sent_start, ui, min_latency_ui, max_latency_ui, settle_bits,
+                 min_compared):
+    received = _check_bits(stream.bits, "received")
+    times = np.asarray(stream.times, dtype=float)
+    if times.shape != received.shape or not np.all(np.isfinite(times)):
+        raise AlignmentError("received times must be finite and one per bit")
+
+    base = (times - sent_start) / ui - np.arange(len(received))
+    worst = float(np.max(base))
+    first = int(np.ceil(min_latency_ui - worst - 1e-9))
+    last = int(np.floor(max_latency_ui - worst + 1e-9))
+
+    best = None
+    for offset in range(first, last + 1):
+        low = max(0, settle_bits + offset)
+        high = min(len(received), len(sent) + offset)
+        if high - low < min_compared:
+            continue
+        wrong = received[low:high] != sent[low - offset:high - offset]
+        compared = high - low
+        errors = int(np.count_nonzero(wrong))
+        if best is None or errors * best[1] < best[0] * compared:
+            positions = np.nonzero(wrong)[0] + low - offset
+            best = (errors, compared, offset, positions)
+    if best is None:
+        return None
+    errors, compared, offset, positions = best
+    low = max(0, settle_bits + offset)
+    high = min(len(received), len(sent) + offset)
+    latency = float(np.max(base[low:high])) + offset
+    return Alignment(compared, errors, latency, offset, stream.order, positions)
+
+
+def align(streams, sent, sent_start, ui=UI, min_latency_ui=8.0, max_latency_ui=None,
+          settle_bits=64, max_error_ratio=0.1, min_compared=1, period=PRBS7_PERIOD):
+    """Best alignment of one or more candidate Streams with the sent bits.
+
+    Every integer offset whose worst-bit latency lies in [min_latency_ui, max_latency_ui]
+    is tried (default maximum: 126 UI above the minimum, one PRBS7 period). Sent bits
+    before settle_bits are not compared, nor are sent bits still in flight at the end.
+    The lowest error ratio wins. On a tie the smaller latency wins within a Stream, and
+    the first Stream given wins between Streams.
+    Raises AlignmentError on an empty or constant stream, a window wider than period,
+    or a best error ratio above max_error_ratio.
+    """
+    if isinstance(streams, Stream):
+        streams = (streams,)
+    sent = _check_bits(sent, "sent")
+    if max_latency_ui is None:
+        max_latency_ui = min_latency_ui + (period - 1 if period else 0)
+    if max_latency_ui < min_latency_ui:
+        raise AlignmentError("max_latency_ui is below min_latency_ui")
+    if period and max_latency_ui - min_latency_ui > period - 1 + 1e-9:
+        raise AlignmentError(f"latency window wider than the {period}-bit pattern period")
+    if settle_bits < 0 or min_compared < 1:
+        raise AlignmentError("settle_bits must be >= 0 and min_compared >= 1")
+
+    best = None
+    for stream in streams:
+        found = _best_offset(stream, sent, sent_start, ui, min_latency_ui, max_latency_ui,
+                             settle_bits, min_compared)
+        if found is None:
+            continue
+        if best is None or found.bit_errors * best.bits_compared < best.bit_errors * found.bits_compared:
+            best = found
+    if best is None:
+        raise AlignmentError(f"no offset with latency {min_latency_ui}..{max_latency_ui} UI"
+                             f" leaves {min_compared} bits to compare")
+    ratio = best.bit_errors / best.bits_compared
+    if ratio > max_error_ratio:
+        raise AlignmentError(f"best alignment ({best.order}, latency {best.latency_ui:.2f} UI)"
+                             f" has {best.bit_errors} errors in {best.bits_compared} bits")
+    return best

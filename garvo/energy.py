@@ -1,0 +1,55 @@
+"""Energy per bit from a supply source's current and voltage over a time window.
+
+ngspice gives the current of a voltage source as flowing into its positive terminal,
+so a supply that delivers power shows a negative current. The power drawn from the
+supply is therefore -v * i, and a window in which the source absorbs energy overall is
+rejected, because it means the wrong source or sign was passed.
+"""
+
+import numpy as np
+
+
+class EnergyError(ValueError):
+    """Missing, garbled or too short data, or a window the supply does not feed."""
+
+
+def _window(time, values, start, stop):
+    """Samples inside [start, stop] with the window edges interpolated in."""
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    return (np.concatenate([[start], time[inside], [stop]]),
+            np.concatenate([[edges[0]], values[inside], [edges[1]]]))
+
+
+def energy_per_bit(time, current, voltage, start, stop, bit_rate=2e9):
+    """Energy (J) per bit drawn from a supply source between start and stop (s).
+
+    current is the ngspice branch current of the source (A, negative when it supplies),
+    voltage its voltage (V, a number or a waveform on the same time points).
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), time.shape) \
+        if np.ndim(voltage) == 0 else np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise EnergyError("time must be a 1-D array of at least two points")
+    if current.shape != time.shape or voltage.shape != time.shape:
+        raise EnergyError("current and voltage must match time")
+    for name, array in (("time", time), ("current", current), ("voltage", voltage)):
+        if not np.all(np.isfinite(array)):
+            raise EnergyError(f"{name} holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise EnergyError("time is not monotonic")
+    if not bit_rate > 0:
+        raise EnergyError("bit_rate must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise EnergyError(f"window {start:.6g}..{stop:.6g} s is outside the data "
+                          f"{time[0]:.6g}..{time[-1]:.6g} s")
+
+    power = -voltage * current
+    times, values = _window(time, power, start, stop)
+    energy = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+    if energy <= 0:
+        raise EnergyError(f"the source absorbs {-energy:.4g} J over the window; "
+                          "pass the supply source's own ngspice current")
+    return energy / ((stop - start) * bit_rate)
