@@ -122,6 +122,13 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
+def eye_centre(opening):
+    # Half a UI from the crossing, where the inner height is least. The largest inner
+    # height is a poor centre because the top of a limited eye is flat.
+    crossing = opening.phases_ui[int(np.argmin(opening.inner_mv))]
+    return (opening.latency_ui + crossing + 0.5) * UI
+
+
 # EYE CENTRE OF THE DATA PATH
 
 def data_path_centre(folder, header, netlist, vdd):
@@ -160,8 +167,7 @@ def data_path_centre(folder, header, netlist, vdd):
                             settle_bits=16)
     if found.height_mv <= 0:
         raise RuntimeError(f"data path eye is closed ({found.height_mv:.1f} mV)")
-    centre = found.latency_ui * UI + found.best_phase_ui * UI
-    return centre, found
+    return eye_centre(found), found
 
 
 # INTERPOLATOR PHASE AT THE SAMPLER PIN
@@ -214,9 +220,11 @@ def clock_phases(folder, header, netlist, vdd):
     run_ngspice(folder, "clock", text)
     table = waveform.read_wrdata(folder / "clock.dat", ["v(clk_d)", "v(ip)", "v(in)"])
     time = table["time"]
+    # The bench clocks are the same in every deck, so a clk_d edge time modulo the clock
+    # period places it against the data directly.
     clock_edges = crossings(time, table["v(clk_d)"], vdd / 2)
     reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
-    if reference.size < CODES * CODE_DWELL / PERIOD - 2:
+    if reference.size < (CLOCK_START + CODES * CODE_DWELL) / PERIOD - 2:
         raise RuntimeError("bench I clock has too few edges in the clock deck")
     phases = np.full(CODES, np.nan)
     for code in range(CODES):
@@ -224,8 +232,8 @@ def clock_phases(folder, header, netlist, vdd):
         window = clock_edges[(clock_edges > load + 0.5e-9) & (clock_edges < load + CODE_DWELL)]
         if window.size == 0:
             raise RuntimeError(f"no clk_d edge after code {code} was loaded")
-        nearest = reference[np.searchsorted(reference, window) - 1]
-        phases[code] = np.mean((window - nearest) % PERIOD)
+        angle = np.angle(np.mean(np.exp(2j * np.pi * window / PERIOD)))
+        phases[code] = (angle / (2 * np.pi) * PERIOD) % PERIOD
     return phases
 
 
@@ -312,7 +320,7 @@ def measure(sent, table, vdd):
     if delay.size < 10:
         raise RuntimeError("too few clk_d and clk_e edges after settling")
     results["clk_d_to_e_ps"] = float(np.mean(delay)) * 1e12
-    centre = (opening.latency_ui + opening.best_phase_ui) * UI
+    centre = eye_centre(opening)
     results["sample_offset_ui"] = float(np.mean([wrap(edge - centre, UI) for edge in clk_d])) / UI
 
     # ENERGY
@@ -338,7 +346,7 @@ def main():
     phases = clock_run.result()
     code, error = choose_code(phases, centre)
     with open(folder / "pi_search.csv", "w") as handle:
-        handle.write("code,gray,clk_d_phase_ps,offset_from_centre_ps\n")
+        handle.write("code,gray,clk_d_edge_mod_period_ps,offset_from_centre_ps\n")
         for index in range(CODES):
             handle.write(f"{index},{gray(index)},{phases[index] * 1e12:.2f},"
                          f"{error[index] * 1e12:.2f}\n")

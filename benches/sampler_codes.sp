@@ -46,21 +46,15 @@ let codes[3] = 63
 let codes[4] = 30
 let codes[5] = 34
 let thr = vector(6)
-let polarity = vector(2)
-let polarity[0] = 0.15
-let polarity[1] = -0.15
-let found = vector(2)
 let j = 0
 let n = 0
 let c = 0
-let k = 0
-let trial = 0
 let lo = 0
 let hi = 0
 let mid = 0
 let half = 0
+let leak = 0
 let vq = 0
-let vbig = 0
 let vcentre = 0
 
 * THRESHOLD BY BISECTION
@@ -126,40 +120,34 @@ echo "idd_ua = $&idd_ua"
 echo "cclk_ff = $&cclk_ff"
 
 * CAL ISOLATION
-* With cal asserted, a successive-approximation search of the code must end at the same code for either input sign.
+* With cal asserted, each code is set about 7 mV from the balance point and the amplifier side is
+* driven 150 mV the other way, so a leaking switch would flip the vote.
 alterparam calon = 1
 alterparam vtog = 0
-let j = 0
-while j < 2
-  let vbig = polarity[j]
-  alterparam vin = $&vbig
-  let c = 0
-  let k = 32
-  while k >= 1
-    let trial = c + k
-    alterparam code = $&trial
-    reset
-    tran 1p 1.6n 0 5p
-    let half = v(vdd)[0]/2
-    let vq = v(q)[length(v(q))-1]
-    if vq > half
-      let c = trial
-    end
-    let k = k/2
-  end
-  let found[j] = c
-  let j = j + 1
-end
+alterparam vin = 0.15
+alterparam code = 36
+reset
+tran 1p 1.6n 0 5p
+let half = v(vdd)[0]/2
+let cal_vote_pos = v(q)[length(v(q))-1] gt half
 let gate_diff_v = v(xdut.gatep)-v(xdut.gaten)
-meas tran gate_diff avg gate_diff_v from=0.2n to=1.6n
+meas tran leak_pos avg gate_diff_v from=0.2n to=1.6n
 meas tran gate_cm avg v(xdut.gatep) from=0.2n to=1.6n
-let cal_code_pos = found[0]
-let cal_code_neg = found[1]
-let cal_leak_mv = 1000*gate_diff
-echo "cal_code_pos = $&cal_code_pos"
-echo "cal_code_neg = $&cal_code_neg"
-echo "cal_leak_mv = $&cal_leak_mv"
+echo "cal_vote_pos = $&cal_vote_pos"
 echo "cal_cm_v = $&gate_cm"
+let leak = abs(leak_pos)
+
+alterparam vin = -0.15
+alterparam code = 27
+reset
+tran 1p 1.6n 0 5p
+let half = v(vdd)[0]/2
+let cal_vote_neg = v(q)[length(v(q))-1] gt half
+let gate_diff_v = v(xdut.gatep)-v(xdut.gaten)
+meas tran leak_neg avg gate_diff_v from=0.2n to=1.6n
+let cal_leak_mv = 1000*max(leak,abs(leak_neg))
+echo "cal_vote_neg = $&cal_vote_neg"
+echo "cal_leak_mv = $&cal_leak_mv"
 .endc
 
 .end

@@ -37,6 +37,8 @@ xp pp vm midp cp ck vdd vss c2c_path
 xn pn vm midn cn ckb vdd vss c2c_path
 
 * PATH ALIGNMENT
+* The cross-coupled pairs are as strong as the stages that drive them, so each edge is the average
+* of a rise in one path and a fall in the other, which holds the duty cycle near 50%.
 xk1n midn midp vss vss sg13_lv_nmos w=1u l=0.13u
 xk1p midn midp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk2n midp midn vss vss sg13_lv_nmos w=1u l=0.13u

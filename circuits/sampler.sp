@@ -5,20 +5,20 @@ xcal1 calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xcal2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * INPUT SWITCHES
-xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u
+xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u       ; PMOS passes the 1.0 V common mode
 xsw2 inn cal gaten vdd sg13_lv_pmos w=1u l=0.13u
 xsw3 calcm calb gatep vdd sg13_lv_pmos w=0.5u l=0.13u
 xsw4 calcm calb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * CAL COMMON MODE
-* The 150 mV drop below vdd is made only while cal is asserted, so the divider costs nothing in operation.
+* The sink runs only while cal is asserted, so the 150 mV drop below vdd costs nothing in operation.
 xrcm vdd calcm vss rsil w=0.5u l=420u
-xcm1 calcm ibias cmsrc vss sg13_lv_nmos w=1u l=0.5u
+xcm1 calcm ibias cmsrc vss sg13_lv_nmos w=1u l=0.5u   ; 25 uA
 xcm2 cmsrc cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * STRONGARM
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xin1 drainp gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xin1 drainp gatep tail vss sg13_lv_nmos w=4u l=0.13u ng=2   ; wider buys little speed, adds input load
 xin2 drainn gaten tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xn1 setb resetb drainp vss sg13_lv_nmos w=2u l=0.13u
 xn2 resetb setb drainn vss sg13_lv_nmos w=2u l=0.13u
@@ -33,16 +33,16 @@ xpre4 drainn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * OUTPUT LATCH
 * Each output is pulled up by its own StrongARM node and pulled down through an inverter from the
 * other, so q rises and falls with the same delay. A NAND latch lags by a gate on the falling edge.
-xi1 set setb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1 set setb vdd vdd sg13_lv_pmos w=1u l=0.13u       ; high threshold, set rises early
 xi2 set setb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi3 reset resetb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi4 reset resetb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xd1 q setb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xd1 q setb vdd vdd sg13_lv_pmos w=1.5u l=0.13u      ; drives 5 fF wire and the demux input
 xd2 q reset vss vss sg13_lv_nmos w=1u l=0.13u
 xd3 qb resetb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xd4 qb set vss vss sg13_lv_nmos w=1u l=0.13u
-* The gate load of xd1 depends on the level of q, which left a hysteresis of about 2 mV.
-* Each dummy adds the same load from the opposite output, so the load no longer depends on the last vote.
+* The gate load of xd1 depends on the level of q, which made the votes alternate over about 2 mV.
+* Each dummy loads the same node from the opposite output. A dummy as wide as xd1 over-compensates.
 xdum1 qb setb qb vdd sg13_lv_pmos w=0.5u l=0.13u
 xdum2 q resetb q vdd sg13_lv_pmos w=0.5u l=0.13u
 xk1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; keeper
@@ -58,7 +58,7 @@ cwqb qb vss 5f  ; wire estimate
 * The injectors carry no current while the drains are precharged at vdd.
 xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
 xdion sourcen sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
-xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 2 keeps the cells small
 xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
 
 xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -74,14 +74,14 @@ xtn1 trimb1 trim1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xtp0 trimb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xtn0 trimb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-xu5 cell5 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=32
+xu5 cell5 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=32   ; long L for a 0.6 uA cell, sets the step
 xu4 cell4 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=16
 xu3 cell3 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=8
 xu2 cell2 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=4
 xu1 cell1 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
 xu0 cell0 ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=1
 
-xsp5 sourcep trim5 cell5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
+xsp5 sourcep trim5 cell5 vss sg13_lv_nmos w=0.3u l=0.13u m=32   ; bit high feeds the inp side, raising the threshold
 xsn5 sourcen trimb5 cell5 vss sg13_lv_nmos w=0.3u l=0.13u m=32
 xsp4 sourcep trim4 cell4 vss sg13_lv_nmos w=0.3u l=0.13u m=16
 xsn4 sourcen trimb4 cell4 vss sg13_lv_nmos w=0.3u l=0.13u m=16

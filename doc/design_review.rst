@@ -78,7 +78,8 @@ listed in ``signoff/pending`` under the part that will carry them.
        to 52 deg.
      - serious
      - Slew-limited input buffers in ``pi``, with edges of at least 250 ps at fast.
-     - The ``pi`` bench at every corner with 100 ps-edge bench clocks.
+     - The ``pi`` bench at every corner with 100 ps-edge bench clocks, rows pi_monotonic
+       and pi_inl (*exists*).
    * - 8
      - clk_d drove two samplers, four demultiplexer stages and the divider while clk_e
        drove two samplers, which put the data samplers 0.1 to 0.2 UI late once the loop

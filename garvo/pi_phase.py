@@ -186,6 +186,12 @@ def measure(data, first_capture, window, codes, skip, reference_name="v(clk_i)")
         edges[f"{name}_rise_ps"] = transition_times(time[steady], wave[steady], low, high).mean() * 1e12
         edges[f"{name}_fall_ps"] = transition_times(time[steady], wave[steady], high, low).mean() * 1e12
 
+    # whole windows, code changes included, to catch runts and jumps from the decoder
+    whole = first_capture + window * np.arange(codes)
+    counts = edges_per_window(ck_rise, whole, window)
+    walk = ck_rise[(ck_rise >= whole[0]) & (ck_rise < whole[-1] + window)]
+    jumps = np.abs(cycle_steps_deg(walk, period))
+
     turn = min(codes, CODES_PER_TURN)
     return {
         "phases": phases,
@@ -199,8 +205,21 @@ def measure(data, first_capture, window, codes, skip, reference_name="v(clk_i)")
         "duty_error_pct": float(np.max(np.abs(duty - 50.0))),
         "skew_ps": float(skew[np.argmax(np.abs(skew))]),
         "period_ps": period * 1e12,
+        "edges_per_window_min": int(counts.min()),
+        "edges_per_window_max": int(counts.max()),
+        "max_cycle_step_deg": float(jumps.max()),
         **edges,
     }
+
+
+def cycle_steps_deg(rises, period):
+    """Change of phase from one rising edge to the next, in degrees of the period."""
+    return (np.diff(np.asarray(rises, dtype=float)) - period) / period * 360.0
+
+
+def edges_per_window(rises, starts, length):
+    rises = np.asarray(rises, dtype=float)
+    return np.array([np.count_nonzero((rises >= start) & (rises < start + length)) for start in starts])
 
 
 def write_csv(path, phases):
@@ -231,7 +250,10 @@ def main(argv=None):
                      args.skip_ns * 1e-9)
     write_csv(os.path.join(folder, args.csv), result["unwrapped"][:CODES_PER_TURN] % 360.0)
 
-    for name in ("min_step_deg", "max_step_deg", "inl_deg", "turn_deg", "delay_code0_ps",
+    for name in ("edges_per_window_min", "edges_per_window_max"):
+        print(f"{name} = {result[name]}")
+    for name in ("min_step_deg", "max_step_deg", "inl_deg", "turn_deg", "max_cycle_step_deg",
+                 "delay_code0_ps",
                  "duty_pct", "duty_error_pct", "skew_ps", "ck_rise_ps", "ck_fall_ps", "ckb_rise_ps",
                  "ckb_fall_ps"):
         print(f"{name} = {result[name]:.4f}")

@@ -170,6 +170,20 @@ def test_nearest_offset_keeps_its_sign(offset):
     assert pi_phase.nearest_offsets(edges, edges + offset) == pytest.approx([offset] * 3)
 
 
+@pytest.mark.parametrize("late", [3e-12, -3e-12])
+def test_cycle_steps(late):
+    rises = np.array([0.0, 1.0, 2.0, 3.0]) * PERIOD
+    rises[2] += late
+    expected = np.array([0.0, late, -late]) / PERIOD * 360.0
+    assert pi_phase.cycle_steps_deg(rises, PERIOD) == pytest.approx(expected, abs=1e-9)
+
+
+def test_edges_per_window_counts_a_runt():
+    rises = np.array([0.5, 1.5, 1.7, 2.5, 3.5]) * PERIOD
+    counts = pi_phase.edges_per_window(rises, np.array([0.0, 2.0]) * PERIOD, 2 * PERIOD)
+    assert list(counts) == [3, 2]
+
+
 # WHOLE POST STEP
 
 def test_main_on_a_bench_table(tmp_path, monkeypatch, capsys):
@@ -182,6 +196,9 @@ def test_main_on_a_bench_table(tmp_path, monkeypatch, capsys):
     assert result["min_step_deg"] == pytest.approx(2.625, abs=0.01)
     assert result["inl_deg"] == pytest.approx(1.5, abs=0.01)
     assert result["turn_deg"] == pytest.approx(360.0, abs=0.01)
+    assert result["edges_per_window_min"] == 3
+    assert result["edges_per_window_max"] == 4
+    assert result["max_cycle_step_deg"] == pytest.approx(8.625, abs=0.01)
     assert result["delay_code0_ps"] == pytest.approx(100.0 / 360.0 * 1000.0, abs=0.05)
     assert result["duty_pct"] == pytest.approx(49.0, abs=0.01)
     assert result["duty_error_pct"] == pytest.approx(1.0, abs=0.01)

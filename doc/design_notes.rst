@@ -1,0 +1,151 @@
+Design notes
+============
+
+Each entry is a failure met while the first lane was built, with its cause and its fix.
+The runs named are schematic runs at the corner given.
+
+Limiting amplifier, bias and pad
+--------------------------------
+
+- The first amplifier cut had 10.4 dB of gain with 2.6 GHz of bandwidth. In SG13G2 the
+  gate overlap capacitance (about 0.44 fF per um of gate-drain) limits the input pairs to
+  gm/Id near 9 at the sizes that keep their poles above 4 GHz, so a 0.4 V load drop gave
+  only 1.6 per stage. The load drops were raised to 0.46 to 0.52 V and the chain was re-
+  sized by a bounded search over widths, currents and loads at all three corners.
+- With a long-channel constant-gm core (l=0.5u) the gain was 16.1 dB at fast against 19.7
+  dB at slow. The core's gm did not track the short-channel input pairs of the amplifier.
+  A core of l=0.13u devices with a 1:2 ratio brought the spread down to 0.7 dB.
+- The first compression run showed a one-sided output. The square-wave source started at
+  its low level while the operating point had charged the 10 nF coupling capacitors at
+  zero, so the input carried a step that decays over microseconds. The source now starts
+  at zero.
+- The offset loop with a 3 um auxiliary pair at 0.1 mA reduced the output offset only 2.3
+  times. It was widened to 8 um, at a cost of about 1 % bandwidth.
+- MIM capacitors sized from area alone came out at C_M/Cgd of 1.4 at tt, because small
+  cap_cmim carries perimeter capacitance. They are now sized from area and perimeter and
+  checked against the simulated Cgd.
+- The constant-gm core without its start-up path stays at zero current when started from
+  that state. The start-up switch driven from iref fixes it.
+- Stage 2 tail had only 14 mV above saturation at slow. The stage 1 load was lowered from
+  708 to 660 ohm and its pair widened, and the auxiliary current reduced to 0.125 mA,
+  which raised the margin to 35 mV.
+
+Sampler
+-------
+
+- Steering switches placed straight on the pair drains moved the threshold by 15 to 20 mV
+  per bit whatever the bit weight. The drains are so sensitive to load imbalance (about 45
+  mV per fF at tt) that the switch capacitance outweighed the current. The cells were
+  moved behind two fixed injector mirrors, so the drains see the same load at every code.
+- An always-on NMOS sink DAC at the drains set a large offset during precharge through the
+  reset PMOS resistance, and its long unit devices added hundreds of fF of channel
+  capacitance once the drains fell. The code response was non-monotonic. The PMOS injector
+  scheme replaced it.
+- PMOS steering switches into the diode nodes collapsed at the extreme codes, because the
+  diode node sits only about 0.5 V above ground and the switch had almost no gate drive.
+  Code 0 reached only -42 mV against +54 mV at code 63. NMOS switches on both sides with a
+  local inverse of each trim bit fixed the range.
+- A NAND SR latch gave a falling q about 100 ps later than the rising q (300 ps against
+  190 ps at tt), since the fall waits for the other NAND and a stacked NMOS. The output
+  latch was changed to drive each output directly from both StrongARM nodes.
+- The gate load of the q pull-up PMOS depended on the previous vote, which made the votes
+  alternate over a 2.5 mV band at tt. Dummy PMOS loads from the opposite output were
+  added. At the same size as the driver they over-compensated into a 4 mV bistable
+  hysteresis, and 0.5u balanced it at tt.
+- At the slow corner the StrongARM outputs were still 5 mV apart at the next rising edge,
+  leaving a 3 mV hysteresis. An equalizer PMOS between the two outputs, gated by clk,
+  removed it.
+- The 120 ps clk-to-q aim is not met: 222 ps at tt and 309 ps at slow with 10 mV. A fan-
+  out-of-4 inverter in this kit measures 78 ps at tt, and the latch regenerates around 0.6
+  V where both devices have little overdrive. Sizing sweeps of the tail, pair, latch and
+  output stage moved the figure by only 10 to 20 ps.
+- A code search with cal asserted and the code at the balance point (31/32) ended one code
+  apart for the two input signs at fast, although the gate difference was below 0.1 mV. It
+  was a tie decided by the start state, so the bench now checks the vote at codes about 7
+  mV from balance against a 150 mV input of the opposite sign, and prints the gate
+  difference.
+
+Interpolator and converter
+--------------------------
+
+- Code registers with static keeper latches came out of the ngspice operating point at the
+  metastable point (q at 0.47 V with ck_code low), and resizing the keepers only moved
+  which solution Newton found. The registers now store on dynamic nodes, so each storage
+  node is defined by the leakage of its open transmission gate and the operating point is
+  unique for either level of ck_code.
+- The first c2c version biased its AC-coupled input inverter by a transmission gate from
+  its own output. The gate rectified the rail-to-rail output, so the input sat about 30 mV
+  off the trip point and both outputs ran at 45% duty cycle. The bias now comes from a
+  shorted replica of the inverter.
+- With the replica bias the outputs still ran at 52.7% duty cycle, from the unequal rise
+  and fall delays of each path. Cross-coupled inverters, as strong as the stage that
+  drives them, between the two paths at two stages average the rise and fall delays and
+  bring the duty cycle within 0.5% at all three corners with a sine input.
+- A transient step of 2 ps bounded the internal step of ngspice and cost 3 minutes for 40
+  ns of the pi bench. The deck uses a 20 ps step and lets the truncation error set the
+  internal step.
+- The dynamic register nodes were first defined by leakage alone. At the fast corner (-20
+  C) the gate leakage of the following inverter held a storage node at 0.63 V, so the
+  register output stopped at 1.03 V, and after a 20 ns supply ramp with ck_code held low
+  every output sat near 0.6 V. Wider transmission gates and a smaller first inverter now
+  restore full levels at the operating point, and a 37 fF capacitor from each slave node
+  to vdd (master node to vss) brings the registers up at code 0 on a supply ramp.
+- The pi deck first kept a .tran line in the netlist and a run command in its control
+  block, so ngspice in batch mode ran the 556 ns transient twice (750 s). The transient
+  now runs from the control block only.
+- With the feedback gate of the c2c input at l=2u the AC-coupling time constant was about
+  20 ns, so the duty cycle and the phase were still settling 40 ns after the start (duty
+  54% at 35 ns, 3 degrees of drift over the code walk). A gate of l=0.13u gives about 3
+  ns.
+
+Divider and demultiplexer
+-------------------------
+
+- The first clkdiv put its outputs 430 ps after the falling edge of ck at tt, against an
+  expected 50 to 250 ps. Three clock buffer stages, a flip-flop output loaded by the next-
+  state logic and the output buffer (fan-out about 7) and a weak two-stage driver each
+  added delay. The counter is now clocked straight from the pin inverter, the synchroniser
+  takes a later copy of the edge, the counter flip-flops have a wider slave path and the
+  drivers are larger, which brought the delay to 245 to 325 ps at tt (FO4 is about 57 ps
+  in this kit at tt).
+- The clk500 falling edge came about 55 ps later than its rising edge, because the slave
+  pass gate's PMOS is driven by the complementary clock one inverter later. Moving the
+  synchroniser onto its own clock copy lightened that inverter and cut the difference to
+  about 45 ps, which the demultiplexer tolerates since its odd-bit register and load
+  register are each a whole clk_d period from any data change.
+- In the divider_states deck a sentinel of -1 marked a failed measure, but a low output
+  sampled at -0.1 mV also read as negative, so good samples counted as failures. The
+  sentinel is now -1e9.
+- In the first lane timing run the 1:2 stage of the three demultiplexers on clk_d had only
+  101 ps of hold slack at slow (223 ps at tt), while the one on clk_e had 600 ps of setup
+  slack. The clk500 edges reach the 1:2 stage about 360 ps (tt) after the falling edge of
+  clk_d, later than the 50 to 250 ps first assumed, so they sat late in the retimed bit.
+  Two long-gate inverters (l=0.4u) now delay the retimed stream by about 160 ps at tt,
+  which centres the clk500 edges for both clock phases.
+- The divider_states deck first compared start signatures with `<>` inside a `let`, and
+  ngspice took the `>` as output redirection, so order mismatches could never be counted.
+  Every comparison in the control block now uses lt, gt and ne, and a dev copy with a
+  reset release shifted by 1 ns in one start and two q pins swapped printed
+  order_mismatches = 1 and word_errors = 3 as expected.
+Lane and benches
+----------------
+
+- The behavioural stand-ins divided the clock by two too many. XSPICE bridges and
+  flip-flops default to 1 ns rise and fall delays, which swallow 1 GHz edges. Every
+  bridge and flip-flop model of the stand-ins now sets its delays to a few picoseconds.
+- The first behavioural lane saw 40% errors at every alignment. The far-end stimulus
+  started at the level of the first bit, so the operating point charged the AC-coupling
+  capacitors to a differential offset that decays over microseconds. The stimulus now
+  rests at the common mode until bit 0.
+- The 270 deg edge bit cannot be retimed on clk_d (a quarter period at slow), and it
+  cannot be retimed on clk_db either. On clk_db it would change half a clk_d period
+  from the shift edge, which is where clk500 and clk250 move, so the next stage would
+  race. It is retimed on clk_e instead, half a period after it is taken, and its stream
+  then sits a quarter period from the divider edges.
+- The first clock-path search found no clk_d edge after code 0 was loaded. The
+  converters' AC-coupled inputs needed about 12 ns to start, so the code walk now begins
+  at 24 ns.
+- The first transistor lane at tt took 36 minutes of CPU. A 10 ps maximum step held
+  ngspice at 8 ps a point while each Newton iteration costs about 24 ms for the 1,700 PSP
+  devices. With a 25 ps maximum the truncation error sets the step near 18 ps, which
+  halves the time.
