@@ -22,8 +22,8 @@ gate-drain capacitance with cross-coupled negative Miller capacitors.
 ## Results
 
 Every figure below is from the schematic (transistors with estimated wire loads, no
-extraction), from one `signoff run signoff/garvo.toml` on this repository. The last
-column names the bench of that run. Nothing is drawn yet, and the logic and the model are
+extraction), from `signoff run signoff/garvo.toml` as `.ci/run` ran it in a fresh clone
+of commit 21b9c87. The last column names the bench of that run. Nothing is drawn yet, and the logic and the model are
 not built, so no figure comes from an extracted layout or the model. `signoff/pending`
 lists every row still open. Energy is held at tt only, and the divider sweep runs at tt
 only, so their other columns are printed figures or runs outside CI.
@@ -34,12 +34,12 @@ only, so their other columns are printed figures or runs outside CI.
 | Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.26 | 1.73 | 2.80 | la_ac |
 | Amplifier peaking (dB) | at most 1.5 dB | 0.0 | 0.0 | 0.0 | la_ac |
 | Amplifier compression at 100 mVppd input (dB) | printed | 1.67 | 1.72 | 1.41 | la_compression |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 298 | 285 | 315 | lane |
-| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.95 | 0.95 | 0.97 | lane |
+| Eye height at the data-sampler input (mV) | at least 120 mV | 289 | 278 | 318 | lane |
+| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.97 | 0.95 | 0.97 | lane |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 309 | 315 | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.25 | 3.98 | 10.00 | lane |
-| clk_d to clk_e delay at the sampler pins (ps) | 250 ps +- 10 ps | 246.7 | 244.9 | 247.6 | lane |
+| PRBS7 bits compared (of 381 sent) | at least 254 | 314 | 313 | 315 | lane |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.28 | 4.05 | 9.94 | lane |
+| clk_d to clk_e delay at the sampler pins (ps) | 250 ps +- 10 ps | 246.6 | 244.4 | 247.6 | lane |
 | Interpolator smallest step (deg) | above 0 deg | 4.06 | 4.37 | 3.76 | pi |
 | Interpolator INL (deg) | at most 15 deg | 4.28 | 3.73 | 5.48 | pi |
 | Sampler threshold, trim code 0 / 63 (mV) | -60 / +60 mV or beyond | -61.3 / +61.0 | -61.8 / +62.3 | -64.6 / +63.5 | sampler_codes |
@@ -49,7 +49,9 @@ The lane sends 381 PRBS7 bits and compares the ones left after 64 settling bits 
 bits still in flight. A short run proves no low error rate, and ngspice's devices are
 noiseless in transient. Until the logic exists, the lane's interpolator code comes from
 its own search on transistors (the phase of every code at the data-sampler pin against
-the centre of the data eye), and the four sampler trims sit at their centre code 32.
+the centre of the data eye), and the four sampler trims sit at their centre code 32. In
+that run the search chose codes 20, 40 and 61 at tt, slow and fast, and the data clock
+landed within 0.03 UI of the eye centre at every corner.
 
 ![Eye at the data-sampler input, tt](doc/eye_tt.png)
 ![Channel loss](doc/channel_loss.png)
