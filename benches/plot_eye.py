@@ -13,12 +13,10 @@ import numpy as np               # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from garvo import eye, prbs, waveform  # noqa: E402
-
-UI = 500e-12
-BITS_SENT = 381
-SETTLE_BITS = 64
+from lane import BITS_SENT, SETTLE_BITS, UI, eye_centre  # noqa: E402
 
 
 def main(folder, output, caption):
@@ -32,10 +30,7 @@ def main(folder, output, caption):
     step = UI / 64
     grid = np.arange(time[0], time[-1], step)
     values = np.interp(grid, time, vdiff)
-    # Centre the plot half a UI from the crossing, where the inner height is least.
-    crossing = opening.phases_ui[int(np.argmin(opening.inner_mv))]
-    centre = (opening.latency_ui + crossing + 0.5) * UI
-    start = centre + SETTLE_BITS * UI - UI
+    start = eye_centre(opening) + SETTLE_BITS * UI - UI
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for first in np.arange(start, time[-1] - 2 * UI, UI):
         window = (grid >= first) & (grid < first + 2 * UI)
