@@ -1,0 +1,193 @@
+// Bang-bang CDR filter: Alexander votes, proportional and integral paths, Gray code.
+module cdr_filter (
+  input  logic        clk,
+  input  logic        reset_n,
+  input  logic [15:0] word_data,
+  input  logic [14:0] word_edge,   // edge bit 15 votes with the next word
+  input  logic        last_data,
+  input  logic        last_edge,
+  input  logic        enable,
+  input  logic        calibrating,
+  input  logic        freeze,
+  input  logic        override_enable,
+  input  logic [5:0]  override_code,
+  input  logic [9:0]  kp,
+  input  logic [9:0]  ki,
+  output logic [5:0]  code_gray,
+  output logic [5:0]  code_binary,
+  output logic [15:0] integral_high,
+  output logic        lock
+);
+
+  localparam logic [21:0] IntegralMax = 22'h1FFFFF;
+  localparam logic [21:0] IntegralMin = 22'h200000;
+
+  // Every flop here is clocked on the falling edge, so the code that answers a word's
+  // votes is at the pins half a word clock after the word register loads. The votes
+  // then have half a period from the word register. The gains are copied to this edge
+  // so that the adders keep a whole period.
+
+  // VOTES
+  logic [16:0] data_bits;
+  logic [15:0] edge_bits;
+  logic [4:0]  early_count;
+  logic [4:0]  late_count;
+  logic        vote_up;
+  logic        vote_down;
+
+  assign data_bits = {word_data, last_data};
+  assign edge_bits = {word_edge, last_edge};
+
+  always_comb begin
+    early_count = '0;
+    late_count  = '0;
+    for (int j = 0; j < 16; j++) begin
+      if (data_bits[j] != data_bits[j + 1]) begin
+        if (edge_bits[j] == data_bits[j]) early_count = early_count + 5'd1;
+        else late_count = late_count + 5'd1;
+      end
+    end
+  end
+
+  assign vote_up   = early_count > late_count;
+  assign vote_down = late_count > early_count;
+
+  // GAIN COPIES
+  logic [9:0] kp_held;
+  logic [9:0] ki_held;
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      kp_held <= '0;
+      ki_held <= '0;
+    end else begin
+      kp_held <= kp;
+      ki_held <= ki;
+    end
+  end
+
+  // CANDIDATE NEXT STATES
+  // All three outcomes are formed from the state alone, and the vote only selects one.
+  logic [15:0]        phase;
+  logic [21:0]        integral;
+  logic signed [22:0] integral_sum_up;
+  logic signed [22:0] integral_sum_down;
+  logic [21:0]        integral_up;
+  logic [21:0]        integral_down;
+  logic [15:0]        phase_up;
+  logic [15:0]        phase_down;
+  logic [15:0]        phase_level;
+
+  assign integral_sum_up   = {integral[21], integral} + {13'd0, ki_held};
+  assign integral_sum_down = {integral[21], integral} - {13'd0, ki_held};
+
+  assign integral_up   = integral_sum_up[22] != integral_sum_up[21] ? IntegralMax
+                                                                    : integral_sum_up[21:0];
+  assign integral_down = integral_sum_down[22] != integral_sum_down[21] ? IntegralMin
+                                                                        : integral_sum_down[21:0];
+
+  assign phase_up    = phase + {6'd0, kp_held} + integral_up[21:6];
+  assign phase_down  = phase - {6'd0, kp_held} + integral_down[21:6];
+  assign phase_level = phase + integral[21:6];
+
+  // OVERRIDE WALK
+  logic [5:0]  code_now;
+  logic [9:0]  fraction;
+  logic [5:0]  distance;
+  logic [15:0] phase_walk;
+
+  assign code_now   = phase[15:10];
+  assign fraction   = phase[9:0];
+  assign distance   = override_code - code_now;
+  assign phase_walk = distance == 6'd0  ? phase
+                    : distance <= 6'd32 ? {code_now + 6'd1, fraction}
+                    :                     {code_now - 6'd1, fraction};
+
+  // NEXT STATE
+  logic        running;
+  logic [15:0] phase_next;
+  logic [21:0] integral_next;
+
+  assign running = enable && !calibrating && !freeze && !override_enable;
+
+  always_comb begin
+    phase_next    = phase;
+    integral_next = integral;
+    if (override_enable) begin
+      phase_next = phase_walk;
+    end else if (freeze) begin
+      phase_next = phase;
+    end else if (!enable) begin
+      integral_next = '0;
+    end else if (!calibrating) begin
+      if (vote_up) begin
+        phase_next    = phase_up;
+        integral_next = integral_up;
+      end else if (vote_down) begin
+        phase_next    = phase_down;
+        integral_next = integral_down;
+      end else begin
+        phase_next = phase_level;
+      end
+    end
+  end
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      phase     <= '0;
+      integral  <= '0;
+      code_gray <= '0;
+    end else begin
+      phase     <= phase_next;
+      integral  <= integral_next;
+      code_gray <= phase_next[15:10] ^ {1'b0, phase_next[15:11]};
+    end
+  end
+
+  assign code_binary   = code_now;
+  assign integral_high = integral[21:6];
+
+  // LOCK WINDOW
+  logic [7:0]        window_count;
+  logic signed [9:0] window_sum;
+  logic [8:0]        window_active;
+  logic signed [9:0] sum_next;
+  logic [8:0]        active_next;
+
+  always_comb begin
+    sum_next    = window_sum;
+    active_next = window_active;
+    if (vote_up) begin
+      sum_next    = window_sum + 10'sd1;
+      active_next = window_active + 9'd1;
+    end else if (vote_down) begin
+      sum_next    = window_sum - 10'sd1;
+      active_next = window_active + 9'd1;
+    end
+  end
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      window_count  <= '0;
+      window_sum    <= '0;
+      window_active <= '0;
+      lock          <= 1'b0;
+    end else if (!running) begin
+      window_count  <= '0;
+      window_sum    <= '0;
+      window_active <= '0;
+      lock          <= 1'b0;
+    end else begin
+      window_count <= window_count + 8'd1;
+      if (window_count == 8'd255) begin
+        lock          <= active_next >= 9'd128 && sum_next < 10'sd64 && sum_next > -10'sd64;
+        window_sum    <= '0;
+        window_active <= '0;
+      end else begin
+        window_sum    <= sum_next;
+        window_active <= active_next;
+      end
+    end
+  end
+
+endmodule
