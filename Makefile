@@ -3,7 +3,8 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi
 
-.PHONY: setup test lane signoff channel plots clean $(DECKS)
+.PHONY: setup test lane signoff channel plots clean $(DECKS) rtl-lint rtl-synth rtl-reset
+RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,6 +21,24 @@ $(DECKS): setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# LOGIC
+rtl-lint:
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module rx_logic $(RTL) > build/rtl/lint.log 2>&1; \
+	status=$$?; cat build/rtl/lint.log; exit $$status
+
+# Fails on any latch, as well as on a Yosys error.
+rtl-synth:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log \
+	  -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; tee -o build/rtl/stat.txt stat"
+	@if grep -E '\$$dlatch|\$$_DLATCH|Latch inferred' build/rtl/synth.log; then \
+	  echo "rtl-synth: latch inferred, see build/rtl/synth.log"; exit 1; fi
+	@grep -q 'End of script' build/rtl/synth.log || { echo "rtl-synth: yosys did not finish"; exit 1; }
+
+rtl-reset:
+	$(PYTHON) tests/logic/reset_test.py build/rtl/reset
 
 # GENERATED FILES
 channel:
