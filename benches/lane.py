@@ -5,6 +5,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,18 +17,25 @@ sys.path.insert(0, str(ROOT))
 
 from garvo import bits as bitstream          # noqa: E402
 from garvo import energy, eye, prbs, waveform  # noqa: E402
+from garvo.eye import EyeError                 # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
 BITS_SENT = 381
-SETTLE_BITS = 64            # reset, first code load and offset loop before comparing
-RESET_RELEASE = 4e-9
+SETTLE_BITS = 64            # clocks settled, reset, first code load and offset loop
+MIN_EYE_BITS = 200
+RESET_RELEASE = 16e-9       # clk_d must run by then, so the divider's reset acts
+RUNNING_CYCLES = 4          # clk_d cycles before the reset release that must be good
+DUTY_TOLERANCE = 0.02       # of the period, about 50%
+PERIOD_TOLERANCE = 0.02
 CLOCK_SWING = 0.4           # bench quadrature clocks, vdd - 0.4 V to vdd
 FAR_END_SWING = 0.1         # open-circuit differential, 50 mVppd into the matched load
 PATH_BITS = 80
 CODE_DWELL = 2e-9           # one interpolator code per bench ck_code period
 CLOCK_START = 24e-9         # the converters' input coupling settles first
 CODES = 64
+SPICE_OPTIONS = ""
+TRAN = "tran 25p {stop} 0 25p"
 
 
 # DECK PIECES
@@ -109,6 +117,7 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0 or "simulation(s) aborted" in output or "Error" in output:
         tail = "\n".join(output.splitlines()[-20:])
         raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
+    return output
 
 
 def crossings(time, values, level, rising=True):
@@ -127,6 +136,104 @@ def eye_centre(opening):
     # height is a poor centre because the top of a limited eye is flat.
     crossing = opening.phases_ui[int(np.argmin(opening.inner_mv))]
     return (opening.latency_ui + crossing + 0.5) * UI
+
+
+# CLOCK CHECKS
+
+class ClockError(RuntimeError):
+    """A clock that does not run, or has not settled, where the lane needs it."""
+
+
+def clock_cycles(time, values, level, start=0.0):
+    """Rows of (rising time, period, duty) for every whole cycle that rises at or after start."""
+    rising = crossings(time, values, level)
+    falling = crossings(time, values, level, rising=False)
+    rows = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        if first < start:
+            continue
+        fall = falling[(falling > first) & (falling < second)]
+        if fall.size != 1:
+            raise ClockError(f"the cycle from {first * 1e9:.3f} ns has {fall.size} falling edges")
+        rows.append((first, second - first, (fall[0] - first) / (second - first)))
+    return np.array(rows, dtype=float).reshape(-1, 3)
+
+
+def bad_cycles(cycles):
+    """Cycles whose period or duty lies outside the tolerances."""
+    period_error = np.abs(cycles[:, 1] / PERIOD - 1)
+    duty_error = np.abs(cycles[:, 2] - 0.5)
+    return cycles[(period_error > PERIOD_TOLERANCE) | (duty_error > DUTY_TOLERANCE)]
+
+
+def check_running(time, values, level, release):
+    """clk_d must give RUNNING_CYCLES good cycles that end by the reset release."""
+    cycles = clock_cycles(time, values, level)
+    before = cycles[cycles[:, 0] + cycles[:, 1] <= release][-RUNNING_CYCLES:]
+    if len(before) < RUNNING_CYCLES:
+        raise ClockError(f"clk_d gives {len(before)} whole cycles before the reset release at "
+                         f"{release * 1e9:g} ns, fewer than {RUNNING_CYCLES}")
+    bad = bad_cycles(before)
+    if len(bad):
+        raise ClockError(f"clk_d is not settled by the reset release at {release * 1e9:g} ns: "
+                         f"cycle from {bad[0, 0] * 1e9:.3f} ns, period {bad[0, 1] * 1e12:.1f} ps,"
+                         f" duty {bad[0, 2] * 100:.1f}%")
+
+
+def check_settled(name, time, values, level, start, stop):
+    """Every cycle from start to stop within tolerance; returns the worst duty error."""
+    cycles = clock_cycles(time, values, level, start)
+    cycles = cycles[cycles[:, 0] + cycles[:, 1] <= stop]
+    needed = int((stop - start) / PERIOD) - 1
+    if len(cycles) < needed:
+        raise ClockError(f"{name} gives {len(cycles)} whole cycles from {start * 1e9:g} ns, "
+                         f"fewer than {needed}")
+    bad = bad_cycles(cycles)
+    if len(bad):
+        raise ClockError(f"{name} has not settled by {start * 1e9:g} ns: cycle from "
+                         f"{bad[0, 0] * 1e9:.3f} ns, period {bad[0, 1] * 1e12:.1f} ps, "
+                         f"duty {bad[0, 2] * 100:.1f}%")
+    return float(np.max(np.abs(cycles[:, 2] - 0.5)))
+
+
+def edge_delays(first, second, start, stop, period=PERIOD):
+    """Delay from each rising edge of first in [start, stop - period] to the next of second."""
+    first = first[(first >= start) & (first <= stop - period)]
+    if first.size == 0:
+        raise ClockError("no edges to measure between start and stop")
+    index = np.searchsorted(second, first, side="right")
+    if np.any(index >= second.size):
+        raise ClockError("an edge has no following edge of the other clock")
+    delay = second[index] - first
+    if np.any(delay > period):
+        raise ClockError(f"the other clock misses an edge after {first[delay > period][0] * 1e9:.3f} ns")
+    return delay
+
+
+def worst(values, nominal):
+    """The value furthest from nominal."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ValueError("no values")
+    return float(values[int(np.argmax(np.abs(values - nominal)))])
+
+
+RUSAGE = {"cpu_s": "Total analysis time (seconds)", "points": "Transient timepoints",
+          "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+          "load_s": "Transient load time"}
+
+
+def rusage_figures(log_text):
+    """CPU seconds, time points and Newton iterations from `rusage all` in a run's log."""
+    figures = {}
+    for name, label in RUSAGE.items():
+        found = re.findall(rf"^{re.escape(label)} = ([0-9.eE+-]+)", log_text, re.MULTILINE)
+        if not found:
+            raise RuntimeError(f"no '{label}' from rusage in the ngspice log")
+        figures[name] = float(found[-1])
+    if figures["cpu_s"] <= 0 or figures["points"] <= 0:
+        raise RuntimeError("rusage reports no transient work")
+    return figures
 
 
 # EYE CENTRE OF THE DATA PATH
@@ -156,18 +263,19 @@ def data_path_centre(folder, header, netlist, vdd):
         "set wr_vecnames",
         "save v(sin_p) v(sin_n)",
         f"tran 25p {stop:.4g} 0 25p",
+        "rusage all",
         "wrdata path.dat v(sin_p) v(sin_n)",
         ".endc",
         ".end",
     ])
-    run_ngspice(folder, "path", text)
+    log = run_ngspice(folder, "path", text)
     table = waveform.read_wrdata(folder / "path.dat", ["v(sin_p)", "v(sin_n)"])
     time = table["time"]
     found = eye.measure_eye(time, table["v(sin_p)"] - table["v(sin_n)"], sent, 0.0,
-                            settle_bits=16)
+                            settle_bits=16, min_bits=48)
     if found.height_mv <= 0:
         raise RuntimeError(f"data path eye is closed ({found.height_mv:.1f} mV)")
-    return eye_centre(found), found
+    return eye_centre(found), found, rusage_figures(log)["cpu_s"]
 
 
 # INTERPOLATOR PHASE AT THE SAMPLER PIN
@@ -213,11 +321,12 @@ def clock_phases(folder, header, netlist, vdd):
         "set wr_vecnames",
         "save v(clk_d) v(ip) v(in)",
         f"tran 25p {stop:.4g} 0 25p",
+        "rusage all",
         "wrdata clock.dat v(clk_d) v(ip) v(in)",
         ".endc",
         ".end",
     ])
-    run_ngspice(folder, "clock", text)
+    log = run_ngspice(folder, "clock", text)
     table = waveform.read_wrdata(folder / "clock.dat", ["v(clk_d)", "v(ip)", "v(in)"])
     time = table["time"]
     # The bench clocks are the same in every deck, so a clk_d edge time modulo the clock
@@ -234,7 +343,7 @@ def clock_phases(folder, header, netlist, vdd):
             raise RuntimeError(f"no clk_d edge after code {code} was loaded")
         angle = np.angle(np.mean(np.exp(2j * np.pi * window / PERIOD)))
         phases[code] = (angle / (2 * np.pi) * PERIOD) % PERIOD
-    return phases
+    return phases, rusage_figures(log)["cpu_s"]
 
 
 def choose_code(phases, centre):
@@ -246,22 +355,29 @@ def choose_code(phases, centre):
 
 # WHOLE LANE
 
-def lane(folder, header, netlist, vdd, code):
-    sent = prbs.prbs7(BITS_SENT)
+def trim_pins(trims):
+    # offset binary, bit 5 first; a higher code raises the sampler's threshold
+    rows = []
+    for sampler, code in zip(("d0", "d1", "e0", "e1"), trims):
+        if not 0 <= code < 64:
+            raise ValueError(f"trim code {code} of {sampler} is outside 0..63")
+        rows += [static_level(f"t{sampler}{bit}", f"trim_{sampler}_{bit}", (code >> bit) & 1)
+                 for bit in range(5, -1, -1)]
+    return "\n".join(rows)
+
+
+def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_SENT):
+    sent = prbs.prbs7(bits)
     stimulus = folder / "lane_stimulus.inc"
     prbs.write_stimulus(stimulus, sent, FAR_END_SWING, 0.6, 0.0, idle=True)
-    stop = BITS_SENT * UI + 4e-9
-    centre_trim = [1, 0, 0, 0, 0, 0]                        # offset binary 32
-    trims = []
-    for sampler in ("d0", "d1", "e0", "e1"):
-        trims += [f"trim_{sampler}_{5 - k}" for k in range(6)]
-    ties = [static_level(f"t{index}", name, centre_trim[index % 6])
-            for index, name in enumerate(trims)]
+    stop = bits * UI + 4e-9
+    trim_nets = [f"trim_{sampler}_{bit}" for sampler in ("d0", "d1", "e0", "e1")
+                 for bit in range(5, -1, -1)]
     outputs = [f"data0_{k}" for k in (3, 2, 1, 0)] + [f"data1_{k}" for k in (3, 2, 1, 0)]
     outputs += [f"edge0_{k}" for k in (3, 2, 1, 0)] + [f"edge1_{k}" for k in (3, 2, 1, 0)]
     codes = [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)]
-    probes = ["v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_e)", "v(clk250)",
-              "i(vdd)"] + [f"v({name})" for name in outputs]
+    probes = ["v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_db)", "v(xs.clk_e)",
+              "v(xs.clk_eb)", "v(clk250)", "i(vdd)"] + [f"v({name})" for name in outputs]
     text = "\n".join([
         "lane: PRBS7 through the channel and the whole slice",
         includes(header, netlist, [ROOT / "channel/channel.sp", ROOT / "circuits/rx_slice.sp"]),
@@ -272,59 +388,78 @@ def lane(folder, header, netlist, vdd, code):
         quadrature_clocks(),
         far_end(stimulus),
         code_pins(code),
-        "\n".join(ties),
-        "xs padp padn ip in qp qn iref rst_n cal " + " ".join(codes) + " " + " ".join(trims),
+        trim_pins(trims),
+        "xs padp padn ip in qp qn iref rst_n cal " + " ".join(codes) + " " + " ".join(trim_nets),
         "+ " + " ".join(outputs) + " clk250 clk125 vdd 0 rx_slice",
+        SPICE_OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(probes),
-        f"tran 25p {stop:.4g} 0 25p",
+        TRAN.format(stop=f"{stop:.4g}"),
+        "rusage all",
         "wrdata lane.dat " + " ".join(probes),
         ".endc",
         ".end",
     ])
-    run_ngspice(folder, "lane", text)
+    log = run_ngspice(folder, "lane", text)
     table = waveform.read_wrdata(folder / "lane.dat", probes)
-    return sent, table
+    return sent, table, rusage_figures(log)
+
+
+def clock_figures(table, vdd, start, stop):
+    time = table["time"]
+    level = vdd / 2
+    results = {}
+    check_running(time, table["v(xs.clk_d)"], level, RESET_RELEASE)
+    duty = [check_settled(name, time, table[f"v(xs.{name})"], level, start, stop)
+            for name in ("clk_d", "clk_db", "clk_e", "clk_eb")]
+    results["clk_duty_error_worst_pct"] = max(duty) * 100
+
+    edges = {name: crossings(time, table[f"v(xs.{name})"], level)
+             for name in ("clk_d", "clk_db", "clk_e", "clk_eb")}
+    to_e = edge_delays(edges["clk_d"], edges["clk_e"], start, stop)
+    to_db = edge_delays(edges["clk_d"], edges["clk_db"], start, stop)
+    results["clk_d_to_e_ps"] = float(np.mean(to_e)) * 1e12
+    results["clk_d_to_e_worst_ps"] = worst(to_e, PERIOD / 4) * 1e12
+    results["clk_d_to_db_ps"] = float(np.mean(to_db)) * 1e12
+    results["clk_d_to_db_worst_ps"] = worst(to_db, PERIOD / 2) * 1e12
+    return results, edges["clk_d"]
 
 
 def measure(sent, table, vdd):
     time = table["time"]
-    results = {}
+    start = SETTLE_BITS * UI
+    stop = time[-1]
+    results = {"bits_sent": len(sent)}
+
+    # CLOCKS AT THE SAMPLER PINS
+    clocks, clk_d = clock_figures(table, vdd, start, stop)
 
     # BITS
-    even = {f"q{k}": table[f"v(data0_{k})"] for k in range(4)}
-    odd = {f"q{k}": table[f"v(data1_{k})"] for k in range(4)}
-    streams = bitstream.recover_streams(time, even, odd, table["v(clk250)"], vdd / 2)
-    found = bitstream.align(streams, sent, 0.0, settle_bits=SETTLE_BITS)
-    results["bits_sent"] = BITS_SENT
+    data0 = {f"q{k}": table[f"v(data0_{k})"] for k in range(4)}
+    data1 = {f"q{k}": table[f"v(data1_{k})"] for k in range(4)}
+    stream = bitstream.recover_stream(time, data0, data1, table["v(clk250)"], vdd / 2)
+    found = bitstream.align(stream, sent, 0.0, settle_bits=SETTLE_BITS)
     results["bits_compared"] = found.bits_compared
     results["bit_errors"] = found.bit_errors
     results["demux_latency_ui"] = found.latency_ui
 
     # EYE AT THE DATA-SAMPLER INPUT
     vdiff = table["v(xs.sin_p)"] - table["v(xs.sin_n)"]
-    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=SETTLE_BITS)
+    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=SETTLE_BITS,
+                              min_bits=MIN_EYE_BITS)
     results["eye_height_mv"] = opening.height_mv
     results["eye_width_ui"] = opening.width_ui
+    results["eye_correlation"] = opening.correlation
+    results["eye_bits"] = opening.bits_used
 
-    # CLOCKS AT THE SAMPLER PINS
-    start = SETTLE_BITS * UI
-    clk_d = crossings(time, table["v(xs.clk_d)"], vdd / 2)
-    clk_e = crossings(time, table["v(xs.clk_e)"], vdd / 2)
-    clk_d = clk_d[clk_d > start]
-    following = clk_e[np.searchsorted(clk_e, clk_d) % clk_e.size]
-    delay = following - clk_d
-    delay = delay[delay > 0]
-    if delay.size < 10:
-        raise RuntimeError("too few clk_d and clk_e edges after settling")
-    results["clk_d_to_e_ps"] = float(np.mean(delay)) * 1e12
+    results.update(clocks)
     centre = eye_centre(opening)
+    clk_d = clk_d[clk_d > start]
     results["sample_offset_ui"] = float(np.mean([wrap(edge - centre, UI) for edge in clk_d])) / UI
 
     # ENERGY
-    stop = time[-1]
     joules = energy.energy_per_bit(time, table["i(vdd)"], vdd, start, stop)
     results["energy_pj_per_bit"] = joules * 1e12
     return results
@@ -342,8 +477,9 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         path_run = pool.submit(data_path_centre, folder, header, netlist, vdd)
         clock_run = pool.submit(clock_phases, folder, header, netlist, vdd)
-    centre, path_eye = path_run.result()
-    phases = clock_run.result()
+    centre, path_eye, path_cpu = path_run.result()
+    phases, clock_cpu = clock_run.result()
+    search_cpu = path_cpu + clock_cpu
     code, error = choose_code(phases, centre)
     with open(folder / "pi_search.csv", "w") as handle:
         handle.write("code,gray,clk_d_edge_mod_period_ps,offset_from_centre_ps\n")
@@ -351,14 +487,18 @@ def main():
             handle.write(f"{index},{gray(index)},{phases[index] * 1e12:.2f},"
                          f"{error[index] * 1e12:.2f}\n")
 
-    sent, table = lane(folder, header, netlist, vdd, code)
+    sent, table, usage = lane(folder, header, netlist, vdd, code)
     results = measure(sent, table, vdd)
+    results["cpu_s"] = usage["cpu_s"]
+    results["cpu_s_per_bit"] = usage["cpu_s"] / len(sent)
+    results["tran_points"] = usage["points"]
+    results["newton_per_point"] = usage["iterations"] / usage["points"]
     print(f"pi_code = {code}")
     print(f"pi_search_offset_ps = {error[code] * 1e12:.2f}")
     print(f"path_eye_height_mv = {path_eye.height_mv:.2f}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
     main()

@@ -3,8 +3,8 @@
 Each data demultiplexer presents a 4-bit word (q0 oldest, q3 newest) on every rising
 edge of clk250. The words are read in the middle of their 4 ns hold and interleaved
 into a serial stream of 8 bits per word. The demultiplexer fed by the 0 deg sampler
-should hold the even bits, but both interleavings are tried (even bit first or odd bit
-first), and the one that matches the sent bits is kept.
+(data0) holds the even bits and comes first, as in the logic's half-word. The other
+order is never tried, so a slice that delivers its bits swapped shows errors.
 
 Every received bit carries the time of the clk250 edge that presented its word. The
 latency of a bit is that time less the start of the same bit at the source, in UI, and
@@ -21,7 +21,6 @@ import numpy as np
 
 UI = 500e-12
 PRBS7_PERIOD = 127
-ORDERS = ("even first", "odd first")
 
 
 class AlignmentError(ValueError):
@@ -72,12 +71,12 @@ def _word_samples(time, demux, name, sample_times, threshold):
     return np.array(columns, dtype=np.uint8).T
 
 
-def recover_streams(time, demux_even, demux_odd, clk250, threshold):
-    """Both interleavings of the demultiplexer words, as (even first, odd first) Streams.
+def recover_stream(time, data0, data1, clk250, threshold):
+    """The serial Stream of the data demultiplexer words, data0 at even positions.
 
-    demux_even and demux_odd map "q0".."q3" to waveforms of the demultiplexers fed by
-    the 0 deg and the 180 deg data samplers. Words are read half a clk250 period after
-    each rising edge; an edge whose hold runs past the data is dropped.
+    data0 and data1 map "q0".."q3" to waveforms of the demultiplexers fed by the 0 deg
+    and the 180 deg data samplers. Words are read half a clk250 period after each
+    rising edge; an edge whose hold runs past the data is dropped.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
@@ -89,16 +88,10 @@ def recover_streams(time, demux_even, demux_odd, clk250, threshold):
     edges = edges[edges + period / 2 <= time[-1]]
     sample_times = edges + period / 2
 
-    even = _word_samples(time, demux_even, "even", sample_times, threshold)
-    odd = _word_samples(time, demux_odd, "odd", sample_times, threshold)
-    times = np.repeat(edges, 8)
-    streams = []
-    for order, first, second in ((ORDERS[0], even, odd), (ORDERS[1], odd, even)):
-        words = np.empty((len(edges), 8), dtype=np.uint8)
-        words[:, 0::2] = first
-        words[:, 1::2] = second
-        streams.append(Stream(words.reshape(-1), times.copy(), order))
-    return tuple(streams)
+    words = np.empty((len(edges), 8), dtype=np.uint8)
+    words[:, 0::2] = _word_samples(time, data0, "data0", sample_times, threshold)
+    words[:, 1::2] = _word_samples(time, data1, "data1", sample_times, threshold)
+    return Stream(words.reshape(-1), np.repeat(edges, 8), "data0 first")
 
 
 def serial_stream(bits, start, ui=UI):
@@ -151,20 +144,19 @@ def _best_offset(stream, sent, sent_start, ui, min_latency_ui, max_latency_ui, s
     return Alignment(compared, errors, latency, offset, stream.order, positions)
 
 
-def align(streams, sent, sent_start, ui=UI, min_latency_ui=8.0, max_latency_ui=None,
+def align(stream, sent, sent_start, ui=UI, min_latency_ui=8.0, max_latency_ui=None,
           settle_bits=64, max_error_ratio=0.1, min_compared=1, period=PRBS7_PERIOD):
-    """Best alignment of one or more candidate Streams with the sent bits.
+    """Best alignment of a received Stream with the sent bits.
 
     Every integer offset whose worst-bit latency lies in [min_latency_ui, max_latency_ui]
     is tried (default maximum: 126 UI above the minimum, one PRBS7 period). Sent bits
     before settle_bits are not compared, nor are sent bits still in flight at the end.
-    The lowest error ratio wins. On a tie the smaller latency wins within a Stream, and
-    the first Stream given wins between Streams.
+    The lowest error ratio wins, and on a tie the smaller latency.
     Raises AlignmentError on an empty or constant stream, a window wider than period,
     or a best error ratio above max_error_ratio.
     """
-    if isinstance(streams, Stream):
-        streams = (streams,)
+    if not isinstance(stream, Stream):
+        raise AlignmentError("align takes one Stream")
     sent = _check_bits(sent, "sent")
     if max_latency_ui is None:
         max_latency_ui = min_latency_ui + (period - 1 if period else 0)
@@ -175,14 +167,8 @@ def align(streams, sent, sent_start, ui=UI, min_latency_ui=8.0, max_latency_ui=N
     if settle_bits < 0 or min_compared < 1:
         raise AlignmentError("settle_bits must be >= 0 and min_compared >= 1")
 
-    best = None
-    for stream in streams:
-        found = _best_offset(stream, sent, sent_start, ui, min_latency_ui, max_latency_ui,
-                             settle_bits, min_compared)
-        if found is None:
-            continue
-        if best is None or found.bit_errors * best.bits_compared < best.bit_errors * found.bits_compared:
-            best = found
+    best = _best_offset(stream, sent, sent_start, ui, min_latency_ui, max_latency_ui,
+                        settle_bits, min_compared)
     if best is None:
         raise AlignmentError(f"no offset with latency {min_latency_ui}..{max_latency_ui} UI"
                              f" leaves {min_compared} bits to compare")

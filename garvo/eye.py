@@ -13,9 +13,12 @@ phases with a positive inner height, wrapping round the UI edge.
 
 Polarity is never searched. A one must be positive. An inverted waveform correlates
 negatively at its true latency, so the search settles on some other lag with a weak
-correlation, and the eye comes out closed (height below zero, width zero). The
-normalised correlation is returned so that such a case can be told from a closed eye
-that follows the bits.
+correlation. The measurement refuses a correlation below min_correlation, so an
+inverted or unrelated waveform raises EyeError rather than giving a closed eye.
+
+A waveform that stops early leaves few bits, and an eye over a handful of bits is
+optimistic (a jittered case gave 0.98 UI from 4 bits against 0.82 UI from 300). The
+measurement refuses fewer than min_bits bits after settling.
 """
 
 from dataclasses import dataclass
@@ -83,13 +86,16 @@ def _latency_lag(wave, sent, phases, settle_bits, max_lag):
 
 
 def measure_eye(time, vdiff, sent, sent_start, ui=UI, settle_bits=32, phases=64,
-                max_latency_ui=16.0, latency_ui=None):
+                max_latency_ui=16.0, latency_ui=None, min_bits=64, min_correlation=0.5):
     """Eye height (mV) and width (UI) of vdiff (V) against the sent bits.
 
     sent_start is the time of bit 0 at the source. latency_ui, if given, replaces the
-    correlation search (it is rounded to the phase grid).
+    correlation search (it is rounded to the phase grid). Fewer than min_bits bits
+    after settling, or a normalised correlation below min_correlation, raise EyeError.
     """
     time, vdiff, sent = _check_inputs(time, vdiff, sent, settle_bits, phases)
+    if min_bits < 1 or not 0 < min_correlation <= 1:
+        raise EyeError("min_bits must be at least 1 and min_correlation in (0, 1]")
     step = ui / phases
     if sent_start < time[0] or sent_start >= time[-1] - ui:
         raise EyeError(f"sent_start {sent_start:.4g} s lies outside the waveform")
@@ -104,8 +110,15 @@ def measure_eye(time, vdiff, sent, sent_start, ui=UI, settle_bits=32, phases=64,
             raise EyeError("latency_ui must not be negative")
         _, correlation = _latency_lag(wave[lag:], sent, phases, settle_bits, 0)
 
+    if correlation < min_correlation:
+        raise EyeError(f"correlation {correlation:.3f} with the sent bits is below "
+                       f"{min_correlation} (inverted or unrelated waveform)")
+
     bits = np.arange(settle_bits, len(sent))
     bits = bits[lag + (bits + 1) * phases <= len(wave)]
+    if len(bits) < min_bits:
+        raise EyeError(f"{len(bits)} bits inside the waveform after settling, "
+                       f"fewer than {min_bits}")
     ones = sent[bits] == 1
     if not ones.any() or ones.all():
         raise EyeError(f"{len(bits)} bits inside the waveform after settling, "

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from garvo.bits import (AlignmentError, align, recover_streams, rising_edges,
+from garvo.bits import (AlignmentError, align, recover_stream, rising_edges,
                         serial_stream)
 from garvo.prbs import prbs7
 
@@ -113,22 +113,38 @@ def test_rising_edges():
     assert np.allclose(edges, [0.123e-9, 4.123e-9, 8.123e-9], rtol=0, atol=1e-14)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_demux_read_back_and_interleaving(swap):
+def test_demux_read_back_and_interleaving():
     serial = delayed(40, count=440, seed=3)
     clock_start = 1e-9
     time, clock, even, odd = demux_waves(serial, word_start=8, clock_start=clock_start)
-    if swap:
-        even, odd = odd, even
-    streams = recover_streams(time, even, odd, clock, 0.6)
-    assert [stream.order for stream in streams] == ["even first", "odd first"]
-    assert np.array_equal(streams[1 if swap else 0].bits[:64], serial[8:72])
+    stream = recover_stream(time, even, odd, clock, 0.6)
+    assert stream.order == "data0 first"
+    assert np.array_equal(stream.bits[:64], serial[8:72])
 
     # word w is presented at clock_start + 4 ns * w and holds serial bits 8 + 8w ...
-    result = align(streams, SENT, clock_start - 8 * UI, min_latency_ui=1.0)
-    assert result.order == ("odd first" if swap else "even first")
+    result = align(stream, SENT, clock_start - 8 * UI, min_latency_ui=1.0)
     assert result.bit_errors == 0
     assert result.latency_ui == pytest.approx(40.0, abs=0.1)    # one 50 ps time step
+
+
+def test_swapped_demultiplexers_show_errors():
+    # data1 wired where data0 belongs: every pair of bits arrives swapped, which is an
+    # error wherever the two bits differ, and no other interleaving rescues it
+    serial = delayed(40, count=440, seed=3)
+    clock_start = 1e-9
+    time, clock, even, odd = demux_waves(serial, word_start=8, clock_start=clock_start)
+    stream = recover_stream(time, odd, even, clock, 0.6)
+    with pytest.raises(AlignmentError):
+        align(stream, SENT, clock_start - 8 * UI, min_latency_ui=1.0)
+    result = align(stream, SENT, clock_start - 8 * UI, min_latency_ui=1.0,
+                   max_error_ratio=1.0)
+    assert result.bit_errors > 0.25 * result.bits_compared
+
+
+def test_align_takes_one_stream():
+    stream = serial_stream(delayed(23), START)
+    with pytest.raises(AlignmentError):
+        align((stream, stream), SENT, START, min_latency_ui=1.0)
 
 
 def test_demux_missing_output_fails():
@@ -136,11 +152,11 @@ def test_demux_missing_output_fails():
     time, clock, even, odd = demux_waves(serial, 8, 1e-9)
     del odd["q2"]
     with pytest.raises(AlignmentError):
-        recover_streams(time, even, odd, clock, 0.6)
+        recover_stream(time, even, odd, clock, 0.6)
 
 
 def test_demux_without_clock_fails():
     serial = delayed(40, count=200)
     time, clock, even, odd = demux_waves(serial, 8, 1e-9)
     with pytest.raises(AlignmentError):
-        recover_streams(time, even, odd, np.zeros_like(clock), 0.6)
+        recover_stream(time, even, odd, np.zeros_like(clock), 0.6)

@@ -91,12 +91,63 @@ def test_known_delay_and_offset():
     assert given.width_ui == eye.width_ui
 
 
-def test_inverted_waveform_is_closed():
+def test_inverted_waveform_fails():
     time, wave = linear_edges(SENT, 0.2, 100e-12, delay=2 * UI)
-    eye = measure_eye(time, -wave, SENT, START, phases=PHASES)
-    assert eye.height_mv < 0
-    assert eye.width_ui == 0
-    assert eye.correlation < 0.3
+    assert measure_eye(time, wave, SENT, START, phases=PHASES).correlation > 0.9
+    with pytest.raises(EyeError, match="correlation"):
+        measure_eye(time, -wave, SENT, START, phases=PHASES)
+    with pytest.raises(EyeError, match="correlation"):
+        measure_eye(time, -wave, SENT, START, phases=PHASES, latency_ui=0.1 + 2)
+
+
+def test_unrelated_waveform_fails():
+    other = np.random.default_rng(11).integers(0, 2, len(SENT))
+    time, wave = linear_edges(other, 0.2, 100e-12)
+    with pytest.raises(EyeError, match="correlation"):
+        measure_eye(time, wave, SENT, START, phases=PHASES)
+
+
+def jittered(seed=7, spread=0.09):
+    """Edges moved in pairs by a seeded uniform jitter of +-spread UI."""
+    times, levels = pwl_points(SENT, -0.1, 0.1, START, UI, 50e-12)
+    jitter = np.random.default_rng(seed).uniform(-spread * UI, spread * UI,
+                                                 (len(times) - 2) // 2)
+    shift = np.zeros_like(times)
+    shift[1:-1] = np.repeat(jitter, 2)
+    time = np.arange(0, START + 382 * UI, UI / 200)
+    return time, np.interp(time, times + shift, levels)
+
+
+def test_short_waveform_fails():
+    # a run that stops after 36 bits leaves 4 bits past settling, and their eye is wider
+    # than that of the whole run
+    time, wave = jittered()
+    whole = measure_eye(time, wave, SENT, START, phases=PHASES)
+    assert whole.width_ui < 0.86
+    cut = time < START + 36 * UI
+    few = measure_eye(time[cut], wave[cut], SENT, START, phases=PHASES, min_bits=1)
+    assert few.bits_used == 4
+    assert few.width_ui > whole.width_ui + 0.1
+    with pytest.raises(EyeError, match="fewer than 64"):
+        measure_eye(time[cut], wave[cut], SENT, START, phases=PHASES)
+
+
+def test_minimum_bits_boundary():
+    time, wave = linear_edges(SENT, 0.2, 100e-12)
+    eye = measure_eye(time, wave, SENT, START, phases=PHASES, min_bits=200)
+    used = eye.bits_used
+    assert used == len(SENT) - 32
+    assert measure_eye(time, wave, SENT, START, phases=PHASES, min_bits=used).bits_used == used
+    with pytest.raises(EyeError):
+        measure_eye(time, wave, SENT, START, phases=PHASES, min_bits=used + 1)
+
+
+@pytest.mark.parametrize("min_bits, min_correlation", [(0, 0.5), (64, 0.0), (64, 1.5)])
+def test_bad_limits_fail(min_bits, min_correlation):
+    time, wave = linear_edges(SENT, 0.2, 100e-12)
+    with pytest.raises(EyeError):
+        measure_eye(time, wave, SENT, START, phases=PHASES, min_bits=min_bits,
+                    min_correlation=min_correlation)
 
 
 @pytest.mark.parametrize("first", [0.2, 0.1])
