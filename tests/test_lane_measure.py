@@ -91,3 +91,136 @@ def test_measure_fails_without_the_supply_current(tmp_path):
     path.write_text("time v(clk250)\n0 0\n1e-9 1.2\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_wrdata(path, ["v(clk250)", "i(vdd)"])
+
+
+# CLOCK CHECKS
+
+def square(start, period=1e-9, duty=0.5, stop=40e-9, step=5e-12, vdd=1.2, edge=40e-12):
+    """A clock that is low until start and then runs with the given duty and linear edges."""
+    times, levels = [0.0], [0.0]
+    for rise in np.arange(start, stop, period):
+        times += [rise, rise + edge, rise + duty * period, rise + duty * period + edge]
+        levels += [0.0, vdd, vdd, 0.0]
+    time = np.arange(0, stop, step)
+    return time, np.interp(time, times, levels)
+
+
+def test_clock_cycles_known_duty():
+    time, clock = square(2e-9, duty=0.4)
+    cycles = lane.clock_cycles(time, clock, 0.6)
+    assert cycles[0, 0] == pytest.approx(2.02e-9, abs=1e-13)
+    assert np.allclose(cycles[:, 1], 1e-9, atol=1e-13)
+    assert np.allclose(cycles[:, 2], 0.4, atol=1e-4)
+    later = lane.clock_cycles(time, clock, 0.6, start=10.5e-9)
+    assert later[0, 0] == pytest.approx(11.02e-9, abs=1e-13)
+
+
+def test_glitch_fails_the_settling_check():
+    time, clock = square(0.0)
+    clock[(time > 20.2e-9) & (time < 20.25e-9)] = 0.0
+    lane.check_settled("clk_d", time, clock, 0.6, 21e-9, 40e-9)
+    with pytest.raises(lane.ClockError, match="period"):
+        lane.check_settled("clk_d", time, clock, 0.6, 5e-9, 40e-9)
+
+
+def test_running_by_the_release():
+    time, clock = square(2e-9)
+    lane.check_running(time, clock, 0.6, 8e-9)
+    # a clock that starts late gives too few cycles
+    time, clock = square(12e-9)
+    with pytest.raises(lane.ClockError, match="fewer than"):
+        lane.check_running(time, clock, 0.6, 14e-9)
+
+
+@pytest.mark.parametrize("duty, good", [(0.515, True), (0.53, False), (0.47, False)])
+def test_running_needs_duty_within_two_percent(duty, good):
+    time, clock = square(2e-9, duty=duty)
+    if good:
+        lane.check_running(time, clock, 0.6, 10e-9)
+    else:
+        with pytest.raises(lane.ClockError, match="duty"):
+            lane.check_running(time, clock, 0.6, 10e-9)
+
+
+def settling(late_duty, settle_at, stop=40e-9):
+    """A clock at late_duty until settle_at and at 50% after."""
+    time, early = square(0.0, duty=late_duty, stop=stop)
+    _, good = square(0.0, stop=stop)
+    return time, np.where(time < settle_at, early, good)
+
+
+def test_settled_after_start_returns_worst_duty():
+    time, clock = settling(0.4, 10e-9)
+    error = lane.check_settled("clk_d", time, clock, 0.6, 10e-9, 40e-9)
+    assert error == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(lane.ClockError, match="not settled"):
+        lane.check_settled("clk_d", time, clock, 0.6, 5e-9, 40e-9)
+
+
+def test_settled_fails_on_a_stopped_clock():
+    time, clock = square(0.0, stop=40e-9)
+    clock[time > 25e-9] = 0.0
+    with pytest.raises(lane.ClockError, match="fewer than"):
+        lane.check_settled("clk_db", time, clock, 0.6, 5e-9, 40e-9)
+
+
+def test_edge_delays_known_and_swapped():
+    first = np.arange(40) * 1e-9
+    second = first + 0.25e-9
+    delays = lane.edge_delays(first, second, 2e-9, 38e-9)
+    assert np.allclose(delays, 0.25e-9)
+    # swapped, the other clock leads by a quarter, so the next edge is three quarters on
+    delays = lane.edge_delays(second, first, 2e-9, 38e-9)
+    assert np.allclose(delays, 0.75e-9)
+
+
+def test_edge_delays_missing_edge_fails():
+    first = np.arange(40) * 1e-9
+    second = np.delete(first + 0.5e-9, 20)
+    with pytest.raises(lane.ClockError, match="misses"):
+        lane.edge_delays(first, second, 2e-9, 38e-9)
+    with pytest.raises(lane.ClockError):
+        lane.edge_delays(first, second[:5], 2e-9, 38e-9)
+
+
+@pytest.mark.parametrize("values", [[490e-12, 500e-12, 512e-12], [512e-12, 500e-12, 490e-12]])
+def test_worst_in_both_orders(values):
+    assert lane.worst(values, 500e-12) == pytest.approx(512e-12)
+    assert lane.worst([-v for v in values], -500e-12) == pytest.approx(-512e-12)
+
+
+# RUSAGE
+
+RUSAGE_LOG = """Total iterations = 2131
+Transient iterations = 2128
+Transient timepoints = 1065
+Accepted timepoints = 1065
+Rejected timepoints = 3
+Total analysis time (seconds) = 12.5
+Transient load time = 10.25
+"""
+
+
+def test_rusage_figures():
+    figures = lane.rusage_figures(RUSAGE_LOG)
+    assert figures == {"cpu_s": 12.5, "points": 1065, "rejected": 3, "iterations": 2128,
+                       "load_s": 10.25}
+
+
+@pytest.mark.parametrize("text", ["", RUSAGE_LOG.replace("Total analysis", "Total elapsed"),
+                                  RUSAGE_LOG.replace("= 12.5", "= 0")])
+def test_rusage_missing_or_empty_fails(text):
+    with pytest.raises(RuntimeError):
+        lane.rusage_figures(text)
+
+
+def test_trim_pins_offset_binary():
+    pins = lane.trim_pins((32, 31, 0, 63)).splitlines()
+    assert len(pins) == 24
+    assert pins[0] == "vtd05 trim_d0_5 0 {vdd}"
+    assert all(line.endswith(" 0") for line in pins[1:6])
+    assert all(line.endswith(" {vdd}") == (index > 0) for index, line in enumerate(pins[6:12]))
+    assert all(line.endswith(" 0") for line in pins[12:18])
+    assert all(line.endswith(" {vdd}") for line in pins[18:24])
+    with pytest.raises(ValueError):
+        lane.trim_pins((64, 32, 32, 32))
