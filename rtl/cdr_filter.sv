@@ -30,27 +30,37 @@ module cdr_filter (
   // VOTES
   logic [16:0] data_bits;
   logic [15:0] edge_bits;
+  logic [15:0] transition;
+  logic [15:0] crossed;
+  logic [15:0] early;
+  logic [15:0] late;
   logic [4:0]  early_count;
   logic [4:0]  late_count;
   logic        vote_up;
   logic        vote_down;
 
-  assign data_bits = {word_data, last_data};
-  assign edge_bits = {word_edge, last_edge};
+  assign data_bits  = {word_data, last_data};
+  assign edge_bits  = {word_edge, last_edge};
+  assign transition = data_bits[15:0] ^ data_bits[16:1];
+  assign crossed    = edge_bits ^ data_bits[15:0];   // data had crossed by the edge sample
+  assign early      = transition & ~crossed;
+  assign late       = transition & crossed;
 
-  always_comb begin
-    early_count = '0;
-    late_count  = '0;
-    for (int j = 0; j < 16; j++) begin
-      if (data_bits[j] != data_bits[j + 1]) begin
-        if (edge_bits[j] == data_bits[j]) early_count = early_count + 5'd1;
-        else late_count = late_count + 5'd1;
-      end
-    end
-  end
+  // Balanced adder trees, to keep the path from the word register short
+  function automatic logic [4:0] count_ones(input logic [15:0] bits);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
 
-  assign vote_up   = early_count > late_count;
-  assign vote_down = late_count > early_count;
+  assign early_count = count_ones(early);
+  assign late_count  = count_ones(late);
+  assign vote_up     = early_count > late_count;
+  assign vote_down   = late_count > early_count;
 
   // GAIN COPIES
   logic [9:0] kp_held;
