@@ -49,6 +49,7 @@ module reset_tb;
   logic [OutputBits-1:0] unknown_seen = '0;
   logic                  checking = 1'b0;
   int                    samples = 0;
+  int                    unknown_count = 0;
 
   assign outputs = {rdata, word, code, trim_d0, trim_d1, trim_e0, trim_e1, cal};
 
@@ -125,7 +126,8 @@ module reset_tb;
 
     checking = 1'b0;
     $display("samples = %0d", samples);
-    $display("unknown_outputs = %0d", $countones(unknown_seen));
+    for (int i = 0; i < OutputBits; i++) unknown_count += int'(unknown_seen[i]);
+    $display("unknown_outputs = %0d", unknown_count);
     $finish;
   end
 
