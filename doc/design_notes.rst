@@ -149,3 +149,22 @@ Lane and benches
   ngspice at 8 ps a point while each Newton iteration costs about 24 ms for the 1,700 PSP
   devices. With a 25 ps maximum the truncation error sets the step near 18 ps, which
   halves the time.
+
+Logic
+-----
+
+- The interpolators load the code on the rising edge of clk125 (``pi_dff`` passes the
+  master while ck_code is high). A filter clocked on the same rising edge as the word
+  register would have put a whole word clock between the code pins and the interpolator,
+  about 3.6 word clocks from the oldest sample of a word to the new phase. The filter, the
+  accumulator and the code register are now clocked on the falling edge, which leaves half
+  a period from the word register to the filter and a whole period for the adders.
+- The first vote counter incremented two counts once for each of the 16 bit pairs. Yosys
+  (``synth``, no timing target) built it as a chain of 16 adders, and the longest path
+  from the word register ran through it. Balanced adder trees brought the vote path to
+  26 cells in the same run. The longest path left in ``cdr_filter`` (68 cells, from KI
+  through the integral and phase adders to the accumulator) is a whole-period path.
+- Icarus 13 refused a packed two-dimensional array indexed by a loop variable on the left
+  of an assignment, and warned about part-selects inside ``always_comb``. The calibration
+  is now one generate block for each sampler, and the part-selects are continuous
+  assignments.
