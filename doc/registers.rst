@@ -178,7 +178,7 @@ The votes are counted from the word register, and the filter, the accumulator an
 code register are clocked on the falling edge of clk125. The code that answers a word's
 votes is therefore at the ``code`` pins exactly half a word clock after the rising edge
 that registers that word. Counted from the oldest edge sample in a word to the new code
-at the pins, the loop takes 2 word clocks. The demultiplexers present that sample about
+at the pins, the loop takes 2 word clocks. That sample is taken about
 1.5 word clocks before the word is registered (8 UI of collection, their retime, and the
 half word clock for which the older half-word waits in the 2:1), using the 13.1 to 13.7 UI
 pad-to-demultiplexer latency of the schematic lane runs. The interpolators load the code
