@@ -1,0 +1,49 @@
+import math
+
+import numpy as np
+
+CODES = 64
+
+
+def load(path):
+    """CornerParams from a JSON file, checked for what the model uses."""
+    from model.params import CornerParams
+
+    params = CornerParams.from_json(path)
+    check(params)
+    return params
+
+
+def check(params):
+    """Raise ValueError on a field the model cannot use."""
+    def finite(name, minimum=1):
+        values = np.asarray(getattr(params, name), dtype=float)
+        if values.ndim != 1 or values.size < minimum or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name}: needs at least {minimum} finite values")
+        return values
+
+    step = finite("amp_step", 16)
+    if not (math.isfinite(params.dt_step) and params.dt_step > 0):
+        raise ValueError("dt_step must be positive")
+    if step[-1] <= 0:
+        raise ValueError("amp_step does not settle to a positive gain")
+
+    curve_in = finite("amp_curve_in_v", 3)
+    curve_out = finite("amp_curve_out_v", 3)
+    if curve_in.size != curve_out.size or not curve_in.min() < 0 < curve_in.max():
+        raise ValueError("amplifier curve must span zero input with equal lengths")
+    order = np.argsort(curve_in)
+    if np.any(np.diff(curve_out[order]) < 0) or np.any(np.diff(curve_in[order]) <= 0):
+        raise ValueError("amplifier curve must rise with its input")
+
+    finite("pi_phase_ps", CODES)
+    finite("pi_edge_offset_ps", CODES)
+    if len(params.pi_phase_ps) != CODES or len(params.pi_edge_offset_ps) != CODES:
+        raise ValueError(f"interpolator tables need {CODES} codes")
+    finite("trim_thr_mv", 4)
+    if len(params.trim_thr_mv) != 4:
+        raise ValueError("trim_thr_mv holds the thresholds at codes 0, 31, 32 and 63")
+    for name in ("clk_d_to_db_ps", "noise_mv_rms", "rj_ps_rms"):
+        value = getattr(params, name)
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be finite and not negative")

@@ -1,0 +1,223 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import log_ndtr, logsumexp
+
+from garvo.prbs import prbs7
+from model import channel
+
+UI = channel.UI
+DT = channel.DT
+TARGET_BER = 1e-12
+LOG10_FLOOR = -300.0        # printed in place of a rate below double precision
+LN10 = np.log(10.0)
+
+
+# AMPLIFIER
+def curve_slope(curve_in, curve_out):
+    """Small-signal gain of the static curve at zero input (V/V)."""
+    return float(np.interp(0.0, curve_in, np.gradient(curve_out, curve_in)))
+
+
+def sampler_pulse(channel_pulse, amp_step, dt_step, gain, dt=DT):
+    """Pad-referred linear pulse, before the static curve.
+
+    The channel's matched-load pulse is doubled to the Thevenin voltage that drives the
+    amplifier's step response (whose own 50 ohm source stands for the line), and the
+    result is divided by the static curve's small-signal gain, so that the curve maps it
+    to the sampler input.
+    """
+    count = len(channel_pulse)
+    times = np.arange(count) * dt
+    step = np.interp(times, np.arange(len(amp_step)) * dt_step, amp_step)
+    impulse = np.diff(step, prepend=0.0)
+    return fftconvolve(2 * np.asarray(channel_pulse), impulse)[:count] / gain
+
+
+def path_from_params(params):
+    """(pad-referred pulse, curve_in, curve_out) of a corner."""
+    curve_in = np.asarray(params.amp_curve_in_v, dtype=float)
+    curve_out = np.asarray(params.amp_curve_out_v, dtype=float)
+    order = np.argsort(curve_in)
+    curve_in, curve_out = curve_in[order], curve_out[order]
+    _, matched = channel.fit_pulse()
+    pulse = sampler_pulse(matched, np.asarray(params.amp_step, dtype=float), params.dt_step,
+                          curve_slope(curve_in, curve_out))
+    return pulse, curve_in, curve_out
+
+
+# STATISTICAL EYE
+@dataclass
+class EyeFigures:
+    height_mv: float            # at TARGET_BER, best phase
+    width_ui: float             # at TARGET_BER, zero threshold
+    inner_height_mv: float      # no noise or jitter
+    inner_width_ui: float
+    centre_ui: float            # middle of the width at zero threshold
+
+
+class StatisticalEye:
+    """PRBS7 through a linear pulse and a static curve, with noise and random jitter.
+
+    The pulse is the response to one +1 symbol (half the swing) for one UI, on a grid of
+    dt from the far end's bit start. Phase 0 lies half a UI before the centre of the
+    pulse's strongest UI (at sample `origin`), so a sampler at origin * dt + (k + phase) UI
+    decides bit k.
+    """
+
+    def __init__(self, pulse, dt=DT, curve_in=None, curve_out=None, noise_v=0.0, rj_s=0.0,
+                 ui=UI, pattern=None):
+        self.pulse = np.asarray(pulse, dtype=float)
+        self.dt = dt
+        self.ui = ui
+        self.per_ui = int(round(ui / dt))
+        self.curve = None if curve_in is None else (np.asarray(curve_in), np.asarray(curve_out))
+        self.noise_v = float(noise_v)
+        self.rj_s = float(rj_s)
+        if self.noise_v < 0 or self.rj_s < 0 or not np.all(np.isfinite(self.pulse)):
+            raise ValueError("noise, jitter and pulse must be finite and not negative")
+        self.origin = max(main_centre(self.pulse, self.per_ui) - self.per_ui // 2, 0)
+        self.pattern = prbs7(127) if pattern is None else np.asarray(pattern)
+
+        # phases reach past the UI by the jitter's tails
+        self.margin = int(np.ceil(7 * self.rj_s / dt)) + 1
+        phases = np.arange(-self.margin, self.per_ui + self.margin)
+        self.levels = self.curve_of(self.linear_levels(phases))
+        self.ones = self.pattern == 1
+
+    # LEVELS
+    def cursors(self, phases):
+        """cursor[j, p]: pulse value j UI after the main cursor at phase p."""
+        before = -(-(self.origin + self.per_ui) // self.per_ui)
+        offsets = np.arange(-before, (len(self.pulse) - self.origin) // self.per_ui + 2)
+        index = self.origin + offsets[:, None] * self.per_ui + np.asarray(phases)[None, :]
+        inside = (index >= 0) & (index < len(self.pulse))
+        return np.where(inside, self.pulse[np.clip(index, 0, len(self.pulse) - 1)], 0.0), offsets
+
+    def linear_levels(self, phases):
+        """level[k, p] for each bit of the periodic pattern, before the curve."""
+        cursor, offsets = self.cursors(phases)
+        symbols = 2.0 * self.pattern - 1.0
+        period = len(symbols)
+        history = symbols[(np.arange(period)[:, None] - offsets[None, :]) % period]
+        return history @ cursor
+
+    def curve_of(self, linear):
+        if self.curve is None:
+            return linear
+        return np.interp(linear, *self.curve)
+
+    # ERROR RATE
+    def _log_ber_no_jitter(self, levels, threshold):
+        """Natural log of the error rate at each column of levels, voltage noise only."""
+        margin = np.where(self.ones[:, None], levels - threshold, threshold - levels)
+        if self.noise_v > 0:
+            per_bit = log_ndtr(-margin / self.noise_v)
+        else:
+            per_bit = np.where(margin > 0, -np.inf, 0.0)
+        return logsumexp(per_bit, axis=0) - np.log(len(self.pattern))
+
+    def _jitter_kernel(self):
+        steps = np.arange(-self.margin, self.margin + 1)
+        if self.rj_s == 0:
+            return steps, np.where(steps == 0, 0.0, -np.inf)
+        weight = -0.5 * (steps * self.dt / self.rj_s) ** 2
+        return steps, weight - logsumexp(weight)
+
+    def log_ber_grid(self, threshold=0.0):
+        """Natural log of the error rate at phases 0 .. per_ui - 1 (grid of dt)."""
+        rate = self._log_ber_no_jitter(self.levels, threshold)
+        steps, weight = self._jitter_kernel()
+        index = self.margin + np.arange(self.per_ui)[:, None] + steps[None, :]
+        return logsumexp(rate[index] + weight[None, :], axis=1)
+
+    def log10_ber(self, phase_ui, threshold=0.0):
+        grid = self.log_ber_grid(threshold) / LN10
+        position = (np.asarray(phase_ui, dtype=float) % 1.0) * self.per_ui
+        return np.interp(position, np.arange(self.per_ui + 1), np.append(grid, grid[0]))
+
+    # EYE FIGURES
+    def inner(self):
+        body = self.levels[:, self.margin:self.margin + self.per_ui]
+        return body[self.ones].min(axis=0) - body[~self.ones].max(axis=0)
+
+    def height_at(self, phase_index, target=TARGET_BER):
+        """Span of thresholds with an error rate at most target, at one grid phase."""
+        column = self.levels[:, phase_index:phase_index + 2 * self.margin + 1]
+        _, weight = self._jitter_kernel()
+        log_target = np.log(target)
+
+        def rate(threshold):
+            return logsumexp(self._log_ber_no_jitter(column, threshold) + weight)
+
+        middle = 0.5 * (column[self.ones].min() + column[~self.ones].max())
+        if rate(middle) > log_target:
+            return 0.0
+        edges = []
+        for far in (column.max() + 10 * self.noise_v, column.min() - 10 * self.noise_v):
+            near = middle
+            for _ in range(40):
+                trial = 0.5 * (near + far)
+                near, far = (trial, far) if rate(trial) <= log_target else (near, trial)
+            edges.append(near)
+        return edges[0] - edges[1]
+
+    def figures(self, target=TARGET_BER, phase_step=5):
+        inner = self.inner()
+        inner_width = longest_run(inner > 0) / self.per_ui
+        log_rate = self.log_ber_grid(0.0)
+        length, start = run_start(log_rate <= np.log(target))
+        if length == 0:
+            centre = int(np.argmin(log_rate))
+        else:
+            centre = (start + length // 2) % self.per_ui
+        around = np.arange(centre - 10 * phase_step, centre + 10 * phase_step + 1, phase_step)
+        candidates = set((around % self.per_ui).tolist()) | {int(np.argmax(inner))}
+        heights = [self.height_at(p, target) for p in sorted(candidates)]
+        return EyeFigures(height_mv=max(heights) * 1e3, width_ui=length / self.per_ui,
+                          inner_height_mv=float(inner.max()) * 1e3, inner_width_ui=inner_width,
+                          centre_ui=centre / self.per_ui)
+
+
+def main_centre(pulse, per_ui):
+    """Centre of the one-UI window that holds the most of the pulse."""
+    window = np.convolve(np.abs(pulse), np.ones(per_ui), mode="same")
+    return int(np.argmax(window))
+
+
+def longest_run(flags):
+    """Length of the longest run of True, wrapping round the end."""
+    return run_start(flags)[0]
+
+
+def run_start(flags):
+    """(length, first index) of the longest run of True, wrapping round the end."""
+    flags = np.asarray(flags, dtype=bool)
+    if flags.all():
+        return len(flags), 0
+    best, start, run = 0, 0, 0
+    for index, flag in enumerate(np.concatenate([flags, flags])):
+        run = run + 1 if flag else 0
+        if run > best:
+            best, start = run, index - run + 1
+    best = min(best, len(flags))
+    return best, start % len(flags)
+
+
+# INNER EYE OF A FINITE RUN
+def run_inner_eye(pulse, bits, settle_bits, curve_in=None, curve_out=None, dt=DT, ui=UI):
+    """Noise-free inner eye (mV, UI) of a bit run, the lane's measure on the model.
+
+    Before bit 0 the far end rests at zero, and after the last bit it holds that bit.
+    """
+    bits = np.asarray(bits)
+    eye = StatisticalEye(pulse, dt, curve_in, curve_out, ui=ui, pattern=bits)
+    cursor, offsets = eye.cursors(np.arange(eye.per_ui))
+    symbols = 2.0 * bits - 1.0
+    index = np.arange(settle_bits, len(bits))[:, None] - offsets[None, :]
+    history = np.where(index < 0, 0.0, symbols[np.clip(index, 0, len(bits) - 1)])
+    levels = eye.curve_of(history @ cursor)
+    ones = bits[settle_bits:] == 1
+    inner = levels[ones].min(axis=0) - levels[~ones].max(axis=0)
+    return float(inner.max()) * 1e3, longest_run(inner > 0) / eye.per_ui

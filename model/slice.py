@@ -1,0 +1,134 @@
+import numpy as np
+
+from model import eye
+from model.corner import check
+
+UI = eye.UI
+CLOCK_PERIOD = 1e-9
+I_CROSSING = 50e-12         # bench I clock's first rising crossing, as in the lane's decks
+TRIM_CODES = (0, 31, 32, 63)
+SAMPLERS = ("d0", "d1", "e0", "e1")
+
+
+def gray_to_binary(gray):
+    value = gray
+    shift = gray >> 1
+    while shift:
+        value ^= shift
+        shift >>= 1
+    return value
+
+
+def trim_threshold_mv(params, code):
+    return float(np.interp(code, TRIM_CODES, params.trim_thr_mv))
+
+
+class Slice:
+    def __init__(self, params, seed, offsets_mv=(0, 0, 0, 0), ppm=0.0, sj_uipp=0.0, sj_hz=1e6,
+                 start_phase_ui=0.0, path=None):
+        check(params)
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.offsets_mv = dict(zip(SAMPLERS, (float(v) for v in offsets_mv)))
+        self.ppm = ppm
+        self.sj_uipp = sj_uipp
+        self.sj_hz = sj_hz
+        self.delay_ui = start_phase_ui
+        self.flips = 0
+
+        # PATH
+        self.pulse, self.curve_in, self.curve_out = path or eye.path_from_params(params)
+        self.per_ui = int(round(UI / eye.DT))
+        self.taps = np.arange(len(self.pulse) // self.per_ui + 1)[None, :]
+        self.tap_index = self.taps * self.per_ui
+        self.padded = np.concatenate([self.pulse, np.zeros(2 * self.per_ui)])
+        self.symbols = 2.0 * eye.prbs7(127) - 1.0
+        self.origin_ui = eye.StatisticalEye(self.pulse).origin / self.per_ui
+
+        # CLOCKS
+        self.phase_ps = np.asarray(params.pi_phase_ps, dtype=float)
+        self.edge_ps = np.asarray(params.pi_edge_offset_ps, dtype=float)
+        self.noise_v = params.noise_mv_rms * 1e-3
+        self.rj_s = params.rj_ps_rms * 1e-12
+        # clk_d, clk_e, clk_db, clk_eb of the four bench periods, against clk_d of the first
+        spacing = params.clk_d_to_db_ps * 1e-12
+        period = np.arange(4)[None, :, None] * CLOCK_PERIOD
+        edge = self.edge_ps[:, None, None] * 1e-12
+        self.offsets = (period + np.concatenate(
+            [0 * edge, edge, 0 * edge + spacing, edge + spacing], axis=2)).reshape(64, 16)
+        self.thresholds = {}
+
+        self.half_words = 0
+        self.code = None
+        self.clock_ps = 0.0         # clk_d phase, unwrapped across the code's wrap
+
+    # FAR END
+    def phase_step(self, ui):
+        self.delay_ui += ui
+
+    def flip_next(self, count):
+        self.flips += int(count)
+
+    def far_end_ui(self, time):
+        """Far-end bit position at the receiver: bit k starts where it equals k."""
+        jitter = 0.5 * self.sj_uipp * np.sin(2 * np.pi * self.sj_hz * time)
+        return time * (1 + self.ppm * 1e-6) / UI - self.delay_ui - jitter
+
+    def received(self, time):
+        """Sampler-input voltage at each time, no noise (pulse taken at the nearest ps)."""
+        position = self.far_end_ui(time)
+        bit = np.floor(position).astype(int)
+        index = np.rint((position - bit) * self.per_ui).astype(int)[:, None] + self.tap_index
+        symbols = self.symbols[(bit[:, None] - self.taps) % len(self.symbols)]
+        return np.interp(np.einsum("ij,ij->i", self.padded[index], symbols),
+                         self.curve_in, self.curve_out)
+
+    # CLOCKS
+    def select(self, code_gray):
+        code = gray_to_binary(int(code_gray)) % 64
+        if self.code is None:
+            self.clock_ps = self.phase_ps[code]
+        else:
+            step = self.phase_ps[code] - self.phase_ps[self.code]
+            self.clock_ps += (step + 500.0) % 1000.0 - 500.0
+        self.code = code
+
+    def sample_times(self):
+        """clk_d, clk_e, clk_db, clk_eb edges of each bench period of this clk250 period."""
+        start = I_CROSSING + 4 * self.half_words * CLOCK_PERIOD + self.clock_ps * 1e-12
+        return start + self.offsets[self.code]
+
+    def limits(self, trims):
+        key = tuple(trims[name] for name in SAMPLERS) if isinstance(trims, dict) else tuple(trims)
+        if key not in self.thresholds:
+            level = {name: self.offsets_mv[name] + trim_threshold_mv(self.params, code)
+                     for name, code in zip(SAMPLERS, key)}
+            self.thresholds[key] = np.array([level[name] for name in ("d0", "e0", "d1", "e1")] * 4) * 1e-3
+        return self.thresholds[key]
+
+    @property
+    def data_phases_ui(self):
+        """Eye phase of each data sample of the last half-word, without random jitter."""
+        data_times = self.last_times.reshape(4, 4)[:, [0, 2]].ravel()
+        return (self.far_end_ui(data_times) - self.origin_ui) % 1.0
+
+    # ONE CLK250 PERIOD
+    def half_word(self, code_gray, trims, cal=False):
+        self.select(code_gray)
+        limit = self.limits(trims)
+        times = self.last_times = self.sample_times()
+        jittered = times + self.rng.normal(0.0, self.rj_s, 16) if self.rj_s > 0 else times
+        signal = np.zeros(16) if cal else self.received(jittered)
+        noise = self.rng.normal(0.0, self.noise_v, 16) if self.noise_v > 0 else 0.0
+        decision = (signal + noise > limit).astype(int)
+        self.half_words += 1
+
+        decision = decision.reshape(4, 4)
+        data = decision[:, [0, 2]].ravel().tolist()
+        edges = decision[:, [1, 3]].ravel().tolist()
+        for index in range(8):
+            if self.flips == 0:
+                break
+            data[index] ^= 1
+            self.flips -= 1
+        return data, edges

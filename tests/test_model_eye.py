@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from garvo.prbs import prbs7
+from model import eye
+
+UI = eye.UI
+PER_UI = 500
+
+
+def cursors(*values):
+    """Pulse of flat cursors, one UI each, the first at UI 1."""
+    pulse = np.zeros((len(values) + 3) * PER_UI)
+    for index, value in enumerate(values):
+        pulse[(index + 1) * PER_UI:(index + 2) * PER_UI] = value
+    return pulse
+
+
+def test_one_cursor_with_noise():
+    model = eye.StatisticalEye(cursors(0.020), noise_v=0.004)
+    assert model.log10_ber(0.5) == pytest.approx(np.log10(norm.sf(5.0)), abs=0.01)
+    # a threshold of +4 mV costs the ones more than it saves the zeros
+    expected = 0.5 * (norm.sf(4.0) + norm.sf(6.0))
+    assert model.log10_ber(0.5, 0.004) == pytest.approx(np.log10(expected), abs=0.01)
+    assert model.log10_ber(0.5, -0.004) == pytest.approx(np.log10(expected), abs=0.01)
+
+
+def test_one_cursor_height_at_target():
+    model = eye.StatisticalEye(cursors(0.020), noise_v=0.001)
+    # the nearer level sets each edge of the span: 0.5 Q((h0 - t) / sigma) = 1e-12
+    expected = 2 * (0.020 - 0.001 * norm.isf(2e-12))
+    assert model.origin == PER_UI
+    assert model.height_at(PER_UI // 2) == pytest.approx(expected, abs=2e-5)
+
+
+def test_two_cursor_eye_both_signs():
+    for post in (0.005, -0.005):
+        figures = eye.StatisticalEye(cursors(0.020, post)).figures()
+        assert figures.inner_height_mv == pytest.approx(2 * (20 - 5), abs=1e-6)
+    figures = eye.StatisticalEye(cursors(0.005, 0.020)).figures()
+    assert figures.inner_height_mv == pytest.approx(2 * (20 - 5), abs=1e-6)
+
+
+def test_jitter_only_edge():
+    # PRBS7 changes at 64 of its 127 boundaries. On the 1 ps grid a bit starts at its
+    # first sample, so each boundary lies half a sample before it.
+    sigma = 10e-12
+    model = eye.StatisticalEye(cursors(0.020), rj_s=sigma)
+    for offset in (30e-12, 40e-12):
+        early = model.log10_ber(offset / UI)
+        late = model.log10_ber(1 - offset / UI)
+        assert early == pytest.approx(np.log10(64 / 127 * norm.sf((offset + 0.5e-12) / sigma)),
+                                      abs=0.01)
+        assert late == pytest.approx(np.log10(64 / 127 * norm.sf((offset - 0.5e-12) / sigma)),
+                                     abs=0.01)
+    assert model.log10_ber(0.5) < -50
+
+
+def test_tanh_stage_after_the_pulse():
+    curve_in = np.linspace(-0.1, 0.1, 2001)
+    curve_out = 0.3 * np.tanh(curve_in / 0.03)
+    model = eye.StatisticalEye(cursors(0.020), curve_in=curve_in, curve_out=curve_out,
+                               noise_v=0.05)
+    level = 0.3 * np.tanh(0.020 / 0.03)
+    assert model.log10_ber(0.5) == pytest.approx(np.log10(norm.sf(level / 0.05)), abs=0.01)
+
+
+def test_run_inner_eye_follows_the_bits():
+    bits = prbs7(381)
+    height, width = eye.run_inner_eye(cursors(0.020, 0.005), bits, 64)
+    assert height == pytest.approx(30.0, abs=1e-6)
+    assert width == pytest.approx(1.0)
+
+
+def test_sampler_pulse_gain_and_delay():
+    dt = 1e-12
+    matched = cursors(0.025)
+    step = np.where(np.arange(400) >= 100, 4.0, 0.0)     # 4 V/V of EMF, 100 ps late
+    pulse = eye.sampler_pulse(matched, step, dt, 8.0, dt)
+    # Thevenin doubling times 4 over the curve's gain of 8: the pad sees the matched level
+    assert pulse.max() == pytest.approx(0.025)
+    assert pulse[PER_UI + 99] == pytest.approx(0.0, abs=1e-9)
+    assert pulse[PER_UI + 100] == pytest.approx(0.025)
+
+
+def test_longest_run_wraps():
+    assert eye.longest_run([True, False, True, True]) == 3
+    assert eye.longest_run([False, False]) == 0

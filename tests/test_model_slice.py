@@ -1,0 +1,124 @@
+import types
+
+import numpy as np
+import pytest
+from scipy.signal import lti, step
+
+from model import cdr, eye
+from model.slice import Slice, gray_to_binary
+
+CENTRE = [32] * 4
+
+
+def corner(noise_mv=1.0, rj_ps=1.0):
+    """Parameters of a made-up slice: three poles at 3.5 GHz, gain 8.6, a tanh limit."""
+    dt = 1e-12
+    pole = 2 * np.pi * 3.5e9
+    _, response = step(lti([pole ** 3], [1, 3 * pole, 3 * pole ** 2, pole ** 3]),
+                       T=np.arange(3000) * dt)
+    gain = 8.6
+    curve_in = np.linspace(-0.2, 0.2, 401)
+    return types.SimpleNamespace(
+        corner="tt", vdd=1.2, temp=27.0,
+        amp_step=list(response * gain / 2), dt_step=dt, amp_delay_s=100e-12,
+        amp_curve_in_v=list(curve_in), amp_curve_out_v=list(0.3 * np.tanh(curve_in * gain / 0.3)),
+        pi_phase_ps=list((np.arange(64) * 1000 / 64 + 120.0) % 1000),
+        pi_edge_offset_ps=[250.0] * 64, pi_inl_deg=0.0, clk_d_to_db_ps=500.0,
+        trim_thr_mv=[-61.0, -1.0, 1.0, 61.0], sampler_sigma_mv=9.0,
+        noise_mv_rms=noise_mv, rj_ps_rms=rj_ps, sources={})
+
+
+@pytest.fixture(scope="module")
+def params():
+    return corner()
+
+
+@pytest.fixture(scope="module")
+def path(params):
+    return eye.path_from_params(params)
+
+
+@pytest.fixture(scope="module")
+def centre(path):
+    return eye.StatisticalEye(path[0], curve_in=path[1], curve_out=path[2]).figures().centre_ui
+
+
+def code_at(params, path, phase_ui):
+    """Binary code whose data samples sit nearest an eye phase."""
+    errors = []
+    for code in range(64):
+        model = Slice(params, 1, path=path)
+        model.half_word(code ^ (code >> 1), CENTRE)
+        errors.append(abs(cdr.phase_error(model.data_phases_ui[0], phase_ui)))
+    return int(np.argmin(errors))
+
+
+def collect(model, code, count, trims=CENTRE):
+    data, edges = [], []
+    for _ in range(count):
+        bits = model.half_word(code ^ (code >> 1), trims)
+        data.append(bits[0])
+        edges.append(bits[1])
+    return data, edges
+
+
+def test_gray_decode():
+    assert [gray_to_binary(code ^ (code >> 1)) for code in range(64)] == list(range(64))
+
+
+def test_cal_sees_zero_input(params, path):
+    model = Slice(params, 1, offsets_mv=(70, 0, 0, 0), path=path)
+    data, edges = model.half_word(0, [0, 0, 0, 0], cal=True)
+    # d0 at +70 - 61 mV stays low, every other threshold lies below zero
+    assert data == [0, 1] * 4
+    assert edges == [1] * 8
+    data, edges = model.half_word(0, [63, 63, 63, 63], cal=True)
+    assert data == [0] * 8 and edges == [0] * 8
+
+
+def test_data_follow_prbs7_at_the_centre(params, path, centre):
+    model = Slice(params, 5, path=path)
+    data, _ = collect(model, code_at(params, path, centre), 40)
+    bits = np.ravel(data)
+    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+    assert 0.3 < bits.mean() < 0.7
+
+
+def test_votes_point_back_to_the_centre(params, path, centre):
+    for shift, sign in ((-0.25, 1), (0.25, -1)):
+        model = Slice(params, 7, path=path)
+        data, edges = collect(model, code_at(params, path, centre + shift), 40)
+        found = []
+        for index in range(len(data) - 1):
+            found += cdr.votes(data[index], edges[index], data[index + 1][0])
+        found = np.array(found)
+        assert np.all(sign * found >= 0) and np.sum(found != 0) > 100
+
+
+def test_flip_next_inverts_data_only(params, path):
+    plain = Slice(params, 3, path=path)
+    flipped = Slice(params, 3, path=path)
+    flipped.flip_next(3)
+    first = plain.half_word(5, CENTRE)
+    second = flipped.half_word(5, CENTRE)
+    assert [a ^ b for a, b in zip(first[0], second[0])] == [1, 1, 1, 0, 0, 0, 0, 0]
+    assert first[1] == second[1]
+
+
+def test_phase_step_moves_the_far_end_later(params, path):
+    model = Slice(params, 1, path=path)
+    model.half_word(9, CENTRE)
+    before = model.data_phases_ui.copy()
+    model.phase_step(0.25)
+    model.half_word(9, CENTRE)
+    # one half-word later the same samplers see the far end 0.25 UI earlier in its bit
+    assert np.allclose(cdr.phase_error(model.data_phases_ui - before, -0.25), 0, atol=1e-9)
+
+
+def test_code_wrap_keeps_the_clock_continuous(params, path):
+    model = Slice(params, 1, path=path)
+    phases = []
+    for code in list(range(60, 64)) + list(range(0, 4)):
+        model.half_word(code ^ (code >> 1), CENTRE)
+        phases.append(model.clock_ps)
+    assert np.allclose(np.diff(phases), 1000 / 64)
