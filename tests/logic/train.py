@@ -1,0 +1,138 @@
+import json
+import os
+from collections import Counter
+
+import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
+
+from harness import (
+    CAL_DONE, CAL_FAIL_SHIFT, CAL_START, CDR_ENABLE, CHECK_ENABLE, COUNT_CLEAR, FREEZE, LOCK,
+    SAMPLERS, STATUS, Loop, binary, code_distance, gray, params, slice_model)
+
+CAL_LIMIT_WORDS = 2600
+LOCK_LIMIT_WORDS = 4096
+SETTLED_WORDS = 256
+POLL_WORDS = 16
+TAIL_WORDS = 4
+
+
+async def poll(loop, mask, limit):
+    """Word clocks until a STATUS bit in mask is set, or None within limit."""
+    waited = 0
+    while waited < limit:
+        await loop.run(POLL_WORDS)
+        waited += POLL_WORDS
+        status = await loop.read(STATUS)
+        if status & mask:
+            return waited, status
+    return None, await loop.read(STATUS)
+
+
+@cocotb.test()
+async def train(dut):
+    ppm = float(os.environ["LOGIC_PPM"])
+    seed = int(os.environ["LOGIC_SEED"])
+    loop = Loop(dut, slice_model(params(), seed, ppm=ppm))
+    await loop.start()
+    loop.trace = []
+
+    await loop.pulse(CAL_START)
+    calibrated, status = await poll(loop, CAL_DONE, CAL_LIMIT_WORDS)
+    assert calibrated is not None, f"calibration not done within {CAL_LIMIT_WORDS} word clocks"
+    failed = [name for index, name in enumerate(SAMPLERS) if status >> (CAL_FAIL_SHIFT + index) & 1]
+
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+    locked, _ = await poll(loop, LOCK, LOCK_LIMIT_WORDS)
+    assert locked is not None, f"no LOCK within {LOCK_LIMIT_WORDS} word clocks"
+    locked_at = loop.words
+    await loop.pulse(COUNT_CLEAR)
+    await loop.run(SETTLED_WORDS)
+    errors, bits = await loop.counters()
+
+    # At 0 ppm the code handed on is the commonest of the settled words, not one dither
+    # sample. With a frequency offset the code keeps sliding, so the last one is given.
+    settled = [row[1] for row in loop.trace[-SETTLED_WORDS:]]
+    code = Counter(settled).most_common(1)[0][0] if ppm == 0 else settled[-1]
+    _, trims, _ = loop.outputs()
+    result = {
+        "code": code,
+        "code_gray": gray(code),
+        "trims": dict(zip(SAMPLERS, trims)),
+        "cal_failed": failed,
+        "word_clocks": loop.words,
+        "lock_word": locked_at,
+        "dither_codes": max(abs(code_distance(code, value)) for value in settled),
+        "errors_after_lock": errors,
+        "bits_after_lock": bits,
+        "ppm": ppm,
+        "seed": seed,
+        "params": os.environ["LOGIC_PARAMS"],
+        "trace": loop.trace,
+    }
+    with open(os.environ["LOGIC_OUT"], "w") as handle:
+        json.dump(result, handle)
+
+
+class Recorded:
+    """Half-words from a recorded run, in place of the model; zeros before and after."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.calls = 0
+        self.armed = False
+        self.first_half = None
+
+    def half_word(self, code_gray, trims, cal):
+        # Row 0 goes out as the older half of a word, so it waits for an even call.
+        if self.armed and self.first_half is None and self.calls % 2 == 0:
+            self.first_half = self.calls
+        self.calls += 1
+        if self.first_half is None:
+            return [0] * 8, [0] * 8
+        index = self.calls - 1 - self.first_half
+        if index >= len(self.rows):
+            return [0] * 8, [0] * 8
+        _, data, edge = self.rows[index]
+        return [(data >> bit) & 1 for bit in range(8)], [(edge >> bit) & 1 for bit in range(8)]
+
+
+@cocotb.test()
+async def replay(dut):
+    with open(os.environ["LOGIC_HALFWORDS"]) as handle:
+        rows = json.load(handle)
+    recorded = Recorded(rows)
+    loop = Loop(dut, recorded)
+    await loop.start()
+    await loop.set_control(CDR_ENABLE | FREEZE)
+    code = binary(loop.outputs()[0])
+
+    # At a rising edge the last half driven is the newer half of the word it loads.
+    words = []
+    recorded.armed = True
+    while recorded.first_half is None or loop.halves < recorded.first_half + len(rows) + 2 * TAIL_WORDS:
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        if recorded.first_half is None:
+            continue
+        newer = loop.halves - 1 - recorded.first_half
+        older = newer - 1
+        if older < 0 or newer >= len(rows):
+            continue
+        votes = (dut.u_cdr_filter.early_count.value.to_unsigned()
+                 - dut.u_cdr_filter.late_count.value.to_unsigned())
+        words.append({
+            "edge": len(words),
+            "time_s": rows[newer][0] + 2e-9,
+            "rows": [older, newer],
+            "word": dut.word.value.to_unsigned(),
+            "votes": votes,
+        })
+    assert binary(loop.outputs()[0]) == code, "code moved during the replay"
+    result = {
+        "source": os.environ["LOGIC_SOURCE"],
+        "rows": len(rows),
+        "code": code,
+        "words": words,
+    }
+    with open(os.environ["LOGIC_OUT"], "w") as handle:
+        json.dump(result, handle)
