@@ -1,0 +1,181 @@
+"""Known answers for the logic bench's parsing and its own measurements."""
+
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+import harness  # noqa: E402
+from model.params import CornerParams  # noqa: E402
+
+# benches/ holds a model.py of its own, so the bench script is loaded by its path
+_spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic)
+
+CASES = ROOT / "tests" / "cases" / "logic"
+
+
+# RESULTS AND RECORDS
+
+def test_figures_from_good_files():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    assert status["lock"] == "failed"
+    assert status["freeze"] == "passed"
+    values = logic.figures(status, records)
+    assert values == {"failures": 2, "cases": 11, "beyond_trim_reported": 1}
+
+
+@pytest.mark.parametrize("name", ["results_garbled.xml", "missing.xml"])
+def test_unreadable_results_fail(name):
+    with pytest.raises(logic.BenchError):
+        logic.read_results(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["checks_garbled.jsonl", "missing.jsonl"])
+def test_unreadable_records_fail(name):
+    with pytest.raises(logic.BenchError):
+        logic.read_records(CASES / name)
+
+
+def test_case_that_errors_is_a_crash():
+    status = logic.read_results(CASES / "results_error.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    with pytest.raises(logic.BenchError, match="phase_step"):
+        logic.figures(status, records)
+
+
+def test_unfinished_record_is_a_crash():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_crashed.jsonl")
+    with pytest.raises(logic.BenchError, match="freeze"):
+        logic.figures(status, records)
+
+
+def test_failed_case_without_failed_checks_is_a_crash():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    records["lock"]["failed"] = 0
+    with pytest.raises(logic.BenchError, match="lock"):
+        logic.figures(status, records)
+
+
+def test_missing_case_fails():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    del status["override_walk"]
+    with pytest.raises(logic.BenchError, match="override_walk"):
+        logic.figures(status, records)
+
+
+def test_missing_beyond_trim_figure_fails():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    del records["calibration_beyond_trim"]["beyond_trim_reported"]
+    with pytest.raises(logic.BenchError, match="beyond_trim"):
+        logic.figures(status, records)
+
+
+# RESET TEST OUTPUT
+
+def test_unknown_outputs_parsed():
+    assert logic.parse_unknown_outputs("start\nunknown_outputs = 0\n", 0) == 0
+    assert logic.parse_unknown_outputs("unknown_outputs = 12\n", 1) == 12
+
+
+@pytest.mark.parametrize("text, code", [
+    ("", 2),
+    ("unknown_outputs = 0\nunknown_outputs = 0\n", 0),
+    ("unknown_outputs = none\n", 0),
+    ("unknown_outputs = 0\n", 2),
+])
+def test_bad_reset_output_fails(text, code):
+    with pytest.raises(logic.BenchError):
+        logic.parse_unknown_outputs(text, code)
+
+
+# RECORDED HALF-WORDS
+
+def test_halfwords_read():
+    rows = logic.read_halfwords(CASES / "halfwords_good.csv")
+    assert rows == [[1.0e-8, 129, 1], [1.4e-8, 96, 255], [1.8e-8, 0, 7]]
+
+
+@pytest.mark.parametrize("name", ["halfwords_garbled.csv", "halfwords_wide.csv",
+                                  "halfwords_no_header.csv", "halfwords_time_back.csv",
+                                  "missing.csv"])
+def test_bad_halfwords_fail(name):
+    with pytest.raises(logic.BenchError):
+        logic.read_halfwords(CASES / name)
+
+
+# BENCH MEASUREMENTS
+
+def test_gray_round_trip_and_single_bit_steps():
+    assert [harness.gray(value) for value in range(4)] == [0, 1, 3, 2]
+    for value in range(64):
+        assert harness.binary(harness.gray(value)) == value
+        following = harness.gray((value + 1) % 64)
+        assert bin(harness.gray(value) ^ following).count("1") == 1
+
+
+def test_code_distance_takes_the_shorter_way():
+    assert harness.code_distance(60, 2) == 6
+    assert harness.code_distance(2, 60) == -6
+    assert harness.code_distance(10, 20) == 10
+    assert harness.code_distance(20, 10) == -10
+
+
+def test_opening_middle():
+    assert harness.opening_middle([0, 1, 1, 1, 0, 0]) == pytest.approx(2 / 6)
+    # the opening wraps round the end of the UI
+    assert harness.opening_middle([1, 0, 0, 0, 1, 1, 1]) == pytest.approx(5.5 / 7)
+    # the longer of two openings, in either order
+    assert harness.opening_middle([1, 1, 1, 1, 0, 1, 0, 0]) == pytest.approx(1.5 / 8)
+    assert harness.opening_middle([0, 1, 0, 1, 1, 1, 1, 0]) == pytest.approx(4.5 / 8)
+    with pytest.raises(ValueError):
+        harness.opening_middle([0, 0, 0])
+
+
+def test_checker_errors_of_flipped_runs():
+    # each flipped bit is seen itself and as taps 6 and 7 of later predictions
+    assert harness_checker(range(1)) == 3
+    assert harness_checker(range(2)) == 4
+    assert harness_checker(range(3)) == 5
+    assert harness_checker([0, 20]) == 6
+
+
+def harness_checker(positions):
+    from test_rx_logic import checker_errors
+    return checker_errors(positions)
+
+
+def test_prbs7_errors():
+    from test_rx_logic import prbs7_errors
+    from garvo.prbs import prbs7
+    bits = [int(bit) for bit in prbs7(64)]
+    assert prbs7_errors(bits) == 0
+    bits[30] ^= 1
+    assert prbs7_errors(bits) == 3
+
+
+def trim_corner(thresholds):
+    corner = CornerParams.from_json(ROOT / "tests" / "cases" / "logic" / "params_small.json")
+    corner.trim_thr_mv = thresholds
+    return corner
+
+
+def test_right_trim_against_the_trim_map():
+    corner = trim_corner([-64.0, -1.0, 1.0, 64.0])
+    # threshold rises 2 mV a code above 32: +10 mV of offset wants -10 mV, code 27
+    assert harness.right_trim(corner, 10.0) == 27
+    assert harness.right_trim(corner, -10.0) == 36
+    assert harness.right_trim(corner, 0.4) == 31
+    # a steeper map gives fewer codes for the same offset
+    assert harness.right_trim(trim_corner([-128.0, -2.0, 2.0, 128.0]), -10.0) == 34
