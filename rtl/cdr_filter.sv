@@ -22,10 +22,9 @@ module cdr_filter (
   localparam logic [21:0] IntegralMax = 22'h1FFFFF;
   localparam logic [21:0] IntegralMin = 22'h200000;
 
-  // Every flop here is clocked on the falling edge, so the code that answers a word's
-  // votes is at the pins half a word clock after the word register loads. The votes
-  // then have half a period from the word register. The gains are copied to this edge
-  // so that the adders keep a whole period.
+  // Every flop here is clocked on the falling edge, as the word register is. The gains
+  // and controls come from the rising-edge register block and are copied to this edge
+  // first, so that every path into the adders starts on the falling edge.
 
   // VOTES
   logic [16:0] data_bits;
@@ -62,43 +61,70 @@ module cdr_filter (
   assign vote_up     = early_count > late_count;
   assign vote_down   = late_count > early_count;
 
-  // GAIN COPIES
+  // GAIN AND CONTROL COPIES
   logic [9:0] kp_held;
   logic [9:0] ki_held;
+  logic [5:0] override_held;
+  logic       enable_held;
+  logic       freeze_held;
+  logic       override_enable_held;
 
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      kp_held <= '0;
-      ki_held <= '0;
+      kp_held              <= '0;
+      ki_held              <= '0;
+      override_held        <= '0;
+      enable_held          <= 1'b0;
+      freeze_held          <= 1'b0;
+      override_enable_held <= 1'b0;
     end else begin
-      kp_held <= kp;
-      ki_held <= ki;
+      kp_held              <= kp;
+      ki_held              <= ki;
+      override_held        <= override_code;
+      enable_held          <= enable;
+      freeze_held          <= freeze;
+      override_enable_held <= override_enable;
     end
   end
 
   // CANDIDATE NEXT STATES
   // All three outcomes are formed from the state alone, and the vote only selects one.
+  // The new integral register's upper 16 bits are the old ones plus the carry out of the
+  // low 6 bits, so the phase sums need not wait for the 22-bit integral sum. That sum
+  // only chooses the saturated phase when the integral register saturates.
   logic [15:0]        phase;
   logic [21:0]        integral;
+  logic [15:0]        integral_upper;
+  logic [4:0]         carry_up;     // 0 to 16
+  logic [5:0]         carry_down;   // -16 to 0
   logic signed [22:0] integral_sum_up;
   logic signed [22:0] integral_sum_down;
+  logic               saturate_up;
+  logic               saturate_down;
   logic [21:0]        integral_up;
   logic [21:0]        integral_down;
   logic [15:0]        phase_up;
   logic [15:0]        phase_down;
   logic [15:0]        phase_level;
 
+  assign integral_upper = integral[21:6];
+  assign carry_up       = 5'(({5'd0, integral[5:0]} + {1'b0, ki_held}) >> 6);
+  assign carry_down     = 6'(({6'd0, integral[5:0]} - {2'd0, ki_held}) >> 6);
+
   assign integral_sum_up   = {integral[21], integral} + {13'd0, ki_held};
   assign integral_sum_down = {integral[21], integral} - {13'd0, ki_held};
+  assign saturate_up       = integral_sum_up[22] != integral_sum_up[21];
+  assign saturate_down     = integral_sum_down[22] != integral_sum_down[21];
+  assign integral_up       = saturate_up ? IntegralMax : integral_sum_up[21:0];
+  assign integral_down     = saturate_down ? IntegralMin : integral_sum_down[21:0];
 
-  assign integral_up   = integral_sum_up[22] != integral_sum_up[21] ? IntegralMax
-                                                                    : integral_sum_up[21:0];
-  assign integral_down = integral_sum_down[22] != integral_sum_down[21] ? IntegralMin
-                                                                        : integral_sum_down[21:0];
-
-  assign phase_up    = phase + {6'd0, kp_held} + integral_up[21:6];
-  assign phase_down  = phase - {6'd0, kp_held} + integral_down[21:6];
-  assign phase_level = phase + integral[21:6];
+  assign phase_up = saturate_up
+                  ? phase + {6'd0, kp_held} + IntegralMax[21:6]
+                  : phase + {6'd0, kp_held} + integral_upper + {11'd0, carry_up};
+  assign phase_down = saturate_down
+                    ? phase - {6'd0, kp_held} + IntegralMin[21:6]
+                    : phase - {6'd0, kp_held} + integral_upper + {{10{carry_down[5]}}, carry_down};
+  assign phase_level = phase + integral_upper;
 
   // OVERRIDE WALK
   logic [5:0]  code_now;
@@ -108,7 +134,7 @@ module cdr_filter (
 
   assign code_now   = phase[15:10];
   assign fraction   = phase[9:0];
-  assign distance   = override_code - code_now;
+  assign distance   = override_held - code_now;
   assign phase_walk = distance == 6'd0  ? phase
                     : distance <= 6'd32 ? {code_now + 6'd1, fraction}
                     :                     {code_now - 6'd1, fraction};
@@ -118,16 +144,16 @@ module cdr_filter (
   logic [15:0] phase_next;
   logic [21:0] integral_next;
 
-  assign running = enable && !calibrating && !freeze && !override_enable;
+  assign running = enable_held && !calibrating && !freeze_held && !override_enable_held;
 
   always_comb begin
     phase_next    = phase;
     integral_next = integral;
-    if (override_enable) begin
+    if (override_enable_held) begin
       phase_next = phase_walk;
-    end else if (freeze) begin
+    end else if (freeze_held) begin
       phase_next = phase;
-    end else if (!enable) begin
+    end else if (!enable_held) begin
       integral_next = '0;
     end else if (!calibrating) begin
       if (vote_up) begin

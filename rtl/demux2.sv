@@ -10,11 +10,15 @@ module demux2 (
   output logic        last_edge    // previous word's edge bit 15
 );
 
+  // The word register loads on the falling edge so that the CDR filter, which answers a
+  // word on the next falling edge, hands its code to the interpolators half a period
+  // before they load it on the rising edge.
+
   logic [7:0] older_data;
   logic [7:0] older_edge;
 
-  // OLDER HALF-WORD, FALLING EDGE
-  always_ff @(negedge clk or negedge reset_n) begin
+  // OLDER HALF-WORD, RISING EDGE
+  always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       older_data <= '0;
       older_edge <= '0;
@@ -24,8 +28,8 @@ module demux2 (
     end
   end
 
-  // NEWER HALF-WORD AND WORD REGISTER, RISING EDGE
-  always_ff @(posedge clk or negedge reset_n) begin
+  // NEWER HALF-WORD AND WORD REGISTER, FALLING EDGE
+  always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       word_data <= '0;
       word_edge <= '0;

@@ -38,7 +38,7 @@ module offset_cal (
   assign bit_mask    = 6'd1 << bit_index;
   assign next_mask   = {1'b0, bit_mask[5:1]};
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       bit_index <= '0;
       step_word <= '0;
@@ -95,7 +95,7 @@ module offset_cal (
     assign ones_next = ones + {8'd0, ones_in_word};
     assign trim_kept = ones_next > HalfCount ? trim : trim & ~bit_mask;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
       if (!reset_n) begin
         ones      <= '0;
         trim      <= 6'd32;

@@ -24,48 +24,62 @@ module prbs (
 
   assign generated = generator_stream[22:7];
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) generator_history <= 7'h7F;
     else generator_history <= generator_stream[22:16];
   end
 
   // CHECKER
+  // Each word's mismatch count is registered before it is added, to keep the counter's
+  // carry chain apart from the count.
   logic [6:0]  received_history;
   logic [22:0] received_stream;
   logic [15:0] mismatch;
-  logic [4:0]  error_count;
   logic        primed;
+  logic        counting;
+  logic [4:0]  word_errors;
 
   assign received_stream = {word_data, received_history};
 
   always_comb begin
-    error_count = '0;
-    for (int n = 0; n < 16; n++) begin
+    for (int n = 0; n < 16; n++)
       mismatch[n] = received_stream[n + 7] ^ received_stream[n + 1] ^ received_stream[n];
-      error_count = error_count + {4'd0, mismatch[n]};
-    end
   end
+
+  function automatic logic [4:0] count_ones(input logic [15:0] vector);
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+    for (int i = 0; i < 8; i++) pairs[i] = {1'b0, vector[2 * i]} + {1'b0, vector[2 * i + 1]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, octets[0]} + {1'b0, octets[1]};
+  endfunction
 
   // COUNTERS
   logic [32:0] errors_sum;
   logic [32:0] bits_sum;
 
-  assign errors_sum = {1'b0, errors} + {28'd0, error_count};
+  assign errors_sum = {1'b0, errors} + {28'd0, word_errors};
   assign bits_sum   = {1'b0, bits} + 33'd16;
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
       received_history <= '0;
       primed           <= 1'b0;
+      counting         <= 1'b0;
+      word_errors      <= '0;
       errors           <= '0;
       bits             <= '0;
     end else begin
       received_history <= word_data[15:9];
       primed           <= check_enable;
+      counting         <= check_enable && primed && !clear;
+      word_errors      <= count_ones(mismatch);
       if (clear) begin
         errors <= '0;
         bits   <= '0;
-      end else if (check_enable && primed) begin
+      end else if (counting) begin
         errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
         bits   <= bits_sum[32] ? 32'hFFFF_FFFF : bits_sum[31:0];
       end

@@ -50,27 +50,31 @@ module regs (
   localparam logic [5:0] AddrBitsHigh  = 6'h13;
 
   // WRITE STROBES
-  logic write_control;
+  // Registered, so that the falling-edge logic takes each for exactly one word clock.
   logic unused_wdata;   // bits 15:10 are written to no register
 
   assign unused_wdata = &{1'b0, wdata[15:10]};
 
-  assign write_control = write && addr == AddrControl;
-  assign cal_start     = write_control && wdata[0];
-  assign count_clear   = write_control && wdata[5];
-  assign trim_value    = wdata[5:0];
-
-  // The trims are held in offset_cal, which ignores these strobes while it runs.
-  always_comb begin
-    trim_write = '0;
-    if (write) begin
-      case (addr)
-        AddrTrimD0: trim_write[0] = 1'b1;
-        AddrTrimD1: trim_write[1] = 1'b1;
-        AddrTrimE0: trim_write[2] = 1'b1;
-        AddrTrimE1: trim_write[3] = 1'b1;
-        default:    trim_write = '0;
-      endcase
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cal_start   <= 1'b0;
+      count_clear <= 1'b0;
+      trim_write  <= '0;
+      trim_value  <= '0;
+    end else begin
+      cal_start   <= write && addr == AddrControl && wdata[0];
+      count_clear <= write && addr == AddrControl && wdata[5];
+      trim_write  <= '0;
+      if (write) begin
+        case (addr)
+          AddrTrimD0: trim_write <= 4'b0001;
+          AddrTrimD1: trim_write <= 4'b0010;
+          AddrTrimE0: trim_write <= 4'b0100;
+          AddrTrimE1: trim_write <= 4'b1000;
+          default:    trim_write <= '0;
+        endcase
+        trim_value <= wdata[5:0];
+      end
     end
   end
 

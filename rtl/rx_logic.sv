@@ -22,7 +22,8 @@ module rx_logic (
   logic [1:0] reset_chain;
   logic       reset_n;
 
-  always_ff @(posedge clk125 or negedge rst_n) begin
+  // Released on the falling edge, where most of the flops are clocked
+  always_ff @(negedge clk125 or negedge rst_n) begin
     if (!rst_n) reset_chain <= 2'b00;
     else reset_chain <= {reset_chain[0], 1'b1};
   end
