@@ -154,16 +154,22 @@ Logic
 -----
 
 - The interpolators load the code on the rising edge of clk125 (``pi_dff`` passes the
-  master while ck_code is high). A filter clocked on the same rising edge as the word
-  register would have put a whole word clock between the code pins and the interpolator,
-  about 3.6 word clocks from the oldest sample of a word to the new phase. The filter, the
-  accumulator and the code register are now clocked on the falling edge, which leaves half
-  a period from the word register to the filter and a whole period for the adders.
-- The first vote counter incremented two counts once for each of the 16 bit pairs. Yosys
-  (``synth``, no timing target) built it as a chain of 16 adders, and the longest path
-  from the word register ran through it. Balanced adder trees brought the vote path to
-  26 cells in the same run. The longest path left in ``cdr_filter`` (68 cells, from KI
-  through the integral and phase adders to the accumulator) is a whole-period path.
+  master while ck_code is high). With the word register and the filter both on the rising
+  edge, a whole word clock lay between the code pins and the interpolator, about 3.5 word
+  clocks from the oldest sample of a word to the new phase. Clocking only the filter on
+  the falling edge gave half a period from the word register to the accumulator, and a
+  pre-layout timing run (Yosys and abc onto the slow 1.08 V, 125 C library, OpenSTA,
+  ideal clocks) missed it by 3.3 ns. The word register, the filter, the calibration and
+  the checker now all run on the falling edge, and only the older half-word register and
+  the register bus use the rising edge. The new phase follows the oldest sample by about
+  3 word clocks, and every path in the same timing run has at least 1.0 ns of slack.
+- The first vote counter incremented two counts once for each of the 16 bit pairs, and
+  Yosys built it as a chain of 16 adders. Balanced adder trees replaced it, in the vote
+  count and in the checker's error count. The phase sums of the filter no longer wait for
+  the 22-bit integral sum either. They add the old integral register's upper bits and the
+  carry out of its low 6 bits, and the integral sum only chooses the saturated result. A
+  replay of 16,000 word clocks with KI at 1023, which saturates the integral register on
+  5,285 of them, matched the filter equations on every word.
 - Icarus 13 refused a packed two-dimensional array indexed by a loop variable on the left
   of an assignment, and warned about part-selects inside ``always_comb``. The calibration
   is now one generate block for each sampler, and the part-selects are continuous

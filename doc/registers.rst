@@ -5,6 +5,10 @@ The register bus of ``rx_logic`` is synchronous to clk125. ``write`` and ``read`
 sampled on the rising edge of clk125 together with ``addr`` and ``wdata``. A read loads
 ``rdata`` on that edge, and ``rdata`` holds the value until the next read. Every register
 is 16 bits wide. Unused bits and unused addresses read 0, and writes to them are ignored.
+The datapath runs on the falling edge of clk125. A write takes effect there on the first
+falling edge after the rising edge that samples it, except KP, KI, OVERRIDE and the CDR
+control bits, which the filter copies to the falling edge first and uses one word clock
+later.
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +166,11 @@ They then give both counts at the same word clock.
 Word and votes
 --------------
 
-The 2:1 takes one half-word on the falling edge of clk125 and the next on the rising
-edge, and the rising edge loads both into the word register. The half-word taken on the
-falling edge is the older one and forms ``word[7:0]``, and the one taken on the rising
-edge forms ``word[15:8]``. Bit 0 of ``word`` is the oldest.
+The 2:1 takes one half-word on the rising edge of clk125 and the next on the falling
+edge, and the falling edge loads both into the word register, so ``word`` changes on the
+falling edge. The half-word taken on the rising edge is the older one and forms
+``word[7:0]``, and the one taken on the falling edge forms ``word[15:8]``. Bit 0 of
+``word`` is the oldest.
 
 Each word gives 16 Alexander votes. The first pairs the previous word's last data bit and
 last edge bit with the word's own data bit 0. The others pair data bits j and j+1 with
@@ -175,14 +180,15 @@ Loop latency
 ------------
 
 The votes are counted from the word register, and the filter, the accumulator and the
-code register are clocked on the falling edge of clk125. The code that answers a word's
-votes is therefore at the ``code`` pins exactly half a word clock after the rising edge
-that registers that word. Counted from the oldest edge sample in a word to the new code
-at the pins, the loop takes 2 word clocks. That sample is taken about
-1.5 word clocks before the word is registered (8 UI of collection, their retime, and the
-half word clock for which the older half-word waits in the 2:1), using the 13.1 to 13.7 UI
-pad-to-demultiplexer latency of the schematic lane runs. The interpolators load the code
-on their next rising clk125 edge, half a word clock later again.
+code register are clocked on the falling edge of clk125 as the word register is. The
+code that answers a word's votes is at the ``code`` pins exactly one word clock after the
+falling edge that registers that word. Counted from the oldest edge sample in a word to
+the new code at the pins, the loop takes 2.5 word clocks. That sample is taken about 1.5
+word clocks before the word is registered (8 UI of collection, the demultiplexer's
+retime, and the half word clock for which the older half-word waits in the 2:1), using
+the 13.1 to 13.7 UI pad-to-demultiplexer latency of the schematic lane runs. The
+interpolators load the code on the next rising edge of clk125, half a word clock after
+it reaches the pins, so the new phase follows the oldest sample by about 3 word clocks.
 
 Filter
 ------
@@ -224,4 +230,4 @@ Reset
 -----
 
 ``rst_n`` is asserted low. Inside, it clears every flop at once and is released through
-two flops on the rising edge of clk125.
+two flops on the falling edge of clk125.
