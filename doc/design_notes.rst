@@ -158,18 +158,22 @@ Logic
   edge, a whole word clock lay between the code pins and the interpolator, about 3.5 word
   clocks from the oldest sample of a word to the new phase. Clocking only the filter on
   the falling edge gave half a period from the word register to the accumulator, and a
-  pre-layout timing run (Yosys and abc onto the slow 1.08 V, 125 C library, OpenSTA,
-  ideal clocks) missed it by 3.3 ns. The word register, the filter, the calibration and
-  the checker now all run on the falling edge, and only the older half-word register and
-  the register bus use the rising edge. The new phase follows the oldest sample by about
-  3 word clocks, and every path in the same timing run has at least 1.0 ns of slack.
+  pre-layout timing run missed it by 3.3 ns. That run, which is not a make target, mapped
+  the design with Yosys and ``abc -D 8000`` onto the slow 1.08 V, 125 C library and timed
+  it in OpenSTA with an 8 ns ideal clock. The word register, the filter, the calibration
+  and the checker now all run on the falling edge, and only the older half-word register
+  and the register bus use the rising edge. The new phase follows the oldest sample by
+  about 3 word clocks. In the same kind of run every setup path between flops has at
+  least 1.0 ns of slack. The reset net was not buffered there, so its recovery checks
+  mean nothing until the flow buffers it.
 - The first vote counter incremented two counts once for each of the 16 bit pairs, and
   Yosys built it as a chain of 16 adders. Balanced adder trees replaced it, in the vote
   count and in the checker's error count. The phase sums of the filter no longer wait for
   the 22-bit integral sum either. They add the old integral register's upper bits and the
-  carry out of its low 6 bits, and the integral sum only chooses the saturated result. A
-  replay of 16,000 word clocks with KI at 1023, which saturates the integral register on
-  5,285 of them, matched the filter equations on every word.
+  carry out of its low 6 bits, and the integral sum only chooses the saturated result. An
+  Icarus run of 16,000 word clocks with KI at 1023, which saturated the integral register
+  on 5,285 of them, matched a Python model of the filter equations on every word (a run
+  outside the repository's tests).
 - Icarus 13 refused a packed two-dimensional array indexed by a loop variable on the left
   of an assignment, and warned about part-selects inside ``always_comb``. The calibration
   is now one generate block for each sampler, and the part-selects are continuous
