@@ -271,6 +271,8 @@ def parse_unknown_outputs(text, returncode, source="reset test"):
 
 def run_bench():
     start = time.process_time()
+    if not PARAMS_TT.is_file():
+        raise BenchError(f"model parameters not found: {PARAMS_TT}")
     folder = work_folder("cases")
     records = folder / "checks.jsonl"
     results = simulate(folder, "test_rx_logic",
@@ -284,6 +286,8 @@ def run_bench():
 
 
 def run_train(arguments):
+    if not pathlib.Path(arguments.params).is_file():
+        raise BenchError(f"model parameters not found: {arguments.params}")
     folder = work_folder("train")
     out = pathlib.Path(arguments.out).resolve()
     if out.exists():

@@ -175,7 +175,7 @@ class Loop:
         self.trace = None
         self.phases = None
         self.codes = None
-        self.pending_step = 0.0
+        self.pending_step = None
         self.step_half = None
         self.feeder = None
         self.control = 0
@@ -224,9 +224,9 @@ class Loop:
     async def feed(self):
         dut = self.dut
         while True:
-            if self.pending_step:
-                self.model.phase_step(self.pending_step)
-                self.pending_step = 0.0
+            if self.pending_step and self.halves % 2 == self.pending_step[1]:
+                self.model.phase_step(self.pending_step[0])
+                self.pending_step = None
                 self.step_half = self.halves
             code, trims, cal = self.outputs()
             if self.codes is not None:

@@ -3,7 +3,7 @@ import os
 from collections import Counter
 
 import cocotb
-from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge
 
 from harness import (
     CAL_DONE, CAL_FAIL_SHIFT, CAL_START, CDR_ENABLE, CHECK_ENABLE, COUNT_CLEAR, FREEZE, LOCK,
@@ -74,26 +74,47 @@ async def train(dut):
 
 
 class Recorded:
-    """Half-words from a recorded run, in place of the model; zeros before and after."""
+    """Half-words from a recorded run, in place of the model.
+
+    Before it is armed it sends its own call count as data, so that the bench can see
+    which clk125 edge loads the word and which halves pair. After the rows it sends zeros.
+    """
 
     def __init__(self, rows):
         self.rows = rows
         self.calls = 0
-        self.armed = False
+        self.parity = None
         self.first_half = None
 
     def half_word(self, code_gray, trims, cal):
-        # Row 0 goes out as the older half of a word, so it waits for an even call.
-        if self.armed and self.first_half is None and self.calls % 2 == 0:
+        if self.parity is not None and self.first_half is None and self.calls % 2 == self.parity:
             self.first_half = self.calls
         self.calls += 1
         if self.first_half is None:
-            return [0] * 8, [0] * 8
+            return [((self.calls - 1) >> bit) & 1 for bit in range(8)], [0] * 8
         index = self.calls - 1 - self.first_half
         if index >= len(self.rows):
             return [0] * 8, [0] * 8
         _, data, edge = self.rows[index]
         return [(data >> bit) & 1 for bit in range(8)], [(edge >> bit) & 1 for bit in range(8)]
+
+
+async def load_edge(dut, recorded):
+    """The clk125 edge that loads the word register, and the parity of older halves."""
+    rising, falling = RisingEdge(dut.clk125), FallingEdge(dut.clk125)
+    await First(rising, falling)
+    await ReadOnly()
+    previous = dut.word.value.to_unsigned()
+    for _ in range(8):
+        edge = await First(rising, falling)
+        await ReadOnly()
+        word = dut.word.value.to_unsigned()
+        if word != previous:
+            older, newer = word & 0xFF, word >> 8
+            assert newer == (older + 1) & 0xFF, f"word {word:#06x} is not two following halves"
+            return ("rising" if edge is rising else "falling"), older % 2
+        previous = word
+    raise AssertionError("the word register never loaded")
 
 
 @cocotb.test()
@@ -105,12 +126,13 @@ async def replay(dut):
     await loop.start()
     await loop.set_control(CDR_ENABLE | FREEZE)
     code = binary(loop.outputs()[0])
+    edge_name, recorded.parity = await load_edge(dut, recorded)
+    loads = RisingEdge(dut.clk125) if edge_name == "rising" else FallingEdge(dut.clk125)
 
-    # At a rising edge the last half driven is the newer half of the word it loads.
+    # At a loading edge the last half driven is the newer half of the word.
     words = []
-    recorded.armed = True
     while recorded.first_half is None or loop.halves < recorded.first_half + len(rows) + 2 * TAIL_WORDS:
-        await RisingEdge(dut.clk125)
+        await loads
         await ReadOnly()
         if recorded.first_half is None:
             continue
@@ -132,6 +154,7 @@ async def replay(dut):
         "source": os.environ["LOGIC_SOURCE"],
         "rows": len(rows),
         "code": code,
+        "load_edge": edge_name,
         "words": words,
     }
     with open(os.environ["LOGIC_OUT"], "w") as handle:
