@@ -1,0 +1,782 @@
+"""Block decks that give the model its parameters at one corner."""
+
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from garvo import pi_phase                   # noqa: E402
+from garvo.waveform import read_wrdata      # noqa: E402
+from model.params import CODES, TRIM_CODES, CornerParams  # noqa: E402
+
+PERIOD = 1e-9
+CLOCK_SWING = 0.4           # bench quadrature clocks, vdd - 0.4 V to vdd, as in the lane
+RESET_RELEASE = 4e-9
+
+# AMPLIFIER STIMULUS
+PRESET_EMF = 4e-3           # holds every sampler's decision at 1 through the step
+PRESET_AT = 0.5e-9
+STEP_EMF = 2e-3             # small enough to stay linear at the sampler input
+STEP_AT = 5e-9
+STEP_LENGTH = 5e-9
+DT_STEP = 5e-12
+SWEEP_EMF = 0.4             # +-0.4 V of EMF is about +-0.2 V at the pad
+SWEEP_START = STEP_AT + STEP_LENGTH
+SWEEP_EDGE = 2e-9
+SWEEP_RAMP = 12e-9
+CURVE_STEP = 2.5e-3
+
+# NOISE BAND
+NOISE_START = 1e5
+NOISE_STOP = 20e9
+
+# INTERPOLATOR WALK
+CLOCK_START = 24e-9         # the converters' input coupling settles first
+DWELL = 2e-9                # one code per bench ck_code period, two clk_d edges
+LATENCY = 1.5e-9            # an edge this soon after a code load may still carry the last code
+
+# SAMPLER BISECTION
+BISECTION_STEPS = 12
+BISECTION_SPAN = 0.25
+SOURCE_OHMS = 300           # about the amplifier's output resistance
+
+CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
+
+
+CPU_SECONDS = {}            # deck name to the CPU time of its last run
+
+
+class BlockError(RuntimeError):
+    """A block deck that failed or a waveform that gives no answer."""
+
+
+# NETLIST PORTS
+
+def subckt_ports(netlist):
+    """Port names of every .subckt in a netlist file, continuation lines joined."""
+    text = pathlib.Path(netlist).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            found[fields[1].lower()] = [field.lower() for field in fields[2:] if "=" not in field]
+    return found
+
+
+def instance(name, cell, ports, nets):
+    """One instance line, nets given by port name; an unknown port fails."""
+    if cell not in ports:
+        raise BlockError(f"cell {cell} is not in the netlist")
+    missing = [port for port in ports[cell] if port not in nets]
+    if missing:
+        raise BlockError(f"{cell} has ports {missing} that the block decks do not connect")
+    return f"{name} {' '.join(nets[port] for port in ports[cell])} {cell}"
+
+
+def sampler_nets(inp, inn, clk, trim, q, cal="cal"):
+    nets = {"inp": inp, "inn": inn, "clk": clk, "cal": cal, "q": q, "qb": q + "b",
+            "ibias": "ib_dac", "vdd": "vdd", "vss": "0"}
+    for bit in range(6):
+        nets[f"trim{bit}"] = trim[bit]
+    # calibration common mode follows vcm_ref in the slice
+    for name in ("vcm_ref", "vcm", "calcm", "cm", "vcm_cal", "cal_cm"):
+        nets[name] = "vcm_ref"
+    return nets
+
+
+def pi_nets(ip, in_, qp, qn, outp, outn):
+    nets = {"ip": ip, "in": in_, "qp": qp, "qn": qn, "ck_code": "ck_code", "outp": outp,
+            "outn": outn, "ibias": "ib_pi", "vdd": "vdd", "vss": "0",
+            "rst_n": "rst_n", "reset_n": "rst_n", "rstb": "rst_n", "rst": "rst", "reset": "rst"}
+    for bit in range(6):
+        nets[f"code{bit}"] = f"code{bit}"
+    return nets
+
+
+def c2c_nets(inp, inn, ck, ckb):
+    return {"inp": inp, "inn": inn, "ck": ck, "ckb": ckb, "ibias": "ib_c2c", "vdd": "vdd",
+            "vss": "0", "rst_n": "rst_n", "reset_n": "rst_n", "rst": "rst"}
+
+
+# DECK PIECES
+
+def spiceinit(folder):
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def supply_and_bias():
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "iiref vdd iref 50u",
+        "xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias",
+    ])
+
+
+def trim_pins(prefix, code):
+    rows = []
+    nets = []
+    for bit in range(6):
+        net = f"{prefix}{bit}"
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        rows.append(f"v{net} {net} 0 {level}")
+        nets.append(net)
+    return "\n".join(rows), nets
+
+
+def clock_driver(net, source):
+    # the converter's output inverter and wire, from a bench pulse on its input
+    return "\n".join([
+        f"xdrp_{net} {net} {source} vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2",
+        f"xdrn_{net} {net} {source} 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=2",
+        f"cw_{net} {net} 0 20f",
+    ])
+
+
+def sampler_clocks(delay):
+    # clk_d rises at delay, clk_e a quarter period later, clk_db and clk_eb opposite
+    rows = []
+    for net, shift in (("clk_d", 0.0), ("clk_e", 0.25), ("clk_db", 0.5), ("clk_eb", 0.75)):
+        start = delay + shift * PERIOD
+        rows.append(f"vck_{net} ckin_{net} 0 pulse({{vdd}} 0 {start:.4g} 40p 40p "
+                    f"{PERIOD / 2 - 40e-12:.4g} {PERIOD:.4g})")
+        rows.append(clock_driver(net, f"ckin_{net}"))
+    return "\n".join(rows)
+
+
+def clock_buffers(node, count, prefix):
+    # the clock pin of clkdiv and of each demux14 is one inverter of this size
+    rows = []
+    for index in range(count):
+        rows.append(f"xbp{prefix}{index} buf{prefix}{index} {node} vdd vdd sg13_lv_pmos w=1u l=0.13u")
+        rows.append(f"xbn{prefix}{index} buf{prefix}{index} {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u")
+    return "\n".join(rows)
+
+
+def quadrature_clocks():
+    # I+ starts rising at 0 and Q lags by a quarter period, 100 ps ramps through 50 ohm
+    high = "{vdd}"
+    low = f"{{vdd-{CLOCK_SWING}}}"
+    half = PERIOD / 2 - 100e-12
+    rows = []
+    for name, delay, invert in (("ip", 0, False), ("in", 0, True),
+                                ("qp", PERIOD / 4, False), ("qn", PERIOD / 4, True)):
+        first, second = (high, low) if invert else (low, high)
+        rows.append(f"v{name} {name}_src 0 pulse({first} {second} {delay:.4g} 100p 100p"
+                    f" {half:.4g} {PERIOD:.4g})")
+        rows.append(f"r{name} {name}_src {name} 50")
+    return "\n".join(rows)
+
+
+def reset_pins():
+    rise = f"{RESET_RELEASE + 100e-12:.4g}"
+    return "\n".join([
+        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {rise} {{vdd}})",
+        f"vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4g} {{vdd}} {rise} 0)",
+    ])
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", body,
+                      ".control", control, ".endc", ".end", ""])
+
+
+def run_ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    output = log.read_text()
+    failed = re.search(r"simulation\(s\) aborted|^\s*Error|error:|doAnalyses|"
+                       r"singular matrix|Timestep too small", output,
+                       re.IGNORECASE | re.MULTILINE)
+    if process.returncode != 0 or failed:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise BlockError(f"ngspice failed on {path} (exit {process.returncode}):\n{tail}")
+    return output
+
+
+def printed(output, name):
+    """Value of 'name = number' as the deck echoed it; missing or garbled fails."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not found:
+        raise BlockError(f"{name} is not in the ngspice output")
+    try:
+        value = float(found[-1])
+    except ValueError as error:
+        raise BlockError(f"{name} is not a number: {found[-1]}") from error
+    if not np.isfinite(value):
+        raise BlockError(f"{name} is not finite: {found[-1]}")
+    return value
+
+
+# MEASUREMENTS
+
+def crossings(time, values, level, rising=True):
+    return pi_phase.crossings(time, values, level, rising)
+
+
+def step_response(time, output, step_at, emf_step, period, dt, length):
+    """Response to a step at step_at, less the periodic clock ripple, over the EMF step.
+
+    The last clock period before the step, carried on with the drift between the last
+    two periods, is the baseline, so the samplers' kickback and the slow tail of an
+    earlier step cancel. Returns (samples every dt from step_at, 50% delay in s).
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.ndim != 1 or time.shape != output.shape or time.size < 4:
+        raise BlockError("step waveform must be two 1-D arrays of equal length")
+    if np.any(np.diff(time) < 0):
+        raise BlockError("step waveform time is not monotonic")
+    if not np.all(np.isfinite(output)):
+        raise BlockError("step waveform holds a non-finite value")
+    if time[0] > step_at - 2 * period or time[-1] < step_at + length:
+        raise BlockError("step waveform does not cover two periods before and the whole window")
+    if emf_step == 0:
+        raise BlockError("step of zero EMF")
+    grid = step_at + dt * np.arange(int(round(length / dt)) + 1)
+    after = np.interp(grid, time, output)
+    phase = (grid - step_at) % period
+    last = np.interp(step_at - period + phase, time, output)
+    before = np.interp(step_at - 2 * period + phase, time, output)
+    drift = float(np.mean(last - before)) / period
+    baseline = last + drift * (grid - (step_at - period + phase))
+    response = (after - baseline) / emf_step
+    final = float(np.mean(response[grid >= step_at + length - period]))
+    if not final > 0:
+        raise BlockError(f"step response settles at {final:.4g}, not a positive gain")
+    above = np.nonzero(response >= final / 2)[0]
+    if above.size == 0 or above[0] == 0:
+        raise BlockError("step response has no 50% crossing after the step")
+    index = above[0]
+    fraction = (final / 2 - response[index - 1]) / (response[index] - response[index - 1])
+    delay = dt * (index - 1 + fraction)
+    return response, delay
+
+
+def static_curve(time, vin, vout, windows, step):
+    """Output against input on a grid, averaged over ramps in both directions.
+
+    windows holds (start, stop) of each ramp; the amplifier's delay shifts a rising and
+    a falling ramp in opposite directions, so the mean of the two cancels it.
+    """
+    time = np.asarray(time, dtype=float)
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if not (time.shape == vin.shape == vout.shape) or time.size < 4:
+        raise BlockError("curve waveforms must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise BlockError("curve waveform holds a non-finite value")
+    directions = set()
+    ramps = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise BlockError(f"too few points in the ramp {start:.4g}..{stop:.4g} s")
+        x = vin[inside]
+        y = vout[inside]
+        rising = x[-1] > x[0]
+        directions.add(rising)
+        order = np.argsort(x, kind="stable")
+        ramps.append((x[order], y[order]))
+    if directions != {True, False}:
+        raise BlockError("the curve needs a rising and a falling ramp")
+    low = max(x[0] for x, _ in ramps)
+    high = min(x[-1] for x, _ in ramps)
+    if not high > low:
+        raise BlockError("the ramps share no input range")
+    grid = np.arange(np.ceil(low / step) * step, high + step / 2, step)
+    grid = grid[grid <= high]
+    if grid.size < 3:
+        raise BlockError("the ramps share too little input range")
+    out = np.mean([np.interp(grid, x, y) for x, y in ramps], axis=0)
+    return grid, out
+
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def code_windows(loads, dwell):
+    return [(load, load + dwell) for load in loads]
+
+
+def walk_phases(edges, reference, loads, dwell, period=PERIOD, latency=LATENCY):
+    """Settled phase of each code and the worst deviation of any edge from it.
+
+    edges and reference are rising crossings; loads are the code-load times. Every edge
+    from one load to the next belongs to that code. The settled phase is the circular
+    mean of the second half of its window. An edge within latency of the load may still
+    carry the last code, so it is held to the nearer of the two settled phases.
+    Returns (settled phases in s, 0..period, per code; worst deviation in s; counts).
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2:
+        raise BlockError("fewer than two reference edges")
+    settled = []
+    counts = []
+    members = []
+    for start, stop in code_windows(loads, dwell):
+        inside = edges[(edges > start) & (edges <= stop)]
+        late = inside[inside > start + dwell / 2]
+        if late.size == 0:
+            raise BlockError(f"no settled edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        degrees = pi_phase.edge_phases(late, reference, period)
+        settled.append(pi_phase.circular_mean_deg(degrees) / 360 * period)
+        counts.append(inside.size)
+        members.append(inside)
+    worst = 0.0
+    for index, (start, _) in enumerate(code_windows(loads, dwell)):
+        phases = pi_phase.edge_phases(members[index], reference, period) / 360 * period
+        error = np.abs(wrap(phases - settled[index], period))
+        if index > 0:
+            early = members[index] <= start + latency
+            last = np.abs(wrap(phases - settled[index - 1], period))
+            error = np.where(early, np.minimum(error, last), error)
+        if error.size:
+            worst = max(worst, float(error.max()))
+    return np.array(settled), worst, np.array(counts)
+
+
+def following_delays(edges, others, start=None):
+    """For each edge after start, the time to the next edge of others."""
+    edges = np.asarray(edges, dtype=float)
+    others = np.asarray(others, dtype=float)
+    if start is not None:
+        edges = edges[edges >= start]
+    index = np.searchsorted(others, edges, side="right")
+    keep = index < others.size
+    if not np.any(keep):
+        raise BlockError("no following edges")
+    return others[index[keep]] - edges[keep]
+
+
+def noise_total(output, name="onoise_total"):
+    value = printed(output, name)
+    if not value > 0:
+        raise BlockError(f"{name} is {value}, not a positive noise")
+    return value
+
+
+# DECKS
+
+def amplifier_body(ports, stimulus):
+    trims, nets = trim_pins("trim", 32)
+    samplers = []
+    for name, clk in (("xsd0", "clk_d"), ("xse0", "clk_e"), ("xsd1", "clk_db"),
+                      ("xse1", "clk_eb")):
+        samplers.append(instance(name, "sampler", ports,
+                                 sampler_nets("sin_p", "sin_n", clk, nets, "s" + name[2:])))
+        samplers.append(f"c{name}q s{name[2:]} 0 3f")
+        samplers.append(f"c{name}qb s{name[2:]}b 0 3f")
+    return "\n".join([
+        supply_and_bias(),
+        "* FAR END",
+        stimulus,
+        "rsp emfp farp 50",
+        "rsn emfn farn 50",
+        "ccp farp padp 10n",
+        "ccn farn padn 10n",
+        "* PADS AND AMPLIFIER",
+        instance("xpadp", "rx_pad", ports, {"pad": "padp", "core": "corep", "vdd": "vdd",
+                                            "vss": "0"}),
+        instance("xpadn", "rx_pad", ports, {"pad": "padn", "core": "coren", "vdd": "vdd",
+                                            "vss": "0"}),
+        instance("xla", "la", ports, {"inp": "corep", "inn": "coren", "outp": "sin_p",
+                                      "outn": "sin_n", "vcm_ref": "vcm_ref", "ibias": "ib_la",
+                                      "vdd": "vdd", "vss": "0"}),
+        "* SAMPLER LOADS, TRIM AT THE CENTRE",
+        trims,
+        "\n".join(samplers),
+    ])
+
+
+def amplifier_deck(header, netlist, ports):
+    preset = PRESET_EMF / 2
+    stepped = (PRESET_EMF + STEP_EMF) / 2
+    ramp_start = SWEEP_START + SWEEP_EDGE
+    points = [(0, 0), (PRESET_AT, 0), (PRESET_AT + 10e-12, preset), (STEP_AT, preset),
+              (STEP_AT + 10e-12, stepped), (SWEEP_START, stepped),
+              (ramp_start, -SWEEP_EMF / 2), (ramp_start + SWEEP_RAMP, SWEEP_EMF / 2),
+              (ramp_start + 2 * SWEEP_RAMP, -SWEEP_EMF / 2),
+              (ramp_start + 2 * SWEEP_RAMP + SWEEP_EDGE, 0)]
+    stop = points[-1][0]
+    positive = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    negative = " ".join(f"{t:.6g} {-v:.6g}" for t, v in points)
+    stimulus = f"vsp emfp 0 pwl({positive})\nvsn emfn 0 pwl({negative})"
+    body = "\n".join([amplifier_body(ports, stimulus), "* SAMPLER CLOCKS",
+                      sampler_clocks(0.2e-9), "vcal cal 0 0"])
+    # A sampler's kickback depends on its decision, so a small preset step first moves
+    # every decision to 1 and the measured step leaves them there.
+    # The static curve is taken from two 12 ns ramps, far faster than the offset loop
+    # (its corner is near 200 kHz), so the loop holds its no-signal state as it does
+    # under data. The filter-node drift over the ramps is printed as a check.
+    probes = "v(emfp) v(emfn) v(padp) v(padn) v(sin_p) v(sin_n) v(xla.fp) v(xla.fn)"
+    control = "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {probes}",
+        f"tran 5p {stop:.6g} 0 10p",
+        f"wrdata amp.dat {probes}",
+    ])
+    return deck("model amplifier: step and static curve into four clocked samplers",
+                header, netlist, body, control), stop
+
+
+def noise_deck(header, netlist, ports):
+    stimulus = "vsp emfp 0 dc 0 ac 1\nvsn emfn 0 dc 0"
+    # clocks held low: the samplers track their inputs in precharge
+    body = "\n".join([amplifier_body(ports, stimulus), "vckin ckin vdd 0",
+                      clock_driver("clk_d", "ckin"), clock_driver("clk_e", "ckin"),
+                      clock_driver("clk_db", "ckin"), clock_driver("clk_eb", "ckin"),
+                      "vcal cal 0 0", ".options sparse"])
+    control = "\n".join([
+        "op",
+        "let out_cm = (v(sin_p) + v(sin_n)) / 2",
+        "let out_diff = v(sin_p) - v(sin_n)",
+        "let vcm_ref_v = v(vcm_ref)",
+        'echo "out_cm_v = $&out_cm"',
+        'echo "out_diff_v = $&out_diff"',
+        'echo "vcm_ref_v = $&vcm_ref_v"',
+        f"noise v(sin_p,sin_n) vsp dec 20 {NOISE_START:.4g} {NOISE_STOP:.4g}",
+        "setplot noise2",
+        "let onoise_v = onoise_total",
+        'echo "onoise_total = $&onoise_v"',
+    ])
+    return deck("model amplifier: operating point and output noise", header, netlist, body,
+                control)
+
+
+def sampler_deck(header, netlist, ports, common_mode):
+    rows = [supply_and_bias(), "vcal cal 0 0",
+            f"vck_s ckin 0 pulse({{vdd}} 0 0.2n 35p 35p 465p 1n)", clock_driver("clk", "ckin"),
+            ".param " + " ".join(f"vin{k}=0" for k in range(len(TRIM_CODES))),
+            f".param cm={common_mode:.6g}"]
+    for index, code in enumerate(TRIM_CODES):
+        trims, nets = trim_pins(f"t{index}_", code)
+        rows += [trims,
+                 f"vsrcp{index} srcp{index} 0 {{cm+vin{index}/2}}",
+                 f"vsrcn{index} srcn{index} 0 {{cm-vin{index}/2}}",
+                 f"rsrcp{index} srcp{index} inp{index} {SOURCE_OHMS}",
+                 f"rsrcn{index} srcn{index} inn{index} {SOURCE_OHMS}",
+                 instance(f"xs{index}", "sampler", ports,
+                          sampler_nets(f"inp{index}", f"inn{index}", "clk", nets, f"q{index}")),
+                 f"cq{index} q{index} 0 3f",
+                 f"cqb{index} q{index}b 0 3f"]
+    count = len(TRIM_CODES)
+    control = [f"let lo = vector({count})", f"let hi = vector({count})",
+               "let mid = 0", "let vq = 0", "let half = 0", "let n = 0", "let j = 0",
+               "let thr = 0"]
+    control += [f"let lo[{k}] = {-BISECTION_SPAN}" for k in range(count)]
+    control += [f"let hi[{k}] = {BISECTION_SPAN}" for k in range(count)]
+    control += [f"while n < {BISECTION_STEPS}"]
+    for k in range(count):
+        control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2", f"  alterparam vin{k} = $&mid"]
+    control += ["  reset", "  tran 1p 1.6n 0 5p", "  let half = v(vdd)[0] / 2"]
+    for k in range(count):
+        control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2",
+                    f"  let vq = v(q{k})[length(v(q{k})) - 1]",
+                    "  if vq > half", f"    let hi[{k}] = mid", "  else", f"    let lo[{k}] = mid",
+                    "  end"]
+    control += ["  let n = n + 1", "end"]
+    for k, code in enumerate(TRIM_CODES):
+        control += [f"let thr = 500 * (lo[{k}] + hi[{k}])", f'echo "thr_code{code}_mv = $&thr"']
+    return deck("model sampler thresholds at four trim codes, slice bias and amplifier common mode",
+                header, netlist, "\n".join(rows), "\n".join(control))
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def code_walk():
+    """Code pins in Gray order, each changing half a dwell before its ck_code rising edge."""
+    loads = [CLOCK_START + DWELL / 2 + code * DWELL for code in range(CODES)]
+    pins = []
+    for bit in range(6):
+        levels = ["{vdd}" if (gray(code) >> bit) & 1 else "0" for code in range(CODES)]
+        pwl = ["0", levels[0]]
+        for code in range(1, CODES):
+            change = loads[code] - DWELL / 2
+            if levels[code] != levels[code - 1]:
+                pwl += [f"{change:.6g}", levels[code - 1], f"{change + 50e-12:.6g}", levels[code]]
+        pins.append(f"vcode{bit} code{bit} 0 pwl({' '.join(pwl)})")
+    ck_code = (f"vck_code ck_code 0 pulse(0 {{vdd}} {CLOCK_START - DWELL / 2:.4g} 50p 50p"
+               f" {DWELL / 2 - 50e-12:.4g} {DWELL:.4g})")
+    return "\n".join(pins + [ck_code]), loads
+
+
+def interpolator_deck(header, netlist, ports):
+    walk, loads = code_walk()
+    stop = loads[-1] + DWELL
+    trims, nets = trim_pins("trim", 32)
+    samplers = []
+    for name, clk in (("xsd0", "clk_d"), ("xse0", "clk_e"), ("xsd1", "clk_db"),
+                      ("xse1", "clk_eb")):
+        samplers.append(instance(name, "sampler", ports,
+                                 sampler_nets("vcm_ref", "vcm_ref", clk, nets, "s" + name[2:])))
+    body = "\n".join([
+        supply_and_bias(),
+        quadrature_clocks(),
+        reset_pins(),
+        walk,
+        "* CLOCK PATH AS IN THE SLICE, THE EDGE INTERPOLATOR ON (Q, -I)",
+        instance("xpid", "pi", ports, pi_nets("ip", "in", "qp", "qn", "pid_p", "pid_n")),
+        instance("xpie", "pi", ports, pi_nets("qp", "qn", "in", "ip", "pie_p", "pie_n")),
+        instance("xc2cd", "c2c", ports, c2c_nets("pid_p", "pid_n", "clk_d", "clk_db")),
+        instance("xc2ce", "c2c", ports, c2c_nets("pie_p", "pie_n", "clk_e", "clk_eb")),
+        "* LOADS AS IN THE SLICE: SAMPLERS, CLKDIV AND DEMUX CLOCK PINS",
+        "vcal cal 0 0",
+        trims,
+        "\n".join(samplers),
+        clock_buffers("clk_d", 4, "d"),
+        clock_buffers("clk_e", 1, "e"),
+    ])
+    probes = "v(ip) v(in) v(clk_d) v(clk_db) v(clk_e) v(clk_eb)"
+    control = "\n".join([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {probes}",
+        f"tran 10p {stop:.6g} 0 50p",
+        f"wrdata pi.dat {probes}",
+    ])
+    return deck("model interpolators: Gray code walk over 64 codes, both clock paths",
+                header, netlist, body, control), loads
+
+
+# RUNS
+
+def run_amplifier(folder, header, netlist, ports, vdd):
+    text, stop = amplifier_deck(header, netlist, ports)
+    run_ngspice(folder, "amp", text)
+    names = ["v(padp)", "v(padn)", "v(sin_p)", "v(sin_n)", "v(xla.fp)", "v(xla.fn)"]
+    table = read_wrdata(folder / "amp.dat", names)
+    time = table["time"]
+    vin = table["v(padp)"] - table["v(padn)"]
+    vout = table["v(sin_p)"] - table["v(sin_n)"]
+    step, delay = step_response(time, vout, STEP_AT, STEP_EMF, PERIOD, DT_STEP, STEP_LENGTH)
+    ramp_start = SWEEP_START + SWEEP_EDGE
+    windows = [(ramp_start, ramp_start + SWEEP_RAMP),
+               (ramp_start + SWEEP_RAMP, ramp_start + 2 * SWEEP_RAMP)]
+    curve_in, curve_out = static_curve(time, vin, vout, windows, CURVE_STEP)
+    if curve_in[0] > -0.15 or curve_in[-1] < 0.15:
+        raise BlockError(f"static curve covers only {curve_in[0]:.3f}..{curve_in[-1]:.3f} V")
+    filter_diff = table["v(xla.fp)"] - table["v(xla.fn)"]
+    sweep = time >= SWEEP_START
+    drift = float(np.ptp(filter_diff[sweep]))
+    return {"amp_step": step.tolist(), "amp_delay_s": delay,
+            "amp_curve_in_v": curve_in.tolist(), "amp_curve_out_v": curve_out.tolist(),
+            "filter_drift_mv": drift * 1e3}
+
+
+def run_noise(folder, header, netlist, ports):
+    output = run_ngspice(folder, "noise", noise_deck(header, netlist, ports))
+    return {"out_cm_v": printed(output, "out_cm_v"),
+            "noise_mv_rms": noise_total(output) * 1e3}
+
+
+def run_sampler(folder, header, netlist, ports, common_mode):
+    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode))
+    thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
+    edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
+    for code, value in zip(TRIM_CODES, thresholds):
+        if abs(value) >= edge:
+            raise BlockError(f"threshold at code {code} is outside the bisection span")
+    return {"trim_thr_mv": thresholds}
+
+
+def run_interpolator(folder, header, netlist, ports, vdd):
+    text, loads = interpolator_deck(header, netlist, ports)
+    run_ngspice(folder, "pi", text)
+    names = ["v(ip)", "v(in)", "v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)"]
+    table = read_wrdata(folder / "pi.dat", names)
+    time = table["time"]
+    reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
+    edges = {name: crossings(time, table[f"v({name})"], vdd / 2)
+             for name in ("clk_d", "clk_db", "clk_e", "clk_eb")}
+    phases, worst, counts = walk_phases(edges["clk_d"], reference, loads, DWELL)
+    expected = DWELL / PERIOD
+    if np.any(np.abs(counts - expected) > 1):
+        bad = int(np.argmax(np.abs(counts - expected)))
+        raise BlockError(f"code {bad} window holds {counts[bad]} clk_d edges, "
+                         f"expected {expected:.0f}")
+    edge_phases, edge_worst, _ = walk_phases(edges["clk_e"], reference, loads, DWELL)
+    offsets = np.mod(edge_phases - phases, PERIOD)
+    unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
+    start = loads[0]
+    to_db = following_delays(edges["clk_d"], edges["clk_db"], start)
+    return {"pi_phase_ps": (phases * 1e12).tolist(),
+            "pi_edge_offset_ps": (offsets * 1e12).tolist(),
+            "pi_inl_deg": pi_phase.inl_deg(unwrapped),
+            "pi_turn_deg": float(unwrapped[-1] - unwrapped[0]),
+            "pi_settle_worst_ps": worst * 1e12,
+            "pi_edge_settle_worst_ps": edge_worst * 1e12,
+            "clk_d_to_db_ps": float(np.mean(to_db)) * 1e12,
+            "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12}
+
+
+def header_temperature(header):
+    found = re.findall(r"^\s*\.temp\s+(\S+)", pathlib.Path(header).read_text(),
+                       re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BlockError(f"no .temp line in {header}")
+    return float(found[-1])
+
+
+def characterise(folder, header, netlist, vdd, corner):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    header = str(pathlib.Path(header).resolve())
+    netlist = str(pathlib.Path(netlist).resolve())
+    ports = subckt_ports(netlist)
+    missing = [cell for cell in CELLS if cell not in ports]
+    if missing:
+        raise BlockError(f"netlist {netlist} lacks {missing}")
+    temp = header_temperature(header)
+
+    def amplifier_chain():
+        noise = run_noise(folder, header, netlist, ports)
+        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"])
+        return noise, sampler
+
+    with ThreadPoolExecutor(2) as pool:
+        clock_run = pool.submit(run_interpolator, folder, header, netlist, ports, vdd)
+        chain_run = pool.submit(amplifier_chain)
+        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
+        clocks = clock_run.result()
+        noise, sampler = chain_run.result()
+        amp = amp_run.result()
+
+    run = f"model.blocks at {corner}"
+    sources = {
+        "amp_step": f"amp.sp transient, {STEP_EMF * 1e3:g} mV EMF step, {run}",
+        "amp_delay_s": f"amp.sp transient, 50% point of amp_step, {run}",
+        "amp_curve_in_v": f"amp.sp transient ramps of {SWEEP_RAMP * 1e9:g} ns each way, "
+                          f"offset-loop filter drift {amp['filter_drift_mv']:.2f} mV, {run}",
+        "amp_curve_out_v": f"amp.sp, as amp_curve_in_v, {run}",
+        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, settled phase; worst edge "
+                       f"deviation {clocks['pi_settle_worst_ps']:.2f} ps, {run}",
+        "pi_edge_offset_ps": f"pi.sp, clk_e settled phase less clk_d; worst clk_e edge deviation "
+                             f"{clocks['pi_edge_settle_worst_ps']:.2f} ps, {run}",
+        "pi_inl_deg": f"pi.sp, INL of pi_phase_ps; phase travel over the walk "
+                      f"{clocks['pi_turn_deg']:.1f} deg, {run}",
+        "clk_d_to_db_ps": f"pi.sp, mean over every clk_d edge of the walk; range "
+                          f"{clocks['clk_d_to_db_range_ps']:.2f} ps, {run}",
+        "trim_thr_mv": f"sampler.sp bisection at common mode {noise['out_cm_v']:.4f} V from "
+                       f"noise.sp's operating point, {run}",
+        "noise_mv_rms": f"noise.sp .noise at the sampler input, {NOISE_START:.0e} to "
+                        f"{NOISE_STOP:.0e} Hz, amplifier and source resistors only, {run}",
+    }
+    sources.update(assumed_sources())
+    return CornerParams(
+        corner=corner, vdd=float(vdd), temp=temp,
+        amp_step=amp["amp_step"], dt_step=DT_STEP, amp_delay_s=amp["amp_delay_s"],
+        amp_curve_in_v=amp["amp_curve_in_v"], amp_curve_out_v=amp["amp_curve_out_v"],
+        pi_phase_ps=clocks["pi_phase_ps"], pi_edge_offset_ps=clocks["pi_edge_offset_ps"],
+        pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
+        trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
+        noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=RJ_PS_RMS, sources=sources)
+
+
+SAMPLER_SIGMA_MV = 9.0
+RJ_PS_RMS = 1.0
+
+
+def assumed_sources():
+    return {
+        "sampler_sigma_mv": "assumed: the upper end of the 8 to 9 mV untrimmed sampler sigma in "
+                            "the design review of the first lane; no mismatch run here",
+        "rj_ps_rms": "assumed: 1 ps rms for the interpolator and converter; no noise run of "
+                     "the clock path here",
+    }
+
+
+# TYPICAL-CORNER FILE
+
+def kit_header(folder, corner):
+    limits = tomllib.loads((ROOT / "signoff/garvo.limits.toml").read_text())
+    found = [row for row in limits["corner"] if row["name"] == corner]
+    if not found:
+        raise BlockError(f"no corner {corner} in signoff/garvo.limits.toml")
+    row = found[0]
+    process = row["process"]
+    sections = {"res": row.get("res", "typ"), "cap": row.get("cap", "typ"),
+                "hbt": row.get("hbt", "typ")}
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f"* {corner}, {row['vdd']} V, {row['temp']} C",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{sections['res']}",
+             f".lib {models}/cornerCAP.lib cap_{sections['cap']}",
+             f".lib {models}/cornerHBT.lib hbt_{sections['hbt']}",
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".include {models}/sg13g2_bondpad.lib",
+             ".option seed=1",
+             f".temp {row['temp']}",
+             f".param vdd={row['vdd']}"]
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header, float(row["vdd"])
+
+
+def kit_netlist(folder):
+    config = tomllib.loads((ROOT / "signoff/garvo.toml").read_text())
+    library = config["library"]
+    pattern = library["schematic"]
+    texts = [(ROOT / pattern.format(cell=cell)).read_text() for cell in library["cells"]]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(texts))
+    return netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the slice's blocks at a corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--write", required=True, help="JSON file of the parameters")
+    parser.add_argument("--folder", help="run folder (default build/model_params/CORNER)")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder or ROOT / "build/model_params" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, vdd = kit_header(folder, args.corner)
+    netlist = kit_netlist(folder)
+    wall = clock.monotonic()
+    params = characterise(folder, header, netlist, vdd, args.corner)
+    params.generated = (f"generated by python3 -m model.blocks --corner {args.corner} "
+                        f"--write {args.write} with the kit's models and circuits/*.sp; do not edit")
+    params.to_json(args.write)
+    for name, seconds in sorted(CPU_SECONDS.items()):
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
+    print(f"wall_s = {clock.monotonic() - wall:.1f}")
+    print(f"amp_delay_ps = {params.amp_delay_s * 1e12:.2f}")
+    print(f"noise_mv_rms = {params.noise_mv_rms:.4g}")
+    print(f"pi_inl_deg = {params.pi_inl_deg:.3f}")
+    print(f"clk_d_to_db_ps = {params.clk_d_to_db_ps:.2f}")
+    print("trim_thr_mv = " + " ".join(f"{value:.2f}" for value in params.trim_thr_mv))
+
+
+if __name__ == "__main__":
+    main()

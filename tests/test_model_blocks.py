@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from model import blocks
+from model.blocks import BlockError
+
+PERIOD = 1e-9
+STEP_AT = 5e-9
+TAU = 100e-12
+
+
+# STEP RESPONSE
+
+def step_wave(gain=4.3, emf=2e-3, ripple=5e-3, delay=0.0, drift=0.0):
+    time = np.arange(0, 12e-9, 2e-12)
+    output = ripple * np.sin(2 * np.pi * 4 * time / PERIOD) + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    output = output + drift * time
+    late = time - STEP_AT - delay
+    output = output + np.where(late > 0, gain * emf * (1 - np.exp(-late / TAU)), 0.0)
+    return time, output
+
+
+def test_step_known_gain_and_delay():
+    time, output = step_wave()
+    response, delay = blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+    assert response.size == 1201
+    assert response[-1] == pytest.approx(4.3, rel=1e-3)
+    assert response[0] == pytest.approx(0.0, abs=0.01)
+    assert delay == pytest.approx(TAU * np.log(2), abs=1e-12)
+
+
+def test_step_drift_before_the_step_cancels():
+    time, output = step_wave(drift=-0.05e9 * 2e-3)
+    response, delay = blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+    assert response[-1] == pytest.approx(4.3, rel=1e-3)
+    assert delay == pytest.approx(TAU * np.log(2), abs=1e-12)
+
+
+def test_step_delay_follows_a_later_step():
+    time, output = step_wave(delay=40e-12)
+    _, delay = blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+    assert delay == pytest.approx(40e-12 + TAU * np.log(2), abs=1e-12)
+
+
+def test_step_normalised_to_the_emf():
+    time, output = step_wave()
+    response, _ = blocks.step_response(time, output, STEP_AT, 4e-3, PERIOD, 5e-12, 6e-9)
+    assert response[-1] == pytest.approx(2.15, rel=1e-3)
+
+
+def test_step_of_the_wrong_sign_fails():
+    time, output = step_wave(gain=-4.3)
+    with pytest.raises(BlockError, match="not a positive gain"):
+        blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+
+
+def test_step_short_or_garbled_wave_fails():
+    time, output = step_wave()
+    with pytest.raises(BlockError, match="cover"):
+        blocks.step_response(time[time < 9e-9], output[time < 9e-9], STEP_AT, 2e-3, PERIOD,
+                             5e-12, 6e-9)
+    output[100] = np.nan
+    with pytest.raises(BlockError, match="non-finite"):
+        blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+    with pytest.raises(BlockError):
+        blocks.step_response(time, output[:-1], STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+
+
+# STATIC CURVE
+
+def curve(x):
+    return 0.3 * np.tanh(x / 0.035) + 0.01
+
+
+def ramp_wave(lag=150e-12, order=(1, -1)):
+    time = np.arange(0, 40e-9, 5e-12)
+    first = order[0] * (-0.2 + 0.4 * time / 20e-9)
+    second = order[0] * (0.2 - 0.4 * (time - 20e-9) / 20e-9)
+    vin = np.where(time < 20e-9, first, second)
+    vout = curve(np.interp(time - lag, time, vin))
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("order", [(1, -1), (-1, 1)])
+def test_curve_cancels_the_lag_in_either_order(order):
+    time, vin, vout = ramp_wave(order=order)
+    grid, out = blocks.static_curve(time, vin, vout, [(0, 20e-9), (20e-9, 40e-9)], 2.5e-3)
+    assert grid[0] == pytest.approx(-0.195, abs=0.006)
+    assert grid[-1] == pytest.approx(0.195, abs=0.006)
+    assert np.all(np.diff(grid) > 0)
+    assert np.max(np.abs(out - curve(grid))) < 3e-3
+    assert out[np.argmin(np.abs(grid - 0.1))] == pytest.approx(0.31, abs=3e-3)
+    assert out[np.argmin(np.abs(grid + 0.1))] == pytest.approx(-0.29, abs=3e-3)
+
+
+def test_curve_needs_both_directions():
+    time, vin, vout = ramp_wave()
+    with pytest.raises(BlockError, match="rising and a falling"):
+        blocks.static_curve(time, vin, vout, [(0, 20e-9)], 2.5e-3)
+
+
+def test_curve_garbled_input_fails():
+    time, vin, vout = ramp_wave()
+    vout[10] = np.inf
+    with pytest.raises(BlockError, match="non-finite"):
+        blocks.static_curve(time, vin, vout, [(0, 20e-9), (20e-9, 40e-9)], 2.5e-3)
+    time, vin, vout = ramp_wave()
+    with pytest.raises(BlockError, match="too few"):
+        blocks.static_curve(time, vin, vout, [(50e-9, 60e-9), (20e-9, 40e-9)], 2.5e-3)
+
+
+# INTERPOLATOR WALK
+
+DWELL = 4e-9
+START = 2e-9
+
+
+def walk(phase, deviants=(), codes=6):
+    """Edges of a code walk with the given phase per code; the first edge after each load
+    still has the last code's phase. deviants: (code, edge index, shift)."""
+    reference = np.arange(0, START + codes * DWELL + 2e-9, PERIOD) + 50e-12
+    loads = [START + code * DWELL + 0.3e-9 for code in range(codes)]
+    edges = []
+    for code in range(codes):
+        for index in range(4):
+            cycle = START + code * DWELL + index * PERIOD + 50e-12
+            shown = phase(code - 1) if index == 0 and code > 0 else phase(code)
+            shift = sum(s for c, i, s in deviants if c == code and i == index)
+            edges.append(cycle + PERIOD + shown + shift)
+    return np.array(edges), reference, loads
+
+
+def linear(code):
+    return 100e-12 + 15.625e-12 * code
+
+
+def test_walk_settled_phases():
+    edges, reference, loads = walk(linear)
+    phases, worst, counts = blocks.walk_phases(edges, reference, loads, DWELL)
+    assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(6)], abs=1e-6)
+    assert worst == pytest.approx(0.0, abs=1e-15)
+    assert list(counts) == [4] * 6
+
+
+def test_walk_higher_code_is_later():
+    edges, reference, loads = walk(lambda code: 900e-12 - 15.625e-12 * code)
+    phases, _, _ = blocks.walk_phases(edges, reference, loads, DWELL)
+    assert np.all(np.diff(phases) < 0)
+
+
+@pytest.mark.parametrize("first, second", [((2, 1, 20e-12), (4, 1, -8e-12)),
+                                           ((2, 1, -8e-12), (4, 1, 20e-12))])
+def test_walk_worst_deviation_in_both_orders(first, second):
+    edges, reference, loads = walk(linear, deviants=(first, second))
+    _, worst, _ = blocks.walk_phases(edges, reference, loads, DWELL)
+    assert worst == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_walk_first_edge_off_both_codes_counts():
+    edges, reference, loads = walk(linear, deviants=((3, 0, 30e-12),))
+    _, worst, _ = blocks.walk_phases(edges, reference, loads, DWELL)
+    assert worst == pytest.approx(30e-12 - 15.625e-12, abs=1e-15)
+
+
+def test_walk_missing_edges_fail():
+    edges, reference, loads = walk(linear)
+    with pytest.raises(BlockError, match="no settled edge"):
+        blocks.walk_phases(edges[edges < loads[3]], reference, loads, DWELL)
+    with pytest.raises(BlockError, match="reference"):
+        blocks.walk_phases(edges, reference[:1], loads, DWELL)
+
+
+def test_following_delay_sign():
+    clk_d = np.arange(10) * PERIOD + 100e-12
+    assert blocks.following_delays(clk_d, clk_d + 480e-12) == pytest.approx([480e-12] * 10)
+    assert blocks.following_delays(clk_d, clk_d - 480e-12)[:9] == pytest.approx([520e-12] * 9)
+    with pytest.raises(BlockError):
+        blocks.following_delays(clk_d, clk_d - PERIOD * 20)
+
+
+# NGSPICE OUTPUT AND NETLISTS
+
+def test_printed_values():
+    output = "thr_code0_mv = -60.1\nNote: done\nthr_code0_mv = -61.5\n"
+    assert blocks.printed(output, "thr_code0_mv") == -61.5
+    with pytest.raises(BlockError, match="not in"):
+        blocks.printed(output, "thr_code63_mv")
+    with pytest.raises(BlockError, match="not a number"):
+        blocks.printed("thr_code63_mv = garbage\n", "thr_code63_mv")
+    with pytest.raises(BlockError, match="not finite"):
+        blocks.printed("thr_code63_mv = nan\n", "thr_code63_mv")
+    with pytest.raises(BlockError, match="not a positive"):
+        blocks.noise_total("onoise_total = 0\n")
+
+
+def test_instances_follow_the_port_list(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0\n"
+                       "+ q qb ibias vdd vss\n.ends\n"
+                       ".subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code\n"
+                       "+ outp outn ibias rst_n spare vdd vss\n.ends\n")
+    ports = blocks.subckt_ports(netlist)
+    nets = blocks.sampler_nets("a", "b", "clk_d", [f"t{k}" for k in range(6)], "q0")
+    line = blocks.instance("xs", "sampler", ports, nets)
+    assert line == "xs a b clk_d cal t5 t4 t3 t2 t1 t0 q0 q0b ib_dac vdd 0 sampler"
+    with pytest.raises(BlockError, match="spare"):
+        blocks.instance("xp", "pi", ports, blocks.pi_nets("ip", "in", "qp", "qn", "o", "ob"))
+    with pytest.raises(BlockError, match="not in the netlist"):
+        blocks.instance("xc", "c2c", ports, {})
