@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi
 
-.PHONY: setup test lane signoff channel plots clean $(DECKS) rtl-lint rtl-synth rtl-reset
+.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -43,6 +43,9 @@ rtl-reset:
 # GENERATED FILES
 channel:
 	$(PYTHON) channel/make_channel.py
+
+params:
+	$(PYTHON) -m model.blocks --corner tt --write model/params_tt.json
 
 plots: setup
 	$(PYTHON) channel/plot_loss.py
