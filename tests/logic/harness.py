@@ -22,6 +22,7 @@ HALF_NS = WORD_NS // 2
 SAMPLERS = ("d0", "d1", "e0", "e1")
 CODES = 64
 TRIM_CENTRE = 32
+CASE_LIMIT_US = 2000                # simulated time; the longest case needs about 120 us
 
 
 def gray(value):
@@ -159,7 +160,7 @@ def case(function):
             raise
         record.write(complete=True)
         assert not record.messages, f"{len(record.messages)} of {record.checks} checks failed"
-    return cocotb.test(run)
+    return cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")(run)
 
 
 # SLICE AROUND THE LOGIC

@@ -197,7 +197,7 @@ async def step_latency(loop, parity):
     # The step comes while the code is heading down, so the first step up answers the
     # phase step and not the dither.
     loop.codes = []
-    while True:
+    for _ in range(200):
         await loop.run(1)
         if len(loop.codes) >= 3 and code_distance(binary(loop.codes[-3][1]),
                                                    binary(loop.codes[-1][1])) < 0:
