@@ -178,3 +178,14 @@ Logic
   of an assignment, and warned about part-selects inside ``always_comb``. The calibration
   is now one generate block for each sampler, and the part-selects are continuous
   assignments.
+
+Logic bench
+-----------
+
+- The first bus write after reset, the CAL_START of the calibration case, was lost, and
+  calibration never began. The release of ``rst_n`` passes two synchroniser flops, and the
+  write fell on the second edge. The bench now waits 4 word clocks after the release.
+- The replay took the rising edge of clk125 for the one that loads the word register,
+  although the register loads on the falling edge. A value read straight after a cocotb
+  edge trigger is the one from before that edge's flops update. Every read that must
+  see the new value now waits for the read-only phase of the time step.
