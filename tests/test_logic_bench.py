@@ -179,3 +179,28 @@ def test_right_trim_against_the_trim_map():
     assert harness.right_trim(corner, 0.4) == 31
     # a steeper map gives fewer codes for the same offset
     assert harness.right_trim(trim_corner([-128.0, -2.0, 2.0, 128.0]), -10.0) == 34
+
+
+# TRAINING PLOT
+
+def test_training_trace_read():
+    plot = load_script("plot_training")
+    data, words, codes, trims = plot.read_trace(CASES / "train_good.json")
+    assert list(words) == [1, 2, 3]
+    assert list(codes) == [0, 1, 2]
+    assert [list(values) for values in trims] == [[32, 32, 16], [32, 32, 16], [32, 32, 16],
+                                                  [32, 31, 16]]
+
+
+@pytest.mark.parametrize("name", ["train_no_trace.json", "train_short_row.json"])
+def test_bad_training_trace_fails(name):
+    plot = load_script("plot_training")
+    with pytest.raises(ValueError):
+        plot.read_trace(CASES / name)
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
