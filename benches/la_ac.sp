@@ -22,10 +22,10 @@ xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
 
 * SAMPLER LOAD
 vtrim5 trimhi 0 {vdd}
-xs0 outp outn 0 0 trimhi 0 0 0 0 0 q0 qb0 ibias_dac vdd 0 sampler
-xs1 outp outn 0 0 trimhi 0 0 0 0 0 q1 qb1 ibias_dac vdd 0 sampler
-xs2 outp outn 0 0 trimhi 0 0 0 0 0 q2 qb2 ibias_dac vdd 0 sampler
-xs3 outp outn 0 0 trimhi 0 0 0 0 0 q3 qb3 ibias_dac vdd 0 sampler
+xs0 outp outn 0 0 trimhi 0 0 0 0 0 q0 qb0 ibias_dac vcm_ref vdd 0 sampler
+xs1 outp outn 0 0 trimhi 0 0 0 0 0 q1 qb1 ibias_dac vcm_ref vdd 0 sampler
+xs2 outp outn 0 0 trimhi 0 0 0 0 0 q2 qb2 ibias_dac vcm_ref vdd 0 sampler
+xs3 outp outn 0 0 trimhi 0 0 0 0 0 q3 qb3 ibias_dac vcm_ref vdd 0 sampler
 
 .control
 * OPERATING POINT

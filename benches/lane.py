@@ -245,7 +245,7 @@ def data_path_centre(folder, header, netlist, vdd):
     prbs.write_stimulus(stimulus, sent, FAR_END_SWING, 0.6, 0.0, idle=True)
     stop = PATH_BITS * UI
     trims = " ".join(["vdd"] + ["0"] * 5)
-    samplers = "\n".join(f"xs{k} sin_p sin_n 0 0 {trims} q{k} qb{k} ib_dac vdd 0 sampler"
+    samplers = "\n".join(f"xs{k} sin_p sin_n 0 0 {trims} q{k} qb{k} ib_dac vcm_ref vdd 0 sampler"
                          for k in range(4))
     text = "\n".join([
         "lane data path: far end to the sampler inputs",
@@ -313,8 +313,8 @@ def clock_phases(folder, header, netlist, vdd):
         "xc2cd pid_p pid_n clk_d clk_db ib_c2c vdd 0 c2c",
         "* loads of clk_d and clk_db as in the slice",
         "vidle sin_p 0 {vdd-0.15}",
-        f"xsd0 sin_p sin_p clk_d 0 {trims} sd0 sd0b ib_dac vdd 0 sampler",
-        f"xsd1 sin_p sin_p clk_db 0 {trims} sd1 sd1b ib_dac vdd 0 sampler",
+        f"xsd0 sin_p sin_p clk_d 0 {trims} sd0 sd0b ib_dac vcm_ref vdd 0 sampler",
+        f"xsd1 sin_p sin_p clk_db 0 {trims} sd1 sd1b ib_dac vcm_ref vdd 0 sampler",
         clock_buffers("clk_d", 4),
         ".control",
         "set wr_singlescale",

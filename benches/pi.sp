@@ -111,8 +111,8 @@ xc2c pi_p pi_n ck ckb ibias_c2c vdd_c2c 0 c2c
 * LOADS: SAMPLER CLOCK PINS, FOUR BUFFER INVERTERS ON CK
 vdin din 0 {vdd-0.2}
 vdip dip 0 {vdd-0.1}
-xsd0 dip din ck 0 vdd 0 0 0 0 0 qd0 qbd0 ibias_dac vdd 0 sampler
-xsd180 dip din ckb 0 vdd 0 0 0 0 0 qd180 qbd180 ibias_dac vdd 0 sampler
+xsd0 dip din ck 0 vdd 0 0 0 0 0 qd0 qbd0 ibias_dac din vdd 0 sampler
+xsd180 dip din ckb 0 vdd 0 0 0 0 0 qd180 qbd180 ibias_dac din vdd 0 sampler
 xlp0 lo0 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
 xln0 lo0 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xlp1 lo1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u

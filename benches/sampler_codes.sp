@@ -1,6 +1,6 @@
 sampler trim codes, clk-to-q and cal isolation
 
-.param code=32 vin=0 vtog=0 calon=0 cm=1.025
+.param code=32 vin=0 vtog=0 calon=0
 .param b5={floor(code/32)}
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)}
@@ -11,8 +11,14 @@ sampler trim codes, clk-to-q and cal isolation
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
-ib vdd ibias 50u
-xbias ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u
+iiref vdd iref 50u
+xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias
+
+* AMPLIFIER
+* Its inputs rest at the termination's common mode, as behind the AC-coupled pads, and its
+* outputs set the common mode of the sampler inputs.
+xla lainp lainn laoutp laoutn vcm_ref ib_la vdd 0 la
+bcm cm 0 v = 0.5*(v(laoutp)+v(laoutn))
 
 * CLOCK AND CONTROLS
 vclk clk 0 pulse(0 {vdd} 0.2n 35p 35p 465p 1n)
@@ -25,18 +31,21 @@ vt1 trim1 0 {b1*vdd}
 vt0 trim0 0 {b0*vdd}
 
 * AMPLIFIER SIDE
-* With vtog set, the input alternates between vin-vtog and vin+vtog at the middle of each low clock phase.
-vsrcp srcp 0 pulse({cm+(vin-vtog)/2} {cm+(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
-vsrcn srcn 0 pulse({cm-(vin-vtog)/2} {cm-(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
+* 300 ohm per side as at the amplifier's output. With vtog set, the input alternates between
+* vin-vtog and vin+vtog at the middle of each low clock phase.
+vsrcp srcp cm pulse({(vin-vtog)/2} {(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
+vsrcn cm srcn pulse({(vin-vtog)/2} {(vin+vtog)/2} 0.95n 20p 20p 980p 2n)
 rsrcp srcp inp 300
 rsrcn srcn inn 300
 
 * DEVICE UNDER TEST
-xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vdut 0 sampler
+xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ib_dac vcm_ref vdut 0 sampler
 cloadq q 0 3f     ; demux input
 cloadqb qb 0 3f   ; demux input
 
 .control
+set num_threads=1
+
 * Control vectors are made before the first run because vectors made later are lost with each new plot.
 let codes = vector(6)
 let codes[0] = 0
@@ -133,6 +142,8 @@ let cal_vote_pos = v(q)[length(v(q))-1] gt half
 let gate_diff_v = v(xdut.gatep)-v(xdut.gaten)
 meas tran leak_pos avg gate_diff_v from=0.2n to=1.6n
 meas tran gate_cm avg v(xdut.gatep) from=0.2n to=1.6n
+meas tran vcm_ref_v avg v(vcm_ref) from=0.2n to=1.6n
+meas tran out_cm_v avg v(cm) from=0.2n to=1.6n
 echo "cal_vote_pos = $&cal_vote_pos"
 echo "cal_cm_v = $&gate_cm"
 let leak = abs(leak_pos)

@@ -30,13 +30,13 @@ xdiv clk_d rst_n clk500 clk250 clk125 vdd vss clkdiv
 
 * SAMPLERS
 xsd0 sin_p sin_n clk_d cal trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
-+ sd0 sd0b ib_dac vdd vss sampler
++ sd0 sd0b ib_dac vcm_ref vdd vss sampler
 xse0 sin_p sin_n clk_e cal trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
-+ se0 se0b ib_dac vdd vss sampler
++ se0 se0b ib_dac vcm_ref vdd vss sampler
 xsd1 sin_p sin_n clk_db cal trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
-+ sd1 sd1b ib_dac vdd vss sampler
++ sd1 sd1b ib_dac vcm_ref vdd vss sampler
 xse1 sin_p sin_n clk_eb cal trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
-+ se1 se1b ib_dac vdd vss sampler
++ se1 se1b ib_dac vcm_ref vdd vss sampler
 
 * DEMULTIPLEXERS
 * The 270 deg edge bit is retimed on clk_e, half a period after it is taken, because

@@ -1,4 +1,4 @@
-.subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vdd vss
+.subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vcm_ref vdd vss
 
 * CAL CONTROL
 xcal1 calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -7,14 +7,8 @@ xcal2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 * INPUT SWITCHES
 xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u       ; PMOS passes the 1.0 V common mode
 xsw2 inn cal gaten vdd sg13_lv_pmos w=1u l=0.13u
-xsw3 calcm calb gatep vdd sg13_lv_pmos w=0.5u l=0.13u
-xsw4 calcm calb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* CAL COMMON MODE
-* The sink runs only while cal is asserted, so the 150 mV drop below vdd costs nothing in operation.
-xrcm vdd calcm vss rsil w=0.5u l=420u
-xcm1 calcm ibias cmsrc vss sg13_lv_nmos w=1u l=0.5u   ; 25 uA
-xcm2 cmsrc cal vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsw3 vcm_ref calb gatep vdd sg13_lv_pmos w=0.5u l=0.13u   ; calibration input at the amplifier's common mode
+xsw4 vcm_ref calb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * STRONGARM
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2

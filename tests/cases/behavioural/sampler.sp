@@ -1,4 +1,4 @@
-.subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vdd vss
+.subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ibias vcm_ref vdd vss
 bdiff dif vss v = 0.6 + (1-u(v(cal)-0.6))*(v(inp)-v(inn))
 aadc [dif clk] [ddig dclk] sampler_adc
 .model sampler_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
