@@ -40,6 +40,7 @@ CURVE_STEP = 2.5e-3
 # NOISE BAND
 NOISE_START = 1e5
 NOISE_STOP = 20e9
+RJ_START = 1e6              # slower wander is tracked by the loop
 
 # INTERPOLATOR WALK
 CLOCK_START = 24e-9         # the converters' input coupling settles first
@@ -87,7 +88,7 @@ def instance(name, cell, ports, nets):
 
 def sampler_nets(inp, inn, clk, trim, q, cal="cal"):
     nets = {"inp": inp, "inn": inn, "clk": clk, "cal": cal, "q": q, "qb": q + "b",
-            "ibias": "ib_dac", "vdd": "vdd", "vss": "0"}
+            "ibias": "ib_dac", "vcm_ref": "vcm_ref", "vdd": "vdd", "vss": "0"}
     for bit in range(6):
         nets[f"trim{bit}"] = trim[bit]
     # calibration common mode follows vcm_ref in the slice
@@ -314,6 +315,23 @@ def static_curve(time, vin, vout, windows, step):
     return grid, out
 
 
+def crossing_slopes(time, values, level=0.0):
+    """Slope of values at each rising crossing of level, from the two points around it."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise BlockError("slope waveform must be two 1-D arrays of equal length")
+    if not np.all(np.isfinite(values)):
+        raise BlockError("slope waveform holds a non-finite value")
+    below = values < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    span = time[index + 1] - time[index]
+    index = index[span > 0]
+    if index.size == 0:
+        raise BlockError("no rising crossing to take a slope from")
+    return (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+
+
 def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
@@ -507,6 +525,42 @@ def sampler_deck(header, netlist, ports, common_mode):
                 header, netlist, "\n".join(rows), "\n".join(control))
 
 
+def clock_noise_deck(header, netlist, ports):
+    # Both bench clocks held at their crossing level and code 0 loaded, so the data
+    # interpolator and the converter's preamplifier sit where an edge crosses.
+    trims, nets = trim_pins("trim", 32)
+    body = "\n".join([
+        supply_and_bias(),
+        "vcross cross 0 dc {vdd-0.2} ac 1",
+        "rip cross ip 50", "rin cross in 50", "rqp cross qp 50", "rqn cross qn 50",
+        "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(6)),
+        "vck_code ck_code 0 {vdd}",
+        "vrst_n rst_n 0 {vdd}",
+        "vrst rst 0 0",
+        instance("xpid", "pi", ports, pi_nets("ip", "in", "qp", "qn", "pid_p", "pid_n")),
+        instance("xc2cd", "c2c", ports, c2c_nets("pid_p", "pid_n", "clk_d", "clk_db")),
+        "vcal cal 0 0",
+        trims,
+        instance("xsd0", "sampler", ports,
+                 sampler_nets("vcm_ref", "vcm_ref", "clk_d", nets, "sd0")),
+        instance("xsd1", "sampler", ports,
+                 sampler_nets("vcm_ref", "vcm_ref", "clk_db", nets, "sd1")),
+        clock_buffers("clk_d", 4, "d"),
+        ".options sparse",
+    ])
+    control = "\n".join([
+        "op",
+        "let preamp_v = v(xc2cd.pp) - v(xc2cd.pn)",
+        'echo "preamp_diff_v = $&preamp_v"',
+        f"noise v(xc2cd.pp,xc2cd.pn) vcross dec 20 {RJ_START:.4g} {NOISE_STOP:.4g}",
+        "setplot noise2",
+        "let onoise_v = onoise_total",
+        'echo "onoise_total = $&onoise_v"',
+    ])
+    return deck("model clock path: noise of the interpolator and preamplifier at a crossing",
+                header, netlist, body, control)
+
+
 def gray(code):
     return code ^ (code >> 1)
 
@@ -554,7 +608,7 @@ def interpolator_deck(header, netlist, ports):
         clock_buffers("clk_d", 4, "d"),
         clock_buffers("clk_e", 1, "e"),
     ])
-    probes = "v(ip) v(in) v(clk_d) v(clk_db) v(clk_e) v(clk_eb)"
+    probes = "v(ip) v(in) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xc2cd.pp) v(xc2cd.pn)"
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
@@ -610,7 +664,8 @@ def run_sampler(folder, header, netlist, ports, common_mode):
 def run_interpolator(folder, header, netlist, ports, vdd):
     text, loads = interpolator_deck(header, netlist, ports)
     run_ngspice(folder, "pi", text)
-    names = ["v(ip)", "v(in)", "v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)"]
+    names = ["v(ip)", "v(in)", "v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)",
+             "v(xc2cd.pp)", "v(xc2cd.pn)"]
     table = read_wrdata(folder / "pi.dat", names)
     time = table["time"]
     reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
@@ -627,6 +682,9 @@ def run_interpolator(folder, header, netlist, ports, vdd):
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
     start = loads[0]
     to_db = following_delays(edges["clk_d"], edges["clk_db"], start)
+    walk = time >= start
+    preamp = table["v(xc2cd.pp)"] - table["v(xc2cd.pn)"]
+    slopes = crossing_slopes(time[walk], preamp[walk])
     return {"pi_phase_ps": (phases * 1e12).tolist(),
             "pi_edge_offset_ps": (offsets * 1e12).tolist(),
             "pi_inl_deg": pi_phase.inl_deg(unwrapped),
@@ -634,7 +692,16 @@ def run_interpolator(folder, header, netlist, ports, vdd):
             "pi_settle_worst_ps": worst * 1e12,
             "pi_edge_settle_worst_ps": edge_worst * 1e12,
             "clk_d_to_db_ps": float(np.mean(to_db)) * 1e12,
-            "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12}
+            "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12,
+            "preamp_slope_v_per_s": float(np.median(slopes))}
+
+
+def run_clock_noise(folder, header, netlist, ports):
+    output = run_ngspice(folder, "clock_noise", clock_noise_deck(header, netlist, ports))
+    balance = printed(output, "preamp_diff_v")
+    if abs(balance) > 0.02:
+        raise BlockError(f"preamplifier is {balance * 1e3:.1f} mV off balance at the crossing")
+    return {"preamp_noise_v": noise_total(output)}
 
 
 def header_temperature(header):
@@ -660,14 +727,15 @@ def characterise(folder, header, netlist, vdd, corner):
     def amplifier_chain():
         noise = run_noise(folder, header, netlist, ports)
         sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"])
-        return noise, sampler
+        clock_noise = run_clock_noise(folder, header, netlist, ports)
+        return noise, sampler, clock_noise
 
     with ThreadPoolExecutor(2) as pool:
         clock_run = pool.submit(run_interpolator, folder, header, netlist, ports, vdd)
         chain_run = pool.submit(amplifier_chain)
         amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
         clocks = clock_run.result()
-        noise, sampler = chain_run.result()
+        noise, sampler, clock_noise = chain_run.result()
         amp = amp_run.result()
 
     run = f"model.blocks at {corner}"
@@ -690,7 +758,14 @@ def characterise(folder, header, netlist, vdd, corner):
         "noise_mv_rms": f"noise.sp .noise at the sampler input, {NOISE_START:.0e} to "
                         f"{NOISE_STOP:.0e} Hz, amplifier and source resistors only, {run}",
     }
-    sources.update(assumed_sources())
+    rj_ps = clock_noise["preamp_noise_v"] / clocks["preamp_slope_v_per_s"] * 1e12
+    sources["rj_ps_rms"] = (
+        f"clock_noise.sp .noise of the data interpolator and converter preamplifier at a "
+        f"crossing, {clock_noise['preamp_noise_v'] * 1e3:.3f} mV rms from {RJ_START:.0e} to "
+        f"{NOISE_STOP:.0e} Hz, over the median preamplifier slope of pi.sp "
+        f"({clocks['preamp_slope_v_per_s'] * 1e-9:.2f} mV/ps); the CMOS stages after it "
+        f"are left out, {run}")
+    sources["sampler_sigma_mv"] = SAMPLER_SIGMA_SOURCE
     return CornerParams(
         corner=corner, vdd=float(vdd), temp=temp,
         amp_step=amp["amp_step"], dt_step=DT_STEP, amp_delay_s=amp["amp_delay_s"],
@@ -698,20 +773,14 @@ def characterise(folder, header, netlist, vdd, corner):
         pi_phase_ps=clocks["pi_phase_ps"], pi_edge_offset_ps=clocks["pi_edge_offset_ps"],
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
         trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
-        noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=RJ_PS_RMS, sources=sources)
+        noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)
 
 
+# A command bench runs once for each corner and sample, so no mismatch draw is within
+# reach of one characterisation run.
 SAMPLER_SIGMA_MV = 9.0
-RJ_PS_RMS = 1.0
-
-
-def assumed_sources():
-    return {
-        "sampler_sigma_mv": "assumed: the upper end of the 8 to 9 mV untrimmed sampler sigma in "
-                            "the design review of the first lane; no mismatch run here",
-        "rj_ps_rms": "assumed: 1 ps rms for the interpolator and converter; no noise run of "
-                     "the clock path here",
-    }
+SAMPLER_SIGMA_SOURCE = ("stated: the upper end of the 8 to 9 mV untrimmed sampler sigma of the "
+                        "design review of the first lane (finding 18); no mismatch run here")
 
 
 # TYPICAL-CORNER FILE

@@ -207,3 +207,17 @@ def test_instances_follow_the_port_list(tmp_path):
         blocks.instance("xp", "pi", ports, blocks.pi_nets("ip", "in", "qp", "qn", "o", "ob"))
     with pytest.raises(BlockError, match="not in the netlist"):
         blocks.instance("xc", "c2c", ports, {})
+
+
+def test_crossing_slopes_rising_only():
+    time = np.linspace(0, 4e-9, 4001)
+    values = 0.2 * np.sin(2 * np.pi * time / PERIOD + 0.3)
+    slopes = blocks.crossing_slopes(time, values)
+    assert slopes.size == 4
+    assert slopes == pytest.approx([0.2 * 2 * np.pi / PERIOD] * 4, rel=1e-4)
+    assert blocks.crossing_slopes(time, 2 * values) == pytest.approx(2 * slopes)
+    with pytest.raises(BlockError, match="no rising"):
+        blocks.crossing_slopes(time, values + 1.0)
+    values[5] = np.nan
+    with pytest.raises(BlockError, match="non-finite"):
+        blocks.crossing_slopes(time, values)
