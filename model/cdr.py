@@ -9,7 +9,7 @@ from model.slice import Slice
 
 KP = 410                    # 2^-10 code a word
 KI = 16                     # 2^-16 code a word
-LATENCY_WORDS = 3           # vote sample to the interpolator phase that answers it
+LATENCY_WORDS = 3           # oldest vote sample to the phase that answers it
 PHASE_BITS = 16             # 6 integer (the code) and 10 fractional
 INTEGRAL_BITS = 22
 LOCK_WINDOW_UI = 0.15
@@ -23,7 +23,11 @@ def gray(code):
 
 # ALEXANDER VOTES
 def votes(data, edges, next_data):
-    """Eight votes of a half-word: +1 early (code up), -1 late, 0 without a transition."""
+    """Votes of consecutive data bits around their edge bits: +1 early (code up), -1 late.
+
+    edges[j] lies between data[j] and data[j + 1], and the last edge bit pairs with
+    next_data. A pair without a transition votes 0.
+    """
     following = list(data[1:]) + [next_data]
     result = []
     for now, edge, after in zip(data, edges, following):
@@ -32,6 +36,15 @@ def votes(data, edges, next_data):
         else:
             result.append(1 if edge == now else -1)
     return result
+
+
+def word_votes(previous, data, edges):
+    """The 16 votes of a word as the logic counts them.
+
+    previous is the last data and edge bit of the word before, which vote with this
+    word's data bit 0. This word's last edge bit waits for the next word.
+    """
+    return votes([previous[0]] + list(data[:15]), [previous[1]] + list(edges[:15]), data[15])
 
 
 # FILTER
@@ -74,16 +87,17 @@ def run_loop(slice_model, words, kp=KP, ki=KI, latency=LATENCY_WORDS, trims=(32,
     codes = np.zeros(words, dtype=int)
     phases = np.zeros((words, 16))
     integral = np.zeros(words, dtype=int)
-    pending = None              # the last half-word waits for the next one's first data bit
+    previous = None
     for index in range(words):
         code = loop.applied()
-        total = 0
+        data, edges = [], []
         for half in range(2):
-            data, edges = slice_model.half_word(gray(code), trims, False)
+            bits = slice_model.half_word(gray(code), trims, False)
+            data += bits[0]
+            edges += bits[1]
             phases[index, 8 * half:8 * half + 8] = slice_model.data_phases_ui
-            if pending is not None:
-                total += sum(votes(*pending, data[0]))
-            pending = (data, edges)
+        total = sum(word_votes(previous, data, edges)) if previous else 0
+        previous = (data[15], edges[15])
         codes[index] = code
         integral[index] = loop.integral
         loop.word(total)
@@ -109,11 +123,17 @@ def lock_word(run, window=LOCK_WINDOW_UI):
     return int(late[-1]) + 1 if late.size else 0
 
 
-def log10_rate(statistical_eye, phases_ui):
+def log10_rate(statistical_eye, phases_ui, threshold_v=0.0):
     """Estimated error rate over the phases the loop visited (log10)."""
-    logs = statistical_eye.log10_ber(np.ravel(phases_ui)) * LN10
+    logs = statistical_eye.log10_ber(np.ravel(phases_ui), threshold_v) * LN10
     value = (logsumexp(logs) - np.log(logs.size)) / LN10
     return max(float(value), LOG10_FLOOR)
+
+
+def trim_residual_v(params):
+    """Half a trim step, the offset left after calibration."""
+    low, _, _, high = params.trim_thr_mv
+    return 0.5 * (high - low) / 63 * 1e-3
 
 
 # FIGURES OF A CORNER
@@ -130,6 +150,7 @@ def characterise_loop(params, statistical_eye, path, seed=1, lock_words=2500, tr
                       ppm=300.0, sj_uipp=0.4, sj_hz=1e6, latency=LATENCY_WORDS,
                       start_phases=START_PHASES):
     centre = statistical_eye.figures().centre_ui
+    residual = trim_residual_v(params)
     worst_lock = 0
     ppm_rates = []
     sj_rates = []
@@ -150,10 +171,11 @@ def characterise_loop(params, statistical_eye, path, seed=1, lock_words=2500, tr
             run = run_loop(model, lock_words + track_words, latency=latency)
             tracked = run.phases_ui[lock_words:]
             error = phase_error(tracked, centre)
+            rate = max(log10_rate(statistical_eye, tracked, side * residual) for side in (1, -1))
             if jitter == 0.0:
-                ppm_rates.append(log10_rate(statistical_eye, tracked))
+                ppm_rates.append(rate)
                 dither = max(dither, float(error.max() - error.min()))
             else:
-                sj_rates.append(log10_rate(statistical_eye, tracked))
+                sj_rates.append(rate)
             peak = max(peak, float(np.abs(error).max()))
     return LoopFigures(max(ppm_rates), max(sj_rates), worst_lock, dither, peak)

@@ -32,8 +32,12 @@ def check(params):
     curve_out = finite("amp_curve_out_v", 3)
     if curve_in.size != curve_out.size or not curve_in.min() < 0 < curve_in.max():
         raise ValueError("amplifier curve must span zero input with equal lengths")
+    # The measured curve ripples by a few mV where it limits, so only its ends and its
+    # slope at zero input are held to rising.
     order = np.argsort(curve_in)
-    if np.any(np.diff(curve_out[order]) < 0) or np.any(np.diff(curve_in[order]) <= 0):
+    curve_in, curve_out = curve_in[order], curve_out[order]
+    slope = np.interp(0.0, curve_in, np.gradient(curve_out, curve_in))
+    if np.any(np.diff(curve_in) <= 0) or not (curve_out[-1] > curve_out[0] and slope > 0):
         raise ValueError("amplifier curve must rise with its input")
 
     finite("pi_phase_ps", CODES)

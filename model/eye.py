@@ -10,7 +10,7 @@ from model import channel
 UI = channel.UI
 DT = channel.DT
 TARGET_BER = 1e-12
-LOG10_FLOOR = -300.0        # printed in place of a rate below double precision
+LOG10_FLOOR = -9999.0       # printed in place of a rate of zero (no noise or jitter)
 LN10 = np.log(10.0)
 
 

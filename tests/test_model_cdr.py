@@ -28,6 +28,15 @@ def test_votes_early_late_and_none():
     assert votes(data, early, 1) == [1, 0, 1, 0, 1, 1, 1, 0]
 
 
+def test_word_votes_pair_across_words():
+    data = [0, 1] * 8
+    edges = [0, 1] * 8                       # early at every transition
+    found = cdr.word_votes((1, 0), data, edges)
+    # the previous word's last bit (1, edge 0 = late) meets data bit 0 (0)
+    assert found[0] == -1 and found[1:] == [1] * 15
+    assert cdr.word_votes((0, 0), data, edges)[0] == 0
+
+
 # ONE WORD OF THE FILTER
 def test_filter_word_equations():
     loop = LoopFilter(latency=1)

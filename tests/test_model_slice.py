@@ -122,3 +122,17 @@ def test_code_wrap_keeps_the_clock_continuous(params, path):
         model.half_word(code ^ (code >> 1), CENTRE)
         phases.append(model.clock_ps)
     assert np.allclose(np.diff(phases), 1000 / 64)
+
+
+def test_loop_tracks_and_fails_beyond_its_slew(params, path):
+    statistical = eye.StatisticalEye(path[0], curve_in=path[1], curve_out=path[2],
+                                     noise_v=params.noise_mv_rms * 1e-3,
+                                     rj_s=params.rj_ps_rms * 1e-12)
+    settings = dict(lock_words=300, track_words=400, start_phases=2)
+    good = cdr.characterise_loop(params, statistical, path, **settings)
+    assert good.ber_ppm_log10 < -12 and good.ber_sj_log10 < -12
+    assert good.lock_word_clocks < 300
+    # 2 UIpp at 10 MHz slews 0.2 UI a word, four times what KP can follow
+    bad = cdr.characterise_loop(params, statistical, path, sj_uipp=2.0, sj_hz=10e6, **settings)
+    assert bad.ber_sj_log10 > -3 and bad.peak_error_ui > 0.4
+    assert bad.ber_ppm_log10 == pytest.approx(good.ber_ppm_log10)
