@@ -56,6 +56,7 @@ xmn125c n125c clk125 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .options noinit
 
 .control
+set num_threads=1
 let starts = 8
 let start = 0
 let starts_done = 0
