@@ -71,13 +71,7 @@ def _word_samples(time, demux, name, sample_times, threshold):
     return np.array(columns, dtype=np.uint8).T
 
 
-def recover_stream(time, data0, data1, clk250, threshold):
-    """The serial Stream of the data demultiplexer words, data0 at even positions.
-
-    data0 and data1 map "q0".."q3" to waveforms of the demultiplexers fed by the 0 deg
-    and the 180 deg data samplers. Words are read half a clk250 period after each
-    rising edge; an edge whose hold runs past the data is dropped.
-    """
+def _word_edges(time, clk250, threshold):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0):
         raise AlignmentError("time must be a monotonic 1-D array")
@@ -86,11 +80,42 @@ def recover_stream(time, data0, data1, clk250, threshold):
         raise AlignmentError(f"clk250 has {edges.size} rising edges through {threshold} V")
     period = float(np.median(np.diff(edges)))
     edges = edges[edges + period / 2 <= time[-1]]
-    sample_times = edges + period / 2
+    return time, edges, edges + period / 2
 
-    words = np.empty((len(edges), 8), dtype=np.uint8)
-    words[:, 0::2] = _word_samples(time, data0, "data0", sample_times, threshold)
-    words[:, 1::2] = _word_samples(time, data1, "data1", sample_times, threshold)
+
+def _interleave(first, second):
+    words = np.empty((len(first), 8), dtype=np.uint8)
+    words[:, 0::2] = first
+    words[:, 1::2] = second
+    return words
+
+
+def half_words(time, demuxes, clk250, threshold):
+    """Rows (clk250 edge time, data_half, edge_half), one a clk250 rising edge.
+
+    demuxes maps data0, data1, edge0 and edge1 to {"q0".."q3": waveform}. Bit 2k of
+    data_half is data0 q{k} and bit 2k+1 is data1 q{k}; edge_half takes edge0 and edge1
+    the same way. Bit 0 is the oldest.
+    """
+    time, edges, sample_times = _word_edges(time, clk250, threshold)
+    samples = {name: _word_samples(time, demuxes.get(name, {}), name, sample_times, threshold)
+               for name in ("data0", "data1", "edge0", "edge1")}
+    weights = 1 << np.arange(8)
+    data = _interleave(samples["data0"], samples["data1"]) @ weights
+    edge = _interleave(samples["edge0"], samples["edge1"]) @ weights
+    return [(float(at), int(d), int(e)) for at, d, e in zip(edges, data, edge)]
+
+
+def recover_stream(time, data0, data1, clk250, threshold):
+    """The serial Stream of the data demultiplexer words, data0 at even positions.
+
+    data0 and data1 map "q0".."q3" to waveforms of the demultiplexers fed by the 0 deg
+    and the 180 deg data samplers. Words are read half a clk250 period after each
+    rising edge; an edge whose hold runs past the data is dropped.
+    """
+    time, edges, sample_times = _word_edges(time, clk250, threshold)
+    words = _interleave(_word_samples(time, data0, "data0", sample_times, threshold),
+                        _word_samples(time, data1, "data1", sample_times, threshold))
     return Stream(words.reshape(-1), np.repeat(edges, 8), "data0 first")
 
 
@@ -177,3 +202,17 @@ def align(stream, sent, sent_start, ui=UI, min_latency_ui=8.0, max_latency_ui=No
         raise AlignmentError(f"best alignment ({best.order}, latency {best.latency_ui:.2f} UI)"
                              f" has {best.bit_errors} errors in {best.bits_compared} bits")
     return best
+
+
+def alexander_votes(rows):
+    """Vote of every data pair of a run of half-word rows: +1 early, -1 late, 0 none.
+
+    Vote j pairs data bits j and j+1 of the run with edge bit j, so a run of n rows
+    gives 8n - 1 votes.
+    """
+    if len(rows) == 0:
+        raise AlignmentError("no half-words")
+    data = np.array([[(row[1] >> bit) & 1 for bit in range(8)] for row in rows]).reshape(-1)
+    edge = np.array([[(row[2] >> bit) & 1 for bit in range(8)] for row in rows]).reshape(-1)
+    before, after, between = data[:-1], data[1:], edge[:-1]
+    return np.where(before == after, 0, np.where(between == before, 1, -1))

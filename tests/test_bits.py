@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from garvo.bits import (AlignmentError, align, recover_stream, rising_edges,
-                        serial_stream)
+from garvo.bits import (AlignmentError, alexander_votes, align, half_words, recover_stream,
+                        rising_edges, serial_stream)
 from garvo.prbs import prbs7
 
 UI = 500e-12
@@ -160,3 +160,48 @@ def test_demux_without_clock_fails():
     time, clock, even, odd = demux_waves(serial, 8, 1e-9)
     with pytest.raises(AlignmentError):
         recover_stream(time, even, odd, np.zeros_like(clock), 0.6)
+
+
+# HALF-WORDS AND VOTES
+
+def test_half_words_interleave_data_and_edges():
+    data = delayed(40, count=440, seed=3)
+    edges = delayed(40, count=440, seed=8)
+    time, clock, data0, data1 = demux_waves(data, word_start=8, clock_start=1e-9)
+    _, _, edge0, edge1 = demux_waves(edges, word_start=8, clock_start=1e-9)
+    rows = half_words(time, {"data0": data0, "data1": data1, "edge0": edge0, "edge1": edge1},
+                      clock, 0.6)
+    assert rows[0][0] == pytest.approx(1e-9, abs=60e-12)
+    assert rows[1][0] - rows[0][0] == pytest.approx(4e-9, abs=60e-12)
+    for index in (0, 1, 17):
+        expected_data = sum(int(bit) << k for k, bit in enumerate(data[8 + 8 * index:16 + 8 * index]))
+        expected_edge = sum(int(bit) << k for k, bit in enumerate(edges[8 + 8 * index:16 + 8 * index]))
+        assert rows[index][1:] == (expected_data, expected_edge)
+
+
+def test_half_words_missing_demux_fails():
+    data = delayed(40, count=200)
+    time, clock, data0, data1 = demux_waves(data, 8, 1e-9)
+    with pytest.raises(AlignmentError, match="edge1"):
+        half_words(time, {"data0": data0, "data1": data1, "edge0": data0}, clock, 0.6)
+
+
+def test_votes_early_late_and_none():
+    # data 0 1 1 0 with edge bits after each: e0 = 0 (matches the older bit: early),
+    # e1 between equal bits (no vote), e2 = 0 (matches the newer bit: late)
+    rows = [(0.0, 0b0110, 0b0000)]
+    votes = alexander_votes(rows)
+    assert list(votes[:3]) == [1, 0, -1]
+    assert len(votes) == 7
+
+    # the vote across two rows pairs the last bit with the next row's first
+    rows = [(0.0, 0b10000000, 0b10000000), (4e-9, 0b0, 0b0)]
+    votes = alexander_votes(rows)
+    assert votes[7] == 1
+    rows = [(0.0, 0b10000000, 0b0), (4e-9, 0b0, 0b0)]
+    assert alexander_votes(rows)[7] == -1
+
+
+def test_votes_of_an_empty_run_fail():
+    with pytest.raises(AlignmentError):
+        alexander_votes([])
