@@ -46,6 +46,7 @@ RJ_START = 1e6              # slower wander is tracked by the loop
 CLOCK_START = 24e-9         # the converters' input coupling settles first
 DWELL = 2e-9                # one code per bench ck_code period, two clk_d edges
 LATENCY = 1.5e-9            # an edge this soon after a code load may still carry the last code
+BOUNDARY = 0.25e-9          # an edge this close to the measured latency may carry either code
 
 # SAMPLER BISECTION
 BISECTION_STEPS = 12
@@ -378,6 +379,41 @@ def walk_phases(edges, reference, loads, dwell, period=PERIOD, latency=LATENCY):
     return np.array(settled), worst, np.array(counts)
 
 
+def load_latency(edges, reference, loads, dwell, period=PERIOD, step=25e-12):
+    """Delay from a code load to the first edge that the new code moves.
+
+    Windows of one dwell are tried at every offset, and the offset whose windows hold
+    the least phase change between their own edges is taken, so each code step falls
+    between two windows.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(loads) == 0:
+        raise BlockError("no code loads to place")
+    phases = pi_phase.edge_phases(edges, reference, period) / 360 * period
+    offsets = np.arange(0, dwell, step)
+    spreads = []
+    for offset in offsets:
+        spread = 0.0
+        for load in loads:
+            inside = phases[(edges > load + offset) & (edges <= load + offset + dwell)]
+            if inside.size > 1:
+                spread += float(np.sum(wrap(np.diff(inside), period) ** 2))
+        spreads.append(spread)
+    spreads = np.array(spreads)
+    # the middle of the longest run of offsets at the least spread
+    good = spreads <= spreads.min() + 1e-3 * (spreads.max() - spreads.min()) + 1e-40
+    best_start, best_length, start = 0, 0, None
+    for index, flag in enumerate(list(good) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return float(offsets[best_start + (best_length - 1) // 2]
+                 + step * ((best_length - 1) % 2) / 2)
+
+
 def following_delays(edges, others, start=None):
     """For each edge after start, the time to the next edge of others."""
     edges = np.asarray(edges, dtype=float)
@@ -584,7 +620,7 @@ def code_walk():
 
 def interpolator_deck(header, netlist, ports):
     walk, loads = code_walk()
-    stop = loads[-1] + DWELL
+    stop = loads[-1] + 2 * DWELL
     trims, nets = trim_pins("trim", 32)
     samplers = []
     for name, clk in (("xsd0", "clk_d"), ("xse0", "clk_e"), ("xsd1", "clk_db"),
@@ -671,13 +707,19 @@ def run_interpolator(folder, header, netlist, ports, vdd):
     reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
     edges = {name: crossings(time, table[f"v({name})"], vdd / 2)
              for name in ("clk_d", "clk_db", "clk_e", "clk_eb")}
-    phases, worst, counts = walk_phases(edges["clk_d"], reference, loads, DWELL)
+    latency = load_latency(edges["clk_d"], reference, loads, DWELL)
+    starts = [load + latency for load in loads]
+    phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL,
+                                        latency=BOUNDARY)
     expected = DWELL / PERIOD
     if np.any(np.abs(counts - expected) > 1):
         bad = int(np.argmax(np.abs(counts - expected)))
         raise BlockError(f"code {bad} window holds {counts[bad]} clk_d edges, "
                          f"expected {expected:.0f}")
-    edge_phases, edge_worst, _ = walk_phases(edges["clk_e"], reference, loads, DWELL)
+    edge_latency = load_latency(edges["clk_e"], reference, loads, DWELL)
+    edge_phases, edge_worst, _ = walk_phases(edges["clk_e"], reference,
+                                             [load + edge_latency for load in loads], DWELL,
+                                             latency=BOUNDARY)
     offsets = np.mod(edge_phases - phases, PERIOD)
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
     start = loads[0]
@@ -690,6 +732,8 @@ def run_interpolator(folder, header, netlist, ports, vdd):
             "pi_inl_deg": pi_phase.inl_deg(unwrapped),
             "pi_turn_deg": float(unwrapped[-1] - unwrapped[0]),
             "pi_settle_worst_ps": worst * 1e12,
+            "pi_latency_ps": latency * 1e12,
+            "pi_edge_latency_ps": edge_latency * 1e12,
             "pi_edge_settle_worst_ps": edge_worst * 1e12,
             "clk_d_to_db_ps": float(np.mean(to_db)) * 1e12,
             "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12,
@@ -745,8 +789,10 @@ def characterise(folder, header, netlist, vdd, corner):
         "amp_curve_in_v": f"amp.sp transient ramps of {SWEEP_RAMP * 1e9:g} ns each way, "
                           f"offset-loop filter drift {amp['filter_drift_mv']:.2f} mV, {run}",
         "amp_curve_out_v": f"amp.sp, as amp_curve_in_v, {run}",
-        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, settled phase; worst edge "
-                       f"deviation {clocks['pi_settle_worst_ps']:.2f} ps, {run}",
+        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, phase of the second clk_d "
+                       f"edge that a code moves ({clocks['pi_latency_ps']:.0f} ps from the load "
+                       f"to the first); worst edge deviation "
+                       f"{clocks['pi_settle_worst_ps']:.2f} ps, {run}",
         "pi_edge_offset_ps": f"pi.sp, clk_e settled phase less clk_d; worst clk_e edge deviation "
                              f"{clocks['pi_edge_settle_worst_ps']:.2f} ps, {run}",
         "pi_inl_deg": f"pi.sp, INL of pi_phase_ps; phase travel over the walk "

@@ -162,6 +162,22 @@ def test_walk_first_edge_off_both_codes_counts():
     assert worst == pytest.approx(30e-12 - 15.625e-12, abs=1e-15)
 
 
+def test_latency_puts_each_code_step_between_windows():
+    edges, reference, loads = walk(linear)
+    latency = blocks.load_latency(edges, reference, loads, DWELL)
+    assert 1.2e-9 <= latency <= 1.6e-9
+    starts = [load + latency for load in loads]
+    phases, worst, _ = blocks.walk_phases(edges, reference, starts[:-1], DWELL, latency=0.0)
+    assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(5)], abs=1e-6)
+    assert worst == pytest.approx(0.0, abs=1e-15)
+
+
+def test_latency_of_a_slower_path():
+    edges, reference, loads = walk(linear)
+    early = [load - 0.5e-9 for load in loads]
+    assert 1.45e-9 <= blocks.load_latency(edges, reference, early, DWELL) <= 2.35e-9
+
+
 def test_walk_missing_edges_fail():
     edges, reference, loads = walk(linear)
     with pytest.raises(BlockError, match="no settled edge"):
