@@ -784,6 +784,10 @@ def characterise(folder, header, netlist, vdd, corner):
 
     run = f"model.blocks at {corner}"
     sources = {
+        "corner": f"the corner's header {pathlib.Path(header).name}",
+        "vdd": "the supply of the corner, as given to characterise",
+        "temp": f"the .temp line of {pathlib.Path(header).name}",
+        "dt_step": "the sample step chosen for amp_step",
         "amp_step": f"amp.sp transient, {STEP_EMF * 1e3:g} mV EMF step, {run}",
         "amp_delay_s": f"amp.sp transient, 50% point of amp_step, {run}",
         "amp_curve_in_v": f"amp.sp transient ramps of {SWEEP_RAMP * 1e9:g} ns each way, "
