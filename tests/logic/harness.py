@@ -225,7 +225,7 @@ class Loop:
     async def feed(self):
         dut = self.dut
         while True:
-            if self.pending_step and self.halves % 2 == self.pending_step[1]:
+            if self.pending_step and self.halves == self.pending_step[1]:
                 self.model.phase_step(self.pending_step[0])
                 self.pending_step = None
                 self.step_half = self.halves

@@ -15,6 +15,7 @@ SJ_PERIOD_WORDS = 125               # 1 MHz at the 125 MHz word clock
 SJ_PERIODS = 4
 LOOP_LATENCY_WORDS = 2.5            # oldest edge sample to the code pins, from the register map
 STEP_UI = 0.3
+PRE_STEP_WORDS = 400
 OFFSET_SEED = 7
 MODEL_SEED = 3
 POLL_WORDS = 32
@@ -192,50 +193,76 @@ async def sinusoidal_jitter(dut, record):
                          check_words=SJ_PERIODS * SJ_PERIOD_WORDS)
 
 
-async def step_latency(loop, parity):
-    """Word clocks from a phase step in a half-word of this parity to the code's first move up."""
-    # The step comes while the code is heading down, so the first step up answers the
-    # phase step and not the dither.
+async def stepped_run(loop, step_half=None, record_words=200):
+    """Lock from reset at full proportional gain, optionally step the far end; codes by half-word."""
+    await loop.reset(slice_model(params(), MODEL_SEED))
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+    await loop.run(PRE_STEP_WORDS)
+    await loop.write(KP, 1023)
     loop.codes = []
-    for _ in range(200):
-        await loop.run(1)
-        if len(loop.codes) >= 3 and code_distance(binary(loop.codes[-3][1]),
-                                                   binary(loop.codes[-1][1])) < 0:
-            break
-    loop.codes = []
-    loop.pending_step = (STEP_UI, parity)
-    await loop.run(40)
-    step_half = loop.step_half
-    codes = [(half, binary(value)) for half, value in loop.codes if half >= step_half]
-    first_up = next((half for (_, before), (half, after) in zip(codes, codes[1:])
-                     if code_distance(before, after) > 0), None)
+    if step_half is not None:
+        loop.pending_step = (STEP_UI, step_half)
+    await loop.run(record_words)
+    codes = {half: binary(value) for half, value in loop.codes}
+    loop.codes = None
+    return codes
 
-    # The stepped half-word's samples start 4 ns before the bench drives it, and a code
-    # read 2 ns after a clk125 edge changed on that edge.
-    latency = None if first_up is None else ((first_up - step_half) * 4 + 2) / 8
-    travel = code_distance(codes[0][1], codes[-1][1])
-    return latency, travel, [value for _, value in codes[::2]]
+
+def falling_run_start(codes, parity, words=3):
+    """A half-word of this parity after which the code falls on each of the next words."""
+    halves = sorted(codes)
+    for half in halves[40:]:
+        if half % 2 != parity:
+            continue
+        following = [codes.get(half + 2 * step) for step in range(words + 1)]
+        if None in following:
+            break
+        if all(code_distance(a, b) < 0 for a, b in zip(following, following[1:])):
+            return half
+    return None
 
 
 @case
 async def phase_step(dut, record):
-    model = slice_model(params(), MODEL_SEED)
-    loop = Loop(dut, model)
+    loop = Loop(dut, slice_model(params(), MODEL_SEED))
     await loop.start()
     await lock_and_check(loop, record, "before the phase step")
 
-    # Full proportional gain moves the code on every vote, so the first answer to the
-    # step is seen at the pins. One step lands in an older half-word, one in a newer.
-    await loop.write(KP, 1023)
-    await loop.run(64)
+    # The same run from reset, once without the step and once with it, so the first
+    # half-word where the codes part is the loop's answer and not its dither. Full
+    # proportional gain turns each vote into a code step, and the step comes while the
+    # code falls, so the votes it turns up differ from those of the run without it.
+    # One step lands in an older half-word and one in a newer. A word whose newer half
+    # alone sees the step can still vote with the old phase, so the loop's latency is the
+    # shorter of the two answers.
+    reference = await stepped_run(loop)
+    latencies = []
     for parity in (0, 1):
-        latency, travel, codes = await step_latency(loop, parity)
-        record.check(latency is not None and latency <= LOOP_LATENCY_WORDS,
-                     f"code answered a {STEP_UI} UI step after {latency} word clocks, "
-                     f"stated {LOOP_LATENCY_WORDS}")
+        step_half = falling_run_start(reference, parity)
+        record.check(step_half is not None, f"no falling run of the code for a step of parity {parity}")
+        if step_half is None:
+            continue
+        stepped = await stepped_run(loop, step_half)
+        parted = next((half for half in sorted(stepped)
+                       if half >= step_half and stepped[half] != reference.get(half)), None)
+        if parted is None:
+            record.check(False, f"code never answered a {STEP_UI} UI step")
+            continue
+
+        # The stepped half-word's samples start 4 ns before the bench drives it, and a
+        # code read 2 ns after a clk125 edge changed on that edge.
+        latency = ((parted - step_half) * 4 + 2) / 8
+        latencies.append(latency)
+        direction = code_distance(reference[parted], stepped[parted])
+        record.check(direction > 0, f"code answered a later far end by moving {direction:+d}")
+        travel = code_distance(stepped[step_half], stepped[max(stepped)])
         record.check(travel >= 6, f"code moved {travel:+d} codes after a {STEP_UI} UI step")
-        dut._log.info("phase step in a half-word of parity %d: first move up after %s word "
-                      "clocks, codes %s", parity, latency, codes)
+        dut._log.info("phase step in half-word %d: code answered after %.2f word clocks, "
+                      "%+d codes in all", step_half, latency, travel)
+    shortest = min(latencies) if latencies else None
+    record.check(shortest is not None and shortest <= LOOP_LATENCY_WORDS,
+                 f"code answered a {STEP_UI} UI step after {shortest} word clocks, "
+                 f"stated {LOOP_LATENCY_WORDS}")
 
 
 @case
