@@ -309,7 +309,7 @@ def clock_phases(folder, header, netlist, vdd):
         "\n".join(pins),
         ck_code,
         "xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias",
-        "xpid ip in qp qn code5 code4 code3 code2 code1 code0 ck_code pid_p pid_n ib_pi vdd 0 pi",
+        "xpid ip in qp qn code5 code4 code3 code2 code1 code0 ck_code vdd pid_p pid_n ib_pi vdd 0 pi",
         "xc2cd pid_p pid_n clk_d clk_db ib_c2c vdd 0 c2c",
         "* loads of clk_d and clk_db as in the slice",
         "vidle sin_p 0 {vdd-0.15}",

@@ -1,11 +1,11 @@
 * ONE OUTPUT PATH
 * The AC-coupled input is biased from a shorted replica of the first inverter, not from its own
 * output. A feedback gate would rectify the rail-to-rail output and move the bias off the trip
-* point, which costs several percent of duty cycle.
+* point, which costs several percent of duty cycle. The bias resistor keeps the input time
+* constant well under 1 ns at the slow corner, so the bias settles within a few clock cycles.
 .subckt c2c_path in vm mid c out vdd vss
 xcc in a cap_cmim w=8u l=8u                               ; 96 fF coupling
-xf1n vm vdd a vss sg13_lv_nmos w=0.15u l=0.13u
-xf1p vm vss a vdd sg13_lv_pmos w=0.15u l=0.13u
+xrb vm a vss rsil w=0.5u l=110u                           ; 1.6 kohm
 xa1n b a vss vss sg13_lv_nmos w=1u l=0.13u
 xa1p b a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xa2n mid b vss vss sg13_lv_nmos w=1u l=0.13u
@@ -13,7 +13,7 @@ xa2p mid b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xa3n c mid vss vss sg13_lv_nmos w=2u l=0.13u
 xa3p c mid vdd vdd sg13_lv_pmos w=4u l=0.13u
 xa4n out c vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2
-xa4p out c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xa4p out c vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 .ends c2c_path
 
 .subckt c2c inp inn ck ckb ibias vdd vss
@@ -37,12 +37,12 @@ xp pp vm midp cp ck vdd vss c2c_path
 xn pn vm midn cn ckb vdd vss c2c_path
 
 * PATH ALIGNMENT
-* The cross-coupled pairs are as strong as the stages that drive them, so each edge is the average
-* of a rise in one path and a fall in the other, which holds the duty cycle near 50%.
-xk1n midn midp vss vss sg13_lv_nmos w=1u l=0.13u
-xk1p midn midp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xk2n midp midn vss vss sg13_lv_nmos w=1u l=0.13u
-xk2p midp midn vdd vdd sg13_lv_pmos w=2u l=0.13u
+* Each cross-coupled pair is half as strong as the stage that drives its nodes, so it pulls the
+* two paths' edges together but cannot hold a path against its own driver.
+xk1n midn midp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk1p midn midp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xk2n midp midn vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk2p midp midn vdd vdd sg13_lv_pmos w=1u l=0.13u
 xk3n cn cp vss vss sg13_lv_nmos w=1u l=0.13u
 xk3p cn cp vdd vdd sg13_lv_pmos w=2u l=0.13u
 xk4n cp cn vss vss sg13_lv_nmos w=1u l=0.13u
@@ -52,3 +52,13 @@ xk4p cp cn vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwck ck vss 20f                                           ; wire estimate
 cwckb ckb vss 20f                                         ; wire estimate
 .ends c2c
+
+* DUMMY CLOCK LOAD
+* One clock-pin inverter with a like inverter behind it, to give every converter output the same
+* load as clk_d.
+.subckt c2c_dummy ck vdd vss
+xp1 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn1 y ck vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2 z y vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 z y vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends c2c_dummy

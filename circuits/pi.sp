@@ -1,21 +1,33 @@
 * CODE REGISTER BIT
-* Storage nodes are dynamic on purpose. Static latches leave ngspice free to start them at the
-* metastable point, while here each node is defined by the leakage of its open transmission gate.
-* The capacitors set the state at power-up, with the slave pulled to vdd and the master to vss,
-* so the register comes up at 0 whichever level ck_code holds.
-.subckt pi_dff d ckc ckcb q qb vdd vss
-xm1n d ckcb m vss sg13_lv_nmos w=0.6u l=0.13u
-xm1p d ckc m vdd sg13_lv_pmos w=0.6u l=0.13u
-xm2n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm2p mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs1n mb ckc s vss sg13_lv_nmos w=0.6u l=0.13u
-xs1p mb ckcb s vdd sg13_lv_pmos w=0.6u l=0.13u
+* Static master-slave flip-flop with an asynchronous clear on rst_n. The clear acts through a NAND
+* in the master's forward path and one in the slave's feedback, so q is 0 at either clock level.
+.subckt pi_dff d ckc ckcb rst_n q qb vdd vss
+
+* MASTER, OPEN WHILE CK_CODE IS LOW
+xm1n d ckcb m vss sg13_lv_nmos w=0.3u l=0.13u
+xm1p d ckc m vdd sg13_lv_pmos w=0.3u l=0.13u
+xm2a mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm2b mb rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm2c mb m mx vss sg13_lv_nmos w=0.6u l=0.13u
+xm2d mx rst_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xm3n mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm3p mf mb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm4n mf ckc m vss sg13_lv_nmos w=0.3u l=0.13u
+xm4p mf ckcb m vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* SLAVE, OPEN WHILE CK_CODE IS HIGH
+xs1n mb ckc s vss sg13_lv_nmos w=0.3u l=0.13u
+xs1p mb ckcb s vdd sg13_lv_pmos w=0.3u l=0.13u
 xs2n q s vss vss sg13_lv_nmos w=0.3u l=0.13u
 xs2p q s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xs3n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xs3p qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcm m vss cap_cmim w=5u l=5u
-xcs vdd s cap_cmim w=5u l=5u
+xs3a sf q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs3b sf rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xs3c sf q sx vss sg13_lv_nmos w=0.6u l=0.13u
+xs3d sx rst_n vss vss sg13_lv_nmos w=0.6u l=0.13u
+xs4n sf ckcb s vss sg13_lv_nmos w=0.3u l=0.13u
+xs4p sf ckc s vdd sg13_lv_pmos w=0.3u l=0.13u
+xs5n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs5p qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pi_dff
 
 * SLEW-LIMITED INPUT BUFFER WITH SIGN
@@ -32,7 +44,7 @@ xr2 vdd outn vss rsil w=0.5u l=70u
 xc1 outp outn cap_cmim w=8u l=8u                          ; sets the edge with the core gates
 .ends pi_buf
 
-.subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code outp outn ibias vdd vss
+.subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code rst_n outp outn ibias vdd vss
 
 * BIAS
 xcb ibias vss cap_cmim w=10u l=20u
@@ -42,12 +54,12 @@ xck1n ckcb ck_code vss vss sg13_lv_nmos w=0.5u l=0.13u
 xck1p ckcb ck_code vdd vdd sg13_lv_pmos w=1u l=0.13u
 xck2n ckc ckcb vss vss sg13_lv_nmos w=1u l=0.13u
 xck2p ckc ckcb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xr0 code0 ckc ckcb g0 g0b vdd vss pi_dff
-xr1 code1 ckc ckcb g1 g1b vdd vss pi_dff
-xr2 code2 ckc ckcb g2 g2b vdd vss pi_dff
-xr3 code3 ckc ckcb g3 g3b vdd vss pi_dff
-xr4 code4 ckc ckcb g4 g4b vdd vss pi_dff
-xr5 code5 ckc ckcb g5 g5b vdd vss pi_dff
+xr0 code0 ckc ckcb rst_n g0 g0b vdd vss pi_dff
+xr1 code1 ckc ckcb rst_n g1 g1b vdd vss pi_dff
+xr2 code2 ckc ckcb rst_n g2 g2b vdd vss pi_dff
+xr3 code3 ckc ckcb rst_n g3 g3b vdd vss pi_dff
+xr4 code4 ckc ckcb rst_n g4 g4b vdd vss pi_dff
+xr5 code5 ckc ckcb rst_n g5 g5b vdd vss pi_dff
 
 * THERMOMETER OF THE LOW GRAY BITS
 * b(m) is high when the value of the Gray code g2 g1 g0 exceeds m. Each line is one gate of the

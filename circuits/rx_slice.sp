@@ -22,11 +22,26 @@ xla corep coren sin_p sin_n vcm_ref ib_la vdd vss la
 * CLOCK PATH
 * The edge interpolator takes (Q, -I) in place of (I, Q), so it sits 90 deg after the
 * data interpolator at every code.
-xpid ip in qp qn code5 code4 code3 code2 code1 code0 clk125 pid_p pid_n ib_pi vdd vss pi
-xpie qp qn in ip code5 code4 code3 code2 code1 code0 clk125 pie_p pie_n ib_pi vdd vss pi
+xpid ip in qp qn code5 code4 code3 code2 code1 code0 clk125 rst_n pid_p pid_n ib_pi vdd vss pi
+xpie qp qn in ip code5 code4 code3 code2 code1 code0 clk125 rst_n pie_p pie_n ib_pi vdd vss pi
 xc2cd pid_p pid_n clk_d clk_db ib_c2c vdd vss c2c
 xc2ce pie_p pie_n clk_e clk_eb ib_c2c vdd vss c2c
 xdiv clk_d rst_n clk500 clk250 clk125 vdd vss clkdiv
+
+* CLOCK LOADS
+* clk_d drives four pin inverters (clkdiv and three demultiplexers) and clk_e one, so dummy
+* pin inverters give each of the four sampler clocks the same load.
+xdumdb1 clk_db vdd vss c2c_dummy
+xdumdb2 clk_db vdd vss c2c_dummy
+xdumdb3 clk_db vdd vss c2c_dummy
+xdumdb4 clk_db vdd vss c2c_dummy
+xdume1 clk_e vdd vss c2c_dummy
+xdume2 clk_e vdd vss c2c_dummy
+xdume3 clk_e vdd vss c2c_dummy
+xdumeb1 clk_eb vdd vss c2c_dummy
+xdumeb2 clk_eb vdd vss c2c_dummy
+xdumeb3 clk_eb vdd vss c2c_dummy
+xdumeb4 clk_eb vdd vss c2c_dummy
 
 * SAMPLERS
 xsd0 sin_p sin_n clk_d cal trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0

@@ -1,4 +1,4 @@
-.subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code outp outn ibias vdd vss
+.subckt pi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code rst_n outp outn ibias vdd vss
 bb5 b5 vss v = u(v(code5)-0.6)
 bb4 b4 vss v = abs(v(b5) - u(v(code4)-0.6))
 bb3 b3 vss v = abs(v(b4) - u(v(code3)-0.6))
