@@ -1,9 +1,10 @@
-* pi bench: quadrature clocks, code walk, interpolator and converter loaded as in the lane
+* pi bench: both interpolators and converters of the slice, code stepped every word clock
 
-* SUPPLIES
+* SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vpi vdd_pi 0 {vdd}
 vc2c vdd_c2c 0 {vdd}
+iiref vdd iref 50u
 
 * QUADRATURE CLOCKS, 1 GHZ, 100 PS EDGES, 50 OHM
 vip clk_i 0 pulse({vdd-0.4} {vdd} 0 100p 100p 400p 1n)
@@ -15,119 +16,127 @@ rin clk_ib in 50
 rqp clk_q qp 50
 rqn clk_qb qn 50
 
-* BIAS STAND-INS, 50 UA INTO THE REFERENCE DIODE
-ibpi vdd ibias_pi 50u
-xdpi ibias_pi ibias_pi 0 0 sg13_lv_nmos w=2u l=0.5u
-ibc2c vdd ibias_c2c 50u
-xdc2c ibias_c2c ibias_c2c 0 0 sg13_lv_nmos w=2u l=0.5u
-ibdac vdd ibias_dac 50u
-xddac ibias_dac ibias_dac 0 0 sg13_lv_nmos w=2u l=0.5u
+* RESET, RELEASED ONCE CLK_D RUNS
+vrst rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
 
-* CODE CLOCK, 125 MHZ, RISING AT 4 NS
-vckc ck_code 0 pulse(0 {vdd} 4n 50p 50p 3.95n 8n)
-
-* CODE WALK, 4 PERIODS AT CODE 0, THEN 0 TO 63 IN GRAY ORDER AND BACK TO 0
+* CODE WALK
+* Gray order from code 0 to 63 and back to 0, one code a word clock, loaded on clk125 as in the
+* slice. Each pin changes 4 ns before the clk125 edge that loads it. The first edge comes at
+* about 11.65 ns and the later ones drift by up to 1 ns as clk_d walks round the period.
 vcode5 code5 0 pwl(0 0
-+ 288n 0 288.05n {vdd}
-+ 544n {vdd} 544.05n 0
-+ )
++ 263.65n 0 263.7n {vdd}
++ 519.65n {vdd} 519.7n 0)
 vcode4 code4 0 pwl(0 0
-+ 160n 0 160.05n {vdd}
-+ 416n {vdd} 416.05n 0
-+ )
++ 135.65n 0 135.7n {vdd}
++ 391.65n {vdd} 391.7n 0)
 vcode3 code3 0 pwl(0 0
-+ 96n 0 96.05n {vdd}
-+ 224n {vdd} 224.05n 0
-+ 352n 0 352.05n {vdd}
-+ 480n {vdd} 480.05n 0
-+ )
++ 71.65n 0 71.7n {vdd}
++ 199.65n {vdd} 199.7n 0
++ 327.65n 0 327.7n {vdd}
++ 455.65n {vdd} 455.7n 0)
 vcode2 code2 0 pwl(0 0
-+ 64n 0 64.05n {vdd}
-+ 128n {vdd} 128.05n 0
-+ 192n 0 192.05n {vdd}
-+ 256n {vdd} 256.05n 0
-+ 320n 0 320.05n {vdd}
-+ 384n {vdd} 384.05n 0
-+ 448n 0 448.05n {vdd}
-+ 512n {vdd} 512.05n 0
-+ )
++ 39.65n 0 39.7n {vdd}
++ 103.65n {vdd} 103.7n 0
++ 167.65n 0 167.7n {vdd}
++ 231.65n {vdd} 231.7n 0
++ 295.65n 0 295.7n {vdd}
++ 359.65n {vdd} 359.7n 0
++ 423.65n 0 423.7n {vdd}
++ 487.65n {vdd} 487.7n 0)
 vcode1 code1 0 pwl(0 0
-+ 48n 0 48.05n {vdd}
-+ 80n {vdd} 80.05n 0
-+ 112n 0 112.05n {vdd}
-+ 144n {vdd} 144.05n 0
-+ 176n 0 176.05n {vdd}
-+ 208n {vdd} 208.05n 0
-+ 240n 0 240.05n {vdd}
-+ 272n {vdd} 272.05n 0
-+ 304n 0 304.05n {vdd}
-+ 336n {vdd} 336.05n 0
-+ 368n 0 368.05n {vdd}
-+ 400n {vdd} 400.05n 0
-+ 432n 0 432.05n {vdd}
-+ 464n {vdd} 464.05n 0
-+ 496n 0 496.05n {vdd}
-+ 528n {vdd} 528.05n 0
-+ )
++ 23.65n 0 23.7n {vdd}
++ 55.65n {vdd} 55.7n 0
++ 87.65n 0 87.7n {vdd}
++ 119.65n {vdd} 119.7n 0
++ 151.65n 0 151.7n {vdd}
++ 183.65n {vdd} 183.7n 0
++ 215.65n 0 215.7n {vdd}
++ 247.65n {vdd} 247.7n 0
++ 279.65n 0 279.7n {vdd}
++ 311.65n {vdd} 311.7n 0
++ 343.65n 0 343.7n {vdd}
++ 375.65n {vdd} 375.7n 0
++ 407.65n 0 407.7n {vdd}
++ 439.65n {vdd} 439.7n 0
++ 471.65n 0 471.7n {vdd}
++ 503.65n {vdd} 503.7n 0)
 vcode0 code0 0 pwl(0 0
-+ 40n 0 40.05n {vdd}
-+ 56n {vdd} 56.05n 0
-+ 72n 0 72.05n {vdd}
-+ 88n {vdd} 88.05n 0
-+ 104n 0 104.05n {vdd}
-+ 120n {vdd} 120.05n 0
-+ 136n 0 136.05n {vdd}
-+ 152n {vdd} 152.05n 0
-+ 168n 0 168.05n {vdd}
-+ 184n {vdd} 184.05n 0
-+ 200n 0 200.05n {vdd}
-+ 216n {vdd} 216.05n 0
-+ 232n 0 232.05n {vdd}
-+ 248n {vdd} 248.05n 0
-+ 264n 0 264.05n {vdd}
-+ 280n {vdd} 280.05n 0
-+ 296n 0 296.05n {vdd}
-+ 312n {vdd} 312.05n 0
-+ 328n 0 328.05n {vdd}
-+ 344n {vdd} 344.05n 0
-+ 360n 0 360.05n {vdd}
-+ 376n {vdd} 376.05n 0
-+ 392n 0 392.05n {vdd}
-+ 408n {vdd} 408.05n 0
-+ 424n 0 424.05n {vdd}
-+ 440n {vdd} 440.05n 0
-+ 456n 0 456.05n {vdd}
-+ 472n {vdd} 472.05n 0
-+ 488n 0 488.05n {vdd}
-+ 504n {vdd} 504.05n 0
-+ 520n 0 520.05n {vdd}
-+ 536n {vdd} 536.05n 0
-+ )
++ 15.65n 0 15.7n {vdd}
++ 31.65n {vdd} 31.7n 0
++ 47.65n 0 47.7n {vdd}
++ 63.65n {vdd} 63.7n 0
++ 79.65n 0 79.7n {vdd}
++ 95.65n {vdd} 95.7n 0
++ 111.65n 0 111.7n {vdd}
++ 127.65n {vdd} 127.7n 0
++ 143.65n 0 143.7n {vdd}
++ 159.65n {vdd} 159.7n 0
++ 175.65n 0 175.7n {vdd}
++ 191.65n {vdd} 191.7n 0
++ 207.65n 0 207.7n {vdd}
++ 223.65n {vdd} 223.7n 0
++ 239.65n 0 239.7n {vdd}
++ 255.65n {vdd} 255.7n 0
++ 271.65n 0 271.7n {vdd}
++ 287.65n {vdd} 287.7n 0
++ 303.65n 0 303.7n {vdd}
++ 319.65n {vdd} 319.7n 0
++ 335.65n 0 335.7n {vdd}
++ 351.65n {vdd} 351.7n 0
++ 367.65n 0 367.7n {vdd}
++ 383.65n {vdd} 383.7n 0
++ 399.65n 0 399.7n {vdd}
++ 415.65n {vdd} 415.7n 0
++ 431.65n 0 431.7n {vdd}
++ 447.65n {vdd} 447.7n 0
++ 463.65n 0 463.7n {vdd}
++ 479.65n {vdd} 479.7n 0
++ 495.65n 0 495.7n {vdd}
++ 511.65n {vdd} 511.7n 0)
 
-* DEVICES UNDER TEST
-xpi ip in qp qn code5 code4 code3 code2 code1 code0 ck_code pi_p pi_n ibias_pi vdd_pi 0 pi
-xc2c pi_p pi_n ck ckb ibias_c2c vdd_c2c 0 c2c
+* BIAS
+xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias
 
-* LOADS: SAMPLER CLOCK PINS, FOUR BUFFER INVERTERS ON CK
-vdin din 0 {vdd-0.2}
-vdip dip 0 {vdd-0.1}
-xsd0 dip din ck 0 vdd 0 0 0 0 0 qd0 qbd0 ibias_dac din vdd 0 sampler
-xsd180 dip din ckb 0 vdd 0 0 0 0 0 qd180 qbd180 ibias_dac din vdd 0 sampler
-xlp0 lo0 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xln0 lo0 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlp1 lo1 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xln1 lo1 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlp2 lo2 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xln2 lo2 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xlp3 lo3 ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xln3 lo3 ck 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* CLOCK PATH AS IN THE SLICE
+xpid ip in qp qn code5 code4 code3 code2 code1 code0 clk125 rst_n pid_p pid_n ib_pi vdd_pi 0 pi
+xpie qp qn in ip code5 code4 code3 code2 code1 code0 clk125 rst_n pie_p pie_n ib_pi vdd_pi 0 pi
+xc2cd pid_p pid_n clk_d clk_db ib_c2c vdd_c2c 0 c2c
+xc2ce pie_p pie_n clk_e clk_eb ib_c2c vdd_c2c 0 c2c
+xdiv clk_d rst_n clk500 clk250 clk125 vdd 0 clkdiv
+
+* SAMPLERS AND DEMULTIPLEXERS AS IN THE SLICE
+* The samplers see a steady 50 mV input near the amplifier's output level, so their outputs hold.
+vsin_n sin_n 0 {vdd-0.3}
+vsin_p sin_p 0 {vdd-0.25}
+xsd0 sin_p sin_n clk_d 0 vdd 0 0 0 0 0 sd0 sd0b ib_dac vcm_ref vdd 0 sampler
+xse0 sin_p sin_n clk_e 0 vdd 0 0 0 0 0 se0 se0b ib_dac vcm_ref vdd 0 sampler
+xsd1 sin_p sin_n clk_db 0 vdd 0 0 0 0 0 sd1 sd1b ib_dac vcm_ref vdd 0 sampler
+xse1 sin_p sin_n clk_eb 0 vdd 0 0 0 0 0 se1 se1b ib_dac vcm_ref vdd 0 sampler
+xdmd0 sd0 clk_d clk500 clk250 data0_3 data0_2 data0_1 data0_0 vdd 0 demux14
+xdmd1 sd1 clk_d clk500 clk250 data1_3 data1_2 data1_1 data1_0 vdd 0 demux14
+xdme0 se0 clk_d clk500 clk250 edge0_3 edge0_2 edge0_1 edge0_0 vdd 0 demux14
+xdme1 se1 clk_e clk500 clk250 edge1_3 edge1_2 edge1_1 edge1_0 vdd 0 demux14
+
+* DUMMY CLOCK LOADS AS IN THE SLICE
+xdumdb1 clk_db vdd 0 c2c_dummy
+xdumdb2 clk_db vdd 0 c2c_dummy
+xdumdb3 clk_db vdd 0 c2c_dummy
+xdumdb4 clk_db vdd 0 c2c_dummy
+xdume1 clk_e vdd 0 c2c_dummy
+xdume2 clk_e vdd 0 c2c_dummy
+xdume3 clk_e vdd 0 c2c_dummy
+xdumeb1 clk_eb vdd 0 c2c_dummy
+xdumeb2 clk_eb vdd 0 c2c_dummy
+xdumeb3 clk_eb vdd 0 c2c_dummy
+xdumeb4 clk_eb vdd 0 c2c_dummy
 
 .control
-tran 20p 556n
+set num_threads=1
+tran 20p 533.15n 0 20p
 
 * SUPPLY CURRENT
-meas tran i_pi avg i(vpi) from=36n to=556n
-meas tran i_c2c avg i(vc2c) from=36n to=556n
+meas tran i_pi avg i(vpi) from=20n to=533.15n
+meas tran i_c2c avg i(vc2c) from=20n to=533.15n
 let i_pi_ma = -1000 * i_pi
 let i_c2c_ma = -1000 * i_c2c
 print i_pi_ma i_c2c_ma
@@ -135,7 +144,8 @@ print i_pi_ma i_c2c_ma
 * EDGES FOR THE POST STEP
 set wr_singlescale
 set wr_vecnames
-wrdata pi_edges.txt v(clk_i) v(ck) v(ckb)
+wrdata pi_edges.txt v(clk_i) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(clk125) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end
+

@@ -1,8 +1,9 @@
 """Phase of the interpolator clock against the bench clock, code by code.
 
 Run as the post step of the pi bench: reads the wrdata table that the deck leaves in
-$SIGNOFF_DIR (time, v(clk_i), v(ck), v(ckb)), prints the figures as "name = number"
-and writes pi_phase.csv (code, phase_deg) beside it.
+$SIGNOFF_DIR (the bench I clock, the four sampler clocks, clk125 and the code pins),
+prints the figures as "name = number" and writes pi_phase.csv (code, phase_deg,
+edge_offset_ps) beside it.
 """
 
 import argparse
@@ -15,6 +16,9 @@ from garvo.waveform import read_wrdata
 
 CODES_PER_TURN = 64
 IDEAL_STEP_DEG = 360.0 / CODES_PER_TURN
+CLOCKS = ("clk_d", "clk_db", "clk_e", "clk_eb")
+CODE_PINS = tuple(f"v(code{bit})" for bit in range(5, -1, -1))
+DUTY_LIMIT_PCT = 2.0
 
 
 class PhaseError(ValueError):
@@ -74,18 +78,6 @@ def circular_mean_deg(phases):
     return float(np.degrees(np.arctan2(np.sin(angles).mean(), np.cos(angles).mean())) % 360.0)
 
 
-def window_phases(edges, reference, period, starts, length):
-    """Mean phase of the edges that fall in each window [start, start + length)."""
-    edges = np.asarray(edges, dtype=float)
-    result = []
-    for start in starts:
-        inside = edges[(edges >= start) & (edges < start + length)]
-        if inside.size == 0:
-            raise PhaseError(f"no edge between {start * 1e9:.3f} ns and {(start + length) * 1e9:.3f} ns")
-        result.append(circular_mean_deg(edge_phases(inside, reference, period)))
-    return np.array(result)
-
-
 def unwrap_deg(phases):
     """Phases with each step taken into (-180, 180], starting from the first phase."""
     phases = np.asarray(phases, dtype=float)
@@ -123,87 +115,153 @@ def duty_cycles(rises, falls):
     return np.array(result)
 
 
-def nearest_offsets(edges, others):
-    """For each edge, the time to the nearest edge of others (others minus edges)."""
-    edges = np.asarray(edges, dtype=float)
-    others = np.asarray(others, dtype=float)
-    if others.size == 0:
-        raise PhaseError("no edges to compare with")
-    index = np.clip(np.searchsorted(others, edges), 1, others.size - 1)
-    left = others[index - 1]
-    right = others[index]
-    return np.where(np.abs(right - edges) < np.abs(left - edges), right, left) - edges
+def gray_to_binary(gray):
+    value = 0
+    while gray:
+        value ^= gray
+        gray >>= 1
+    return value
 
 
-def measure(data, first_capture, window, codes, skip, reference_name="v(clk_i)"):
+def levels_at(time, wave, instants, threshold):
+    return np.interp(instants, time, wave) > threshold
+
+
+def loaded_codes(data, loads, threshold):
+    """Binary code on the code pins at each load edge, the pins read as Gray code5 to code0."""
+    time = data["time"]
+    codes = np.zeros(loads.size, dtype=int)
+    for name in CODE_PINS:
+        codes = 2 * codes + levels_at(time, data[name], loads, threshold)
+    return np.array([gray_to_binary(int(code)) for code in codes])
+
+
+def start_up(rises, duty_pct, limit=DUTY_LIMIT_PCT):
+    """Rise time of the first cycle after which every cycle is within limit of 50%.
+
+    Cycles past the last one out of limit are the settled run; with none, the time after the
+    last rise is returned so that the figure fails its row.
+    """
+    bad = np.nonzero(np.abs(duty_pct - 50.0) > limit)[0]
+    if bad.size == 0:
+        return float(rises[0])
+    if bad[-1] + 1 >= duty_pct.size:
+        return float(rises[-1])
+    return float(rises[bad[-1] + 1])
+
+
+def clock_cycles(rises, falls, after):
+    """Rise times and duty cycles in percent of the cycles that start at or after a time."""
+    rises = rises[rises >= after]
+    if rises.size < 2:
+        raise PhaseError("fewer than two rising edges after start-up")
+    return rises[:-1], 100.0 * duty_cycles(rises, falls)
+
+
+def spacing(edges, later):
+    """Time from each edge to the first edge of later that follows it."""
+    later = np.asarray(later, dtype=float)
+    index = np.searchsorted(later, edges, side="right")
+    keep = index < later.size
+    return later[index[keep]] - np.asarray(edges)[keep]
+
+
+def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name="v(clk125)"):
     """Every figure of the pi bench from its waveforms."""
     time = data["time"]
     reference_wave = data[reference_name]
-    high = float(reference_wave.max())
+    supply = float(reference_wave.max())
     low = float(reference_wave.min())
-    if not high - low > 0.1:
+    if not supply - low > 0.1:
         raise PhaseError(f"{reference_name} does not swing")
-    supply = high
-    reference = crossings(time, reference_wave, (high + low) / 2.0)
+    reference = crossings(time, reference_wave, (supply + low) / 2.0)
     if reference.size < 3:
         raise PhaseError("fewer than three reference edges")
     period = float(np.median(np.diff(reference)))
+    half = supply / 2.0
 
-    ck_rise = crossings(time, data["v(ck)"], supply / 2.0)
-    ck_fall = crossings(time, data["v(ck)"], supply / 2.0, rising=False)
-    ckb_rise = crossings(time, data["v(ckb)"], supply / 2.0)
-    ckb_fall = crossings(time, data["v(ckb)"], supply / 2.0, rising=False)
+    rise = {name: crossings(time, data[f"v({name})"], half) for name in CLOCKS}
+    fall = {name: crossings(time, data[f"v({name})"], half, rising=False) for name in CLOCKS}
+    for name in CLOCKS:
+        if rise[name].size < 3 or fall[name].size < 3:
+            raise PhaseError(f"{name} does not run")
 
-    starts = first_capture + window * np.arange(codes) + skip
-    length = window - skip
-    if starts[-1] + length > time[-1] + 1e-15:
+    # START-UP ON CLK_D
+    first_rises, first_duty = clock_cycles(rise["clk_d"], fall["clk_d"], time[0])
+    settled = start_up(first_rises, first_duty)
+    clk_start_ns = (settled - reference[0]) * 1e9
+
+    # DUTY AND SPACING ON EVERY CYCLE AFTER START-UP
+    duty = {}
+    for name in CLOCKS:
+        duty[name] = clock_cycles(rise[name], fall[name], settled)[1]
+    worst_duty = max(float(np.max(np.abs(values - 50.0))) for values in duty.values())
+    d_rises = rise["clk_d"][rise["clk_d"] >= settled]
+    to_db = spacing(d_rises, rise["clk_db"]) * 1e12
+    to_e = spacing(d_rises, rise["clk_e"]) * 1e12
+    if to_db.size == 0 or to_e.size == 0:
+        raise PhaseError("no clk_db or clk_e edge after a clk_d edge")
+
+    # CODE WINDOWS
+    loads = crossings(time, data[load_name], half)
+    if loads.size < codes:
+        raise PhaseError(f"{loads.size} code loads, expected {codes}")
+    loads = loads[:codes]
+    expected = np.arange(codes) % CODES_PER_TURN
+    found = loaded_codes(data, loads, half)
+    if not np.array_equal(found, expected):
+        wrong = int(np.argmax(found != expected))
+        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
+                         f"expected {expected[wrong]}")
+    window = float(np.median(np.diff(loads)))
+    ends = np.append(loads[1:], loads[-1] + window)
+    if ends[-1] > time[-1] + 1e-15:
         raise PhaseError(f"the run stops at {time[-1] * 1e9:.3f} ns, before the last code ends")
-    phases = window_phases(ck_rise, reference, period, starts, length)
+
+    counts = []
+    phases = []
+    offsets = []
+    for start, stop in zip(loads, ends):
+        inside = rise["clk_d"][(rise["clk_d"] >= start) & (rise["clk_d"] < stop)]
+        counts.append(inside.size)
+        if inside.size < 2:
+            raise PhaseError(f"{inside.size} clk_d edges between {start * 1e9:.3f} and "
+                             f"{stop * 1e9:.3f} ns")
+        # the settled phase of a code is that of the later half of its edges
+        last = inside[inside.size // 2:]
+        phases.append(circular_mean_deg(edge_phases(last, reference, period)))
+        offsets.append(float(np.mean(spacing(last, rise["clk_e"]))))
+    phases = np.array(phases)
     unwrapped = unwrap_deg(phases)
+    counts = np.array(counts)
 
-    duty = []
-    skew_rise = []
-    skew_fall = []
-    for start in starts:
-        stop = start + length
-        rises = ck_rise[(ck_rise >= start) & (ck_rise < stop)]
-        falls = ck_fall[(ck_fall >= start) & (ck_fall < stop + period)]
-        duty.append(duty_cycles(rises, falls).mean() if rises.size > 1 else np.nan)
-        skew_rise.append(nearest_offsets(rises, ckb_fall).mean())
-        own_falls = ck_fall[(ck_fall >= start) & (ck_fall < stop)]
-        skew_fall.append(nearest_offsets(own_falls, ckb_rise).mean())
-    duty = 100.0 * np.array(duty)
-    if np.any(np.isnan(duty)):
-        raise PhaseError("a code window holds fewer than two rising edges")
-    skew = np.concatenate((skew_rise, skew_fall)) * 1e12
-
-    steady = (time >= starts[0]) & (time <= starts[-1] + length)
-    edges = {}
-    for name in ("ck", "ckb"):
-        wave = data[f"v({name})"]
-        low = 0.2 * supply
-        high = 0.8 * supply
-        edges[f"{name}_rise_ps"] = transition_times(time[steady], wave[steady], low, high).mean() * 1e12
-        edges[f"{name}_fall_ps"] = transition_times(time[steady], wave[steady], high, low).mean() * 1e12
-
-    # whole windows, code changes included, to catch runts and jumps from the decoder
-    whole = first_capture + window * np.arange(codes)
-    counts = edges_per_window(ck_rise, whole, window)
-    walk = ck_rise[(ck_rise >= whole[0]) & (ck_rise < whole[-1] + window)]
+    walk = rise["clk_d"][(rise["clk_d"] >= loads[0]) & (rise["clk_d"] < ends[-1])]
     jumps = np.abs(cycle_steps_deg(walk, period))
+
+    edges = {}
+    steady = time >= settled
+    for name in CLOCKS:
+        wave = data[f"v({name})"][steady]
+        edges[f"{name}_rise_ps"] = transition_times(time[steady], wave, 0.2 * supply,
+                                                    0.8 * supply).mean() * 1e12
+        edges[f"{name}_fall_ps"] = transition_times(time[steady], wave, 0.8 * supply,
+                                                    0.2 * supply).mean() * 1e12
 
     turn = min(codes, CODES_PER_TURN)
     return {
         "phases": phases,
         "unwrapped": unwrapped,
+        "edge_offsets_ps": np.array(offsets) * 1e12,
+        "clk_start_ns": clk_start_ns,
+        "duty_error_pct": worst_duty,
+        "duty_pct": float(np.mean(duty["clk_d"])),
+        "clk_d_to_db_ps": (float(to_db.min()), float(to_db.max())),
+        "clk_d_to_e_ps": (float(to_e.min()), float(to_e.max())),
         "min_step_deg": min_step_deg(unwrapped),
         "max_step_deg": max_step_deg(unwrapped),
         "inl_deg": inl_deg(unwrapped[:turn]),
         "turn_deg": float(unwrapped[-1] - unwrapped[0]),
         "delay_code0_ps": float(phases[0] / 360.0 * period * 1e12),
-        "duty_pct": float(duty.mean()),
-        "duty_error_pct": float(np.max(np.abs(duty - 50.0))),
-        "skew_ps": float(skew[np.argmax(np.abs(skew))]),
         "period_ps": period * 1e12,
         "edges_per_window_min": int(counts.min()),
         "edges_per_window_max": int(counts.max()),
@@ -217,47 +275,47 @@ def cycle_steps_deg(rises, period):
     return (np.diff(np.asarray(rises, dtype=float)) - period) / period * 360.0
 
 
-def edges_per_window(rises, starts, length):
-    rises = np.asarray(rises, dtype=float)
-    return np.array([np.count_nonzero((rises >= start) & (rises < start + length)) for start in starts])
-
-
-def write_csv(path, phases):
+def write_csv(path, phases, offsets):
     with open(path, "w") as handle:
-        handle.write("code,phase_deg\n")
-        for code, phase in enumerate(phases):
-            handle.write(f"{code},{phase:.3f}\n")
+        handle.write("code,phase_deg,edge_offset_ps\n")
+        for code, (phase, offset) in enumerate(zip(phases, offsets)):
+            handle.write(f"{code},{phase:.3f},{offset:.3f}\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m garvo.pi_phase")
     parser.add_argument("table", nargs="?", default="pi_edges.txt",
                         help="wrdata table, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--first-ns", type=float, default=36.0,
-                        help="ck_code rise that loads the first code of the walk")
-    parser.add_argument("--window-ns", type=float, default=8.0, help="ck_code period")
     parser.add_argument("--codes", type=int, default=CODES_PER_TURN + 1,
-                        help="windows in the walk, the wrap back to code 0 included")
-    parser.add_argument("--skip-ns", type=float, default=3.0,
-                        help="settling time left out at the start of each window")
+                        help="code loads in the walk, the wrap back to code 0 included")
     parser.add_argument("--csv", default="pi_phase.csv")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     table = os.path.join(folder, args.table)
-    data = read_wrdata(table, names=["v(clk_i)", "v(ck)", "v(ckb)"])
-    result = measure(data, args.first_ns * 1e-9, args.window_ns * 1e-9, args.codes,
-                     args.skip_ns * 1e-9)
-    write_csv(os.path.join(folder, args.csv), result["unwrapped"][:CODES_PER_TURN] % 360.0)
+    names = ["v(clk_i)", "v(clk125)"] + [f"v({name})" for name in CLOCKS] + list(CODE_PINS)
+    data = read_wrdata(table, names=names)
+    result = measure(data, args.codes)
+    turn = CODES_PER_TURN
+    write_csv(os.path.join(folder, args.csv), result["unwrapped"][:turn] % 360.0,
+              result["edge_offsets_ps"][:turn])
 
     for name in ("edges_per_window_min", "edges_per_window_max"):
         print(f"{name} = {result[name]}")
-    for name in ("min_step_deg", "max_step_deg", "inl_deg", "turn_deg", "max_cycle_step_deg",
-                 "delay_code0_ps",
-                 "duty_pct", "duty_error_pct", "skew_ps", "ck_rise_ps", "ck_fall_ps", "ckb_rise_ps",
-                 "ckb_fall_ps"):
+    for name in ("clk_start_ns", "duty_error_pct", "duty_pct"):
         print(f"{name} = {result[name]:.4f}")
-    for code, phase in enumerate(result["phases"][:CODES_PER_TURN]):
+    # lowest and highest over every cycle, each judged against both bounds of the row
+    for name in ("clk_d_to_db_ps", "clk_d_to_e_ps"):
+        for value in result[name]:
+            print(f"{name} = {value:.4f}")
+    for name in ("min_step_deg", "max_step_deg", "inl_deg", "turn_deg", "max_cycle_step_deg",
+                 "delay_code0_ps"):
+        print(f"{name} = {result[name]:.4f}")
+    for clock in CLOCKS:
+        for edge in ("rise", "fall"):
+            name = f"{clock}_{edge}_ps"
+            print(f"{name} = {result[name]:.4f}")
+    for code, phase in enumerate(result["phases"][:turn]):
         print(f"phase_code{code:02d}_deg = {phase:.3f}")
     return 0
 

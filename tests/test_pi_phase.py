@@ -7,10 +7,16 @@ from garvo.waveform import WaveformError
 PERIOD = 1e-9
 EDGE = 40e-12
 SUPPLY = 1.2
+WINDOW = 4e-9
+FIRST_LOAD = 10e-9
 
 
 def ideal(count=65):
     return pi_phase.IDEAL_STEP_DEG * np.arange(count)
+
+
+def gray(value):
+    return value ^ (value >> 1)
 
 
 def clock_points(rises, falls, low, high):
@@ -24,6 +30,19 @@ def clock_points(rises, falls, low, high):
     return np.array(times), np.array(values)
 
 
+def step_points(changes, initial):
+    """Breakpoints of a logic pin that takes level (0 or 1) at each (time, level)."""
+    times = [0.0]
+    values = [SUPPLY * initial]
+    level = initial
+    for time, new in changes:
+        if new != level:
+            times += [time, time + 50e-12]
+            values += [SUPPLY * level, SUPPLY * new]
+            level = new
+    return np.array(times), np.array(values)
+
+
 def write_table(path, signals, stop):
     grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [[0.0, stop]]))
     columns = [np.interp(grid, times, values) for times, values in signals.values()]
@@ -33,38 +52,59 @@ def write_table(path, signals, stop):
             handle.write(" ".join(f"{value:.15e}" for value in row) + "\n")
 
 
-def bench_table(path, phases_deg, duty=0.5, ckb_delay=0.0, first=4e-9, window=4e-9, skip=1e-9):
-    """A table as the deck writes it: code k holds from first + k * window."""
-    stop = first + window * len(phases_deg) + 2e-9
-    cycles = np.arange(int(stop / PERIOD) + 1)
-    reference = 0.05e-9 + cycles * PERIOD
+def bench_table(path, phases_deg, duty=None, delays=None, start_duty=0.5, start_cycles=0,
+                loaded=None):
+    """A table as the deck writes it: code k is loaded at FIRST_LOAD + k * WINDOW.
+
+    duty maps a clock to its duty cycle, delays maps clk_db, clk_e and clk_eb to their rising
+    edge after clk_d's. The first start_cycles cycles of clk_d have start_duty.
+    """
+    duty = {"clk_d": 0.5, "clk_db": 0.5, "clk_e": 0.5, "clk_eb": 0.5, **(duty or {})}
+    delays = {"clk_d": 0.0, "clk_db": 500e-12, "clk_e": 250e-12, "clk_eb": 750e-12,
+              **(delays or {})}
+    codes = len(phases_deg)
+    loads = FIRST_LOAD + WINDOW * np.arange(codes)
+    stop = loads[-1] + WINDOW + 0.3e-9
+    reference = 0.05e-9 + PERIOD * np.arange(int(stop / PERIOD) + 1)
+
     rises = []
-    for code, phase in enumerate(phases_deg):
-        start = first + code * window
-        for time in reference:
-            edge = time + phase / 360.0 * PERIOD
-            if start <= edge < start + window:
-                rises.append(edge)
+    for time in reference:
+        active = int(np.searchsorted(loads, time, side="right")) - 1
+        rises.append(time + phases_deg[max(active, 0)] / 360.0 * PERIOD)
     rises = np.array(rises)
-    # a code change can put two edges a few picoseconds apart, which no clock does
+    # a phase that wraps past 360 deg puts two edges a few picoseconds apart, which no clock does
     rises = rises[np.concatenate(([True], np.diff(rises) > PERIOD / 2))]
-    falls = rises + duty * PERIOD
-    signals = {
-        "v(clk_i)": clock_points(reference, reference + PERIOD / 2, SUPPLY - 0.4, SUPPLY),
-        "v(ck)": clock_points(rises, falls, 0.0, SUPPLY),
-        "v(ckb)": clock_points(falls + ckb_delay, rises + ckb_delay, 0.0, SUPPLY),
-    }
+    rises = rises[rises < stop - PERIOD]
+
+    signals = {"v(clk_i)": clock_points(reference, reference + PERIOD / 2, SUPPLY - 0.4, SUPPLY)}
+    for name in pi_phase.CLOCKS:
+        high = np.full(rises.size, duty[name] * PERIOD)
+        if name == "clk_d":
+            high[:start_cycles] = start_duty * PERIOD
+        edges = rises + delays[name]
+        signals[f"v({name})"] = clock_points(edges, edges + high, 0.0, SUPPLY)
+    signals["v(clk125)"] = clock_points(loads, loads + WINDOW / 2, 0.0, SUPPLY)
+    words = [gray(code % 64) for code in (loaded if loaded is not None else range(codes))]
+    for bit in range(5, -1, -1):
+        changes = [(load - WINDOW / 2, (word >> bit) & 1) for load, word in zip(loads, words)]
+        signals[f"v(code{bit})"] = step_points(changes, 0)
     write_table(path, signals, stop)
-    return ["--first-ns", str(first * 1e9), "--window-ns", str(window * 1e9),
-            "--codes", str(len(phases_deg)), "--skip-ns", str(skip * 1e9)]
+    return ["--codes", str(codes)]
 
 
 def figures(output):
     result = {}
     for line in output.splitlines():
         name, _, value = line.partition(" = ")
-        result[name] = float(value)
-    return result
+        result.setdefault(name, []).append(float(value))
+    return {name: values[0] if len(values) == 1 else values for name, values in result.items()}
+
+
+def run_main(tmp_path, monkeypatch, capsys, phases, **table):
+    arguments = bench_table(tmp_path / "pi_edges.txt", phases % 360.0, **table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_phase.main(arguments) == 0
+    return figures(capsys.readouterr().out)
 
 
 # EDGES
@@ -98,6 +138,26 @@ def test_edge_phase_after_reference():
 def test_edge_before_reference_fails():
     with pytest.raises(pi_phase.PhaseError):
         pi_phase.edge_phases([0.5e-9], [1e-9], PERIOD)
+
+
+@pytest.mark.parametrize("offset", [7e-12, -7e-12])
+def test_spacing_to_the_following_edge(offset):
+    edges = np.array([1.0, 2.0, 3.0]) * PERIOD
+    later = edges + 0.5 * PERIOD + offset
+    assert pi_phase.spacing(edges, later) == pytest.approx([0.5 * PERIOD + offset] * 3)
+
+
+def test_spacing_ignores_earlier_edges():
+    edges = np.array([1.0, 2.0]) * PERIOD
+    later = np.array([0.9, 1.25, 1.9, 2.25]) * PERIOD
+    assert pi_phase.spacing(edges, later) == pytest.approx([0.25 * PERIOD] * 2)
+
+
+# CODES
+
+@pytest.mark.parametrize("code", [0, 1, 15, 31, 32, 63])
+def test_gray_to_binary(code):
+    assert pi_phase.gray_to_binary(gray(code)) == code
 
 
 # STEPS AND INL
@@ -149,7 +209,7 @@ def test_min_step_takes_the_smallest(first, second):
     assert pi_phase.min_step_deg(unwrapped) == pytest.approx(1.0, abs=1e-9)
 
 
-# DUTY CYCLE AND SKEW
+# DUTY CYCLE AND START-UP
 
 def test_duty_cycle():
     rises = np.array([0.0, 1.0, 2.0]) * PERIOD
@@ -164,10 +224,19 @@ def test_duty_cycle_with_a_runt_fails():
         pi_phase.duty_cycles(rises, falls)
 
 
-@pytest.mark.parametrize("offset", [7e-12, -7e-12])
-def test_nearest_offset_keeps_its_sign(offset):
-    edges = np.array([1.0, 2.0, 3.0]) * PERIOD
-    assert pi_phase.nearest_offsets(edges, edges + offset) == pytest.approx([offset] * 3)
+def test_start_up_after_the_last_bad_cycle():
+    rises = np.arange(8.0)
+    duty = np.array([30.0, 49.0, 53.0, 50.5, 49.0, 51.0, 50.0, 50.0])
+    assert pi_phase.start_up(rises, duty) == 3.0
+
+
+def test_start_up_with_every_cycle_good():
+    assert pi_phase.start_up(np.arange(4.0), np.full(4, 50.5)) == 0.0
+
+
+def test_start_up_never_settled():
+    duty = np.array([50.0, 50.0, 47.0])
+    assert pi_phase.start_up(np.arange(3.0), duty) == 2.0
 
 
 @pytest.mark.parametrize("late", [3e-12, -3e-12])
@@ -178,21 +247,15 @@ def test_cycle_steps(late):
     assert pi_phase.cycle_steps_deg(rises, PERIOD) == pytest.approx(expected, abs=1e-9)
 
 
-def test_edges_per_window_counts_a_runt():
-    rises = np.array([0.5, 1.5, 1.7, 2.5, 3.5]) * PERIOD
-    counts = pi_phase.edges_per_window(rises, np.array([0.0, 2.0]) * PERIOD, 2 * PERIOD)
-    assert list(counts) == [3, 2]
-
-
 # WHOLE POST STEP
 
 def test_main_on_a_bench_table(tmp_path, monkeypatch, capsys):
     phases = ideal() + 100.0
     phases[20] += 3.0
-    arguments = bench_table(tmp_path / "pi_edges.txt", phases % 360.0, duty=0.49, ckb_delay=5e-12)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert pi_phase.main(arguments) == 0
-    result = figures(capsys.readouterr().out)
+    result = run_main(tmp_path, monkeypatch, capsys, phases,
+                      duty={"clk_d": 0.495, "clk_eb": 0.508},
+                      delays={"clk_db": 505e-12, "clk_e": 246e-12},
+                      start_duty=0.4, start_cycles=3)
     assert result["min_step_deg"] == pytest.approx(2.625, abs=0.01)
     assert result["inl_deg"] == pytest.approx(1.5, abs=0.01)
     assert result["turn_deg"] == pytest.approx(360.0, abs=0.01)
@@ -200,16 +263,58 @@ def test_main_on_a_bench_table(tmp_path, monkeypatch, capsys):
     assert result["edges_per_window_max"] == 4
     assert result["max_cycle_step_deg"] == pytest.approx(8.625, abs=0.01)
     assert result["delay_code0_ps"] == pytest.approx(100.0 / 360.0 * 1000.0, abs=0.05)
-    assert result["duty_pct"] == pytest.approx(49.0, abs=0.01)
-    assert result["duty_error_pct"] == pytest.approx(1.0, abs=0.01)
-    assert result["skew_ps"] == pytest.approx(5.0, abs=0.05)
-    assert result["ck_rise_ps"] == pytest.approx(0.6 * EDGE * 1e12, abs=0.05)
-    assert result["ckb_fall_ps"] == pytest.approx(0.6 * EDGE * 1e12, abs=0.05)
+    # fourth clk_d cycle, rising 50 ps + 100 deg after the first reference crossing at 50 ps
+    assert result["clk_start_ns"] == pytest.approx(3.0 + 100.0 / 360.0, abs=0.001)
+    assert result["duty_pct"] == pytest.approx(49.5, abs=0.25)
+    # the cycle of the 8.625 deg step is 24 ps long, so clk_d's high time is 48.34% of it
+    assert result["duty_error_pct"] == pytest.approx(50.0 - 49.5 / (1.0 + 8.625 / 360.0), abs=0.01)
+    assert result["clk_d_to_db_ps"] == pytest.approx([505.0, 505.0], abs=0.05)
+    assert result["clk_d_to_e_ps"] == pytest.approx([246.0, 246.0], abs=0.05)
+    assert result["clk_d_rise_ps"] == pytest.approx(0.6 * EDGE * 1e12, abs=0.05)
+    assert result["clk_eb_fall_ps"] == pytest.approx(0.6 * EDGE * 1e12, abs=0.05)
     assert result["phase_code20_deg"] == pytest.approx(100.0 + 20 * 5.625 + 3.0, abs=0.01)
 
     table = np.loadtxt(tmp_path / "pi_phase.csv", delimiter=",", skiprows=1)
-    assert table.shape == (64, 2)
+    assert table.shape == (64, 3)
     assert table[20, 1] == pytest.approx(215.5, abs=0.01)
+    assert table[20, 2] == pytest.approx(246.0, abs=0.05)
+
+
+@pytest.mark.parametrize("worst", ["clk_d", "clk_eb"])
+def test_duty_error_takes_the_worst_clock(tmp_path, monkeypatch, capsys, worst):
+    other = "clk_eb" if worst == "clk_d" else "clk_d"
+    result = run_main(tmp_path, monkeypatch, capsys, np.full(65, 40.0),
+                      duty={worst: 0.485, other: 0.51})
+    assert result["duty_error_pct"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("delay", [492e-12, 508e-12])
+def test_spacing_keeps_its_sign(tmp_path, monkeypatch, capsys, delay):
+    result = run_main(tmp_path, monkeypatch, capsys, np.full(65, 40.0),
+                      delays={"clk_db": delay, "clk_e": delay - 250e-12})
+    assert result["clk_d_to_db_ps"] == pytest.approx([delay * 1e12] * 2, abs=0.05)
+    assert result["clk_d_to_e_ps"] == pytest.approx([delay * 1e12 - 250.0] * 2, abs=0.05)
+
+
+def test_swapped_clocks_read_as_a_wrong_spacing(tmp_path, monkeypatch, capsys):
+    result = run_main(tmp_path, monkeypatch, capsys, np.full(65, 40.0),
+                      delays={"clk_db": 250e-12, "clk_e": 500e-12})
+    assert result["clk_d_to_db_ps"] == pytest.approx([250.0, 250.0], abs=0.05)
+    assert result["clk_d_to_e_ps"] == pytest.approx([500.0, 500.0], abs=0.05)
+
+
+def test_start_up_counts_from_the_first_reference_edge(tmp_path, monkeypatch, capsys):
+    result = run_main(tmp_path, monkeypatch, capsys, ideal(), start_duty=0.6, start_cycles=6)
+    assert result["clk_start_ns"] == pytest.approx(6.0, abs=0.001)
+
+
+def test_wrong_code_at_a_load_fails(tmp_path, monkeypatch):
+    order = list(range(65))
+    order[30], order[31] = order[31], order[30]
+    arguments = bench_table(tmp_path / "pi_edges.txt", ideal() % 360.0, loaded=order)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(arguments)
 
 
 def test_missing_table_fails(tmp_path, monkeypatch):
@@ -219,18 +324,19 @@ def test_missing_table_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch):
-    bench_table(tmp_path / "pi_edges.txt", ideal() % 360.0)
+    arguments = bench_table(tmp_path / "pi_edges.txt", ideal() % 360.0)
     lines = (tmp_path / "pi_edges.txt").read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
     (tmp_path / "pi_edges.txt").write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(WaveformError):
-        pi_phase.main(["--first-ns", "4", "--window-ns", "4", "--skip-ns", "1"])
+        pi_phase.main(arguments)
 
 
-def test_table_without_ckb_fails(tmp_path):
+def test_table_without_clk_eb_fails(tmp_path):
     path = tmp_path / "pi_edges.txt"
-    path.write_text("time v(clk_i) v(ck)\n0 0.8 0\n1e-9 1.2 1.2\n")
+    path.write_text("time v(clk_i) v(clk_d) v(clk_db) v(clk_e) v(clk125)\n0 0.8 0 0 0 0\n"
+                    "1e-9 1.2 1.2 1.2 1.2 1.2\n")
     with pytest.raises(WaveformError):
         pi_phase.main([str(path)])
 
