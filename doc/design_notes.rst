@@ -97,6 +97,35 @@ Interpolator and converter
   20 ns, so the duty cycle and the phase were still settling 40 ns after the start (duty
   54% at 35 ns, 3 degrees of drift over the code walk). A gate of l=0.13u gives about 3
   ns.
+- In the first lane at slow, clk_d gave its first edge at 23.6 ns and its high time grew
+  over about 18 cycles. The minimum bias gate of the c2c input and aligners as strong as
+  their drivers held a path until the input had recentred. The input is now biased through
+  a 1.6 kohm rsil resistor and the aligners are half as strong as their drivers. In a 28 ns
+  schematic deck with the slice's bias and loads and one code step, clk_d runs from 1.5 ns
+  at tt and 4.7 ns at slow. At slow it settles at 51.4% duty and a code step lifts a cycle
+  to 52.6% (clk_db 53.1%), so the slow corner still misses the 2% duty row.
+- Weakening both aligners to a third of their drivers left the outputs at 53.3% duty at
+  slow (all four clocks high for too long), because the aligners were also what balanced
+  the rise and fall delays before the output stage. They are now at half strength, and a
+  narrower output PMOS (6 um) brought slow to 51.4%.
+- The code registers stored on dynamic nodes with capacitors setting the power-up state,
+  and with clk125 held low during reset the code lived on leakage. They are now static
+  master-slave flip-flops with NAND gates in the master's forward path and the slave's
+  feedback, cleared to code 0 by rst_n at either level of ck_code. With rst_n low at the
+  operating point the state is unique, which avoids the metastable start of the earlier
+  keeper latches.
+- clk_d drove a sampler and four pin inverters while clk_db drove a sampler alone. Dummy
+  pin inverters (c2c_dummy, each with a like inverter behind it) on clk_db, clk_e and
+  clk_eb in rx_slice now give every sampler clock the same load. In the 28 ns deck at tt
+  clk_d to clk_db is 499.6 to 508.3 ps and clk_d to clk_e 247.7 to 250.2 ps over every
+  cycle after start-up, the highest values in the cycles after the code step.
+- A code step reaches clk_d one cycle before clk_e at slow, so clk_d to clk_e falls to
+  236.9 ps for that cycle. clk125 comes from clk_d, so the point at which the new code
+  switches the cells is fixed against the clocks, and at slow it falls between a clk_d
+  edge and the next clk_e edge. This is open.
+- The pi bench with both interpolators, both converters, every slice load and the code
+  walk on clk125 costs about 8 CPU seconds per simulated nanosecond at slow, so the whole
+  533 ns walk takes about 70 CPU minutes a corner.
 
 Divider and demultiplexer
 -------------------------

@@ -122,3 +122,35 @@ listed in ``signoff/pending`` under the part that will carry them.
        logic alike. A higher code raises the sampler's threshold.
      - ``sampler_codes`` prints the threshold at raw codes 0, 31, 32 and 63 (*exists*).
        The model's use of those values for the RTL's codes (*to come*, with the model).
+   * - L11
+     - At slow the lane's clk_d first rose at 23.6 ns and its duty settled over about 18
+       cycles, and each code step disturbed the duty by 3 to 7% for several word clocks.
+     - serious
+     - The c2c input is biased through a 1.6 kohm resistor and its aligners are half as
+       strong as their drivers.
+     - ``pi`` rows ``pi_clock_start`` and ``pi_duty``. A 28 ns deck of the same circuit
+       with one code step gives a start of 2.5 ns and 0.7% at tt, and 3.1% at slow, which
+       stays pending (schematic).
+   * - L13
+     - The pi bench used ideal bias, skipped 3 ns after each code load and never probed
+       clk_db or clk_eb.
+     - serious
+     - The bench takes the bias block, both interpolators and converters and every slice
+       load, steps the code on clk125 every word clock and measures every cycle of all
+       four clocks.
+     - ``pi`` at tt, slow and fast (*exists*; about 70 CPU minutes a corner, pending as
+       ``pi_bench_time``).
+   * - L14
+     - The interpolator code registers were dynamic, so during reset the code lived on
+       leakage.
+     - serious
+     - Static registers cleared to code 0 by rst_n.
+     - ``pi`` code walk, whose post step fails unless each clk125 edge loads the expected
+       code (*exists*).
+   * - L15
+     - clk_d drove a sampler and four pin inverters, clk_db a sampler alone.
+     - serious
+     - Dummy pin inverters on clk_db, clk_e and clk_eb.
+     - ``pi`` rows ``pi_data_spacing`` and ``pi_edge_spacing``. The 28 ns deck gives 499.6
+       to 508.3 ps and 247.7 to 250.2 ps at tt. At slow the cycle after a code step misses
+       both (pending).
