@@ -218,3 +218,45 @@ Logic bench
   although the register loads on the falling edge. A value read straight after a cocotb
   edge trigger is the one from before that edge's flops update. Every read that must
   see the new value now waits for the read-only phase of the time step.
+
+Model characterisation
+----------------------
+
+``model/blocks.py`` measures the model's parameters at a corner in five plain ngspice
+decks (amplifier step and curve, amplifier noise, sampler thresholds, interpolator walk,
+clock-path noise). The figures below are schematic runs at tt made by ``make params``
+on the circuits of commit 4725c4d.
+
+- The first interpolator walk held each code for 4 ns with a 20 ps maximum step and had
+  not finished after 6 CPU minutes. An 8 ns piece of it showed the cost: its operating
+  point took 1,833 Newton iterations, and each iteration took about 12 ms for the two
+  interpolators, two converters, four samplers and the bias on a loaded machine. The
+  walk now holds each code for 2 ns with a 50 ps maximum step. It still costs 476 CPU
+  seconds of the 611 that a corner takes, well over the 4 minutes aimed at.
+- With 2 ns a code, windows that opened at the ck_code edge left one window with a
+  single edge of the old code. A code moves the first clk_d edge about 1.3 ns after its
+  load, and the edges drift through every position in the cycle during the walk. The
+  windows are now placed at the offset where the edges inside each window change least,
+  and a code's phase is the second edge that it moves. The first edge after a step
+  differs from the second by up to 14.4 ps on clk_d and 15.8 ps on clk_e at tt, so the
+  converters have not settled one period after a code step.
+- The first step response carried a 1 GHz ripple of about 5% that the clock periods
+  before the step could not cancel. With no input the samplers' decisions changed from
+  cycle to cycle, and their kickback depends on the decision. A 4 mV preset step of EMF
+  now holds every decision at 1 before the measured 2 mV step. The ripple left, about
+  2.5% of the step, scales with the signal (the samplers' input load changes over the
+  clock period), so it stays in ``amp_step``.
+- A single ramp put the static curve 30 mV of output off at zero input, because the
+  amplifier's 111 ps delay lags a 33 mV/ns ramp. The curve is the mean of a rising and a
+  falling 12 ns ramp. The offset loop's filter moves 2.9 mV over the two ramps.
+- The clock-path noise deck first gave no noise, because its input source had no AC
+  value and ngspice aborted the analysis while still exiting with 0. The deck runner
+  fails on an aborted analysis and on a missing figure.
+
+Two parameters are not measured. ``sampler_sigma_mv`` is 9 mV, the upper end of the
+8 to 9 mV untrimmed spread found in the design review of the first lane, because a
+command bench runs once for each sample and one characterisation holds no mismatch
+draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
+and leaves out the samplers' own noise. ``rj_ps_rms`` (0.59 ps at tt) is the noise of
+the data interpolator and the converter's preamplifier at a crossing over the
+preamplifier's slope in the walk, and it leaves out the CMOS stages after it.
