@@ -253,7 +253,7 @@ on the circuits of commit 4725c4d.
   value and ngspice aborted the analysis while still exiting with 0. The deck runner
   fails on an aborted analysis and on a missing figure.
 
-Two parameters are not measured. ``sampler_sigma_mv`` is 9 mV, the upper end of the
+One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is 9 mV, the upper end of the
 8 to 9 mV untrimmed spread found in the design review of the first lane, because a
 command bench runs once for each sample and one characterisation holds no mismatch
 draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
