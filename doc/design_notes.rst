@@ -260,3 +260,37 @@ draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resis
 and leaves out the samplers' own noise. ``rj_ps_rms`` (0.59 ps at tt) is the noise of
 the data interpolator and the converter's preamplifier at a crossing over the
 preamplifier's slope in the walk, and it leaves out the CMOS stages after it.
+
+Model
+-----
+
+The model in ``model/`` takes the channel from a scikit-rf vector fit of the line's S21
+with its 419 ps high-frequency delay taken out, puts the delay back as a lossless line,
+and runs PRBS7 through the fit, the amplifier's step response and its static curve. The
+statistical eye, the half-word ``Slice`` and the bang-bang loop all use that one pulse.
+
+- The first vector fit used 4,000 points and took 12 s of wall time and 45 CPU seconds,
+  because numpy's BLAS spread it over every core. It now uses 1,000 points, and the model
+  bench holds BLAS to one thread. The fit takes 0.6 s and stays within 0.002 dB of the
+  line up to 40 GHz.
+- Phase 0 of the eye was first put half a UI before the pulse's largest sample. A flat
+  cursor has its largest sample at its first point, so a known one-cursor pulse came out
+  with its bit split across the phase grid and the eye labelled with the wrong bit. Phase
+  0 now lies half a UI before the centre of the one-UI window that holds the most pulse.
+- The eye centre was first the phase of the least error rate. Without noise that rate is
+  zero across the whole opening, and the centre fell on the opening's first phase. It is
+  now the middle of the widest run of phases at the target rate.
+- The measured static curve ripples by up to 4 mV where it limits, and the first check of
+  a parameter file refused it as not rising. Only its ends and its slope at zero input
+  are now held to rising.
+- On a made-up corner with a three-pole amplifier the loop settled with its data
+  samplers 0.15 UI before the eye centre, because a pulse with a long tail does not put
+  its crossings half a UI from the centre. A lock window of 0.2 UI about the eye centre
+  then never declared lock. Lock is now counted against the loop's own settled phase,
+  and the error rate is still taken at the phases the loop visits.
+- The first loop summed the votes of each pair of half-words as they came, half a word
+  away from the logic's word. It now pairs the previous word's last data and edge bits
+  with data bit 0 and counts the word's own 15 pairs, as the register map states.
+- ``Slice.half_word`` first took 0.6 ms on the loaded machine, mostly numpy call
+  overhead. Nearest-picosecond pulse taps, a table of sampling offsets for each code and
+  cached thresholds for each set of trims brought it to about 0.18 ms.
