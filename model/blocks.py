@@ -1,5 +1,3 @@
-"""Block decks that give the model its parameters at one corner."""
-
 import argparse
 import os
 import pathlib

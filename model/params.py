@@ -1,5 +1,3 @@
-"""Parameters of the slice at one corner, as the block decks measure them."""
-
 import dataclasses
 import json
 import math
