@@ -52,13 +52,3 @@ xk4p cp cn vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwck ck vss 20f                                           ; wire estimate
 cwckb ckb vss 20f                                         ; wire estimate
 .ends c2c
-
-* DUMMY CLOCK LOAD
-* One clock-pin inverter with a like inverter behind it, to give every converter output the same
-* load as clk_d.
-.subckt c2c_dummy ck vdd vss
-xp1 y ck vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn1 y ck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xp2 z y vdd vdd sg13_lv_pmos w=1u l=0.13u
-xn2 z y vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends c2c_dummy

@@ -30,18 +30,51 @@ xdiv clk_d rst_n clk500 clk250 clk125 vdd vss clkdiv
 
 * CLOCK LOADS
 * clk_d drives four pin inverters (clkdiv and three demultiplexers) and clk_e one, so dummy
-* pin inverters give each of the four sampler clocks the same load.
-xdumdb1 clk_db vdd vss c2c_dummy
-xdumdb2 clk_db vdd vss c2c_dummy
-xdumdb3 clk_db vdd vss c2c_dummy
-xdumdb4 clk_db vdd vss c2c_dummy
-xdume1 clk_e vdd vss c2c_dummy
-xdume2 clk_e vdd vss c2c_dummy
-xdume3 clk_e vdd vss c2c_dummy
-xdumeb1 clk_eb vdd vss c2c_dummy
-xdumeb2 clk_eb vdd vss c2c_dummy
-xdumeb3 clk_eb vdd vss c2c_dummy
-xdumeb4 clk_eb vdd vss c2c_dummy
+* pin inverters, each with a like inverter behind it, give the four sampler clocks the same load.
+xdpdb1 dydb1 clk_db vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdndb1 dydb1 clk_db vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpdb1 dzdb1 dydb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlndb1 dzdb1 dydb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpdb2 dydb2 clk_db vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdndb2 dydb2 clk_db vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpdb2 dzdb2 dydb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlndb2 dzdb2 dydb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpdb3 dydb3 clk_db vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdndb3 dydb3 clk_db vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpdb3 dzdb3 dydb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlndb3 dzdb3 dydb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpdb4 dydb4 clk_db vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdndb4 dydb4 clk_db vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpdb4 dzdb4 dydb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlndb4 dzdb4 dydb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpe1 dye1 clk_e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdne1 dye1 clk_e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpe1 dze1 dye1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlne1 dze1 dye1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpe2 dye2 clk_e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdne2 dye2 clk_e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpe2 dze2 dye2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlne2 dze2 dye2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpe3 dye3 clk_e vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdne3 dye3 clk_e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpe3 dze3 dye3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlne3 dze3 dye3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpeb1 dyeb1 clk_eb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdneb1 dyeb1 clk_eb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpeb1 dzeb1 dyeb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlneb1 dzeb1 dyeb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpeb2 dyeb2 clk_eb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdneb2 dyeb2 clk_eb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpeb2 dzeb2 dyeb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlneb2 dzeb2 dyeb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpeb3 dyeb3 clk_eb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdneb3 dyeb3 clk_eb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpeb3 dzeb3 dyeb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlneb3 dzeb3 dyeb3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpeb4 dyeb4 clk_eb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdneb4 dyeb4 clk_eb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdlpeb4 dzeb4 dyeb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdlneb4 dzeb4 dyeb4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * SAMPLERS
 xsd0 sin_p sin_n clk_d cal trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0

@@ -6,6 +6,3 @@ c1 ck vss 150f
 r2 ckbr ckb 100
 c2 ckb vss 150f
 .ends c2c
-.subckt c2c_dummy ck vdd vss
-c1 ck vss 3f
-.ends c2c_dummy
