@@ -115,8 +115,10 @@ Interpolator and converter
   operating point the state is unique, which avoids the metastable start of the earlier
   keeper latches.
 - clk_d drove a sampler and four pin inverters while clk_db drove a sampler alone. Dummy
-  pin inverters (c2c_dummy, each with a like inverter behind it) on clk_db, clk_e and
-  clk_eb in rx_slice now give every sampler clock the same load. In the 28 ns deck at tt
+  pin inverters, each with a like inverter behind it, on clk_db, clk_e and clk_eb in
+  rx_slice now give every sampler clock the same load. They are written out as
+  transistors, because a helper subcircuit that no listed cell instantiates is left out
+  of the netlist that signoff builds. In the 28 ns deck at tt
   clk_d to clk_db is 499.6 to 508.3 ps and clk_d to clk_e 247.7 to 250.2 ps over every
   cycle after start-up, the highest values in the cycles after the code step.
 - A code step reaches clk_d one cycle before clk_e at slow, so clk_d to clk_e falls to
