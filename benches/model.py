@@ -40,10 +40,7 @@ def main():
     print(f"blocks_cpu_s = {cpu_seconds():.1f}")
 
     # STATISTICAL EYE
-    path = eye.path_from_params(params)
-    statistical = eye.StatisticalEye(path[0], curve_in=path[1], curve_out=path[2],
-                                     noise_v=params.noise_mv_rms * 1e-3,
-                                     rj_s=params.rj_ps_rms * 1e-12)
+    statistical, path = eye.from_params(params)
     figures = statistical.figures()
     height, width = eye.run_inner_eye(path[0], eye.prbs7(381), 64, path[1], path[2])
 
@@ -52,6 +49,7 @@ def main():
 
     print(f"noise_mv_rms = {params.noise_mv_rms:.4g}")
     print(f"rj_ps_rms = {params.rj_ps_rms:.4g}")
+    print(f"trim_residual_mv = {cdr.trim_residual_v(params) * 1e3:.3g}")
     print(f"target_ber_log10 = {eye.np.log10(eye.TARGET_BER):.0f}")
     print(f"model_eye_height_mv = {figures.height_mv:.2f}")
     print(f"model_eye_width_ui = {figures.width_ui:.3f}")

@@ -47,6 +47,15 @@ def path_from_params(params):
     return pulse, curve_in, curve_out
 
 
+def from_params(params):
+    """(StatisticalEye with the corner's noise and jitter, path) of a corner."""
+    path = path_from_params(params)
+    statistical = StatisticalEye(path[0], curve_in=path[1], curve_out=path[2],
+                                 noise_v=params.noise_mv_rms * 1e-3,
+                                 rj_s=params.rj_ps_rms * 1e-12)
+    return statistical, path
+
+
 # STATISTICAL EYE
 @dataclass
 class EyeFigures:
