@@ -31,11 +31,14 @@ def plot(path, out):
     top.plot(words, codes, lw=0.8, color="k")
     top.set_ylabel("code (binary)")
     top.set_ylim(-2, 65)
-    top.axvline(data["lock_word"], color="0.6", lw=0.8, ls="--")
+    top.axvline(data["lock_word"], color="0.6", lw=0.8, ls="--", label="LOCK read")
+    top.legend(fontsize=8, loc="lower right")
     top.set_title(f"Training on the model, {data['ppm']:+.0f} ppm, seed {data['seed']}", fontsize=10)
     for name, values in zip(SAMPLERS, trims):
         bottom.step(words, values, where="post", lw=0.9, label=f"trim_{name}")
     bottom.set_ylabel("trim code")
+    if all(values == trims[0] for values in trims):
+        bottom.set_title("the four trims coincide", fontsize=9)
     bottom.set_xlabel("word clocks (clk125)")
     bottom.legend(fontsize=8, ncol=4, loc="lower right")
     figure.tight_layout()
