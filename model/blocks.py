@@ -47,8 +47,8 @@ LATENCY = 1.5e-9            # an edge this soon after a code load may still carr
 BOUNDARY = 0.25e-9          # an edge this close to the measured latency may carry either code
 
 # SAMPLER BISECTION
-BISECTION_STEPS = 12
-BISECTION_SPAN = 0.25
+BISECTION_STEPS = 11
+BISECTION_SPAN = 0.125
 SOURCE_OHMS = 300           # about the amplifier's output resistance
 
 CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
@@ -192,7 +192,10 @@ def reset_pins():
 
 
 def deck(title, header, netlist, body, control):
+    # Gmin stepping fails on the clock path and spends some 4,000 iterations before
+    # source stepping finds the operating point, so source stepping starts at once.
     return "\n".join([title, f".include {header}", f".include {netlist}", body,
+                      ".options gminsteps=0 noopiter",
                       ".control", control, ".endc", ".end", ""])
 
 
