@@ -160,11 +160,15 @@ def sampler_clocks(delay):
 
 
 def clock_buffers(node, count, prefix):
-    # the clock pin of clkdiv and of each demux14 is one inverter of this size
+    # pin inverters of clkdiv and demux14, or the slice's dummies, each with a like
+    # inverter behind it
     rows = []
     for index in range(count):
-        rows.append(f"xbp{prefix}{index} buf{prefix}{index} {node} vdd vdd sg13_lv_pmos w=1u l=0.13u")
-        rows.append(f"xbn{prefix}{index} buf{prefix}{index} {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u")
+        pin = f"buf{prefix}{index}"
+        rows.append(f"xbp{prefix}{index} {pin} {node} vdd vdd sg13_lv_pmos w=1u l=0.13u")
+        rows.append(f"xbn{prefix}{index} {pin} {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u")
+        rows.append(f"xfp{prefix}{index} {pin}f {pin} vdd vdd sg13_lv_pmos w=1u l=0.13u")
+        rows.append(f"xfn{prefix}{index} {pin}f {pin} 0 0 sg13_lv_nmos w=0.5u l=0.13u")
     return "\n".join(rows)
 
 
@@ -583,6 +587,7 @@ def clock_noise_deck(header, netlist, ports):
         instance("xsd1", "sampler", ports,
                  sampler_nets("vcm_ref", "vcm_ref", "clk_db", nets, "sd1")),
         clock_buffers("clk_d", 4, "d"),
+        clock_buffers("clk_db", 4, "db"),
         ".options sparse",
     ])
     control = "\n".join([
@@ -638,12 +643,14 @@ def interpolator_deck(header, netlist, ports):
         instance("xpie", "pi", ports, pi_nets("qp", "qn", "in", "ip", "pie_p", "pie_n")),
         instance("xc2cd", "c2c", ports, c2c_nets("pid_p", "pid_n", "clk_d", "clk_db")),
         instance("xc2ce", "c2c", ports, c2c_nets("pie_p", "pie_n", "clk_e", "clk_eb")),
-        "* LOADS AS IN THE SLICE: SAMPLERS, CLKDIV AND DEMUX CLOCK PINS",
+        "* LOADS AS IN THE SLICE: A SAMPLER AND FOUR PIN INVERTERS ON EVERY CLOCK",
         "vcal cal 0 0",
         trims,
         "\n".join(samplers),
         clock_buffers("clk_d", 4, "d"),
-        clock_buffers("clk_e", 1, "e"),
+        clock_buffers("clk_db", 4, "db"),
+        clock_buffers("clk_e", 4, "e"),
+        clock_buffers("clk_eb", 4, "eb"),
     ])
     probes = "v(ip) v(in) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xc2cd.pp) v(xc2cd.pn)"
     control = "\n".join([
