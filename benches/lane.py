@@ -1,23 +1,37 @@
 #!/usr/bin/env python3
-# Lane bench: PRBS7 from the far end through the channel and every block of the slice.
+# Lane bench: PRBS7 from the far end through the channel and every block of the slice,
+# at the code and trims that the logic finds on the model of the same corner.
 # Run by signoff as a command bench at each corner, or by hand with the SIGNOFF_*
 # variables set (see the Makefile).
+#
+#   python3 benches/lane.py                      the lane
+#   python3 benches/lane.py edge_votes           short lanes 8 codes early and late
+#   python3 benches/lane.py deck --code N        the deck alone at a given code
 
 import os
-import pathlib
-import re
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
+# one thread each, because the machine's cores go to the ngspice runs
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import argparse  # noqa: E402
+import json  # noqa: E402
+import pathlib  # noqa: E402
+import re  # noqa: E402
+import resource  # noqa: E402
+import subprocess  # noqa: E402
+import sys  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
+import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from garvo import bits as bitstream          # noqa: E402
 from garvo import energy, eye, prbs, waveform  # noqa: E402
-from garvo.eye import EyeError                 # noqa: E402
+from model import eye as model_eye             # noqa: E402
+from model.blocks import characterise          # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -30,11 +44,11 @@ DUTY_TOLERANCE = 0.02       # of the period, about 50%
 PERIOD_TOLERANCE = 0.02
 CLOCK_SWING = 0.4           # bench quadrature clocks, vdd - 0.4 V to vdd
 FAR_END_SWING = 0.1         # open-circuit differential, 50 mVppd into the matched load
-PATH_BITS = 80
-CODE_DWELL = 2e-9           # one interpolator code per bench ck_code period
-CLOCK_START = 24e-9         # the converters' input coupling settles first
 CODES = 64
-SPICE_OPTIONS = ""
+SAMPLERS = ("d0", "d1", "e0", "e1")
+EDGE_STEP = 8               # codes off the trained code in the edge-vote runs
+EDGE_BITS = 128
+SPICE_OPTIONS = ".options reltol=2e-3"   # against a full tt lane at 1e-3, see the design notes
 TRAN = "tran 25p {stop} 0 25p"
 
 
@@ -54,25 +68,51 @@ def includes(header, netlist, extra=()):
     return "\n".join(lines)
 
 
-def quadrature_clocks(prefix=""):
+def pwl_function(name, positive, negative, times, values):
+    """A B source on the PWL corners. Unlike a pulse or PWL source it sets no breakpoints,
+    which would each cut the time step tenfold and restart the integration order."""
+    pairs = [f"{time:.6e},{value:.6g}" for time, value in zip(times, values)]
+    lines = [f"b{name} {positive} {negative} v = pwl(time,"]
+    for index in range(0, len(pairs), 6):
+        tail = "," if index + 6 < len(pairs) else ")"
+        lines.append("+ " + ",".join(pairs[index:index + 6]) + tail)
+    return "\n".join(lines)
+
+
+def quadrature_clocks(vdd, stop):
     # I+ starts rising at 0; Q lags by a quarter period. 100 ps ramps through 50 ohm.
-    high = "{vdd}"
-    low = f"{{vdd-{CLOCK_SWING}}}"
-    half = PERIOD / 2 - 100e-12
+    high, low = vdd, vdd - CLOCK_SWING
+    edge = 100e-12
     rows = []
     for name, delay, invert in (("ip", 0, False), ("in", 0, True),
                                 ("qp", PERIOD / 4, False), ("qn", PERIOD / 4, True)):
         first, second = (high, low) if invert else (low, high)
-        rows.append(f"v{name} {prefix}{name}_src 0 pulse({first} {second} {delay:.4g} 100p 100p"
-                    f" {half:.4g} {PERIOD:.4g})")
-        rows.append(f"r{name} {prefix}{name}_src {prefix}{name} 50")
+        times, values = [0.0], [first]
+        for begin in np.arange(delay, stop + PERIOD, PERIOD):
+            times += [begin, begin + edge, begin + PERIOD / 2, begin + PERIOD / 2 + edge]
+            values += [first, second, second, first]
+        if delay == 0:
+            times, values = times[1:], values[1:]
+        rows.append(pwl_function(name, f"{name}_src", "0", times, values))
+        rows.append(f"r{name} {name}_src {name} 50")
     return "\n".join(rows)
 
 
-def far_end(stimulus):
+def far_end_stimulus(sent, swing, common_mode):
+    # PRBS ramps of prbs.pwl_points; both sides rest at the common mode until bit 0.
+    quarter = swing / 4
+    rows = []
+    for name, bits in (("datap", sent), ("datan", 1 - np.asarray(sent))):
+        times, values = prbs.pwl_points(bits, common_mode - quarter, common_mode + quarter,
+                                        0.0, idle=common_mode)
+        rows.append(pwl_function(name, name, "0", times, values))
+    return "\n".join(rows)
+
+
+def far_end(sent):
     # TIA output stage: 50 ohm per side and 200 fF pads, AC-coupled into the channel
     return "\n".join([
-        f".include {stimulus}",
+        far_end_stimulus(sent, FAR_END_SWING, 0.6),
         "rfarp datap farp 50",
         "rfarn datan farn 50",
         "cpadfarp farp 0 200f",
@@ -85,15 +125,6 @@ def far_end(stimulus):
 
 def static_level(name, node, high):
     return f"v{name} {node} 0 {'{vdd}' if high else '0'}"
-
-
-def clock_buffers(node, count):
-    # The clock pin of clkdiv and of each demux14 is one inverter of this size.
-    rows = []
-    for index in range(count):
-        rows.append(f"xbp{index} buf{index} {node} vdd vdd sg13_lv_pmos w=1u l=0.13u")
-        rows.append(f"xbn{index} buf{index} {node} 0 0 sg13_lv_nmos w=0.5u l=0.13u")
-    return "\n".join(rows)
 
 
 def gray(code):
@@ -236,123 +267,6 @@ def rusage_figures(log_text):
     return figures
 
 
-# EYE CENTRE OF THE DATA PATH
-
-def data_path_centre(folder, header, netlist, vdd):
-    # Far end, channel, pads, amplifier and the four samplers as idle loads.
-    sent = prbs.prbs7(PATH_BITS)
-    stimulus = folder / "path_stimulus.inc"
-    prbs.write_stimulus(stimulus, sent, FAR_END_SWING, 0.6, 0.0, idle=True)
-    stop = PATH_BITS * UI
-    trims = " ".join(["vdd"] + ["0"] * 5)
-    samplers = "\n".join(f"xs{k} sin_p sin_n 0 0 {trims} q{k} qb{k} ib_dac vcm_ref vdd 0 sampler"
-                         for k in range(4))
-    text = "\n".join([
-        "lane data path: far end to the sampler inputs",
-        includes(header, netlist, [ROOT / "channel/channel.sp"]),
-        "vdd vdd 0 {vdd}",
-        "iiref vdd iref 50u",
-        far_end(stimulus),
-        "xpadp padp corep vdd 0 rx_pad",
-        "xpadn padn coren vdd 0 rx_pad",
-        "xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias",
-        "xla corep coren sin_p sin_n vcm_ref ib_la vdd 0 la",
-        samplers,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(sin_p) v(sin_n)",
-        f"tran 25p {stop:.4g} 0 25p",
-        "rusage all",
-        "wrdata path.dat v(sin_p) v(sin_n)",
-        ".endc",
-        ".end",
-    ])
-    log = run_ngspice(folder, "path", text)
-    table = waveform.read_wrdata(folder / "path.dat", ["v(sin_p)", "v(sin_n)"])
-    time = table["time"]
-    found = eye.measure_eye(time, table["v(sin_p)"] - table["v(sin_n)"], sent, 0.0,
-                            settle_bits=16, min_bits=48)
-    if found.height_mv <= 0:
-        raise RuntimeError(f"data path eye is closed ({found.height_mv:.1f} mV)")
-    return eye_centre(found), found, rusage_figures(log)["cpu_s"]
-
-
-# INTERPOLATOR PHASE AT THE SAMPLER PIN
-
-def clock_phases(folder, header, netlist, vdd):
-    # One interpolator and converter loaded as clk_d and clk_db are in the slice. The code
-    # walks 0..63 in Gray order, one step per bench ck_code period.
-    points = []
-    for code in range(CODES):
-        word = gray(code)
-        points.append((CLOCK_START + code * CODE_DWELL, word))
-    pins = []
-    for bit in range(6):
-        levels = ["{vdd}" if (word >> bit) & 1 else "0" for _, word in points]
-        pwl = ["0", levels[0]]
-        for index in range(1, CODES):
-            change = points[index][0]
-            pwl += [f"{change:.6g}", levels[index - 1], f"{change + 50e-12:.6g}", levels[index]]
-        pins.append(f"vcode{bit} code{bit} 0 pwl({' '.join(pwl)})")
-    # Code pins change half a dwell before each ck_code rising edge.
-    ck_code = (f"vck_code ck_code 0 pulse(0 {{vdd}} {CODE_DWELL / 2:.4g} 50p 50p"
-               f" {CODE_DWELL / 2 - 50e-12:.4g} {CODE_DWELL:.4g})")
-    stop = CLOCK_START + CODES * CODE_DWELL + CODE_DWELL / 2
-    trims = " ".join(["vdd"] + ["0"] * 5)
-    text = "\n".join([
-        "lane clock path: interpolator code walk at the data sampler pin",
-        includes(header, netlist),
-        "vdd vdd 0 {vdd}",
-        "iiref vdd iref 50u",
-        quadrature_clocks(),
-        "\n".join(pins),
-        ck_code,
-        "xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias",
-        "xpid ip in qp qn code5 code4 code3 code2 code1 code0 ck_code vdd pid_p pid_n ib_pi vdd 0 pi",
-        "xc2cd pid_p pid_n clk_d clk_db ib_c2c vdd 0 c2c",
-        "* loads of clk_d and clk_db as in the slice",
-        "vidle sin_p 0 {vdd-0.15}",
-        f"xsd0 sin_p sin_p clk_d 0 {trims} sd0 sd0b ib_dac vcm_ref vdd 0 sampler",
-        f"xsd1 sin_p sin_p clk_db 0 {trims} sd1 sd1b ib_dac vcm_ref vdd 0 sampler",
-        clock_buffers("clk_d", 4),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(clk_d) v(ip) v(in)",
-        f"tran 25p {stop:.4g} 0 25p",
-        "rusage all",
-        "wrdata clock.dat v(clk_d) v(ip) v(in)",
-        ".endc",
-        ".end",
-    ])
-    log = run_ngspice(folder, "clock", text)
-    table = waveform.read_wrdata(folder / "clock.dat", ["v(clk_d)", "v(ip)", "v(in)"])
-    time = table["time"]
-    # The bench clocks are the same in every deck, so a clk_d edge time modulo the clock
-    # period places it against the data directly.
-    clock_edges = crossings(time, table["v(clk_d)"], vdd / 2)
-    reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
-    if reference.size < (CLOCK_START + CODES * CODE_DWELL) / PERIOD - 2:
-        raise RuntimeError("bench I clock has too few edges in the clock deck")
-    phases = np.full(CODES, np.nan)
-    for code in range(CODES):
-        load = CLOCK_START + code * CODE_DWELL + CODE_DWELL / 2   # ck_code rising edge
-        window = clock_edges[(clock_edges > load + 0.5e-9) & (clock_edges < load + CODE_DWELL)]
-        if window.size == 0:
-            raise RuntimeError(f"no clk_d edge after code {code} was loaded")
-        angle = np.angle(np.mean(np.exp(2j * np.pi * window / PERIOD)))
-        phases[code] = (angle / (2 * np.pi) * PERIOD) % PERIOD
-    return phases, rusage_figures(log)["cpu_s"]
-
-
-def choose_code(phases, centre):
-    # The data samplers fire on clk_d and clk_db, so a clock edge at the eye centre modulo
-    # one UI serves both.
-    error = np.array([wrap(phase - centre, UI) for phase in phases])
-    return int(np.argmin(np.abs(error))), error
-
-
 # WHOLE LANE
 
 def trim_pins(trims):
@@ -368,16 +282,14 @@ def trim_pins(trims):
 
 def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_SENT):
     sent = prbs.prbs7(bits)
-    stimulus = folder / "lane_stimulus.inc"
-    prbs.write_stimulus(stimulus, sent, FAR_END_SWING, 0.6, 0.0, idle=True)
     stop = bits * UI + 4e-9
     trim_nets = [f"trim_{sampler}_{bit}" for sampler in ("d0", "d1", "e0", "e1")
                  for bit in range(5, -1, -1)]
     outputs = [f"data0_{k}" for k in (3, 2, 1, 0)] + [f"data1_{k}" for k in (3, 2, 1, 0)]
     outputs += [f"edge0_{k}" for k in (3, 2, 1, 0)] + [f"edge1_{k}" for k in (3, 2, 1, 0)]
     codes = [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)]
-    probes = ["v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_db)", "v(xs.clk_e)",
-              "v(xs.clk_eb)", "v(clk250)", "i(vdd)"] + [f"v({name})" for name in outputs]
+    probes = ["v(padp)", "v(padn)", "v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_db)",
+              "v(xs.clk_e)", "v(xs.clk_eb)", "v(clk250)", "i(vdd)"] + [f"v({name})" for name in outputs]
     text = "\n".join([
         "lane: PRBS7 through the channel and the whole slice",
         includes(header, netlist, [ROOT / "channel/channel.sp", ROOT / "circuits/rx_slice.sp"]),
@@ -385,8 +297,8 @@ def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_S
         "iiref vdd iref 50u",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 100e-12:.4g} {{vdd}})",
         "vcal cal 0 0",
-        quadrature_clocks(),
-        far_end(stimulus),
+        quadrature_clocks(vdd, stop),
+        far_end(sent),
         code_pins(code),
         trim_pins(trims),
         "xs padp padn ip in qp qn iref rst_n cal " + " ".join(codes) + " " + " ".join(trim_nets),
@@ -427,9 +339,10 @@ def clock_figures(table, vdd, start, stop):
     return results, edges["clk_d"]
 
 
-def measure(sent, table, vdd):
+def measure(sent, table, vdd, settle_bits=SETTLE_BITS, min_eye_bits=MIN_EYE_BITS):
+    """Figures of a lane run, with the alignment and the half-words for the replay."""
     time = table["time"]
-    start = SETTLE_BITS * UI
+    start = settle_bits * UI
     stop = time[-1]
     results = {"bits_sent": len(sent)}
 
@@ -437,22 +350,29 @@ def measure(sent, table, vdd):
     clocks, clk_d = clock_figures(table, vdd, start, stop)
 
     # BITS
-    data0 = {f"q{k}": table[f"v(data0_{k})"] for k in range(4)}
-    data1 = {f"q{k}": table[f"v(data1_{k})"] for k in range(4)}
-    stream = bitstream.recover_stream(time, data0, data1, table["v(clk250)"], vdd / 2)
-    found = bitstream.align(stream, sent, 0.0, settle_bits=SETTLE_BITS)
+    demuxes = {name: {f"q{k}": table[f"v({name}_{k})"] for k in range(4)}
+               for name in ("data0", "data1", "edge0", "edge1")}
+    stream = bitstream.recover_stream(time, demuxes["data0"], demuxes["data1"],
+                                      table["v(clk250)"], vdd / 2)
+    found = bitstream.align(stream, sent, 0.0, settle_bits=settle_bits)
+    rows = bitstream.half_words(time, demuxes, table["v(clk250)"], vdd / 2)
     results["bits_compared"] = found.bits_compared
     results["bit_errors"] = found.bit_errors
     results["demux_latency_ui"] = found.latency_ui
 
     # EYE AT THE DATA-SAMPLER INPUT
     vdiff = table["v(xs.sin_p)"] - table["v(xs.sin_n)"]
-    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=SETTLE_BITS,
-                              min_bits=MIN_EYE_BITS)
+    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=settle_bits,
+                              min_bits=min_eye_bits)
     results["eye_height_mv"] = opening.height_mv
     results["eye_width_ui"] = opening.width_ui
     results["eye_correlation"] = opening.correlation
     results["eye_bits"] = opening.bits_used
+
+    # PAD, FOR THE LATENCY
+    pad = eye.measure_eye(time, table["v(padp)"] - table["v(padn)"], sent, 0.0,
+                          settle_bits=settle_bits, min_bits=min_eye_bits)
+    results["pad_delay_ui"] = pad.latency_ui
 
     results.update(clocks)
     centre = eye_centre(opening)
@@ -462,43 +382,224 @@ def measure(sent, table, vdd):
     # ENERGY
     joules = energy.energy_per_bit(time, table["i(vdd)"], vdd, start, stop)
     results["energy_pj_per_bit"] = joules * 1e12
+    return results, found, rows
+
+
+# LOGIC AND MODEL
+
+def logic(command, *arguments):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), command,
+                             *[str(argument) for argument in arguments]],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+        raise RuntimeError(f"logic.py {command} failed (exit {result.returncode}):\n{tail}")
+
+
+def read_trained(path):
+    """Binary code and the four trims from the JSON of logic.py train."""
+    try:
+        trained = json.loads(pathlib.Path(path).read_text())
+        code = int(trained["code"])
+        trims = tuple(int(trained["trims"][name]) for name in SAMPLERS)
+        failed = list(trained["cal_failed"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RuntimeError(f"{path}: no code, trims and cal_failed ({error})") from error
+    if failed:
+        raise RuntimeError(f"{path}: calibration failed for {', '.join(map(str, failed))}")
+    if not 0 <= code < CODES or not all(0 <= trim < 64 for trim in trims):
+        raise RuntimeError(f"{path}: code {code} or trims {trims} out of range")
+    return code, trims
+
+
+def train(folder, params_path):
+    out = folder / "train.json"
+    logic("train", params_path, out)
+    return read_trained(out)
+
+
+def write_halfwords(path, rows):
+    with open(path, "w") as handle:
+        handle.write("time_s,data_half,edge_half\n")
+        for time, data, edge in rows:
+            handle.write(f"{time:.6e},{data},{edge}\n")
+
+
+def replay(folder, rows, name):
+    source = folder / f"{name}_halfwords.csv"
+    write_halfwords(source, rows)
+    out = folder / f"{name}_replay.json"
+    logic("replay", source, out)
+    replayed = json.loads(out.read_text())
+    check_words(replayed, rows)
+    return replayed
+
+
+def check_words(replayed, rows):
+    """Every replayed word must be its older half-word below its newer one."""
+    if not replayed.get("words"):
+        raise RuntimeError("the replay gave no words")
+    for word in replayed["words"]:
+        older, newer = word["rows"]
+        if newer != older + 1 or not 0 <= older < len(rows) - 1:
+            raise RuntimeError(f"replayed word {word['edge']} pairs rows {older} and {newer}")
+        expected = rows[older][1] | rows[newer][1] << 8
+        if word["word"] != expected:
+            raise RuntimeError(f"replayed word {word['edge']} is {word['word']:#06x}, "
+                               f"its half-words give {expected:#06x}")
+
+
+def word_latency(words, offset, sent_count, settle_bits, pad_delay_ui):
+    """Worst-bit latency (UI) from the pad to the 16-bit word, over the compared words.
+
+    Bit 0 of a word is its oldest, the first bit of its older half-word row, and
+    received bit 8r is sent bit 8r - offset, which left the source at that many UI.
+    """
+    latencies = []
+    for word in words:
+        oldest = 8 * word["rows"][0] - offset
+        if oldest < settle_bits or oldest + 15 >= sent_count:
+            continue
+        latencies.append(word["time_s"] / UI - oldest - pad_delay_ui)
+    if not latencies:
+        raise RuntimeError("no replayed word holds compared bits")
+    return max(latencies), len(latencies)
+
+
+def model_eye_height(params, sent, settle_bits):
+    pulse, curve_in, curve_out = model_eye.path_from_params(params)
+    height, _ = model_eye.run_inner_eye(pulse, sent, settle_bits, curve_in, curve_out)
+    return height
+
+
+# EDGE VOTES
+
+def edge_votes(folder, header, netlist, vdd, code, trims):
+    """Short lanes with the code EDGE_STEP codes early and late, replayed through the RTL."""
+    runs = {"early": ((code - EDGE_STEP) % CODES, 1), "late": ((code + EDGE_STEP) % CODES, -1)}
+    with ThreadPoolExecutor(2) as pool:
+        futures = {}
+        for name, (shifted, _) in runs.items():
+            (folder / name).mkdir(exist_ok=True)
+            spiceinit(folder / name)
+            futures[name] = pool.submit(lane, folder / name, header, netlist, vdd, shifted,
+                                        trims, EDGE_BITS)
+    results = {}
+    for name, (shifted, expected) in runs.items():
+        sent, table, usage = futures[name].result()
+        time = table["time"]
+        clock_figures(table, vdd, SETTLE_BITS * UI, time[-1])
+        demuxes = {demux: {f"q{k}": table[f"v({demux}_{k})"] for k in range(4)}
+                   for demux in ("data0", "data1", "edge0", "edge1")}
+        rows = bitstream.half_words(time, demuxes, table["v(clk250)"], vdd / 2)
+        replayed = replay(folder, rows, name)
+
+        # bits of a row were taken up to 16 UI before its clk250 edge
+        first = next(index for index, row in enumerate(rows)
+                     if row[0] >= (SETTLE_BITS + 16) * UI)
+        votes = bitstream.alexander_votes(rows[first:])
+        sums = np.array([word["votes"] for word in replayed["words"] if word["rows"][0] > first])
+        if sums.size == 0:
+            raise RuntimeError(f"no replayed word of the {name} run after settling")
+        results[f"{name}_code"] = shifted
+        results[f"{name}_votes"] = int(np.count_nonzero(votes))
+        results[f"{name}_wrong_votes"] = int(np.count_nonzero(votes == -expected))
+        results[f"{name}_rtl_words"] = int(sums.size)
+        results[f"{name}_rtl_wrong_words"] = int(np.count_nonzero(np.sign(sums) != expected))
+        results[f"{name}_cpu_s"] = usage["cpu_s"]
     return results
 
 
-def main():
+# COMMANDS
+
+def signoff_environment():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
+    return (folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
 
-    # The data path and the clock path are independent runs.
-    with ThreadPoolExecutor(2) as pool:
-        path_run = pool.submit(data_path_centre, folder, header, netlist, vdd)
-        clock_run = pool.submit(clock_phases, folder, header, netlist, vdd)
-    centre, path_eye, path_cpu = path_run.result()
-    phases, clock_cpu = clock_run.result()
-    search_cpu = path_cpu + clock_cpu
-    code, error = choose_code(phases, centre)
-    with open(folder / "pi_search.csv", "w") as handle:
-        handle.write("code,gray,clk_d_edge_mod_period_ps,offset_from_centre_ps\n")
-        for index in range(CODES):
-            handle.write(f"{index},{gray(index)},{phases[index] * 1e12:.2f},"
-                         f"{error[index] * 1e12:.2f}\n")
 
-    sent, table, usage = lane(folder, header, netlist, vdd, code)
-    results = measure(sent, table, vdd)
+def trained_codes(folder, header, netlist, vdd):
+    """Model parameters at this corner, and the code and trims that the logic finds on them."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    params = characterise(folder / "blocks", header, netlist, vdd, corner)
+    params.to_json(folder / "params.json")
+    code, trims = train(folder, folder / "params.json")
+    return params, code, trims
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_lane():
+    folder, header, netlist, vdd = signoff_environment()
+    params, code, trims = trained_codes(folder, header, netlist, vdd)
+
+    sent, table, usage = lane(folder, header, netlist, vdd, code, trims)
+    results, found, rows = measure(sent, table, vdd)
     results["cpu_s"] = usage["cpu_s"]
     results["cpu_s_per_bit"] = usage["cpu_s"] / len(sent)
     results["tran_points"] = usage["points"]
     results["newton_per_point"] = usage["iterations"] / usage["points"]
+
+    # WORD LATENCY THROUGH THE RTL
+    replayed = replay(folder, rows, "lane")
+    latency, words = word_latency(replayed["words"], found.offset, len(sent), SETTLE_BITS,
+                                  results["pad_delay_ui"])
+    results["latency_ui"] = latency
+    results["latency_words"] = words
+
+    # MODEL AGAINST TRANSISTORS
+    model_height = model_eye_height(params, sent, SETTLE_BITS)
+    results["model_eye_height_mv"] = model_height
+    transistor = results["eye_height_mv"]
+    results["model_eye_error_pct"] = abs(model_height - transistor) / transistor * 100
+
     print(f"pi_code = {code}")
-    print(f"pi_search_offset_ps = {error[code] * 1e12:.2f}")
-    print(f"path_eye_height_mv = {path_eye.height_mv:.2f}")
-    print(f"search_cpu_s = {search_cpu:.1f}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for name, value in zip(SAMPLERS, trims):
+        print(f"trim_{name} = {value}")
+    print_figures(results)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+
+
+def run_edge_votes():
+    folder, header, netlist, vdd = signoff_environment()
+    _, code, trims = trained_codes(folder, header, netlist, vdd)
+    print(f"pi_code = {code}")
+    print_figures(edge_votes(folder, header, netlist, vdd, code, trims))
+
+
+def run_deck(arguments):
+    # The deck and its measurements alone, at a given code (behavioural stand-ins, trials).
+    folder, header, netlist, vdd = signoff_environment()
+    sent, table, usage = lane(folder, header, netlist, vdd, arguments.code,
+                              tuple(arguments.trims), arguments.bits)
+    results, _, _ = measure(sent, table, vdd)
+    results["cpu_s"] = usage["cpu_s"]
+    results["cpu_s_per_bit"] = usage["cpu_s"] / len(sent)
+    print_figures(results)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lane.py")
+    commands = parser.add_subparsers(dest="command")
+    commands.add_parser("edge_votes")
+    deck = commands.add_parser("deck")
+    deck.add_argument("--code", type=int, required=True)
+    deck.add_argument("--trims", type=int, nargs=4, default=[32, 32, 32, 32])
+    deck.add_argument("--bits", type=int, default=BITS_SENT)
+    arguments = parser.parse_args(argv)
+    if arguments.command == "edge_votes":
+        run_edge_votes()
+    elif arguments.command == "deck":
+        run_deck(arguments)
+    else:
+        run_lane()
+
 
 if __name__ == "__main__":
     main()

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from garvo import eye, prbs, waveform  # noqa: E402
-from lane import BITS_SENT, SETTLE_BITS, UI, eye_centre  # noqa: E402
+from lane import BITS_SENT, MIN_EYE_BITS, SETTLE_BITS, UI, eye_centre  # noqa: E402
 
 
 def main(folder, output, caption):
@@ -24,7 +24,8 @@ def main(folder, output, caption):
     time = table["time"]
     vdiff = table["v(xs.sin_p)"] - table["v(xs.sin_n)"]
     sent = prbs.prbs7(BITS_SENT)
-    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=SETTLE_BITS)
+    opening = eye.measure_eye(time, vdiff, sent, 0.0, settle_bits=SETTLE_BITS,
+                              min_bits=MIN_EYE_BITS)
 
     # FOLD TWO UI ABOUT THE EYE CENTRE
     step = UI / 64

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BLOCKS = ROOT / "tests/cases/behavioural"
 
 
-def run_lane(tmp_path, blocks):
+def run_lane(tmp_path, blocks, code=19):
     # The kit's typical models serve the bench's own clock-buffer loads.
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
@@ -21,7 +21,10 @@ def run_lane(tmp_path, blocks):
     netlist.write_text("\n".join(path.read_text() for path in sorted(blocks.glob("*.sp"))))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2")
-    result = subprocess.run([sys.executable, str(ROOT / "benches/lane.py")], cwd=ROOT,
+    # The stand-ins carry no internal nets for the model's block decks, so the deck runs
+    # alone at the code that centres their clock.
+    result = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "deck", "--code",
+                             str(code)], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=600)
     figures = {}
     for line in result.stdout.splitlines():
@@ -41,6 +44,9 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     assert 0.8 < figures["eye_width_ui"] <= 1.0
     assert abs(figures["sample_offset_ui"]) < 0.1
     assert figures["clk_d_to_e_ps"] == pytest.approx(250, abs=5)
+    assert figures["clk_d_to_db_ps"] == pytest.approx(500, abs=5)
+    assert figures["eye_correlation"] > 0.5
+    assert figures["cpu_s"] > 0
 
 
 def test_lane_fails_on_an_inverted_amplifier(tmp_path):

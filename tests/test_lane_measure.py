@@ -1,4 +1,4 @@
-"""Known answers for the lane bench's own measurements: crossings, code choice, eye centre."""
+"""Known answers for the lane bench's own measurements."""
 
 import pathlib
 import sys
@@ -35,26 +35,6 @@ def test_wrap_into_half_a_period():
     assert lane.wrap(0.9, 1.0) == pytest.approx(-0.1)
     assert lane.wrap(0.4, 1.0) == pytest.approx(0.4)
     assert lane.wrap(-0.6, 1.0) == pytest.approx(0.4)
-
-
-def test_choose_code_nearest_modulo_one_ui():
-    phases = np.arange(64) * 1e-9 / 64                      # 15.625 ps a code
-    code, error = lane.choose_code(phases, 0.75e-9 + 3e-12)
-    # 750 ps and 250 ps (one UI earlier) are both eye centres for a half-rate sampler
-    assert code in (16, 48)
-    assert abs(error[code]) == pytest.approx(3e-12, abs=1e-15)
-
-
-def test_choose_code_picks_the_smaller_error_in_either_order():
-    phases = np.array([100e-12, 210e-12, 300e-12])
-    code, _ = lane.choose_code(phases, 200e-12)
-    assert code == 1
-    code, _ = lane.choose_code(phases[::-1], 200e-12)
-    assert code == 1
-    code, _ = lane.choose_code(np.array([195e-12, 210e-12]), 200e-12)
-    assert code == 0
-    code, _ = lane.choose_code(np.array([210e-12, 195e-12]), 200e-12)
-    assert code == 1
 
 
 def nrz(bits, delay, rise, step=UI / 64):
@@ -224,3 +204,80 @@ def test_trim_pins_offset_binary():
     assert all(line.endswith(" {vdd}") for line in pins[18:24])
     with pytest.raises(ValueError):
         lane.trim_pins((64, 32, 32, 32))
+
+
+# LOGIC RESULTS
+
+def test_read_trained(tmp_path):
+    path = tmp_path / "train.json"
+    path.write_text('{"code": 52, "code_gray": 46, "cal_failed": [],'
+                    ' "trims": {"d0": 31, "d1": 30, "e0": 33, "e1": 32}}')
+    assert lane.read_trained(path) == (52, (31, 30, 33, 32))
+
+
+@pytest.mark.parametrize("text", ['{"code": 52, "cal_failed": [], "trims": {"d0": 31}}',
+                                  '{"code": 64, "cal_failed": [], "trims": {"d0": 1, "d1": 1,'
+                                  ' "e0": 1, "e1": 1}}',
+                                  '{"code": 5, "cal_failed": ["e1"], "trims": {"d0": 1, "d1": 1,'
+                                  ' "e0": 1, "e1": 1}}',
+                                  '{"code": 5, "trims"', ""])
+def test_bad_training_fails(tmp_path, text):
+    path = tmp_path / "train.json"
+    path.write_text(text)
+    with pytest.raises(RuntimeError):
+        lane.read_trained(path)
+
+
+def test_missing_training_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        lane.read_trained(tmp_path / "absent.json")
+
+
+ROWS = [(4e-9 * index, (17 * index) % 256, (5 * index) % 256) for index in range(10)]
+
+
+def replayed_words(pairs):
+    return {"words": [{"edge": index, "rows": [older, older + 1], "time_s": ROWS[older + 1][0] + 2e-9,
+                       "word": ROWS[older][1] | ROWS[older + 1][1] << 8}
+                      for index, older in enumerate(pairs)]}
+
+
+def test_replayed_words_match_their_half_words():
+    lane.check_words(replayed_words([0, 2, 4]), ROWS)
+    garbled = replayed_words([0, 2, 4])
+    garbled["words"][1]["word"] ^= 0x0100
+    with pytest.raises(RuntimeError, match="half-words give"):
+        lane.check_words(garbled, ROWS)
+    swapped = replayed_words([0])
+    swapped["words"][0]["word"] = ROWS[1][1] | ROWS[0][1] << 8
+    with pytest.raises(RuntimeError):
+        lane.check_words(swapped, ROWS)
+    with pytest.raises(RuntimeError):
+        lane.check_words({"words": []}, ROWS)
+
+
+def test_word_latency_known_answer():
+    # row r holds received bits 8r..8r+7; with offset 3, its bit 0 is sent bit 8r - 3,
+    # which left the source at (8r - 3) UI; the word appears 2 ns after its newer row
+    words = replayed_words([2, 4, 6])["words"]
+    latency, count = lane.word_latency(words, offset=3, sent_count=381, settle_bits=0,
+                                       pad_delay_ui=1.5)
+    assert count == 3
+    # (4 ns (r + 1) + 2 ns) / UI - (8r - 3) - 1.5 = 8r + 8 + 4 - 8r + 3 - 1.5 = 13.5 UI
+    assert latency == pytest.approx(13.5)
+
+
+@pytest.mark.parametrize("late", [0, 2])
+def test_word_latency_takes_the_worst_in_either_order(late):
+    words = replayed_words([2, 4, 6])["words"]
+    words[late]["time_s"] += 1e-9
+    latency, _ = lane.word_latency(words, 3, 381, 0, 0.0)
+    assert latency == pytest.approx(15.0 + 2.0)
+
+
+def test_word_latency_skips_settling_and_fails_without_words():
+    words = replayed_words([2, 4, 6])["words"]
+    _, count = lane.word_latency(words, 3, 381, settle_bits=20, pad_delay_ui=0.0)
+    assert count == 2
+    with pytest.raises(RuntimeError):
+        lane.word_latency(words, 3, 381, settle_bits=200, pad_delay_ui=0.0)
