@@ -237,3 +237,24 @@ def test_crossing_slopes_rising_only():
     values[5] = np.nan
     with pytest.raises(BlockError, match="non-finite"):
         blocks.crossing_slopes(time, values)
+
+
+def test_header_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss\n.temp 110\n.param vdd=1.14\n")
+    assert blocks.header_temperature(header) == 110.0
+    header.write_text(".lib models.lib mos_ss\n.param vdd=1.14\n")
+    with pytest.raises(BlockError, match="no .temp"):
+        blocks.header_temperature(header)
+
+
+def test_kit_header_sections(tmp_path):
+    header, vdd = blocks.kit_header(tmp_path, "slow")
+    text = header.read_text()
+    assert vdd == pytest.approx(1.14)
+    for section in ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", ".temp 110"):
+        assert section in text
+    header, vdd = blocks.kit_header(tmp_path, "tt")
+    assert "res_typ" in header.read_text() and vdd == pytest.approx(1.2)
+    with pytest.raises(BlockError, match="no corner"):
+        blocks.kit_header(tmp_path, "nocorner")
