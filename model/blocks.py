@@ -43,7 +43,6 @@ RJ_START = 1e6              # slower wander is tracked by the loop
 # INTERPOLATOR WALK
 CLOCK_START = 24e-9         # the converters' input coupling settles first
 DWELL = 2e-9                # one code per bench ck_code period, two clk_d edges
-LATENCY = 1.5e-9            # an edge this soon after a code load may still carry the last code
 BOUNDARY = 0.25e-9          # an edge this close to the measured latency may carry either code
 
 # SAMPLER BISECTION
@@ -342,17 +341,14 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def code_windows(loads, dwell):
-    return [(load, load + dwell) for load in loads]
-
-
-def walk_phases(edges, reference, loads, dwell, period=PERIOD, latency=LATENCY):
+def walk_phases(edges, reference, starts, dwell, period=PERIOD, margin=BOUNDARY):
     """Settled phase of each code and the worst deviation of any edge from it.
 
-    edges and reference are rising crossings; loads are the code-load times. Every edge
-    from one load to the next belongs to that code. The settled phase is the circular
-    mean of the second half of its window. An edge within latency of the load may still
-    carry the last code, so it is held to the nearer of the two settled phases.
+    edges and reference are rising crossings; starts are the times from which each
+    code moves the edges, and every edge from one start to the next belongs to that
+    code. Its settled phase is the last edge at least margin before the next start (the
+    last edge when none is). An edge within margin of either start may carry the
+    neighbouring code, so it is held to the nearer of the two settled phases.
     Returns (settled phases in s, 0..period, per code; worst deviation in s; counts).
     """
     edges = np.asarray(edges, dtype=float)
@@ -362,25 +358,28 @@ def walk_phases(edges, reference, loads, dwell, period=PERIOD, latency=LATENCY):
     settled = []
     counts = []
     members = []
-    for start, stop in code_windows(loads, dwell):
+    for start in starts:
+        stop = start + dwell
         inside = edges[(edges > start) & (edges <= stop)]
-        late = inside[inside > start + dwell / 2]
-        if late.size == 0:
-            raise BlockError(f"no settled edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-        degrees = pi_phase.edge_phases(late, reference, period)
-        settled.append(pi_phase.circular_mean_deg(degrees) / 360 * period)
+        if inside.size == 0:
+            raise BlockError(f"no edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        clear = inside[inside <= stop - margin]
+        chosen = clear[-1] if clear.size else inside[-1]
+        settled.append(float(pi_phase.edge_phases([chosen], reference, period)[0]) / 360 * period)
         counts.append(inside.size)
         members.append(inside)
     worst = 0.0
-    for index, (start, _) in enumerate(code_windows(loads, dwell)):
-        phases = pi_phase.edge_phases(members[index], reference, period) / 360 * period
+    for index, start in enumerate(starts):
+        inside = members[index]
+        phases = pi_phase.edge_phases(inside, reference, period) / 360 * period
         error = np.abs(wrap(phases - settled[index], period))
         if index > 0:
-            early = members[index] <= start + latency
-            last = np.abs(wrap(phases - settled[index - 1], period))
-            error = np.where(early, np.minimum(error, last), error)
-        if error.size:
-            worst = max(worst, float(error.max()))
+            other = np.abs(wrap(phases - settled[index - 1], period))
+            error = np.where(inside <= start + margin, np.minimum(error, other), error)
+        if index + 1 < len(starts):
+            other = np.abs(wrap(phases - settled[index + 1], period))
+            error = np.where(inside > start + dwell - margin, np.minimum(error, other), error)
+        worst = max(worst, float(error.max()))
     return np.array(settled), worst, np.array(counts)
 
 
@@ -717,8 +716,7 @@ def run_interpolator(folder, header, netlist, ports, vdd):
              for name in ("clk_d", "clk_db", "clk_e", "clk_eb")}
     latency = load_latency(edges["clk_d"], reference, loads, DWELL)
     starts = [load + latency for load in loads]
-    phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL,
-                                        latency=BOUNDARY)
+    phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
     expected = DWELL / PERIOD
     if np.any(np.abs(counts - expected) > 1):
         bad = int(np.argmax(np.abs(counts - expected)))
@@ -726,8 +724,7 @@ def run_interpolator(folder, header, netlist, ports, vdd):
                          f"expected {expected:.0f}")
     edge_latency = load_latency(edges["clk_e"], reference, loads, DWELL)
     edge_phases, edge_worst, _ = walk_phases(edges["clk_e"], reference,
-                                             [load + edge_latency for load in loads], DWELL,
-                                             latency=BOUNDARY)
+                                             [load + edge_latency for load in loads], DWELL)
     offsets = np.mod(edge_phases - phases, PERIOD)
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
     start = loads[0]

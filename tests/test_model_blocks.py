@@ -134,17 +134,21 @@ def linear(code):
     return 100e-12 + 15.625e-12 * code
 
 
+def shifted(loads, offset=1.35e-9):
+    return [load + offset for load in loads]
+
+
 def test_walk_settled_phases():
     edges, reference, loads = walk(linear)
-    phases, worst, counts = blocks.walk_phases(edges, reference, loads, DWELL)
+    phases, worst, counts = blocks.walk_phases(edges, reference, shifted(loads), DWELL)
     assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(6)], abs=1e-6)
     assert worst == pytest.approx(0.0, abs=1e-15)
-    assert list(counts) == [4] * 6
+    assert list(counts) == [4] * 5 + [3]
 
 
 def test_walk_higher_code_is_later():
     edges, reference, loads = walk(lambda code: 900e-12 - 15.625e-12 * code)
-    phases, _, _ = blocks.walk_phases(edges, reference, loads, DWELL)
+    phases, _, _ = blocks.walk_phases(edges, reference, shifted(loads), DWELL)
     assert np.all(np.diff(phases) < 0)
 
 
@@ -152,23 +156,29 @@ def test_walk_higher_code_is_later():
                                            ((2, 1, -8e-12), (4, 1, 20e-12))])
 def test_walk_worst_deviation_in_both_orders(first, second):
     edges, reference, loads = walk(linear, deviants=(first, second))
-    _, worst, _ = blocks.walk_phases(edges, reference, loads, DWELL)
+    _, worst, _ = blocks.walk_phases(edges, reference, shifted(loads), DWELL)
     assert worst == pytest.approx(20e-12, abs=1e-15)
 
 
-def test_walk_first_edge_off_both_codes_counts():
+def test_walk_edges_at_a_window_start_take_the_nearer_code():
+    edges, reference, loads = walk(linear)
+    phases, worst, _ = blocks.walk_phases(edges, reference, shifted(loads, 0.8e-9), DWELL)
+    assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(6)], abs=1e-6)
+    assert worst == pytest.approx(0.0, abs=1e-15)
+
+
+def test_walk_off_edge_at_a_window_end_counts():
     edges, reference, loads = walk(linear, deviants=((3, 0, 30e-12),))
-    _, worst, _ = blocks.walk_phases(edges, reference, loads, DWELL)
-    assert worst == pytest.approx(30e-12 - 15.625e-12, abs=1e-15)
+    _, worst, _ = blocks.walk_phases(edges, reference, shifted(loads), DWELL)
+    assert worst == pytest.approx(30e-12, abs=1e-15)
 
 
 def test_latency_puts_each_code_step_between_windows():
     edges, reference, loads = walk(linear)
     latency = blocks.load_latency(edges, reference, loads, DWELL)
     assert 1.2e-9 <= latency <= 1.6e-9
-    starts = [load + latency for load in loads]
-    phases, worst, _ = blocks.walk_phases(edges, reference, starts[:-1], DWELL, latency=0.0)
-    assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(5)], abs=1e-6)
+    phases, worst, _ = blocks.walk_phases(edges, reference, shifted(loads, latency), DWELL)
+    assert phases * 1e12 == pytest.approx([100 + 15.625 * code for code in range(6)], abs=1e-6)
     assert worst == pytest.approx(0.0, abs=1e-15)
 
 
@@ -180,10 +190,10 @@ def test_latency_of_a_slower_path():
 
 def test_walk_missing_edges_fail():
     edges, reference, loads = walk(linear)
-    with pytest.raises(BlockError, match="no settled edge"):
-        blocks.walk_phases(edges[edges < loads[3]], reference, loads, DWELL)
+    with pytest.raises(BlockError, match="no edge between"):
+        blocks.walk_phases(edges[edges < loads[3]], reference, shifted(loads), DWELL)
     with pytest.raises(BlockError, match="reference"):
-        blocks.walk_phases(edges, reference[:1], loads, DWELL)
+        blocks.walk_phases(edges, reference[:1], shifted(loads), DWELL)
 
 
 def test_following_delay_sign():
