@@ -798,11 +798,11 @@ def characterise(folder, header, netlist, vdd, corner):
         "amp_curve_in_v": f"amp.sp transient ramps of {SWEEP_RAMP * 1e9:g} ns each way, "
                           f"offset-loop filter drift {amp['filter_drift_mv']:.2f} mV, {run}",
         "amp_curve_out_v": f"amp.sp, as amp_curve_in_v, {run}",
-        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, phase of the second clk_d "
-                       f"edge that a code moves ({clocks['pi_latency_ps']:.0f} ps from the load "
-                       f"to the first); worst edge deviation "
-                       f"{clocks['pi_settle_worst_ps']:.2f} ps, {run}",
-        "pi_edge_offset_ps": f"pi.sp, clk_e settled phase less clk_d; worst clk_e edge deviation "
+        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, phase of the last clk_d "
+                       f"edge that a code moves before the next code (the first comes "
+                       f"{clocks['pi_latency_ps']:.0f} ps after the load); worst deviation of "
+                       f"any edge {clocks['pi_settle_worst_ps']:.2f} ps, {run}",
+        "pi_edge_offset_ps": f"pi.sp, clk_e phase less clk_d, taken alike; worst clk_e edge deviation "
                              f"{clocks['pi_edge_settle_worst_ps']:.2f} ps, {run}",
         "pi_inl_deg": f"pi.sp, INL of pi_phase_ps; phase travel over the walk "
                       f"{clocks['pi_turn_deg']:.1f} deg, {run}",
