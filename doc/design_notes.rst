@@ -64,6 +64,30 @@ Sampler
   was a tie decided by the start state, so the bench now checks the vote at codes about 7
   mV from balance against a 150 mV input of the opposite sign, and prints the gate
   difference.
+- With the trim DAC fed from the constant-gm bias, codes 0 and 63 reached only -45.8 and
+  +45.6 mV at slow in the slice, because the bias current falls to about 0.6 of typical there
+  while the StrongARM's threshold for a given DAC current changes little. Fed from iref
+  alone, the range spread from 57 to 63 mV over the corners. The DAC reference is now a copy
+  of iref less 0.3 of the amplifier's constant-gm reference, set by bisection runs at codes 0
+  and 63 at each corner with the bias block and the amplifier's common mode.
+- The sampler made its own calibration common mode from an rsil and a sink, which did not
+  follow the amplifier's output. The cal switches now take the bias block's vcm_ref through
+  a new port.
+- In the first mismatch runs (``sampler`` bench, tt, 7 samples) the trimmed residual reached
+  7.4 mV although the step is 2 mV. The cal search and the data path disagreed by up to 8 mV
+  in one sample, measured at code 32 by bisection through the data switches and by vote
+  counts through the cal switches. The tail's turn-on kicks both gates down by about 250 mV,
+  and mismatch in the switches that recharge them turns part of that into a gate
+  differential during integration (+2 to +5 mV with cal asserted against -0.2 mV through
+  the data path in that sample). The cal switches were made as wide as the data switches
+  (1 um) and a cap_cmim was placed on each gate. With 10 fF, six samples gave residuals of
+  at most 2.7 mV, but the amplifier's bandwidth at slow fell from 1.72 to 1.46 GHz
+  (``la_ac``, its four sampler loads). At 5 fF it is 1.59 GHz, and seven samples gave
+  residuals of at most 5.0 mV.
+- The gate capacitors raised the trim range and made slow some 5 to 7% higher than tt and
+  fast. No mix of iref and constant-gm current, diode geometry or MOS gate capacitor tried
+  removed that spread, so the range is set to keep every corner beyond +-60 mV, and the
+  average step at slow is just above 2 mV.
 
 Interpolator and converter
 --------------------------
@@ -180,6 +204,101 @@ Lane and benches
   ngspice at 8 ps a point while each Newton iteration costs about 24 ms for the 1,700 PSP
   devices. With a 25 ps maximum the truncation error sets the step near 18 ps, which
   halves the time.
+- The eye measurement gave an eye from as few as 4 bits when a run stopped early. A
+  jittered test waveform cut after 36 bits showed 0.97 UI against 0.83 UI over the whole
+  run. It now refuses fewer than a stated number of bits (200 in the lane) and a
+  normalised correlation with the sent bits below 0.5, which also catches an inverted or
+  unrelated waveform that used to come out as a closed eye.
+- The bit alignment tried both interleavings of the two data demultiplexers, so a slice
+  that swapped them passed. It now takes data0 first, as the logic does.
+- The first lane released rst_n at 4 ns, before clk_d had run at slow, so the divider's
+  synchronous reset never acted, and it compared from 32 ns while clk_d was still
+  settling. The release is now at 16 ns, and the bench fails unless the four clk_d
+  cycles before it have a period and duty within 2% of 1 ns and 50%. From 32 ns every
+  cycle of clk_d, clk_db, clk_e and clk_eb is held to the same tolerance, and the lane
+  prints the clk_d to clk_db spacing (mean and worst).
+- A 60-bit lane at tt spent about a fifth of its CPU on the operating point (source
+  stepping after both gmin stepping methods fail) and the rest in 4 to 5 Newton
+  iterations a time point, 80% of it evaluating devices. The pulse and PWL sources of
+  the bench clocks and the far end set about 10 breakpoints a nanosecond, and ngspice
+  cuts the step tenfold and drops to first order after each one. The same ramps written
+  as B-source ``pwl(time, ...)`` expressions set no breakpoints and cut the time points
+  by 39%. The waveforms moved by at most 4 mV at the sampler input and 1.9 ps at the
+  clock pins. Trials of 60-bit lanes at tt with code 20 and the trims at 32 (rusage of
+  the deck, analysis time, on a machine shared with other runs, so CPU seconds vary by
+  up to a fifth while the counts do not):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - Time points
+       - Rejected
+       - Newton iterations
+       - CPU s
+       - CPU s/bit
+     * - Pulse and PWL sources, reltol 1e-3, 25 ps maximum step (first lane)
+       - 2,797
+       - 366
+       - 15,781
+       - 460
+       - 7.7
+     * - Same, Gear integration
+       - 3,485
+       - 605
+       - 18,158
+       - 515
+       - 8.6
+     * - Same, KLU
+       - operating point failed
+       -
+       -
+       -
+       -
+     * - B sources, no breakpoints
+       - 1,712
+       - 214
+       - 11,797
+       - 345
+       - 5.8
+     * - B sources, circuits with the sampler's vcm_ref port
+       - 1,715
+       - 217
+       - 10,325
+       - 279
+       - 4.7
+     * - Same, gminsteps=0
+       - 1,725
+       - 224
+       - 8,745
+       - 245
+       - 4.1
+     * - Same, reltol 2e-3
+       - 1,380
+       - 4
+       - 8,567
+       - 244
+       - 4.1
+     * - Same, reltol 2e-3, abstol 1e-10, vntol 1e-5
+       - 1,378
+       - 2
+       - 8,349
+       - 210
+       - 3.5
+     * - Same, reltol 2e-3, 50 ps maximum step
+       - 831
+       - 97
+       - 7,236
+       - 208
+       - 3.5
+
+  The lane now uses B sources and reltol 2e-3 with the 25 ps maximum step. A 50 ps step
+  moved the clock edges by 4.6 ps and the sampler input by up to 23 mV, so it was
+  dropped. Skipping gmin stepping saved 1,650 operating-point iterations but found a
+  different start state (0.19 mA more supply current) and would leave the operating point
+  to source stepping alone at the other corners, so it was dropped too. abstol and vntol
+  changed the iterations by 2%. The lane still sends 381 bits, so the 64 settling bits
+  set no run length, and the separate path and clock decks went with the code search.
 
 Logic
 -----
@@ -227,21 +346,26 @@ Model characterisation
 ``model/blocks.py`` measures the model's parameters at a corner in five plain ngspice
 decks (amplifier step and curve, amplifier noise, sampler thresholds, interpolator walk,
 clock-path noise). The figures below are schematic runs at tt made by ``make params``
-on the circuits of commit 4725c4d.
+on the circuits of commit ca42516.
 
 - The first interpolator walk held each code for 4 ns with a 20 ps maximum step and had
   not finished after 6 CPU minutes. An 8 ns piece of it showed the cost: its operating
   point took 1,833 Newton iterations, and each iteration took about 12 ms for the two
   interpolators, two converters, four samplers and the bias on a loaded machine. The
-  walk now holds each code for 2 ns with a 50 ps maximum step. It still costs 476 CPU
-  seconds of the 611 that a corner takes, well over the 4 minutes aimed at.
+  walk now holds each code for 2 ns with a 50 ps maximum step, and every deck goes
+  straight to source stepping for its operating point (gmin stepping failed there
+  after about 4,000 iterations, and source stepping alone takes 134). The walk still
+  costs 540 CPU seconds of the 676 that a corner takes, well over the 4 minutes aimed at.
 - With 2 ns a code, windows that opened at the ck_code edge left one window with a
-  single edge of the old code. A code moves the first clk_d edge about 1.3 ns after its
-  load, and the edges drift through every position in the cycle during the walk. The
-  windows are now placed at the offset where the edges inside each window change least,
-  and a code's phase is the second edge that it moves. The first edge after a step
-  differs from the second by up to 14.4 ps on clk_d and 15.8 ps on clk_e at tt, so the
-  converters have not settled one period after a code step.
+  single edge of the old code, and the measurement stopped. A code moves the clk_d
+  edges from a fixed delay after its load (0.85 ns at tt), while the edges drift through
+  every position in the cycle during the walk, so some edge always lands near that
+  boundary. The windows now start at the delay where the edges inside each window change
+  least. A code's phase is its last edge that lies at least 0.25 ns before the next
+  window, and an edge within 0.25 ns of either end of a window is held to the nearer of
+  the two codes. Any edge differs from its code's phase by up to 8.8 ps on clk_d and
+  8.9 ps on clk_e at tt, so the converters have not quite settled one period after a
+  code step.
 - The first step response carried a 1 GHz ripple of about 5% that the clock periods
   before the step could not cancel. With no input the samplers' decisions changed from
   cycle to cycle, and their kickback depends on the decision. A 4 mV preset step of EMF
@@ -259,7 +383,7 @@ One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is
 8 to 9 mV untrimmed spread found in the design review of the first lane, because a
 command bench runs once for each sample and one characterisation holds no mismatch
 draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
-and leaves out the samplers' own noise. ``rj_ps_rms`` (0.59 ps at tt) is the noise of
+and leaves out the samplers' own noise. ``rj_ps_rms`` (0.72 ps at tt) is the noise of
 the data interpolator and the converter's preamplifier at a crossing over the
 preamplifier's slope in the walk, and it leaves out the CMOS stages after it.
 
