@@ -379,10 +379,10 @@ on the circuits of commit ca42516.
   value and ngspice aborted the analysis while still exiting with 0. The deck runner
   fails on an aborted analysis and on a missing figure.
 
-One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is 9 mV, the upper end of the
-8 to 9 mV untrimmed spread found in the design review of the first lane, because a
-command bench runs once for each sample and one characterisation holds no mismatch
-draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
+One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is
+9 mV, the upper end of the 8 to 9 mV untrimmed spread found in the design review of the
+first lane, because a command bench runs once for each sample and one characterisation
+holds no mismatch draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
 and leaves out the samplers' own noise. ``rj_ps_rms`` (0.72 ps at tt) is the noise of
 the data interpolator and the converter's preamplifier at a crossing over the
 preamplifier's slope in the walk, and it leaves out the CMOS stages after it.
