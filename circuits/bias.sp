@@ -27,15 +27,14 @@ xmo_c2c ibias_c2c vp vdd vdd sg13_lv_pmos w=10u l=1u
 xmd_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=2u l=0.5u
 
 * TRIM DAC REFERENCE
-* A copy of iref less a small constant-gm copy. The StrongARM turns a given DAC current into less
-* threshold at slow and more at fast, while the constant-gm current falls at slow. Fed from the
-* constant-gm current alone the range reached 46 mV at slow, and from iref alone it spread from
-* 57 to 63 mV over the corners.
+* A copy of iref less a small constant-gm copy. The constant-gm current alone falls to about 0.6
+* of its typical value at slow, where it left the trim range at 46 mV, while the StrongARM's
+* threshold for a given DAC current changes little over the corners.
 xmd_dac ibias_dac ibias_dac vss vss sg13_lv_nmos w=2u l=0.5u
 xmr_dac pdac iref vss vss sg13_lv_nmos w=2u l=0.5u   ; 50 uA
 xmp_dac pdac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=10
-xmo_dac ibias_dac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=15   ; 75 uA
-xmk_dac ibias_dac ibias_la vss vss sg13_lv_nmos w=0.9u l=0.5u   ; 0.45 of the amplifier reference
+xmo_dac ibias_dac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=14   ; 70 uA
+xmk_dac ibias_dac ibias_la vss vss sg13_lv_nmos w=0.6u l=0.5u   ; 0.3 of the amplifier reference
 
 * COMMON-MODE REPLICA
 * Half of the third stage, scaled down in current and up in resistance.

@@ -7,8 +7,17 @@ xcal2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 * INPUT SWITCHES
 xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u       ; PMOS passes the 1.0 V common mode
 xsw2 inn cal gaten vdd sg13_lv_pmos w=1u l=0.13u
-xsw3 vcm_ref calb gatep vdd sg13_lv_pmos w=0.5u l=0.13u   ; calibration input at the amplifier's common mode
-xsw4 vcm_ref calb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
+xsw3 vcm_ref calb gatep vdd sg13_lv_pmos w=1u l=0.13u   ; calibration input at the amplifier's common mode
+xsw4 vcm_ref calb gaten vdd sg13_lv_pmos w=1u l=0.13u
+
+* GATE CAPACITORS
+* The tail's turn-on kicks both gates down by about 250 mV, and the mismatch of the switches that
+* recharge them turns part of that into a differential. The cal and data paths have different
+* switches, so calibration trimmed a different offset (residuals up to 7.4 mV in 7 samples at
+* tt). The capacitors shrink the kick. At 10 fF they cut the amplifier's bandwidth at slow below
+* 1.5 GHz, so they are 5 fF.
+xcg1 gatep vss cap_cmim w=1.7u l=1.7u   ; about 5 fF
+xcg2 gaten vss cap_cmim w=1.7u l=1.7u
 
 * STRONGARM
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
@@ -50,9 +59,9 @@ cwqb qb vss 5f  ; wire estimate
 * The code steers cells between two PMOS diodes, and one fixed mirror on each drain injects the copy,
 * so the drains see the same load at every code (1 fF of imbalance there is some 40 mV of offset).
 * The injectors carry no current while the drains are precharged at vdd.
-xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
-xdion sourcen sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=2
-xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 2 keeps the cells small
+xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.87u l=0.5u m=3
+xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.87u l=0.5u m=3
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.53 sets the range
 xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
 
 xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

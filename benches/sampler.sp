@@ -1,0 +1,151 @@
+sampler mismatch: untrimmed offset, trim search and trimmed residual
+
+.param code=32 vin=0 calon=0
+.param b5={floor(code/32)}
+.param b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+iiref vdd iref 50u
+xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias
+
+* AMPLIFIER
+* Its inputs rest at the termination's common mode, as behind the AC-coupled pads, and its
+* outputs set the common mode of the sampler inputs. Its own offset stays out of the figure.
+xla lainp lainn laoutp laoutn vcm_ref ib_la vdd 0 la
+bcm cm 0 v = 0.5*(v(laoutp)+v(laoutn))
+
+* CLOCK AND CONTROLS
+vclk clk 0 pulse(0 {vdd} 0.1n 35p 35p 465p 1n)
+vcal cal 0 {calon*vdd}
+vt5 trim5 0 {b5*vdd}
+vt4 trim4 0 {b4*vdd}
+vt3 trim3 0 {b3*vdd}
+vt2 trim2 0 {b2*vdd}
+vt1 trim1 0 {b1*vdd}
+vt0 trim0 0 {b0*vdd}
+
+* AMPLIFIER SIDE
+vsrcp srcp cm {vin/2}
+vsrcn cm srcn {vin/2}
+rsrcp srcp inp 300   ; amplifier output resistance
+rsrcn srcn inn 300
+
+* DEVICE UNDER TEST
+xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ib_dac vcm_ref vdd 0 sampler
+cloadq q 0 3f     ; demux input
+cloadqb qb 0 3f   ; demux input
+
+.control
+set num_threads=1
+
+* Control vectors are made before the first run because vectors made later are lost with each new plot.
+let n = 0
+let k = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let half = 0
+let vq = 0
+let tread = 0
+let ones = 0
+let bit = 0
+let trial = 0
+let final = 0
+let untrimmed = 0
+let trimmed = 0
+
+* UNTRIMMED OFFSET
+* Threshold at the centre code 32 through the input switches, cal deasserted. Each trial
+* takes two decisions at the same input and keeps the second, which follows a real one.
+alterparam calon = 0
+alterparam code = 32
+let lo = -0.128
+let hi = 0.128
+let n = 0
+while n < 9
+  let mid = (lo+hi)/2
+  alterparam vin = $&mid
+  reset
+  tran 2p 1.5n 0 10p
+  let half = v(vdd)[0]/2
+  let vq = v(q)[length(v(q))-1]
+  if vq > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+let untrimmed = (lo+hi)/2*1000
+
+* TRIM SEARCH
+* Successive approximation from the MSB with cal asserted and the amplifier side at zero: the
+* trial bit stays when at least 3 of 4 decisions are 1 (threshold still below zero). One
+* decision near balance is a coin toss, so each step counts four.
+alterparam calon = 1
+alterparam vin = 0
+let final = 0
+let bit = 32
+while bit >= 1
+  let trial = final + bit
+  alterparam code = $&trial
+  reset
+  tran 2p 3.6n 0 10p
+  let half = v(vdd)[0]/2
+  let ones = 0
+  let k = 0
+  while k < 4
+    let tread = 0.55e-9 + k*1e-9
+    meas tran vq find v(q) at=$&tread
+    if vq > half
+      let ones = ones + 1
+    end
+    let k = k + 1
+  end
+  if ones >= 3
+    let final = trial
+  end
+  let bit = floor(bit/2)
+end
+
+* TRIMMED RESIDUAL
+* Threshold at the final code, cal deasserted, through the input switches again.
+alterparam calon = 0
+alterparam code = $&final
+let lo = -0.024
+let hi = 0.024
+let n = 0
+while n < 8
+  let mid = (lo+hi)/2
+  alterparam vin = $&mid
+  reset
+  tran 2p 1.5n 0 10p
+  let half = v(vdd)[0]/2
+  let vq = v(q)[length(v(q))-1]
+  if vq > half
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+let trimmed = (lo+hi)/2*1000
+
+let offset_untrimmed_signed_mv = untrimmed
+let offset_untrimmed_mv = abs(untrimmed)
+let offset_trimmed_signed_mv = trimmed
+let offset_trimmed_mv = abs(trimmed)
+let trim_code = final
+echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
+echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+echo "trim_code = $&trim_code"
+echo "offset_trimmed_signed_mv = $&offset_trimmed_signed_mv"
+echo "offset_trimmed_mv = $&offset_trimmed_mv"
+.endc
+
+.end
