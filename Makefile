@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi
 
-.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset
+.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -21,6 +21,26 @@ $(DECKS): setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# CROSSED CORNERS
+# Outside CI. Each bench runs at every corner of CROSSED, a failed run is kept as failed, and
+# the table exits non-zero on any failed run or missed row. Runs of the locked corners left in
+# LOCKED_OUT (the same target with CROSSED=tt,slow,fast CORNER_OUT=$(LOCKED_OUT)) go beside them.
+CROSSED ?= sscold,ffhotlow,ssbcs,ffwcs
+CORNER_BENCHES ?= la_ac sampler_codes divider_states pi
+CORNER_OUT ?= build/corners
+LOCKED_OUT ?= build/corners/locked
+
+corners:
+	mkdir -p $(CORNER_OUT)
+	for bench in $(CORNER_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $(CROSSED) --out $(CORNER_OUT)/$$bench -j 2 \
+	    > $(CORNER_OUT)/$$bench.log 2>&1; \
+	  echo "$$bench: signoff sim exit $$?, log $(CORNER_OUT)/$$bench.log"; \
+	done
+	$(PYTHON) corners/table.py corners/crossed.toml $(CORNER_OUT) $(CROSSED) $(CORNER_BENCHES) \
+	  --csv $(CORNER_OUT)/figures.csv --rst $(CORNER_OUT)/table.rst \
+	  $(if $(filter-out $(CORNER_OUT),$(LOCKED_OUT)),$(if $(wildcard $(LOCKED_OUT)/*/spec),--beside $(LOCKED_OUT)))
 
 # LOGIC
 rtl-lint:
