@@ -22,11 +22,14 @@ xa4p out c vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xcb ibias vss cap_cmim w=10u l=10u
 
 * PREAMPLIFIER
-xm1 pn inp tail vss sg13_lv_nmos w=4u l=0.13u
-xm2 pp inn tail vss sg13_lv_nmos w=4u l=0.13u
-xt tail ibias vss vss sg13_lv_nmos w=10u l=0.5u ng=2      ; 250 uA
-xr1 vdd pp vss rsil w=0.5u l=140u                         ; 2 kohm
-xr2 vdd pn vss rsil w=0.5u l=140u
+* Twice the current into half the load of the first cut, for the same swing. With 2 kohm the
+* output pole fell near 0.6 GHz at the slow corner, the first inverter saw 80 mV and the
+* chain stretched the high phase to 51.4%.
+xm1 pn inp tail vss sg13_lv_nmos w=8u l=0.13u
+xm2 pp inn tail vss sg13_lv_nmos w=8u l=0.13u
+xt tail ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4      ; 500 uA
+xr1 vdd pp vss rsil w=0.5u l=70u                          ; 1 kohm
+xr2 vdd pn vss rsil w=0.5u l=70u
 
 * TRIP POINT REPLICA
 xvn vm vm vss vss sg13_lv_nmos w=0.5u l=0.13u

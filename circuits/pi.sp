@@ -30,6 +30,21 @@ xs5n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 xs5p qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends pi_dff
 
+* STEERING GATE DRIVER
+* Cross-coupled NAND gates, so the output that rises switches first and the other falls only
+* after it. Both switches of a pair then conduct while they change over. With a gap, the
+* cell's drain node collapsed and kicked the interpolator output.
+.subckt pi_mbb a ab y yb vdd vss
+xya y ab vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xyb y yb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xyc y ab ym vss sg13_lv_nmos w=0.6u l=0.13u
+xyd ym yb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xza yb a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xzb yb y vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xzc yb a zm vss sg13_lv_nmos w=0.6u l=0.13u
+xzd zm y vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends pi_mbb
+
 * SLEW-LIMITED INPUT BUFFER WITH SIGN
 .subckt pi_buf inp inn sign signb outp outn ibias vdd vss
 xm1 outn inp ta vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -115,11 +130,24 @@ xi5p b5 nb5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi6n b6 nb6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi6p b6 nb6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
+* STEERING DRIVERS
+* Every complementary pair that steers current passes through one, the buffer signs included.
+xm0 b0 nb0 sb0 snb0 vdd vss pi_mbb
+xm1 b1 nb1 sb1 snb1 vdd vss pi_mbb
+xm2 b2 nb2 sb2 snb2 vdd vss pi_mbb
+xm4 b4 nb4 sb4 snb4 vdd vss pi_mbb
+xm5 b5 nb5 sb5 snb5 vdd vss pi_mbb
+xm6 b6 nb6 sb6 snb6 vdd vss pi_mbb
+xmg2 g2 g2b sg2 sg2b vdd vss pi_mbb
+xmg3 g3 g3b sg3 sg3b vdd vss pi_mbb
+xmg4 g4 g4b sg4 sg4b vdd vss pi_mbb
+xmg5 g5 g5b sg5 sg5b vdd vss pi_mbb
+
 * INPUT BUFFERS
 * The sign of each axis is set in its buffer. g4 flips only when the I axis carries cell 15 alone,
 * and g5 only when the Q axis does, so a sign change moves no more than that one cell.
-xbi ip in g4 g4b ei_p ei_n ibias vdd vss pi_buf
-xbq qp qn g5 g5b eq_p eq_n ibias vdd vss pi_buf
+xbi ip in sg4 sg4b ei_p ei_n ibias vdd vss pi_buf
+xbq qp qn sg5 sg5b eq_p eq_n ibias vdd vss pi_buf
 
 * INTERPOLATOR CORE
 xe1 outn ei_p axe vss sg13_lv_nmos w=24u l=0.13u ng=6
@@ -152,42 +180,42 @@ xu15 c15 ibias vss vss sg13_lv_nmos w=4u l=0.5u
 * CELL STEERING
 * Cells 0 to 6 take the Q axis when b(m) is high, cells 14 down to 8 take the I axis when
 * b(14-m) is high, and all others wait on n3, which follows g3.
-xs0a axo b0 c0 vss sg13_lv_nmos w=4u l=0.13u
-xs0b n3 nb0 c0 vss sg13_lv_nmos w=4u l=0.13u
-xs1a axo b1 c1 vss sg13_lv_nmos w=4u l=0.13u
-xs1b n3 nb1 c1 vss sg13_lv_nmos w=4u l=0.13u
-xs2a axo b2 c2 vss sg13_lv_nmos w=4u l=0.13u
-xs2b n3 nb2 c2 vss sg13_lv_nmos w=4u l=0.13u
-xs3a axo g2 c3 vss sg13_lv_nmos w=4u l=0.13u
-xs3b n3 g2b c3 vss sg13_lv_nmos w=4u l=0.13u
-xs4a axo b4 c4 vss sg13_lv_nmos w=4u l=0.13u
-xs4b n3 nb4 c4 vss sg13_lv_nmos w=4u l=0.13u
-xs5a axo b5 c5 vss sg13_lv_nmos w=4u l=0.13u
-xs5b n3 nb5 c5 vss sg13_lv_nmos w=4u l=0.13u
-xs6a axo b6 c6 vss sg13_lv_nmos w=4u l=0.13u
-xs6b n3 nb6 c6 vss sg13_lv_nmos w=4u l=0.13u
-xs8a axe b6 c8 vss sg13_lv_nmos w=4u l=0.13u
-xs8b n3 nb6 c8 vss sg13_lv_nmos w=4u l=0.13u
-xs9a axe b5 c9 vss sg13_lv_nmos w=4u l=0.13u
-xs9b n3 nb5 c9 vss sg13_lv_nmos w=4u l=0.13u
-xs10a axe b4 c10 vss sg13_lv_nmos w=4u l=0.13u
-xs10b n3 nb4 c10 vss sg13_lv_nmos w=4u l=0.13u
-xs11a axe g2 c11 vss sg13_lv_nmos w=4u l=0.13u
-xs11b n3 g2b c11 vss sg13_lv_nmos w=4u l=0.13u
-xs12a axe b2 c12 vss sg13_lv_nmos w=4u l=0.13u
-xs12b n3 nb2 c12 vss sg13_lv_nmos w=4u l=0.13u
-xs13a axe b1 c13 vss sg13_lv_nmos w=4u l=0.13u
-xs13b n3 nb1 c13 vss sg13_lv_nmos w=4u l=0.13u
-xs14a axe b0 c14 vss sg13_lv_nmos w=4u l=0.13u
-xs14b n3 nb0 c14 vss sg13_lv_nmos w=4u l=0.13u
-xn3a axo g3 n3 vss sg13_lv_nmos w=32u l=0.13u ng=8       ; up to 15 cells
-xn3b axe g3b n3 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xs0a axo sb0 c0 vss sg13_lv_nmos w=4u l=0.13u
+xs0b n3 snb0 c0 vss sg13_lv_nmos w=4u l=0.13u
+xs1a axo sb1 c1 vss sg13_lv_nmos w=4u l=0.13u
+xs1b n3 snb1 c1 vss sg13_lv_nmos w=4u l=0.13u
+xs2a axo sb2 c2 vss sg13_lv_nmos w=4u l=0.13u
+xs2b n3 snb2 c2 vss sg13_lv_nmos w=4u l=0.13u
+xs3a axo sg2 c3 vss sg13_lv_nmos w=4u l=0.13u
+xs3b n3 sg2b c3 vss sg13_lv_nmos w=4u l=0.13u
+xs4a axo sb4 c4 vss sg13_lv_nmos w=4u l=0.13u
+xs4b n3 snb4 c4 vss sg13_lv_nmos w=4u l=0.13u
+xs5a axo sb5 c5 vss sg13_lv_nmos w=4u l=0.13u
+xs5b n3 snb5 c5 vss sg13_lv_nmos w=4u l=0.13u
+xs6a axo sb6 c6 vss sg13_lv_nmos w=4u l=0.13u
+xs6b n3 snb6 c6 vss sg13_lv_nmos w=4u l=0.13u
+xs8a axe sb6 c8 vss sg13_lv_nmos w=4u l=0.13u
+xs8b n3 snb6 c8 vss sg13_lv_nmos w=4u l=0.13u
+xs9a axe sb5 c9 vss sg13_lv_nmos w=4u l=0.13u
+xs9b n3 snb5 c9 vss sg13_lv_nmos w=4u l=0.13u
+xs10a axe sb4 c10 vss sg13_lv_nmos w=4u l=0.13u
+xs10b n3 snb4 c10 vss sg13_lv_nmos w=4u l=0.13u
+xs11a axe sg2 c11 vss sg13_lv_nmos w=4u l=0.13u
+xs11b n3 sg2b c11 vss sg13_lv_nmos w=4u l=0.13u
+xs12a axe sb2 c12 vss sg13_lv_nmos w=4u l=0.13u
+xs12b n3 snb2 c12 vss sg13_lv_nmos w=4u l=0.13u
+xs13a axe sb1 c13 vss sg13_lv_nmos w=4u l=0.13u
+xs13b n3 snb1 c13 vss sg13_lv_nmos w=4u l=0.13u
+xs14a axe sb0 c14 vss sg13_lv_nmos w=4u l=0.13u
+xs14b n3 snb0 c14 vss sg13_lv_nmos w=4u l=0.13u
+xn3a axo sg3 n3 vss sg13_lv_nmos w=32u l=0.13u ng=8      ; up to 15 cells
+xn3b axe sg3b n3 vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * CELL 15 ON G5 XOR G4
-xs15a x1 g5 c15 vss sg13_lv_nmos w=4u l=0.13u
-xs15b x0 g5b c15 vss sg13_lv_nmos w=4u l=0.13u
-xs15c axe g4 x1 vss sg13_lv_nmos w=4u l=0.13u
-xs15d axo g4b x1 vss sg13_lv_nmos w=4u l=0.13u
-xs15e axo g4 x0 vss sg13_lv_nmos w=4u l=0.13u
-xs15f axe g4b x0 vss sg13_lv_nmos w=4u l=0.13u
+xs15a x1 sg5 c15 vss sg13_lv_nmos w=4u l=0.13u
+xs15b x0 sg5b c15 vss sg13_lv_nmos w=4u l=0.13u
+xs15c axe sg4 x1 vss sg13_lv_nmos w=4u l=0.13u
+xs15d axo sg4b x1 vss sg13_lv_nmos w=4u l=0.13u
+xs15e axo sg4 x0 vss sg13_lv_nmos w=4u l=0.13u
+xs15f axe sg4b x0 vss sg13_lv_nmos w=4u l=0.13u
 .ends pi

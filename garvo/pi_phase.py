@@ -1,13 +1,14 @@
 """Phase of the interpolator clock against the bench clock, code by code.
 
-Run as the post step of the pi bench: reads the wrdata table that the deck leaves in
-$SIGNOFF_DIR (the bench I clock, the four sampler clocks, clk125 and the code pins),
-prints the figures as "name = number" and writes pi_phase.csv (code, phase_deg,
-edge_offset_ps) beside it.
+Run as the post step of the pi decks: reads the wrdata table that the deck leaves in
+$SIGNOFF_DIR (the bench I clock, the code registers' clock, the sampler clocks and the code
+pins) and prints the figures as "name = number". After a walk it writes pi_phase.csv
+(code, phase_deg, and edge_offset_ps when clk_e is in the table) beside it.
 """
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -166,8 +167,16 @@ def spacing(edges, later):
     return later[index[keep]] - np.asarray(edges)[keep]
 
 
-def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name="v(clk125)"):
-    """Every figure of the pi bench from its waveforms."""
+def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name="v(clk125)",
+            clocks=CLOCKS, sequence=None):
+    """Every figure of a pi deck from its waveforms.
+
+    A walk loads codes 0, 1, ... in turn (codes loads in all) and gives the phase of every
+    code. A stepping run loads the binary codes of sequence in turn and gives only the clock
+    figures.
+    """
+    if "clk_d" not in clocks:
+        raise PhaseError("clk_d is not among the clocks")
     time = data["time"]
     reference_wave = data[reference_name]
     supply = float(reference_wave.max())
@@ -180,9 +189,9 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
     period = float(np.median(np.diff(reference)))
     half = supply / 2.0
 
-    rise = {name: crossings(time, data[f"v({name})"], half) for name in CLOCKS}
-    fall = {name: crossings(time, data[f"v({name})"], half, rising=False) for name in CLOCKS}
-    for name in CLOCKS:
+    rise = {name: crossings(time, data[f"v({name})"], half) for name in clocks}
+    fall = {name: crossings(time, data[f"v({name})"], half, rising=False) for name in clocks}
+    for name in clocks:
         if rise[name].size < 3 or fall[name].size < 3:
             raise PhaseError(f"{name} does not run")
 
@@ -193,27 +202,46 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
 
     # DUTY AND SPACING ON EVERY CYCLE AFTER START-UP
     duty = {}
-    for name in CLOCKS:
+    for name in clocks:
         duty[name] = clock_cycles(rise[name], fall[name], settled)[1]
     worst_duty = max(float(np.max(np.abs(values - 50.0))) for values in duty.values())
     d_rises = rise["clk_d"][rise["clk_d"] >= settled]
-    to_db = spacing(d_rises, rise["clk_db"]) * 1e12
-    to_e = spacing(d_rises, rise["clk_e"]) * 1e12
-    if to_db.size == 0 or to_e.size == 0:
-        raise PhaseError("no clk_db or clk_e edge after a clk_d edge")
+    result = {
+        "clk_start_ns": clk_start_ns,
+        "duty_error_pct": worst_duty,
+        "duty_pct": float(np.mean(duty["clk_d"])),
+        "period_ps": period * 1e12,
+    }
+    for name, later in (("clk_d_to_db_ps", "clk_db"), ("clk_d_to_e_ps", "clk_e")):
+        if later in clocks:
+            gaps = spacing(d_rises, rise[later]) * 1e12
+            if gaps.size == 0:
+                raise PhaseError(f"no {later} edge after a clk_d edge")
+            result[name] = (float(gaps.min()), float(gaps.max()))
 
-    # CODE WINDOWS
+    # CODE LOADS
+    expected = (np.arange(codes) % CODES_PER_TURN if sequence is None
+                else np.asarray(sequence, dtype=int))
     loads = crossings(time, data[load_name], half)
-    if loads.size < codes:
-        raise PhaseError(f"{loads.size} code loads, expected {codes}")
-    loads = loads[:codes]
-    expected = np.arange(codes) % CODES_PER_TURN
+    if loads.size < expected.size:
+        raise PhaseError(f"{loads.size} code loads, expected {expected.size}")
+    loads = loads[:expected.size]
     found = loaded_codes(data, loads, half)
     if not np.array_equal(found, expected):
         wrong = int(np.argmax(found != expected))
         raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
                          f"expected {expected[wrong]}")
-    window = float(np.median(np.diff(loads)))
+    window = float(np.median(np.diff(loads))) if loads.size > 1 else 0.0
+    if sequence is not None:
+        # a stepping run must show clk_d settle after its last step
+        after = rise["clk_d"][rise["clk_d"] > loads[-1]]
+        if after.size < 3:
+            raise PhaseError(f"the run stops {after.size} clk_d edges after the last load")
+        walk = rise["clk_d"][rise["clk_d"] >= settled]
+        result["max_cycle_step_deg"] = float(np.abs(cycle_steps_deg(walk, period)).max())
+        result.update(edge_times(time, data, clocks, settled, supply))
+        return result
+
     ends = np.append(loads[1:], loads[-1] + window)
     if ends[-1] > time[-1] + 1e-15:
         raise PhaseError(f"the run stops at {time[-1] * 1e9:.3f} ns, before the last code ends")
@@ -230,7 +258,8 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
         # the settled phase of a code is that of the later half of its edges
         last = inside[inside.size // 2:]
         phases.append(circular_mean_deg(edge_phases(last, reference, period)))
-        offsets.append(float(np.mean(spacing(last, rise["clk_e"]))))
+        if "clk_e" in clocks:
+            offsets.append(float(np.mean(spacing(last, rise["clk_e"]))))
     phases = np.array(phases)
     unwrapped = unwrap_deg(phases)
     counts = np.array(counts)
@@ -238,36 +267,35 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
     walk = rise["clk_d"][(rise["clk_d"] >= loads[0]) & (rise["clk_d"] < ends[-1])]
     jumps = np.abs(cycle_steps_deg(walk, period))
 
-    edges = {}
-    steady = time >= settled
-    for name in CLOCKS:
-        wave = data[f"v({name})"][steady]
-        edges[f"{name}_rise_ps"] = transition_times(time[steady], wave, 0.2 * supply,
-                                                    0.8 * supply).mean() * 1e12
-        edges[f"{name}_fall_ps"] = transition_times(time[steady], wave, 0.8 * supply,
-                                                    0.2 * supply).mean() * 1e12
-
-    turn = min(codes, CODES_PER_TURN)
-    return {
+    turn = min(expected.size, CODES_PER_TURN)
+    result.update({
         "phases": phases,
         "unwrapped": unwrapped,
-        "edge_offsets_ps": np.array(offsets) * 1e12,
-        "clk_start_ns": clk_start_ns,
-        "duty_error_pct": worst_duty,
-        "duty_pct": float(np.mean(duty["clk_d"])),
-        "clk_d_to_db_ps": (float(to_db.min()), float(to_db.max())),
-        "clk_d_to_e_ps": (float(to_e.min()), float(to_e.max())),
+        "edge_offsets_ps": np.array(offsets) * 1e12 if offsets else None,
         "min_step_deg": min_step_deg(unwrapped),
         "max_step_deg": max_step_deg(unwrapped),
         "inl_deg": inl_deg(unwrapped[:turn]),
         "turn_deg": float(unwrapped[-1] - unwrapped[0]),
         "delay_code0_ps": float(phases[0] / 360.0 * period * 1e12),
-        "period_ps": period * 1e12,
         "edges_per_window_min": int(counts.min()),
         "edges_per_window_max": int(counts.max()),
         "max_cycle_step_deg": float(jumps.max()),
-        **edges,
-    }
+    })
+    result.update(edge_times(time, data, clocks, settled, supply))
+    return result
+
+
+def edge_times(time, data, clocks, settled, supply):
+    """Mean 20-80% rise and 80-20% fall of each clock after start-up, in ps."""
+    edges = {}
+    steady = time >= settled
+    for name in clocks:
+        wave = data[f"v({name})"][steady]
+        edges[f"{name}_rise_ps"] = transition_times(time[steady], wave, 0.2 * supply,
+                                                    0.8 * supply).mean() * 1e12
+        edges[f"{name}_fall_ps"] = transition_times(time[steady], wave, 0.8 * supply,
+                                                    0.2 * supply).mean() * 1e12
+    return edges
 
 
 def cycle_steps_deg(rises, period):
@@ -275,11 +303,49 @@ def cycle_steps_deg(rises, period):
     return (np.diff(np.asarray(rises, dtype=float)) - period) / period * 360.0
 
 
-def write_csv(path, phases, offsets):
+def write_csv(path, phases, offsets=None):
     with open(path, "w") as handle:
+        if offsets is None:
+            handle.write("code,phase_deg\n")
+            for code, phase in enumerate(phases):
+                handle.write(f"{code},{phase:.3f}\n")
+            return
         handle.write("code,phase_deg,edge_offset_ps\n")
         for code, (phase, offset) in enumerate(zip(phases, offsets)):
             handle.write(f"{code},{phase:.3f},{offset:.3f}\n")
+
+
+def analysis_seconds(path):
+    """CPU seconds of the transient from the `rusage all` lines of an ngspice log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PhaseError(f"cannot read the ngspice log {path}: {error}")
+    found = re.findall(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", text, re.MULTILINE)
+    if not found:
+        raise PhaseError(f"no rusage analysis time in {path}")
+    seconds = float(found[-1])
+    if not seconds > 0:
+        raise PhaseError(f"rusage analysis time {seconds} in {path}")
+    return seconds
+
+
+def code_list(text):
+    try:
+        values = [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of codes: {text!r}")
+    if not values or any(not 0 <= value < CODES_PER_TURN for value in values):
+        raise argparse.ArgumentTypeError(f"codes must lie in 0..63: {text!r}")
+    return values
+
+
+def clock_list(text):
+    names = tuple(text.split(","))
+    if any(name not in CLOCKS for name in names):
+        raise argparse.ArgumentTypeError(f"unknown clock in {text!r}")
+    return names
 
 
 def main(argv=None):
@@ -288,35 +354,51 @@ def main(argv=None):
                         help="wrdata table, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--codes", type=int, default=CODES_PER_TURN + 1,
                         help="code loads in the walk, the wrap back to code 0 included")
+    parser.add_argument("--sequence", type=code_list,
+                        help="binary codes of a stepping run, one for each load; no walk figures")
+    parser.add_argument("--clocks", type=clock_list, default=CLOCKS,
+                        help="sampler clocks in the table, clk_d first")
+    parser.add_argument("--load", default="clk125", help="the code registers' clock")
     parser.add_argument("--csv", default="pi_phase.csv")
+    parser.add_argument("--log", help="ngspice log holding `rusage all`, printed as cpu_s")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     table = os.path.join(folder, args.table)
-    names = ["v(clk_i)", "v(clk125)"] + [f"v({name})" for name in CLOCKS] + list(CODE_PINS)
+    names = (["v(clk_i)", f"v({args.load})"] + [f"v({name})" for name in args.clocks]
+             + list(CODE_PINS))
     data = read_wrdata(table, names=names)
-    result = measure(data, args.codes)
-    turn = CODES_PER_TURN
-    write_csv(os.path.join(folder, args.csv), result["unwrapped"][:turn] % 360.0,
-              result["edge_offsets_ps"][:turn])
+    result = measure(data, args.codes, load_name=f"v({args.load})", clocks=args.clocks,
+                     sequence=args.sequence)
 
-    for name in ("edges_per_window_min", "edges_per_window_max"):
-        print(f"{name} = {result[name]}")
+    walk = args.sequence is None
+    if walk:
+        turn = CODES_PER_TURN
+        offsets = result["edge_offsets_ps"]
+        write_csv(os.path.join(folder, args.csv), result["unwrapped"][:turn] % 360.0,
+                  None if offsets is None else offsets[:turn])
+        for name in ("edges_per_window_min", "edges_per_window_max"):
+            print(f"{name} = {result[name]}")
     for name in ("clk_start_ns", "duty_error_pct", "duty_pct"):
         print(f"{name} = {result[name]:.4f}")
     # lowest and highest over every cycle, each judged against both bounds of the row
     for name in ("clk_d_to_db_ps", "clk_d_to_e_ps"):
-        for value in result[name]:
+        for value in result.get(name, ()):
             print(f"{name} = {value:.4f}")
-    for name in ("min_step_deg", "max_step_deg", "inl_deg", "turn_deg", "max_cycle_step_deg",
-                 "delay_code0_ps"):
+    names = ["max_cycle_step_deg"]
+    if walk:
+        names = ["min_step_deg", "max_step_deg", "inl_deg", "turn_deg"] + names + ["delay_code0_ps"]
+    for name in names:
         print(f"{name} = {result[name]:.4f}")
-    for clock in CLOCKS:
+    for clock in args.clocks:
         for edge in ("rise", "fall"):
             name = f"{clock}_{edge}_ps"
             print(f"{name} = {result[name]:.4f}")
-    for code, phase in enumerate(result["phases"][:turn]):
-        print(f"phase_code{code:02d}_deg = {phase:.3f}")
+    if walk:
+        for code, phase in enumerate(result["phases"][:CODES_PER_TURN]):
+            print(f"phase_code{code:02d}_deg = {phase:.3f}")
+    if args.log:
+        print(f"cpu_s = {analysis_seconds(os.path.join(folder, args.log)):.1f}")
     return 0
 
 

@@ -53,7 +53,7 @@ def write_table(path, signals, stop):
 
 
 def bench_table(path, phases_deg, duty=None, delays=None, start_duty=0.5, start_cycles=0,
-                loaded=None):
+                loaded=None, clocks=pi_phase.CLOCKS, load="clk125"):
     """A table as the deck writes it: code k is loaded at FIRST_LOAD + k * WINDOW.
 
     duty maps a clock to its duty cycle, delays maps clk_db, clk_e and clk_eb to their rising
@@ -77,13 +77,13 @@ def bench_table(path, phases_deg, duty=None, delays=None, start_duty=0.5, start_
     rises = rises[rises < stop - PERIOD]
 
     signals = {"v(clk_i)": clock_points(reference, reference + PERIOD / 2, SUPPLY - 0.4, SUPPLY)}
-    for name in pi_phase.CLOCKS:
+    for name in clocks:
         high = np.full(rises.size, duty[name] * PERIOD)
         if name == "clk_d":
             high[:start_cycles] = start_duty * PERIOD
         edges = rises + delays[name]
         signals[f"v({name})"] = clock_points(edges, edges + high, 0.0, SUPPLY)
-    signals["v(clk125)"] = clock_points(loads, loads + WINDOW / 2, 0.0, SUPPLY)
+    signals[f"v({load})"] = clock_points(loads, loads + WINDOW / 2, 0.0, SUPPLY)
     words = [gray(code % 64) for code in (loaded if loaded is not None else range(codes))]
     for bit in range(5, -1, -1):
         changes = [(load - WINDOW / 2, (word >> bit) & 1) for load, word in zip(loads, words)]
@@ -100,10 +100,10 @@ def figures(output):
     return {name: values[0] if len(values) == 1 else values for name, values in result.items()}
 
 
-def run_main(tmp_path, monkeypatch, capsys, phases, **table):
+def run_main(tmp_path, monkeypatch, capsys, phases, extra=(), **table):
     arguments = bench_table(tmp_path / "pi_edges.txt", phases % 360.0, **table)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert pi_phase.main(arguments) == 0
+    assert pi_phase.main(arguments + list(extra)) == 0
     return figures(capsys.readouterr().out)
 
 
@@ -347,3 +347,101 @@ def test_short_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(pi_phase.PhaseError):
         pi_phase.main(arguments)
+
+
+# WALK ON THE DATA PATH ALONE
+
+def test_walk_on_two_clocks(tmp_path, monkeypatch, capsys):
+    phases = ideal() + 60.0
+    phases[41] -= 4.0
+    result = run_main(tmp_path, monkeypatch, capsys, phases, clocks=("clk_d", "clk_db"),
+                      load="clk250", delays={"clk_db": 497e-12}, duty={"clk_db": 0.515},
+                      extra=["--clocks", "clk_d,clk_db", "--load", "clk250"])
+    assert result["inl_deg"] == pytest.approx(2.0, abs=0.01)
+    assert result["min_step_deg"] == pytest.approx(1.625, abs=0.01)
+    assert result["clk_d_to_db_ps"] == pytest.approx([497.0, 497.0], abs=0.05)
+    assert result["duty_error_pct"] == pytest.approx(1.5, abs=0.01)
+    assert "clk_d_to_e_ps" not in result
+    assert "clk_e_rise_ps" not in result
+    table = np.loadtxt(tmp_path / "pi_phase.csv", delimiter=",", skiprows=1)
+    assert table.shape == (64, 2)
+    assert table[41, 1] == pytest.approx(60.0 + 41 * 5.625 - 4.0, abs=0.01)
+
+
+def test_walk_reads_the_named_load_clock(tmp_path, monkeypatch):
+    arguments = bench_table(tmp_path / "pi_edges.txt", ideal() % 360.0,
+                            clocks=("clk_d", "clk_db"), load="clk250")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveformError):
+        pi_phase.main(arguments + ["--clocks", "clk_d,clk_db"])
+
+
+# STEPPING RUN
+
+STEPS = [63, 62, 61, 60]
+
+
+def step_phases(step_deg):
+    return 200.0 + step_deg * np.arange(len(STEPS))
+
+
+@pytest.mark.parametrize("step_deg", [-5.625, 5.625])
+def test_stepping_run(tmp_path, monkeypatch, capsys, step_deg):
+    result = run_main(tmp_path, monkeypatch, capsys, step_phases(step_deg), loaded=STEPS,
+                      delays={"clk_db": 503e-12, "clk_e": 244e-12},
+                      extra=["--sequence", ",".join(map(str, STEPS))])
+    assert result["clk_d_to_db_ps"] == pytest.approx([503.0, 503.0], abs=0.05)
+    assert result["clk_d_to_e_ps"] == pytest.approx([244.0, 244.0], abs=0.05)
+    assert result["max_cycle_step_deg"] == pytest.approx(abs(step_deg), abs=0.01)
+    # a step stretches or shortens one cycle, so its duty cycle is 50% of the old period
+    assert result["duty_error_pct"] == pytest.approx(
+        abs(50.0 - 50.0 / (1.0 + step_deg / 360.0)), abs=0.01)
+    assert "inl_deg" not in result
+    assert not (tmp_path / "pi_phase.csv").exists()
+
+
+def test_stepping_run_with_a_wrong_code_fails(tmp_path, monkeypatch):
+    arguments = bench_table(tmp_path / "pi_edges.txt", step_phases(-5.625), loaded=[63, 62, 60, 61])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(arguments + ["--sequence", ",".join(map(str, STEPS))])
+
+
+def test_stepping_run_with_too_few_loads_fails(tmp_path, monkeypatch):
+    arguments = bench_table(tmp_path / "pi_edges.txt", step_phases(-5.625)[:3], loaded=STEPS[:3])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(arguments + ["--sequence", ",".join(map(str, STEPS))])
+
+
+@pytest.mark.parametrize("text", ["63,x,61", "63,64", ""])
+def test_garbled_sequence_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        pi_phase.main(["--sequence", text])
+
+
+def test_unknown_clock_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        pi_phase.main(["--clocks", "clk_d,clk_x"])
+
+
+# CPU TIME FROM THE LOG
+
+def test_cpu_seconds_from_the_log(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 700.5\n"
+                                      "Total analysis time (seconds) = 612.25\n")
+    result = run_main(tmp_path, monkeypatch, capsys, ideal(), extra=["--log", "run.log"])
+    assert result["cpu_s"] == pytest.approx(612.2, abs=0.1)
+
+
+@pytest.mark.parametrize("text", [None, "Total elapsed time (seconds) = 7\n",
+                                  "Total analysis time (seconds) = 0\n"])
+def test_log_without_analysis_time_fails(tmp_path, monkeypatch, text):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    arguments = bench_table(tmp_path / "pi_edges.txt", ideal() % 360.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(arguments + ["--log", "run.log"])
