@@ -234,7 +234,7 @@ Lane and benches
      * - Deck
        - Time points
        - Rejected
-       - Newton iterations
+       - Newton iterations, with the operating point
        - CPU s
        - CPU s/bit
      * - Pulse and PWL sources, reltol 1e-3, 25 ps maximum step (first lane)
@@ -291,6 +291,15 @@ Lane and benches
        - 7,236
        - 208
        - 3.5
+
+  A whole 381-bit lane at tt (code 20, trims 32, the circuits of the same frozen copy)
+  was then run both ways. The first lane's deck took 2,145 CPU seconds (5.6 s/bit,
+  16,390 time points, 2,297 rejected) and the deck with B sources and reltol 2e-3 took
+  1,291 (3.4 s/bit, 7,800 points, 4 rejected). The eye came out 288.6 and 286.6 mV high
+  and 0.969 and 0.953 UI wide (one step of the 1/64 UI phase grid), neither had a bit
+  error in 314, every data and edge half-word after 40 ns was the same, and the clock
+  edges agreed within 1.3 ps. We accept a change of the deck that keeps the eye height
+  within 1%, the width within one grid step and every decision.
 
   The lane now uses B sources and reltol 2e-3 with the 25 ps maximum step. A 50 ps step
   moved the clock edges by 4.6 ps and the sampler input by up to 23 mV, so it was

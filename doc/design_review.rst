@@ -154,3 +154,40 @@ listed in ``signoff/pending`` under the part that will carry them.
      - ``pi`` rows ``pi_data_spacing`` and ``pi_edge_spacing``. The 28 ns deck gives 499.6
        to 508.3 ps and 247.7 to 250.2 ps at tt. At slow the cycle after a code step misses
        both (pending).
+   * - L13
+     - The lane compared bits from 32 ns while clk_d still settled at slow, released rst_n
+       at 4 ns before clk_d ran, tried both interleavings of the data demultiplexers and
+       never probed clk_db or clk_eb.
+     - serious
+     - rst_n is released at 16 ns, and the lane fails unless the four clk_d cycles before
+       it, and every cycle of all four clocks from 32 ns, have a period and duty within
+       2% of 1 ns and 50%. The alignment takes data0 first, as the logic does. The lane
+       prints clk_d_to_db_ps and clk_d_to_db_worst_ps.
+     - ``lane`` (*exists*), and tests of the clock checks and of a swapped stream in
+       ``tests/test_lane_measure.py`` and ``tests/test_bits.py``.
+   * - L11 (votes)
+     - No run checked the edge samples of the transistor slice through the logic.
+     - serious
+     - Two short transistor lanes with the code 8 steps before and after the trained
+       code, whose half-words are replayed through the RTL.
+     - ``edge_votes`` at tt, rows ``edge_votes_*`` (*exists*). A run outside signoff at
+       tt (128 bits each, schematic, codes 44 and 60 about the code 52 trained on the
+       tt parameters of ``make params``) gave 33 votes all early and 30 all late, and the
+       RTL's 3 and 2 words after settling all had the expected sign.
+   * - L16
+     - ``measure_eye`` returned an eye from as few as 4 bits when a run stopped early, and
+       the lane never checked its correlation with the sent bits.
+     - moderate
+     - A stated minimum of bits (200 in the lane) and a correlation floor of 0.5, each
+       raising an error.
+     - ``tests/test_eye.py``: a jittered waveform cut after 36 bits (0.97 UI against 0.83
+       UI over the whole run) and an inverted and an unrelated waveform, which fail
+       without the checks (*exists*).
+   * - L17
+     - A lane corner cost 26 to 33 CPU minutes, about 7 Newton iterations a time point.
+     - moderate
+     - B sources for the bench clocks and the far end, which set no breakpoints, and
+       reltol 2e-3. The lane prints cpu_s and cpu_s_per_bit from ngspice's rusage.
+     - Full tt lanes outside signoff at code 20 (schematic): 5.6 CPU s/bit before and 3.4
+       after, with the eye within 1% and every decision the same (``doc/design_notes.rst``,
+       Lane and benches).
