@@ -388,8 +388,9 @@ def measure(sent, table, vdd, settle_bits=SETTLE_BITS, min_eye_bits=MIN_EYE_BITS
 # LOGIC AND MODEL
 
 def logic(command, *arguments):
+    # logic.py runs from the project's root, so every path goes over absolute
     result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), command,
-                             *[str(argument) for argument in arguments]],
+                             *[str(pathlib.Path(argument).resolve()) for argument in arguments]],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
@@ -487,27 +488,32 @@ def edge_votes(folder, header, netlist, vdd, code, trims):
     results = {}
     for name, (shifted, expected) in runs.items():
         sent, table, usage = futures[name].result()
-        time = table["time"]
-        clock_figures(table, vdd, SETTLE_BITS * UI, time[-1])
-        demuxes = {demux: {f"q{k}": table[f"v({demux}_{k})"] for k in range(4)}
-                   for demux in ("data0", "data1", "edge0", "edge1")}
-        rows = bitstream.half_words(time, demuxes, table["v(clk250)"], vdd / 2)
-        replayed = replay(folder, rows, name)
-
-        # bits of a row were taken up to 16 UI before its clk250 edge
-        first = next(index for index, row in enumerate(rows)
-                     if row[0] >= (SETTLE_BITS + 16) * UI)
-        votes = bitstream.alexander_votes(rows[first:])
-        sums = np.array([word["votes"] for word in replayed["words"] if word["rows"][0] > first])
-        if sums.size == 0:
-            raise RuntimeError(f"no replayed word of the {name} run after settling")
+        figures = vote_figures(folder, name, table, vdd, expected)
         results[f"{name}_code"] = shifted
-        results[f"{name}_votes"] = int(np.count_nonzero(votes))
-        results[f"{name}_wrong_votes"] = int(np.count_nonzero(votes == -expected))
-        results[f"{name}_rtl_words"] = int(sums.size)
-        results[f"{name}_rtl_wrong_words"] = int(np.count_nonzero(np.sign(sums) != expected))
+        results.update({f"{name}_{key}": value for key, value in figures.items()})
         results[f"{name}_cpu_s"] = usage["cpu_s"]
     return results
+
+
+def vote_figures(folder, name, table, vdd, expected):
+    """Votes of a run off centre, from the half-words and from their replay through the RTL."""
+    time = table["time"]
+    clock_figures(table, vdd, SETTLE_BITS * UI, time[-1])
+    demuxes = {demux: {f"q{k}": table[f"v({demux}_{k})"] for k in range(4)}
+               for demux in ("data0", "data1", "edge0", "edge1")}
+    rows = bitstream.half_words(time, demuxes, table["v(clk250)"], vdd / 2)
+    replayed = replay(folder, rows, name)
+
+    # bits of a row were taken up to 16 UI before its clk250 edge
+    first = next(index for index, row in enumerate(rows) if row[0] >= (SETTLE_BITS + 16) * UI)
+    votes = bitstream.alexander_votes(rows[first:])
+    sums = np.array([word["votes"] for word in replayed["words"] if word["rows"][0] > first])
+    if sums.size == 0:
+        raise RuntimeError(f"no replayed word of the {name} run after settling")
+    return {"votes": int(np.count_nonzero(votes)),
+            "wrong_votes": int(np.count_nonzero(votes == -expected)),
+            "rtl_words": int(sums.size),
+            "rtl_wrong_words": int(np.count_nonzero(np.sign(sums) != expected))}
 
 
 # COMMANDS
