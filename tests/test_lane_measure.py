@@ -281,3 +281,34 @@ def test_word_latency_skips_settling_and_fails_without_words():
     assert count == 2
     with pytest.raises(RuntimeError):
         lane.word_latency(words, 3, 381, settle_bits=200, pad_delay_ui=0.0)
+
+
+def clock_table(delays, stop=40e-9):
+    table = {}
+    for name, delay in delays.items():
+        time, wave = square(0.5e-9 + delay, stop=stop)
+        table["time"] = time
+        table[f"v(xs.{name})"] = wave
+    return table
+
+
+def test_clock_figures_known_spacing():
+    table = clock_table({"clk_d": 0.0, "clk_db": 0.5e-9, "clk_e": 0.25e-9, "clk_eb": 0.75e-9})
+    figures, clk_d = lane.clock_figures(table, 1.2, 20e-9, 40e-9)
+    assert figures["clk_d_to_e_ps"] == pytest.approx(250, abs=0.1)
+    assert figures["clk_d_to_db_ps"] == pytest.approx(500, abs=0.1)
+    assert figures["clk_d_to_db_worst_ps"] == pytest.approx(500, abs=0.1)
+    assert figures["clk_duty_error_worst_pct"] < 0.1
+
+
+def test_clock_figures_swapped_edge_clocks():
+    table = clock_table({"clk_d": 0.0, "clk_db": 0.5e-9, "clk_e": 0.75e-9, "clk_eb": 0.25e-9})
+    figures, _ = lane.clock_figures(table, 1.2, 20e-9, 40e-9)
+    assert figures["clk_d_to_e_ps"] == pytest.approx(750, abs=0.1)
+
+
+def test_clock_figures_fail_on_a_stopped_clock():
+    table = clock_table({"clk_d": 0.0, "clk_db": 0.5e-9, "clk_e": 0.25e-9, "clk_eb": 0.75e-9})
+    table["v(xs.clk_eb)"] = np.zeros_like(table["time"])
+    with pytest.raises(lane.ClockError):
+        lane.clock_figures(table, 1.2, 20e-9, 40e-9)
