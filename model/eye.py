@@ -86,7 +86,7 @@ class StatisticalEye:
         self.rj_s = float(rj_s)
         if self.noise_v < 0 or self.rj_s < 0 or not np.all(np.isfinite(self.pulse)):
             raise ValueError("noise, jitter and pulse must be finite and not negative")
-        self.origin = max(main_centre(self.pulse, self.per_ui) - self.per_ui // 2, 0)
+        self.origin = phase_origin(self.pulse, self.per_ui)
         self.pattern = prbs7(127) if pattern is None else np.asarray(pattern)
 
         # phases reach past the UI by the jitter's tails
@@ -189,10 +189,10 @@ class StatisticalEye:
                           centre_ui=centre / self.per_ui)
 
 
-def main_centre(pulse, per_ui):
-    """Centre of the one-UI window that holds the most of the pulse."""
+def phase_origin(pulse, per_ui):
+    """Sample half a UI before the centre of the one-UI window that holds the most pulse."""
     window = np.convolve(np.abs(pulse), np.ones(per_ui), mode="same")
-    return int(np.argmax(window))
+    return max(int(np.argmax(window)) - per_ui // 2, 0)
 
 
 def longest_run(flags):

@@ -43,14 +43,16 @@ class Slice:
         self.tap_index = self.taps * self.per_ui
         self.padded = np.concatenate([self.pulse, np.zeros(2 * self.per_ui)])
         self.symbols = 2.0 * eye.prbs7(127) - 1.0
-        self.origin_ui = eye.StatisticalEye(self.pulse).origin / self.per_ui
+        self.origin_ui = eye.phase_origin(self.pulse, self.per_ui) / self.per_ui
 
         # CLOCKS
         self.phase_ps = np.asarray(params.pi_phase_ps, dtype=float)
         self.edge_ps = np.asarray(params.pi_edge_offset_ps, dtype=float)
         self.noise_v = params.noise_mv_rms * 1e-3
         self.rj_s = params.rj_ps_rms * 1e-12
-        # clk_d, clk_e, clk_db, clk_eb of the four bench periods, against clk_d of the first
+
+        # clk_d, clk_e, clk_db, clk_eb of the four bench periods, against clk_d of the first.
+        # clk_eb is taken to follow clk_e as clk_db follows clk_d.
         spacing = params.clk_d_to_db_ps * 1e-12
         period = np.arange(4)[None, :, None] * CLOCK_PERIOD
         edge = self.edge_ps[:, None, None] * 1e-12
