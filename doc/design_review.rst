@@ -191,3 +191,28 @@ listed in ``signoff/pending`` under the part that will carry them.
      - Full tt lanes outside signoff at code 20 (schematic): 5.6 CPU s/bit before and 3.4
        after, with the eye within 1% and every decision the same (``doc/design_notes.rst``,
        Lane and benches).
+   * - L12
+     - At slow, with the slice's bias block and the amplifier's 0.933 V common mode, trim
+       codes 0 and 63 gave -45.8 and +45.6 mV against +-62 mV from ``sampler_codes``,
+       which used an ideal 50 uA and 1.025 V. The DAC current followed the constant-gm
+       bias, and the calibration common mode came from the sampler's own rsil and sink.
+     - serious
+     - The DAC reference is a copy of iref less 0.3 of the amplifier's constant-gm
+       reference. The cal switches take vcm_ref through a new sampler port. They are as
+       wide as the data switches, and 5 fF on each gate shrinks the tail's kick, which
+       gave the cal search a different offset from the data path.
+     - ``sampler_codes`` (schematic) gives codes 0/31/32/63 at -61.7/-1.5/+0.4/+61.3 mV
+       (tt), -64.0/-1.5/+0.3/+63.9 mV (slow) and -61.6/-1.4/+0.5/+60.6 mV (fast). The
+       average step is 1.95, 2.03 and 1.94 mV, so slow is just above 2 mV. The ``sampler``
+       mismatch bench (schematic, 20 samples) gives a trimmed residual of at most 4.4, 4.8
+       and 6.1 mV at tt, slow and fast (row ``sampler_offset``, *exists*).
+   * - L13 (samplers)
+     - The sampler benches used an ideal 50 uA into the DAC and a fixed 1.025 V common
+       mode.
+     - serious
+     - ``sampler_codes`` and ``sampler`` take iref through the ``bias`` block. The
+       amplifier, its inputs at the termination's common mode, sets the common mode of
+       the sampler inputs, which are driven through 300 ohm per side.
+     - ``sampler_codes`` and ``sampler`` at tt, slow and fast (*exists*). The untrimmed
+       offset has a sigma of 8.0, 7.5 and 8.2 mV and a worst magnitude of 17.8, 16.8 and
+       18.3 mV.
