@@ -88,30 +88,6 @@ Sampler
   fast. No mix of iref and constant-gm current, diode geometry or MOS gate capacitor tried
   removed that spread, so the range is set to keep every corner beyond +-60 mV, and the
   average step at slow is just above 2 mV.
-- With the trim DAC fed from the constant-gm bias, codes 0 and 63 reached only -45.8 and
-  +45.6 mV at slow in the slice, because the bias current falls to about 0.6 of typical there
-  while the StrongARM's threshold for a given DAC current changes little. Fed from iref
-  alone, the range spread from 57 to 63 mV over the corners. The DAC reference is now a copy
-  of iref less 0.3 of the amplifier's constant-gm reference, set by bisection runs at codes 0
-  and 63 at each corner with the bias block and the amplifier's common mode.
-- The sampler made its own calibration common mode from an rsil and a sink, which did not
-  follow the amplifier's output. The cal switches now take the bias block's vcm_ref through
-  a new port.
-- In the first mismatch runs (``sampler`` bench, tt, 7 samples) the trimmed residual reached
-  7.4 mV although the step is 2 mV. The cal search and the data path disagreed by up to 8 mV
-  in one sample, measured at code 32 by bisection through the data switches and by vote
-  counts through the cal switches. The tail's turn-on kicks both gates down by about 250 mV,
-  and mismatch in the switches that recharge them turns part of that into a gate
-  differential during integration (+2 to +5 mV with cal asserted against -0.2 mV through
-  the data path in that sample). The cal switches were made as wide as the data switches
-  (1 um) and a cap_cmim was placed on each gate. With 10 fF, six samples gave residuals of
-  at most 2.7 mV, but the amplifier's bandwidth at slow fell from 1.72 to 1.46 GHz
-  (``la_ac``, its four sampler loads). At 5 fF it is 1.59 GHz, and seven samples gave
-  residuals of at most 5.0 mV.
-- The gate capacitors raised the trim range and made slow some 5 to 7% higher than tt and
-  fast. No mix of iref and constant-gm current, diode geometry or MOS gate capacitor tried
-  removed that spread, so the range is set to keep every corner beyond +-60 mV, and the
-  average step at slow is just above 2 mV.
 
 Interpolator and converter
 --------------------------
