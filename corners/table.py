@@ -120,10 +120,19 @@ def cell(record):
     return text + " (missed)" if record["status"] == "missed" else text
 
 
+def limit_with_unit(record):
+    limit, stretch = record["limit"], ""
+    if limit.endswith(" (stretch)"):
+        limit, stretch = limit[:-len(" (stretch)")], " (stretch)"
+    if record["unit"] and limit != "printed":
+        limit += " " + record["unit"]
+    return limit + stretch
+
+
 def write_rst(path, records, beside, corners, beside_corners):
     columns = beside_corners + corners
     keyed = {(r["bench"], r["row"], r["corner"]): r for r in beside + records}
-    header = ["Block", "Bench", "Figure", "Row", "Limit", "Unit"] + columns
+    header = ["Block", "Bench", "Figure", "Row", "Limit"] + columns
     lines = []
     seen = []
     for record in records:
@@ -132,7 +141,7 @@ def write_rst(path, records, beside, corners, beside_corners):
             continue
         seen.append(key)
         lines.append([BLOCKS.get(record["bench"], record["bench"]), record["bench"], record["figure"],
-                      record["row"], record["limit"], record["unit"]]
+                      record["row"], limit_with_unit(record)]
                      + [cell(keyed.get(key + (corner,))) for corner in columns])
     widths = [max(len(str(row[i])) for row in [header] + lines) for i in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
