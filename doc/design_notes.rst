@@ -434,29 +434,30 @@ Crossed corners
 ---------------
 
 These come from ``make corners`` (``corners/crossed.toml``), schematic runs at the
-crossings of process, supply, temperature and passives that the locked corners leave out.
-``doc/corners.rst`` has the table.
+crossings of process, supply, temperature and passives that the locked corners leave
+out. ``doc/corners.rst`` has the table.
 
 - The amplifier's gain falls to 16.74 dB at sscold (ss, 1.14 V, -20 C) and 15.43 dB at
   ssbcs (ss with bcs rsil, 110 C), against 18 dB (la_ac, commit 5e94762). Each stage's
   gm tracks the bias core's gm to within 3%, but the core itself holds gm*Rs only
-  between about 0.44 and 0.52 where a square-law 1:2 core gives 0.59. At a 1:2 ratio
-  an error in the effective ratio moves gm*Rs 2.4 times as much. The locked corners hide this,
-  because the slow corner's wcs resistors and heat offset the slow process. A 1:4 core
-  with Rs lengthened to 167 um (same tt current) lifted sscold to 17.93 dB and ssbcs to
-  16.26 dB in a trial on la_ac, and gave 18.71 dB at slow, 18.92 dB at fast and 21.26 dB
-  at ffwcs. That is not enough at ssbcs, so the core is unchanged, and the case stays in
-  ``signoff/pending`` (``crossed_la_gain``). Closing it needs more gain in the amplifier at
-  the bandwidth it has at slow, or a bias that follows the resistor better than a simple
-  constant-gm core.
+  between about 0.44 and 0.52 where a square-law 1:2 core gives 0.59. At a 1:2 ratio an
+  error in the effective ratio moves gm*Rs 2.4 times as much. The locked corners hide
+  this, because the slow corner's wcs resistors and heat offset the slow process. A 1:4
+  core with Rs lengthened to 167 um (same tt current) lifted sscold to 17.93 dB and
+  ssbcs to 16.26 dB in a trial on la_ac, and gave 18.71 dB at slow, 18.92 dB at fast and
+  21.26 dB at ffwcs. That is not enough at ssbcs, so the core is unchanged, and the case
+  stays in ``signoff/pending`` (``crossed_la_gain``). Closing it needs more gain in the
+  amplifier at the bandwidth it has at slow, or a bias that follows the resistor better
+  than a simple constant-gm core.
 - The trim range is -53.8 / +53.0 mV at sscold against +-60 mV (sampler_codes, commit
-  5e94762), and 61 to 73 mV at the other crossings. The StrongARM turns a microampere
-  of DAC current into 0.94 mV at sscold, 1.09 mV at slow and 1.29 mV at ffhotlow, so the
-  conversion follows temperature more than process. The DAC reference, iref less a
-  copy of the constant-gm current, is 56.7 uA at sscold against 58.8 uA at slow because
-  the constant-gm current rises at cold. The locked corners pair ss with heat and ff with
+  5e94762), and 61 to 73 mV at the other crossings. The StrongARM turns a microampere of
+  DAC current into 0.94 mV at sscold, 1.09 mV at slow and 1.29 mV at ffhotlow, so the
+  conversion follows temperature more than process. The DAC reference, iref less a copy
+  of the constant-gm current, is 56.7 uA at sscold against 58.8 uA at slow because the
+  constant-gm current rises at cold. The locked corners pair ss with heat and ff with
   cold, where the two effects cancel. A reference that rises at cold is needed. The case
   is in ``signoff/pending`` (``crossed_trim_range``).
 - The divider and demultiplexers keep their word order and every word at all four
-  crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load register
-  (divider_states, commit d48a47d, no circuit change to clkdiv or demux14 since).
+  crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
+  register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
+  since).
