@@ -1,0 +1,94 @@
+Crossed corners
+===============
+
+The locked corners pair the slow process with the low supply and 110 C, and the fast
+process with the high supply and -20 C, with rsil and cap_cmim going the same way as the
+transistors. The specification allows 1.2 V +-5% and -20 to 110 C junction at any
+process, so we also run each block's shortest bench once where those pairings are
+crossed:
+
+========  =======  ======  ===========  ================  =====================================
+Corner    Process  Supply  Temperature  rsil, cap_cmim    Crossing
+========  =======  ======  ===========  ================  =====================================
+tt        tt       1.2 V   27 C         typical           locked
+slow      ss       1.14 V  110 C        wcs               locked
+fast      ff       1.26 V  -20 C        bcs               locked
+sscold    ss       1.14 V  -20 C        wcs               slow and cold
+ffhotlow  ff       1.14 V  110 C        bcs               fast and hot at the low supply
+ssbcs     ss       1.14 V  110 C        bcs               slow transistors, low passives
+ffwcs     ff       1.26 V  -20 C        wcs               fast transistors, high passives
+========  =======  ======  ===========  ================  =====================================
+
+The HBT corner follows the transistors (wcs with ss, bcs with ff). Nothing in the slice
+uses an HBT.
+
+Running them
+------------
+
+The crossed corners are in ``corners/crossed.toml``, which includes
+``signoff/garvo.toml`` and adds only the four corners. It lies outside ``signoff/``, so CI
+never runs it, and the locked corners stay as they are. ``make corners`` runs, for each
+bench::
+
+    signoff sim corners/crossed.toml BENCH --corner sscold,ffhotlow,ssbcs,ffwcs --out build/corners/BENCH -j 2
+
+for la_ac (amplifier, pad and bias), sampler_codes (sampler and trim DAC), divider_states
+(clkdiv and demux14) and pi (interpolators and converters). ``corners/table.py`` then
+holds every row of those benches to its own limit at each corner and writes
+``build/corners/figures.csv`` and ``build/corners/table.rst``. A run that prints no value
+for a row (an ngspice error, a failed post step, a corner that never ran, a value that does
+not parse) is written as failed with its reason, never as a figure, and the target exits
+non-zero on any failed run or missed row. The locked corners' columns come from the same
+target with ``CROSSED=tt,slow,fast CORNER_OUT=build/corners/locked``.
+
+On this machine, shared with other runs, la_ac takes seconds, sampler_codes about 5
+minutes and divider_states about 18 minutes of wall time for four corners at ``-j 2``.
+
+Results
+-------
+
+Every figure below is from the schematic (transistors with estimated wire loads). la_ac
+and sampler_codes ran on commit 5e94762 and divider_states on commit d48a47d (no change to
+clkdiv or demux14 between them). The locked columns are runs of the same commits, not the
+CI figures of the README.
+
+====================  ==============  ===================  ====================  ========================  ======  ======  ======  ===============  ========  ==============  ======
+Block                 Bench           Figure               Row                   Limit                     tt      slow    fast    sscold           ffhotlow  ssbcs           ffwcs
+====================  ==============  ===================  ====================  ========================  ======  ======  ======  ===============  ========  ==============  ======
+amplifier, pad, bias  la_ac           bw_ghz               la_bandwidth          at least 1.5 GHz          2.095   1.587   2.63    2.097            1.967     1.959           2.155
+amplifier, pad, bias  la_ac           gain_db              la_gain               at least 18 dB            18.69   18.43   19.12   16.74 (missed)   18.47     15.43 (missed)  22.05
+amplifier, pad, bias  la_ac           peaking_db           la_peaking            at most 1.5 dB            0       0       0       0                0         0               0
+amplifier, pad, bias  la_ac           bw_ghz               la_bandwidth_stretch  at least 2 GHz (stretch)  2.095   1.587   2.63    2.097            1.967     1.959           2.155
+sampler, trim DAC     sampler_codes   thr_code0_mv         trim_code0            -250 to -60 mV            -61.71  -64.03  -61.58  -53.77 (missed)  -72.94    -61.34          -65.37
+sampler, trim DAC     sampler_codes   thr_code63_mv        trim_code63           60 to 250 mV              61.34   63.9    60.61   53.04 (missed)   72.69     61.22           64.39
+sampler, trim DAC     sampler_codes   thr_code31_mv        trim_code31           -3 to 0 mV                -1.526  -1.526  -1.404  -1.404           -1.526    -1.526          -2.014
+sampler, trim DAC     sampler_codes   thr_code32_mv        trim_code32           0 to 3 mV                 0.4272  0.3052  0.5493  0.1831           0.7935    0.3052          0.6714
+sampler, trim DAC     sampler_codes   cal_vote_pos         cal_vote_low          0 votes                   0       0       0       0                0         0               0
+sampler, trim DAC     sampler_codes   cal_vote_neg         cal_vote_high         1 votes                   1       1       1       1                1         1               1
+clkdiv, demux14       divider_states  order_mismatches     divider_word_order    at most 0 starts          0       0       0       0                0         0               0
+clkdiv, demux14       divider_states  load_setup_slack_ps  divider_load_setup    at least 0 ps             892.7   848     921.2   854.7            899.5     848             921.2
+clkdiv, demux14       divider_states  load_hold_slack_ps   divider_load_hold     at least 0 ps             1082    1119    1059    1118             1074      1119            1059
+clkdiv, demux14       divider_states  word_errors          divider_word_errors   at most 0 words           0       0       0       0                0         0               0
+clkdiv, demux14       divider_states  starts_run           divider_starts        at least 8 starts         8       8       8       8                8         8               8
+====================  ==============  ===================  ====================  ========================  ======  ======  ======  ===============  ========  ==============  ======
+
+Where a block misses
+--------------------
+
+- The amplifier's gain misses 18 dB at sscold (16.74 dB) and at ssbcs (15.43 dB). Its
+  bandwidth and peaking hold everywhere. The bias core's gm*Rs falls at the slow process
+  unless the wcs resistors and heat of the slow corner offset it, and three stages
+  multiply the error. A 1:4 core was tried and is not enough at ssbcs, so nothing was
+  changed. ``signoff/pending`` carries the case as ``crossed_la_gain``, and
+  ``doc/design_notes.rst`` has the figures under "Crossed corners".
+- The trim DAC reaches only -53.8 / +53.0 mV at sscold against +-60 mV. The StrongARM's
+  threshold per unit of DAC current follows temperature, and the DAC reference falls at
+  cold, so the reference must rise at cold instead. The case is in ``signoff/pending`` as
+  ``crossed_trim_range``.
+- The divider and demultiplexers hold every row at every crossing. They contain no rsil
+  or cap_cmim, so ssbcs and ffwcs repeat slow and fast exactly.
+
+What was not run
+----------------
+
+The pi bench has not run at the crossed corners yet.
