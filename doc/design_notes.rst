@@ -439,9 +439,10 @@ out. ``doc/corners.rst`` has the table.
 
 - The amplifier's gain falls to 16.74 dB at sscold (ss, 1.14 V, -20 C) and 15.43 dB at
   ssbcs (ss with bcs rsil, 110 C), against 18 dB (la_ac, commit 5e94762). Each stage's
-  gm tracks the bias core's gm to within 3%, but the core itself holds gm*Rs only
-  between about 0.44 and 0.52 where a square-law 1:2 core gives 0.59. At a 1:2 ratio an
-  error in the effective ratio moves gm*Rs 2.4 times as much. The locked corners hide
+  gm tracks the bias core's gm to within 2%, but the core itself holds gm*Rs at 0.42 at
+  tt, 0.41 to 0.43 at slow and fast, and 0.37 at sscold and ssbcs, where a square-law
+  1:2 core gives 0.59. At a 1:2 ratio an error in the effective ratio moves gm*Rs 2.4
+  times as much. The locked corners hide
   this, because the slow corner's wcs resistors and heat offset the slow process. A 1:4
   core with Rs lengthened to 167 um (same tt current) lifted sscold to 17.93 dB and
   ssbcs to 16.26 dB in a trial on la_ac, and gave 18.71 dB at slow, 18.92 dB at fast and
