@@ -152,6 +152,50 @@ Interpolator and converter
 - The pi bench with both interpolators, both converters, every slice load and the code
   walk on clk125 costs about 8 CPU seconds per simulated nanosecond at slow, so the whole
   533 ns walk takes about 70 CPU minutes a corner.
+- Trials at slow showed where that time goes. Each Newton iteration of the full deck costs
+  about 28 ms (1,900 PSP devices), with 3.7 iterations a time point and 51 points a
+  nanosecond. The 20 ps maximum step sets the point count, so reltol 2e-3 and trtol 15
+  changed neither the points nor the time in a 20 ns deck. A 50 ps or 100 ps maximum step
+  saved a third of the time but moved clk_d edges by 6 to 10 ps on average (up to 30 ps)
+  against the 20 ps run, so the step stays at 20 ps. Bench clocks from B sources with the
+  same 10-90% time put no breakpoints in the step and cut a 16 ns deck from 141 to 114 CPU
+  seconds. The walk now runs on the data path alone (``benches/pi.sp``), with its code
+  registers on clk250, so a code lasts four clk_d cycles and the walk 272 ns. Its
+  demultiplexer clock pins are pin inverters with a like inverter behind, as the slice's
+  dummies are. A second deck (``benches/pi_step.sp``) keeps both paths and every slice
+  load on clk125 and steps the code three times down from code 0. The two cost 596 and 291
+  CPU seconds at slow, 524 and 240 at tt and 545 and 283 at fast.
+- The first walk on clk250 stopped at 147.45 ns at slow with a time step too small, on a
+  code pin change that fell on the falling edge of clk250 as clk_d drifted. The pins now
+  change 1 ns after that edge, as the logic's code does after the falling edge of clk125,
+  and their times follow the drift of the walk.
+- At slow the converter's first inverter saw only 80 mV. The preamplifier's 2.9 kohm
+  (rsil at wcs) put its pole near 0.6 GHz, and the coupling network's corner sits near 1
+  GHz, so the chain stretched the high phase to 51.4%. The preamplifier now runs twice the
+  current into half the load. In 16 ns decks of one interpolator at code 0 into one
+  converter with the slice's loads, clk_d settles at 50.6% at slow and 49.5% at tt and
+  fast, and runs within 2% from 4.5 ns at slow. It costs 0.25 mA a converter.
+- In decks of one path with a single code step on an ideal ck_code at slow, a step from
+  code 61 to 60 moved a clk_db edge by 15.6 ps while the interpolator's own crossing moved
+  1.6 ps. The output's common mode jumped by 13 mV and its differential by 10 mV, because
+  the steering pair broke before it made, and the cell's drain node collapsed. The step
+  from 60 to 61 stayed within 505 ps. Cross-coupled NAND drivers on every steering pair
+  (``pi_mbb``) brought the worst clk_d or clk_db duty over three load positions from 53.5%
+  to 51.9%.
+- A step that lands between the interpolator's rising and falling crossings still moves
+  clk_db against clk_d by the whole step. In the same single-step decks (61 to 60, with
+  the NAND drivers) the safe load positions lay 840 to 1050 ps after a clk_d rising edge
+  at tt and about 400 ps after it at slow, and the four positions tried at fast all
+  passed. In ``pi_step`` clk125 rises 747, 854 and 681 ps after a clk_d rising edge at tt,
+  slow and fast. The delay from the load edge through
+  the register, the decoder and the converter grows by about 500 ps from tt to slow, so
+  no one clock edge serves every corner, and a delay line that would serve both would add
+  about 1 ns to the loop. The load edge stays on clk125. In ``pi_step`` at slow (runs
+  named in the design review, L13) the worst cycle follows the step from code 0 to 63,
+  which flips the Q buffer's sign and moves cell 15 at once (479.6 ps). The steps that
+  move a thermometer cell stay within 494.8 to 506.7 ps. The walk, whose clk250 edge sits
+  10 to 20 ps later than clk125 does in the slice, misses at every corner in the cycle after
+  a step (521.0 ps at fast, where 60 of the 64 upward steps pass 510 ps). This is open.
 
 Divider and demultiplexer
 -------------------------

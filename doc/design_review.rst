@@ -128,9 +128,10 @@ listed in ``signoff/pending`` under the part that will carry them.
      - serious
      - The c2c input is biased through a 1.6 kohm resistor and its aligners are half as
        strong as their drivers.
-     - ``pi`` rows ``pi_clock_start`` and ``pi_duty``. A 28 ns deck of the same circuit
-       with one code step gives a start of 2.5 ns and 0.7% at tt, and 3.1% at slow, which
-       stays pending (schematic).
+     - ``pi_step`` rows ``pi_clock_start`` and ``pi_duty``, and the walk's row
+       ``pi_walk_duty`` (*exists*). The runs named in L13 give a start of 1.45, 4.69 and
+       1.28 ns at tt, slow and fast, a worst duty error of 0.91, 1.94 and 0.98% in
+       ``pi_step``, and 1.08, 1.96 and 1.35% over the walk.
    * - L13
      - The pi bench used ideal bias, skipped 3 ns after each code load and never probed
        clk_db or clk_eb.
@@ -138,22 +139,29 @@ listed in ``signoff/pending`` under the part that will carry them.
      - The bench takes the bias block, both interpolators and converters and every slice
        load, steps the code on clk125 every word clock and measures every cycle of all
        four clocks.
-     - ``pi`` at tt, slow and fast (*exists*; about 70 CPU minutes a corner, pending as
-       ``pi_bench_time``).
+     - ``pi`` (the 64-code walk on the data path, its registers on clk250) and
+       ``pi_step`` (both paths and every slice load, three code steps on clk125) at tt,
+       slow and fast, run by ``signoff sim`` on commit c2d8869 (*exists*, schematic). They cost
+       524 + 240, 596 + 291 and 545 + 283 CPU seconds at tt, slow and fast, still above
+       the 10 minutes aimed at (pending as ``pi_bench_time``).
    * - L14
      - The interpolator code registers were dynamic, so during reset the code lived on
        leakage.
      - serious
      - Static registers cleared to code 0 by rst_n.
-     - ``pi`` code walk, whose post step fails unless each clk125 edge loads the expected
-       code (*exists*).
+     - ``pi`` and ``pi_step``, whose post step fails unless each load edge (clk250 in the
+       walk, clk125 in ``pi_step``) loads the expected code (*exists*). Every load held in
+       the runs named in L13.
    * - L15
      - clk_d drove a sampler and four pin inverters, clk_db a sampler alone.
      - serious
      - Dummy pin inverters on clk_db, clk_e and clk_eb.
-     - ``pi`` rows ``pi_data_spacing`` and ``pi_edge_spacing``. The 28 ns deck gives 499.6
-       to 508.3 ps and 247.7 to 250.2 ps at tt. At slow the cycle after a code step misses
-       both (pending).
+     - ``pi_step`` rows ``pi_data_spacing`` and ``pi_edge_spacing``, and the walk's row
+       ``pi_walk_data_spacing`` (*exists*). In the runs named in L13 ``pi_step`` gives
+       490.8 to 508.5 and 246.9 to 250.1 ps at tt, 479.6 to 506.8 and 243.0 to 255.3 ps at
+       slow, and 492.7 to 501.8 and 240.6 to 252.0 ps at fast. The walk gives 498.8 to
+       510.8, 487.4 to 521.8 and 498.3 to 521.0 ps. The misses come in the cycle after a code step
+       (pending).
    * - L13
      - The lane compared bits from 32 ns while clk_d still settled at slow, released rst_n
        at 4 ns before clk_d ran, tried both interleavings of the data demultiplexers and
@@ -171,9 +179,10 @@ listed in ``signoff/pending`` under the part that will carry them.
      - Two short transistor lanes with the code 8 steps before and after the trained
        code, whose half-words are replayed through the RTL.
      - ``edge_votes`` at tt, rows ``edge_votes_*`` (*exists*). A run outside signoff at
-       tt (128 bits each, schematic, codes 44 and 60 about the code 52 trained on the
-       tt parameters of ``make params``) gave 33 votes all early and 30 all late, and the
-       RTL's 3 and 2 words after settling all had the expected sign.
+       tt (128 bits each, schematic, codes 48 and 0 about the code 56 that the logic
+       trained on the parameters of the ``make lane`` run below) gave 33 votes all early
+       and 30 all late, and the RTL's 3 and 2 words after settling all had the expected
+       sign.
    * - L16
      - ``measure_eye`` returned an eye from as few as 4 bits when a run stopped early, and
        the lane never checked its correlation with the sent bits.
