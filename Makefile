@@ -27,7 +27,7 @@ signoff: setup
 # the table exits non-zero on any failed run or missed row. Runs of the locked corners left in
 # LOCKED_OUT (the same target with CROSSED=tt,slow,fast CORNER_OUT=$(LOCKED_OUT)) go beside them.
 CROSSED ?= sscold,ffhotlow,ssbcs,ffwcs
-CORNER_BENCHES ?= la_ac sampler_codes divider_states pi
+CORNER_BENCHES ?= la_ac sampler_codes divider_states pi pi_step
 CORNER_OUT ?= build/corners
 LOCKED_OUT ?= build/corners/locked
 

@@ -11,6 +11,7 @@ BLOCKS = {
     "sampler_codes": "sampler, trim DAC",
     "divider_states": "clkdiv, demux14",
     "pi": "pi, c2c",
+    "pi_step": "pi, c2c",
 }
 
 FIELDS = ["bench", "row", "figure", "limit", "corner", "value", "unit", "status", "reason"]
