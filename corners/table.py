@@ -74,7 +74,8 @@ def read_values(folder):
         return values
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = (record["value"], record.get("netlist", ""))
+            # a range figure (lowest..highest) gives two records under one row and corner
+            values.setdefault((record["row"], record["where"]), []).append(record["value"])
     return values
 
 
@@ -102,12 +103,18 @@ def collect(specs, runs, benches, corners):
                         record["reason"] = reasons.get(corner, "the run gave no value")
                 else:
                     try:
-                        value = float(found[0])
+                        numbers = [float(text) for text in found]
                     except ValueError:
-                        record["reason"] = f"unreadable value {found[0]!r}"
+                        record["reason"] = f"unreadable value in {found!r}"
                     else:
-                        record["value"] = f"{value:.6g}"
-                        record["status"] = judge(spec, value)
+                        record["value"] = "..".join(f"{value:.6g}" for value in sorted(numbers))
+                        statuses = [judge(spec, value) for value in numbers]
+                        for status in ("failed", "missed", "printed", "met"):
+                            if status in statuses:
+                                record["status"] = status
+                                break
+                        if record["status"] == "failed":
+                            record["reason"] = "a value is not a finite number"
                 records.append(record)
     return records
 
@@ -117,7 +124,7 @@ def cell(record):
         return ""
     if record["status"] == "failed":
         return "failed"
-    text = f"{float(record['value']):.4g}"
+    text = "..".join(f"{float(value):.4g}" for value in record["value"].split(".."))
     return text + " (missed)" if record["status"] == "missed" else text
 
 

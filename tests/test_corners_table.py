@@ -34,6 +34,26 @@ def test_rows_judged_against_their_limits(tmp_path):
     assert status == 1
 
 
+def test_range_figure_judged_at_both_ends(tmp_path):
+    _, records = run(tmp_path)
+    assert records[("spacing", "sscold")]["status"] == "missed"
+    assert records[("spacing", "sscold")]["value"] == "488.1..505"
+    assert records[("spacing", "ssbcs")]["status"] == "met"
+    assert records[("spacing", "ssbcs")]["value"] == "495..509.5"
+
+
+def test_range_missed_at_the_high_end(tmp_path):
+    runs = tmp_path / "runs"
+    folder = runs / "la_ac" / "spec"
+    (folder / "la_ac" / "sscold").mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                       "spacing,sscold,495,ps,schematic\n"
+                                       "spacing,sscold,514.7,ps,schematic\n")
+    _, records = run(tmp_path, corners="sscold", runs=runs)
+    assert records[("spacing", "sscold")]["status"] == "missed"
+    assert records[("spacing", "sscold")]["value"] == "495..514.7"
+
+
 def test_rows_of_other_benches_left_out(tmp_path):
     _, records = run(tmp_path)
     assert not any(row == "other_bench" for row, _ in records)
@@ -75,7 +95,9 @@ def test_all_met_exits_zero(tmp_path):
                                        "gain,sscold,18.2,dB,schematic\n"
                                        "peaking,sscold,1.5,dB,schematic\n"
                                        "vote,sscold,1,votes,schematic\n"
-                                       "bandwidth_stretch,sscold,1.2,GHz,schematic\n")
+                                       "bandwidth_stretch,sscold,1.2,GHz,schematic\n"
+                                       "spacing,sscold,490,ps,schematic\n"
+                                       "spacing,sscold,510,ps,schematic\n")
     status, records = run(tmp_path, corners="sscold", runs=runs)
     assert status == 0
     assert records[("peaking", "sscold")]["status"] == "met"

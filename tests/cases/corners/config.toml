@@ -18,3 +18,10 @@ unit = "GHz"
 name = "other_bench"
 figure = "pi.inl_deg"
 max = 15
+
+[[spec]]
+name = "spacing"
+figure = "la_ac.spacing_ps"
+min = 490
+max = 510
+unit = "ps"
