@@ -199,7 +199,8 @@ listed in ``signoff/pending`` under the part that will carry them.
        reltol 2e-3. The lane prints cpu_s and cpu_s_per_bit from ngspice's rusage.
      - Full tt lanes outside signoff at code 20 (schematic): 5.6 CPU s/bit before and 3.4
        after, with the eye within 1% and every decision the same (``doc/design_notes.rst``,
-       Lane and benches).
+       Lane and benches). ``make lane`` at tt then took 26 minutes of wall time and 27 CPU
+       minutes in all, of which the deck took 991 CPU s (2.6 s/bit) (*exists*).
    * - L12
      - At slow, with the slice's bias block and the amplifier's 0.933 V common mode, trim
        codes 0 and 63 gave -45.8 and +45.6 mV against +-62 mV from ``sampler_codes``,
