@@ -352,6 +352,9 @@ Lane and benches
   to source stepping alone at the other corners, so it was dropped too. abstol and vntol
   changed the iterations by 2%. The lane still sends 381 bits, so the 64 settling bits
   set no run length, and the separate path and clock decks went with the code search.
+  In ``make lane`` at tt (schematic, code 56 and trims 31 from the logic) the deck took
+  991 CPU s (2.6 s/bit, 7,794 points) and the whole bench 1,638 CPU s, of which the block
+  decks of the model took most of the rest, in 26 minutes of wall time.
 
 Logic
 -----
