@@ -29,6 +29,7 @@ STEP_EMF = 2e-3             # small enough to stay linear at the sampler input
 STEP_AT = 5e-9
 STEP_LENGTH = 5e-9
 DT_STEP = 5e-12
+AMP_MAX_STEP = 10e-12
 SWEEP_EMF = 0.4             # +-0.4 V of EMF is about +-0.2 V at the pad
 SWEEP_START = STEP_AT + STEP_LENGTH
 SWEEP_EDGE = 2e-9
@@ -41,17 +42,25 @@ NOISE_STOP = 20e9
 RJ_START = 1e6              # slower wander is tracked by the loop
 
 # INTERPOLATOR WALK
-CLOCK_START = 24e-9         # the converters' input coupling settles first
+CLOCK_START = 10e-9         # clk_d is within 0.3 ps of its phase 5 ns after the reset
 DWELL = 2e-9                # one code per bench ck_code period, two clk_d edges
+WALK_TAIL = 2 * DWELL
+WALK_MAX_STEP = 25e-12        # 50 ps moved single codes by up to 4 ps
 BOUNDARY = 0.25e-9          # an edge this close to the measured latency may carry either code
+EDGE_CODES = tuple(range(4, 64, 8))   # edge path codes, each one step after the code below
 
 # SAMPLER BISECTION
-BISECTION_STEPS = 11
+BISECTION_STEPS = 10        # 0.24 mV of differential input at the last step
 BISECTION_SPAN = 0.125
+SAMPLER_MAX_STEP = 10e-12
 SOURCE_OHMS = 300           # about the amplifier's output resistance
 
 CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
 
+
+# the walks and the amplifier deck; the thresholds keep the default 1e-3
+TRAN_OPTIONS = "reltol=2e-3"
+RUSAGE = "rusage totiter traniter tranpoints trantime"
 
 CPU_SECONDS = {}            # deck name to the CPU time of its last run
 
@@ -147,13 +156,37 @@ def clock_driver(net, source):
     ])
 
 
-def sampler_clocks(delay):
+def pwl_source(name, positive, negative, times, values):
+    # A B source on the corners of a PWL. Unlike a pulse or PWL source it sets no
+    # breakpoints, each of which cuts the time step tenfold and drops to first order.
+    # Its pwl() carries the last slope on past the last corner, so a flat piece ends it.
+    times = list(times) + [times[-1] + 1.0]
+    values = list(values) + [values[-1]]
+    pairs = [f"{time:.6e},{value:.6g}" for time, value in zip(times, values)]
+    lines = [f"b{name} {positive} {negative} v = pwl(time,"]
+    for index in range(0, len(pairs), 6):
+        tail = "," if index + 6 < len(pairs) else ")"
+        lines.append("+ " + ",".join(pairs[index:index + 6]) + tail)
+    return "\n".join(lines)
+
+
+def pulse_train(low, high, delay, edge, stop, period=PERIOD):
+    """Corners of a clock from low to high at delay, half a period high, edges of edge."""
+    times, values = [0.0], [low]
+    for begin in np.arange(delay, stop + period, period):
+        times += [begin, begin + edge, begin + period / 2, begin + period / 2 + edge]
+        values += [low, high, high, low]
+    if delay <= 0:
+        times, values = times[1:], values[1:]
+    return times, values
+
+
+def sampler_clocks(delay, vdd, stop):
     # clk_d rises at delay, clk_e a quarter period later, clk_db and clk_eb opposite
     rows = []
     for net, shift in (("clk_d", 0.0), ("clk_e", 0.25), ("clk_db", 0.5), ("clk_eb", 0.75)):
-        start = delay + shift * PERIOD
-        rows.append(f"vck_{net} ckin_{net} 0 pulse({{vdd}} 0 {start:.4g} 40p 40p "
-                    f"{PERIOD / 2 - 40e-12:.4g} {PERIOD:.4g})")
+        times, values = pulse_train(vdd, 0.0, delay + shift * PERIOD, 40e-12, stop)
+        rows.append(pwl_source(f"ck_{net}", f"ckin_{net}", "0", times, values))
         rows.append(clock_driver(net, f"ckin_{net}"))
     return "\n".join(rows)
 
@@ -171,34 +204,30 @@ def clock_buffers(node, count, prefix):
     return "\n".join(rows)
 
 
-def quadrature_clocks():
+def quadrature_clocks(vdd, stop):
     # I+ starts rising at 0 and Q lags by a quarter period, 100 ps ramps through 50 ohm
-    high = "{vdd}"
-    low = f"{{vdd-{CLOCK_SWING}}}"
-    half = PERIOD / 2 - 100e-12
+    high, low = vdd, vdd - CLOCK_SWING
     rows = []
     for name, delay, invert in (("ip", 0, False), ("in", 0, True),
                                 ("qp", PERIOD / 4, False), ("qn", PERIOD / 4, True)):
         first, second = (high, low) if invert else (low, high)
-        rows.append(f"v{name} {name}_src 0 pulse({first} {second} {delay:.4g} 100p 100p"
-                    f" {half:.4g} {PERIOD:.4g})")
+        times, values = pulse_train(first, second, delay, 100e-12, stop)
+        rows.append(pwl_source(name, f"{name}_src", "0", times, values))
         rows.append(f"r{name} {name}_src {name} 50")
     return "\n".join(rows)
 
 
-def reset_pins():
-    rise = f"{RESET_RELEASE + 100e-12:.4g}"
-    return "\n".join([
-        f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {rise} {{vdd}})",
-        f"vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4g} {{vdd}} {rise} 0)",
-    ])
+def reset_pins(vdd):
+    times = [0.0, RESET_RELEASE, RESET_RELEASE + 100e-12]
+    return "\n".join([pwl_source("rst_n", "rst_n", "0", times, [0.0, 0.0, vdd]),
+                      pwl_source("rst", "rst", "0", times, [vdd, vdd, 0.0])])
 
 
-def deck(title, header, netlist, body, control):
+def deck(title, header, netlist, body, control, options=""):
     # Gmin stepping fails on the clock path and spends some 4,000 iterations before
     # source stepping finds the operating point, so source stepping starts at once.
     return "\n".join([title, f".include {header}", f".include {netlist}", body,
-                      ".options gminsteps=0 noopiter",
+                      f".options gminsteps=0 noopiter {options}".rstrip(),
                       ".control", control, ".endc", ".end", ""])
 
 
@@ -471,7 +500,7 @@ def amplifier_body(ports, stimulus):
     ])
 
 
-def amplifier_deck(header, netlist, ports):
+def amplifier_deck(header, netlist, ports, vdd):
     preset = PRESET_EMF / 2
     stepped = (PRESET_EMF + STEP_EMF) / 2
     ramp_start = SWEEP_START + SWEEP_EDGE
@@ -485,7 +514,7 @@ def amplifier_deck(header, netlist, ports):
     negative = " ".join(f"{t:.6g} {-v:.6g}" for t, v in points)
     stimulus = f"vsp emfp 0 pwl({positive})\nvsn emfn 0 pwl({negative})"
     body = "\n".join([amplifier_body(ports, stimulus), "* SAMPLER CLOCKS",
-                      sampler_clocks(0.2e-9), "vcal cal 0 0"])
+                      sampler_clocks(0.2e-9, vdd, stop), "vcal cal 0 0"])
     # A sampler's kickback depends on its decision, so a small preset step first moves
     # every decision to 1 and the measured step leaves them there.
     # The static curve is taken from two 12 ns ramps, far faster than the offset loop
@@ -496,11 +525,12 @@ def amplifier_deck(header, netlist, ports):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {probes}",
-        f"tran 5p {stop:.6g} 0 10p",
+        f"tran 5p {stop:.6g} 0 {AMP_MAX_STEP:.4g}",
         f"wrdata amp.dat {probes}",
+        RUSAGE,
     ])
     return deck("model amplifier: step and static curve into four clocked samplers",
-                header, netlist, body, control), stop
+                header, netlist, body, control, TRAN_OPTIONS), stop
 
 
 def noise_deck(header, netlist, ports):
@@ -527,9 +557,10 @@ def noise_deck(header, netlist, ports):
                 control)
 
 
-def sampler_deck(header, netlist, ports, common_mode):
+def sampler_deck(header, netlist, ports, common_mode, vdd):
     rows = [supply_and_bias(), "vcal cal 0 0",
-            f"vck_s ckin 0 pulse({{vdd}} 0 0.2n 35p 35p 465p 1n)", clock_driver("clk", "ckin"),
+            pwl_source("ck_s", "ckin", "0", *pulse_train(vdd, 0.0, 0.2e-9, 35e-12, 2e-9)),
+            clock_driver("clk", "ckin"),
             ".param " + " ".join(f"vin{k}=0" for k in range(len(TRIM_CODES))),
             f".param cm={common_mode:.6g}"]
     for index, code in enumerate(TRIM_CODES):
@@ -552,7 +583,7 @@ def sampler_deck(header, netlist, ports, common_mode):
     control += [f"while n < {BISECTION_STEPS}"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2", f"  alterparam vin{k} = $&mid"]
-    control += ["  reset", "  tran 1p 1.6n 0 5p", "  let half = v(vdd)[0] / 2"]
+    control += ["  reset", f"  tran 1p 1.6n 0 {SAMPLER_MAX_STEP:.4g}", "  let half = v(vdd)[0] / 2"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2",
                     f"  let vq = v(q{k})[length(v(q{k})) - 1]",
@@ -561,6 +592,7 @@ def sampler_deck(header, netlist, ports, common_mode):
     control += ["  let n = n + 1", "end"]
     for k, code in enumerate(TRIM_CODES):
         control += [f"let thr = 500 * (lo[{k}] + hi[{k}])", f'echo "thr_code{code}_mv = $&thr"']
+    control.append(RUSAGE)
     return deck("model sampler thresholds at four trim codes, slice bias and amplifier common mode",
                 header, netlist, "\n".join(rows), "\n".join(control))
 
@@ -606,67 +638,77 @@ def gray(code):
     return code ^ (code >> 1)
 
 
-def code_walk():
-    """Code pins in Gray order, each changing half a dwell before its ck_code rising edge."""
-    loads = [CLOCK_START + DWELL / 2 + code * DWELL for code in range(CODES)]
+def code_walk(codes, vdd):
+    """Code pins in Gray order, each changing half a dwell before its ck_code rising edge.
+    Returns the pins, the load time of each code and the end of the walk."""
+    loads = [CLOCK_START + DWELL / 2 + index * DWELL for index in range(len(codes))]
+    stop = loads[-1] + WALK_TAIL
     pins = []
     for bit in range(6):
-        levels = ["{vdd}" if (gray(code) >> bit) & 1 else "0" for code in range(CODES)]
-        pwl = ["0", levels[0]]
-        for code in range(1, CODES):
-            change = loads[code] - DWELL / 2
-            if levels[code] != levels[code - 1]:
-                pwl += [f"{change:.6g}", levels[code - 1], f"{change + 50e-12:.6g}", levels[code]]
-        pins.append(f"vcode{bit} code{bit} 0 pwl({' '.join(pwl)})")
-    ck_code = (f"vck_code ck_code 0 pulse(0 {{vdd}} {CLOCK_START - DWELL / 2:.4g} 50p 50p"
-               f" {DWELL / 2 - 50e-12:.4g} {DWELL:.4g})")
-    return "\n".join(pins + [ck_code]), loads
+        levels = [vdd if (gray(code) >> bit) & 1 else 0.0 for code in codes]
+        times, values = [0.0], [levels[0]]
+        for index in range(1, len(codes)):
+            change = loads[index] - DWELL / 2
+            if levels[index] != levels[index - 1]:
+                times += [change, change + 50e-12]
+                values += [levels[index - 1], levels[index]]
+        times.append(stop)
+        values.append(levels[-1])
+        pins.append(pwl_source(f"code{bit}", f"code{bit}", "0", times, values))
+    times, values = pulse_train(0.0, vdd, CLOCK_START - DWELL / 2, 50e-12, stop, DWELL)
+    pins.append(pwl_source("ck_code", "ck_code", "0", times, values))
+    return "\n".join(pins), loads, stop
 
 
-def interpolator_deck(header, netlist, ports):
-    walk, loads = code_walk()
-    stop = loads[-1] + 2 * DWELL
+def interpolator_deck(header, netlist, ports, vdd, path, codes):
+    """One clock path as in the slice, its sampler and four pin inverters on each clock."""
+    walk, loads, stop = code_walk(codes, vdd)
     trims, nets = trim_pins("trim", 32)
-    samplers = []
-    for name, clk in (("xsd0", "clk_d"), ("xse0", "clk_e"), ("xsd1", "clk_db"),
-                      ("xse1", "clk_eb")):
-        samplers.append(instance(name, "sampler", ports,
-                                 sampler_nets("vcm_ref", "vcm_ref", clk, nets, "s" + name[2:])))
+    if path == "data":
+        paths = [instance("xpid", "pi", ports, pi_nets("ip", "in", "qp", "qn", "pid_p", "pid_n")),
+                 instance("xc2cd", "c2c", ports, c2c_nets("pid_p", "pid_n", "clk_d", "clk_db"))]
+        clocks = (("xsd0", "clk_d", "d"), ("xsd1", "clk_db", "db"))
+        probes = "v(ip) v(in) v(clk_d) v(clk_db) v(xc2cd.pp) v(xc2cd.pn)"
+    else:
+        paths = [instance("xpie", "pi", ports, pi_nets("qp", "qn", "in", "ip", "pie_p", "pie_n")),
+                 instance("xc2ce", "c2c", ports, c2c_nets("pie_p", "pie_n", "clk_e", "clk_eb"))]
+        clocks = (("xse0", "clk_e", "e"), ("xse1", "clk_eb", "eb"))
+        probes = "v(ip) v(in) v(clk_e) v(clk_eb)"
+    clock_loads = []
+    for name, clk, prefix in clocks:
+        clock_loads.append(instance(name, "sampler", ports,
+                                   sampler_nets("vcm_ref", "vcm_ref", clk, nets, "s" + name[2:])))
+        clock_loads.append(clock_buffers(clk, 4, prefix))
     body = "\n".join([
         supply_and_bias(),
-        quadrature_clocks(),
-        reset_pins(),
+        quadrature_clocks(vdd, stop),
+        reset_pins(vdd),
         walk,
-        "* CLOCK PATH AS IN THE SLICE, THE EDGE INTERPOLATOR ON (Q, -I)",
-        instance("xpid", "pi", ports, pi_nets("ip", "in", "qp", "qn", "pid_p", "pid_n")),
-        instance("xpie", "pi", ports, pi_nets("qp", "qn", "in", "ip", "pie_p", "pie_n")),
-        instance("xc2cd", "c2c", ports, c2c_nets("pid_p", "pid_n", "clk_d", "clk_db")),
-        instance("xc2ce", "c2c", ports, c2c_nets("pie_p", "pie_n", "clk_e", "clk_eb")),
+        f"* {path.upper()} CLOCK PATH AS IN THE SLICE",
+        "\n".join(paths),
         "* LOADS AS IN THE SLICE: A SAMPLER AND FOUR PIN INVERTERS ON EVERY CLOCK",
         "vcal cal 0 0",
         trims,
-        "\n".join(samplers),
-        clock_buffers("clk_d", 4, "d"),
-        clock_buffers("clk_db", 4, "db"),
-        clock_buffers("clk_e", 4, "e"),
-        clock_buffers("clk_eb", 4, "eb"),
+        "\n".join(clock_loads),
     ])
-    probes = "v(ip) v(in) v(clk_d) v(clk_db) v(clk_e) v(clk_eb) v(xc2cd.pp) v(xc2cd.pn)"
+    name = "pi" if path == "data" else "pi_edge"
     control = "\n".join([
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {probes}",
-        f"tran 10p {stop:.6g} 0 50p",
-        f"wrdata pi.dat {probes}",
+        f"tran 10p {stop:.6g} 0 {WALK_MAX_STEP:.4g}",
+        f"wrdata {name}.dat {probes}",
+        RUSAGE,
     ])
-    return deck("model interpolators: Gray code walk over 64 codes, both clock paths",
-                header, netlist, body, control), loads
+    title = (f"model interpolators: {path} clock path, Gray code walk over "
+             f"{len(codes)} codes")
+    return deck(title, header, netlist, body, control, TRAN_OPTIONS), loads
 
 
 # RUNS
 
 def run_amplifier(folder, header, netlist, ports, vdd):
-    text, stop = amplifier_deck(header, netlist, ports)
+    text, stop = amplifier_deck(header, netlist, ports, vdd)
     run_ngspice(folder, "amp", text)
     names = ["v(padp)", "v(padn)", "v(sin_p)", "v(sin_n)", "v(xla.fp)", "v(xla.fn)"]
     table = read_wrdata(folder / "amp.dat", names)
@@ -694,8 +736,8 @@ def run_noise(folder, header, netlist, ports):
             "noise_mv_rms": noise_total(output) * 1e3}
 
 
-def run_sampler(folder, header, netlist, ports, common_mode):
-    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode))
+def run_sampler(folder, header, netlist, ports, common_mode, vdd):
+    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd))
     thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
     edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
     for code, value in zip(TRIM_CODES, thresholds):
@@ -704,45 +746,91 @@ def run_sampler(folder, header, netlist, ports, common_mode):
     return {"trim_thr_mv": thresholds}
 
 
-def run_interpolator(folder, header, netlist, ports, vdd):
-    text, loads = interpolator_deck(header, netlist, ports)
-    run_ngspice(folder, "pi", text)
-    names = ["v(ip)", "v(in)", "v(clk_d)", "v(clk_db)", "v(clk_e)", "v(clk_eb)",
-             "v(xc2cd.pp)", "v(xc2cd.pn)"]
-    table = read_wrdata(folder / "pi.dat", names)
+def walk_run(folder, header, netlist, ports, vdd, path, codes):
+    text, loads = interpolator_deck(header, netlist, ports, vdd, path, codes)
+    name = "pi" if path == "data" else "pi_edge"
+    run_ngspice(folder, name, text)
+    clocks = ("clk_d", "clk_db") if path == "data" else ("clk_e", "clk_eb")
+    names = ["v(ip)", "v(in)"] + [f"v({clock})" for clock in clocks]
+    if path == "data":
+        names += ["v(xc2cd.pp)", "v(xc2cd.pn)"]
+    table = read_wrdata(folder / f"{name}.dat", names)
     time = table["time"]
     reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
-    edges = {name: crossings(time, table[f"v({name})"], vdd / 2)
-             for name in ("clk_d", "clk_db", "clk_e", "clk_eb")}
-    latency = load_latency(edges["clk_d"], reference, loads, DWELL)
-    starts = [load + latency for load in loads]
-    phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
+    edges = {clock: crossings(time, table[f"v({clock})"], vdd / 2) for clock in clocks}
+    return table, reference, edges, loads
+
+
+def check_counts(counts, name):
     expected = DWELL / PERIOD
     if np.any(np.abs(counts - expected) > 1):
         bad = int(np.argmax(np.abs(counts - expected)))
-        raise BlockError(f"code {bad} window holds {counts[bad]} clk_d edges, "
+        raise BlockError(f"{name}: window {bad} holds {counts[bad]} edges, "
                          f"expected {expected:.0f}")
-    edge_latency = load_latency(edges["clk_e"], reference, loads, DWELL)
-    edge_phases, edge_worst, _ = walk_phases(edges["clk_e"], reference,
-                                             [load + edge_latency for load in loads], DWELL)
-    offsets = np.mod(edge_phases - phases, PERIOD)
+
+
+def run_data_walk(folder, header, netlist, ports, vdd):
+    table, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "data",
+                                              range(CODES))
+    latency = load_latency(edges["clk_d"], reference, loads, DWELL)
+    starts = [load + latency for load in loads]
+    phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
+    check_counts(counts, "clk_d")
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
-    start = loads[0]
-    to_db = following_delays(edges["clk_d"], edges["clk_db"], start)
-    walk = time >= start
+    to_db = following_delays(edges["clk_d"], edges["clk_db"], loads[0])
+    time = table["time"]
+    walk = time >= loads[0]
     preamp = table["v(xc2cd.pp)"] - table["v(xc2cd.pn)"]
     slopes = crossing_slopes(time[walk], preamp[walk])
-    return {"pi_phase_ps": (phases * 1e12).tolist(),
-            "pi_edge_offset_ps": (offsets * 1e12).tolist(),
+    return {"phases": phases,
             "pi_inl_deg": pi_phase.inl_deg(unwrapped),
             "pi_turn_deg": float(unwrapped[-1] - unwrapped[0]),
             "pi_settle_worst_ps": worst * 1e12,
             "pi_latency_ps": latency * 1e12,
-            "pi_edge_latency_ps": edge_latency * 1e12,
-            "pi_edge_settle_worst_ps": edge_worst * 1e12,
             "clk_d_to_db_ps": float(np.mean(to_db)) * 1e12,
             "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12,
             "preamp_slope_v_per_s": float(np.median(slopes))}
+
+
+def edge_walk_codes():
+    # each measured code comes one step after the code below it, as in the data walk
+    return [code for edge_code in EDGE_CODES for code in (edge_code - 1, edge_code)]
+
+
+def run_edge_walk(folder, header, netlist, ports, vdd):
+    _, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "edge",
+                                          edge_walk_codes())
+    measured = loads[1::2]
+    latency = load_latency(edges["clk_e"], reference, measured, DWELL)
+    phases, worst, counts = walk_phases(edges["clk_e"], reference,
+                                        [load + latency for load in measured], DWELL)
+    check_counts(counts, "clk_e")
+    return {"phases": phases, "pi_edge_latency_ps": latency * 1e12,
+            "pi_edge_settle_worst_ps": worst * 1e12}
+
+
+def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
+    """clk_e less clk_d at every code, from the data walk and a few edge-path codes.
+
+    The edge interpolator is the data interpolator on inputs a quarter period later, so
+    its phase at code n is taken as the data path's at code n + 16, less a correction
+    measured at edge_codes and interpolated between them round the circle.
+    Returns (offsets in s, 0..period, per code; corrections at edge_codes in s).
+    """
+    data_phases = np.asarray(data_phases, dtype=float)
+    edge_codes = np.asarray(edge_codes, dtype=int)
+    edge_phases = np.asarray(edge_phases, dtype=float)
+    count = data_phases.size
+    if count % 4 or edge_codes.size < 2 or edge_codes.shape != edge_phases.shape:
+        raise BlockError("edge offsets need a whole turn of codes and two or more edge codes")
+    if np.any(np.diff(edge_codes) <= 0) or edge_codes[0] < 0 or edge_codes[-1] >= count:
+        raise BlockError("edge codes must rise within one turn")
+    rotated = np.roll(data_phases, -(count // 4))
+    corrections = wrap(edge_phases - rotated[edge_codes], period)
+    codes = np.arange(count)
+    knots = np.concatenate([edge_codes - count, edge_codes, edge_codes + count])
+    correction = np.interp(codes, knots, np.tile(corrections, 3))
+    return np.mod(rotated + correction - data_phases, period), corrections
 
 
 def run_clock_noise(folder, header, netlist, ports):
@@ -775,17 +863,21 @@ def characterise(folder, header, netlist, vdd, corner):
 
     def amplifier_chain():
         noise = run_noise(folder, header, netlist, ports)
-        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"])
+        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd)
         clock_noise = run_clock_noise(folder, header, netlist, ports)
         return noise, sampler, clock_noise
 
+    # the data walk is the longest deck, so it starts first
     with ThreadPoolExecutor(2) as pool:
-        clock_run = pool.submit(run_interpolator, folder, header, netlist, ports, vdd)
+        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd)
         chain_run = pool.submit(amplifier_chain)
         amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
-        clocks = clock_run.result()
+        edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd)
+        clocks = data_run.result()
+        edge = edge_run.result()
         noise, sampler, clock_noise = chain_run.result()
         amp = amp_run.result()
+    offsets, corrections = edge_offsets(clocks["phases"], EDGE_CODES, edge["phases"])
 
     run = f"model.blocks at {corner}"
     sources = {
@@ -798,12 +890,16 @@ def characterise(folder, header, netlist, vdd, corner):
         "amp_curve_in_v": f"amp.sp transient ramps of {SWEEP_RAMP * 1e9:g} ns each way, "
                           f"offset-loop filter drift {amp['filter_drift_mv']:.2f} mV, {run}",
         "amp_curve_out_v": f"amp.sp, as amp_curve_in_v, {run}",
-        "pi_phase_ps": f"pi.sp Gray walk, {DWELL * 1e9:g} ns a code, phase of the last clk_d "
-                       f"edge that a code moves before the next code (the first comes "
-                       f"{clocks['pi_latency_ps']:.0f} ps after the load); worst deviation of "
-                       f"any edge {clocks['pi_settle_worst_ps']:.2f} ps, {run}",
-        "pi_edge_offset_ps": f"pi.sp, clk_e phase less clk_d, taken alike; worst clk_e edge deviation "
-                             f"{clocks['pi_edge_settle_worst_ps']:.2f} ps, {run}",
+        "pi_phase_ps": f"pi.sp Gray walk of the data clock path, {DWELL * 1e9:g} ns a code, "
+                       f"phase of the last clk_d edge that a code moves before the next code "
+                       f"(the first comes {clocks['pi_latency_ps']:.0f} ps after the load); "
+                       f"worst deviation of any edge {clocks['pi_settle_worst_ps']:.2f} ps, {run}",
+        "pi_edge_offset_ps": f"pi.sp phase of code n + 16 less code n, corrected by pi_edge.sp, "
+                             f"the edge clock path at codes {', '.join(map(str, EDGE_CODES))} "
+                             f"each one step after the code below it, taken as in pi.sp; "
+                             f"corrections {', '.join(f'{value * 1e12:.1f}' for value in corrections)} "
+                             f"ps, interpolated between those codes; worst clk_e edge deviation "
+                             f"{edge['pi_edge_settle_worst_ps']:.2f} ps, {run}",
         "pi_inl_deg": f"pi.sp, INL of pi_phase_ps; phase travel over the walk "
                       f"{clocks['pi_turn_deg']:.1f} deg, {run}",
         "clk_d_to_db_ps": f"pi.sp, mean over every clk_d edge of the walk; range "
@@ -825,7 +921,8 @@ def characterise(folder, header, netlist, vdd, corner):
         corner=corner, vdd=float(vdd), temp=temp,
         amp_step=amp["amp_step"], dt_step=DT_STEP, amp_delay_s=amp["amp_delay_s"],
         amp_curve_in_v=amp["amp_curve_in_v"], amp_curve_out_v=amp["amp_curve_out_v"],
-        pi_phase_ps=clocks["pi_phase_ps"], pi_edge_offset_ps=clocks["pi_edge_offset_ps"],
+        pi_phase_ps=(clocks["phases"] * 1e12).tolist(),
+        pi_edge_offset_ps=(offsets * 1e12).tolist(),
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
         trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
         noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)

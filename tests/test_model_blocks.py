@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -268,3 +270,95 @@ def test_kit_header_sections(tmp_path):
     assert "res_typ" in header.read_text() and vdd == pytest.approx(1.2)
     with pytest.raises(BlockError, match="no corner"):
         blocks.kit_header(tmp_path, "nocorner")
+
+
+# EDGE OFFSETS
+
+def quarter_turn_phases(error_ps=0.0):
+    codes = np.arange(64)
+    wiggle = error_ps * np.sin(2 * np.pi * codes * 3 / 64)
+    return np.mod(300 + 15.625 * codes + wiggle, 1000) * 1e-12
+
+
+def test_edge_offsets_of_an_ideal_pair():
+    data = quarter_turn_phases()
+    codes = list(range(4, 64, 8))
+    edge = np.mod(data[codes] + 250e-12, PERIOD)
+    offsets, corrections = blocks.edge_offsets(data, codes, edge)
+    assert offsets * 1e12 == pytest.approx([250.0] * 64, abs=1e-6)
+    assert corrections == pytest.approx([0.0] * 8, abs=1e-18)
+
+
+def test_edge_offsets_follow_the_data_path_a_quarter_turn_on():
+    data = quarter_turn_phases(error_ps=6.0)
+    codes = list(range(4, 64, 8))
+    edge = data[[(code + 16) % 64 for code in codes]]
+    offsets, _ = blocks.edge_offsets(data, codes, edge)
+    expected = np.mod(np.roll(data, -16) - data, PERIOD)
+    assert offsets == pytest.approx(expected, abs=1e-18)
+    assert np.ptp(offsets) * 1e12 > 10
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_offsets_carry_a_measured_correction(sign):
+    data = quarter_turn_phases()
+    codes = list(range(4, 64, 8))
+    shift = sign * 20e-12
+    edge = np.mod(data[codes] + 250e-12 + shift, PERIOD)
+    offsets, corrections = blocks.edge_offsets(data, codes, edge)
+    assert offsets * 1e12 == pytest.approx([250.0 + sign * 20] * 64, abs=1e-6)
+    assert corrections * 1e12 == pytest.approx([sign * 20.0] * 8, abs=1e-6)
+
+
+def test_edge_offsets_interpolate_round_the_circle():
+    data = quarter_turn_phases()
+    codes = [4, 36]
+    edge = np.mod(data[codes] + 250e-12 + np.array([8e-12, 0.0]), PERIOD)
+    offsets, _ = blocks.edge_offsets(data, codes, edge)
+    assert offsets[4] * 1e12 == pytest.approx(258.0, abs=1e-6)
+    assert offsets[20] * 1e12 == pytest.approx(254.0, abs=1e-6)
+    assert offsets[52] * 1e12 == pytest.approx(254.0, abs=1e-6)
+    assert offsets[36] * 1e12 == pytest.approx(250.0, abs=1e-6)
+
+
+def test_edge_offsets_garbled_input_fails():
+    data = quarter_turn_phases()
+    with pytest.raises(BlockError):
+        blocks.edge_offsets(data[:63], [4, 12], data[[4, 12]])
+    with pytest.raises(BlockError):
+        blocks.edge_offsets(data, [12, 4], data[[12, 4]])
+    with pytest.raises(BlockError):
+        blocks.edge_offsets(data, [4], data[[4]])
+    with pytest.raises(BlockError):
+        blocks.edge_offsets(data, [4, 70], data[[4, 5]])
+
+
+# SOURCES
+
+def test_pwl_source_holds_its_last_value():
+    text = blocks.pwl_source("rst_n", "rst_n", "0", [0.0, 4e-9, 4.1e-9], [0.0, 0.0, 1.2])
+    assert text.startswith("brst_n rst_n 0 v = pwl(time,")
+    numbers = [float(value) for value in re.findall(r"[-0-9.e+]+(?=[,)])", text.split("time,")[1])]
+    times, values = numbers[0::2], numbers[1::2]
+    assert times[-1] >= 1.0 and values[-1] == values[-2] == 1.2
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_code_walk_loads_each_gray_code():
+    pins, loads, stop = blocks.code_walk([3, 4, 11], 1.2)
+    assert loads == pytest.approx([blocks.CLOCK_START + 1e-9 + index * 2e-9 for index in range(3)])
+    assert stop == pytest.approx(loads[-1] + blocks.WALK_TAIL)
+    for bit in range(6):
+        line = next(row for row in pins.split("\nb") if row.lstrip("b").startswith(f"code{bit} "))
+        numbers = [float(value) for value in re.findall(r"[-0-9.e+]+(?=[,)])", line.split("time,")[1])]
+        times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
+        for load, code in zip(loads, (3, 4, 11)):
+            level = np.interp(load, times, values)
+            assert level == pytest.approx(1.2 if (blocks.gray(code) >> bit) & 1 else 0.0)
+
+
+def test_edge_walk_steps_once_into_each_edge_code():
+    codes = blocks.edge_walk_codes()
+    assert codes[1::2] == list(blocks.EDGE_CODES)
+    assert all(later - earlier == 1 for earlier, later in zip(codes[0::2], codes[1::2]))
+    assert len(set(blocks.EDGE_CODES)) == len(blocks.EDGE_CODES) >= 8
