@@ -65,9 +65,9 @@ xc1 outp outn cap_cmim w=8u l=8u                          ; sets the edge with t
 xcb ibias vss cap_cmim w=10u l=20u
 
 * CODE REGISTERS
-* The long-gate inverter delays the registers' clock by about 0.3 ns at tt and 0.45 ns at
-* slow. A code step then lands after the interpolator's falling crossing and before its
-* rising one at every corner, and does not move clk_db against clk_d.
+* The long-gate inverter delays the rising edge of the registers' clock by about 0.4 ns
+* at tt (0.55 ns at slow, 0.3 ns at fast). A code step then lands after the interpolator's
+* falling crossing and before its rising one, so it does not move clk_db against clk_d.
 xck1n ckin ck_code vss vss sg13_lv_nmos w=0.5u l=0.13u
 xck1p ckin ck_code vdd vdd sg13_lv_pmos w=1u l=0.13u
 xckdn ckdl ckin vss vss sg13_lv_nmos w=0.3u l=1u          ; delay

@@ -187,8 +187,9 @@ the new code at the pins, the loop takes 2.5 word clocks. That sample is taken a
 word clocks before the word is registered (8 UI of collection, the demultiplexer's
 retime, and the half word clock for which the older half-word waits in the 2:1), using
 the 13.1 to 13.7 UI pad-to-demultiplexer latency of the schematic lane runs. The
-interpolators load the code on the next rising edge of clk125, half a word clock after
-it reaches the pins, so the new phase follows the oldest sample by about 3 word clocks.
+interpolators load the code through a delay of about 0.4 ns (0.55 ns at slow) after the
+next rising edge of clk125, a little over half a word clock after it reaches the pins, so
+the new phase follows the oldest sample by about 3 word clocks.
 
 Filter
 ------
