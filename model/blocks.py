@@ -29,7 +29,7 @@ STEP_EMF = 2e-3             # small enough to stay linear at the sampler input
 STEP_AT = 5e-9
 STEP_LENGTH = 5e-9
 DT_STEP = 5e-12
-AMP_MAX_STEP = 10e-12
+AMP_MAX_STEP = 20e-12
 SWEEP_EMF = 0.4             # +-0.4 V of EMF is about +-0.2 V at the pad
 SWEEP_START = STEP_AT + STEP_LENGTH
 SWEEP_EDGE = 2e-9
@@ -813,7 +813,7 @@ def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
     """clk_e less clk_d at every code, from the data walk and a few edge-path codes.
 
     The edge interpolator is the data interpolator on inputs a quarter period later, so
-    its phase at code n is taken as the data path's at code n + 16, less a correction
+    its phase at code n is taken as the data path's at code n + 16 plus a correction,
     measured at edge_codes and interpolated between them round the circle.
     Returns (offsets in s, 0..period, per code; corrections at edge_codes in s).
     """
