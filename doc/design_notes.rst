@@ -399,19 +399,19 @@ Logic bench
 Model characterisation
 ----------------------
 
-``model/blocks.py`` measures the model's parameters at a corner in five plain ngspice
-decks (amplifier step and curve, amplifier noise, sampler thresholds, interpolator walk,
-clock-path noise). The figures below are schematic runs at tt made by ``make params``
-on the circuits of commit ca42516.
+``model/blocks.py`` measures the model's parameters at a corner in six plain ngspice
+decks (amplifier step and curve, amplifier noise, sampler thresholds, data-path walk,
+edge-path walk, clock-path noise). The figures below are schematic runs made by
+``python3 -m model.blocks``, the trials at tt on the circuits of commit ca42516, with
+CPU seconds from the rusage of each deck on a machine shared with other runs.
 
 - The first interpolator walk held each code for 4 ns with a 20 ps maximum step and had
   not finished after 6 CPU minutes. An 8 ns piece of it showed the cost: its operating
   point took 1,833 Newton iterations, and each iteration took about 12 ms for the two
   interpolators, two converters, four samplers and the bias on a loaded machine. The
-  walk now holds each code for 2 ns with a 50 ps maximum step, and every deck goes
-  straight to source stepping for its operating point (gmin stepping failed there
-  after about 4,000 iterations, and source stepping alone takes 134). The walk still
-  costs 540 CPU seconds of the 676 that a corner takes, well over the 4 minutes aimed at.
+  walk now holds each code for 2 ns, and every deck goes straight to source stepping
+  for its operating point (gmin stepping failed there after about 4,000 iterations, and
+  source stepping alone takes 134).
 - With 2 ns a code, windows that opened at the ck_code edge left one window with a
   single edge of the old code, and the measurement stopped. A code moves the clk_d
   edges from a fixed delay after its load (0.85 ns at tt), while the edges drift through
@@ -434,14 +434,139 @@ on the circuits of commit ca42516.
 - The clock-path noise deck first gave no noise, because its input source had no AC
   value and ngspice aborted the analysis while still exiting with 0. The deck runner
   fails on an aborted analysis and on a missing figure.
+- A corner took 676 CPU seconds, 540 of them in a walk that carried both clock paths.
+  The walk now carries the data path alone (interpolator, converter, and a sampler and
+  four pin inverters on clk_d and clk_db). The edge interpolator sees the data
+  interpolator's inputs a quarter period later, so its phase at code n is taken as the
+  data path's at code n + 16. A second deck walks the edge path alone through codes 4,
+  12, ..., 60, each one step after the code below it, and the difference it finds at
+  those codes (-1.9 to 0.5 ps at tt) is interpolated between them. The clocks, code
+  pins, ck_code and reset are B sources on PWL corners, which set no breakpoints, and
+  the walks and the amplifier deck run at reltol 2e-3. The walk starts at 10 ns instead
+  of 24 ns, because clk_d has been within 0.3 ps of its final phase since 5 ns.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Walk at tt
+       - Time points
+       - Newton iterations
+       - CPU s
+       - clk_d phase against the reference, mean and worst code less the mean (ps)
+     * - Both paths, pulse sources, reltol 1e-3, 50 ps step, from 24 ns (before)
+       - 9,066
+       - not recorded
+       - 540
+       - 2.9, 4.4
+     * - Both paths, B sources, reltol 2e-3, 50 ps step, from 10 ns
+       - 2,917
+       - 18,690
+       - 230
+       - 8.8, 4.1
+     * - Data path with the edge interpolator on its inputs, same settings
+       - 2,865
+       - 15,967
+       - 163
+       - 9.1, 4.0
+     * - Data path alone, same settings
+       - 2,852
+       - 15,865
+       - 96
+       - 9.1, 3.7
+     * - Data path alone, reltol 1e-3, 50 ps step
+       - 4,049
+       - 20,848
+       - 121
+       - 6.3, 4.4
+     * - Data path alone, reltol 2e-3, 25 ps step (kept)
+       - 5,662
+       - 23,533
+       - 120
+       - 3.1, 1.1
+     * - Both paths, reltol 2e-3, 25 ps step
+       - 5,672
+       - 26,298
+       - 304
+       - 2.9, 1.5
+     * - Data path alone, reltol 1e-3, 10 ps step (reference)
+       - 14,108
+       - 50,201
+       - 261
+       -
+     * - Edge path alone, 8 codes, reltol 2e-3, 25 ps step (kept)
+       - 1,812
+       - 7,551
+       - 34
+       -
+
+  Without breakpoints the maximum step sets nearly every time point. At 50 ps single
+  codes moved by up to 4 ps and the INL by 0.8 deg from one setting to the next, and
+  the table before scattered as much against the reference. At 25 ps the data path
+  alone stays within 2.2 ps of the walk with both paths at every code (0.2 ps on
+  average), so leaving the edge path out of the walk moves the table by less than the
+  step does. Against that walk with both paths, ``pi_edge_offset_ps`` from the two
+  kept decks differs by 1.5 ps or less at 58 of 64 codes and by 5.0 ps at the worst
+  (code 47).
+- Against ``model/params_tt.json`` of commit 5026764 (the decks before, same circuits),
+  the kept decks give a phase table 0.2 ps later on average and within 4.3 ps at every
+  code, an INL of 3.66 deg against 3.82, edge offsets within 4.7 ps, ``clk_d_to_db_ps``
+  within 0.1 ps, thresholds within 0.06 mV and the amplifier step within 1.3%. The
+  phase table misses the 2 ps it was to hold against that table, whose own scatter
+  against the reference is as large (4.4 ps).
+- The amplifier deck with B-source sampler clocks and reltol 2e-3 took 51 CPU seconds
+  instead of 72 with a 10 ps maximum step, and 32 with 20 ps (kept), where the step
+  still set nearly every time point. Against the deck before, its step differs by at
+  most 1.3% of the final value (0.2% at 10 ps), the 50% delay by 0.7 ps and the static
+  curve by 1.1 mV. The sampler bisection now takes 10 steps (0.24 mV) with a 10 ps
+  maximum step, in 29 seconds instead of 57, and the thresholds moved by 0.06 mV (half
+  the old last step). Each step repeats the operating point, which costs about as much
+  as its 1.6 ns transient. A 5 ps step or reltol 2e-3 there gave the same thresholds.
+- The decks as kept, on the circuits of commit c6d4f80 at each corner (schematic), took
+  the CPU seconds below, one run each. The walks' Newton iterations at tt were within 1%
+  of those of the trials, which took 120 and 34 seconds for them, so the load of the
+  machine moves these figures by up to half. Nothing failed to converge at slow or fast.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck
+       - tt
+       - slow
+       - fast
+     * - Data-path walk (``pi.sp``)
+       - 158
+       - 162
+       - 197
+     * - Edge-path walk (``pi_edge.sp``)
+       - 52
+       - 54
+       - 63
+     * - Amplifier step and curve (``amp.sp``)
+       - 35
+       - 33
+       - 33
+     * - Sampler thresholds (``sampler.sp``)
+       - 29
+       - 31
+       - 32
+     * - Amplifier and clock-path noise
+       - 6
+       - 6
+       - 6
+     * - Whole corner
+       - 280
+       - 286
+       - 332
+
 
 One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is
 9 mV, the upper end of the 8 to 9 mV untrimmed spread found in the design review of the
 first lane, because a command bench runs once for each sample and one characterisation
-holds no mismatch draw. ``noise_mv_rms`` (1.94 mV at tt) covers the amplifier and the source resistors
-and leaves out the samplers' own noise. ``rj_ps_rms`` (0.72 ps at tt) is the noise of
-the data interpolator and the converter's preamplifier at a crossing over the
-preamplifier's slope in the walk, and it leaves out the CMOS stages after it.
+holds no mismatch draw. ``noise_mv_rms`` (1.89 mV at tt on the circuits of c6d4f80)
+covers the amplifier and the source resistors and leaves out the samplers' own noise.
+``rj_ps_rms`` (0.56 ps there) is the noise of the data interpolator and the converter's
+preamplifier at a crossing over the preamplifier's slope in the walk, and it leaves out
+the CMOS stages after it.
 
 Model
 -----
