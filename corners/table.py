@@ -52,19 +52,24 @@ def judge(spec, value):
     return "met"
 
 
-def run_reasons(log_path, bench):
-    # lines such as "pi sscold: ngspice: Error: ..." name a run that gave no figures
-    reasons, last = {}, "no log"
+def read_log(log_path, bench):
+    # "pi ffhotlow: a=1, b=2..3 and 55 more" gives a run's figures, and a line such as
+    # "pi sscold: ngspice: Error: ..." names a run that gave none
+    figures, reasons, last = {}, {}, "no log"
     if not log_path.exists():
-        return reasons, last
+        return figures, reasons, last
     pattern = re.compile(rf"^{re.escape(bench)} (\S+): (.*)$")
     for line in log_path.read_text(errors="replace").splitlines():
         match = pattern.match(line)
-        if match and not re.match(r"^[\w.]+=", match.group(2)):
+        if match and re.match(r"^[\w.]+=", match.group(2)):
+            body = re.sub(r" and \d+ more$", "", match.group(2))
+            pairs = (item.split("=", 1) for item in body.split(", ") if "=" in item)
+            figures[match.group(1)] = {name: value for name, value in pairs}
+        elif match:
             reasons[match.group(1)] = match.group(2)
         if line.strip():
             last = line.strip()
-    return reasons, last
+    return figures, reasons, last
 
 
 def read_values(folder):
@@ -84,7 +89,7 @@ def collect(specs, runs, benches, corners):
     for bench in benches:
         folder = runs / bench
         values = read_values(folder)
-        reasons, last_line = run_reasons(runs / f"{bench}.log", bench)
+        printed, reasons, last_line = read_log(runs / f"{bench}.log", bench)
         rows = [spec for spec in specs if spec["figure"].split(".")[0] == bench]
         if not rows:
             raise SystemExit(f"no row of the configuration reads bench {bench}")
@@ -96,6 +101,11 @@ def collect(specs, runs, benches, corners):
                     "unit": spec.get("unit", ""), "status": "failed", "reason": "",
                 }
                 found = values.get((spec["name"], corner))
+                figure = record["figure"]
+                if found is None and figure in printed.get(corner, {}):
+                    # signoff leaves a row out of values.csv at every corner once one corner
+                    # gives it no value, so the figure is taken from the run's own line
+                    found = printed[corner][figure].split("..")
                 if found is None:
                     if not (folder / "spec" / bench / corner).exists():
                         record["reason"] = reasons.get(corner, f"not run ({last_line})")

@@ -54,6 +54,17 @@ def test_range_missed_at_the_high_end(tmp_path):
     assert records[("spacing", "sscold")]["value"] == "495..514.7"
 
 
+def test_figures_from_the_run_line_when_values_csv_leaves_them_out(tmp_path):
+    _, records = run(tmp_path, corners="ffhotlow")
+    assert records[("gain", "ffhotlow")]["status"] == "met"
+    assert records[("gain", "ffhotlow")]["value"] == "18.3"
+    assert records[("spacing", "ffhotlow")]["status"] == "missed"
+    assert records[("spacing", "ffhotlow")]["value"] == "495..512.5"
+    assert records[("vote", "ffhotlow")]["status"] == "met"
+    # cut off by "and 10 more": no figure, so failed
+    assert records[("peaking", "ffhotlow")]["status"] == "failed"
+
+
 def test_rows_of_other_benches_left_out(tmp_path):
     _, records = run(tmp_path)
     assert not any(row == "other_bench" for row, _ in records)
@@ -76,9 +87,9 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_corner_never_run_fails(tmp_path):
-    _, records = run(tmp_path, corners="sscold,ffhotlow")
-    assert records[("gain", "ffhotlow")]["status"] == "failed"
-    assert "not run" in records[("gain", "ffhotlow")]["reason"]
+    _, records = run(tmp_path, corners="sscold,ffcold")
+    assert records[("gain", "ffcold")]["status"] == "failed"
+    assert "not run" in records[("gain", "ffcold")]["reason"]
 
 
 def test_missing_bench_folder_fails(tmp_path):
