@@ -630,6 +630,17 @@ out. ``doc/corners.rst`` has the table.
   constant-gm current rises at cold. The locked corners pair ss with heat and ff with
   cold, where the two effects cancel. A reference that rises at cold is needed. The case
   is in ``signoff/pending`` (``crossed_trim_range``).
+- At sscold (ss, 1.14 V, -20 C) clk_d never starts in either pi bench (pi and pi_step,
+  commit b90082c): clk_d sits at the supply and clk_db at ground from the first
+  nanosecond. A 16 ns copy of the pi deck printing the converter's nodes showed the
+  preamplifier swinging 200 mV and the coupled input 110 mV about the replica's 0.58 V,
+  but the first inverter's output only 0.29 to 0.75 V. The second inverter cannot then
+  pull its output against the half-strength aligners, which hold midp high and midn low.
+  At ssbcs the same node swings 0.23 to 0.78 V and the paths toggle. At low supply and
+  cold the slow inverters biased at their trip point have too little gain for the
+  aligners. Weaker aligners or more gain before them is needed. The case is in
+  ``signoff/pending`` (``crossed_pi_clock``), with the duty and spacing misses at the
+  other crossings (``crossed_pi_rows``).
 - The divider and demultiplexers keep their word order and every word at all four
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
