@@ -44,7 +44,8 @@ RJ_START = 1e6              # slower wander is tracked by the loop
 # INTERPOLATOR WALK
 CLOCK_START = 10e-9         # clk_d is within 0.3 ps of its phase 5 ns after the reset
 DWELL = 2e-9                # one code per bench ck_code period, two clk_d edges
-WALK_TAIL = 2 * DWELL
+LATENCY_FLOOR = 0.6e-9      # least window delay after a load, 0.96 ns at fast
+WALK_TAIL = LATENCY_FLOOR + 2 * DWELL
 WALK_MAX_STEP = 25e-12        # 50 ps moved single codes by up to 4 ps
 BOUNDARY = 0.25e-9          # an edge this close to the measured latency may carry either code
 EDGE_CODES = tuple(range(4, 64, 8))   # edge path codes, each one step after the code below
@@ -412,12 +413,15 @@ def walk_phases(edges, reference, starts, dwell, period=PERIOD, margin=BOUNDARY)
     return np.array(settled), worst, np.array(counts)
 
 
-def load_latency(edges, reference, loads, dwell, period=PERIOD, step=25e-12):
+def load_latency(edges, reference, loads, dwell, period=PERIOD, step=25e-12,
+                 floor=LATENCY_FLOOR):
     """Delay from a code load to the first edge that the new code moves.
 
     Windows of one dwell are tried at every offset, and the offset whose windows hold
     the least phase change between their own edges is taken, so each code step falls
-    between two windows.
+    between two windows. Offsets a dwell apart place the same windows, so the run of
+    good offsets is taken round the circle and the delay given between floor and floor
+    plus one dwell.
     """
     edges = np.asarray(edges, dtype=float)
     if len(loads) == 0:
@@ -433,18 +437,25 @@ def load_latency(edges, reference, loads, dwell, period=PERIOD, step=25e-12):
                 spread += float(np.sum(wrap(np.diff(inside), period) ** 2))
         spreads.append(spread)
     spreads = np.array(spreads)
-    # the middle of the longest run of offsets at the least spread
+
+    # the middle of the longest run of offsets at the least spread, round the circle
     good = spreads <= spreads.min() + 1e-3 * (spreads.max() - spreads.min()) + 1e-40
-    best_start, best_length, start = 0, 0, None
-    for index, flag in enumerate(list(good) + [False]):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if index - start > best_length:
-                best_start, best_length = start, index - start
-            start = None
-    return float(offsets[best_start + (best_length - 1) // 2]
-                 + step * ((best_length - 1) % 2) / 2)
+    count = good.size
+    if good.all():
+        middle = (count - 1) / 2
+    else:
+        first_bad = int(np.argmin(good))
+        turned = np.roll(good, -first_bad)
+        best_start, best_length, start = 0, 0, None
+        for index, flag in enumerate(list(turned) + [False]):
+            if flag and start is None:
+                start = index
+            elif not flag and start is not None:
+                if index - start > best_length:
+                    best_start, best_length = start, index - start
+                start = None
+        middle = first_bad + best_start + (best_length - 1) / 2
+    return float(floor + (middle * step - floor) % dwell)
 
 
 def following_delays(edges, others, start=None):
@@ -769,6 +780,16 @@ def check_counts(counts, name):
                          f"expected {expected:.0f}")
 
 
+def check_end_steps(unwrapped):
+    # Windows a dwell late or early repeat the first or the last code, so that step
+    # vanishes, and the latency search alone cannot tell them apart.
+    steps = np.diff(unwrapped)
+    mean_step = (unwrapped[-1] - unwrapped[0]) / (len(unwrapped) - 1)
+    if min(steps[0], steps[-1]) < mean_step / 4:
+        raise BlockError(f"first or last code step of {steps[0]:.2f} or {steps[-1]:.2f} deg "
+                         f"against a mean of {mean_step:.2f} deg: windows a dwell off the loads")
+
+
 def run_data_walk(folder, header, netlist, ports, vdd):
     table, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "data",
                                               range(CODES))
@@ -777,6 +798,7 @@ def run_data_walk(folder, header, netlist, ports, vdd):
     phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
     check_counts(counts, "clk_d")
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
+    check_end_steps(unwrapped)
     to_db = following_delays(edges["clk_d"], edges["clk_db"], loads[0])
     time = table["time"]
     walk = time >= loads[0]
@@ -827,6 +849,11 @@ def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
         raise BlockError("edge codes must rise within one turn")
     rotated = np.roll(data_phases, -(count // 4))
     corrections = wrap(edge_phases - rotated[edge_codes], period)
+    limit = period / count
+    if np.any(np.abs(corrections) > limit):
+        worst = int(np.argmax(np.abs(corrections)))
+        raise BlockError(f"edge path at code {edge_codes[worst]} is {corrections[worst] * 1e12:.1f} ps "
+                         f"off the data path a quarter turn on, more than one code step")
     codes = np.arange(count)
     knots = np.concatenate([edge_codes - count, edge_codes, edge_codes + count])
     correction = np.interp(codes, knots, np.tile(corrections, 3))

@@ -198,6 +198,35 @@ def test_walk_missing_edges_fail():
         blocks.walk_phases(edges, reference[:1], shifted(loads), DWELL)
 
 
+def test_end_steps_of_a_window_a_dwell_off_fail():
+    unwrapped = 36 + 5.625 * np.arange(64)
+    blocks.check_end_steps(unwrapped)
+    late = unwrapped.copy()
+    late[0] = late[1] - 0.3
+    with pytest.raises(BlockError, match="dwell off"):
+        blocks.check_end_steps(late)
+    early = unwrapped.copy()
+    early[-1] = early[-2] + 0.2
+    with pytest.raises(BlockError, match="dwell off"):
+        blocks.check_end_steps(early)
+
+
+def test_latency_beyond_one_dwell_keeps_its_code():
+    # every edge carries the code of the last load at least 2.3 ns before it
+    loads = 11e-9 + 2e-9 * np.arange(12)
+    reference = np.arange(0, 40e-9, PERIOD)
+    edges = []
+    for cycle in np.arange(12e-9, 37e-9, PERIOD):
+        code = int(np.sum(loads <= cycle + 600e-12 - 2.3e-9)) - 1
+        if code >= 0:
+            edges.append(cycle + (600 + 15.625 * code) * 1e-12)
+    edges = np.array(edges)
+    latency = blocks.load_latency(edges, reference, loads, 2e-9)
+    assert 2.0e-9 <= latency <= 2.6e-9
+    phases, worst, _ = blocks.walk_phases(edges, reference, loads[:-1] + latency, 2e-9)
+    assert phases * 1e12 == pytest.approx([600 + 15.625 * code for code in range(11)], abs=1e-6)
+
+
 def test_following_delay_sign():
     clk_d = np.arange(10) * PERIOD + 100e-12
     assert blocks.following_delays(clk_d, clk_d + 480e-12) == pytest.approx([480e-12] * 10)
@@ -303,11 +332,21 @@ def test_edge_offsets_follow_the_data_path_a_quarter_turn_on():
 def test_edge_offsets_carry_a_measured_correction(sign):
     data = quarter_turn_phases()
     codes = list(range(4, 64, 8))
-    shift = sign * 20e-12
+    shift = sign * 9e-12
     edge = np.mod(data[codes] + 250e-12 + shift, PERIOD)
     offsets, corrections = blocks.edge_offsets(data, codes, edge)
-    assert offsets * 1e12 == pytest.approx([250.0 + sign * 20] * 64, abs=1e-6)
-    assert corrections * 1e12 == pytest.approx([sign * 20.0] * 8, abs=1e-6)
+    assert offsets * 1e12 == pytest.approx([250.0 + sign * 9] * 64, abs=1e-6)
+    assert corrections * 1e12 == pytest.approx([sign * 9.0] * 8, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_offsets_beyond_a_code_step_fail(sign):
+    data = quarter_turn_phases()
+    codes = list(range(4, 64, 8))
+    edge = np.mod(data[codes] + 250e-12, PERIOD)
+    edge[5] += sign * 30e-12
+    with pytest.raises(BlockError, match="code 44"):
+        blocks.edge_offsets(data, codes, edge)
 
 
 def test_edge_offsets_interpolate_round_the_circle():
