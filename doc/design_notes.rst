@@ -163,8 +163,9 @@ Interpolator and converter
   registers on clk250, so a code lasts four clk_d cycles and the walk 272 ns. Its
   demultiplexer clock pins are pin inverters with a like inverter behind, as the slice's
   dummies are. A second deck (``benches/pi_step.sp``) keeps both paths and every slice
-  load on clk125 and steps the code three times down from code 0. The two cost 596 and 291
-  CPU seconds at slow, 524 and 240 at tt and 545 and 283 at fast.
+  load on clk125 and steps the code three times down from code 0. In the runs of commit
+  c2d8869 the two cost 596 and 291 CPU seconds at slow, 524 and 240 at tt and 545 and 283
+  at fast.
 - The first walk on clk250 stopped at 147.45 ns at slow with a time step too small, on a
   code pin change that fell on the falling edge of clk250 as clk_d drifted. The pins now
   change 1 ns after that edge, as the logic's code does after the falling edge of clk125,
@@ -182,20 +183,20 @@ Interpolator and converter
   from 60 to 61 stayed within 505 ps. Cross-coupled NAND drivers on every steering pair
   (``pi_mbb``) brought the worst clk_d or clk_db duty over three load positions from 53.5%
   to 51.9%.
-- A step that lands between the interpolator's rising and falling crossings still moves
-  clk_db against clk_d by the whole step. In the same single-step decks (61 to 60, with
-  the NAND drivers) the safe load positions lay 840 to 1050 ps after a clk_d rising edge
-  at tt and about 400 ps after it at slow, and the four positions tried at fast all
-  passed. In ``pi_step`` clk125 rises 747, 854 and 681 ps after a clk_d rising edge at tt,
-  slow and fast. The delay from the load edge through
-  the register, the decoder and the converter grows by about 500 ps from tt to slow, so
-  no one clock edge serves every corner, and a delay line that would serve both would add
-  about 1 ns to the loop. The load edge stays on clk125. In ``pi_step`` at slow (runs
-  named in the design review, L13) the worst cycle follows the step from code 0 to 63,
-  which flips the Q buffer's sign and moves cell 15 at once (479.6 ps). The steps that
-  move a thermometer cell stay within 494.8 to 506.7 ps. The walk, whose clk250 edge sits
-  10 to 20 ps later than clk125 does in the slice, misses at every corner in the cycle after
-  a step (521.0 ps at fast, where 60 of the 64 upward steps pass 510 ps). This is open.
+- A step that lands between the interpolator's rising and falling crossings moves clk_db
+  against clk_d by the whole step. In the first runs of ``pi_step`` (commit c2d8869)
+  clk125 rose 747, 854 and 681 ps after a clk_d rising edge at tt, slow and fast, and at
+  slow the step from code 0 to 63 gave 479.6 ps. The walk missed 490 to 510 ps at every
+  corner, up to 521.8 ps. Single-step decks (61 to 60, with the NAND drivers) kept clk_d
+  to clk_db within that range for load edges 840 to 1050 ps after a clk_d rising edge at
+  tt and 250 to 650 ps at slow, and at every position tried at fast (200 to 1000 ps). The
+  delay from the load edge to
+  the converter's output grows from fast to slow, so a delay of the same kind moves the
+  load into all three. A long-gate inverter in ``pi``'s clock input adds 390, 544 and 298
+  ps to the rising edge at tt, slow and fast (a deck of the clock inverters alone with 12
+  fF of load), and the code then loads about 0.4 ns later in the word clock. The tt
+  window is narrow at that end, so the walk at tt still misses by 4.4 ps (see the design
+  review, L13, for the runs). This is open.
 
 Divider and demultiplexer
 -------------------------
@@ -521,10 +522,17 @@ CPU seconds from the rusage of each deck on a machine shared with other runs.
   maximum step, in 29 seconds instead of 57, and the thresholds moved by 0.06 mV (half
   the old last step). Each step repeats the operating point, which costs about as much
   as its 1.6 ns transient. A 5 ps step or reltol 2e-3 there gave the same thresholds.
-- The decks as kept, on the circuits of commit c6d4f80 at each corner (schematic), took
-  the CPU seconds below, one run each. The walks' Newton iterations at tt were within 1%
+- After the code register clock gained its delay (commit fffd5ef), the window delay
+  of the walk came to 1.98 ns at slow, at the end of the 0 to 2 ns that the search
+  tried. Windows a dwell apart look alike to the search, so a delay past one dwell
+  would have put each code's edges under the next code with no error. The search now
+  takes its run of good offsets round the circle and places the delay between 0.6 and
+  2.6 ns, and the walk fails when its first or last code step vanishes, as it does
+  with windows a dwell off.
+- The decks as kept, on the circuits of commit b94abff at each corner (schematic), took
+  the CPU seconds below, one run each. The walks' Newton iterations at tt were within 2%
   of those of the trials, which took 120 and 34 seconds for them, so the load of the
-  machine moves these figures by up to half. Nothing failed to converge at slow or fast.
+  machine moves these figures by up to 70%. Nothing failed to converge at slow or fast.
 
   .. list-table::
      :header-rows: 1
@@ -533,36 +541,39 @@ CPU seconds from the rusage of each deck on a machine shared with other runs.
        - tt
        - slow
        - fast
+     * - Data-path walk (``pi.sp``), Newton iterations
+       - 23,921
+       - 23,116
+       - 25,354
      * - Data-path walk (``pi.sp``)
-       - 158
-       - 162
-       - 197
+       - 189
+       - 177
+       - 185
      * - Edge-path walk (``pi_edge.sp``)
-       - 52
-       - 54
-       - 63
+       - 59
+       - 56
+       - 67
      * - Amplifier step and curve (``amp.sp``)
+       - 37
        - 35
-       - 33
-       - 33
+       - 34
      * - Sampler thresholds (``sampler.sp``)
-       - 29
+       - 36
+       - 35
        - 31
-       - 32
      * - Amplifier and clock-path noise
+       - 7
        - 6
-       - 6
-       - 6
+       - 7
      * - Whole corner
-       - 280
-       - 286
-       - 332
-
+       - 328
+       - 309
+       - 323
 
 One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is
 9 mV, the upper end of the 8 to 9 mV untrimmed spread found in the design review of the
 first lane, because a command bench runs once for each sample and one characterisation
-holds no mismatch draw. ``noise_mv_rms`` (1.89 mV at tt on the circuits of c6d4f80)
+holds no mismatch draw. ``noise_mv_rms`` (1.89 mV at tt on the circuits of b94abff)
 covers the amplifier and the source resistors and leaves out the samplers' own noise.
 ``rj_ps_rms`` (0.56 ps there) is the noise of the data interpolator and the converter's
 preamplifier at a crossing over the preamplifier's slope in the walk, and it leaves out

@@ -130,8 +130,8 @@ listed in ``signoff/pending`` under the part that will carry them.
        strong as their drivers.
      - ``pi_step`` rows ``pi_clock_start`` and ``pi_duty``, and the walk's row
        ``pi_walk_duty`` (*exists*). The runs named in L13 give a start of 1.45, 4.69 and
-       1.28 ns at tt, slow and fast, a worst duty error of 0.91, 1.94 and 0.98% in
-       ``pi_step``, and 1.08, 1.96 and 1.35% over the walk.
+       1.28 ns at tt, slow and fast, a worst duty error of 1.11, 1.64 and 0.79% in
+       ``pi_step``, and 1.11, 1.72 and 1.45% over the walk.
    * - L13
      - The pi bench used ideal bias, skipped 3 ns after each code load and never probed
        clk_db or clk_eb.
@@ -141,9 +141,10 @@ listed in ``signoff/pending`` under the part that will carry them.
        four clocks.
      - ``pi`` (the 64-code walk on the data path, its registers on clk250) and
        ``pi_step`` (both paths and every slice load, three code steps on clk125) at tt,
-       slow and fast, run by ``signoff sim`` on commit c2d8869 (*exists*, schematic). They cost
-       524 + 240, 596 + 291 and 545 + 283 CPU seconds at tt, slow and fast, still above
-       the 10 minutes aimed at (pending as ``pi_bench_time``).
+       slow and fast, run by ``signoff sim`` on the circuits of commit fffd5ef and the
+       benches of c2d8869 (*exists*, schematic). They cost 614 + 252, 547 + 213 and 648 +
+       265 CPU seconds at tt, slow and fast, still above the 10 minutes aimed at (pending
+       as ``pi_bench_time``).
    * - L14
      - The interpolator code registers were dynamic, so during reset the code lived on
        leakage.
@@ -158,10 +159,10 @@ listed in ``signoff/pending`` under the part that will carry them.
      - Dummy pin inverters on clk_db, clk_e and clk_eb.
      - ``pi_step`` rows ``pi_data_spacing`` and ``pi_edge_spacing``, and the walk's row
        ``pi_walk_data_spacing`` (*exists*). In the runs named in L13 ``pi_step`` gives
-       490.8 to 508.5 and 246.9 to 250.1 ps at tt, 479.6 to 506.8 and 243.0 to 255.3 ps at
-       slow, and 492.7 to 501.8 and 240.6 to 252.0 ps at fast. The walk gives 498.8 to
-       510.8, 487.4 to 521.8 and 498.3 to 521.0 ps. The misses come in the cycle after a code step
-       (pending).
+       490.6 to 508.5 and 240.9 to 254.8 ps at tt, 494.2 to 504.2 and 244.8 to 253.7 ps at
+       slow, and 494.7 to 502.5 and 245.6 to 251.7 ps at fast. The walk gives 498.3 to
+       514.4, 493.9 to 509.6 and 498.0 to 505.9 ps, and misses at tt in the cycle after a
+       code step (pending).
    * - L13
      - The lane compared bits from 32 ns while clk_d still settled at slow, released rst_n
        at 4 ns before clk_d ran, tried both interleavings of the data demultiplexers and
