@@ -300,9 +300,10 @@ def step_response(time, output, step_at, emf_step, period, dt, length):
     baseline = last + drift * (grid - (step_at - period + phase))
     response = (after - baseline) / emf_step
     final = float(np.mean(response[grid >= step_at + length - period]))
-    if not final > 0:
-        raise BlockError(f"step response settles at {final:.4g}, not a positive gain")
-    above = np.nonzero(response >= final / 2)[0]
+    # An inverting amplifier is carried with its sign, so the model reports its errors.
+    if not (np.isfinite(final) and abs(final) >= 0.01):
+        raise BlockError(f"step response settles at {final:.4g}, no gain")
+    above = np.nonzero(np.sign(final) * response >= abs(final) / 2)[0]
     if above.size == 0 or above[0] == 0:
         raise BlockError("step response has no 50% crossing after the step")
     index = above[0]

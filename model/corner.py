@@ -25,8 +25,8 @@ def check(params):
     step = finite("amp_step", 16)
     if not (math.isfinite(params.dt_step) and params.dt_step > 0):
         raise ValueError("dt_step must be positive")
-    if step[-1] <= 0:
-        raise ValueError("amp_step does not settle to a positive gain")
+    if step[-1] == 0:
+        raise ValueError("amp_step settles at zero gain")
 
     curve_in = finite("amp_curve_in_v", 3)
     curve_out = finite("amp_curve_out_v", 3)
@@ -37,8 +37,10 @@ def check(params):
     order = np.argsort(curve_in)
     curve_in, curve_out = curve_in[order], curve_out[order]
     slope = np.interp(0.0, curve_in, np.gradient(curve_out, curve_in))
-    if np.any(np.diff(curve_in) <= 0) or not (curve_out[-1] > curve_out[0] and slope > 0):
-        raise ValueError("amplifier curve must rise with its input")
+    sense = np.sign(step[-1])
+    if np.any(np.diff(curve_in) <= 0) or not (sense * (curve_out[-1] - curve_out[0]) > 0
+                                               and sense * slope > 0):
+        raise ValueError("amplifier curve must follow its input in the sense of amp_step")
 
     finite("pi_phase_ps", CODES)
     finite("pi_edge_offset_ps", CODES)

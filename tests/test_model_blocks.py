@@ -50,9 +50,16 @@ def test_step_normalised_to_the_emf():
     assert response[-1] == pytest.approx(2.15, rel=1e-3)
 
 
-def test_step_of_the_wrong_sign_fails():
+def test_inverted_step_keeps_its_sign_and_delay():
     time, output = step_wave(gain=-4.3)
-    with pytest.raises(BlockError, match="not a positive gain"):
+    response, delay = blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
+    assert response[-1] == pytest.approx(-4.3, rel=1e-3)
+    assert delay == pytest.approx(TAU * np.log(2), abs=1e-12)
+
+
+def test_step_without_gain_fails():
+    time, output = step_wave(gain=0.0)
+    with pytest.raises(BlockError, match="no gain"):
         blocks.step_response(time, output, STEP_AT, 2e-3, PERIOD, 5e-12, 6e-9)
 
 

@@ -43,3 +43,10 @@ def test_unusable_fields_fail(name, value):
     setattr(params, name, value)
     with pytest.raises(ValueError):
         corner.check(params)
+
+
+def test_inverting_amplifier_is_usable():
+    params = good()
+    params.amp_step = [-value for value in params.amp_step]
+    params.amp_curve_out_v = [-value for value in params.amp_curve_out_v]
+    corner.check(params)
