@@ -7,7 +7,8 @@ circuit. A second reading later added two cases. Every case below is a fault tha
 plan had. The last column says which run covers it now, or that the run is still to come.
 
 Runs marked *exists* are in this repository and run in CI. Runs marked *to come* are
-listed in ``signoff/pending`` under the part that will carry them.
+listed in ``signoff/pending`` under the part that will carry them. Rows numbered L11 to
+L18 are the cases of the review of the first transistor lane.
 
 .. list-table::
    :header-rows: 1
@@ -54,15 +55,15 @@ listed in ``signoff/pending`` under the part that will carry them.
      - Switches at each sampler's inputs open the path from the amplifier and tie both
        inputs to the common mode while cal is asserted.
      - ``sampler_codes`` checks the vote with cal asserted and a large input
-       (*exists*). The logic-bench case that calibrates with PRBS7 at the far end
-       (*to come*, with the logic).
+       (*exists*). The logic bench's case ``calibration_with_prbs`` calibrates with
+       PRBS7 at the far end and the loop running (*exists*).
    * - 5
      - The amplifier's own output offset (about 36 mV sigma) added to the sampler's,
        against a trim of +-100 mV, so all four trims could end at the rail together.
      - serious
      - An offset loop around ``la`` removes its own offset, so the trim covers only the
        sampler (+-60 mV, step at most 2 mV, DAC current tracking the bias).
-     - The sampler bench's mismatch row and a la mismatch run with the loop
+     - The sampler bench's mismatch row (*exists*) and a la mismatch run with the loop
        (*to come*).
    * - 6
      - 50 mVppd times 2.3 cubed is about 600 mVppd against a 400 mVppd swing, so the
@@ -71,8 +72,8 @@ listed in ``signoff/pending`` under the part that will carry them.
      - The amplifier is treated as limiting. The model uses a linear pulse response
        followed by the static transfer curve, both measured at each corner.
      - ``la_compression`` at the largest input, printing the compression (*exists*).
-       model_agreement at every corner and the model's tanh-stage test (*to come*, with
-       the model).
+       The model's tanh-stage test, and model_agreement in the lane at every corner
+       (*exists*).
    * - 7
      - Interpolating clocks with 100 ps edges gave 18 to 30 deg INL with steps from 0.6
        to 52 deg.
@@ -96,8 +97,11 @@ listed in ``signoff/pending`` under the part that will carry them.
      - serious
      - Votes on each half-word as it is registered and a code update within one word
        clock, at most 3 word clocks in all, with Kp between 0.35 and 0.5 code a word.
-     - A logic-bench case that steps the model's phase and counts word clocks until the
-       code moves, and the model bench's dither beside cdr_jtol (*to come*).
+     - The logic bench's ``phase_step`` case, which counts word clocks until the code
+       answers a step of the model's phase, and the model bench's dither_ui and
+       peak_error_ui beside cdr_jtol (*exists*). The model's dither, 0.15 to 0.20 UIpp
+       at 300 ppm with the interpolator's INL, is above the plan's 0.1 UIpp and gates
+       no row.
    * - 10
      - A 294-bit run compares at most 239 to 246 bits after alignment, below 254.
      - serious
@@ -111,9 +115,9 @@ listed in ``signoff/pending`` under the part that will carry them.
      - serious
      - The 270 deg edge bit is retimed on clk_e at 1250 ps, half a period after it is
        taken. The d0, e90 and d180 bits are retimed on the next clk_d rise.
-     - Short lane runs with the code 8 steps early and 8 late, whose transistor
-       half-words go through the RTL, requiring every vote to have the expected sign
-       (*to come*, with the logic).
+     - The ``edge_votes`` bench: short transistor lanes at tt with the code 8 steps early
+       and 8 late, whose half-words go through the RTL, with every vote of the expected
+       sign (*exists*).
    * - 12
      - The sampler's trim and the calibration logic could read the code differently
        (sign and magnitude against offset binary), and every row would still pass.
@@ -121,7 +125,8 @@ listed in ``signoff/pending`` under the part that will carry them.
      - The trim is offset binary 0 to 63 with 32 at the centre, for the sampler and the
        logic alike. A higher code raises the sampler's threshold.
      - ``sampler_codes`` prints the threshold at raw codes 0, 31, 32 and 63 (*exists*).
-       The model's use of those values for the RTL's codes (*to come*, with the model).
+       The model maps the RTL's codes through the same four thresholds, measured at its
+       corner (*exists*).
    * - L11
      - At slow the lane's clk_d first rose at 23.6 ns and its duty settled over about 18
        cycles, and each code step disturbed the duty by 3 to 7% for several word clocks.
