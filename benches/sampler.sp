@@ -44,6 +44,8 @@ cloadqb qb 0 3f   ; demux input
 set num_threads=1
 
 * Control vectors are made before the first run because vectors made later are lost with each new plot.
+* Each step alters the source values in place. alterparam and reset would expand the whole
+* netlist again, which cost as much as the transient itself.
 let n = 0
 let k = 0
 let lo = 0
@@ -58,21 +60,27 @@ let trial = 0
 let final = 0
 let untrimmed = 0
 let trimmed = 0
+let side = 0
+let rest = 0
+let weight = 0
+let level = 0
+let vsupply = 0
 
 * UNTRIMMED OFFSET
 * Threshold at the centre code 32 through the input switches, cal deasserted. Each trial
 * takes two decisions at the same input and keeps the second, which follows a real one.
-alterparam calon = 0
-alterparam code = 32
+* 8 steps over +-128 mV leave a 1 mV bin.
 let lo = -0.128
 let hi = 0.128
 let n = 0
-while n < 9
+while n < 8
   let mid = (lo+hi)/2
-  alterparam vin = $&mid
-  reset
-  tran 2p 1.5n 0 10p
-  let half = v(vdd)[0]/2
+  let side = mid/2
+  alter vsrcp dc = $&side
+  alter vsrcn dc = $&side
+  tran 4p 1.5n 0 20p
+  let vsupply = v(vdd)[0]
+  let half = vsupply/2
   let vq = v(q)[length(v(q))-1]
   if vq > half
     let hi = mid
@@ -87,15 +95,22 @@ let untrimmed = (lo+hi)/2*1000
 * Successive approximation from the MSB with cal asserted and the amplifier side at zero: the
 * trial bit stays when at least 3 of 4 decisions are 1 (threshold still below zero). One
 * decision near balance is a coin toss, so each step counts four.
-alterparam calon = 1
-alterparam vin = 0
+alter vcal dc = $&vsupply
+alter vsrcp dc = 0
+alter vsrcn dc = 0
 let final = 0
 let bit = 32
 while bit >= 1
   let trial = final + bit
-  alterparam code = $&trial
-  reset
-  tran 2p 3.6n 0 10p
+  let rest = trial
+  let weight = 32
+  foreach name vt5 vt4 vt3 vt2 vt1 vt0
+    let level = floor(rest/weight)*vsupply
+    let rest = rest - floor(rest/weight)*weight
+    alter $name dc = $&level
+    let weight = weight/2
+  end
+  tran 4p 3.56n 0 20p
   let half = v(vdd)[0]/2
   let ones = 0
   let k = 0
@@ -114,17 +129,26 @@ while bit >= 1
 end
 
 * TRIMMED RESIDUAL
-* Threshold at the final code, cal deasserted, through the input switches again.
-alterparam calon = 0
-alterparam code = $&final
-let lo = -0.024
-let hi = 0.024
+* Threshold at the final code, cal deasserted, through the input switches again. 7 steps
+* over +-16 mV leave a 0.25 mV bin, and a residual beyond the range reads 15.9 mV.
+alter vcal dc = 0
+let rest = final
+let weight = 32
+foreach name vt5 vt4 vt3 vt2 vt1 vt0
+  let level = floor(rest/weight)*vsupply
+  let rest = rest - floor(rest/weight)*weight
+  alter $name dc = $&level
+  let weight = weight/2
+end
+let lo = -0.016
+let hi = 0.016
 let n = 0
-while n < 8
+while n < 7
   let mid = (lo+hi)/2
-  alterparam vin = $&mid
-  reset
-  tran 2p 1.5n 0 10p
+  let side = mid/2
+  alter vsrcp dc = $&side
+  alter vsrcn dc = $&side
+  tran 4p 1.5n 0 20p
   let half = v(vdd)[0]/2
   let vq = v(q)[length(v(q))-1]
   if vq > half
@@ -146,6 +170,7 @@ echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "trim_code = $&trim_code"
 echo "offset_trimmed_signed_mv = $&offset_trimmed_signed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+rusage all
 .endc
 
 .end
