@@ -45,7 +45,7 @@ set num_threads=1
 
 * Control vectors are made before the first run because vectors made later are lost with each new plot.
 * Each step alters the source values in place. alterparam and reset would expand the whole
-* netlist again, which cost as much as the transient itself.
+* netlist again, about a third of the bench's CPU.
 let n = 0
 let k = 0
 let lo = 0

@@ -88,8 +88,8 @@ Sampler
   fast. No mix of iref and constant-gm current, diode geometry or MOS gate capacitor tried
   removed that spread, so the range is set to keep every corner beyond +-60 mV, and the
   average step at slow is just above 2 mV.
-- The ``sampler`` bench took 32 CPU s a sample at tt (4 samples, schematic), most of it
-  spent expanding the netlist again after each alterparam and reset. The deck now alters
+- The ``sampler`` bench took 32 CPU s a sample at tt (4 samples, schematic), about a
+  third of it spent expanding the netlist again after each alterparam and reset. The deck now alters
   the input, cal and trim sources in place, steps at most 20 ps, ends the trim runs just
   after the fourth read, and bisects 8 steps for the untrimmed offset (1 mV bin) and 7
   steps over +-16 mV for the residual (0.25 mV bin). It takes 15 CPU s a sample (20
