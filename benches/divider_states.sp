@@ -15,20 +15,22 @@ divider_states: clkdiv and two demux14 started from each counter state
 vdd vdd 0 {vdd}
 
 * CLOCKS AND RESET
-vclkd clkd_source 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
+* Clocks and sampler outputs are B sources on a wrapped time: unlike pulse and PWL sources
+* they set no breakpoints, each of which would cut the step tenfold.
+bclkd clkd_source 0 v = {vdd}*pwl(time-1n*floor(time/1n), 0,0, 40p,1, 500p,1, 540p,0, 1n,0)
 rclkd clkd_source clk_d 50
-vclke clke_source 0 pulse(0 {vdd} 250p 40p 40p 460p 1n)
+bclke clke_source 0 v = {vdd}*pwl(time-250p-1n*floor((time-250p)/1n), 0,0, 40p,1, 500p,1, 540p,0, 1n,0)
 rclke clke_source clk_e 50
 vrst rst_n 0 pwl(0 0 3.2n 0 3.3n {vdd})
 
 * SAMPLER OUTPUTS
 * Two 12-bit patterns in which every cyclic 4-bit window differs, so a slipped or reordered word
 * never matches. Each bit settles 100 ps after its sampler clock (d0 at 0, e270 at 750 ps).
-vdata data_source 0 pwl(0 {vdd} 40p {vdd} 1n {vdd} 1.04n 0 5n 0 5.04n {vdd} 6n {vdd} 6.04n 0
-+ 7n 0 7.04n {vdd} 8n {vdd} 8.04n 0 10n 0 10.04n {vdd} 12n {vdd}) r=0 td=100p
+bdata data_source 0 v = {vdd}*pwl(time-100p-12n*floor((time-100p)/12n), 0,1, 40p,1, 1n,1, 1.04n,0,
++ 5n,0, 5.04n,1, 6n,1, 6.04n,0, 7n,0, 7.04n,1, 8n,1, 8.04n,0, 10n,0, 10.04n,1, 12n,1)
 rdata data_source data 100
-vedge edge_source 0 pwl(0 0 40p {vdd} 4n {vdd} 4.04n 0 5n 0 5.04n {vdd} 6n {vdd} 6.04n 0
-+ 7n 0 7.04n {vdd} 9n {vdd} 9.04n 0 12n 0) r=0 td=850p
+bedge edge_source 0 v = {vdd}*pwl(time-850p-12n*floor((time-850p)/12n), 0,0, 40p,1, 4n,1, 4.04n,0,
++ 5n,0, 5.04n,1, 6n,1, 6.04n,0, 7n,0, 7.04n,1, 9n,1, 9.04n,0, 12n,0)
 redge edge_source edge 100
 
 * BLOCKS
@@ -209,6 +211,7 @@ while start lt starts
   destroy all
   let start = start + 1
 end
+rusage all
 
 * RESULTS
 * A figure is printed only when every measure behind it succeeded.

@@ -235,6 +235,15 @@ Divider and demultiplexer
   Every comparison in the control block now uses lt, gt and ne, and a dev copy with a
   reset release shifted by 1 ns in one start and two q pins swapped printed
   order_mismatches = 1 and word_errors = 3 as expected.
+- The divider_states deck took 383 CPU s at tt (schematic). Its clocks and sampler
+  outputs are now B sources on a wrapped time, which set no breakpoints, and it takes 287
+  CPU s with every start and word kept. The slacks moved from 892.7 to 892.0 ps (setup)
+  and 1081.8 to 1082.1 ps (hold), with no order mismatch or word error. A larger
+  maximum step did not serve. At 30 ps it took 234 CPU s but moved the setup slack by 6
+  ps, and at 40 ps (209 CPU s) the setup and hold slacks moved by 8 and 7 ps. The runs
+  shared the machine with a load of 10 to 12 on 8 cores, so their CPU seconds are high
+  by an unknown share.
+
 Lane and benches
 ----------------
 
