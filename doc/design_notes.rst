@@ -659,7 +659,7 @@ out. ``doc/corners.rst`` has the table.
   cold, where the two effects cancel. A reference that rises at cold is needed. The case
   is in ``signoff/pending`` (``crossed_trim_range``).
 - At sscold (ss, 1.14 V, -20 C) clk_d never starts in either pi bench (pi and pi_step,
-  commit b90082c): clk_d sits at the supply and clk_db at ground from the first
+  commits b90082c and 842885e): clk_d sits at the supply and clk_db at ground from the first
   nanosecond. A 16 ns copy of the pi deck printing the converter's nodes showed the
   preamplifier swinging 200 mV and the coupled input 110 mV about the replica's 0.58 V,
   but the first inverter's output only 0.29 to 0.75 V. The second inverter cannot then
