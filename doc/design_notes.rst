@@ -667,8 +667,8 @@ out. ``doc/corners.rst`` has the table.
   At ssbcs the same node swings 0.23 to 0.78 V and the paths toggle. At low supply and
   cold the slow inverters biased at their trip point have too little gain for the
   aligners. Weaker aligners or more gain before them is needed. The case is in
-  ``signoff/pending`` (``crossed_pi_clock``), with the duty and spacing misses at the
-  other crossings (``crossed_pi_rows``).
+  ``signoff/pending`` (``crossed_pi_clock``). At the other three crossings every
+  interpolator row holds on 842885e.
 - The divider and demultiplexers keep their word order and every word at all four
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
