@@ -55,8 +55,9 @@ Results
 Every figure below is from the schematic (transistors with estimated wire loads), and
 every column, the locked ones too, is a run of ``make corners`` or its command, not the
 CI figures of the README. la_ac and sampler_codes ran on commit 5e94762, with no change
-to their circuits or decks up to 842885e. divider_states ran on commit d48a47d, before
-its deck moved to B sources (feecedc), with no change to clkdiv or demux14 since. pi and
+to their circuits or decks up to 842885e. divider_states ran on commit d48a47d, and again
+on 842885e with its deck on B sources (feecedc), which gave the same figures to the last
+digit printed. pi and
 pi_step ran on commit 842885e at the crossed corners only; their locked corners are in
 ``signoff/pending`` and the CI run. A range (lowest..highest) is the spread over every
 cycle that the row counts.
