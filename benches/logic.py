@@ -211,9 +211,12 @@ def simulate(folder, module, env, testcase=None):
         raise BenchError(f"Icarus build failed ({error}):\n{tail(folder / 'build.log')}") from error
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH.
+    # Both go first even when already listed, because benches/model.py would otherwise
+    # shadow the model package in the simulator's Python.
     for path in (str(ROOT), str(TESTS)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+        if path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
     environment = {
         "COCOTB_ANSI_OUTPUT": "0",
         **{key: str(value) for key, value in env.items()},
