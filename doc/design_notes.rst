@@ -413,6 +413,10 @@ Logic bench
   although the register loads on the falling edge. A value read straight after a cocotb
   edge trigger is the one from before that edge's flops update. Every read that must
   see the new value now waits for the read-only phase of the time step.
+- Under signoff's planted logic fault the bench stopped before its first case. In the
+  fault's copy of the project the root was already on the path, behind ``benches/``, so
+  the simulator's Python found ``benches/model.py`` in place of the ``model`` package.
+  The bench and the harness now move the root to the front of the path every time.
 
 Model characterisation
 ----------------------
