@@ -5,14 +5,16 @@ loop, for the retimer chip of a short-reach optical module, on IHP SG13G2 at 1.2
 takes a TIA's differential output over a flex-and-package trace and delivers a 16-bit word
 at 125 MHz. The analog and clock blocks are hand-written ngspice subcircuits on the kit's
 sg13_lv MOS, rsil and cap_cmim devices. The limiting amplifier cancels each stage's
-gate-drain capacitance with cross-coupled negative Miller capacitors.
+gate-drain capacitance with cross-coupled negative Miller capacitors. The logic that
+calibrates the samplers, closes the CDR loop and builds the word is synthesisable
+SystemVerilog, and a Python model of the slice trains it.
 
 ```
- far end       flex + package    rx_pad        la                         sampler x4       demux14 x4
- TIA 50 ohm -- RLGC ladder ----- pad, ESD ---- term - A1 - A2 - A3 --+-- d0   clk_d  ---- 1:4 --+
- 200 fF pads   3 dB at 1 GHz                  (negative Miller on   +-- e90  clk_e  ---- 1:4 --+-- 16 bits
- AC-coupled                                    every stage, offset  +-- d180 clk_db ---- 1:4 --+   at 250 MHz
-                                               loop A3 to A1)       +-- e270 clk_eb ---- 1:4 --+   (to the logic)
+ far end       flex + package    rx_pad        la                         sampler x4       demux14 x4     rx_logic (RTL)
+ TIA 50 ohm -- RLGC ladder ----- pad, ESD ---- term - A1 - A2 - A3 --+-- d0   clk_d  ---- 1:4 --+        2:1, word register
+ 200 fF pads   3 dB at 1 GHz                  (negative Miller on   +-- e90  clk_e  ---- 1:4 --+- 8+8 -- CDR filter -- code (Gray)
+ AC-coupled                                    every stage, offset  +-- d180 clk_db ---- 1:4 --+  @250   offset cal -- trims, cal
+                                               loop A3 to A1)       +-- e270 clk_eb ---- 1:4 --+         PRBS7, registers
 
  bench I, Q 1 GHz --+-- pi (I, Q)  -- c2c -- clk_d, clk_db --+    clkdiv: clk500, clk250, clk125
                     +-- pi (Q, -I) -- c2c -- clk_e, clk_eb --+    from one reset chain
@@ -21,58 +23,107 @@ gate-drain capacitance with cross-coupled negative Miller capacitors.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no
-extraction), from `signoff run signoff/garvo.toml` as `.ci/run` ran it in a fresh clone
-of commit 21b9c87. The last column names the bench of that run. Nothing is drawn yet, and the logic and the model are
-not built, so no figure comes from an extracted layout or the model. `signoff/pending`
-lists every row still open. Energy is held at tt only, and the divider sweep runs at tt
-only, so their other columns are printed figures or runs outside CI.
+Every transistor figure below is from the schematic (transistors with estimated wire
+loads, no extraction), and every CDR figure from the model, from `signoff run
+signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit 638bf52. The last
+column names the bench of that run. Nothing is drawn yet, so no figure comes from an
+extracted layout. `signoff/pending` lists every row still open. Energy is held at tt only,
+so its other columns are printed figures. The sampler's mismatch run (20 fixed-seed
+samples) runs at tt only.
 
-| Figure | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.69 | 18.43 | 19.12 | la_ac |
-| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.26 | 1.73 | 2.80 | la_ac |
-| Amplifier peaking (dB) | at most 1.5 dB | 0.0 | 0.0 | 0.0 | la_ac |
-| Amplifier compression at 100 mVppd input (dB) | printed | 1.67 | 1.72 | 1.41 | la_compression |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 289 | 278 | 318 | lane |
-| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.97 | 0.95 | 0.97 | lane |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane |
-| PRBS7 bits compared (of 381 sent) | at least 254 | 314 | 313 | 315 | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.28 | 4.05 | 9.94 | lane |
-| clk_d to clk_e delay at the sampler pins (ps) | 250 ps +- 10 ps | 246.6 | 244.4 | 247.6 | lane |
-| Interpolator smallest step (deg) | above 0 deg | 4.06 | 4.37 | 3.76 | pi |
-| Interpolator INL (deg) | at most 15 deg | 4.28 | 3.73 | 5.48 | pi |
-| Sampler threshold, trim code 0 / 63 (mV) | -60 / +60 mV or beyond | -61.3 / +61.0 | -61.8 / +62.3 | -64.6 / +63.5 | sampler_codes |
-| Divider start states with a different word order (8 starts) | 0 | 0 | not in CI | not in CI | divider_states |
+| Figure | Limit | tt | slow | fast | View | Run |
+|---|---|---|---|---|---|---|
+| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.69 | 18.43 | 19.12 | schematic | la_ac |
+| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.09 | 1.59 | 2.63 | schematic | la_ac |
+| Amplifier peaking (dB) | at most 1.5 dB | 0.0 | 0.0 | 0.0 | schematic | la_ac |
+| Eye height at the data-sampler input (mV) | at least 120 mV | 287 | 272 | 311 | schematic | lane |
+| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.97 | 0.94 | 0.95 | schematic | lane |
+| PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | schematic | lane |
+| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 314 | 315 | schematic | lane |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.3 | 24.6 | 24.1 | schematic and RTL | lane |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.69 | 4.33 | 10.46 | schematic | lane |
+| Model eye height against transistors (error, %) | at most 20% | 1.5 | 0.5 | 2.6 | model and schematic | lane |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | not in CI | not in CI | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 17.8 | not in CI | not in CI | schematic | sampler |
+| Interpolator smallest step (deg) | above 0 deg | 4.15 | 4.29 | 2.31 | schematic | pi |
+| Interpolator INL (deg) | at most 15 deg | 4.87 | 2.71 | 6.63 | schematic | pi |
+| CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
+| CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 48 | 53 | model | model |
+| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 11, 0 | | | RTL | logic |
+| Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
 
-The lane sends 381 PRBS7 bits and compares the ones left after 64 settling bits and the
-bits still in flight. A short run proves no low error rate, and ngspice's devices are
-noiseless in transient. Until the logic exists, the lane's interpolator code comes from
-its own search on transistors (the phase of every code at the data-sampler pin against
-the centre of the data eye), and the four sampler trims sit at their centre code 32. In
-that run the search chose codes 20, 40 and 61 at tt, slow and fast, and the data clock
-landed within 0.03 UI of the eye centre at every corner.
+The model's error rates are Gaussian tails (printed as -928, -766 and -1078 at 300 ppm)
+far past where they mean anything, so we only claim that they lie below 1e-12. They
+assume the voltage noise of a `.noise` run of the amplifier and its sources (1.89, 1.91
+and 1.94 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
+interpolator and its converter's preamplifier (0.56, 1.11 and 0.30 ps rms), with each
+sampler's threshold off by half a trim step. The samplers' own noise and the jitter of the
+CMOS clock stages are not in them. The model's loop dithers 0.17 to 0.19 UIpp with a peak
+phase error of 0.11 to 0.12 UI.
+
+The project's own rows in the same run hold the clock path: clk_d to clk_e is 250.0 ps at
+every corner in the lane, and with the code stepping every word clock (`pi_step`) clk_d
+runs within 2% of 50% duty 1.4, 4.7 and 1.3 ns after the first bench clock edge, the worst
+duty error of the four clocks is 1.1, 1.6 and 0.8%, clk_d to clk_db stays within 490.6 to
+508.5 ps and clk_d to clk_e within 240.9 to 254.8 ps. The 64-code walk (`pi`) sees clk_d
+to clk_db at 514.4 ps in one cycle after a code step at tt, against 510 ps, and that row is
+pending. The sampler trim reaches -61.6 to +60.6 mV or beyond at every corner
+(`sampler_codes`, with the bias block and the amplifier's own common mode), the divider's
+8 start states give the same word order at every corner (`divider_states`), and the
+`edge_votes` runs, 8 codes early and 8 late at tt, give every Alexander vote and every
+RTL word the expected sign. Of the three planted faults in `tests/faults`, that run caught
+both amplifier faults (crossed first-stage gates fail the model's error-rate rows, and
+same-side Miller capacitors the bandwidth row). The logic fault's bench stopped there on a
+path clash in signoff's copy of the project, which is mended, and a later
+`signoff run --only faults` on commit 9374896 gave 23 failed checks under it.
+
+A short run proves no low error rate, and ngspice's devices are noiseless in transient.
+The lane sends 381 PRBS7 bits and compares the ones left after the clocks have settled.
+Its interpolator code and the four trims come from the logic: the lane characterises the
+blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
+calibration is done and the loop has locked, and then runs the whole transistor deck with
+that code (56, 13 and 3 at tt, slow and fast) and those trims (31 on every sampler, which
+carry no mismatch in the lane). The transistor half-words are then replayed through the
+RTL's 2:1 and word register for the latency.
+
+Outside CI, `make corners` runs each block's shortest bench at four crossed corners
+(slow and cold, fast and hot at the low supply, and passives against transistors both
+ways). `doc/corners.rst` has the table. The converter does not start at ss, 1.14 V and
+-20 C, and the amplifier gain and the trim range miss there too. These cases are listed
+in `signoff/pending`.
 
 ![Eye at the data-sampler input, tt](doc/eye_tt.png)
+![Training trace at tt, from the logic bench](doc/training_tt.png)
 ![Channel loss](doc/channel_loss.png)
+
+The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
+trace is `benches/logic.py train` on the committed typical-corner model parameters
+(`model/params_tt.json`, written by `make params`): code and trims against word clocks,
+RTL in Icarus around the model.
 
 ## Using it
 
 The project needs these tools on the path: `signoff` (the sign-off command, see below),
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, make, and Python 3.11 with numpy,
-matplotlib and pytest (`requirements.txt`).
+ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys
+(with `read_slang`), make, and Python 3.11 with numpy, scipy, matplotlib, pytest,
+scikit-rf and cocotb (`requirements.txt`, with scikit-rf and cocotb pinned).
 
 From a fresh clone:
 
 ```
-make lane     # the whole lane at the typical corner, through signoff sim (about 25 min)
-make test     # the Python tests: channel, PRBS, measurements and the lane bench on stand-ins
+make lane     # model, logic and the whole lane at the typical corner (about 30 min)
+make test     # the Python tests: channel, PRBS, measurements, model, logic parsing, lane on stand-ins
 ```
 
-`make la_ac`, `make la_compression`, `make sampler_codes`, `make divider_states` and
-`make pi` run one bench (`CORNER=slow` or `CORNER=fast` picks another corner).
-`make channel` writes `channel/channel.sp` again from its generator, and `make plots` the
-channel's loss plot.
+`make lane` ends with exit 0 when every lane row is met. One run at tt took 26 minutes of
+wall time.
+`make la_ac`, `make la_compression`, `make sampler_codes`, `make divider_states`, `make
+pi` and `make pi_step` run one bench (`CORNER=slow` or `CORNER=fast` picks another corner).
+`make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset` check
+the logic. `make params` writes `model/params_tt.json` again, `make corners` runs the
+crossed corners, `make edge_votes` the edge-vote lanes, `make channel` writes
+`channel/channel.sp` again from its generator, and `make plots` the channel's loss plot.
 
 ## Sign-off
 
@@ -80,8 +131,8 @@ channel's loss plot.
 signoff/garvo.toml` runs every bench at the typical, slow and fast corners and prints a
 verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending` with its reason. CI
-(`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
+(`.ci/run`) installs what it uses, runs `make test`, lints and synthesises the logic,
+runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
 `SIGNOFF ERROR`.
 
 ## Layout of the repository
@@ -89,9 +140,12 @@ configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAI
 | Path | Contents |
 |---|---|
 | `circuits/` | One leaf block a file, and `rx_slice.sp`, which joins them |
-| `benches/` | ngspice decks, the lane bench (`lane.py`) and the eye plot |
+| `rtl/` | `rx_logic` and its modules in SystemVerilog |
+| `model/` | Channel fit, statistical eye, bang-bang loop, half-word slice and the block decks that give its parameters |
+| `benches/` | ngspice decks, the lane, model, logic and edge-vote benches, and plots |
 | `channel/` | The channel generator and its generated ladder |
 | `garvo/` | Measurements: PRBS stimulus, waveform reader, eye, bit alignment, energy, interpolator phase |
-| `tests/` | pytest cases, with inputs in `tests/cases/` |
+| `corners/` | The crossed corners, outside CI |
+| `tests/` | pytest cases with inputs in `tests/cases/`, the cocotb bench in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes and plots |
+| `doc/` | Design review, design notes, register map, crossed corners and plots |
