@@ -25,7 +25,7 @@ SystemVerilog, and a Python model of the slice trains it.
 
 Every transistor figure below is from the schematic (transistors with estimated wire
 loads, no extraction), and every CDR figure from the model, from `signoff run
-signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit 638bf52. The last
+signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit f32913d. The last
 column names the bench of that run. Nothing is drawn yet, so no figure comes from an
 extracted layout. `signoff/pending` lists every row still open. Energy is held at tt only,
 so its other columns are printed figures. The sampler's mismatch run (20 fixed-seed
@@ -44,7 +44,7 @@ samples) runs at tt only.
 | Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.69 | 4.33 | 10.46 | schematic | lane |
 | Model eye height against transistors (error, %) | at most 20% | 1.5 | 0.5 | 2.6 | model and schematic | lane |
 | Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | not in CI | not in CI | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 17.8 | not in CI | not in CI | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 17.5 | not in CI | not in CI | schematic | sampler |
 | Interpolator smallest step (deg) | above 0 deg | 4.15 | 4.29 | 2.31 | schematic | pi |
 | Interpolator INL (deg) | at most 15 deg | 4.87 | 2.71 | 6.63 | schematic | pi |
 | CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
@@ -72,11 +72,12 @@ pending. The sampler trim reaches -61.6 to +60.6 mV or beyond at every corner
 (`sampler_codes`, with the bias block and the amplifier's own common mode), the divider's
 8 start states give the same word order at every corner (`divider_states`), and the
 `edge_votes` runs, 8 codes early and 8 late at tt, give every Alexander vote and every
-RTL word the expected sign. Of the three planted faults in `tests/faults`, that run caught
-both amplifier faults (crossed first-stage gates fail the model's error-rate rows, and
-same-side Miller capacitors the bandwidth row). The logic fault's bench stopped there on a
-path clash in signoff's copy of the project, which is mended, and a later
-`signoff run --only faults` on commit 9374896 gave 23 failed checks under it.
+RTL word the expected sign. In the same run signoff's fault runs caught all three planted
+faults in `tests/faults`: crossed first-stage gates fail the model's error-rate rows,
+same-side Miller capacitors the bandwidth row, and a turned Alexander vote the logic
+bench's failures row. That `.ci/run` took 41 minutes of wall time and 218 CPU minutes on
+8 cores, above the 200 CPU minutes that a 2-core machine can give CI, as
+`signoff/pending` says.
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
 The lane sends 381 PRBS7 bits and compares the ones left after the clocks have settled.
