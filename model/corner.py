@@ -33,7 +33,7 @@ def check(params):
     if curve_in.size != curve_out.size or not curve_in.min() < 0 < curve_in.max():
         raise ValueError("amplifier curve must span zero input with equal lengths")
     # The measured curve ripples by a few mV where it limits, so only its ends and its
-    # slope at zero input are held to rising.
+    # slope at zero input are held to the sense of the step.
     order = np.argsort(curve_in)
     curve_in, curve_out = curve_in[order], curve_out[order]
     slope = np.interp(0.0, curve_in, np.gradient(curve_out, curve_in))
