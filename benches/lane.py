@@ -28,10 +28,12 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from garvo import bits as bitstream          # noqa: E402
-from garvo import energy, eye, prbs, waveform  # noqa: E402
-from model import eye as model_eye             # noqa: E402
-from model.blocks import characterise          # noqa: E402
+from garvo import bits as bitstream            # noqa: E402
+from garvo import energy, eye, prbs, waveform    # noqa: E402
+from garvo.pi_phase import crossings             # noqa: E402
+from model import eye as model_eye               # noqa: E402
+from model.blocks import (characterise_once, pwl_source, run_ngspice,  # noqa: E402
+                          spiceinit, wrap)
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -54,28 +56,9 @@ TRAN = "tran 25p {stop} 0 25p"
 
 # DECK PIECES
 
-def spiceinit(folder):
-    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in
-              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def includes(header, netlist, extra=()):
     lines = [f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in extra]
-    return "\n".join(lines)
-
-
-def pwl_function(name, positive, negative, times, values):
-    """A B source on the PWL corners. Unlike a pulse or PWL source it sets no breakpoints,
-    which would each cut the time step tenfold and restart the integration order."""
-    pairs = [f"{time:.6e},{value:.6g}" for time, value in zip(times, values)]
-    lines = [f"b{name} {positive} {negative} v = pwl(time,"]
-    for index in range(0, len(pairs), 6):
-        tail = "," if index + 6 < len(pairs) else ")"
-        lines.append("+ " + ",".join(pairs[index:index + 6]) + tail)
     return "\n".join(lines)
 
 
@@ -93,7 +76,7 @@ def quadrature_clocks(vdd, stop):
             values += [first, second, second, first]
         if delay == 0:
             times, values = times[1:], values[1:]
-        rows.append(pwl_function(name, f"{name}_src", "0", times, values))
+        rows.append(pwl_source(name, f"{name}_src", "0", times, values))
         rows.append(f"r{name} {name}_src {name} 50")
     return "\n".join(rows)
 
@@ -105,7 +88,7 @@ def far_end_stimulus(sent, swing, common_mode):
     for name, bits in (("datap", sent), ("datan", 1 - np.asarray(sent))):
         times, values = prbs.pwl_points(bits, common_mode - quarter, common_mode + quarter,
                                         0.0, idle=common_mode)
-        rows.append(pwl_function(name, name, "0", times, values))
+        rows.append(pwl_source(name, name, "0", times, values))
     return "\n".join(rows)
 
 
@@ -135,31 +118,6 @@ def code_pins(code, prefix="code"):
     word = gray(code)
     return "\n".join(static_level(f"{prefix}{bit}", f"{prefix}{bit}", (word >> bit) & 1)
                      for bit in range(6))
-
-
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or "simulation(s) aborted" in output or "Error" in output:
-        tail = "\n".join(output.splitlines()[-20:])
-        raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}):\n{tail}")
-    return output
-
-
-def crossings(time, values, level, rising=True):
-    above = values > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def wrap(value, period):
-    return (value + period / 2) % period - period / 2
 
 
 def eye_centre(opening):
@@ -529,7 +487,8 @@ def signoff_environment():
 def trained_codes(folder, header, netlist, vdd):
     """Model parameters at this corner, and the code and trims that the logic finds on them."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    params = characterise(folder / "blocks", header, netlist, vdd, corner)
+    params, origin = characterise_once(folder / "blocks", header, netlist, vdd, corner)
+    print(f"block decks: {origin}")
     params.to_json(folder / "params.json")
     code, trims = train(folder, folder / "params.json")
     return params, code, trims

@@ -211,8 +211,8 @@ def simulate(folder, module, env, testcase=None):
         raise BenchError(f"Icarus build failed ({error}):\n{tail(folder / 'build.log')}") from error
 
     # The runner hands its own sys.path to the simulator's Python as PYTHONPATH.
-    # Both go first even when already listed, because benches/model.py would otherwise
-    # shadow the model package in the simulator's Python.
+    # Both go first even when already listed, so that no script folder ahead of them
+    # can shadow the project's packages there.
     for path in (str(ROOT), str(TESTS)):
         if path in sys.path:
             sys.path.remove(path)

@@ -416,7 +416,9 @@ Logic bench
 - Under signoff's planted logic fault the bench stopped before its first case. In the
   fault's copy of the project the root was already on the path, behind ``benches/``, so
   the simulator's Python found ``benches/model.py`` in place of the ``model`` package.
-  The bench and the harness now move the root to the front of the path every time.
+  The bench and the harness now move the root to the front of the path every time, and
+  the model bench's script is ``benches/model_bench.py``, so no script in ``benches/``
+  is named like a package.
 
 Model characterisation
 ----------------------

@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
@@ -954,6 +956,50 @@ def characterise(folder, header, netlist, vdd, corner):
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
         trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
         noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)
+
+
+# CHARACTERISATION STORE
+# The model, lane and edge-vote benches each need the same corner characterised. The first
+# to get there runs the decks and keeps the parameters under a digest of everything they
+# read; a later bench of the same run waits on the lock and reads them back.
+STORE = ROOT / "build/model_store"
+STORE_SOURCES = ("model/blocks.py", "model/params.py", "garvo/pi_phase.py", "garvo/waveform.py")
+
+
+def spice_text(path):
+    """A header or netlist without its comment lines, which name the bench that wrote it."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    return "\n".join(line.rstrip() for line in lines if not line.lstrip().startswith("*"))
+
+
+def inputs_digest(header, netlist, vdd, corner, root=ROOT):
+    digest = hashlib.sha256()
+    for text in (spice_text(header), spice_text(netlist), f"{float(vdd)!r} {corner}"):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    for source in STORE_SOURCES:
+        digest.update((root / source).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def characterise_once(folder, header, netlist, vdd, corner, store=STORE):
+    """characterise, or read the parameters that an earlier bench stored for the same inputs.
+    Returns the parameters and a line that says which of the two happened."""
+    store = pathlib.Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    stem = f"{corner}-{inputs_digest(header, netlist, vdd, corner)}"
+    stored = store / f"{stem}.json"
+    with open(store / f"{stem}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            origin = (store / f"{stem}.folder").read_text().strip()
+            return CornerParams.from_json(stored), f"read {stored}, characterised in {origin}"
+        params = characterise(folder, header, netlist, vdd, corner)
+        partial = store / f"{stem}.partial"
+        params.to_json(partial)
+        (store / f"{stem}.folder").write_text(f"{pathlib.Path(folder).resolve()}\n")
+        partial.rename(stored)
+    return params, f"characterised in {pathlib.Path(folder).resolve()}, kept as {stored}"
 
 
 # A command bench runs once for each corner and sample, so no mismatch draw is within
