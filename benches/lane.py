@@ -32,8 +32,8 @@ from garvo import bits as bitstream            # noqa: E402
 from garvo import energy, eye, prbs, waveform    # noqa: E402
 from garvo.pi_phase import crossings             # noqa: E402
 from model import eye as model_eye               # noqa: E402
-from model.blocks import (characterise_once, pwl_source, run_ngspice,  # noqa: E402
-                          spiceinit, wrap)
+from model import blocks                         # noqa: E402
+from model.blocks import pwl_source, run_ngspice, spiceinit, wrap  # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -487,8 +487,9 @@ def signoff_environment():
 def trained_codes(folder, header, netlist, vdd):
     """Model parameters at this corner, and the code and trims that the logic finds on them."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    params, origin = characterise_once(folder / "blocks", header, netlist, vdd, corner)
-    print(f"block decks: {origin}")
+    params = blocks.characterise(folder / "blocks", header, netlist, vdd, corner, blocks.STORE)
+    for deck, origin in sorted(blocks.STORED.items()):
+        print(f"deck {deck}: {origin}")
     params.to_json(folder / "params.json")
     code, trims = train(folder, folder / "params.json")
     return params, code, trims

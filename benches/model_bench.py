@@ -26,17 +26,17 @@ def cpu_seconds():
 
 
 def main():
-    from model.blocks import characterise_once
+    from model import blocks
 
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     start = time.monotonic()
 
     # BLOCK DECKS
-    params, origin = characterise_once(folder, os.environ["SIGNOFF_HEADER"],
-                                       os.environ["SIGNOFF_NETLIST"],
-                                       float(os.environ["SIGNOFF_VDD"]), corner)
-    print(f"block decks: {origin}")
+    params = blocks.characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                 float(os.environ["SIGNOFF_VDD"]), corner, blocks.STORE)
+    for deck, origin in sorted(blocks.STORED.items()):
+        print(f"deck {deck}: {origin}")
     check(params)
     params.to_json(folder / "params.json")
     print(f"blocks_cpu_s = {cpu_seconds():.1f}")

@@ -4,6 +4,7 @@ import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time as clock
@@ -66,6 +67,7 @@ TRAN_OPTIONS = "reltol=2e-3"
 RUSAGE = "rusage totiter traniter tranpoints trantime"
 
 CPU_SECONDS = {}            # deck name to the CPU time of its last run
+STORED = {}                 # deck name to where its last stored run came from
 
 
 class BlockError(RuntimeError):
@@ -234,7 +236,11 @@ def deck(title, header, netlist, body, control, options=""):
                       ".control", control, ".endc", ".end", ""])
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, store=None):
+    """Run a deck in folder and return its log. With a store, a deck already run on the same
+    inputs is read back from it (log and written files) instead."""
+    if store is not None:
+        return stored_run(folder, name, text, pathlib.Path(store))
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -251,6 +257,102 @@ def run_ngspice(folder, name, text):
     if process.returncode != 0 or failed:
         tail = "\n".join(output.splitlines()[-20:])
         raise BlockError(f"ngspice failed on {path} (exit {process.returncode}):\n{tail}")
+    return output
+
+
+# DECK STORE
+# The model, lane and edge-vote benches run the same block decks at a corner, and a planted
+# amplifier fault leaves the clock-path decks as they were. A deck's log and the files it
+# writes are kept under a digest of everything that it reads: its own lines, the header,
+# and the subcircuits that it instantiates, followed down. A later run of the same deck
+# waits on the lock and reads them back.
+STORE = ROOT / "build/deck_store"
+STORE_VERSION = b"deck store 1"
+
+
+def spice_lines(text):
+    """Logical lines: continuations joined, comment lines and blank lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instantiated(lines, known):
+    names = set()
+    for line in lines:
+        if line[:1].lower() == "x":
+            words = [word for word in line.split() if "=" not in word]
+            if words[-1].lower() in known:
+                names.add(words[-1].lower())
+    return names
+
+
+def deck_digest(text, folder):
+    """Digest of a deck, its included files outside their subcircuits, and the subcircuits
+    that it uses. An included file that is missing fails."""
+    own, top, bodies = [], [], {}
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0].lower() != ".include":
+            own.append(line)
+            continue
+        current = None
+        for inner in spice_lines((folder / words[1]).read_text()):
+            head = inner.split()[0].lower()
+            if head == ".subckt":
+                current = inner.split()[1].lower()
+                bodies[current] = [inner]
+            elif current is not None:
+                bodies[current].append(inner)
+                if head == ".ends":
+                    current = None
+            else:
+                top.append(inner)
+    used, todo = set(), instantiated(own + top, bodies)
+    while todo:
+        name = todo.pop()
+        used.add(name)
+        todo |= instantiated(bodies[name], bodies) - used
+    digest = hashlib.sha256(STORE_VERSION)
+    for part in [own, top] + [bodies[name] for name in sorted(used)]:
+        digest.update("\n".join(part).encode() + b"\0")
+    return digest.hexdigest()[:24]
+
+
+def stored_run(folder, name, text, store):
+    folder = pathlib.Path(folder)
+    written = re.findall(r"^\s*wrdata\s+(\S+)", text, re.MULTILINE)
+    entry = store / f"{name}-{deck_digest(text, folder)}"
+    store.mkdir(parents=True, exist_ok=True)
+    with open(entry.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.is_dir():
+            for file in written:
+                shutil.copyfile(entry / file, folder / file)
+            (folder / f"{name}.sp").write_text(text)
+            output = (entry / "log").read_text()
+            (folder / f"{name}.log").write_text(output)
+            origin = (entry / "folder").read_text().strip()
+            STORED[name] = f"read {entry.name}, run in {origin}"
+            CPU_SECONDS[name] = 0.0
+            return output
+        output = run_ngspice(folder, name, text)
+        partial = entry.with_suffix(".partial")
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for file in written:
+            shutil.copyfile(folder / file, partial / file)
+        (partial / "log").write_text(output)
+        (partial / "folder").write_text(f"{folder.resolve()}\n")
+        partial.rename(entry)
+        STORED[name] = f"run here, kept as {entry.name}"
     return output
 
 
@@ -721,9 +823,9 @@ def interpolator_deck(header, netlist, ports, vdd, path, codes):
 
 # RUNS
 
-def run_amplifier(folder, header, netlist, ports, vdd):
+def run_amplifier(folder, header, netlist, ports, vdd, store=None):
     text, stop = amplifier_deck(header, netlist, ports, vdd)
-    run_ngspice(folder, "amp", text)
+    run_ngspice(folder, "amp", text, store)
     names = ["v(padp)", "v(padn)", "v(sin_p)", "v(sin_n)", "v(xla.fp)", "v(xla.fn)"]
     table = read_wrdata(folder / "amp.dat", names)
     time = table["time"]
@@ -744,14 +846,15 @@ def run_amplifier(folder, header, netlist, ports, vdd):
             "filter_drift_mv": drift * 1e3}
 
 
-def run_noise(folder, header, netlist, ports):
-    output = run_ngspice(folder, "noise", noise_deck(header, netlist, ports))
+def run_noise(folder, header, netlist, ports, store=None):
+    output = run_ngspice(folder, "noise", noise_deck(header, netlist, ports), store)
     return {"out_cm_v": printed(output, "out_cm_v"),
             "noise_mv_rms": noise_total(output) * 1e3}
 
 
-def run_sampler(folder, header, netlist, ports, common_mode, vdd):
-    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd))
+def run_sampler(folder, header, netlist, ports, common_mode, vdd, store=None):
+    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd),
+                         store)
     thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
     edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
     for code, value in zip(TRIM_CODES, thresholds):
@@ -760,10 +863,10 @@ def run_sampler(folder, header, netlist, ports, common_mode, vdd):
     return {"trim_thr_mv": thresholds}
 
 
-def walk_run(folder, header, netlist, ports, vdd, path, codes):
+def walk_run(folder, header, netlist, ports, vdd, path, codes, store=None):
     text, loads = interpolator_deck(header, netlist, ports, vdd, path, codes)
     name = "pi" if path == "data" else "pi_edge"
-    run_ngspice(folder, name, text)
+    run_ngspice(folder, name, text, store)
     clocks = ("clk_d", "clk_db") if path == "data" else ("clk_e", "clk_eb")
     names = ["v(ip)", "v(in)"] + [f"v({clock})" for clock in clocks]
     if path == "data":
@@ -793,9 +896,9 @@ def check_end_steps(unwrapped):
                          f"against a mean of {mean_step:.2f} deg: windows a dwell off the loads")
 
 
-def run_data_walk(folder, header, netlist, ports, vdd):
+def run_data_walk(folder, header, netlist, ports, vdd, store=None):
     table, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "data",
-                                              range(CODES))
+                                              range(CODES), store)
     latency = load_latency(edges["clk_d"], reference, loads, DWELL)
     starts = [load + latency for load in loads]
     phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
@@ -822,9 +925,9 @@ def edge_walk_codes():
     return [code for edge_code in EDGE_CODES for code in (edge_code - 1, edge_code)]
 
 
-def run_edge_walk(folder, header, netlist, ports, vdd):
+def run_edge_walk(folder, header, netlist, ports, vdd, store=None):
     _, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "edge",
-                                          edge_walk_codes())
+                                          edge_walk_codes(), store)
     measured = loads[1::2]
     latency = load_latency(edges["clk_e"], reference, measured, DWELL)
     phases, worst, counts = walk_phases(edges["clk_e"], reference,
@@ -863,8 +966,8 @@ def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
     return np.mod(rotated + correction - data_phases, period), corrections
 
 
-def run_clock_noise(folder, header, netlist, ports):
-    output = run_ngspice(folder, "clock_noise", clock_noise_deck(header, netlist, ports))
+def run_clock_noise(folder, header, netlist, ports, store=None):
+    output = run_ngspice(folder, "clock_noise", clock_noise_deck(header, netlist, ports), store)
     balance = printed(output, "preamp_diff_v")
     if abs(balance) > 0.02:
         raise BlockError(f"preamplifier is {balance * 1e3:.1f} mV off balance at the crossing")
@@ -879,7 +982,7 @@ def header_temperature(header):
     return float(found[-1])
 
 
-def characterise(folder, header, netlist, vdd, corner):
+def characterise(folder, header, netlist, vdd, corner, store=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -892,17 +995,17 @@ def characterise(folder, header, netlist, vdd, corner):
     temp = header_temperature(header)
 
     def amplifier_chain():
-        noise = run_noise(folder, header, netlist, ports)
-        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd)
-        clock_noise = run_clock_noise(folder, header, netlist, ports)
+        noise = run_noise(folder, header, netlist, ports, store)
+        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd, store)
+        clock_noise = run_clock_noise(folder, header, netlist, ports, store)
         return noise, sampler, clock_noise
 
     # the data walk is the longest deck, so it starts first
     with ThreadPoolExecutor(2) as pool:
-        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd)
+        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd, store)
         chain_run = pool.submit(amplifier_chain)
-        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
-        edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd)
+        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd, store)
+        edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd, store)
         clocks = data_run.result()
         edge = edge_run.result()
         noise, sampler, clock_noise = chain_run.result()
@@ -956,50 +1059,6 @@ def characterise(folder, header, netlist, vdd, corner):
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
         trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
         noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)
-
-
-# CHARACTERISATION STORE
-# The model, lane and edge-vote benches each need the same corner characterised. The first
-# to get there runs the decks and keeps the parameters under a digest of everything they
-# read; a later bench of the same run waits on the lock and reads them back.
-STORE = ROOT / "build/model_store"
-STORE_SOURCES = ("model/blocks.py", "model/params.py", "garvo/pi_phase.py", "garvo/waveform.py")
-
-
-def spice_text(path):
-    """A header or netlist without its comment lines, which name the bench that wrote it."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    return "\n".join(line.rstrip() for line in lines if not line.lstrip().startswith("*"))
-
-
-def inputs_digest(header, netlist, vdd, corner, root=ROOT):
-    digest = hashlib.sha256()
-    for text in (spice_text(header), spice_text(netlist), f"{float(vdd)!r} {corner}"):
-        digest.update(text.encode())
-        digest.update(b"\0")
-    for source in STORE_SOURCES:
-        digest.update((root / source).read_bytes())
-    return digest.hexdigest()[:20]
-
-
-def characterise_once(folder, header, netlist, vdd, corner, store=STORE):
-    """characterise, or read the parameters that an earlier bench stored for the same inputs.
-    Returns the parameters and a line that says which of the two happened."""
-    store = pathlib.Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    stem = f"{corner}-{inputs_digest(header, netlist, vdd, corner)}"
-    stored = store / f"{stem}.json"
-    with open(store / f"{stem}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            origin = (store / f"{stem}.folder").read_text().strip()
-            return CornerParams.from_json(stored), f"read {stored}, characterised in {origin}"
-        params = characterise(folder, header, netlist, vdd, corner)
-        partial = store / f"{stem}.partial"
-        params.to_json(partial)
-        (store / f"{stem}.folder").write_text(f"{pathlib.Path(folder).resolve()}\n")
-        partial.rename(stored)
-    return params, f"characterised in {pathlib.Path(folder).resolve()}, kept as {stored}"
 
 
 # A command bench runs once for each corner and sample, so no mismatch draw is within
