@@ -602,6 +602,17 @@ covers the amplifier and the source resistors and leaves out the samplers' own n
 preamplifier at a crossing over the preamplifier's slope in the walk, and it leaves out
 the CMOS stages after it.
 
+The lane and the edge-vote runs characterised their corner again after the model bench
+had done it, about 5 CPU minutes each time, and the planted amplifier fault ran the
+interpolator walks again at every corner although it changes nothing that they simulate.
+Each block deck is now kept in ``build/deck_store`` under a digest of its own lines, the
+header, and the subcircuits that it instantiates, followed down, behind a file lock. A
+later deck with the same digest waits for the first and reads back its log and the files
+it wrote. Every bench prints, deck by deck, whether it ran or read the deck and from which
+folder. The lane's own transistor deck never goes through the store. In two model runs at
+tt (commit 1bc03f6) the second read the amplifier, noise and sampler decks back and ran
+the three clock-path decks again, because ``c2c`` had changed in between.
+
 Model
 -----
 
