@@ -27,14 +27,17 @@ xmo_c2c ibias_c2c vp vdd vdd sg13_lv_pmos w=10u l=1u
 xmd_c2c ibias_c2c ibias_c2c vss vss sg13_lv_nmos w=2u l=0.5u
 
 * TRIM DAC REFERENCE
-* A copy of iref less a small constant-gm copy. The constant-gm current alone falls to about 0.6
-* of its typical value at slow, where it left the trim range at 46 mV, while the StrongARM's
-* threshold for a given DAC current changes little over the corners.
+* The StrongARM's threshold per microampere of cell current grows with heat, and the cells take
+* more of the xmd_dac current at ff than at ss, so the reference must rise at cold and fall at ff.
+* The long xmr_dac copies iref with a ratio that rises at cold. xmk_dac, at the sampler's input
+* common mode, takes out a current that grows at ff, and the narrow xmn_dac one that grows at ff
+* and with heat. A constant-gm copy in their place rose at cold and with low rsil.
 xmd_dac ibias_dac ibias_dac vss vss sg13_lv_nmos w=2u l=0.5u
-xmr_dac pdac iref vss vss sg13_lv_nmos w=2u l=0.5u   ; 50 uA
-xmp_dac pdac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=10
-xmo_dac ibias_dac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=14   ; 70 uA
-xmk_dac ibias_dac ibias_la vss vss sg13_lv_nmos w=0.6u l=0.5u   ; 0.3 of the amplifier reference
+xmr_dac pdac iref vss vss sg13_lv_nmos w=2u l=4u m=2   ; 21 uA, long L against the 0.5u iref diode
+xmp_dac pdac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=4
+xmo_dac ibias_dac pdac vdd vdd sg13_lv_pmos w=2u l=1u m=16   ; 84 uA
+xmk_dac ibias_dac vcm_ref vss vss sg13_lv_nmos w=0.15u l=0.8u   ; 14 uA
+xmn_dac ibias_dac iref vss vss sg13_lv_nmos w=0.15u l=0.5u m=3   ; 13 uA
 
 * COMMON-MODE REPLICA
 * Half of the third stage, scaled down in current and up in resistance.
