@@ -673,8 +673,25 @@ out. ``doc/corners.rst`` has the table.
   conversion follows temperature more than process. The DAC reference, iref less a copy
   of the constant-gm current, is 56.7 uA at sscold against 58.8 uA at slow because the
   constant-gm current rises at cold. The locked corners pair ss with heat and ff with
-  cold, where the two effects cancel. A reference that rises at cold is needed. The case
-  is in ``signoff/pending`` (``crossed_trim_range``).
+  cold, where the two effects cancel. A reference that rises at cold is needed.
+- Operating-point decks at code 63 showed a second effect: the narrow, long DAC cells
+  take 0.59 to 0.67 of the current through the wide, short diode at ss and 0.93 to 0.97
+  at ff. A first repair, a long-channel copy of iref less a device at vcm_ref, raised the
+  sscold reference by 25% but code 63 only to 59.9 mV, because the threshold grows less
+  than the current. The reference is now a long-channel copy of iref (its ratio to the
+  0.5 um diode rises at cold), less a device at vcm_ref and a narrow copy of iref, which
+  both take more at ff and in the heat; the constant-gm copy is gone, so the range no
+  longer follows rsil (commit 5b1de3c). sampler_codes gives -61.7 / +61.1 mV at sscold and
+  at least +-60.9 mV at every locked and crossed corner, with the mean step between 1.94
+  and 2.06 mV (1.70 to 2.31 before). The reference branch draws 89 to 120 uA (115 to 128
+  before).
+- Adding that one device to ``bias`` changed the mismatch draws of the later devices in
+  the ``sampler`` bench. Its worst trimmed residual at tt went from 4.4 to 6.6 mV. The old
+  circuit with an unconnected device in the new one's place gives the new untrimmed
+  offsets sample for sample and a worst residual of 6.9 mV, so the change is in the
+  samples, not the design.
+  The new reference's two small devices scale every sampler's range together, and their
+  mismatch is not in any bench.
 - At sscold (ss, 1.14 V, -20 C) clk_d never starts in either pi bench (pi and pi_step,
   commits b90082c and 842885e): clk_d sits at the supply and clk_db at ground from the first
   nanosecond. A 16 ns copy of the pi deck printing the converter's nodes showed the
