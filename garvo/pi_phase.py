@@ -195,10 +195,26 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
         if rise[name].size < 3 or fall[name].size < 3:
             raise PhaseError(f"{name} does not run")
 
+    # CODE LOADS
+    expected = (np.arange(codes) % CODES_PER_TURN if sequence is None
+                else np.asarray(sequence, dtype=int))
+    loads = crossings(time, data[load_name], half)
+    if loads.size < expected.size:
+        raise PhaseError(f"{loads.size} code loads, expected {expected.size}")
+    loads = loads[:expected.size]
+    found = loaded_codes(data, loads, half)
+    if not np.array_equal(found, expected):
+        wrong = int(np.argmax(found != expected))
+        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
+                         f"expected {expected[wrong]}")
+
     # START-UP ON CLK_D
+    # Start-up ends after the last cycle out of limit, but never later than the first code
+    # load: a bad cycle during the codes must count, not move the start past it.
     first_rises, first_duty = clock_cycles(rise["clk_d"], fall["clk_d"], time[0])
     settled = start_up(first_rises, first_duty)
     clk_start_ns = (settled - reference[0]) * 1e9
+    settled = min(settled, float(loads[0]))
 
     # DUTY AND SPACING ON EVERY CYCLE AFTER START-UP
     duty = {}
@@ -219,18 +235,6 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
                 raise PhaseError(f"no {later} edge after a clk_d edge")
             result[name] = (float(gaps.min()), float(gaps.max()))
 
-    # CODE LOADS
-    expected = (np.arange(codes) % CODES_PER_TURN if sequence is None
-                else np.asarray(sequence, dtype=int))
-    loads = crossings(time, data[load_name], half)
-    if loads.size < expected.size:
-        raise PhaseError(f"{loads.size} code loads, expected {expected.size}")
-    loads = loads[:expected.size]
-    found = loaded_codes(data, loads, half)
-    if not np.array_equal(found, expected):
-        wrong = int(np.argmax(found != expected))
-        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
-                         f"expected {expected[wrong]}")
     window = float(np.median(np.diff(loads))) if loads.size > 1 else 0.0
     if sequence is not None:
         # a stepping run must show clk_d settle after its last step

@@ -53,11 +53,12 @@ def write_table(path, signals, stop):
 
 
 def bench_table(path, phases_deg, duty=None, delays=None, start_duty=0.5, start_cycles=0,
-                loaded=None, clocks=pi_phase.CLOCKS, load="clk125"):
+                loaded=None, clocks=pi_phase.CLOCKS, load="clk125", odd_cycles=None):
     """A table as the deck writes it: code k is loaded at FIRST_LOAD + k * WINDOW.
 
     duty maps a clock to its duty cycle, delays maps clk_db, clk_e and clk_eb to their rising
-    edge after clk_d's. The first start_cycles cycles of clk_d have start_duty.
+    edge after clk_d's. The first start_cycles cycles of clk_d have start_duty, and
+    odd_cycles maps a clk_d cycle's index to its own duty cycle.
     """
     duty = {"clk_d": 0.5, "clk_db": 0.5, "clk_e": 0.5, "clk_eb": 0.5, **(duty or {})}
     delays = {"clk_d": 0.0, "clk_db": 500e-12, "clk_e": 250e-12, "clk_eb": 750e-12,
@@ -81,6 +82,8 @@ def bench_table(path, phases_deg, duty=None, delays=None, start_duty=0.5, start_
         high = np.full(rises.size, duty[name] * PERIOD)
         if name == "clk_d":
             high[:start_cycles] = start_duty * PERIOD
+            for index, value in (odd_cycles or {}).items():
+                high[index] = value * PERIOD
         edges = rises + delays[name]
         signals[f"v({name})"] = clock_points(edges, edges + high, 0.0, SUPPLY)
     signals[f"v({load})"] = clock_points(loads, loads + WINDOW / 2, 0.0, SUPPLY)
@@ -445,3 +448,13 @@ def test_log_without_analysis_time_fails(tmp_path, monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(pi_phase.PhaseError):
         pi_phase.main(arguments + ["--log", "run.log"])
+
+
+@pytest.mark.parametrize("cycle, counted", [(5, False), (30, True)])
+def test_bad_cycle_after_the_first_load_counts(tmp_path, monkeypatch, capsys, cycle, counted):
+    # the first code loads at 10 ns, so cycle 5 is start-up and cycle 30 is in the walk
+    result = run_main(tmp_path, monkeypatch, capsys, np.full(65, 40.0),
+                      odd_cycles={cycle: 0.475})
+    # clk_d rises 40 deg after each reference edge
+    assert result["clk_start_ns"] == pytest.approx(cycle + 1.0 + 40.0 / 360.0, abs=0.001)
+    assert result["duty_error_pct"] == pytest.approx(2.5 if counted else 0.0, abs=0.01)
