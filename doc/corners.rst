@@ -93,25 +93,38 @@ pi, c2c               pi_step         clk_d_to_e_ps        pi_edge_spacing      
 Where a block misses
 --------------------
 
-- The converter does not start at sscold. clk_d sits at the supply and clk_db at ground
-  in both pi benches, so every interpolator row is failed there. The converter's first
-  inverter swings too little at low supply and cold to pull its output against the
-  aligners. ``signoff/pending`` carries this as ``crossed_pi_clock``.
-- At the other three crossings every interpolator row holds. An earlier run on commit
-  b90082c, before the code registers' clock was delayed, missed the data spacing at all
-  three (481.8 to 517.7 ps), the duty after a step at ssbcs (2.09%) and the edge spacing
-  at ffwcs (238.8 ps), and stopped at sscold in the same way.
+The table above is the first pass. Two blocks were mended after it, and their new runs
+are listed here (``signoff sim`` with the commands that ``make corners`` uses, schematic).
+
+- The converter did not start at sscold: clk_d sat at the supply and clk_db at ground in
+  both pi benches, so every interpolator row failed there. The first inverter swung too
+  little at low supply and cold to pull its output against the aligners. After the repair
+  (commit 8acf45c) pi_step starts within 2% at 2.70 ns at sscold with a duty error of
+  1.03%, and at 1.43, 2.66 and 1.28 ns at tt, slow and fast. Its clk_d to clk_db spacing
+  is 485.7..504.5 ps at sscold, 490.5..510.8 ps at ssbcs, 492.7..504.2 ps at ffhotlow and
+  493.1..505.0 ps at ffwcs, so sscold and ssbcs miss 490 to 510 ps on a code step and the
+  first cycle after start-up. The rows ``pi_clock_start_cold`` and ``pi_duty_cold`` now
+  hold start-up and duty at the slow corner moved to -20 C, which is sscold, and
+  ``signoff/pending`` carries the spacing as ``crossed_pi_spacing``. The pi walk was not
+  run again at the crossed corners on the new converter.
+- At the other three crossings every interpolator row held on 842885e. An earlier run on
+  commit b90082c, before the code registers' clock was delayed, missed the data spacing
+  at all three (481.8 to 517.7 ps), the duty after a step at ssbcs (2.09%) and the edge
+  spacing at ffwcs (238.8 ps).
 - The amplifier's gain misses 18 dB at sscold (16.74 dB) and at ssbcs (15.43 dB). Its
   bandwidth and peaking hold everywhere. The bias core's gm*Rs falls at the slow process
   unless the wcs resistors and heat of the slow corner offset it, and three stages
   multiply the error. A 1:4 core was tried and is not enough at ssbcs, so nothing was
   changed. ``signoff/pending`` carries the case as ``crossed_la_gain``.
-- The trim DAC reaches only -53.8 / +53.0 mV at sscold against +-60 mV. The StrongARM's
-  threshold per unit of DAC current follows temperature, and the DAC reference falls at
-  cold, so the reference must rise at cold instead. The case is in ``signoff/pending`` as
-  ``crossed_trim_range``.
+- The trim DAC reached only -53.8 / +53.0 mV at sscold against +-60 mV, because the
+  StrongARM's threshold per unit of DAC current follows temperature and the DAC reference
+  fell at cold. With the new reference (commit 5b1de3c) sampler_codes gives -61.83 /
+  +61.34, -62.68 / +62.44 and -61.83 / +60.85 mV at tt, slow and fast, and -61.71 /
+  +61.10, -65.12 / +64.64, -61.34 / +61.10 and -62.93 / +61.95 mV at sscold, ffhotlow,
+  ssbcs and ffwcs, with codes 31 and 32 and both cal votes in their rows everywhere. The
+  rows ``trim_code0_cold`` and ``trim_code63_cold`` hold the range at sscold.
 - The divider and demultiplexers hold every row at every crossing. They contain no rsil
   or cap_cmim, so ssbcs and ffwcs repeat slow and fast exactly.
 
-``doc/design_notes.rst`` has the causes under "Crossed corners". Nothing was mended in
-a block, so no row of ``signoff/garvo.toml`` carries a crossed case yet.
+``doc/design_notes.rst`` has the causes under "Crossed corners" and the converter's
+repair under "Interpolator and converter".

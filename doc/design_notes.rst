@@ -204,7 +204,47 @@ Interpolator and converter
   ps to the rising edge at tt, slow and fast (a deck of the clock inverters alone with 12
   fF of load), and the code then loads about 0.4 ns later in the word clock. The tt
   window is narrow at that end, so the walk at tt still misses by 4.4 ps (see the design
-  review, L13, for the runs). This is open.
+  review, L13, for the runs).
+- A third attempt swept the instant at which a 61/60 step reaches the steering gates over
+  a whole period, in one-path decks with the slice's loads. The cycle's clk_d to clk_db
+  stayed within 2.5 ps when the step arrived 127 to 463 ps after the interpolator's
+  falling crossing at tt, 261 to 461 ps at slow and 116 to 429 ps at fast. The load
+  reaches the cells about 2.2 ns after the clk125 edge, through the converter, divider,
+  register clock delay, registers, decoder and drivers, and the register-to-cell delay
+  alone differs by direction (883 and 1057 ps at tt). With a delay fixed against clk_d,
+  the step lands near the falling crossing at tt and near the rising one at slow, so tt
+  needs a longer delay and slow a shorter one. An RC delay in place of the long-gate
+  inverter gave 516.8 ps at tt and 513.1 ps at slow in the walk. Steering lines retimed
+  on the interpolator's own output (a comparator on outp and outn, a synchronised load,
+  latches and drivers gated one gate after the falling crossing) tied the switch to the
+  crossing, but the path took 363 to 463 ps at tt and 595 to 690 ps at slow, past the
+  rising crossing, and pi_step gave 486.8 to 512.3 ps at slow. Neither was kept. A step
+  that does not depend on where it lands, or a crossing-to-cell path under about 0.3 ns
+  at tt, is still needed, so ``pi_walk_data_spacing`` stays unmet with its three
+  attempts recorded on the row.
+- The walk's post step ended start-up after the last clk_d cycle more than 2% off 50%
+  duty. In one trial at fast a bad cycle on a code step late in the walk moved the start
+  to 236 ns, and every cycle before it left the duty and spacing figures. Start-up now
+  ends at the first code load at the latest (commit 3aa2236).
+- At sscold (ss, 1.14 V, -20 C) the converter never started. The supply there is barely
+  the two thresholds together, so the first inverter, biased at its trip point, gains
+  only about 4 at 1 GHz (11 at tt). Its output swung 0.29 to 0.75 V and rested 80 mV
+  below the next stage's trip point, because the 0.5 um replica tripped 4 mV above the
+  1 um inverter fingers. The second stage could not pull its output against the
+  half-strength aligners, which held clk_d at the supply. The replica is now one finger
+  of the first inverter, the first inverter has three, and an inverter with no aligner
+  restores the swing before the aligned stage, so the path from pp now drives ckb.
+- With every stage resting at the same trip point the pi_step operating point put both
+  outputs at mid-rail and did not converge at sscold. A 2.5 um PMOS in the third stage
+  makes both outputs rest high. When the clocks start, the first inverter's output took
+  about 3 ns to recentre at sscold (520 ps from clk_d to clk_db in the first counted
+  cycle). A 15 kohm rppd to the replica recentres it in about a cycle.
+- The wider first inverter took 55 to 75 ps out of the converter delay, and the code step
+  then reached the clk_db crossing at slow (489 ps). A 13 fF cap_cmim on each mid node
+  puts the delay back. pi_step (commit 8acf45c) starts within 2% at 1.43, 2.66 and
+  1.28 ns at tt, slow and fast and 2.70 ns at sscold, where the spacing still reaches
+  485.7 ps on a code step. The two converters draw 2.07 mA at tt, 0.30 mA more than
+  before.
 
 Divider and demultiplexer
 -------------------------
@@ -692,17 +732,16 @@ out. ``doc/corners.rst`` has the table.
   samples, not the design.
   The new reference's two small devices scale every sampler's range together, and their
   mismatch is not in any bench.
-- At sscold (ss, 1.14 V, -20 C) clk_d never starts in either pi bench (pi and pi_step,
-  commits b90082c and 842885e): clk_d sits at the supply and clk_db at ground from the first
+- Before commit 8acf45c, at sscold (ss, 1.14 V, -20 C) clk_d never started in either pi
+  bench (pi and pi_step, commits b90082c and 842885e): clk_d sits at the supply and clk_db at ground from the first
   nanosecond. A 16 ns copy of the pi deck printing the converter's nodes showed the
   preamplifier swinging 200 mV and the coupled input 110 mV about the replica's 0.58 V,
   but the first inverter's output only 0.29 to 0.75 V. The second inverter cannot then
   pull its output against the half-strength aligners, which hold midp high and midn low.
   At ssbcs the same node swings 0.23 to 0.78 V and the paths toggle. At low supply and
   cold the slow inverters biased at their trip point have too little gain for the
-  aligners. Weaker aligners or more gain before them is needed. The case is in
-  ``signoff/pending`` (``crossed_pi_clock``). At the other three crossings every
-  interpolator row holds on 842885e.
+  aligners. More gain before them was needed, and the repair is under "Interpolator and
+  converter". At the other three crossings every interpolator row held on 842885e.
 - The divider and demultiplexers keep their word order and every word at all four
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
