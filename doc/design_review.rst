@@ -188,7 +188,10 @@ L18 are the cases of the review of the first transistor lane.
        tt (128 bits each, schematic, codes 48 and 0 about the code 56 that the logic
        trained on the parameters of the ``make lane`` run below) gave 33 votes all early
        and 30 all late, and the RTL's 3 and 2 words after settling all had the expected
-       sign.
+       sign. At slow and fast the bench runs outside CI (``make edge_votes CORNER=slow``
+       and ``CORNER=fast``). On the circuits of commit 3aa2236 it trained codes 15 and 4,
+       and the lanes 8 codes early and late gave 29 and 29 votes at slow and 28 and 33
+       at fast, every vote and every replayed RTL word with the expected sign.
    * - L16
      - ``measure_eye`` returned an eye from as few as 4 bits when a run stopped early, and
        the lane never checked its correlation with the sent bits.
