@@ -263,9 +263,10 @@ def run_ngspice(folder, name, text, store=None):
 # DECK STORE
 # The model, lane and edge-vote benches run the same block decks at a corner, and a planted
 # amplifier fault leaves the clock-path decks as they were. A deck's log and the files it
-# writes are kept under a digest of everything that it reads: its own lines, the header,
-# and the subcircuits that it instantiates, followed down. A later run of the same deck
-# waits on the lock and reads them back.
+# writes are kept under a digest of its own lines, the lines of the files it includes outside
+# their subcircuits, and the subcircuits that it instantiates, followed down. The kit's model
+# files and the OSDI libraries enter by path only. A later run of the same deck waits on the
+# lock and reads them back.
 STORE = ROOT / "build/deck_store"
 STORE_VERSION = b"deck store 1"
 
