@@ -488,8 +488,7 @@ def trained_codes(folder, header, netlist, vdd):
     """Model parameters at this corner, and the code and trims that the logic finds on them."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     params = blocks.characterise(folder / "blocks", header, netlist, vdd, corner, blocks.STORE)
-    for deck, origin in sorted(blocks.STORED.items()):
-        print(f"deck {deck}: {origin}")
+    blocks.print_stored()
     params.to_json(folder / "params.json")
     code, trims = train(folder, folder / "params.json")
     return params, code, trims

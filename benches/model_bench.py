@@ -35,8 +35,7 @@ def main():
     # BLOCK DECKS
     params = blocks.characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                  float(os.environ["SIGNOFF_VDD"]), corner, blocks.STORE)
-    for deck, origin in sorted(blocks.STORED.items()):
-        print(f"deck {deck}: {origin}")
+    blocks.print_stored()
     check(params)
     params.to_json(folder / "params.json")
     print(f"blocks_cpu_s = {cpu_seconds():.1f}")

@@ -357,6 +357,12 @@ def stored_run(folder, name, text, store):
     return output
 
 
+def print_stored():
+    """One line for each deck of the last characterisation: run here, or read and whence."""
+    for name, origin in sorted(STORED.items()):
+        print(f"deck {name}: {origin}")
+
+
 def printed(output, name):
     """Value of 'name = number' as the deck echoed it; missing or garbled fails."""
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
