@@ -25,7 +25,7 @@ SystemVerilog, and a Python model of the slice trains it.
 
 Every transistor figure below is from the schematic (transistors with estimated wire
 loads, no extraction), and every CDR figure from the model, from `signoff run
-signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit f32913d. The last
+signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit 000e25d. The last
 column names the bench of that run. Nothing is drawn yet, so no figure comes from an
 extracted layout. `signoff/pending` lists every row still open. Energy is held at tt only,
 so its other columns are printed figures. The sampler's mismatch run (20 fixed-seed
@@ -36,63 +36,69 @@ samples) runs at tt only.
 | Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.69 | 18.43 | 19.12 | schematic | la_ac |
 | Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.09 | 1.59 | 2.63 | schematic | la_ac |
 | Amplifier peaking (dB) | at most 1.5 dB | 0.0 | 0.0 | 0.0 | schematic | la_ac |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 287 | 272 | 311 | schematic | lane |
+| Eye height at the data-sampler input (mV) | at least 120 mV | 286 | 271 | 310 | schematic | lane |
 | Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.97 | 0.94 | 0.95 | schematic | lane |
 | PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | schematic | lane |
 | PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 314 | 315 | schematic | lane |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.3 | 24.6 | 24.1 | schematic and RTL | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.69 | 4.33 | 10.46 | schematic | lane |
-| Model eye height against transistors (error, %) | at most 20% | 1.5 | 0.5 | 2.6 | model and schematic | lane |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | not in CI | not in CI | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 17.5 | not in CI | not in CI | schematic | sampler |
-| Interpolator smallest step (deg) | above 0 deg | 4.15 | 4.29 | 2.31 | schematic | pi |
-| Interpolator INL (deg) | at most 15 deg | 4.87 | 2.71 | 6.63 | schematic | pi |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.2 | 24.5 | 24.1 | schematic and RTL | lane |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.85 | 4.39 | 10.76 | schematic | lane |
+| Model eye height against transistors (error, %) | at most 20% | 1.7 | 0.8 | 2.8 | model and schematic | lane |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 6.6 | not in CI | not in CI | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 10.5 | not in CI | not in CI | schematic | sampler |
+| Interpolator smallest step (deg) | above 0 deg | 3.90 | 4.29 | 2.72 | schematic | pi |
+| Interpolator INL (deg) | at most 15 deg | 5.20 | 4.28 | 7.41 | schematic | pi |
 | CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
 | CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
-| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 48 | 53 | model | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 48 | 46 | 53 | model | model |
 | Self-checking logic bench: cases run, failed checks | at least 6, 0 | 11, 0 | | | RTL | logic |
 | Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
 
-The model's error rates are Gaussian tails (printed as -928, -766 and -1078 at 300 ppm)
+The model's error rates are Gaussian tails (printed as -944, -771 and -1074 at 300 ppm)
 far past where they mean anything, so we only claim that they lie below 1e-12. They
 assume the voltage noise of a `.noise` run of the amplifier and its sources (1.89, 1.91
 and 1.94 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
-interpolator and its converter's preamplifier (0.56, 1.11 and 0.30 ps rms), with each
+interpolator and its converter's preamplifier (0.51, 1.00 and 0.28 ps rms), with each
 sampler's threshold off by half a trim step. The samplers' own noise and the jitter of the
-CMOS clock stages are not in them. The model's loop dithers 0.17 to 0.19 UIpp with a peak
-phase error of 0.11 to 0.12 UI.
+CMOS clock stages are not in them. The model's loop dithers 0.15 to 0.19 UIpp with a peak
+phase error of 0.11 to 0.13 UI.
 
 The project's own rows in the same run hold the clock path: clk_d to clk_e is 250.0 ps at
 every corner in the lane, and with the code stepping every word clock (`pi_step`) clk_d
-runs within 2% of 50% duty 1.4, 4.7 and 1.3 ns after the first bench clock edge, the worst
-duty error of the four clocks is 1.1, 1.6 and 0.8%, clk_d to clk_db stays within 490.6 to
-508.5 ps and clk_d to clk_e within 240.9 to 254.8 ps. The 64-code walk (`pi`) sees clk_d
-to clk_db at 514.4 ps in one cycle after a code step at tt, against 510 ps, and that row is
-pending. The sampler trim reaches -61.6 to +60.6 mV or beyond at every corner
-(`sampler_codes`, with the bias block and the amplifier's own common mode), the divider's
-8 start states give the same word order at every corner (`divider_states`), and the
-`edge_votes` runs, 8 codes early and 8 late at tt, give every Alexander vote and every
-RTL word the expected sign. In the same run signoff's fault runs caught all three planted
-faults in `tests/faults`: crossed first-stage gates fail the model's error-rate rows,
-same-side Miller capacitors the bandwidth row, and a turned Alexander vote the logic
-bench's failures row. That `.ci/run` took 41 minutes of wall time and 218 CPU minutes on
-8 cores, above the 200 CPU minutes that a 2-core machine can give CI, as
-`signoff/pending` says.
+runs within 2% of 50% duty 1.4, 2.7 and 1.3 ns after the first bench clock edge, the worst
+duty error of the four clocks is 0.9, 0.9 and 0.7%, clk_d to clk_db stays within 490.6 to
+509.9 ps and clk_d to clk_e within 243.1 to 252.7 ps. At the slow corner moved to -20 C
+(ss, 1.14 V) clk_d runs within 2% from 2.7 ns with a duty error of 1.0%. The 64-code walk
+(`pi`) sees clk_d to clk_db at 515.4 ps in one cycle after a code step at tt, against 510
+ps. That row stays pending as out of reach, with its three attempts in `doc/attempts/`.
+The sampler trim reaches -61.8 to +60.9 mV or beyond at every corner and -61.7 / +61.1 mV
+at the slow corner moved to -20 C (`sampler_codes`, with the bias block and the
+amplifier's own common mode), the divider's 8 start states give the same word order at
+every corner (`divider_states`), and the `edge_votes` runs, 8 codes early and 8 late at
+tt, give every Alexander vote (30 each way) and every RTL word the expected sign. Runs
+outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the same run
+signoff's fault runs caught all three planted faults in `tests/faults`: crossed
+first-stage gates fail the model's error-rate rows, same-side Miller capacitors the
+bandwidth row, and a turned Alexander vote the logic bench's failures row. That `.ci/run`
+took 32 minutes of wall time and 186 CPU minutes on 8 cores. The block decks that the
+model, lane and edge-vote benches share are run once a corner and read back from
+`build/deck_store` (`doc/design_notes.rst`, model characterisation).
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
 The lane sends 381 PRBS7 bits and compares the ones left after the clocks have settled.
 Its interpolator code and the four trims come from the logic: the lane characterises the
 blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
 calibration is done and the loop has locked, and then runs the whole transistor deck with
-that code (56, 13 and 3 at tt, slow and fast) and those trims (31 on every sampler, which
+that code (57, 15 and 4 at tt, slow and fast) and those trims (31 on every sampler, which
 carry no mismatch in the lane). The transistor half-words are then replayed through the
 RTL's 2:1 and word register for the latency.
 
 Outside CI, `make corners` runs each block's shortest bench at four crossed corners
 (slow and cold, fast and hot at the low supply, and passives against transistors both
-ways). `doc/corners.rst` has the table. The converter does not start at ss, 1.14 V and
--20 C, and the amplifier gain and the trim range miss there too. These cases are listed
-in `signoff/pending`.
+ways). `doc/corners.rst` has the table. The converter and the trim DAC were mended for
+ss, 1.14 V and -20 C, where the converter did not start and the trim range fell to +-53
+mV, and rows at the slow corner moved to -20 C now hold both. The amplifier gain still
+misses 18 dB there and at ss with low passives, and clk_d to clk_db leaves 490 to 510 ps
+on a code step at those two crossings. These cases are listed in `signoff/pending`.
 
 ![Eye at the data-sampler input, tt](doc/eye_tt.png)
 ![Training trace at tt, from the logic bench](doc/training_tt.png)
@@ -100,7 +106,8 @@ in `signoff/pending`.
 
 The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
 trace is `benches/logic.py train` on the committed typical-corner model parameters
-(`model/params_tt.json`, written by `make params`): code and trims against word clocks,
+(`model/params_tt.json`, written by `make params` on commit 27d6e23), drawn by
+`benches/plot_training.py`: code and trims against word clocks,
 RTL in Icarus around the model.
 
 ## Using it
