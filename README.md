@@ -79,7 +79,8 @@ outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the
 signoff's fault runs caught all three planted faults in `tests/faults`: crossed
 first-stage gates fail the model's error-rate rows, same-side Miller capacitors the
 bandwidth row, and a turned Alexander vote the logic bench's failures row. That `.ci/run`
-took 32 minutes of wall time and 186 CPU minutes on 8 cores. The block decks that the
+took 32 minutes of wall time and 186 CPU minutes on 8 cores, and a later `.ci/run` on
+commit 7942d38 printed the same figures in 33 minutes and 180 CPU minutes. The block decks that the
 model, lane and edge-vote benches share are run once a corner and read back from
 `build/deck_store` (`doc/design_notes.rst`, model characterisation).
 
