@@ -33,13 +33,23 @@ xc3a o2p outp cap_cmim w=3.81u l=3.81u   ; 22.4 fF, 1.3 x Cgd
 xc3b o2n outn cap_cmim w=3.81u l=3.81u
 
 * OFFSET LOOP
-* The PMOS resistors are about 1.7 Mohm each, so with the 1 pF across fp and fn the
-* filter sits near 50 kHz and the loop corner stays below 1 MHz at every corner.
-xmfa outp vss fp vdd sg13_lv_pmos w=0.15u l=20u
-xmfb outn vss fn vdd sg13_lv_pmos w=0.15u l=20u
+* Each PMOS resistor chain is about 5 Mohm, so with the 1 pF across fp and fn the filter
+* sits near 16 kHz. The preamplifier's gain of about 4 raises the loop gain as many times, and
+* the high-pass corner stays below 1 MHz at every corner. The short device at the output
+* keeps the long channels' gate capacitance off the output nodes.
+xmfa1 outp vss fpa vdd sg13_lv_pmos w=0.15u l=2u
+xmfa2 fpa vss fp vdd sg13_lv_pmos w=0.15u l=58u
+xmfb1 outn vss fna vdd sg13_lv_pmos w=0.15u l=2u
+xmfb2 fna vss fn vdd sg13_lv_pmos w=0.15u l=58u
 xcf fp fn cap_cmim w=25.8u l=25.8u
-xmoa o1p fp ta vss sg13_lv_nmos w=8u l=0.2u ng=4   ; pulls the high side of stage 1 down
-xmob o1n fn ta vss sg13_lv_nmos w=8u l=0.2u ng=4
+xmpa pan fp tp vss sg13_lv_nmos w=16u l=1u ng=4   ; weak inversion and large area, its offset reaches the output whole
+xmpb pap fn tp vss sg13_lv_nmos w=16u l=1u ng=4
+xrpa vdd pan vss rppd w=0.5u l=37u   ; 20 kohm, output common mode near the amplifier's
+xrpb vdd pap vss rppd w=0.5u l=37u
+xmpt tp ibias vss vss sg13_lv_nmos w=1u l=0.5u   ; 25 uA
+xcp pap pan cap_cmim w=10u l=10u   ; holds the injection gates still against stage 1 swing through Cgd
+xmoa o1p pap ta vss sg13_lv_nmos w=8u l=0.2u ng=4   ; pulls the high side of stage 1 down
+xmob o1n pan ta vss sg13_lv_nmos w=8u l=0.2u ng=4
 xmot ta ibias vss vss sg13_lv_nmos w=5u l=0.5u   ; 0.125 mA
 
 * DECOUPLING AND WIRE
