@@ -21,13 +21,27 @@ xla corep coren outp outn vcm_ref ibias_la vdd 0 la
 xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
 
 * SAMPLER LOAD
+* Half-rate quadrature clocks hold two samplers in evaluation at every instant, with their input
+* pairs on and their drains discharged, and two in reset. The clocks are static levels here,
+* and the AC runs once with all four in reset and once in each of those two halves.
 vtrim5 trimhi 0 {vdd}
-xs0 outp outn 0 0 trimhi 0 0 0 0 0 q0 qb0 ibias_dac vcm_ref vdd 0 sampler
-xs1 outp outn 0 0 trimhi 0 0 0 0 0 q1 qb1 ibias_dac vcm_ref vdd 0 sampler
-xs2 outp outn 0 0 trimhi 0 0 0 0 0 q2 qb2 ibias_dac vcm_ref vdd 0 sampler
-xs3 outp outn 0 0 trimhi 0 0 0 0 0 q3 qb3 ibias_dac vcm_ref vdd 0 sampler
+vclkd clkd 0 0
+vclke clke 0 0
+vclkdb clkdb 0 0
+vclkeb clkeb 0 0
+xs0 outp outn clkd 0 trimhi 0 0 0 0 0 q0 qb0 ibias_dac vcm_ref vdd 0 sampler
+xs1 outp outn clkdb 0 trimhi 0 0 0 0 0 q1 qb1 ibias_dac vcm_ref vdd 0 sampler
+xs2 outp outn clke 0 trimhi 0 0 0 0 0 q2 qb2 ibias_dac vcm_ref vdd 0 sampler
+xs3 outp outn clkeb 0 trimhi 0 0 0 0 0 q3 qb3 ibias_dac vcm_ref vdd 0 sampler
 
 .control
+* Vectors made before the first analysis stay visible in every plot.
+let gain_db_state = vector(3)
+let bw_ghz_state = vector(3)
+let peaking_db_state = vector(3)
+let state = 0
+let hp_corner_khz = 0
+
 * OPERATING POINT
 op
 let tail1_v = v(xla.t1)
@@ -37,25 +51,66 @@ let vcm_ref_v = v(vcm_ref)
 let out_cm_v = (v(outp) + v(outn)) / 2
 print tail1_v tail2_v tail3_v vcm_ref_v out_cm_v
 
+let vdd_op = v(vdd)
+set clock_high = "$&vdd_op"
+
 * GAIN OVER HALF THE SOURCE EMF
-ac dec 50 10k 20g
-let gain = vdb(outp, outn) - vdb(emfp, emfn) + 6.0206
-* low-frequency gain at 100 MHz, above the offset-loop corner
-meas ac gain_db find gain at=100e6
-meas ac gain_max max gain from=100e6 to=20e9
-let level_3db = gain_db - 3
-meas ac f3db when gain=level_3db fall=last
-let bw_ghz = f3db / 1e9
-let peaking_db = gain_max - gain_db
+* Three clock states: all in reset, then d and eb evaluating, then e and db evaluating.
+while state < 3
+  if state = 1
+    alter @vclkd[dc] = $clock_high
+    alter @vclkeb[dc] = $clock_high
+  end
+  if state = 2
+    alter @vclkd[dc] = 0
+    alter @vclkeb[dc] = 0
+    alter @vclke[dc] = $clock_high
+    alter @vclkdb[dc] = $clock_high
+  end
+  ac dec 50 10k 20g
+  let gain = vdb(outp, outn) - vdb(emfp, emfn) + 6.0206
+  * low-frequency gain at 100 MHz, above the offset-loop corner
+  meas ac gain_lf find gain at=100e6
+  meas ac gain_top max gain from=100e6 to=20e9
+  let level_3db = gain_lf - 3
+  meas ac f3db when gain=level_3db fall=last
+  let gain_db_state[state] = gain_lf
+  let bw_ghz_state[state] = f3db / 1e9
+  let peaking_db_state[state] = gain_top - gain_lf
+  if state = 0
+    * OFFSET-LOOP CORNER
+    meas ac fhp when gain=level_3db rise=1
+    let hp_corner_khz[0] = fhp / 1e3
+  end
+  let state = state + 1
+end
+
+* WORST STATE
+let gain_db = gain_db_state[0]
+let bw_ghz = bw_ghz_state[0]
+let peaking_db = peaking_db_state[0]
+let state = 1
+while state < 3
+  if gain_db_state[state] < gain_db
+    let gain_db = gain_db_state[state]
+  end
+  if bw_ghz_state[state] < bw_ghz
+    let bw_ghz = bw_ghz_state[state]
+  end
+  if peaking_db_state[state] > peaking_db
+    let peaking_db = peaking_db_state[state]
+  end
+  let state = state + 1
+end
 if peaking_db < 0
   let peaking_db = 0
 end
-print bw_ghz peaking_db
-
-* OFFSET-LOOP CORNER
-meas ac fhp when gain=level_3db rise=1
-let hp_corner_khz = fhp / 1e3
-print hp_corner_khz
+let bw_reset_ghz = bw_ghz_state[0]
+let bw_clocked_ghz = bw_ghz_state[1]
+let bw_clocked2_ghz = bw_ghz_state[2]
+let bw_clock_change_pct = 100 * (bw_reset_ghz - bw_ghz) / bw_reset_ghz
+print gain_db bw_ghz peaking_db hp_corner_khz
+print bw_reset_ghz bw_clocked_ghz bw_clocked2_ghz bw_clock_change_pct
 .endc
 
 .end
