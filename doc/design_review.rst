@@ -63,8 +63,8 @@ L18 are the cases of the review of the first transistor lane.
      - serious
      - An offset loop around ``la`` removes its own offset, so the trim covers only the
        sampler (+-60 mV, step at most 2 mV, DAC current tracking the bias).
-     - The sampler bench's mismatch row (*exists*) and a la mismatch run with the loop
-       (*to come*).
+     - The sampler bench's mismatch row (*exists*) and the ``la_offset`` mismatch run
+       with the loop closed (row ``la_offset_in_trim``, *exists*, see L18).
    * - 6
      - 50 mVppd times 2.3 cubed is about 600 mVppd against a 400 mVppd swing, so the
        third stage limits and superposition of pulse responses fails.
@@ -235,3 +235,25 @@ L18 are the cases of the review of the first transistor lane.
      - ``sampler_codes`` and ``sampler`` at tt, slow and fast (*exists*). The untrimmed
        offset has a sigma of 8.0, 7.5 and 8.2 mV and a worst magnitude of 17.8, 16.8 and
        18.3 mV.
+   * - L18
+     - The offset loop cut a stage-1 offset only 3.1 times at tt, so the amplifier's
+       residual output offset (13.1 mV sigma in 20 mismatch samples at tt) added to the
+       samplers' own spread inside the trim range.
+     - serious
+     - A preamplifier (16u/1u pair on 20 kohm rppd loads, gain about 4) between the loop
+       filter and the injecting pair, and filter resistors three times longer so the
+       high-pass corner stays at 131 to 304 kHz. A 150 fF capacitor across the injecting
+       gates keeps stage-1 swing from coupling back through their Cgd.
+     - ``la_offset`` (20 mismatch samples, loop closed, schematic, commit ed71b59): output
+       offset sigma 4.8, 7.4 and 3.8 mV and worst magnitude 9.3, 14.2 and 7.6 mV at tt,
+       slow and fast. Row ``la_offset_in_trim`` holds it at 30 mV, so that with the
+       samplers' untrimmed worst of 18.3 mV (L13) the sum stays inside +-60 mV
+       (*exists*).
+   * - L18 (loads)
+     - ``la_ac`` loaded the amplifier with samplers whose clock was held low, so their input
+       pairs were off and their input capacitance was the lowest it gets.
+     - moderate
+     - ``la_ac`` also runs with the clocks of two samplers high, as in either half of
+       half-rate quadrature clocking, and its rows read the worst of the three states.
+     - ``la_ac`` (schematic, commit 41c0d56): the clocked load takes 2.1 to 2.2% off the
+       bandwidth, 1.600 GHz at slow against 1.634 GHz in reset (*exists*).
