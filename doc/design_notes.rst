@@ -29,6 +29,15 @@ Limiting amplifier, bias and pad
 - Stage 2 tail had only 14 mV above saturation at slow. The stage 1 load was lowered from
   708 to 660 ohm and its pair widened, and the auxiliary current reduced to 0.125 mA,
   which raised the margin to 35 mV.
+- A preamplifier in the offset loop first cost a quarter of the bandwidth (2.09 to 1.57
+  GHz at tt). The filter resistor, lengthened to one 60 um PMOS, put about 30 fF of gate
+  capacitance on each output. Each resistor is now a 2 um device at the output followed by
+  a 58 um one, so the long channel sits behind some 170 kohm.
+- The preamplifier's 20 kohm outputs left the injecting pair's gates free to follow stage 1
+  through their Cgd, which closed a local feedback at the stage-1 outputs (1.98 against
+  2.17 GHz at tt). A 150 fF cmim across the two gates holds them.
+- With a 4u/2u preamplifier pair the loop gain rose only 2.1 times, because at 12 uA the
+  pair ran in moderate inversion (gm/Id near 10). A 16u/1u pair reaches gm/Id near 20.
 
 Sampler
 -------
