@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
 
-.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners
+.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners layout
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -59,6 +59,11 @@ rtl-synth:
 
 rtl-reset:
 	$(PYTHON) tests/logic/reset_test.py build/rtl/reset
+
+# LAYOUT
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/la.py
 
 # GENERATED FILES
 channel:

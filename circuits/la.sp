@@ -54,6 +54,4 @@ xmot ta ibias vss vss sg13_lv_nmos w=5u l=0.5u   ; 0.125 mA
 
 * DECOUPLING AND WIRE
 xcb ibias vss cap_cmim w=10u l=10u
-cwp outp vss 30f   ; wire estimate
-cwn outn vss 30f   ; wire estimate
 .ends la

@@ -1,0 +1,524 @@
+import os
+
+import pya
+
+# DEVICE SIZES
+# w and l in um, ng fingers, as in the la subcircuit
+SIZES = {
+    'xrt1': (2.0, 13.07), 'xrt2': (2.0, 13.07),
+    'xrtap': (0.5, 71.55),
+    'xctap': (25.8, 25.8),
+    'xm1a': (20, 0.13, 8), 'xm1b': (20, 0.13, 8), 'xm1t': (26, 0.5, 6),
+    'xr1a': (0.5, 46.8), 'xr1b': (0.5, 46.8),
+    'xc1a': (2.71, 2.71), 'xc1b': (2.71, 2.71),
+    'xm2a': (26, 0.13, 10), 'xm2b': (26, 0.13, 10), 'xm2t': (43, 0.5, 11),
+    'xr2a': (0.75, 51.22), 'xr2b': (0.75, 51.22),
+    'xc2a': (3.08, 3.08), 'xc2b': (3.08, 3.08),
+    'xm3a': (40, 0.13, 16), 'xm3b': (40, 0.13, 16), 'xm3t': (63, 0.5, 16),
+    'xr3a': (1.1, 45.02), 'xr3b': (1.1, 45.02),
+    'xc3a': (3.81, 3.81), 'xc3b': (3.81, 3.81),
+    'xcb': (10, 10),
+    'xmfa1': (0.15, 2, 1), 'xmfa2': (0.15, 58, 1), 'xmfb1': (0.15, 2, 1), 'xmfb2': (0.15, 58, 1),
+    'xcf': (25.8, 25.8),
+    'xmpa': (16, 1, 4), 'xmpb': (16, 1, 4), 'xmpt': (1, 0.5, 1),
+    'xrpa': (0.5, 37), 'xrpb': (0.5, 37),
+    'xcp': (10, 10),
+    'xmoa': (8, 0.2, 4), 'xmob': (8, 0.2, 4), 'xmot': (5, 0.5, 1),
+}
+
+# Tail current at the fast corner, mA, for the strap widths (1 mA/um on Metal1 and Metal2)
+TAIL_FAST = {1: 1.05, 2: 1.75, 3: 2.5}
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'build', 'layout', 'la.gds')
+
+# LAYERS
+LAYERS = {
+    'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'NWell': (31, 0),
+    'Metal1': (8, 0), 'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0),
+    'Metal3': (30, 0), 'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0),
+    'Metal5': (67, 0), 'TopVia1': (125, 0), 'TopMetal1': (126, 0),
+}
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
+CUTS = ['Via1', 'Via2', 'Via3', 'Via4', 'TopVia1']
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = 'sg13g2'
+top = layout.create_cell('la')
+index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(index[layer]).insert(box)
+    return box
+
+
+def hwire(layer, x1, x2, y, width):
+    return rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    return rect(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def cut_array(layer, x1, y1, x2, y2, size, space):
+    count = lambda length, gap: max(1, int((length + gap + 1e-6) // (size + gap)))
+    nx, ny = count(x2 - x1, space), count(y2 - y1, space)
+    space_x = space
+    if nx > 3 and ny > 3 and layer != 'TopVia1':
+        space_x = 0.29
+        nx = count(x2 - x1, space_x)
+    x0 = (x1 + x2) / 2 - (nx * size + (nx - 1) * space_x) / 2
+    y0 = (y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = snap(x0 + i * (size + space_x))
+            y = snap(y0 + j * (size + space))
+            rect(layer, x, y, x + size, y + size)
+
+
+def stack(x, y, low, high, width=0.3, height=0.3):
+    """Vias from metal level low to high (1 is Metal1, 6 TopMetal1) over a via area centred at x, y."""
+    if high >= 6:
+        width, height = max(width, 0.42), max(height, 0.42)
+    x1, y1, x2, y2 = x - width / 2, y - height / 2, x + width / 2, y + height / 2
+    for level in range(low, high + 1):
+        grow = max(0.05, (0.4 - width) / 2, (0.4 - height) / 2) if level > 1 else 0.05
+        if level == 5 and high >= 6:
+            grow = 0.1
+        if level == 6:
+            grow = max(0.42, (1.64 - width) / 2, (1.64 - height) / 2)
+        rect(METALS[level - 1], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    for level in range(low, high):
+        if level == 5:
+            cut_array('TopVia1', x1, y1, x2, y2, 0.42, 0.42)
+        else:
+            cut_array(CUTS[level - 1], x1, y1, x2, y2, 0.19, 0.22)
+
+
+def poly_contact_row(xs, y):
+    for x in xs:
+        rect('Cont', x - 0.08, y, x + 0.08, y + 0.16)
+
+
+def label(layer, x, y, name, width=0.2, height=0.2):
+    number = LAYERS[layer][0]
+    pin = layout.layer(number, 2)
+    top.shapes(pin).insert(pya.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2)))
+    top.shapes(pin).insert(pya.DText(name, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+
+def place(kind, params, x, y, rotation=0):
+    cell = layout.create_cell(kind, 'SG13_dev', {k: v for k, v in params.items()})
+    trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def shapes(layer):
+        boxes = []
+        shape_iter = cell.begin_shapes_rec(index[layer])
+        while not shape_iter.at_end():
+            if not shape_iter.shape().is_text():
+                boxes.append(trans * shape_iter.shape().dbbox().transformed(shape_iter.dtrans()))
+            shape_iter.next()
+        unique = {(b.left, b.bottom, b.right, b.top): b for b in boxes}
+        return sorted(unique.values(), key=lambda b: (b.left, b.bottom))
+
+    return shapes
+
+
+def um(value):
+    return '%gu' % value
+
+
+def mos(name, x, y, kind='nmos'):
+    w, l, ng = SIZES[name]
+    shapes = place(kind, {'w': um(w), 'l': um(l), 'ng': ng}, x, y)
+    strips = [b for b in shapes('Metal1')]
+    gates = [b for b in shapes('GatPoly')]
+    active = shapes('Activ')
+    box = active[0]
+    for b in active:
+        box = box + b
+    return strips, gates, box
+
+
+def resistor(name, x, y, length=None, kind='rsil'):
+    w, l = SIZES[name]
+    shapes = place(kind, {'w': um(w), 'l': um(length or l)}, x, y)
+    pads = shapes('Metal1')
+    return pads[0], pads[-1]
+
+
+def capacitor(name, x, y):
+    w, l = SIZES[name]
+    place('cmim', {'w': um(w), 'l': um(l)}, x, y)
+    return pya.DBox(x, y, x + w, y + l)
+
+
+# FLOORPLAN LEVELS
+RAIL = 5.0                      # vss rail height
+Y_T0 = RAIL + 1.6               # tail active bottom
+TAIL_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1t', 'xm2t', 'xm3t', 'xmot', 'xmpt'))
+Y_TB0 = snap(Y_T0 + TAIL_FINGER + 0.3)
+Y_TB1 = Y_TB0 + 1.0             # tail bar
+Y_P0 = Y_TB1 + 0.3              # pair active bottom
+PAIR_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1a', 'xm2a', 'xm3a', 'xmoa'))
+ROW_TOP = snap(Y_P0 + PAIR_FINGER + 1.1)
+CAP_MAX = max(SIZES[n][0] for n in ('xc1a', 'xc2a', 'xc3a'))
+Y_CA = ROW_TOP + 1.4            # Miller capacitor a, bottom of the MIM
+Y_CB = snap(Y_CA + CAP_MAX + 2.0)
+Y_CAC = snap(Y_CA + CAP_MAX / 2)    # stage inputs and outputs run at the capacitor centres
+Y_CBC = snap(Y_CB + CAP_MAX / 2)
+Y_R = snap(Y_CB + CAP_MAX + 1.4)    # load resistor bottoms
+CHAIN = SIZES['xmfb1'][1] + SIZES['xmfb2'][1] + 2.0
+Y_VDD = snap(max(Y_R + max(SIZES[n][1] for n in ('xr1a', 'xr2a', 'xr3a', 'xrpa')), Y_CBC + CHAIN) + 1.5)
+VDD_RAIL = 5.0
+Y_IBIAS = Y_T0 - 0.32           # gate line of every tail
+Y_LO, Y_HI = RAIL + 0.4, RAIL + 1.0     # injection gate lines back to stage 2
+LINE = 0.3                      # fast signal wires
+
+
+def pair_width(name, dummies=0):
+    w, l, ng = SIZES[name]
+    return (2 * ng + 2 * dummies) * (l + 0.38) + 0.3
+
+
+def tail(name, x):
+    """Tail device with its gate row on ibias below and its sources strapped to the vss rail."""
+    strips, gates, box = mos(name, x, Y_T0)
+    finger = box.height()
+    rect('GatPoly', gates[0].left, Y_T0 - 0.48, gates[-1].right, Y_T0 - 0.1)
+    poly_contact_row([g.center().x for g in gates], Y_IBIAS - 0.08)
+    for i, s in enumerate(strips):
+        if i % 2 == 0:
+            rect('Metal1', s.left - 0.025, Y_T0 + 0.1, s.right + 0.025, Y_T0 + finger * 0.45 + 0.05)
+            cut_array('Via1', s.left - 0.015, Y_T0 + 0.15, s.right + 0.015, Y_T0 + finger * 0.45, 0.19, 0.22)
+        else:
+            rect('Metal1', s.left, Y_T0 + finger - 0.01, s.right, Y_TB0 + 0.2)
+    rect('Metal2', box.left, 0, box.right, Y_T0 + finger * 0.45 + 0.05)
+    return box
+
+
+def pair(names, x, dummies, lower):
+    """Interdigitated pair on one diffusion: sources to the tail bar, drains to two Metal2 straps,
+    gates of device a on the lower row and of device b on the upper row above the diffusion."""
+    a, b = names
+    w, l, ng_side = SIZES[a]
+    assert SIZES[b] == SIZES[a] and ng_side % 2 == 0
+    drains = ng_side // 2
+    order = ('abba' * drains)[:2 * drains]
+    gates_total = 2 * ng_side + 2 * dummies
+    finger = w / ng_side
+    shapes = place('nmos', {'w': um(finger * gates_total), 'l': um(l), 'ng': gates_total}, x, Y_P0)
+    strips, gates = shapes('Metal1'), shapes('GatPoly')
+    y1 = Y_P0 + strips[0].height()
+    owner = {}
+    for i, device in enumerate(order):
+        owner[dummies + 2 * i] = device
+        owner[dummies + 2 * i + 1] = device
+
+    # sources and dummies to the tail bar
+    drain_strips = {dummies + 1 + 2 * i: order[i] for i in range(2 * drains)}
+    for i, s in enumerate(strips):
+        if i not in drain_strips:
+            rect('Metal1', s.left, Y_TB1 - 0.1, s.right, Y_P0 + 0.01)
+    for g in (gates[:dummies] + gates[len(gates) - dummies:]):
+        c = g.center().x
+        rect('GatPoly', g.left, Y_TB1 - 0.3, g.right, Y_P0)
+        rect('GatPoly', c - 0.15, Y_TB1 - 0.3, c + 0.15, Y_TB1)
+        rect('Cont', c - 0.08, Y_TB1 - 0.23, c + 0.08, Y_TB1 - 0.07)
+
+    # drain straps
+    middle = (Y_P0 + y1) / 2
+    upper = 'b' if lower == 'a' else 'a'
+    straps = {lower: (Y_P0 + 0.1, middle - 0.125), upper: (middle + 0.125, y1 - 0.1)}
+    for i, device in drain_strips.items():
+        c = strips[i].center().x
+        sy1, sy2 = straps[device]
+        rect('Metal1', c - 0.105, sy1 + 0.01, c + 0.105, sy2 - 0.01)
+        cut_array('Via1', c - 0.095, sy1 + 0.06, c + 0.095, sy2 - 0.06, 0.19, 0.22)
+
+    # gate rows
+    rows = {'a': y1 + 0.24, 'b': y1 + 0.84}
+    for device in 'ab':
+        members = [j for j in sorted(owner) if owner[j] == device]
+        groups = [[members[0]]]
+        for j in members[1:]:
+            if j == groups[-1][-1] + 1:
+                groups[-1].append(j)
+            else:
+                groups.append([j])
+        ry = rows[device]
+        for group in groups:
+            rect('GatPoly', gates[group[0]].left, ry - 0.14, gates[group[-1]].right, ry + 0.24)
+            if device == 'b':
+                for j in group:
+                    rect('GatPoly', gates[j].left, y1, gates[j].right, ry)
+            poly_contact_row([strips[j].center().x for j in group[1:]], ry)
+    strap_x = (strips[min(drain_strips)].left - 0.1, strips[max(drain_strips)].right + 0.1)
+    return (strips[0].left, strips[-1].right), rows, straps, strap_x
+
+
+# STAGES
+def stage(k, x0, channel):
+    """Input channel with the Miller capacitors, then the pair over its tail and the loads above."""
+    cap = SIZES['xc%da' % k][0]
+    px = x0 + channel
+    (pl, pr), rows, straps, strap_x = pair(('xm%da' % k, 'xm%db' % k), px, 1 if k == 1 else 0, 'a')
+    centre = (pl + pr) / 2
+    w, l, ng = SIZES['xm%dt' % k]
+    tbox = tail('xm%dt' % k, centre - (ng * (l + 0.38) + 0.3) / 2)
+    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
+
+    # outputs up to the loads
+    w_r = SIZES['xr%da' % k][0]
+    s = 0.9 + w_r / 2
+    xa, xb = centre - s, centre + s
+    for xv, device in ((xa, 'a'), (xb, 'b')):
+        sy1, sy2 = straps[device]
+        rect('Metal2', min(strap_x[0], xv - 0.2), sy1, max(strap_x[1], xv + 0.2), sy2)
+        stack(xv, (sy1 + sy2) / 2, 2, 3, 0.3, 0.3)
+        vwire('Metal3', xv, (sy1 + sy2) / 2, Y_R - 0.2, LINE)
+    for xv, name in ((xa, 'xr%da' % k), (xb, 'xr%db' % k)):
+        bottom, topped = resistor(name, xv - w_r / 2, Y_R)
+        stack(xv, bottom.center().y, 1, 3, max(0.6, w_r - 0.1), 0.16)
+        strap = max(TAIL_FAST[k] / 2, w_r)
+        stack(xv, topped.center().y, 1, 2, max(0.6, w_r - 0.1), 0.16)
+        rect('Metal2', xv - strap / 2, topped.center().y, xv + strap / 2, Y_VDD + 0.5)
+
+    # inputs down to the gate rows
+    in_a_x, in_b_x = pl - 1.4, pl - 0.5
+    rect('Metal1', in_a_x - 0.2, rows['a'], pr, rows['a'] + 0.16)
+    rect('Metal1', in_b_x - 0.2, rows['b'], pr, rows['b'] + 0.16)
+    stack(in_a_x, rows['a'] + 0.08, 1, 2, 0.19, 0.19)
+    stack(in_b_x, rows['b'] + 0.08, 1, 2, 0.19, 0.19)
+    vwire('Metal2', in_a_x, rows['a'], Y_CAC, LINE)
+    vwire('Metal2', in_b_x, rows['b'], Y_CBC, LINE)
+    hwire('Metal2', x0, in_a_x + LINE / 2, Y_CAC, LINE)
+    hwire('Metal2', x0, in_b_x + LINE / 2, Y_CBC, LINE)
+
+    # Miller capacitors, top plate on the stage input and bottom plate on the opposite output
+    cx = x0 + 2.6
+    for name, yc, bottom_x in (('xc%da' % k, Y_CAC, xb), ('xc%db' % k, Y_CBC, xa)):
+        plate = capacitor(name, cx, yc - cap / 2)
+        stack(x0 + 1.0, yc, 2, 6, 0.42, 0.42)
+        rect('TopMetal1', x0 + 1.0, plate.bottom + 0.095, plate.left + 0.5, plate.top - 0.095)
+        hwire('Metal5', plate.right + 0.5, bottom_x + 0.3, yc, 0.6)
+        stack(bottom_x, yc, 2, 5, 0.3, 0.3)
+    return max(pr, tbox.right), (xa, xb), (in_a_x, in_b_x)
+
+
+def channel_width(k):
+    return 2.6 + SIZES['xc%da' % k][0] + 2.0
+
+
+# BUILD
+def termination():
+    """Input resistors rising from the input lines to the centre tap, the tap resistor in two
+    straight pieces up to vcm_ref, the tap capacitor and the ibias decoupling on the left."""
+    # ibias decoupling under the tap capacitor, both bottom plates on vss
+    xcb = capacitor('xcb', 1.0, Y_T0)
+    stack(xcb.right + 2.0, Y_IBIAS, 1, 6, 0.42, 0.42)
+    rect('TopMetal1', xcb.right - 2.0, Y_IBIAS - 0.82, xcb.right + 2.82, Y_T0 + 2.5)
+    ctap = capacitor('xctap', 0.6, xcb.top + 1.6)
+    rect('Metal5', xcb.right + 3.5, 1.0, ctap.right + 0.6, ctap.bottom)
+    rect('Metal5', xcb.left, xcb.top, ctap.right, ctap.bottom)
+    stack((xcb.right + 3.5 + ctap.right + 0.6) / 2, RAIL / 2, 2, 5, ctap.right - xcb.right - 4.0, 2.0)
+
+    # input resistors
+    w, l = SIZES['xrt1']
+    x1, x2 = ctap.right + 2.5, ctap.right + 2.5 + w + 1.0
+    bottom1, top1 = resistor('xrt1', x1, Y_CAC + 0.2)
+    bottom2, top2 = resistor('xrt2', x2, Y_CBC + 0.2)
+    stack(x1 + w / 2, Y_CAC, 1, 2, w - 0.4, 0.16)
+    stack(x2 + w / 2, Y_CBC, 1, 2, w - 0.4, 0.16)
+    label('Metal2', x1 + w / 2, Y_CAC, 'inp')
+    label('Metal2', x2 + w / 2, Y_CBC, 'inn')
+
+    # centre tap
+    tap_y = top2.center().y
+    stack(x1 + w / 2, top1.center().y, 1, 2, w - 0.4, 0.16)
+    stack(x2 + w / 2, tap_y, 1, 2, w - 0.4, 0.16)
+    vwire('Metal2', x1 + w / 2, top1.center().y, tap_y + 0.15, LINE)
+    hwire('Metal2', x1 + w / 2 - 0.15, x2 + w / 2, tap_y, LINE)
+    stack(ctap.right + 1.2, top1.center().y, 2, 6, 0.42, 0.42)
+    rect('TopMetal1', ctap.right - 1.0, top1.center().y - 0.82, ctap.right + 2.02, top1.center().y + 0.82)
+    hwire('Metal2', ctap.right + 1.0, x1 + w / 2, top1.center().y, LINE)
+
+    # tap resistor in two straight pieces, rising from the tap and coming back down to vcm_ref
+    wt, lt = SIZES['xrtap']
+    piece = lt / 2
+    y = tap_y + 1.0
+    xr1, xr2 = x2 + w + 1.0, x2 + w + 2.4
+    low1, high1 = resistor('xrtap', xr1, y, piece)
+    low2, high2 = resistor('xrtap', xr2, y, piece)
+    rect('Metal1', low1.left, low1.bottom, low1.right, tap_y)
+    stack(low1.center().x, tap_y, 1, 2, 0.3, 0.16)
+    hwire('Metal2', x2 + w / 2, low1.center().x, tap_y, LINE)
+    rect('Metal1', high1.left, high1.bottom, high2.right, high2.top)
+    stack(low2.center().x, low2.center().y, 1, 2, 0.3, 0.16)
+    label('Metal2', low2.center().x, low2.center().y, 'vcm_ref')
+    end = xr2 + wt + 1.5
+    hwire('Metal2', x1 + 0.2, end, Y_CAC, LINE)
+    hwire('Metal2', x2 + 0.2, end, Y_CBC, LINE)
+    return end
+
+
+def build():
+    x0 = termination()
+
+    # three stages, with the offset pair in the channel ahead of stage 2
+    offset_width = pair_width('xmoa') + 1.2
+    channels = {1: channel_width(1), 2: max(channel_width(2), offset_width + 2.0), 3: channel_width(3)}
+    starts, outs, inputs = {}, {}, {}
+    x = x0
+    for k in (1, 2, 3):
+        starts[k] = x
+        right, outs[k], inputs[k] = stage(k, x, channels[k])
+        x = right + 1.0
+    for k in (1, 2):
+        xa, xb = outs[k]
+        hwire('Metal2', xb - 0.15, starts[k + 1], Y_CAC, LINE)
+        hwire('Metal2', xa - 0.15, starts[k + 1], Y_CBC, LINE)
+
+    # outputs to the right edge and the offset loop's PMOS resistors
+    xa, xb = outs[3]
+    xp = x + 1.0
+    hwire('Metal2', xa - 0.15, xp + 0.3, Y_CBC, LINE)
+    hwire('Metal2', xb - 0.15, xp + 2.8, Y_CAC, LINE)
+    label('Metal2', xp, Y_CBC, 'outn')
+    label('Metal2', xp + 2.5, Y_CAC, 'outp')
+    x_right = offset_loop(starts[2], inputs[2], xp)
+
+    # rails, substrate ties and the bias line
+    rect('Metal2', 0, 0, x_right, RAIL)
+    place('ptap1', {'w': um(1.0), 'l': um(x_right - 1.0)}, x_right - 0.5, RAIL / 2 - 0.5, 1)
+    stack(x_right / 2, RAIL / 2, 1, 2, x_right - 2.0, 0.4)
+    rect('Metal2', x0, Y_VDD, x_right, Y_VDD + VDD_RAIL)
+    rect('Metal1', 10.0, Y_IBIAS - 0.08, x_right - 12.0, Y_IBIAS + 0.08)
+    label('Metal2', 3.0, RAIL / 2, 'vss')
+    label('Metal2', x0 + 3.0, Y_VDD + VDD_RAIL / 2, 'vdd')
+    label('Metal1', 11.0, Y_IBIAS, 'ibias', 0.2, 0.1)
+
+
+# OFFSET LOOP
+def injector(x0, stage_inputs):
+    """Injecting pair and its tail in the channel ahead of stage 2, drains on the stage 2 input drops."""
+    in_a_x, in_b_x = stage_inputs
+    (pl, pr), rows, straps, strap_x = pair(('xmoa', 'xmob'), x0 + 1.2, 0, 'b')
+    w, l, ng = SIZES['xmot']
+    tbox = tail('xmot', (pl + pr) / 2 - (ng * (l + 0.38) + 0.3) / 2)
+    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
+    for device, xv, yv in (('a', in_a_x, Y_CAC), ('b', in_b_x, Y_CBC)):
+        sy1, sy2 = straps[device]
+        rect('Metal2', strap_x[0], sy1, xv + 0.15, sy2)
+        vwire('Metal2', xv, (sy1 + sy2) / 2, yv, LINE)
+
+    # gates from the preamplifier lines
+    pap_x, pan_x = x0 + 0.35, x0 + 0.95
+    for device, xv, yl in (('a', pap_x, Y_LO), ('b', pan_x, Y_HI)):
+        rect('Metal1', xv - 0.2, rows[device], pr, rows[device] + 0.16)
+        stack(xv, rows[device] + 0.08, 1, 3, 0.19, 0.19)
+        vwire('Metal3', xv, yl - 0.15, rows[device] + 0.08, LINE)
+    return pap_x, pan_x
+
+
+def pmos_chain(names, x, y):
+    """Two PMOS resistors in series, rotated upright, gates on vss through Metal4 to the rail."""
+    ends = []
+    for name in names:
+        w, l, ng = SIZES[name]
+        shapes = place('pmos', {'w': um(w), 'l': um(l), 'ng': ng}, x, y, 1)
+        terminals = shapes('Metal1')
+        ends.append((terminals[0], terminals[-1]))
+        gate = shapes('GatPoly')[0]
+        mid = gate.center().y
+        rect('GatPoly', gate.left - 0.55, mid - 0.25, gate.left + 0.05, mid + 0.25)
+        rect('Cont', gate.left - 0.43, mid - 0.08, gate.left - 0.27, mid + 0.08)
+        stack(gate.left - 0.35, mid, 1, 4, 0.3, 0.3)
+        pad_x = gate.left - 0.35
+        y = max(b.top for b in shapes('Activ')) + 0.7
+    vwire('Metal4', pad_x, RAIL / 2, mid, LINE)
+    stack(pad_x, RAIL / 2, 2, 4, 0.3, 0.3)
+    first, second = ends
+    rect('Metal1', first[1].left, first[1].bottom, second[0].right, second[0].top)
+    return first[0], second[1]
+
+
+def offset_loop(stage2_x0, stage2_inputs, xp):
+    """Preamplifier with its PMOS resistor chains and filter to the right of the outputs, and the
+    injecting pair in the channel ahead of stage 2."""
+    pap_x, pan_x = injector(stage2_x0, stage2_inputs)
+
+    # resistor chains from the outputs, in one well with a tie between them and the preamplifier
+    x_b, x_a = xp, xp + 3.0
+    low_b, top_b = pmos_chain(('xmfb1', 'xmfb2'), x_b, Y_CBC - 0.15)
+    low_a, top_a = pmos_chain(('xmfa1', 'xmfa2'), x_a, Y_CAC - 0.15)
+    for low in (low_a, low_b):
+        stack(low.center().x, low.center().y, 1, 2, 0.3, 0.3)
+    tie_x = x_a + 0.9
+    place('ntap1', {'w': um(1.0), 'l': um(Y_VDD - Y_CAC - 4.0)}, tie_x, Y_CAC + 2.0)
+    stack(tie_x + 0.5, Y_VDD - 2.5, 1, 2, 0.5, 0.5)
+    vwire('Metal2', tie_x + 0.5, Y_VDD - 2.5, Y_VDD + 0.5, 1.0)
+    rect('NWell', x_b - 1.2, Y_CAC - 0.8, tie_x + 1.3, max(top_a.top, top_b.top) + 0.8)
+
+    # preamplifier, outputs pan (device a) and pap (device b), gates on the filter nodes
+    fp_x = tie_x + 2.0
+    fn_x = fp_x + 0.7
+    (pl, pr), rows, straps, strap_x = pair(('xmpa', 'xmpb'), fn_x + 0.9, 0, 'a')
+    centre = (pl + pr) / 2
+    w, l, ng = SIZES['xmpt']
+    tbox = tail('xmpt', centre - (ng * (l + 0.38) + 0.3) / 2)
+    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
+    for top_end, xv, device in ((top_a, fp_x, 'a'), (top_b, fn_x, 'b')):
+        yc = top_end.center().y
+        stack(top_end.center().x, yc, 1, 3, 0.3, 0.3)
+        hwire('Metal3', top_end.center().x, xv + 0.15, yc, LINE)
+        vwire('Metal3', xv, rows[device], yc + 0.15, LINE)
+    for device, xv in (('a', fp_x), ('b', fn_x)):
+        rect('Metal1', xv - 0.2, rows[device], pr, rows[device] + 0.16)
+        stack(xv, rows[device] + 0.08, 1, 3, 0.19, 0.19)
+    xa, xb = centre - 1.4, centre + 1.4
+    for xv, device, line, name in ((xa, 'a', Y_HI, 'xrpa'), (xb, 'b', Y_LO, 'xrpb')):
+        sy1, sy2 = straps[device]
+        rect('Metal2', min(strap_x[0], xv - 0.2), sy1, max(strap_x[1], xv + 0.2), sy2)
+        stack(xv, (sy1 + sy2) / 2, 2, 3, 0.3, 0.3)
+        vwire('Metal3', xv, line - 0.15, Y_R - 0.2, LINE)
+        hwire('Metal3', pap_x - 0.15 if device == 'b' else pan_x - 0.15, xv + 0.15, line, LINE)
+        bottom, topped = resistor(name, xv - SIZES[name][0] / 2, Y_R, kind='rppd')
+        stack(xv, bottom.center().y, 1, 3, 0.6, 0.16)
+        stack(xv, topped.center().y, 1, 2, 0.6, 0.16)
+        vwire('Metal2', xv, topped.center().y, Y_VDD + 0.5, 0.6)
+
+    # filter capacitor, fp on the top plate
+    cap_x = pr + 3.2
+    cf = capacitor('xcf', cap_x, Y_T0)
+    y_fp, y_fn = Y_T0 + 14.0, Y_T0 + 19.5
+    stack(fp_x, y_fp, 3, 6, 0.42, 0.42)
+    rect('TopMetal1', fp_x, y_fp - 0.82, cf.left + 0.5, y_fp + 0.82)
+    stack(fn_x, y_fn, 3, 5, 0.3, 0.3)
+    hwire('Metal5', fn_x, cf.left, y_fn, 0.6)
+
+    # gate hold capacitor above it, pap on the top plate
+    pan_m4, pap_m4 = pr + 0.6, pr + 1.3
+    cp = capacitor('xcp', cap_x, cf.top + 2.0)
+    y_pap, y_pan = cp.center().y - 2.0, cp.center().y + 2.0
+    for xv, xm, yv, yc in ((xa, pan_m4, 12.5, y_pan), (xb, pap_m4, 11.5, y_pap)):
+        stack(xv, yv, 3, 4, 0.3, 0.3)
+        hwire('Metal4', xv - 0.15, xm + 0.15, yv, LINE)
+        vwire('Metal4', xm, yv - 0.15, yc, LINE)
+    stack(pap_m4, y_pap, 4, 6, 0.42, 0.42)
+    rect('TopMetal1', pap_m4, y_pap - 0.82, cp.left + 0.5, y_pap + 0.82)
+    stack(pan_m4, y_pan, 4, 5, 0.3, 0.3)
+    hwire('Metal5', pan_m4, cp.left, y_pan, 0.6)
+    return cf.right + 1.5
+
+
+build()
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
