@@ -167,30 +167,31 @@ TAIL_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1t', 'xm2t', 'xm3t', 'x
 Y_TB0 = snap(Y_T0 + TAIL_FINGER + 0.3)
 Y_TB1 = Y_TB0 + 1.0             # tail bar
 Y_P0 = Y_TB1 + 0.3              # pair active bottom
+ROW_PITCH = 1.0                 # gate rows of a and b, apart against coupling
 PAIR_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1a', 'xm2a', 'xm3a', 'xmoa'))
-ROW_TOP = snap(Y_P0 + PAIR_FINGER + 1.1)
+ROW_TOP = snap(Y_P0 + PAIR_FINGER + 0.4 + ROW_PITCH)
+Y_TA = ROW_TOP + 0.6            # stage inputs and outputs, in_a and out_b
+Y_TB = Y_TA + 2.2               # in_b and out_a, apart against coupling
 CAP_MAX = max(SIZES[n][0] for n in ('xc1a', 'xc2a', 'xc3a'))
-Y_CA = ROW_TOP + 1.4            # Miller capacitor a, bottom of the MIM
-Y_CB = snap(Y_CA + CAP_MAX + 2.0)
-Y_CAC = snap(Y_CA + CAP_MAX / 2)    # stage inputs and outputs run at the capacitor centres
-Y_CBC = snap(Y_CB + CAP_MAX / 2)
-Y_R = snap(Y_CB + CAP_MAX + 1.4)    # load resistor bottoms
+Y_CM = Y_TB + 1.05              # Miller capacitor MIM bottom
+Y_R = snap(Y_CM + CAP_MAX + 1.5)    # load resistor bottoms
 CHAIN = SIZES['xmfb1'][1] + SIZES['xmfb2'][1] + 2.0
-Y_VDD = snap(max(Y_R + max(SIZES[n][1] for n in ('xr1a', 'xr2a', 'xr3a', 'xrpa')), Y_CBC + CHAIN) + 1.5)
+Y_VDD = snap(max(Y_R + max(SIZES[n][1] for n in ('xr1a', 'xr2a', 'xr3a', 'xrpa')), Y_TB + CHAIN) + 1.5)
 VDD_RAIL = 5.0
 Y_IBIAS = Y_T0 - 0.32           # gate line of every tail
-Y_LO, Y_HI = RAIL + 0.4, RAIL + 1.0     # injection gate lines back to stage 2
-LINE = 0.3                      # fast signal wires
+Y_LO, Y_HI = RAIL + 0.4, RAIL + 1.0     # injection gate lines
+LINE = 0.3                      # signal wires
 
 
-def pair_width(name, dummies=0):
-    w, l, ng = SIZES[name]
-    return (2 * ng + 2 * dummies) * (l + 0.38) + 0.3
+def drain_width(k):
+    """Drain wire width for half the fast-corner tail current at 1 mA/um."""
+    return max(LINE, snap(TAIL_FAST[k] / 2))
 
 
-def tail(name, x):
+def tail(name, centre):
     """Tail device with its gate row on ibias below and its sources strapped to the vss rail."""
-    strips, gates, box = mos(name, x, Y_T0)
+    w, l, ng = SIZES[name]
+    strips, gates, box = mos(name, centre - (ng * (l + 0.38) + 0.3) / 2, Y_T0)
     finger = box.height()
     rect('GatPoly', gates[0].left, Y_T0 - 0.48, gates[-1].right, Y_T0 - 0.1)
     poly_contact_row([g.center().x for g in gates], Y_IBIAS - 0.08)
@@ -204,9 +205,9 @@ def tail(name, x):
     return box
 
 
-def pair(names, x, dummies, lower):
-    """Interdigitated pair on one diffusion: sources to the tail bar, drains to two Metal2 straps,
-    gates of device a on the lower row and of device b on the upper row above the diffusion."""
+def pair(names, x, dummies, lower, strap):
+    """Interdigitated pair on one diffusion over its tail: sources to the tail bar, drains to two
+    Metal2 straps, gates of device a on the lower row and of device b on the upper row."""
     a, b = names
     w, l, ng_side = SIZES[a]
     assert SIZES[b] == SIZES[a] and ng_side % 2 == 0
@@ -233,18 +234,20 @@ def pair(names, x, dummies, lower):
         rect('GatPoly', c - 0.15, Y_TB1 - 0.3, c + 0.15, Y_TB1)
         rect('Cont', c - 0.08, Y_TB1 - 0.23, c + 0.08, Y_TB1 - 0.07)
 
-    # drain straps
-    middle = (Y_P0 + y1) / 2
+    # drain straps, as far apart as the diffusion allows
     upper = 'b' if lower == 'a' else 'a'
-    straps = {lower: (Y_P0 + 0.1, middle - 0.125), upper: (middle + 0.125, y1 - 0.1)}
+    straps = {lower: (Y_P0 + 0.1, Y_P0 + 0.1 + strap), upper: (y1 - 0.1 - strap, y1 - 0.1)}
+    assert y1 - Y_P0 - 0.2 - 2 * strap >= 0.3
     for i, device in drain_strips.items():
         c = strips[i].center().x
         sy1, sy2 = straps[device]
         rect('Metal1', c - 0.105, sy1 + 0.01, c + 0.105, sy2 - 0.01)
         cut_array('Via1', c - 0.095, sy1 + 0.06, c + 0.095, sy2 - 0.06, 0.19, 0.22)
+    for device, (sy1, sy2) in straps.items():
+        rect('Metal2', strips[min(drain_strips)].left - 0.1, sy1, strips[max(drain_strips)].right + 0.1, sy2)
 
     # gate rows
-    rows = {'a': y1 + 0.24, 'b': y1 + 0.84}
+    rows = {'a': y1 + 0.24, 'b': y1 + 0.24 + ROW_PITCH}
     for device in 'ab':
         members = [j for j in sorted(owner) if owner[j] == device]
         groups = [[members[0]]]
@@ -260,68 +263,76 @@ def pair(names, x, dummies, lower):
                 for j in group:
                     rect('GatPoly', gates[j].left, y1, gates[j].right, ry)
             poly_contact_row([strips[j].center().x for j in group[1:]], ry)
-    strap_x = (strips[min(drain_strips)].left - 0.1, strips[max(drain_strips)].right + 0.1)
-    return (strips[0].left, strips[-1].right), rows, straps, strap_x
+    return (strips[0].left, strips[-1].right), rows, straps
+
+
+def row_via(x, row):
+    """Metal2 onto a gate row from above, kept clear of the drain strips below the row."""
+    rect('Metal1', x - 0.145, row - 0.025, x + 0.145, row + 0.185)
+    rect('Via1', x - 0.095, row - 0.015, x + 0.095, row + 0.175)
+    rect('Metal2', x - 0.15, row - 0.065, x + 0.15, row + 0.225)
+
+
+def drain_up(x, strap, y_top, width):
+    """Drain strap up to a higher level on Metal3."""
+    sy1, sy2 = strap
+    stack(x, (sy1 + sy2) / 2, 2, 3, width - 0.1, min(0.3, sy2 - sy1 - 0.1))
+    vwire('Metal3', x, sy1 + 0.05, y_top, width)
 
 
 # STAGES
-def stage(k, x0, channel):
-    """Input channel with the Miller capacitors, then the pair over its tail and the loads above."""
+def stage(k, pl, in_a_x):
+    """Pair over its tail with the Miller capacitors above it and the loads above those.
+    Input b comes down on Metal3 at the left end of the b row, input a on Metal2 at in_a_x onto
+    the a row. Output a leaves at Y_TB and output b at Y_TA."""
+    pair_names = ('xm%da' % k, 'xm%db' % k)
+    width = drain_width(k)
+    strap = max(0.5, snap(width / 2 + 0.1))
+    (left, right), rows, straps = pair(pair_names, pl, 1 if k == 1 else 0, 'a', strap)
+    centre = (left + right) / 2
+    tbox = tail('xm%dt' % k, centre)
+    rect('Metal1', min(left, tbox.left), Y_TB0, max(right, tbox.right), Y_TB1)
+
+    # Miller capacitor b over output a, a over output b, loads above them
     cap = SIZES['xc%da' % k][0]
-    px = x0 + channel
-    (pl, pr), rows, straps, strap_x = pair(('xm%da' % k, 'xm%db' % k), px, 1 if k == 1 else 0, 'a')
-    centre = (pl + pr) / 2
-    w, l, ng = SIZES['xm%dt' % k]
-    tbox = tail('xm%dt' % k, centre - (ng * (l + 0.38) + 0.3) / 2)
-    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
-
-    # outputs up to the loads
     w_r = SIZES['xr%da' % k][0]
-    s = 0.9 + w_r / 2
+    s = max(cap / 2 + 0.95, w_r / 2 + 0.6)
     xa, xb = centre - s, centre + s
-    for xv, device in ((xa, 'a'), (xb, 'b')):
-        sy1, sy2 = straps[device]
-        rect('Metal2', min(strap_x[0], xv - 0.2), sy1, max(strap_x[1], xv + 0.2), sy2)
-        stack(xv, (sy1 + sy2) / 2, 2, 3, 0.3, 0.3)
-        vwire('Metal3', xv, (sy1 + sy2) / 2, Y_R - 0.2, LINE)
-    for xv, name in ((xa, 'xr%da' % k), (xb, 'xr%db' % k)):
-        bottom, topped = resistor(name, xv - w_r / 2, Y_R)
-        stack(xv, bottom.center().y, 1, 3, max(0.6, w_r - 0.1), 0.16)
-        strap = max(TAIL_FAST[k] / 2, w_r)
-        stack(xv, topped.center().y, 1, 2, max(0.6, w_r - 0.1), 0.16)
-        rect('Metal2', xv - strap / 2, topped.center().y, xv + strap / 2, Y_VDD + 0.5)
+    for xv, device, resistor_name in ((xa, 'a', 'xr%da' % k), (xb, 'b', 'xr%db' % k)):
+        drain_up(xv, straps[device], Y_R - 0.2, width)
+        bottom, topped = resistor(resistor_name, xv - w_r / 2, Y_R)
+        stack(xv, bottom.center().y, 1, 3, max(0.6, width - 0.1), 0.16)
+        stack(xv, topped.center().y, 1, 2, max(0.6, width - 0.1), 0.16)
+        rect('Metal2', xv - max(width, w_r) / 2, topped.center().y, xv + max(width, w_r) / 2, Y_VDD + 0.5)
+        stack(xv, Y_CM - 0.3, 3, 5, width - 0.1, 0.3)
+    stack(xa, Y_TB, 2, 3, width - 0.1, 0.2)
+    stack(xb, Y_TA, 2, 3, width - 0.1, 0.2)
 
-    # inputs down to the gate rows
-    in_a_x, in_b_x = pl - 1.4, pl - 0.5
-    rect('Metal1', in_a_x - 0.2, rows['a'], pr, rows['a'] + 0.16)
-    rect('Metal1', in_b_x - 0.2, rows['b'], pr, rows['b'] + 0.16)
-    stack(in_a_x, rows['a'] + 0.08, 1, 2, 0.19, 0.19)
-    stack(in_b_x, rows['b'] + 0.08, 1, 2, 0.19, 0.19)
-    vwire('Metal2', in_a_x, rows['a'], Y_CAC, LINE)
-    vwire('Metal2', in_b_x, rows['b'], Y_CBC, LINE)
-    hwire('Metal2', x0, in_a_x + LINE / 2, Y_CAC, LINE)
-    hwire('Metal2', x0, in_b_x + LINE / 2, Y_CBC, LINE)
-
-    # Miller capacitors, top plate on the stage input and bottom plate on the opposite output
-    cx = x0 + 2.6
-    for name, yc, bottom_x in (('xc%da' % k, Y_CAC, xb), ('xc%db' % k, Y_CBC, xa)):
-        plate = capacitor(name, cx, yc - cap / 2)
-        stack(x0 + 1.0, yc, 2, 6, 0.42, 0.42)
-        rect('TopMetal1', x0 + 1.0, plate.bottom + 0.095, plate.left + 0.5, plate.top - 0.095)
-        hwire('Metal5', plate.right + 0.5, bottom_x + 0.3, yc, 0.6)
-        stack(bottom_x, yc, 2, 5, 0.3, 0.3)
-    return max(pr, tbox.right), (xa, xb), (in_a_x, in_b_x)
+    # gate rows, both top plates reached at the level of the b line
+    x_b = left - 0.6
+    x_c = right + 0.7
+    rect('Metal1', min(in_a_x, left) - 0.2, rows['a'], x_c + 0.2, rows['a'] + 0.16)
+    rect('Metal1', x_b - 0.2, rows['b'], right, rows['b'] + 0.16)
+    row_via(in_a_x, rows['a'])
+    vwire('Metal2', in_a_x, rows['a'], Y_TA + 0.15, LINE)
+    for xv, row in ((x_b, rows['b']), (x_c, rows['a'])):
+        stack(xv, row + 0.08, 1, 3, 0.3, 0.3)
+        vwire('Metal3', xv, row + 0.08, Y_TB, LINE)
+        stack(xv, Y_TB, 2 if xv == x_b else 3, 6, 0.42, 0.42)
+    for name, xv, x_top in (('xc%db' % k, xa, x_b), ('xc%da' % k, xb, x_c)):
+        plate = capacitor(name, xv - cap / 2, Y_CM)
+        middle = plate.center().y
+        if x_top < xv:
+            rect('TopMetal1', x_top - 0.82, Y_TB - 0.82, plate.left + 0.6, plate.top - 0.2)
+        else:
+            rect('TopMetal1', plate.right - 0.6, Y_TB - 0.82, x_top + 0.82, plate.top - 0.2)
+    return (left, right), (xa, xb), x_b, x_c
 
 
-def channel_width(k):
-    return 2.6 + SIZES['xc%da' % k][0] + 2.0
-
-
-# BUILD
+# TERMINATION
 def termination():
     """Input resistors rising from the input lines to the centre tap, the tap resistor in two
     straight pieces up to vcm_ref, the tap capacitor and the ibias decoupling on the left."""
-    # ibias decoupling under the tap capacitor, both bottom plates on vss
     xcb = capacitor('xcb', 1.0, Y_T0)
     stack(xcb.right + 2.0, Y_IBIAS, 1, 6, 0.42, 0.42)
     rect('TopMetal1', xcb.right - 2.0, Y_IBIAS - 0.82, xcb.right + 2.82, Y_T0 + 2.5)
@@ -330,15 +341,16 @@ def termination():
     rect('Metal5', xcb.left, xcb.top, ctap.right, ctap.bottom)
     stack((xcb.right + 3.5 + ctap.right + 0.6) / 2, RAIL / 2, 2, 5, ctap.right - xcb.right - 4.0, 2.0)
 
-    # input resistors
+    # input resistors, inp 3 um left of inn as the drops into stage 1 are
     w, l = SIZES['xrt1']
-    x1, x2 = ctap.right + 2.5, ctap.right + 2.5 + w + 1.0
-    bottom1, top1 = resistor('xrt1', x1, Y_CAC + 0.2)
-    bottom2, top2 = resistor('xrt2', x2, Y_CBC + 0.2)
-    stack(x1 + w / 2, Y_CAC, 1, 2, w - 0.4, 0.16)
-    stack(x2 + w / 2, Y_CBC, 1, 2, w - 0.4, 0.16)
-    label('Metal2', x1 + w / 2, Y_CAC, 'inp')
-    label('Metal2', x2 + w / 2, Y_CBC, 'inn')
+    x1 = ctap.right + 2.5
+    x2 = x1 + 3.0
+    bottom1, top1 = resistor('xrt1', x1, Y_TA + 0.2)
+    bottom2, top2 = resistor('xrt2', x2, Y_TB + 0.2)
+    stack(x1 + w / 2, Y_TA, 1, 2, w - 0.4, 0.16)
+    stack(x2 + w / 2, Y_TB, 1, 2, w - 0.4, 0.16)
+    label('Metal2', x1 + w / 2, Y_TA, 'inp')
+    label('Metal2', x2 + w / 2, Y_TB, 'inn')
 
     # centre tap
     tap_y = top2.center().y
@@ -352,84 +364,40 @@ def termination():
 
     # tap resistor in two straight pieces, rising from the tap and coming back down to vcm_ref
     wt, lt = SIZES['xrtap']
-    piece = lt / 2
     y = tap_y + 1.0
     xr1, xr2 = x2 + w + 1.0, x2 + w + 2.4
-    low1, high1 = resistor('xrtap', xr1, y, piece)
-    low2, high2 = resistor('xrtap', xr2, y, piece)
+    low1, high1 = resistor('xrtap', xr1, y, lt / 2)
+    low2, high2 = resistor('xrtap', xr2, y, lt / 2)
     rect('Metal1', low1.left, low1.bottom, low1.right, tap_y)
     stack(low1.center().x, tap_y, 1, 2, 0.3, 0.16)
     hwire('Metal2', x2 + w / 2, low1.center().x, tap_y, LINE)
     rect('Metal1', high1.left, high1.bottom, high2.right, high2.top)
     stack(low2.center().x, low2.center().y, 1, 2, 0.3, 0.16)
     label('Metal2', low2.center().x, low2.center().y, 'vcm_ref')
-    end = xr2 + wt + 1.5
-    hwire('Metal2', x1 + 0.2, end, Y_CAC, LINE)
-    hwire('Metal2', x2 + 0.2, end, Y_CBC, LINE)
-    return end
-
-
-def build():
-    x0 = termination()
-
-    # three stages, with the offset pair in the channel ahead of stage 2
-    offset_width = pair_width('xmoa') + 1.2
-    channels = {1: channel_width(1), 2: max(channel_width(2), offset_width + 2.0), 3: channel_width(3)}
-    starts, outs, inputs = {}, {}, {}
-    x = x0
-    for k in (1, 2, 3):
-        starts[k] = x
-        right, outs[k], inputs[k] = stage(k, x, channels[k])
-        x = right + 1.0
-    for k in (1, 2):
-        xa, xb = outs[k]
-        hwire('Metal2', xb - 0.15, starts[k + 1], Y_CAC, LINE)
-        hwire('Metal2', xa - 0.15, starts[k + 1], Y_CBC, LINE)
-
-    # outputs to the right edge and the offset loop's PMOS resistors
-    xa, xb = outs[3]
-    xp = x + 1.0
-    hwire('Metal2', xa - 0.15, xp + 0.3, Y_CBC, LINE)
-    hwire('Metal2', xb - 0.15, xp + 2.8, Y_CAC, LINE)
-    label('Metal2', xp, Y_CBC, 'outn')
-    label('Metal2', xp + 2.5, Y_CAC, 'outp')
-    x_right = offset_loop(starts[2], inputs[2], xp)
-
-    # rails, substrate ties and the bias line
-    rect('Metal2', 0, 0, x_right, RAIL)
-    place('ptap1', {'w': um(1.0), 'l': um(x_right - 1.0)}, x_right - 0.5, RAIL / 2 - 0.5, 1)
-    stack(x_right / 2, RAIL / 2, 1, 2, x_right - 2.0, 0.4)
-    rect('Metal2', x0, Y_VDD, x_right, Y_VDD + VDD_RAIL)
-    rect('Metal1', 10.0, Y_IBIAS - 0.08, x_right - 12.0, Y_IBIAS + 0.08)
-    label('Metal2', 3.0, RAIL / 2, 'vss')
-    label('Metal2', x0 + 3.0, Y_VDD + VDD_RAIL / 2, 'vdd')
-    label('Metal1', 11.0, Y_IBIAS, 'ibias', 0.2, 0.1)
+    return x1 + w / 2, x2 + w / 2, xr2 + wt + 1.0
 
 
 # OFFSET LOOP
-def injector(x0, stage_inputs):
-    """Injecting pair and its tail in the channel ahead of stage 2, drains on the stage 2 input drops."""
-    in_a_x, in_b_x = stage_inputs
-    (pl, pr), rows, straps, strap_x = pair(('xmoa', 'xmob'), x0 + 1.2, 0, 'b')
-    w, l, ng = SIZES['xmot']
-    tbox = tail('xmot', (pl + pr) / 2 - (ng * (l + 0.38) + 0.3) / 2)
-    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
-    for device, xv, yv in (('a', in_a_x, Y_CAC), ('b', in_b_x, Y_CBC)):
-        sy1, sy2 = straps[device]
-        rect('Metal2', strap_x[0], sy1, xv + 0.15, sy2)
-        vwire('Metal2', xv, (sy1 + sy2) / 2, yv, LINE)
-
-    # gates from the preamplifier lines
-    pap_x, pan_x = x0 + 0.35, x0 + 0.95
-    for device, xv, yl in (('a', pap_x, Y_LO), ('b', pan_x, Y_HI)):
-        rect('Metal1', xv - 0.2, rows[device], pr, rows[device] + 0.16)
+def injector(x):
+    """Injecting pair and its tail between stage 1 and stage 2, its drains up to the stage 1
+    output lines, its gates on the lines from the preamplifier."""
+    pap_x, pan_x = x + 0.15, x + 0.85
+    (left, right), rows, straps = pair(('xmoa', 'xmob'), x + 1.3, 0, 'b', 0.5)
+    centre = (left + right) / 2
+    tbox = tail('xmot', centre)
+    rect('Metal1', min(left, tbox.left), Y_TB0, max(right, tbox.right), Y_TB1)
+    for device, xv, line in (('a', centre + 1.0, Y_TA), ('b', centre - 1.0, Y_TB)):
+        drain_up(xv, straps[device], line, LINE)
+        stack(xv, line, 2, 3, 0.3, 0.2)
+    for device, xv, line in (('a', pap_x, Y_LO), ('b', pan_x, Y_HI)):
+        rect('Metal1', xv - 0.2, rows[device], right, rows[device] + 0.16)
         stack(xv, rows[device] + 0.08, 1, 3, 0.19, 0.19)
-        vwire('Metal3', xv, yl - 0.15, rows[device] + 0.08, LINE)
-    return pap_x, pan_x
+        vwire('Metal3', xv, line - 0.15, rows[device] + 0.08, LINE)
+    return right, pap_x, pan_x
 
 
 def pmos_chain(names, x, y):
-    """Two PMOS resistors in series, rotated upright, gates on vss through Metal4 to the rail."""
+    """Two PMOS resistors in series, upright, gates on vss through Metal4 to the rail."""
     ends = []
     for name in names:
         w, l, ng = SIZES[name]
@@ -450,53 +418,44 @@ def pmos_chain(names, x, y):
     return first[0], second[1]
 
 
-def offset_loop(stage2_x0, stage2_inputs, xp):
-    """Preamplifier with its PMOS resistor chains and filter to the right of the outputs, and the
-    injecting pair in the channel ahead of stage 2."""
-    pap_x, pan_x = injector(stage2_x0, stage2_inputs)
-
-    # resistor chains from the outputs, in one well with a tie between them and the preamplifier
-    x_b, x_a = xp, xp + 3.0
-    low_b, top_b = pmos_chain(('xmfb1', 'xmfb2'), x_b, Y_CBC - 0.15)
-    low_a, top_a = pmos_chain(('xmfa1', 'xmfa2'), x_a, Y_CAC - 0.15)
+def offset_loop(x_b, x_a, pap_x, pan_x):
+    """Resistor chains from the outputs, preamplifier, filter and gate hold capacitors."""
+    low_b, top_b = pmos_chain(('xmfb1', 'xmfb2'), x_b + 0.15, Y_TB - 0.15)
+    low_a, top_a = pmos_chain(('xmfa1', 'xmfa2'), x_a + 0.15, Y_TA - 0.15)
     for low in (low_a, low_b):
         stack(low.center().x, low.center().y, 1, 2, 0.3, 0.3)
-    tie_x = x_a + 0.9
-    place('ntap1', {'w': um(1.0), 'l': um(Y_VDD - Y_CAC - 4.0)}, tie_x, Y_CAC + 2.0)
+    tie_x = x_b + 1.2
+    place('ntap1', {'w': um(1.0), 'l': um(Y_VDD - Y_TB - 4.0)}, tie_x, Y_TB + 2.0)
     stack(tie_x + 0.5, Y_VDD - 2.5, 1, 2, 0.5, 0.5)
     vwire('Metal2', tie_x + 0.5, Y_VDD - 2.5, Y_VDD + 0.5, 1.0)
-    rect('NWell', x_b - 1.2, Y_CAC - 0.8, tie_x + 1.3, max(top_a.top, top_b.top) + 0.8)
+    well = rect('NWell', x_b - 1.2, Y_TA - 0.8, x_a + 0.8, max(top_a.top, top_b.top) + 0.8)
 
     # preamplifier, outputs pan (device a) and pap (device b), gates on the filter nodes
-    fp_x = tie_x + 2.0
+    fp_x = well.right + 0.6
     fn_x = fp_x + 0.7
-    (pl, pr), rows, straps, strap_x = pair(('xmpa', 'xmpb'), fn_x + 0.9, 0, 'a')
-    centre = (pl + pr) / 2
-    w, l, ng = SIZES['xmpt']
-    tbox = tail('xmpt', centre - (ng * (l + 0.38) + 0.3) / 2)
-    rect('Metal1', min(pl, tbox.left), Y_TB0, max(pr, tbox.right), Y_TB1)
+    (left, right), rows, straps = pair(('xmpa', 'xmpb'), fn_x + 0.9, 0, 'a', 0.5)
+    centre = (left + right) / 2
+    tbox = tail('xmpt', centre)
+    rect('Metal1', min(left, tbox.left), Y_TB0, max(right, tbox.right), Y_TB1)
     for top_end, xv, device in ((top_a, fp_x, 'a'), (top_b, fn_x, 'b')):
         yc = top_end.center().y
         stack(top_end.center().x, yc, 1, 3, 0.3, 0.3)
         hwire('Metal3', top_end.center().x, xv + 0.15, yc, LINE)
         vwire('Metal3', xv, rows[device], yc + 0.15, LINE)
-    for device, xv in (('a', fp_x), ('b', fn_x)):
-        rect('Metal1', xv - 0.2, rows[device], pr, rows[device] + 0.16)
+        rect('Metal1', xv - 0.2, rows[device], right, rows[device] + 0.16)
         stack(xv, rows[device] + 0.08, 1, 3, 0.19, 0.19)
     xa, xb = centre - 1.4, centre + 1.4
     for xv, device, line, name in ((xa, 'a', Y_HI, 'xrpa'), (xb, 'b', Y_LO, 'xrpb')):
-        sy1, sy2 = straps[device]
-        rect('Metal2', min(strap_x[0], xv - 0.2), sy1, max(strap_x[1], xv + 0.2), sy2)
-        stack(xv, (sy1 + sy2) / 2, 2, 3, 0.3, 0.3)
+        drain_up(xv, straps[device], Y_R - 0.2, LINE)
         vwire('Metal3', xv, line - 0.15, Y_R - 0.2, LINE)
-        hwire('Metal3', pap_x - 0.15 if device == 'b' else pan_x - 0.15, xv + 0.15, line, LINE)
+        hwire('Metal3', (pap_x if device == 'b' else pan_x) - 0.15, xv + 0.15, line, LINE)
         bottom, topped = resistor(name, xv - SIZES[name][0] / 2, Y_R, kind='rppd')
         stack(xv, bottom.center().y, 1, 3, 0.6, 0.16)
         stack(xv, topped.center().y, 1, 2, 0.6, 0.16)
         vwire('Metal2', xv, topped.center().y, Y_VDD + 0.5, 0.6)
 
     # filter capacitor, fp on the top plate
-    cap_x = pr + 3.2
+    cap_x = right + 3.2
     cf = capacitor('xcf', cap_x, Y_T0)
     y_fp, y_fn = Y_T0 + 14.0, Y_T0 + 19.5
     stack(fp_x, y_fp, 3, 6, 0.42, 0.42)
@@ -505,7 +464,7 @@ def offset_loop(stage2_x0, stage2_inputs, xp):
     hwire('Metal5', fn_x, cf.left, y_fn, 0.6)
 
     # gate hold capacitor above it, pap on the top plate
-    pan_m4, pap_m4 = pr + 0.6, pr + 1.3
+    pan_m4, pap_m4 = right + 0.6, right + 1.3
     cp = capacitor('xcp', cap_x, cf.top + 2.0)
     y_pap, y_pan = cp.center().y - 2.0, cp.center().y + 2.0
     for xv, xm, yv, yc in ((xa, pan_m4, 12.5, y_pan), (xb, pap_m4, 11.5, y_pap)):
@@ -517,6 +476,53 @@ def offset_loop(stage2_x0, stage2_inputs, xp):
     stack(pan_m4, y_pan, 4, 5, 0.3, 0.3)
     hwire('Metal5', pan_m4, cp.left, y_pan, 0.6)
     return cf.right + 1.5
+
+
+# BUILD
+def build():
+    inp_x, inn_x, x = termination()
+
+    # stage 1, then the injecting pair, stage 2 and stage 3; each output pair travels the same
+    # distance to the next stage because input a drops the verticals' spacing right of input b
+    in_b_x = x + 0.6
+    in_a_x = in_b_x - (inn_x - inp_x)
+    outs = None
+    for k in (1, 2, 3):
+        pl = in_b_x + 0.6
+        if outs:
+            in_a_x = in_b_x + (outs[1] - outs[0])
+        (left, right), outs_k, x_b, x_c = stage(k, pl, in_a_x)
+        if outs is None:
+            hwire('Metal2', inp_x, in_a_x + 0.15, Y_TA, LINE)
+            hwire('Metal2', inn_x, x_b + 0.15, Y_TB, LINE)
+        else:
+            hwire('Metal2', outs[1] - 0.15, in_a_x + 0.15, Y_TA, LINE)
+            hwire('Metal2', outs[0] - 0.15, x_b + 0.15, Y_TB, LINE)
+        outs = outs_k
+        in_b_x = x_c + 3.4
+        if k == 1:
+            x, pap_x, pan_x = injector(x_c + 0.55)
+            in_b_x = max(in_b_x, x + 0.7)
+
+    # outputs to the resistor chains, the same distance apart as the verticals
+    xa, xb = outs
+    chain_b = x_c + 2.5
+    chain_a = chain_b + (xb - xa)
+    hwire('Metal2', xa - 0.15, chain_b + 0.15, Y_TB, LINE)
+    hwire('Metal2', xb - 0.15, chain_a + 0.15, Y_TA, LINE)
+    label('Metal2', chain_b - 0.6, Y_TB, 'outn')
+    label('Metal2', chain_a - 0.6, Y_TA, 'outp')
+    x_right = offset_loop(chain_b, chain_a, pap_x, pan_x)
+
+    # rails, substrate ties and the bias line
+    rect('Metal2', 0, 0, x_right, RAIL)
+    place('ptap1', {'w': um(1.0), 'l': um(x_right - 1.0)}, x_right - 0.5, RAIL / 2 - 0.5, 1)
+    stack(x_right / 2, RAIL / 2, 1, 2, x_right - 2.0, 0.4)
+    rect('Metal2', 0, Y_VDD, x_right, Y_VDD + VDD_RAIL)
+    rect('Metal1', 10.0, Y_IBIAS - 0.08, x_right - 12.0, Y_IBIAS + 0.08)
+    label('Metal2', 3.0, RAIL / 2, 'vss')
+    label('Metal2', 3.0, Y_VDD + VDD_RAIL / 2, 'vdd')
+    label('Metal1', 11.0, Y_IBIAS, 'ibias', 0.2, 0.1)
 
 
 build()
