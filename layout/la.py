@@ -319,7 +319,8 @@ def stage(k, pl, in_a_x):
         stack(xv, row + 0.08, 1, 3, 0.3, 0.3)
         vwire('Metal3', xv, row + 0.08, Y_TB, LINE)
         stack(xv, Y_TB, 2 if xv == x_b else 3, 6, 0.42, 0.42)
-    for name, xv, x_top in (('xc%db' % k, xa, x_b), ('xc%da' % k, xb, x_c)):
+    left_v, right_v = sorted((xa, xb))
+    for name, xv, x_top in (('xc%db' % k, left_v, x_b), ('xc%da' % k, right_v, x_c)):
         plate = capacitor(name, xv - cap / 2, Y_CM)
         middle = plate.center().y
         if x_top < xv:
@@ -490,7 +491,7 @@ def build():
     for k in (1, 2, 3):
         pl = in_b_x + 0.6
         if outs:
-            in_a_x = in_b_x + (outs[1] - outs[0])
+            in_a_x = in_b_x + abs(outs[1] - outs[0])
         (left, right), outs_k, x_b, x_c = stage(k, pl, in_a_x)
         if outs is None:
             hwire('Metal2', inp_x, in_a_x + 0.15, Y_TA, LINE)
@@ -507,7 +508,7 @@ def build():
     # outputs to the resistor chains, the same distance apart as the verticals
     xa, xb = outs
     chain_b = x_c + 2.5
-    chain_a = chain_b + (xb - xa)
+    chain_a = chain_b + abs(xb - xa)
     hwire('Metal2', xa - 0.15, chain_b + 0.15, Y_TB, LINE)
     hwire('Metal2', xb - 0.15, chain_a + 0.15, Y_TA, LINE)
     label('Metal2', chain_b - 0.6, Y_TB, 'outn')
