@@ -296,7 +296,7 @@ def stage(k, pl, in_a_x):
     # Miller capacitor b over output a, a over output b, loads above them
     cap = SIZES['xc%da' % k][0]
     w_r = SIZES['xr%da' % k][0]
-    s = max(cap / 2 + 0.95, w_r / 2 + 0.6)
+    s = max(cap / 2 + 1.45, w_r / 2 + 0.6)
     xa, xb = centre - s, centre + s
     for xv, device, resistor_name in ((xa, 'a', 'xr%da' % k), (xb, 'b', 'xr%db' % k)):
         drain_up(xv, straps[device], Y_R - 0.2, width)
@@ -529,3 +529,13 @@ def build():
 build()
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
+
+# PICTURE
+# With -rd picture=doc/la_layout.png the script also saves a view of the layout.
+if 'picture' in globals():
+    view = pya.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'sg13g2.lyp'))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 1400, 1000)
