@@ -26,7 +26,7 @@ SIZES = {
     'xmoa': (8, 0.2, 4), 'xmob': (8, 0.2, 4), 'xmot': (5, 0.5, 1),
 }
 
-# Tail current at the fast corner, mA, for the strap widths (1 mA/um on Metal1 and Metal2)
+# Tail currents at the fast corner in mA; drain wires carry half of each at 1 mA/um
 TAIL_FAST = {1: 1.05, 2: 1.75, 3: 2.5}
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'build', 'layout', 'la.gds')
@@ -114,7 +114,7 @@ def label(layer, x, y, name, width=0.2, height=0.2):
 
 
 def place(kind, params, x, y, rotation=0):
-    cell = layout.create_cell(kind, 'SG13_dev', {k: v for k, v in params.items()})
+    cell = layout.create_cell(kind, 'SG13_dev', params)
     trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
@@ -161,7 +161,7 @@ def capacitor(name, x, y):
 
 
 # FLOORPLAN LEVELS
-RAIL = 5.0                      # vss rail height
+RAIL = 6.0                      # vss rail, 1 mA/um for the whole block at the fast corner
 Y_T0 = RAIL + 1.6               # tail active bottom
 TAIL_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1t', 'xm2t', 'xm3t', 'xmot', 'xmpt'))
 Y_TB0 = snap(Y_T0 + TAIL_FINGER + 0.3)
@@ -177,7 +177,7 @@ Y_CM = Y_TB + 1.05              # Miller capacitor MIM bottom
 Y_R = snap(Y_CM + CAP_MAX + 1.5)    # load resistor bottoms
 CHAIN = SIZES['xmfb1'][1] + SIZES['xmfb2'][1] + 2.0
 Y_VDD = snap(max(Y_R + max(SIZES[n][1] for n in ('xr1a', 'xr2a', 'xr3a', 'xrpa')), Y_TB + CHAIN) + 1.5)
-VDD_RAIL = 5.0
+VDD_RAIL = 6.0
 Y_IBIAS = Y_T0 - 0.32           # gate line of every tail
 Y_LO, Y_HI = RAIL + 0.4, RAIL + 1.0     # injection gate lines
 LINE = 0.3                      # signal wires
