@@ -322,7 +322,6 @@ def stage(k, pl, in_a_x):
     left_v, right_v = sorted((xa, xb))
     for name, xv, x_top in (('xc%db' % k, left_v, x_b), ('xc%da' % k, right_v, x_c)):
         plate = capacitor(name, xv - cap / 2, Y_CM)
-        middle = plate.center().y
         if x_top < xv:
             rect('TopMetal1', x_top - 0.82, Y_TB - 0.82, plate.left + 0.6, plate.top - 0.2)
         else:
