@@ -18,8 +18,8 @@ from garvo import miller  # noqa: E402
 from garvo.waveform import read_wrdata  # noqa: E402
 from model.blocks import run_ngspice, spiceinit  # noqa: E402
 
-GRID = [round(1 + 0.05 * step, 2) for step in range(61)]   # k from 1 to 4
-STRIDE = 5                  # AC at every 0.25 of k first, then at 0.05 inside
+GRID = [round(1 + 0.1 * step, 2) for step in range(71)]   # k from 1 to 8
+STRIDE = 5                  # AC at every 0.5 of k first, then at 0.1 inside
 STEP_EMF = 2e-3             # differential far-end step, small enough to stay linear
 STEP_TIME = 0.2e-9
 AC = "ac dec 100 10meg 20g"

@@ -11,8 +11,8 @@ xm1b o1p inn t1 vss sg13_lv_nmos w=20u l=0.13u ng=8
 xr1a vdd o1n vss rsil w=0.5u l=46.8u   ; 660 ohm
 xr1b vdd o1p vss rsil w=0.5u l=46.8u
 xm1t t1 ibias vss vss sg13_lv_nmos w=26u l=0.5u ng=6   ; 0.65 mA
-xc1a inp o1p cap_cmim w=2.71u l=2.71u   ; 11.4 fF, 1.3 x Cgd
-xc1b inn o1n cap_cmim w=2.71u l=2.71u
+xc1a inp o1p cap_cmim w=2.71u l=7.55u   ; 31.5 fF, 3.6 x Cgd
+xc1b inn o1n cap_cmim w=2.71u l=7.55u
 
 * STAGE 2
 xm2a o2n o1p t2 vss sg13_lv_nmos w=26u l=0.13u ng=10   ; sized against the stage 1 pole
@@ -20,8 +20,8 @@ xm2b o2p o1n t2 vss sg13_lv_nmos w=26u l=0.13u ng=10
 xr2a vdd o2n vss rsil w=0.75u l=51.22u   ; 484 ohm
 xr2b vdd o2p vss rsil w=0.75u l=51.22u
 xm2t t2 ibias vss vss sg13_lv_nmos w=43u l=0.5u ng=11   ; 1.075 mA
-xc2a o1p o2p cap_cmim w=3.08u l=3.08u   ; 14.7 fF, 1.3 x Cgd
-xc2b o1n o2n cap_cmim w=3.08u l=3.08u
+xc2a o1p o2p cap_cmim w=3.08u l=8.56u   ; 40.5 fF, 3.6 x Cgd
+xc2b o1n o2n cap_cmim w=3.08u l=8.56u
 
 * STAGE 3
 xm3a outn o2p t3 vss sg13_lv_nmos w=40u l=0.13u ng=16   ; drives four samplers and 30 fF of wire
@@ -29,8 +29,8 @@ xm3b outp o2n t3 vss sg13_lv_nmos w=40u l=0.13u ng=16
 xr3a vdd outn vss rsil w=1.1u l=45.02u   ; 292 ohm
 xr3b vdd outp vss rsil w=1.1u l=45.02u
 xm3t t3 ibias vss vss sg13_lv_nmos w=63u l=0.5u ng=16   ; 1.575 mA
-xc3a o2p outp cap_cmim w=3.81u l=3.81u   ; 22.4 fF, 1.3 x Cgd
-xc3b o2n outn cap_cmim w=3.81u l=3.81u
+xc3a o2p outp cap_cmim w=3.81u l=10.56u   ; 61.5 fF, 3.6 x Cgd
+xc3b o2n outn cap_cmim w=3.81u l=10.56u
 
 * OFFSET LOOP
 * Each PMOS resistor chain is about 5 Mohm, so with the 1 pF across fp and fn the filter

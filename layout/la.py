@@ -10,13 +10,13 @@ SIZES = {
     'xctap': (25.8, 25.8),
     'xm1a': (20, 0.13, 8), 'xm1b': (20, 0.13, 8), 'xm1t': (26, 0.5, 6),
     'xr1a': (0.5, 46.8), 'xr1b': (0.5, 46.8),
-    'xc1a': (2.71, 2.71), 'xc1b': (2.71, 2.71),
+    'xc1a': (2.71, 7.55), 'xc1b': (2.71, 7.55),
     'xm2a': (26, 0.13, 10), 'xm2b': (26, 0.13, 10), 'xm2t': (43, 0.5, 11),
     'xr2a': (0.75, 51.22), 'xr2b': (0.75, 51.22),
-    'xc2a': (3.08, 3.08), 'xc2b': (3.08, 3.08),
+    'xc2a': (3.08, 8.56), 'xc2b': (3.08, 8.56),
     'xm3a': (40, 0.13, 16), 'xm3b': (40, 0.13, 16), 'xm3t': (63, 0.5, 16),
     'xr3a': (1.1, 45.02), 'xr3b': (1.1, 45.02),
-    'xc3a': (3.81, 3.81), 'xc3b': (3.81, 3.81),
+    'xc3a': (3.81, 10.56), 'xc3b': (3.81, 10.56),
     'xcb': (10, 10),
     'xmfa1': (0.15, 2, 1), 'xmfa2': (0.15, 58, 1), 'xmfb1': (0.15, 2, 1), 'xmfb2': (0.15, 58, 1),
     'xcf': (25.8, 25.8),
@@ -172,7 +172,7 @@ PAIR_FINGER = max(SIZES[n][0] / SIZES[n][2] for n in ('xm1a', 'xm2a', 'xm3a', 'x
 ROW_TOP = snap(Y_P0 + PAIR_FINGER + 0.4 + ROW_PITCH)
 Y_TA = ROW_TOP + 0.6            # stage inputs and outputs, in_a and out_b
 Y_TB = Y_TA + 2.2               # in_b and out_a, apart against coupling
-CAP_MAX = max(SIZES[n][0] for n in ('xc1a', 'xc2a', 'xc3a'))
+CAP_MAX = max(SIZES[n][1] for n in ('xc1a', 'xc2a', 'xc3a'))
 Y_CM = Y_TB + 1.05              # Miller capacitor MIM bottom
 Y_R = snap(Y_CM + CAP_MAX + 1.5)    # load resistor bottoms
 CHAIN = SIZES['xmfb1'][1] + SIZES['xmfb2'][1] + 2.0
