@@ -69,7 +69,9 @@ layout:
 channel:
 	$(PYTHON) channel/make_channel.py
 
-params:
+# The amplifier enters by its extraction, as in every garvo bench.
+params: layout
+	signoff extract $(CONFIG) la
 	$(PYTHON) -m model.blocks --corner tt --write model/params_tt.json
 
 plots: setup
