@@ -39,6 +39,46 @@ Limiting amplifier, bias and pad
 - With a 4u/2u preamplifier pair the loop gain rose only 2.1 times, because at 12 uA the
   pair ran in moderate inversion (gm/Id near 10). A 16u/1u pair reaches gm/Id near 20.
 
+Amplifier layout
+----------------
+
+These come from ``signoff run signoff/la.toml`` and ``signoff sim`` on the extracted block.
+
+- The first drawn amplifier reached 1.316 GHz at slow against 1.681 GHz for its schematic.
+  Magic gives every finger of a pair as a device of its own, and the extracted pairs alone
+  took the schematic to 1.553 GHz. The wiring took the rest, 14.4 to 16.5 fF a side on the
+  stage-1 and stage-2 outputs, much of it drain to source metal inside the transistor cells.
+  The Miller capacitors were raised from 1.3 to about 3.6 times the schematic Cgd, drawn
+  taller at the same width so that the floorplan kept its pitch. The extracted block gives
+  1.610 GHz at slow with a margin of 1.9 to 2.0 before 3 dB of peaking or ringing.
+- The kit's PSP output ``cgd`` is the intrinsic part alone (0.04 fF for the stage-1 device in
+  saturation). Cgd with overlap is ``cgd + cgdol``, 8.7 fF, which agrees with the AC gate
+  current of a test device.
+- Past instability, AC gave 5.9 dB of peaking where it had given 16 dB at a smaller
+  capacitor, while the transient rang on. The margin bench therefore also runs a transient
+  step before it trusts an AC result.
+- LVS refused the ideal wire-estimate capacitors on the outputs. They left the schematic once
+  the layout matched, because the extraction carries those loads.
+- EXTB.b: the two tap resistor pieces 1.0 um apart left a 0.14 um EXTBlock gap. They are
+  1.4 um apart now.
+- M1.d, M2.d, M3.d, M2.c1, V1.c1 and V2.c1: via stacks on 0.16 um pads left pads under
+  minimum area and enclosure. Stack pads are at least 0.4 um from Metal2 to Metal5.
+- M3.c1, M4.c1, V3.c1 and V4.c1: large via arrays were placed at the 0.29 um array spacing
+  in both directions but counted with it in one, so they ran off their pads. The wider
+  spacing now applies in one direction only.
+- TM1.b: the cmim cell's TopMetal1 inset changes with size (0.095 um at 2.71 um, 0.015 um at
+  3.81 um), so top-plate wires left 5 nm notches. Each top-plate wire is one rectangle ending
+  0.2 um inside the plate, and neighbouring stages' top-plate stacks are 3.4 um apart.
+- pSD.b: series PMOS resistors 0.5 um apart left a 0.14 um pSD gap. They are 0.7 um apart.
+- Pin.f_M2: pin boxes as wide as the 0.3 um wires fell off the wire after grid snapping.
+  Pin boxes are 0.2 um.
+- The first draft shorted the input lines to the tap capacitor and the filter-node verticals
+  to the preamplifier lines, found by LVS. Their end points were wrong.
+- Square Miller capacitors of the raised size put TopMetal1 over the gate-row verticals and
+  failed MIM.e, M5.b, TM1.a and TM1.b. Taller capacitors of the old width pass.
+- The first layout fault mirrored stage 2 and also shorted o1p to o2p, so it tested two
+  faults at once. The fault mirrors stage 3, which is wide enough.
+
 Sampler
 -------
 

@@ -257,3 +257,20 @@ L18 are the cases of the review of the first transistor lane.
        half-rate quadrature clocking, and its rows read the worst of the three states.
      - ``la_ac`` (schematic, commit 41c0d56): the clocked load takes 2.1 to 2.2% off the
        bandwidth, 1.600 GHz at slow against 1.634 GHz in reset (*exists*).
+   * - L18 (budget)
+     - The gain at slow was 18.43 dB against 18 dB and the bandwidth 1.59 GHz against
+       1.5 GHz, and drawing adds wiring capacitance that the schematic does not carry.
+     - serious
+     - A budget before drawing, from ``la_ac`` at slow with 15 fF added to both nodes of
+       one pair at a time (schematic, no output wire estimate, reset-state load, 1.716 GHz
+       and 18.325 dB bare): the gain moves by 3 mdB at most, because the rows read it at
+       100 MHz, while the bandwidth falls by about 9 MHz per fF on the stage-1 outputs, 7 on
+       the stage-2 outputs, 2.7 on the amplifier outputs and less than 0.1 on the inputs.
+       The first layout went over it (14.4 to 16.5 fF a side on the stage-1 and stage-2
+       outputs, and the per-finger extraction of the pairs), so the Miller capacitors were
+       raised to about 3.3 times the extracted Cgd (``doc/design_notes.rst``, Amplifier
+       layout).
+     - ``la_ac`` on the extracted amplifier (``signoff/la.toml`` and ``signoff/garvo.toml``,
+       commit 2bdfb02): 18.55, 18.32 and 18.92 dB and 2.255, 1.610 and 3.001 GHz at tt, slow
+       and fast; ``la_miller`` margin 2.0, 2.0 and 1.9, row ``la_miller_margin`` at 1.25
+       (*exists*).
