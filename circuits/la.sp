@@ -52,6 +52,6 @@ xmoa o1p pap ta vss sg13_lv_nmos w=8u l=0.2u ng=4   ; pulls the high side of sta
 xmob o1n pan ta vss sg13_lv_nmos w=8u l=0.2u ng=4
 xmot ta ibias vss vss sg13_lv_nmos w=5u l=0.5u   ; 0.125 mA
 
-* DECOUPLING AND WIRE
+* DECOUPLING
 xcb ibias vss cap_cmim w=10u l=10u
 .ends la

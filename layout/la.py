@@ -292,6 +292,7 @@ def stage(k, pl, in_a_x):
     centre = (left + right) / 2
     tbox = tail('xm%dt' % k, centre)
     rect('Metal1', min(left, tbox.left), Y_TB0, max(right, tbox.right), Y_TB1)
+    label('Metal1', centre, (Y_TB0 + Y_TB1) / 2, 't%d' % k)
 
     # Miller capacitor b over output a, a over output b, loads above them
     cap = SIZES['xc%da' % k][0]
@@ -307,6 +308,9 @@ def stage(k, pl, in_a_x):
         stack(xv, Y_CM - 0.3, 3, 5, width - 0.1, 0.3)
     stack(xa, Y_TB, 2, 3, width - 0.1, 0.2)
     stack(xb, Y_TA, 2, 3, width - 0.1, 0.2)
+    if k == 1:
+        label('Metal3', xa, Y_R - 0.8, 'o1n')
+        label('Metal3', xb, Y_R - 0.8, 'o1p')
 
     # gate rows, both top plates reached at the level of the b line
     x_b = left - 0.6
@@ -444,6 +448,7 @@ def offset_loop(x_b, x_a, pap_x, pan_x):
         vwire('Metal3', xv, rows[device], yc + 0.15, LINE)
         rect('Metal1', xv - 0.2, rows[device], right, rows[device] + 0.16)
         stack(xv, rows[device] + 0.08, 1, 3, 0.19, 0.19)
+        label('Metal3', xv, rows[device] + 1.0, 'fp' if device == 'a' else 'fn')
     xa, xb = centre - 1.4, centre + 1.4
     for xv, device, line, name in ((xa, 'a', Y_HI, 'xrpa'), (xb, 'b', Y_LO, 'xrpb')):
         drain_up(xv, straps[device], Y_R - 0.2, LINE)
