@@ -8,7 +8,6 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import pathlib  # noqa: E402
 import re  # noqa: E402
-import resource  # noqa: E402
 import sys  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from garvo import miller  # noqa: E402
 from garvo.waveform import read_wrdata  # noqa: E402
-from model.blocks import run_ngspice, spiceinit  # noqa: E402
+from model.blocks import cpu_seconds, run_ngspice, spiceinit  # noqa: E402
 
 GRID = [round(1 + 0.1 * step, 2) for step in range(71)]   # k from 1 to 8
 STRIDE = 5                  # AC at every 0.5 of k first, then at 0.1 inside
@@ -149,12 +148,6 @@ def ringing(folder, header, netlist, index, state, gain_db):
     table = read_wrdata(folder / f"tran_{index}.txt", ["vdiff"])
     output_step = 10 ** (gain_db / 20) * STEP_EMF / 2
     return miller.sustained(table["time"], table["vdiff"], STEP_TIME, output_step)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

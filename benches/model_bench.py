@@ -8,7 +8,6 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 import pathlib   # noqa: E402
-import resource  # noqa: E402
 import sys       # noqa: E402
 import time      # noqa: E402
 
@@ -16,13 +15,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import cdr, eye  # noqa: E402
+from model.blocks import cpu_seconds  # noqa: E402
 from model.corner import check  # noqa: E402
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

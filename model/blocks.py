@@ -4,6 +4,7 @@ import hashlib
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -1101,6 +1102,13 @@ def kit_header(folder, corner):
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     return header, float(row["vdd"])
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def kit_netlist(folder):
