@@ -13,11 +13,6 @@ vdd vdd 0 {vdd}
 iiref vdd iref 50u
 xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias
 
-* AMPLIFIER
-* Its inputs rest at the termination's common mode, as behind the AC-coupled pads, and its
-* outputs set the common mode of the sampler inputs. Its own offset stays out of the figure.
-xla lainp lainn laoutp laoutn vcm_ref ib_la vdd 0 la
-bcm cm 0 v = 0.5*(v(laoutp)+v(laoutn))
 
 * CLOCK AND CONTROLS
 vclk clk 0 pulse(0 {vdd} 0.1n 35p 35p 465p 1n)
@@ -39,6 +34,23 @@ rsrcn srcn inn 300
 xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ib_dac vcm_ref vdd 0 sampler
 cloadq q 0 3f     ; demux input
 cloadqb qb 0 3f   ; demux input
+
+* AMPLIFIER
+* Its inputs rest at the termination's common mode, as behind the AC-coupled pads, and its
+* outputs set the common mode of the sampler inputs. Its own offset stays out of the figure.
+* The control section reads that common mode from an operating point and then drops the
+* amplifier, whose extraction would otherwise double the cost of every transient while it
+* only holds a DC level. It comes last, so the mismatch draws before it stay the same
+* across the reset.
+.param amplifier=1 amplifier_cm=0
+.if (amplifier == 1)
+xla lainp lainn laoutp laoutn vcm_ref ib_la vdd 0 la
+bcm cm 0 v = 0.5*(v(laoutp)+v(laoutn))
+.else
+vcm cm 0 {amplifier_cm}
+xrtap vcm_ref tap 0 rsil w=0.5u l=71.55u   ; the amplifier's load on vcm_ref, its centre tap
+xctap tap 0 cap_cmim w=25.8u l=25.8u
+.endif
 
 .control
 set num_threads=1
@@ -65,6 +77,13 @@ let rest = 0
 let weight = 0
 let level = 0
 let vsupply = 0
+
+* AMPLIFIER COMMON MODE
+op
+let cm_op = v(cm)
+alterparam amplifier_cm = $&cm_op
+alterparam amplifier = 0
+reset
 
 * UNTRIMMED OFFSET
 * Threshold at the centre code 32 through the input switches, cal deasserted. Each trial

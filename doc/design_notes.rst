@@ -145,6 +145,19 @@ Sampler
   samples at tt, 299 s, machine shared). On the same 4 samples the trim codes were equal,
   the untrimmed offsets moved by 0.25 mV and the residuals by at most 0.28 mV. At tt the
   20 samples gave residuals of 0.4 to 4.4 mV and untrimmed offsets of 0.5 to 17.5 mV.
+- Once the amplifier was drawn, the ``sampler`` bench cost 41 CPU s a sample at tt against
+  17.6 s with the schematic amplifier, and ``sampler_codes`` about 4 CPU minutes a run. The
+  extracted amplifier, there only for its output common mode, was solved at every time
+  point. Both benches now read that common mode from an operating point, drop the amplifier
+  with alterparam and reset, and hold the common mode with a source, with the amplifier's
+  centre-tap load (1 kohm and 1 pF) left on vcm_ref. The amplifier comes last in the netlist,
+  so the mismatch draws before it are the same after the reset (vcm_ref, the DAC bias and the
+  common mode agree within 1 uV at tt). A sample now costs 14 CPU s.
+- The sampler thresholds move with the order of the netlist alone. Moving the amplifier to
+  the end of ``sampler_codes``, with nothing else changed, took code 0 at slow and -20 C from
+  -62.56 to -61.71 mV and code 63 at fast from 61.22 to 60.85 mV. The bisection bins are
+  0.12 mV, so about 0.4 mV either way is numerical, and rows within 1 mV of their limit
+  (trim_code63 at fast) carry that much uncertainty.
 
 Interpolator and converter
 --------------------------
