@@ -13,7 +13,6 @@ vdd vdd 0 {vdd}
 iiref vdd iref 50u
 xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd 0 bias
 
-
 * CLOCK AND CONTROLS
 vclk clk 0 pulse(0 {vdd} 0.1n 35p 35p 465p 1n)
 vcal cal 0 {calon*vdd}
