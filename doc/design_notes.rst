@@ -307,6 +307,12 @@ Interpolator and converter
   1.28 ns at tt, slow and fast and 2.70 ns at sscold, where the spacing still reaches
   485.7 ps on a code step. The two converters draw 2.07 mA at tt, 0.30 mA more than
   before.
+- A pi walk on clk500, two clk_d cycles a code with the phase read from the second edge
+  after each load, halved the walk's cost (13.7 against 27 CPU minutes for three corners,
+  trial not committed) but the code had not settled by that edge: the smallest step came
+  out at -0.09 deg at slow and -0.03 deg at tt, and the turn at 353 deg at slow. The walk
+  stays on clk250. The trial also needed the post step to skip a clk500 edge that the
+  divider gives before the reset release.
 
 Divider and demultiplexer
 -------------------------

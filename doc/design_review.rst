@@ -246,9 +246,10 @@ L18 are the cases of the review of the first transistor lane.
        gates keeps stage-1 swing from coupling back through their Cgd.
      - ``la_offset`` (20 mismatch samples, loop closed, schematic, commit ed71b59): output
        offset sigma 4.8, 7.4 and 3.8 mV and worst magnitude 9.3, 14.2 and 7.6 mV at tt,
-       slow and fast. Row ``la_offset_in_trim`` holds it at 30 mV, so that with the
-       samplers' untrimmed worst of 18.3 mV (L13) the sum stays inside +-60 mV
-       (*exists*).
+       slow and fast. On the extracted amplifier (commit 996e018) sigma 4.1, 5.4 and 3.4
+       mV and worst 10.5, 14.8 and 7.9 mV. Row ``la_offset_in_trim`` holds it at 30 mV, so
+       that with the samplers' untrimmed worst of 18.3 mV (L13) the sum stays inside +-60
+       mV (*exists*).
    * - L18 (loads)
      - ``la_ac`` loaded the amplifier with samplers whose clock was held low, so their input
        pairs were off and their input capacitance was the lowest it gets.
