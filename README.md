@@ -23,44 +23,51 @@ SystemVerilog, and a Python model of the slice trains it.
 
 ## Results
 
-Every transistor figure below is from the schematic (transistors with estimated wire
-loads, no extraction), and every CDR figure from the model, from `signoff run
-signoff/garvo.toml` as `.ci/run` ran it in a fresh clone of commit 000e25d. The last
-column names the bench of that run. Nothing is drawn yet, so no figure comes from an
-extracted layout. `signoff/pending` lists every row still open. Energy is held at tt only,
-so its other columns are printed figures. The sampler's mismatch run (20 fixed-seed
-samples) runs at tt only.
+The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
+extraction, while the other blocks are schematics with estimated wire loads. Every figure
+below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
+`.ci/run` ran them in a fresh clone of commit 7e0e237, and every CDR figure from the model.
+That run held the amplifier offset at tt alone; the slow and fast columns come from the
+same row at every corner on commit 2a21f44 (`signoff run --only spec --items
+la_offset_in_trim`).
+The last column names the bench of that run. `signoff/pending` lists every row still open.
+Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
+run (20 fixed-seed samples) runs at tt only.
+
+![Amplifier layout](doc/la_layout.png)
 
 | Figure | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.69 | 18.43 | 19.12 | schematic | la_ac |
-| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.09 | 1.59 | 2.63 | schematic | la_ac |
-| Amplifier peaking (dB) | at most 1.5 dB | 0.0 | 0.0 | 0.0 | schematic | la_ac |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 286 | 271 | 310 | schematic | lane |
-| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.97 | 0.94 | 0.95 | schematic | lane |
-| PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | schematic | lane |
-| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 314 | 315 | schematic | lane |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.2 | 24.5 | 24.1 | schematic and RTL | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.85 | 4.39 | 10.76 | schematic | lane |
-| Model eye height against transistors (error, %) | at most 20% | 1.7 | 0.8 | 2.8 | model and schematic | lane |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 6.6 | not in CI | not in CI | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 10.5 | not in CI | not in CI | schematic | sampler |
+| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.55 | 18.32 | 18.92 | extracted | la_ac |
+| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.25 | 1.61 | 3.00 | extracted | la_ac |
+| Amplifier peaking (dB) | at most 1.5 dB | 0.02 | 0.00 | 0.06 | extracted | la_ac |
+| Miller capacitance against the extracted Cgd, drawn and at 3 dB peaking or ringing | margin at least 1.25 (own row) | 3.26, 6.52 | 3.68, 7.35 | 2.87, 5.44 | extracted | la_miller |
+| Amplifier output offset with its loop closed, worst of 20 samples a corner (mV) | at most 30 mV (own row) | 10.5 | 14.8 | 7.9 | extracted | la_offset |
+| Eye height at the data-sampler input (mV) | at least 120 mV | 294 | 296 | 299 | extracted amplifier, schematic | lane |
+| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.95 | 0.95 | 0.97 | extracted amplifier, schematic | lane |
+| PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | extracted amplifier, schematic | lane |
+| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 315 | 315 | extracted amplifier, schematic | lane |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.3 | 24.6 | 24.1 | extracted amplifier, schematic and RTL | lane |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.86 | 4.39 | 10.79 | extracted amplifier, schematic | lane |
+| Model eye height against transistors (error, %) | at most 20% | 2.5 | 0.7 | 0.1 | model and transistors | lane |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | not in CI | not in CI | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 19.5 | not in CI | not in CI | schematic | sampler |
 | Interpolator smallest step (deg) | above 0 deg | 3.90 | 4.29 | 2.72 | schematic | pi |
 | Interpolator INL (deg) | at most 15 deg | 5.20 | 4.28 | 7.41 | schematic | pi |
 | CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
 | CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
-| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 48 | 46 | 53 | model | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 45 | 55 | model | model |
 | Self-checking logic bench: cases run, failed checks | at least 6, 0 | 11, 0 | | | RTL | logic |
 | Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
 
-The model's error rates are Gaussian tails (printed as -944, -771 and -1074 at 300 ppm)
+The model's error rates are Gaussian tails (printed as -953, -992 and -859 at 300 ppm)
 far past where they mean anything, so we only claim that they lie below 1e-12. They
-assume the voltage noise of a `.noise` run of the amplifier and its sources (1.89, 1.91
-and 1.94 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
+assume the voltage noise of a `.noise` run of the amplifier and its sources (2.01, 1.95
+and 2.18 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
 interpolator and its converter's preamplifier (0.51, 1.00 and 0.28 ps rms), with each
 sampler's threshold off by half a trim step. The samplers' own noise and the jitter of the
-CMOS clock stages are not in them. The model's loop dithers 0.15 to 0.19 UIpp with a peak
-phase error of 0.11 to 0.13 UI.
+CMOS clock stages are not in them. The model's loop dithers 0.16 to 0.20 UIpp with a peak
+phase error of 0.12 to 0.13 UI.
 
 The project's own rows in the same run hold the clock path: clk_d to clk_e is 250.0 ps at
 every corner in the lane, and with the code stepping every word clock (`pi_step`) clk_d
@@ -76,12 +83,12 @@ amplifier's own common mode), the divider's 8 start states give the same word or
 every corner (`divider_states`), and the `edge_votes` runs, 8 codes early and 8 late at
 tt, give every Alexander vote (30 each way) and every RTL word the expected sign. Runs
 outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the same run
-signoff's fault runs caught all three planted faults in `tests/faults`: crossed
-first-stage gates fail the model's error-rate rows, same-side Miller capacitors the
-bandwidth row, and a turned Alexander vote the logic bench's failures row. That `.ci/run`
-took 32 minutes of wall time and 186 CPU minutes on 8 cores, and a later `.ci/run` on
-commit 7942d38 printed the same figures in 33 minutes and 180 CPU minutes. The block decks that the
-model, lane and edge-vote benches share are run once a corner and read back from
+signoff's fault runs caught all four planted faults in `tests/faults`. Two are slips in
+the amplifier's layout script, each drawn again in the copy: swapped input labels fail
+the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
+bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
+vote fails the logic bench's failures row. That `.ci/run` took 32 minutes of wall time and
+175 CPU minutes on 8 cores. The block decks that the model, lane and edge-vote benches share are run once a corner and read back from
 `build/deck_store` (`doc/design_notes.rst`, model characterisation).
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
@@ -89,7 +96,7 @@ The lane sends 381 PRBS7 bits and compares the ones left after the clocks have s
 Its interpolator code and the four trims come from the logic: the lane characterises the
 blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
 calibration is done and the loop has locked, and then runs the whole transistor deck with
-that code (57, 15 and 4 at tt, slow and fast) and those trims (31 on every sampler, which
+that code (58, 48 and 4 at tt, slow and fast) and those trims (31 on every sampler, which
 carry no mismatch in the lane). The transistor half-words are then replayed through the
 RTL's 2:1 and word register for the latency.
 
@@ -107,20 +114,22 @@ on a code step at those two crossings. These cases are listed in `signoff/pendin
 
 The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
 trace is `benches/logic.py train` on the committed typical-corner model parameters
-(`model/params_tt.json`, written by `make params` on commit 27d6e23), drawn by
-`benches/plot_training.py`: code and trims against word clocks,
-RTL in Icarus around the model.
+(`model/params_tt.json`, written by `make params` on commit a369af0 with the extracted
+amplifier), drawn by `benches/plot_training.py`: code and trims against word clocks, RTL
+in Icarus around the model.
 
 ## Using it
 
 The project needs these tools on the path: `signoff` (the sign-off command, see below),
-ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys
-(with `read_slang`), make, and Python 3.11 with numpy, scipy, matplotlib, pytest,
+ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout (the amplifier's layout
+script), Magic and Netgen (which signoff runs for LVS and extraction), Icarus Verilog,
+Verilator, Yosys (with `read_slang`), make, and Python 3.11 with numpy, scipy, matplotlib, pytest,
 scikit-rf and cocotb (`requirements.txt`, with scikit-rf and cocotb pinned).
 
 From a fresh clone:
 
 ```
+make layout   # draws the amplifier into build/layout/la.gds, which every bench extracts
 make lane     # model, logic and the whole lane at the typical corner (about 30 min)
 make test     # the Python tests: channel, PRBS, measurements, model, logic parsing, lane on stand-ins
 ```
@@ -130,7 +139,7 @@ wall time.
 `make la_ac`, `make la_compression`, `make sampler_codes`, `make divider_states`, `make
 pi` and `make pi_step` run one bench (`CORNER=slow` or `CORNER=fast` picks another corner).
 `make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset` check
-the logic. `make params` writes `model/params_tt.json` again, `make corners` runs the
+the logic. `make params` writes `model/params_tt.json` again from the extracted amplifier, `make corners` runs the
 crossed corners, `make edge_votes` the edge-vote lanes, `make channel` writes
 `channel/channel.sp` again from its generator, and `make plots` the channel's loss plot.
 
@@ -138,10 +147,11 @@ crossed corners, `make edge_votes` the edge-vote lanes, `make channel` writes
 
 `signoff` judges the project against the specification's locked limits. `signoff run
 signoff/garvo.toml` runs every bench at the typical, slow and fast corners and prints a
-verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+verdict as its last line. `signoff run signoff/la.toml` checks the drawn amplifier alone:
+DRC, LVS, its extraction and its rows at the same corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending` with its reason. CI
 (`.ci/run`) installs what it uses, runs `make test`, lints and synthesises the logic,
-runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
+draws the amplifier (`make layout`), runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
 `SIGNOFF ERROR`.
 
 ## Layout of the repository
@@ -149,12 +159,13 @@ runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending
 | Path | Contents |
 |---|---|
 | `circuits/` | One leaf block a file, and `rx_slice.sp`, which joins them |
+| `layout/` | The amplifier's layout script (KLayout, the kit's PCells) |
 | `rtl/` | `rx_logic` and its modules in SystemVerilog |
 | `model/` | Channel fit, statistical eye, bang-bang loop, half-word slice and the block decks that give its parameters |
 | `benches/` | ngspice decks, the lane, model, logic and edge-vote benches, and plots |
 | `channel/` | The channel generator and its generated ladder |
-| `garvo/` | Measurements: PRBS stimulus, waveform reader, eye, bit alignment, energy, interpolator phase |
+| `garvo/` | Measurements: PRBS stimulus, waveform reader, eye, bit alignment, energy, interpolator phase, Miller margin |
 | `corners/` | The crossed corners, outside CI |
 | `tests/` | pytest cases with inputs in `tests/cases/`, the cocotb bench in `tests/logic/`, planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes, register map, crossed corners and plots |
+| `signoff/` | The sign-off configurations of the slice and of the drawn amplifier, the locked limits and the pending list |
+| `doc/` | Design review, design notes, register map, crossed corners, attempts and plots |
