@@ -7,7 +7,6 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 import pathlib  # noqa: E402
-import re  # noqa: E402
 import sys  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from garvo import miller  # noqa: E402
 from garvo.waveform import read_wrdata  # noqa: E402
-from model.blocks import cpu_seconds, run_ngspice, spiceinit  # noqa: E402
+from model.blocks import cpu_seconds, printed, run_ngspice, spiceinit  # noqa: E402
 
 GRID = [round(1 + 0.1 * step, 2) for step in range(71)]   # k from 1 to 8
 STRIDE = 5                  # AC at every 0.5 of k first, then at 0.1 inside
@@ -80,18 +79,6 @@ def slice_deck(title, header, netlist, k, control, high=()):
     ])
 
 
-def printed(log, names):
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1).lower() in names:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise miller.MillerError(f"ngspice printed no {', '.join(missing)}")
-    return values
-
-
 # OPERATING POINT
 
 def capacitances(folder, header, netlist, sides):
@@ -107,7 +94,7 @@ def capacitances(folder, header, netlist, sides):
     control = ["op"] + [f"print {name}" for name in names]
     log = run_ngspice(folder, "miller_op", slice_deck("la_miller: operating point", header,
                                                        netlist, 1, control))
-    values = printed(log, names)
+    values = {name: printed(log, name) for name in names}
 
     # PSP gives the intrinsic and overlap parts apart, and names the drain by its bias
     # whichever way the netlist lists it
