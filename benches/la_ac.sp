@@ -23,7 +23,8 @@ xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
 * SAMPLER LOAD
 * Half-rate quadrature clocks hold two samplers in evaluation at every instant, with their input
 * pairs on and their drains discharged, and two in reset. The clocks are static levels here,
-* and the AC runs once with all four in reset and once in each of those two halves.
+* and the AC runs once with all four in reset and once with two evaluating. The four samplers
+* load the same nodes alike, so either pair stands for both halves of the clocking.
 vtrim5 trimhi 0 {vdd}
 vclkd clkd 0 0
 vclke clke 0 0
@@ -36,9 +37,9 @@ xs3 outp outn clkeb 0 trimhi 0 0 0 0 0 q3 qb3 ibias_dac vcm_ref vdd 0 sampler
 
 .control
 * Vectors made before the first analysis stay visible in every plot.
-let gain_db_state = vector(3)
-let bw_ghz_state = vector(3)
-let peaking_db_state = vector(3)
+let gain_db_state = vector(2)
+let bw_ghz_state = vector(2)
+let peaking_db_state = vector(2)
 let state = 0
 let hp_corner_khz = 0
 
@@ -55,17 +56,11 @@ let vdd_op = v(vdd)
 set clock_high = "$&vdd_op"
 
 * GAIN OVER HALF THE SOURCE EMF
-* Three clock states: all in reset, then d and eb evaluating, then e and db evaluating.
-while state < 3
+* Two clock states: all in reset, then d and eb evaluating.
+while state < 2
   if state = 1
     alter @vclkd[dc] = $clock_high
     alter @vclkeb[dc] = $clock_high
-  end
-  if state = 2
-    alter @vclkd[dc] = 0
-    alter @vclkeb[dc] = 0
-    alter @vclke[dc] = $clock_high
-    alter @vclkdb[dc] = $clock_high
   end
   ac dec 50 10k 20g
   let gain = vdb(outp, outn) - vdb(emfp, emfn) + 6.0206
@@ -90,7 +85,7 @@ let gain_db = gain_db_state[0]
 let bw_ghz = bw_ghz_state[0]
 let peaking_db = peaking_db_state[0]
 let state = 1
-while state < 3
+while state < 2
   if gain_db_state[state] < gain_db
     let gain_db = gain_db_state[state]
   end
@@ -107,10 +102,9 @@ if peaking_db < 0
 end
 let bw_reset_ghz = bw_ghz_state[0]
 let bw_clocked_ghz = bw_ghz_state[1]
-let bw_clocked2_ghz = bw_ghz_state[2]
 let bw_clock_change_pct = 100 * (bw_reset_ghz - bw_ghz) / bw_reset_ghz
 print gain_db bw_ghz peaking_db hp_corner_khz
-print bw_reset_ghz bw_clocked_ghz bw_clocked2_ghz bw_clock_change_pct
+print bw_reset_ghz bw_clocked_ghz bw_clock_change_pct
 .endc
 
 .end

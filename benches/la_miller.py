@@ -25,11 +25,11 @@ TRAN = "tran 2p 4n 0 5p"
 PARAMETER = "kmiller"
 CLOCKS = ("vclkd", "vclkdb", "vclke", "vclkeb")
 
-# Static clocks as in the slice: all samplers in reset, or two of them evaluating.
+# Static clocks as in the slice: all samplers in reset, or two of them evaluating. The four
+# load the same nodes alike, so one pair stands for both halves of the clocking.
 STATES = {
     "reset": (),
     "d_eb": ("vclkd", "vclkeb"),
-    "e_db": ("vclke", "vclkdb"),
 }
 
 

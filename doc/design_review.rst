@@ -255,7 +255,9 @@ L18 are the cases of the review of the first transistor lane.
        pairs were off and their input capacitance was the lowest it gets.
      - moderate
      - ``la_ac`` also runs with the clocks of two samplers high, as in either half of
-       half-rate quadrature clocking, and its rows read the worst of the three states.
+       half-rate quadrature clocking, and its rows read the worse of the two states (the four
+       samplers load the same nodes alike, so the two halves gave equal figures to five
+       digits in every run with both).
      - ``la_ac`` (schematic, commit 41c0d56): the clocked load takes 2.1 to 2.2% off the
        bandwidth, 1.600 GHz at slow against 1.634 GHz in reset (*exists*).
    * - L18 (budget)
