@@ -61,9 +61,12 @@ rtl-reset:
 	$(PYTHON) tests/logic/reset_test.py build/rtl/reset
 
 # LAYOUT
+# The kit's PCell library writes a module to the temp folder under a fixed name, so two
+# builds at once (signoff's fault copies) take a folder each.
 layout:
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/la.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/la.py
 
 # GENERATED FILES
 channel:

@@ -78,6 +78,11 @@ These come from ``signoff run signoff/la.toml`` and ``signoff sim`` on the extra
   failed MIM.e, M5.b, TM1.a and TM1.b. Taller capacitors of the old width pass.
 - The first layout fault mirrored stage 2 and also shorted o1p to o2p, so it tested two
   faults at once. The fault mirrors stage 3, which is wide enough.
+- A clean-clone CI run failed one layout fault: its copy's ``make layout`` stopped with
+  ``/tmp/bondpad_code_pre.py`` missing. The kit's PCell library writes a preprocessed
+  module to the temp folder under a fixed name and deletes it, and signoff drew two fault
+  copies at once. ``make layout`` now gives KLayout a temp folder inside the copy's
+  ``build/layout``; three copies drawn at once all finish.
 
 Sampler
 -------
