@@ -26,7 +26,7 @@ SystemVerilog, and a Python model of the slice trains it.
 The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 5413121, and every CDR figure from the model.
+`.ci/run` ran them in a fresh clone of commit 45c504e, and every CDR figure from the model.
 The last column names the bench of that run. `signoff/pending` lists every row still open.
 Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
 run (20 fixed-seed samples) runs at tt only.
@@ -84,8 +84,8 @@ signoff's fault runs caught all four planted faults in `tests/faults`. Two are s
 the amplifier's layout script, each drawn again in the copy: swapped input labels fail
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
 bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
-vote fails the logic bench's failures row. That `.ci/run` took 33 minutes of wall time and
-184 CPU minutes on 8 cores. The block decks that the model, lane and edge-vote benches share are run once a corner and read back from
+vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
+162 CPU minutes on 8 cores. The block decks that the model, lane and edge-vote benches share are run once a corner and read back from
 `build/deck_store` (`doc/design_notes.rst`, model characterisation).
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
