@@ -25,11 +25,16 @@ def trim_threshold_mv(params, code):
 
 class Slice:
     def __init__(self, params, seed, offsets_mv=(0, 0, 0, 0), ppm=0.0, sj_uipp=0.0, sj_hz=1e6,
-                 start_phase_ui=0.0, path=None):
+                 start_phase_ui=0.0, path=None, far_end_on=True, random_sampler=None):
         check(params)
+        if random_sampler is not None and random_sampler not in SAMPLERS:
+            raise ValueError(f"no sampler {random_sampler!r}, expected one of {SAMPLERS}")
         self.params = params
         self.rng = np.random.default_rng(seed)
         self.offsets_mv = dict(zip(SAMPLERS, (float(v) for v in offsets_mv)))
+        self.far_end_on = far_end_on
+        self.random_sampler = random_sampler
+        self.coin = np.random.default_rng([seed, 1]) if random_sampler else None
         self.ppm = ppm
         self.sj_uipp = sj_uipp
         self.sj_hz = sj_hz
@@ -120,9 +125,13 @@ class Slice:
         limit = self.limits(trims)
         times = self.last_times = self.sample_times()
         jittered = times + self.rng.normal(0.0, self.rj_s, 16) if self.rj_s > 0 else times
-        signal = np.zeros(16) if cal else self.received(jittered)
+        # A silent far end leaves the samplers their own offsets and the noise, as in calibration
+        signal = self.received(jittered) if self.far_end_on and not cal else np.zeros(16)
         noise = self.rng.normal(0.0, self.noise_v, 16) if self.noise_v > 0 else 0.0
         decision = (signal + noise > limit).astype(int)
+        if self.random_sampler:
+            column = ("d0", "e0", "d1", "e1").index(self.random_sampler)
+            decision.reshape(4, 4)[:, column] = self.coin.integers(0, 2, 4)
         self.half_words += 1
 
         decision = decision.reshape(4, 4)

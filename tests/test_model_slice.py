@@ -136,3 +136,39 @@ def test_loop_tracks_and_fails_beyond_its_slew(params, path):
     bad = cdr.characterise_loop(params, statistical, path, sj_uipp=2.0, sj_hz=10e6, **settings)
     assert bad.ber_sj_log10 > -3 and bad.peak_error_ui > 0.4
     assert bad.ber_ppm_log10 == pytest.approx(good.ber_ppm_log10)
+
+
+
+def test_silent_far_end_decides_on_offsets_and_noise(params, path):
+    # thresholds at trim 32 (+1 mV): d0 +21 mV, d1 -19 mV, e0 0 mV, e1 -0.5 mV, noise 1 mV
+    offsets = (20, -20, -1.0, -1.5)
+    silent = Slice(params, 4, offsets_mv=offsets, far_end_on=False, path=path)
+    data, edges = collect(silent, 9, 1000)
+    data, edges = np.array(data), np.array(edges)
+    assert np.all(data[:, 0::2] == 0) and np.all(data[:, 1::2] == 1)
+    assert edges[:, 0::2].mean() == pytest.approx(0.5, abs=0.04)
+    assert edges[:, 1::2].mean() == pytest.approx(0.69, abs=0.04)
+
+
+def test_silent_far_end_matches_the_calibration_input(params, path):
+    silent = Slice(params, 6, offsets_mv=(3, -2, 1, 0), far_end_on=False, path=path)
+    calibrating = Slice(params, 6, offsets_mv=(3, -2, 1, 0), path=path)
+    for code in (0, 9, 40):
+        assert silent.half_word(code, CENTRE) == calibrating.half_word(code, CENTRE, cal=True)
+
+
+def test_random_sampler_ignores_its_input(params, path):
+    # with the far end silent d1 would decide 0 on every sample at +70 mV
+    offsets = (0, 70, 0, -70)
+    plain = Slice(params, 2, offsets_mv=offsets, far_end_on=False, path=path)
+    coin = Slice(params, 2, offsets_mv=offsets, far_end_on=False, random_sampler="d1", path=path)
+    plain_data, plain_edges = collect(plain, 9, 500, trims=CENTRE)
+    coin_data, coin_edges = collect(coin, 9, 500, trims=CENTRE)
+    plain_data, coin_data = np.array(plain_data), np.array(coin_data)
+    assert np.all(plain_data[:, 1::2] == 0)
+    assert coin_data[:, 1::2].mean() == pytest.approx(0.5, abs=0.04)
+    # the other three samplers see the same input and noise as without the option
+    assert np.array_equal(plain_data[:, 0::2], coin_data[:, 0::2])
+    assert plain_edges == coin_edges
+    with pytest.raises(ValueError):
+        Slice(params, 2, random_sampler="d2", path=path)
