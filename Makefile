@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
 
-.PHONY: setup test lane signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners layout
+.PHONY: setup test lane model signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners layout flow
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -13,10 +13,11 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # LANE AND BENCHES
-lane: setup
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+# Every garvo bench simulates the drawn amplifier's extraction, so the layout comes first.
+lane model: setup layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-$(DECKS): setup
+$(DECKS): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: setup

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-# Lane bench: PRBS7 from the far end through the channel and every block of the slice,
-# at the code and trims that the logic finds on the model of the same corner.
-# Run by signoff as a command bench at each corner, or by hand with the SIGNOFF_*
-# variables set (see the Makefile).
+# Model and lane benches: block decks at the corner and the model on them, then PRBS7 from
+# the far end through the channel and every block of the slice, at the code and trims that
+# the logic finds on that model. Run by signoff as command benches at each corner, or by
+# hand with the SIGNOFF_* variables set (see the Makefile).
 #
-#   python3 benches/lane.py                      the lane
+#   python3 benches/lane.py model                block decks and the model
+#   python3 benches/lane.py                      the same, then the logic and the lane
 #   python3 benches/lane.py edge_votes           short lanes 8 codes early and late
 #   python3 benches/lane.py deck --code N        the deck alone at a given code
 
@@ -18,9 +19,9 @@ import argparse  # noqa: E402
 import json  # noqa: E402
 import pathlib  # noqa: E402
 import re  # noqa: E402
-import resource  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
+import time  # noqa: E402
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -31,8 +32,10 @@ sys.path.insert(0, str(ROOT))
 from garvo import bits as bitstream            # noqa: E402
 from garvo import energy, eye, prbs, waveform    # noqa: E402
 from garvo.pi_phase import crossings             # noqa: E402
+from model import cdr                            # noqa: E402
 from model import eye as model_eye               # noqa: E402
 from model import blocks                         # noqa: E402
+from model.corner import check                   # noqa: E402
 from model.blocks import pwl_source, run_ngspice, spiceinit, wrap  # noqa: E402
 
 UI = 500e-12
@@ -484,14 +487,40 @@ def signoff_environment():
             float(os.environ["SIGNOFF_VDD"]))
 
 
-def trained_codes(folder, header, netlist, vdd):
-    """Model parameters at this corner, and the code and trims that the logic finds on them."""
+def characterised(folder, header, netlist, vdd):
+    """Model parameters from this run's own block decks at the corner."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    params = blocks.characterise(folder / "blocks", header, netlist, vdd, corner, blocks.STORE)
-    blocks.print_stored()
+    params = blocks.characterise(folder / "blocks", header, netlist, vdd, corner)
+    blocks.print_decks()
+    print(f"blocks_cpu_s = {sum(blocks.CPU_SECONDS.values()):.1f}")
+    check(params)
     params.to_json(folder / "params.json")
-    code, trims = train(folder, folder / "params.json")
-    return params, code, trims
+    return params
+
+
+def model_figures(params):
+    """Statistical eye and bang-bang loop on the corner's parameters."""
+    statistical, path = model_eye.from_params(params)
+    figures = statistical.figures()
+    height, width = model_eye.run_inner_eye(path[0], model_eye.prbs7(BITS_SENT), SETTLE_BITS,
+                                            path[1], path[2])
+    loop = cdr.characterise_loop(params, statistical, path)
+    return {"noise_mv_rms": params.noise_mv_rms,
+            "rj_ps_rms": params.rj_ps_rms,
+            "trim_residual_mv": cdr.trim_residual_v(params) * 1e3,
+            "target_ber_log10": float(np.log10(model_eye.TARGET_BER)),
+            "statistical_eye_height_mv": figures.height_mv,
+            "statistical_eye_width_ui": figures.width_ui,
+            "statistical_inner_height_mv": figures.inner_height_mv,
+            "statistical_inner_width_ui": figures.inner_width_ui,
+            "model_run_inner_height_mv": height,
+            "model_run_inner_width_ui": width,
+            "ber_ppm_log10": loop.ber_ppm_log10,
+            "ber_sj_log10": loop.ber_sj_log10,
+            "lock_word_clocks": loop.lock_word_clocks,
+            "dither_ui": loop.dither_ui,
+            "peak_error_ui": loop.peak_error_ui,
+            "loop_latency_words": cdr.LATENCY_WORDS}
 
 
 def print_figures(results):
@@ -499,9 +528,19 @@ def print_figures(results):
         print(f"{name} = {value:.6g}")
 
 
-def run_lane():
+def run_model():
+    start = time.monotonic()
     folder, header, netlist, vdd = signoff_environment()
-    params, code, trims = trained_codes(folder, header, netlist, vdd)
+    params = characterised(folder, header, netlist, vdd)
+    print_figures(model_figures(params))
+    print(f"cpu_s = {blocks.cpu_seconds():.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    return folder, header, netlist, vdd, params
+
+
+def run_lane():
+    folder, header, netlist, vdd, params = run_model()
+    code, trims = train(folder, folder / "params.json")
 
     sent, table, usage = lane(folder, header, netlist, vdd, code, trims)
     results, found, rows = measure(sent, table, vdd)
@@ -527,15 +566,16 @@ def run_lane():
     for name, value in zip(SAMPLERS, trims):
         print(f"trim_{name} = {value}")
     print_figures(results)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"bench_cpu_s = {blocks.cpu_seconds():.1f}")
 
 
 def run_edge_votes():
     folder, header, netlist, vdd = signoff_environment()
-    _, code, trims = trained_codes(folder, header, netlist, vdd)
+    characterised(folder, header, netlist, vdd)
+    code, trims = train(folder, folder / "params.json")
     print(f"pi_code = {code}")
     print_figures(edge_votes(folder, header, netlist, vdd, code, trims))
+    print(f"bench_cpu_s = {blocks.cpu_seconds():.1f}")
 
 
 def run_deck(arguments):
@@ -552,13 +592,16 @@ def run_deck(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane.py")
     commands = parser.add_subparsers(dest="command")
+    commands.add_parser("model")
     commands.add_parser("edge_votes")
     deck = commands.add_parser("deck")
     deck.add_argument("--code", type=int, required=True)
     deck.add_argument("--trims", type=int, nargs=4, default=[32, 32, 32, 32])
     deck.add_argument("--bits", type=int, default=BITS_SENT)
     arguments = parser.parse_args(argv)
-    if arguments.command == "edge_votes":
+    if arguments.command == "model":
+        run_model()
+    elif arguments.command == "edge_votes":
         run_edge_votes()
     elif arguments.command == "deck":
         run_deck(arguments)

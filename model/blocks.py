@@ -1,11 +1,8 @@
 import argparse
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time as clock
@@ -68,7 +65,7 @@ TRAN_OPTIONS = "reltol=2e-3"
 RUSAGE = "rusage totiter traniter tranpoints trantime"
 
 CPU_SECONDS = {}            # deck name to the CPU time of its last run
-STORED = {}                 # deck name to where its last stored run came from
+RUN_IN = {}                 # deck name to the folder of its last run
 
 
 class BlockError(RuntimeError):
@@ -237,11 +234,9 @@ def deck(title, header, netlist, body, control, options=""):
                       ".control", control, ".endc", ".end", ""])
 
 
-def run_ngspice(folder, name, text, store=None):
-    """Run a deck in folder and return its log. With a store, a deck already run on the same
-    inputs is read back from it (log and written files) instead."""
-    if store is not None:
-        return stored_run(folder, name, text, pathlib.Path(store))
+def run_ngspice(folder, name, text):
+    """Run a deck in folder and return its log."""
+    folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -251,6 +246,7 @@ def run_ngspice(folder, name, text, store=None):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    RUN_IN[name] = folder.resolve()
     output = log.read_text()
     failed = re.search(r"simulation\(s\) aborted|^\s*Error|error:|doAnalyses|"
                        r"singular matrix|Timestep too small", output,
@@ -261,107 +257,10 @@ def run_ngspice(folder, name, text, store=None):
     return output
 
 
-# DECK STORE
-# The model, lane and edge-vote benches run the same block decks at a corner, and a planted
-# amplifier fault leaves the clock-path decks as they were. A deck's log and the files it
-# writes are kept under a digest of its own lines, the lines of the files it includes outside
-# their subcircuits, and the subcircuits that it instantiates, followed down. The kit's model
-# files and the OSDI libraries enter by path only. A later run of the same deck waits on the
-# lock and reads them back.
-STORE = ROOT / "build/deck_store"
-STORE_VERSION = b"deck store 1"
-
-
-def spice_lines(text):
-    """Logical lines: continuations joined, comment lines and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def instantiated(lines, known):
-    names = set()
-    for line in lines:
-        if line[:1].lower() == "x":
-            words = [word for word in line.split() if "=" not in word]
-            if words[-1].lower() in known:
-                names.add(words[-1].lower())
-    return names
-
-
-def deck_digest(text, folder):
-    """Digest of a deck, its included files outside their subcircuits, and the subcircuits
-    that it uses. An included file that is missing fails."""
-    own, top, bodies = [], [], {}
-    for line in spice_lines(text):
-        words = line.split()
-        if words[0].lower() != ".include":
-            own.append(line)
-            continue
-        current = None
-        for inner in spice_lines((folder / words[1]).read_text()):
-            head = inner.split()[0].lower()
-            if head == ".subckt":
-                current = inner.split()[1].lower()
-                bodies[current] = [inner]
-            elif current is not None:
-                bodies[current].append(inner)
-                if head == ".ends":
-                    current = None
-            else:
-                top.append(inner)
-    used, todo = set(), instantiated(own + top, bodies)
-    while todo:
-        name = todo.pop()
-        used.add(name)
-        todo |= instantiated(bodies[name], bodies) - used
-    digest = hashlib.sha256(STORE_VERSION)
-    for part in [own, top] + [bodies[name] for name in sorted(used)]:
-        digest.update("\n".join(part).encode() + b"\0")
-    return digest.hexdigest()[:24]
-
-
-def stored_run(folder, name, text, store):
-    folder = pathlib.Path(folder)
-    written = re.findall(r"^\s*wrdata\s+(\S+)", text, re.MULTILINE)
-    entry = store / f"{name}-{deck_digest(text, folder)}"
-    store.mkdir(parents=True, exist_ok=True)
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_dir():
-            for file in written:
-                shutil.copyfile(entry / file, folder / file)
-            (folder / f"{name}.sp").write_text(text)
-            output = (entry / "log").read_text()
-            (folder / f"{name}.log").write_text(output)
-            origin = (entry / "folder").read_text().strip()
-            STORED[name] = f"read {entry.name}, run in {origin}"
-            CPU_SECONDS[name] = 0.0
-            return output
-        output = run_ngspice(folder, name, text)
-        partial = entry.with_suffix(".partial")
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for file in written:
-            shutil.copyfile(folder / file, partial / file)
-        (partial / "log").write_text(output)
-        (partial / "folder").write_text(f"{folder.resolve()}\n")
-        partial.rename(entry)
-        STORED[name] = f"run here, kept as {entry.name}"
-    return output
-
-
-def print_stored():
-    """One line for each deck of the last characterisation: run here, or read and whence."""
-    for name, origin in sorted(STORED.items()):
-        print(f"deck {name}: {origin}")
+def print_decks():
+    """One line for each deck run by this process: its folder and its CPU seconds."""
+    for name in sorted(CPU_SECONDS):
+        print(f"deck {name}: run in {RUN_IN[name]}, {CPU_SECONDS[name]:.1f} CPU s")
 
 
 def printed(output, name):
@@ -831,9 +730,9 @@ def interpolator_deck(header, netlist, ports, vdd, path, codes):
 
 # RUNS
 
-def run_amplifier(folder, header, netlist, ports, vdd, store=None):
+def run_amplifier(folder, header, netlist, ports, vdd):
     text, stop = amplifier_deck(header, netlist, ports, vdd)
-    run_ngspice(folder, "amp", text, store)
+    run_ngspice(folder, "amp", text)
     names = ["v(padp)", "v(padn)", "v(sin_p)", "v(sin_n)", "v(xla.fp)", "v(xla.fn)"]
     table = read_wrdata(folder / "amp.dat", names)
     time = table["time"]
@@ -854,15 +753,14 @@ def run_amplifier(folder, header, netlist, ports, vdd, store=None):
             "filter_drift_mv": drift * 1e3}
 
 
-def run_noise(folder, header, netlist, ports, store=None):
-    output = run_ngspice(folder, "noise", noise_deck(header, netlist, ports), store)
+def run_noise(folder, header, netlist, ports):
+    output = run_ngspice(folder, "noise", noise_deck(header, netlist, ports))
     return {"out_cm_v": printed(output, "out_cm_v"),
             "noise_mv_rms": noise_total(output) * 1e3}
 
 
-def run_sampler(folder, header, netlist, ports, common_mode, vdd, store=None):
-    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd),
-                         store)
+def run_sampler(folder, header, netlist, ports, common_mode, vdd):
+    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd))
     thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
     edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
     for code, value in zip(TRIM_CODES, thresholds):
@@ -871,10 +769,10 @@ def run_sampler(folder, header, netlist, ports, common_mode, vdd, store=None):
     return {"trim_thr_mv": thresholds}
 
 
-def walk_run(folder, header, netlist, ports, vdd, path, codes, store=None):
+def walk_run(folder, header, netlist, ports, vdd, path, codes):
     text, loads = interpolator_deck(header, netlist, ports, vdd, path, codes)
     name = "pi" if path == "data" else "pi_edge"
-    run_ngspice(folder, name, text, store)
+    run_ngspice(folder, name, text)
     clocks = ("clk_d", "clk_db") if path == "data" else ("clk_e", "clk_eb")
     names = ["v(ip)", "v(in)"] + [f"v({clock})" for clock in clocks]
     if path == "data":
@@ -904,9 +802,9 @@ def check_end_steps(unwrapped):
                          f"against a mean of {mean_step:.2f} deg: windows a dwell off the loads")
 
 
-def run_data_walk(folder, header, netlist, ports, vdd, store=None):
+def run_data_walk(folder, header, netlist, ports, vdd):
     table, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "data",
-                                              range(CODES), store)
+                                              range(CODES))
     latency = load_latency(edges["clk_d"], reference, loads, DWELL)
     starts = [load + latency for load in loads]
     phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
@@ -933,9 +831,9 @@ def edge_walk_codes():
     return [code for edge_code in EDGE_CODES for code in (edge_code - 1, edge_code)]
 
 
-def run_edge_walk(folder, header, netlist, ports, vdd, store=None):
+def run_edge_walk(folder, header, netlist, ports, vdd):
     _, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "edge",
-                                          edge_walk_codes(), store)
+                                          edge_walk_codes())
     measured = loads[1::2]
     latency = load_latency(edges["clk_e"], reference, measured, DWELL)
     phases, worst, counts = walk_phases(edges["clk_e"], reference,
@@ -974,8 +872,8 @@ def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
     return np.mod(rotated + correction - data_phases, period), corrections
 
 
-def run_clock_noise(folder, header, netlist, ports, store=None):
-    output = run_ngspice(folder, "clock_noise", clock_noise_deck(header, netlist, ports), store)
+def run_clock_noise(folder, header, netlist, ports):
+    output = run_ngspice(folder, "clock_noise", clock_noise_deck(header, netlist, ports))
     balance = printed(output, "preamp_diff_v")
     if abs(balance) > 0.02:
         raise BlockError(f"preamplifier is {balance * 1e3:.1f} mV off balance at the crossing")
@@ -990,7 +888,7 @@ def header_temperature(header):
     return float(found[-1])
 
 
-def characterise(folder, header, netlist, vdd, corner, store=None):
+def characterise(folder, header, netlist, vdd, corner):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -1003,17 +901,17 @@ def characterise(folder, header, netlist, vdd, corner, store=None):
     temp = header_temperature(header)
 
     def amplifier_chain():
-        noise = run_noise(folder, header, netlist, ports, store)
-        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd, store)
-        clock_noise = run_clock_noise(folder, header, netlist, ports, store)
+        noise = run_noise(folder, header, netlist, ports)
+        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd)
+        clock_noise = run_clock_noise(folder, header, netlist, ports)
         return noise, sampler, clock_noise
 
     # the data walk is the longest deck, so it starts first
     with ThreadPoolExecutor(2) as pool:
-        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd, store)
+        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd)
         chain_run = pool.submit(amplifier_chain)
-        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd, store)
-        edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd, store)
+        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
+        edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd)
         clocks = data_run.result()
         edge = edge_run.result()
         noise, sampler, clock_noise = chain_run.result()
