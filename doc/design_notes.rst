@@ -530,7 +530,7 @@ Logic bench
   fault's copy of the project the root was already on the path, behind ``benches/``, so
   the simulator's Python found ``benches/model.py`` in place of the ``model`` package.
   The bench and the harness now move the root to the front of the path every time, and
-  the model bench's script is ``benches/model_bench.py``, so no script in ``benches/``
+  the model bench's script is ``benches/lane.py model``, so no script in ``benches/``
   is named like a package.
 
 Model characterisation
@@ -718,13 +718,17 @@ the CMOS stages after it.
 The lane and the edge-vote runs characterised their corner again after the model bench
 had done it, about 5 CPU minutes each time, and the planted amplifier fault ran the
 interpolator walks again at every corner although it changes nothing that they simulate.
-Each block deck is now kept in ``build/deck_store`` under a digest of its own lines, the
-header, and the subcircuits that it instantiates, followed down, behind a file lock. A
-later deck with the same digest waits for the first and reads back its log and the files
-it wrote. Every bench prints, deck by deck, whether it ran or read the deck and from which
-folder. The lane's own transistor deck never goes through the store. In two model runs at
-tt (commit 1bc03f6) the second read the amplifier, noise and sampler decks back and ran
-the three clock-path decks again, because ``c2c`` had changed in between.
+For a while each block deck was kept in ``build/deck_store`` under a digest of its own
+lines and the subcircuits it instantiated, and a later deck with the same digest read back
+the first one's log and files. That was wrong. The model bench at tt, slow and fast read
+all six decks from the lane bench's folder and simulated 2 CPU seconds of its own, so the
+CDR rows of a corner were judged on another bench's runs, and the kit's model files
+entered the digest by path only, so a changed model could have read stale results. The
+store is gone. ``benches/lane.py model`` and ``benches/lane.py`` are one script (the lane
+goes on from where the model stops), and every run simulates its own decks in its own
+folder and prints each deck's folder and CPU seconds. At tt (commit de844ec, extracted
+amplifier, idle machine) the six decks took 216 CPU s (walk 109, edge walk 37, amplifier
+33, sampler 23, noise 9, clock noise 5) and the whole model bench 239 CPU s.
 
 Model
 -----
