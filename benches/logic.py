@@ -28,13 +28,31 @@ CASES = (
     "calibration",
     "calibration_beyond_trim",
     "calibration_with_prbs",
+    "calibration_random_sampler",
+    "lock",
+    "sinusoidal_jitter",
+    "loss_of_lock",
+    "phase_step",
+    "checker_counts_errors",
+    "silent_far_end",
+    "register_access",
+    "override_walk",
+    "freeze",
+)
+
+# Cases that count slip pairs while locked, and the figures that single cases record
+LOCKED_CASES = (
+    "calibration_with_prbs",
     "lock",
     "sinusoidal_jitter",
     "phase_step",
     "checker_counts_errors",
-    "register_access",
-    "override_walk",
     "freeze",
+)
+RECORDED = (
+    ("cal_words", "calibration"),
+    ("slip_words_jitter", "loss_of_lock"),
+    ("slip_words_offset", "loss_of_lock"),
 )
 
 
@@ -102,7 +120,7 @@ def read_records(path):
 
 
 def figures(status, records, expected=CASES):
-    """failures, cases and beyond_trim_reported from the results and the check records.
+    """failures, cases, beyond_trim_reported and the margins from the results and the check records.
 
     A case that crashed (failed in cocotb without a failed check of its own, or never
     finished its record) and a case that did not run raise BenchError.
@@ -132,13 +150,42 @@ def figures(status, records, expected=CASES):
         raise BenchError("; ".join(problems))
 
     beyond = records["calibration_beyond_trim"].get("beyond_trim_reported")
-    if not isinstance(beyond, int) or isinstance(beyond, bool):
+    if not is_count(beyond):
         raise BenchError("calibration_beyond_trim: beyond_trim_reported missing")
     return {
         "failures": sum(records[name]["failed"] for name in expected),
         "cases": len(expected),
         "beyond_trim_reported": beyond,
+        **margins(records),
     }
+
+
+def margins(records):
+    """Slip pairs counted while locked (worst case), and the word clocks that calibration and
+    the slip detector took. A slip time that a case could not measure is left out, as that
+    case has failed a check of its own."""
+    values = {}
+    pairs = []
+    for name in LOCKED_CASES:
+        value = records.get(name, {}).get("slip_pairs_locked")
+        if not is_count(value):
+            raise BenchError(f"{name}: slip_pairs_locked missing")
+        pairs.append(value)
+    values["slip_pairs_locked"] = max(pairs)
+    for key, name in RECORDED:
+        record = records.get(name, {})
+        if key not in record:
+            raise BenchError(f"{name}: {key} missing")
+        if record[key] is None:
+            continue
+        if not is_count(record[key]):
+            raise BenchError(f"{name}: {key} is {record[key]!r}, not a count")
+        values[key] = record[key]
+    return values
+
+
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 0
 
 
 def read_halfwords(path):
@@ -282,8 +329,10 @@ def run_bench():
                        {"LOGIC_PARAMS": PARAMS_TT, "LOGIC_RECORDS": records})
     values = figures(read_results(results), read_records(records))
     values["unknown_outputs"] = reset_test(folder)
-    for name in ("failures", "cases", "beyond_trim_reported", "unknown_outputs"):
-        print(f"{name} = {values[name]}")
+    for name in ("failures", "cases", "beyond_trim_reported", "unknown_outputs", "slip_pairs_locked",
+                 *(key for key, _ in RECORDED)):
+        if name in values:
+            print(f"{name} = {values[name]}")
     children = os.times()
     print(f"cpu_s = {time.process_time() - start + children.children_user + children.children_system:.1f}")
 

@@ -16,11 +16,13 @@ module cdr_filter (
   output logic [5:0]  code_gray,
   output logic [5:0]  code_binary,
   output logic [15:0] integral_high,
-  output logic        lock
+  output logic        lock,
+  output logic        slip          // a word clock for each word of slip pairs past the threshold
 );
 
   localparam logic [21:0] IntegralMax = 22'h1FFFFF;
   localparam logic [21:0] IntegralMin = 22'h200000;
+  localparam logic [4:0]  SlipPairs   = 5'd2;
 
   // Every flop here is clocked on the falling edge, as the word register is. The gains
   // and controls come from the rising-edge register block and are copied to this edge
@@ -60,6 +62,15 @@ module cdr_filter (
   assign late_count  = count_ones(late);
   assign vote_up     = early_count > late_count;
   assign vote_down   = late_count > early_count;
+
+  // SLIP PAIRS
+  // Two equal data bits around an edge bit of the other value only arise with the data
+  // samplers near a crossing, which every slip passes and a locked loop never reaches.
+  logic [15:0] invalid;
+  logic [4:0]  invalid_count;
+
+  assign invalid       = ~transition & crossed;
+  assign invalid_count = count_ones(invalid);
 
   // GAIN AND CONTROL COPIES
   logic [9:0] kp_held;
@@ -187,8 +198,13 @@ module cdr_filter (
   logic [7:0]        window_count;
   logic signed [9:0] window_sum;
   logic [8:0]        window_active;
+  logic [4:0]        window_invalid;   // slip pairs, held at SlipPairs
   logic signed [9:0] sum_next;
   logic [8:0]        active_next;
+  logic [5:0]        invalid_next;
+  logic              slip_now;
+  logic              window_good;
+  logic              last_good;       // the window before was good
 
   always_comb begin
     sum_next    = window_sum;
@@ -202,26 +218,42 @@ module cdr_filter (
     end
   end
 
+  assign invalid_next = {1'b0, window_invalid} + {1'b0, invalid_count};
+  assign slip_now     = invalid_count != 5'd0 && invalid_next >= {1'b0, SlipPairs};
+  assign window_good  = active_next >= 9'd128 && sum_next < 10'sd64 && sum_next > -10'sd64
+                        && invalid_next < {1'b0, SlipPairs};
+
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      window_count  <= '0;
-      window_sum    <= '0;
-      window_active <= '0;
-      lock          <= 1'b0;
+      window_count   <= '0;
+      window_sum     <= '0;
+      window_active  <= '0;
+      window_invalid <= '0;
+      last_good      <= 1'b0;
+      lock           <= 1'b0;
+      slip           <= 1'b0;
     end else if (!running) begin
-      window_count  <= '0;
-      window_sum    <= '0;
-      window_active <= '0;
-      lock          <= 1'b0;
+      window_count   <= '0;
+      window_sum     <= '0;
+      window_active  <= '0;
+      window_invalid <= '0;
+      last_good      <= 1'b0;
+      lock           <= 1'b0;
+      slip           <= 1'b0;
     end else begin
       window_count <= window_count + 8'd1;
+      slip         <= slip_now;
       if (window_count == 8'd255) begin
-        lock          <= active_next >= 9'd128 && sum_next < 10'sd64 && sum_next > -10'sd64;
-        window_sum    <= '0;
-        window_active <= '0;
+        lock           <= window_good && last_good;
+        last_good      <= window_good;
+        window_sum     <= '0;
+        window_active  <= '0;
+        window_invalid <= '0;
       end else begin
-        window_sum    <= sum_next;
-        window_active <= active_next;
+        if (slip_now) lock <= 1'b0;
+        window_sum     <= sum_next;
+        window_active  <= active_next;
+        window_invalid <= slip_now ? SlipPairs : invalid_next[4:0];
       end
     end
   end

@@ -4,10 +4,12 @@ module prbs (
   input  logic        reset_n,
   input  logic        check_enable,
   input  logic        clear,
+  input  logic        calibrating,
   input  logic [15:0] word_data,
   output logic [15:0] generated,
   output logic [31:0] errors,
-  output logic [31:0] bits
+  output logic [31:0] bits,
+  output logic        quiet          // a word clock after a window of few data transitions
 );
 
   // Bit n is bit n-6 XOR bit n-7 (x^7 + x^6 + 1). Bit 0 of each history is the oldest.
@@ -82,6 +84,40 @@ module prbs (
       end else if (counting) begin
         errors <= errors_sum[32] ? 32'hFFFF_FFFF : errors_sum[31:0];
         bits   <= bits_sum[32] ? 32'hFFFF_FFFF : bits_sum[31:0];
+      end
+    end
+  end
+
+  // TRANSITION WATCH
+  // A silent far end can hold both data samplers on one value, and the checker predicts
+  // a constant stream without error. A window of 256 words with fewer than 16 that carry
+  // a data transition is reported instead. Calibration cuts the input off, so it restarts
+  // the window.
+  localparam logic [4:0] FewWords = 5'd16;
+
+  logic [7:0] watch_word;
+  logic [4:0] moving_words;   // held at FewWords
+  logic       moving;
+
+  assign moving = (word_data ^ {word_data[14:0], received_history[6]}) != 16'd0;
+
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      watch_word   <= '0;
+      moving_words <= '0;
+      quiet        <= 1'b0;
+    end else if (calibrating) begin
+      watch_word   <= '0;
+      moving_words <= '0;
+      quiet        <= 1'b0;
+    end else begin
+      watch_word <= watch_word + 8'd1;
+      quiet      <= 1'b0;
+      if (watch_word == 8'd255) begin
+        quiet        <= moving_words + {4'd0, moving} < FewWords;
+        moving_words <= '0;
+      end else if (moving && moving_words != FewWords) begin
+        moving_words <= moving_words + 5'd1;
       end
     end
   end

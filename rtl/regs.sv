@@ -26,6 +26,8 @@ module regs (
   input  logic        cal_timed_out,
   input  logic [3:0]  cal_failed,
   input  logic        lock,
+  input  logic        slip,
+  input  logic        quiet,
   input  logic [5:0]  code_binary,
   input  logic [15:0] integral_high,
   input  logic [23:0] trims,
@@ -106,6 +108,25 @@ module regs (
     end
   end
 
+  // STICKY STATUS
+  // Set by a word-clock pulse from the falling-edge logic, cleared by a read of STATUS.
+  // A pulse on the read's own edge stays for the next read.
+  logic status_read;
+  logic loss_of_lock;
+  logic no_transitions;
+
+  assign status_read = read && addr == AddrStatus;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      loss_of_lock   <= 1'b0;
+      no_transitions <= 1'b0;
+    end else begin
+      loss_of_lock   <= slip || (loss_of_lock && !status_read);
+      no_transitions <= quiet || (no_transitions && !status_read);
+    end
+  end
+
   // READ
   logic [15:0] errors_high_snapshot;
   logic [31:0] bits_snapshot;
@@ -130,7 +151,8 @@ module regs (
     case (addr)
       AddrControl:   read_value = {9'd0, generator_enable, 1'b0, check_enable, override_enable,
                                    freeze, cdr_enable, 1'b0};
-      AddrStatus:    read_value = {8'd0, lock, cal_timed_out, cal_failed, cal_busy, cal_done};
+      AddrStatus:    read_value = {6'd0, no_transitions, loss_of_lock, lock, cal_timed_out,
+                                   cal_failed, cal_busy, cal_done};
       AddrKp:        read_value = {6'd0, kp};
       AddrKi:        read_value = {6'd0, ki};
       AddrOverride:  read_value = {10'd0, override_code};

@@ -65,6 +65,8 @@ module rx_logic (
   logic        cal_timed_out;
   logic [3:0]  cal_failed;
   logic        lock;
+  logic        slip;
+  logic        quiet;
   logic [5:0]  code_binary;
   logic [15:0] integral_high;
   logic [23:0] trims;
@@ -96,6 +98,8 @@ module rx_logic (
     .cal_timed_out    (cal_timed_out),
     .cal_failed       (cal_failed),
     .lock             (lock),
+    .slip             (slip),
+    .quiet            (quiet),
     .code_binary      (code_binary),
     .integral_high    (integral_high),
     .trims            (trims),
@@ -121,7 +125,8 @@ module rx_logic (
     .code_gray       (code),
     .code_binary     (code_binary),
     .integral_high   (integral_high),
-    .lock            (lock)
+    .lock            (lock),
+    .slip            (slip)
   );
 
   // OFFSET CALIBRATION
@@ -154,10 +159,12 @@ module rx_logic (
     .reset_n      (reset_n),
     .check_enable (check_enable),
     .clear        (count_clear),
+    .calibrating  (cal_busy),
     .word_data    (word_data),
     .generated    (generated),
     .errors       (errors),
-    .bits         (bits)
+    .bits         (bits),
+    .quiet        (quiet)
   );
 
   assign word = generator_enable ? generated : word_data;

@@ -29,7 +29,49 @@ def test_figures_from_good_files():
     assert status["lock"] == "failed"
     assert status["freeze"] == "passed"
     values = logic.figures(status, records)
-    assert values == {"failures": 2, "cases": 11, "beyond_trim_reported": 1}
+    assert values == {"failures": 2, "cases": 14, "beyond_trim_reported": 1, "slip_pairs_locked": 1,
+                      "cal_words": 1816, "slip_words_jitter": 320, "slip_words_offset": 32}
+
+
+@pytest.mark.parametrize("first, last", [(3, 0), (0, 3)])
+def test_worst_slip_pairs_in_either_order(first, last):
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    for name in logic.LOCKED_CASES:
+        records[name]["slip_pairs_locked"] = 0
+    records[logic.LOCKED_CASES[0]]["slip_pairs_locked"] = first
+    records[logic.LOCKED_CASES[-1]]["slip_pairs_locked"] = last
+    assert logic.margins(records)["slip_pairs_locked"] == 3
+
+
+def test_slip_time_not_measured_is_left_out():
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    records["loss_of_lock"]["slip_words_offset"] = None
+    values = logic.margins(records)
+    assert "slip_words_offset" not in values and values["slip_words_jitter"] == 320
+
+
+@pytest.mark.parametrize("name, key, value", [
+    ("freeze", "slip_pairs_locked", None),
+    ("lock", "slip_pairs_locked", "0"),
+    ("calibration", "cal_words", -1),
+    ("loss_of_lock", "slip_words_jitter", True),
+])
+def test_bad_margin_figures_fail(name, key, value):
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    records[name][key] = value
+    with pytest.raises(logic.BenchError, match=name):
+        logic.margins(records)
+
+
+@pytest.mark.parametrize("name, key", [("sinusoidal_jitter", "slip_pairs_locked"),
+                                       ("calibration", "cal_words"),
+                                       ("loss_of_lock", "slip_words_offset")])
+def test_missing_margin_figures_fail(name, key):
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    del records[name][key]
+    with pytest.raises(logic.BenchError, match=key):
+        logic.figures(status, records)
 
 
 @pytest.mark.parametrize("name", ["results_garbled.xml", "missing.xml"])

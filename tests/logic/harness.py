@@ -181,6 +181,8 @@ class Loop:
         self.step_half = None
         self.feeder = None
         self.control = 0
+        self.cal_halves = 0
+        self.slip_pairs = None
 
     async def start(self, reset_words=4):
         dut = self.dut
@@ -231,8 +233,11 @@ class Loop:
                 self.pending_step = None
                 self.step_half = self.halves
             code, trims, cal = self.outputs()
+            self.cal_halves += cal
             if self.codes is not None:
                 self.codes.append((self.halves, code))
+            if self.slip_pairs is not None and self.halves % 2 == 0:
+                self.slip_pairs += dut.u_cdr_filter.invalid_count.value.to_unsigned()
             data, edge = self.model.half_word(code, trims, bool(cal))
             dut.data_half.value = pack(data)
             dut.edge_half.value = pack(edge)
@@ -301,6 +306,8 @@ CAL_BUSY = 1 << 1
 CAL_FAIL_SHIFT = 2
 CAL_TIMEOUT = 1 << 6
 LOCK = 1 << 7
+LOSS_OF_LOCK = 1 << 8
+NO_TRANSITIONS = 1 << 9
 KP = 0x02
 KI = 0x03
 OVERRIDE = 0x04

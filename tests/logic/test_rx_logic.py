@@ -3,11 +3,15 @@ import numpy as np
 from harness import (
     BITS_HIGH, BITS_LOW, CAL_BUSY, CAL_DONE, CAL_FAIL_SHIFT, CAL_START, CAL_TIMEOUT,
     CDR_ENABLE, CHECK_ENABLE, CODE, CODES, CONTROL, COUNT_CLEAR, ERROR_HIGH, ERROR_LOW,
-    FREEZE, GENERATE, INTEGRAL, KI, KI_RESET, KP, KP_RESET, LOCK, OVERRIDE,
-    OVERRIDE_ENABLE, SAMPLERS, STATUS, TRIM_CENTRE, TRIMS, Loop, binary, case,
-    code_distance, gray, params, right_trim, slice_model, trim_threshold_mv)
+    FREEZE, GENERATE, INTEGRAL, KI, KI_RESET, KP, KP_RESET, LOCK, LOSS_OF_LOCK,
+    NO_TRANSITIONS, OVERRIDE, OVERRIDE_ENABLE, SAMPLERS, STATUS, TRIM_CENTRE, TRIMS, Loop,
+    binary, case, code_distance, gray, params, right_trim, slice_model, trim_threshold_mv)
 
 CAL_WORDS = 1560                    # six steps of 4 + 256 words
+STEP_EXTENSION_WORDS = 256          # a second block for a step whose tally stays near half
+CAL_TIMEOUT_WORDS = 2048
+LOCK_WINDOW_WORDS = 256
+SLIP_PAIRS = 2                      # slip pairs in a lock window that make a slip
 LOCK_LIMIT_WORDS = 2048
 CHECK_WORDS = 256
 CENTRE_TOLERANCE_UI = 0.125
@@ -19,6 +23,8 @@ PRE_STEP_WORDS = 400
 OFFSET_SEED = 7
 MODEL_SEED = 3
 POLL_WORDS = 32
+SLIP_LIMIT_WORDS = 2 * LOCK_WINDOW_WORDS
+QUIET_OFFSET_CODES = 6              # about 12 mV, six times the noise
 
 
 # COMMON STEPS
@@ -28,25 +34,35 @@ def drawn_offsets(model_params, seed):
             np.random.default_rng(seed).normal(0.0, model_params.sampler_sigma_mv, 4)]
 
 
-async def calibrate(loop, record, label):
+async def calibrate(loop, record, label, timeout=False):
+    """Run a calibration; returns the failure bits, the trims and the word clocks of cal."""
     await loop.pulse(CAL_START)
+    cal_before = loop.cal_halves
     waited = 0
     status = await loop.read(STATUS)
-    while not status & CAL_DONE and waited < CAL_WORDS + 1024:
+    while not status & CAL_DONE and waited < CAL_TIMEOUT_WORDS + 2 * POLL_WORDS:
         await loop.run(POLL_WORDS)
         waited += POLL_WORDS
         status = await loop.read(STATUS)
+    words = (loop.cal_halves - cal_before) // 2
     record.check(status & CAL_DONE and not status & CAL_BUSY,
                  f"{label}: calibration not done after {waited} words (status {status:#06x})")
-    record.check(not status & CAL_TIMEOUT, f"{label}: calibration timed out")
-    record.check(waited <= CAL_WORDS + 2 * POLL_WORDS,
-                 f"{label}: calibration took {waited} words, stated {CAL_WORDS}")
+    if timeout:
+        record.check(status & CAL_TIMEOUT, f"{label}: calibration ended without its time-out")
+        record.check(abs(words - CAL_TIMEOUT_WORDS) <= 2,
+                     f"{label}: calibration took {words} words, time-out {CAL_TIMEOUT_WORDS}")
+    else:
+        record.check(not status & CAL_TIMEOUT, f"{label}: calibration timed out")
+        record.check(words <= CAL_WORDS + STEP_EXTENSION_WORDS + 2,
+                     f"{label}: calibration took {words} words, stated {CAL_WORDS} and "
+                     f"{STEP_EXTENSION_WORDS} for an extended step")
     fails = [(status >> (CAL_FAIL_SHIFT + index)) & 1 for index in range(4)]
     _, trims, cal = loop.outputs()
     record.check(cal == 0, f"{label}: cal still asserted after calibration")
     read_back = [await loop.read(address) for address in TRIMS]
     record.check(read_back == trims, f"{label}: trim registers {read_back}, pins {trims}")
-    return fails, trims
+    loop.dut._log.info("%s: calibration took %d word clocks", label, words)
+    return fails, trims, words
 
 
 def check_trims(record, model_params, offsets, trims, fails, label, skip=()):
@@ -60,26 +76,40 @@ def check_trims(record, model_params, offsets, trims, fails, label, skip=()):
         record.check(fails[index] == 0, f"{label}: {name} reported as failed")
 
 
-async def wait_lock(loop, limit=LOCK_LIMIT_WORDS):
-    """Word clocks until STATUS shows LOCK, or None within limit."""
+async def wait_status(loop, bit, limit):
+    """Word clocks until STATUS shows bit, or None within limit; the last STATUS read."""
     waited = 0
     while waited < limit:
         await loop.run(POLL_WORDS)
         waited += POLL_WORDS
-        if await loop.read(STATUS) & LOCK:
-            return waited
-    return None
+        status = await loop.read(STATUS)
+        if status & bit:
+            return waited, status
+    return None, status
+
+
+async def wait_lock(loop, limit=LOCK_LIMIT_WORDS):
+    """Word clocks until STATUS shows LOCK, or None within limit."""
+    waited, _ = await wait_status(loop, LOCK, limit)
+    return waited
 
 
 async def lock_and_check(loop, record, label, check_words=CHECK_WORDS):
-    """Lock, then count checker errors and the data samplers' distance from the eye centre."""
+    """Lock, then count checker errors, slip pairs and the data samplers' distance from the eye centre.
+
+    The STATUS read that first shows LOCK clears the sticky bits, which must then stay
+    clear while the loop holds LOCK.
+    """
     await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
     waited = await wait_lock(loop)
     record.check(waited is not None, f"{label}: no LOCK within {LOCK_LIMIT_WORDS} word clocks")
     await loop.pulse(COUNT_CLEAR)
     loop.phases = []
+    loop.slip_pairs = 0
     await loop.run(check_words)
     errors, bits = await loop.counters()
+    status = await loop.read(STATUS)
+    pairs, loop.slip_pairs = loop.slip_pairs, None
     phases = np.array(loop.phases)
     loop.phases = None
     mean, peak = float(phases.mean()), float(np.abs(phases).max())
@@ -87,9 +117,15 @@ async def lock_and_check(loop, record, label, check_words=CHECK_WORDS):
                  f"{label}: data samplers {mean:+.3f} UI from the model's eye centre")
     record.check(errors == 0, f"{label}: {errors} checker errors in {bits} bits after lock")
     record.check(bits >= 16 * (check_words - 4), f"{label}: checker counted only {bits} bits")
+    record.check(status & LOCK, f"{label}: LOCK lost after {check_words} word clocks")
+    record.check(not status & LOSS_OF_LOCK, f"{label}: LOSS_OF_LOCK set while locked")
+    record.check(not status & NO_TRANSITIONS, f"{label}: NO_TRANSITIONS set with the far end on")
+    record.extra["slip_pairs_locked"] = max(record.extra.get("slip_pairs_locked", 0), pairs)
     code = binary(loop.outputs()[0])
     loop.dut._log.info("%s: LOCK after %s words, code %d, data phase %+.3f UI mean, %.3f UI "
-                       "peak, %d errors in %d bits", label, waited, code, mean, peak, errors, bits)
+                       "peak, %d errors in %d bits, %d slip pairs in %d words (a slip is %d "
+                       "in a window)", label, waited, code, mean, peak, errors, bits, pairs,
+                       check_words, SLIP_PAIRS)
     return waited, mean, peak, errors, bits
 
 
@@ -130,8 +166,9 @@ async def calibration(dut, record):
     offsets = drawn_offsets(model_params, OFFSET_SEED)
     loop = Loop(dut, slice_model(model_params, MODEL_SEED, offsets_mv=offsets))
     await loop.start()
-    fails, trims = await calibrate(loop, record, "calibration")
+    fails, trims, words = await calibrate(loop, record, "calibration")
     check_trims(record, model_params, offsets, trims, fails, "calibration")
+    record.extra["cal_words"] = words
     dut._log.info("offsets %s mV, model's codes %s, trims %s, failure bits %s",
                   [round(value, 1) for value in offsets],
                   [right_trim(model_params, value) for value in offsets], trims, fails)
@@ -145,7 +182,7 @@ async def calibration_beyond_trim(dut, record):
     offsets[beyond] = -(trim_threshold_mv(model_params, CODES - 1) + 25.0)
     loop = Loop(dut, slice_model(model_params, MODEL_SEED, offsets_mv=offsets))
     await loop.start()
-    fails, trims = await calibrate(loop, record, "beyond trim")
+    fails, trims, _ = await calibrate(loop, record, "beyond trim")
     check_trims(record, model_params, offsets, trims, fails, "beyond trim", skip=(beyond,))
     reported = record.check(fails[beyond] == 1,
                             f"e1 at {offsets[beyond]:+.1f} mV, beyond the trim range, not reported")
@@ -163,9 +200,26 @@ async def calibration_with_prbs(dut, record):
     await loop.start()
     await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
     record.check(await wait_lock(loop) is not None, "no LOCK before calibration")
-    fails, trims = await calibrate(loop, record, "calibration with PRBS7")
+    fails, trims, _ = await calibrate(loop, record, "calibration with PRBS7")
     check_trims(record, model_params, offsets, trims, fails, "calibration with PRBS7")
     await lock_and_check(loop, record, "after calibration with PRBS7")
+
+
+@case
+async def calibration_random_sampler(dut, record):
+    # d1 decides at random, so every step of its search stays near half
+    model_params = params()
+    offsets = drawn_offsets(model_params, OFFSET_SEED + 3)
+    coin = SAMPLERS.index("d1")
+    loop = Loop(dut, slice_model(model_params, MODEL_SEED, offsets_mv=offsets,
+                                 random_sampler="d1"))
+    await loop.start()
+    fails, trims, _ = await calibrate(loop, record, "d1 at random", timeout=True)
+    check_trims(record, model_params, offsets, trims, fails, "d1 at random", skip=(coin,))
+    record.check(fails[coin] == 1, "d1 deciding at random not reported as failed")
+    dut._log.info("offsets %s mV, model's codes %s, trims %s, failure bits %s",
+                  [round(value, 1) for value in offsets],
+                  [right_trim(model_params, value) for value in offsets], trims, fails)
 
 
 @case
@@ -191,6 +245,44 @@ async def sinusoidal_jitter(dut, record):
     await loop.start()
     await lock_and_check(loop, record, "0.4 UIpp at 1 MHz and 300 ppm",
                          check_words=SJ_PERIODS * SJ_PERIOD_WORDS)
+
+
+@case
+async def loss_of_lock(dut, record):
+    # Beyond the loop's slew and beyond its pull-in the loop slips on with a balanced vote.
+    loop = None
+    for name, label, options in (
+            ("slip_words_jitter", "1.2 UIpp at 1 MHz and 300 ppm",
+             dict(ppm=300.0, sj_uipp=1.2, sj_hz=1e6)),
+            ("slip_words_offset", "+5000 ppm", dict(ppm=5000.0))):
+        model = slice_model(params(), MODEL_SEED, **options)
+        if loop is None:
+            loop = Loop(dut, model)
+            await loop.start()
+        else:
+            await loop.reset(model)
+        await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+        waited, _ = await wait_status(loop, LOSS_OF_LOCK, SLIP_LIMIT_WORDS)
+        record.check(waited is not None,
+                     f"{label}: LOSS_OF_LOCK not set within {SLIP_LIMIT_WORDS} word clocks")
+        record.extra[name] = waited
+
+        # The slips go on: the bit comes back after the read that cleared it, LOCK stays low
+        # and the checker counts errors.
+        await loop.pulse(COUNT_CLEAR)
+        polls = LOCK_WINDOW_WORDS // POLL_WORDS
+        locked = again = 0
+        for _ in range(polls):
+            await loop.run(POLL_WORDS)
+            status = await loop.read(STATUS)
+            locked += bool(status & LOCK)
+            again += bool(status & LOSS_OF_LOCK)
+        errors, bits = await loop.counters()
+        record.check(locked == 0, f"{label}: LOCK read in {locked} of {polls} polls while slipping")
+        record.check(again > 0, f"{label}: LOSS_OF_LOCK not set again in {polls} polls")
+        record.check(errors > 0, f"{label}: no checker errors in {bits} bits while slipping")
+        dut._log.info("%s: LOSS_OF_LOCK after %s words, then in %d of %d polls, LOCK in %d, "
+                      "%d errors in %d bits", label, waited, again, polls, locked, errors, bits)
 
 
 async def stepped_run(loop, step_half=None, record_words=200):
@@ -282,6 +374,45 @@ async def checker_counts_errors(dut, record):
                      f"checker counted {errors} errors after {count} flipped bits, expected {expected}")
         record.check(bits % 16 == 0 and bits > 0, f"bit counter {bits}")
     dut._log.info("checker: %d errors in %d bits", errors, bits)
+
+
+@case
+async def silent_far_end(dut, record):
+    model_params = params()
+    offsets = drawn_offsets(model_params, OFFSET_SEED)
+    right = [right_trim(model_params, value) for value in offsets]
+    loop = Loop(dut, slice_model(model_params, MODEL_SEED, offsets_mv=offsets, far_end_on=False))
+    await loop.start()
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+
+    # Trimmed samplers follow the noise, and the checker counts the random bits.
+    for address, code in zip(TRIMS, right):
+        await loop.write(address, code)
+    await loop.pulse(COUNT_CLEAR)
+    await loop.read(STATUS)
+    await loop.run(SLIP_LIMIT_WORDS)
+    status = await loop.read(STATUS)
+    errors, bits = await loop.counters()
+    record.check(status & NO_TRANSITIONS or errors >= bits // 8,
+                 f"trimmed, silent: {errors} errors in {bits} bits and no flag (status {status:#06x})")
+    record.check(not status & LOCK, "trimmed, silent: LOCK set")
+    dut._log.info("trims %s, far end silent: status %#06x, %d errors in %d bits",
+                  right, status, errors, bits)
+
+    # Data samplers held at 0 by a residual offset send zeros, which the checker passes.
+    for index in (SAMPLERS.index("d0"), SAMPLERS.index("d1")):
+        await loop.write(TRIMS[index], right[index] + QUIET_OFFSET_CODES)
+    await loop.pulse(COUNT_CLEAR)
+    await loop.read(STATUS)
+    waited, status = await wait_status(loop, NO_TRANSITIONS, SLIP_LIMIT_WORDS + POLL_WORDS)
+    errors, bits = await loop.counters()
+    record.check(waited is not None,
+                 f"data samplers at 0: NO_TRANSITIONS not set in {SLIP_LIMIT_WORDS} word clocks")
+    record.check(errors == 0, f"data samplers at 0: {errors} checker errors, expected a clean "
+                              f"stream of zeros")
+    record.check(not status & LOCK, "data samplers at 0: LOCK set")
+    dut._log.info("data samplers %d codes above their trims: NO_TRANSITIONS after %s words, "
+                  "%d errors in %d bits", QUIET_OFFSET_CODES, waited, errors, bits)
 
 
 @case
