@@ -5,7 +5,9 @@ The register bus of ``rx_logic`` is synchronous to clk125. ``write`` and ``read`
 sampled on the rising edge of clk125 together with ``addr`` and ``wdata``. A read loads
 ``rdata`` on that edge, and ``rdata`` holds the value until the next read. Every register
 is 16 bits wide. Unused bits and unused addresses read 0, and writes to them are ignored.
-The datapath runs on the falling edge of clk125. A write takes effect there on the first
+A bit of access rc is sticky, and a read of its register returns it and clears it. An
+event on the same clock edge as that read sets the bit again for the next read. The
+datapath runs on the falling edge of clk125. A write takes effect there on the first
 falling edge after the rising edge that samples it, except KP, KI, OVERRIDE and the CDR
 control bits, which the filter copies to the falling edge first and uses one word clock
 later.
@@ -84,19 +86,32 @@ later.
      - r
      - 0
      - CAL_FAIL for d0, d1, e0, e1 (bit 2 is d0). Set when that sampler's final code is
-       0 or 63, or on a time-out.
+       0 or 63, or when its search reached the time-out.
    * -
      -
      - 6
      - r
      - 0
-     - CAL_TIMEOUT. The last calibration ended on its time-out.
+     - CAL_TIMEOUT. A search of the last calibration reached the time-out.
    * -
      -
      - 7
      - r
      - 0
      - LOCK. See below.
+   * -
+     -
+     - 8
+     - rc
+     - 0
+     - LOSS_OF_LOCK. Set on a slip, see below.
+   * -
+     -
+     - 9
+     - rc
+     - 0
+     - NO_TRANSITIONS. Set at the end of a window of 256 words in which fewer than 16
+       words carried a data transition, see below.
    * - 0x02
      - KP
      - 9:0
@@ -200,19 +215,56 @@ and then the phase accumulator (16 bits, 6 integer and 10 fractional, wrapping) 
 times KP plus the new integral register shifted right by 6 bits. The code is the
 accumulator's integer part.
 
-LOCK is updated every 256 word clocks. It is set when, over that window, the loop ran on
-every word, at least 128 words had s other than 0, and the sum of s lies within -63 to
-+63. It clears at once when the loop stops running.
+LOCK is updated every 256 word clocks. A window is good when the loop ran on every word,
+at least 128 words had s other than 0, the sum of s lies within -63 to +63, and fewer than
+2 slip pairs were seen. LOCK is set at the end of the second good window in a row and
+cleared at the end of any other window. One good window is not enough, because a loop
+acquiring a 300 ppm offset can balance its first window while the integral register is
+still far from that offset. LOCK also clears at once on a slip and when the loop stops
+running.
+
+Slip detection
+--------------
+
+A slip pair is one of a word's 16 vote pairs whose two data bits are equal while its edge
+bit has the other value. With the data samplers inside the eye, the edge bit between two
+equal bits takes their value, so a slip pair needs a data sampler near a crossing or a
+wrong decision. Every slip carries the data samplers across a crossing. While the loop
+runs, the slip pairs of each lock window are counted, and a word that brings the count to
+2 or more is a slip, as is every later word of that window with a slip pair. A slip sets
+LOSS_OF_LOCK and clears LOCK at once.
+
+We did not use a limit on runs of same-sign votes. On the model, a loop slipping at +5000
+ppm gives runs of at most 8 words against up to 7 in the dither of a locked loop, and a
+loop tracking 0.4 UIpp at 1 MHz gives runs of up to 51 words against 57 to 65 when it
+slips at 1.2 UIpp.
+
+A loop that starts with its data samplers near a crossing can set LOSS_OF_LOCK while it
+acquires, so software reads STATUS once when LOCK is first seen and watches the bit from
+then on. The loop does not run under FREEZE or OVERRIDE_ENABLE, so a bathtub scan sets
+neither bit.
 
 Calibration
 -----------
 
-Calibration asserts ``cal`` and searches each sampler's trim from the MSB. Each step sets
-the trial bit, lets 4 words pass for the new trim to reach the word register, counts the
-sampler's 1 decisions over the next 256 words (2048 decisions), and keeps the bit when
-more than 1024 were 1. The six steps take 1560 word clocks. A final code of 0 or 63 sets
-that sampler's CAL_FAIL bit. A calibration that has not finished after 2048 word clocks
-ends with CAL_TIMEOUT and every CAL_FAIL bit set, and the trims keep their last values.
+Calibration asserts ``cal`` and searches the trim of every sampler from the MSB, each
+sampler on its own. Each step sets the trial bit, lets 4 words pass for the new trim to
+reach the word register, and counts the sampler's 1 decisions over the next 256 words
+(2048 decisions). The step ends on a clear majority, which is more than 17/32 or fewer
+than 15/32 of the decisions being 1 (more than 1088 or fewer than 960). A tally between
+the two extends the step by a second block of 256 words on the same trim, counted together
+with the first, and that block ends the step on the bare majority (more than 2048 of
+4096). The trial bit is kept when more than half of the step's decisions were 1.
+
+A search without an extended step takes 1560 word clocks, and an extended step adds 256. A
+working sampler extends at most one step, as every other trial threshold lies a code or
+more from its offset, which gives a clear majority unless the noise spans several codes. A
+search that has not ended 2048 word clocks after CAL_START has reached the time-out. It
+stops there with its trim at its last value, and sets that sampler's CAL_FAIL bit and
+CAL_TIMEOUT. A sampler that decides at random extends nearly every step and so reaches the
+time-out in its fourth or fifth step, while the other searches go on as before. A final
+code of 0 or 63 also sets that sampler's CAL_FAIL bit. Calibration ends, and CAL_BUSY
+falls, when every search has ended.
 
 The samplers' bits in a word are d0 on the even data bits, d1 on the odd data bits, e0 on
 the even edge bits and e1 on the odd edge bits.
@@ -226,6 +278,18 @@ The checker predicts each received bit from the seven before it, so it needs no 
 The first word after CHECK_ENABLE is set only fills its history. After that every word
 adds 16 to the bit counter, and each bit that differs from its prediction adds one error.
 A single flipped bit therefore counts as 3 errors. Both counters stop at 2^32 - 1.
+
+Transitions
+-----------
+
+With the far end silent, every sampler decides on its own offset and the noise. A residual
+offset that holds both data samplers at one value gives constant data, which the checker
+predicts without error. The data transitions are therefore watched in windows of 256
+words that run whether or not the checker counts. A word carries a transition when two
+adjacent data bits differ, its bit 0 and the previous word's bit 15 included. A window in
+which fewer than 16 words carry one sets NO_TRANSITIONS. Calibration cuts the samplers off
+the input, so it holds the window at its start. Data samplers that follow the noise give
+random data instead, and the checker then counts an error on about half the bits.
 
 Reset
 -----
