@@ -183,6 +183,7 @@ class Loop:
         self.control = 0
         self.cal_halves = 0
         self.slip_pairs = None
+        self.pins = None                # handles of the outputs that the model reads
 
     async def start(self, reset_words=4):
         dut = self.dut
@@ -220,10 +221,12 @@ class Loop:
         await ClockCycles(dut.clk125, 4)
 
     def outputs(self):
-        dut = self.dut
-        code = dut.code.value.to_unsigned()
-        trims = [getattr(dut, f"trim_{name}").value.to_unsigned() for name in SAMPLERS]
-        return code, trims, int(dut.cal.value)
+        if self.pins is None:
+            dut = self.dut
+            self.pins = (dut.code, [getattr(dut, f"trim_{name}") for name in SAMPLERS], dut.cal)
+        code, trims, cal = self.pins
+        return (code.value.to_unsigned(), [trim.value.to_unsigned() for trim in trims],
+                int(cal.value))
 
     async def feed(self):
         dut = self.dut
