@@ -532,6 +532,20 @@ Logic bench
   The bench and the harness now move the root to the front of the path every time, and
   the model bench's script is ``benches/lane.py model``, so no script in ``benches/``
   is named like a package.
+- With LOCK on one good window, a loop acquiring -300 ppm from 0.65 UI read LOCK after 256
+  words and lost it a window later. The phase swing while the integral register was still
+  far from the offset balanced the first window's votes. LOCK now needs two good windows
+  in a row, which moves the bench's lock times from 256 to 992 word clocks to 512 to 1216.
+- A limit on runs of same-sign votes could not serve as the slip detector. On the model a
+  loop slipping at +5000 ppm gives runs of at most 8 words against up to 7 in a locked
+  loop's dither, and one tracking 0.4 UIpp at 1 MHz gives runs of up to 51 words against
+  57 to 65 when it slips at 1.2 UIpp. Slip pairs (two equal data bits around an edge bit
+  of the other value) read 0 in lock up to 0.8 UIpp and trip from 0.9 UIpp, where the
+  loop starts to slip (RTL runs of 2000 words, not kept in the bench).
+- A calibration step that ends on a plain majority cannot tell a sampler that decides at
+  random from one whose offset sits on a trial threshold. Each sampler now searches on
+  its own with a clear-majority band and one extension a step, so a working sampler
+  finishes by 1816 words and a random one runs into the 2048-word time-out.
 
 Model characterisation
 ----------------------

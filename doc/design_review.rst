@@ -8,7 +8,8 @@ plan had. The last column says which run covers it now, or that the run is still
 
 Runs marked *exists* are in this repository and run in CI. Runs marked *to come* are
 listed in ``signoff/pending`` under the part that will carry them. Rows numbered L11 to
-L18 are the cases of the review of the first transistor lane.
+L18 are the cases of the review of the first transistor lane, and rows L19 to L27 those of
+the review of the trained lane, the drawn amplifier and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +278,78 @@ L18 are the cases of the review of the first transistor lane.
        commit 2bdfb02): 18.55, 18.32 and 18.92 dB and 2.255, 1.610 and 3.001 GHz at tt, slow
        and fast; ``la_miller`` margin 2.0, 2.0 and 1.9, row ``la_miller_margin`` at 1.25
        (*exists*).
+   * - L19
+     - The model bench read all six block decks of its corner from the lane bench's folder
+       through a deck store and simulated 2 CPU seconds of its own, so the CDR rows were
+       judged on another bench's runs, and a digest that missed an input (the kit's model
+       files entered by path only) could let a changed circuit read stale results.
+     - serious
+     - The store is removed. ``benches/lane.py model`` and ``benches/lane.py`` are one
+       script, the lane going on from where the model stops, and every run simulates its
+       own decks in its own folder and prints each deck's folder and CPU seconds.
+     - ``model``, ``lane`` and ``edge_votes`` logs in every ``signoff run`` (*exists*). At
+       tt (commit de844ec, extracted amplifier) the model bench's six decks took 216 CPU s.
+   * - L20
+     - The drawn amplifier's gain is 16.63 dB at ss, 1.14 V, -20 C with wcs passives and
+       15.32 dB at ss, 1.14 V, 110 C with bcs passives, against 18 dB.
+     - serious
+     - Not yet mended. Both corners are in the amplifier's locked limits, and
+       ``la:spec:la_gain`` stands in ``signoff/pending``.
+     - ``signoff/la.toml`` at five corners (*to come*).
+   * - L21
+     - LOCK needed only a balanced vote sum over a window, which a slipping loop also gives.
+       The rule read LOCK = 1 in every window at 1.2 UIpp, 1 MHz and at +5000 ppm.
+     - serious
+     - A slip detector counts slip pairs (two equal data bits whose edge bit has the other
+       value) in each lock window. Two or more set the sticky LOSS_OF_LOCK bit in STATUS,
+       cleared on read, and drop LOCK. LOCK also needs two good windows in a row
+       (``doc/registers.rst``).
+     - Logic-bench case ``loss_of_lock`` sets the bit 320 word clocks after the loop starts at
+       1.2 UIpp and 1 MHz with 300 ppm, and 32 word clocks into +5000 ppm. The lock, jitter,
+       phase-step and freeze cases end locked with both new bits clear, and the in-range
+       cases count no slip pair while locked (``slip_pairs_locked``, RTL, commit 7af2c93,
+       *exists*).
+   * - L22
+     - The trimmed sampler offset was held at tt only, and the model assumed half a trim
+       step and an untrimmed sigma of 9 mV.
+     - serious
+     - The mismatch run at slow and fast is a locked row. The model's figures follow with
+       the next piece of work.
+     - ``sampler_offset_corners`` (*exists*); the model's measured sigma (*to come*).
+   * - L23
+     - The self-synchronising PRBS7 checker counts no errors in a stream of zeros, so a dead
+       input gives an error-free bathtub.
+     - serious
+     - A window of 256 words with fewer than 16 data transitions sets the sticky
+       NO_TRANSITIONS bit in STATUS, cleared on read.
+     - Logic-bench case ``silent_far_end`` with the model's far end off: the bit is set 448
+       word clocks in, and the in-range cases end with it clear (RTL, commit 7af2c93,
+       *exists*).
+   * - L24
+     - Every calibration search ended at 1560 words and the time-out waited for 2047, so the
+       time-out could never fire, and a sampler deciding at random ended mid-range.
+     - serious
+     - Each sampler searches on its own. A step ends on a clear majority (more than 17/32 or
+       fewer than 15/32 of 2048 decisions), is extended by 256 words otherwise, and a search
+       still running 2048 words after CAL_START sets that sampler's CAL_FAIL and
+       CAL_TIMEOUT.
+     - Logic-bench case ``calibration_random_sampler``: d1 decides at random, times out at
+       2048 words and alone is reported failed, and the other three reach their right
+       trims (RTL, commit 7af2c93, *exists*).
+   * - L25
+     - The model leaves out the StrongARM's 8 to 19 ps decision delay, and no row holds the
+       lane's sampling offset at the trained code.
+     - moderate
+     - Not yet mended.
+     - Rows on ``lane.sample_offset_ui`` and on the decision delay implied by the lane's
+       votes (*to come*).
+   * - L26
+     - ``make lane`` in a fresh clone stopped at once with no ``build/layout/la.gds``.
+     - minor
+     - The ``lane``, ``model`` and deck targets of the Makefile draw the amplifier first.
+     - ``make lane`` in a fresh clone with an empty HOME (README, *exists*).
+   * - L27
+     - The CDR rows print estimated rates near 1e-900, which carry no margin.
+     - moderate
+     - Not yet mended.
+     - The tolerated sinusoidal jitter at 1 MHz and the whole noise budget (*to come*).
