@@ -61,6 +61,11 @@ rtl-synth:
 rtl-reset:
 	$(PYTHON) tests/logic/reset_test.py build/rtl/reset
 
+# The kit's stock OpenROAD flow in build/flow, and the routed block's picture from it.
+flow:
+	$(PYTHON) flow/run.py
+	klayout -zz -r flow/plot.py
+
 # LAYOUT
 # The kit's PCell library writes a module to the temp folder under a fixed name, so two
 # builds at once (signoff's fault copies) take a folder each.
