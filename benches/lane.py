@@ -210,20 +210,23 @@ def worst(values, nominal):
     return float(values[int(np.argmax(np.abs(values - nominal)))])
 
 
-RUSAGE = {"cpu_s": "Total analysis time (seconds)", "points": "Transient timepoints",
+RUSAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Transient timepoints",
           "rejected": "Rejected timepoints", "iterations": "Transient iterations",
           "load_s": "Transient load time"}
 
 
 def rusage_figures(log_text):
-    """CPU seconds, time points and Newton iterations from `rusage all` in a run's log."""
+    """Analysis time, time points and Newton iterations from `rusage all` in a run's log.
+
+    ngspice's analysis time follows the wall clock, so on a loaded machine it runs above the
+    CPU seconds that the kernel reports for the run."""
     figures = {}
     for name, label in RUSAGE.items():
         found = re.findall(rf"^{re.escape(label)} = ([0-9.eE+-]+)", log_text, re.MULTILINE)
         if not found:
             raise RuntimeError(f"no '{label}' from rusage in the ngspice log")
         figures[name] = float(found[-1])
-    if figures["cpu_s"] <= 0 or figures["points"] <= 0:
+    if figures["analysis_s"] <= 0 or figures["points"] <= 0:
         raise RuntimeError("rusage reports no transient work")
     return figures
 
@@ -241,7 +244,7 @@ def trim_pins(trims):
     return "\n".join(rows)
 
 
-def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_SENT):
+def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_SENT, name="lane"):
     sent = prbs.prbs7(bits)
     stop = bits * UI + 4e-9
     trim_nets = [f"trim_{sampler}_{bit}" for sampler in ("d0", "d1", "e0", "e1")
@@ -275,9 +278,11 @@ def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_S
         ".endc",
         ".end",
     ])
-    log = run_ngspice(folder, "lane", text)
+    log = run_ngspice(folder, name, text)
     table = waveform.read_wrdata(folder / "lane.dat", probes)
-    return sent, table, rusage_figures(log)
+    usage = rusage_figures(log)
+    usage["cpu_s"] = blocks.CPU_SECONDS[name]
+    return sent, table, usage
 
 
 def clock_figures(table, vdd, start, stop):
@@ -445,7 +450,7 @@ def edge_votes(folder, header, netlist, vdd, code, trims):
             (folder / name).mkdir(exist_ok=True)
             spiceinit(folder / name)
             futures[name] = pool.submit(lane, folder / name, header, netlist, vdd, shifted,
-                                        trims, EDGE_BITS)
+                                        trims, EDGE_BITS, f"lane_{name}")
     results = {}
     for name, (shifted, expected) in runs.items():
         sent, table, usage = futures[name].result()
@@ -546,6 +551,7 @@ def run_lane():
     results, found, rows = measure(sent, table, vdd)
     results["cpu_s"] = usage["cpu_s"]
     results["cpu_s_per_bit"] = usage["cpu_s"] / len(sent)
+    results["analysis_s"] = usage["analysis_s"]
     results["tran_points"] = usage["points"]
     results["newton_per_point"] = usage["iterations"] / usage["points"]
 

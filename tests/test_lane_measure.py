@@ -183,7 +183,7 @@ Transient load time = 10.25
 
 def test_rusage_figures():
     figures = lane.rusage_figures(RUSAGE_LOG)
-    assert figures == {"cpu_s": 12.5, "points": 1065, "rejected": 3, "iterations": 2128,
+    assert figures == {"analysis_s": 12.5, "points": 1065, "rejected": 3, "iterations": 2128,
                        "load_s": 10.25}
 
 
