@@ -120,25 +120,31 @@ in Icarus around the model.
 The project needs these tools on the path: `signoff` (the sign-off command, see below),
 ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout (the amplifier's layout
 script), Magic and Netgen (which signoff runs for LVS and extraction), Icarus Verilog,
-Verilator, Yosys (with `read_slang`), make, and Python 3.11 with numpy, scipy, matplotlib, pytest,
-scikit-rf and cocotb (`requirements.txt`, with scikit-rf and cocotb pinned).
+Verilator, Yosys (with `read_slang`), OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME` (the logic's flow), make, and Python 3.11 with numpy, scipy, matplotlib,
+pytest, scikit-rf and cocotb (`requirements.txt`, with scikit-rf and cocotb pinned).
 
 From a fresh clone:
 
 ```
-make layout   # draws the amplifier into build/layout/la.gds, which every bench extracts
-make lane     # model, logic and the whole lane at the typical corner (about 30 min)
-make test     # the Python tests: channel, PRBS, measurements, model, logic parsing, lane on stand-ins
+make lane     # amplifier layout, block decks, model, logic and the whole lane at the typical corner
+make test     # the Python tests: channel, PRBS, measurements, model, logic, flow reports, lane on stand-ins
 ```
 
-`make lane` ends with exit 0 when every lane row is met. One run at tt took 26 minutes of
-wall time.
-`make la_ac`, `make la_compression`, `make sampler_codes`, `make divider_states`, `make
-pi` and `make pi_step` run one bench (`CORNER=slow` or `CORNER=fast` picks another corner).
-`make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset` check
-the logic. `make params` writes `model/params_tt.json` again from the extracted amplifier, `make corners` runs the
-crossed corners, `make edge_votes` the edge-vote lanes, `make channel` writes
-`channel/channel.sp` again from its generator, and `make plots` the channel's loss plot.
+`make lane` installs the Python packages, draws the amplifier into `build/layout/la.gds`
+(every bench simulates its extraction), and ends with exit 0 when every lane row is met.
+In a fresh clone of commit 0e8c9ae with an empty HOME it took 21 minutes of wall time and
+23 CPU minutes at tt, on an 8-core machine shared with other runs, and ended with every
+lane row met.
+`make model` stops after the model. `make la_ac`, `make la_compression`, `make
+sampler_codes`, `make divider_states`, `make pi`, `make pi_step` and `make edge_votes` run
+one bench (`CORNER=slow` or `CORNER=fast` picks another corner), drawing the amplifier
+first. `make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset`
+check the logic, and `make flow` takes it through the kit's OpenROAD flow into
+`build/flow` and draws `doc/flow_layout.png`. `make params` writes `model/params_tt.json`
+again from the extracted amplifier, `make corners` runs the crossed corners, `make channel`
+writes `channel/channel.sp` again from its generator, and `make plots` the channel's loss
+plot.
 
 ## Sign-off
 
@@ -158,8 +164,9 @@ draws the amplifier (`make layout`), runs `signoff run` on every configuration i
 | `circuits/` | One leaf block a file, and `rx_slice.sp`, which joins them |
 | `layout/` | The amplifier's layout script (KLayout, the kit's PCells) |
 | `rtl/` | `rx_logic` and its modules in SystemVerilog |
+| `flow/` | The logic's OpenROAD flow script, its configuration and constraints, and its report reader |
 | `model/` | Channel fit, statistical eye, bang-bang loop, half-word slice and the block decks that give its parameters |
-| `benches/` | ngspice decks, the lane, model, logic and edge-vote benches, and plots |
+| `benches/` | ngspice decks, the model and lane script (which also runs the edge-vote lanes), the logic bench, and plots |
 | `channel/` | The channel generator and its generated ladder |
 | `garvo/` | Measurements: PRBS stimulus, waveform reader, eye, bit alignment, energy, interpolator phase, Miller margin |
 | `corners/` | The crossed corners, outside CI |
