@@ -486,6 +486,11 @@ Lane and benches
   In ``make lane`` at tt (schematic, code 56 and trims 31 from the logic) the deck took
   991 CPU s (2.6 s/bit, 7,794 points) and the whole bench 1,638 CPU s, of which the block
   decks of the model took most of the rest, in 26 minutes of wall time.
+- The lane's ``cpu_s`` and the CPU seconds of the trials above are ngspice's "Total
+  analysis time", which follows the wall clock. In a CI run on a loaded machine (commit
+  de844ec, slow) it read 1,021 s while the kernel counted 999 CPU s for the whole bench,
+  block decks and logic included. Since commit f4955f3 ``cpu_s`` is the kernel's CPU time
+  of the deck, and the analysis time is printed beside it as ``analysis_s``.
 
 Logic
 -----
