@@ -23,10 +23,14 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 20
 export PLACE_DENSITY = 0.50
+# One free site each side of every cell. Pin access checks abutting cells together, which took
+# 100 CPU s in each of global and detailed routing, and 20 s with the gap.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The platform's tracks miss the cells' grid (0.48 um sites, 3.78 um rows).
 export MAKE_TRACKS = $(GARVO_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(GARVO_FLOW)/fastroute.tcl
+export PRE_DETAIL_ROUTE_TCL = $(GARVO_FLOW)/detail_route.tcl
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 binds the tree too. Timing is repaired after the tree in

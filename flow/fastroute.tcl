@@ -1,4 +1,6 @@
-# 0.3 in place of the platform's 0.05, so that global routing leaves fewer conflicts to
-# detailed routing on the cells' tracks
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+# Metal2 is held mostly for pin access, because it is the only layer that reaches the cells'
+# pins. With 0.3 on every layer, vertical runs stayed on Metal2 (Metal4 carried under 1% of the
+# demand) and detailed routing began with 1,500 shorts and spacing faults there.
+set_global_routing_layer_adjustment Metal2 0.8
+set_global_routing_layer_adjustment Metal3-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
