@@ -552,6 +552,29 @@ Logic bench
   its own with a clear-majority band and one extension a step, so a working sampler
   finishes by 1816 words and a random one runs into the 2048-word time-out.
 
+Logic flow
+----------
+
+These come from ``flow/run.py`` (``make flow`` or the ``flow`` bench) on the stock
+OpenROAD flow for ihp-sg13g2, with 4 cores.
+
+- The first flow left 0.025 ns of hold slack at the slow corner with a hold margin of
+  0.05 ns and a placement density of 0.60. A margin of 0.1 ns and a density of 0.50 gave
+  0.110 ns.
+- Detailed routing took about 950 of the flow's 1,171 CPU seconds. Its first iteration
+  ended with 1,565 violations, nearly all on Metal2 (444 spacing, 459 shorts and 450
+  recheck markers), mostly in small cells with many inputs (a221oi, a22oi, nand4, o21ai),
+  whose pins share Metal1 tracks and need the Metal2 tracks beside them. Metal2 is the only
+  layer that reaches the pins, yet global routing with one adjustment of 0.3 on every layer
+  put nearly every vertical run there (30% of its capacity against 0.74% on Metal4), and
+  the detailed router added about 6,700 short wrong-way jogs. Metal2 now gets an
+  adjustment of 0.8 in global routing and is kept vertical in detailed routing, and one
+  site of padding beside each cell cuts pin access from about 100 to 20 CPU seconds a
+  step. The first iteration now ends with about 900 violations and the third with none,
+  and the flow takes 460 to 540 CPU seconds (commit 81d768b). Setup slack at slow fell
+  from 0.153 to 0.073 ns, which moves with the timing repair after global routing from
+  run to run (0.034 ns in a trial without the padding).
+
 Model characterisation
 ----------------------
 
