@@ -26,10 +26,10 @@ SystemVerilog, and a Python model of the slice trains it.
 The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 45c504e, and every CDR figure from the model.
+`.ci/run` ran them in a fresh clone of commit 95d5cdb, and every CDR figure from the model.
 The last column names the bench of that run. `signoff/pending` lists every row still open.
 Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
-run (20 fixed-seed samples) runs at tt only.
+run (20 fixed-seed samples) runs at every corner.
 
 ![Amplifier layout](doc/la_layout.png)
 
@@ -47,15 +47,23 @@ run (20 fixed-seed samples) runs at tt only.
 | Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.3 | 24.6 | 24.1 | extracted amplifier, schematic and RTL | lane |
 | Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.86 | 4.39 | 10.79 | extracted amplifier, schematic | lane |
 | Model eye height against transistors (error, %) | at most 20% | 2.5 | 0.7 | 0.1 | model and transistors | lane |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | not in CI | not in CI | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 19.5 | not in CI | not in CI | schematic | sampler |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | 5.1 | 6.9 | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 19.5 | 18.5 | 20.5 | schematic | sampler |
 | Interpolator smallest step (deg) | above 0 deg | 3.90 | 4.29 | 2.72 | schematic | pi |
 | Interpolator INL (deg) | at most 15 deg | 5.20 | 4.28 | 7.41 | schematic | pi |
 | CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
 | CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
 | CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 45 | 55 | model | model |
-| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 11, 0 | | | RTL | logic |
+| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 14, 0 | | | RTL | logic |
 | Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
+| Logic after routing, worst setup slack with a 5% derate (ns) | at least 0 | | 0.073 | 1.314 | routed | flow |
+| Logic after routing, worst hold slack with a 5% derate (ns) | at least 0 | | 0.084 | 0.119 | routed | flow |
+| Logic after routing, route and antenna violations | 0, 0 | 0, 0 | | | routed | flow |
+
+The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, where
+the extracted amplifier misses the gain row (16.63 dB at -20 C with wcs passives and 15.32
+dB at 110 C with bcs passives, against 18 dB), so `signoff/la.toml` ends SIGNOFF OPEN with
+`la:spec:la_gain` pending. Bandwidth and peaking are met there (2.15 and 1.87 GHz).
 
 The model's error rates are Gaussian tails (printed as -953, -992 and -859 at 300 ppm)
 far past where they mean anything, so we only claim that they lie below 1e-12. They
@@ -84,9 +92,30 @@ signoff's fault runs caught all four planted faults in `tests/faults`. Two are s
 the amplifier's layout script, each drawn again in the copy: swapped input labels fail
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
 bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
-vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
-162 CPU minutes on 8 cores. The block decks that the model, lane and edge-vote benches share are run once a corner and read back from
-`build/deck_store` (`doc/design_notes.rst`, model characterisation).
+vote fails the logic bench's failures row. That `.ci/run` took 31 minutes of wall time and
+178 CPU minutes on 8 cores. The model, lane and edge-vote benches each simulate their own
+block decks in their own folder and print each deck's CPU seconds (about 180 to 250 a
+corner).
+
+Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
+sampler's calibration failure (`doc/registers.rst`). A slip
+detector counts slip pairs (two equal data bits around an edge bit of the other value) and
+sets the sticky LOSS_OF_LOCK bit, which drops LOCK, and LOCK needs two good windows in a
+row. A window with fewer than 16 words carrying a data transition sets NO_TRANSITIONS.
+Each calibration step ends on a clear majority of its decisions or is extended, and a
+search that runs into the 2048-word time-out sets its sampler's CAL_FAIL bit. In the same
+run the logic bench saw LOSS_OF_LOCK 320 word clocks into 1.2 UIpp at 1 MHz and 32 word
+clocks into +5000 ppm and NO_TRANSITIONS with the far end silent, and a sampler deciding
+at random timed out alone while the other three calibrated. Calibration took 1816 word
+clocks in the plain calibration case, and the in-range cases ended locked with no slip
+pair counted.
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.py`, `make flow`) with
+CORNERS slow and fast and a 5% derate, clk125 at 8 ns and the demultiplexer half-words
+given 2 ns of setup and hold about clk125's edges. In that run it placed 5,520 cells in a
+core of 174,237 um2 (die 211,025 um2) in 351 s of wall time and 587 CPU seconds on 4 cores.
+
+![Routed logic](doc/flow_layout.png)
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
 The lane sends 381 PRBS7 bits and compares the ones left after the clocks have settled.
@@ -112,8 +141,9 @@ on a code step at those two crossings. These cases are listed in `signoff/pendin
 The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
 trace is `benches/logic.py train` on the committed typical-corner model parameters
 (`model/params_tt.json`, written by `make params` on commit a369af0 with the extracted
-amplifier), drawn by `benches/plot_training.py`: code and trims against word clocks, RTL
-in Icarus around the model.
+amplifier), drawn by `benches/plot_training.py` on commit 95d5cdb: code and trims against
+word clocks, RTL in Icarus around the model. The routed logic is drawn by `flow/plot.py`
+from the flow of commit 81d768b, whose figures equal those of the run above.
 
 ## Using it
 
