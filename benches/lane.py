@@ -538,8 +538,8 @@ def run_model():
     folder, header, netlist, vdd = signoff_environment()
     params = characterised(folder, header, netlist, vdd)
     print_figures(model_figures(params))
-    print(f"cpu_s = {blocks.cpu_seconds():.1f}")
-    print(f"wall_s = {time.monotonic() - start:.1f}")
+    print(f"model_cpu_s = {blocks.cpu_seconds():.1f}")
+    print(f"model_wall_s = {time.monotonic() - start:.1f}")
     return folder, header, netlist, vdd, params
 
 
