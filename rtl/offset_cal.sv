@@ -19,13 +19,11 @@ module offset_cal (
   localparam logic [8:0]  LastWord = 9'(SettleWords + CountWords - 1);
   localparam logic [10:0] Timeout  = 11'd2047;
 
-  // Tallies of 1 decisions that end a step, after one block of 2048 and after two
-  localparam logic [12:0] HalfOne = 13'd1024;
+  // Tallies of 1 decisions: the band after one block of 2048, and half of one and two blocks
   localparam logic [12:0] HighOne = 13'd1088;   // 17/32
   localparam logic [12:0] LowOne  = 13'd960;    // 15/32
+  localparam logic [12:0] HalfOne = 13'd1024;
   localparam logic [12:0] HalfTwo = 13'd2048;
-  localparam logic [12:0] HighTwo = 13'd2176;
-  localparam logic [12:0] LowTwo  = 13'd1920;
 
   // SHARED TIMER
   // Each sampler searches on its own, and the calibration ends when every search has.
@@ -91,8 +89,7 @@ module offset_cal (
     assign counting       = active && !timeout_end && step_word >= 9'(SettleWords);
     assign block_end      = counting && step_word == LastWord;
     assign ones_next      = ones + {9'd0, ones_in_word};
-    assign clear_majority = extended ? ones_next > HighTwo || ones_next < LowTwo
-                                     : ones_next > HighOne || ones_next < LowOne;
+    assign clear_majority = ones_next > HighOne || ones_next < LowOne;
     assign keep           = ones_next > (extended ? HalfTwo : HalfOne);
     assign step_end       = block_end && (clear_majority || extended);
     assign bit_mask       = 6'd1 << bit_index;
