@@ -26,7 +26,7 @@ SystemVerilog, and a Python model of the slice trains it.
 The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 95d5cdb, and every CDR figure from the model.
+`.ci/run` ran them in a fresh clone of commit 6fb0439, and every CDR figure from the model.
 The last column names the bench of that run. `signoff/pending` lists every row still open.
 Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
 run (20 fixed-seed samples) runs at every corner.
@@ -56,8 +56,8 @@ run (20 fixed-seed samples) runs at every corner.
 | CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 45 | 55 | model | model |
 | Self-checking logic bench: cases run, failed checks | at least 6, 0 | 14, 0 | | | RTL | logic |
 | Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
-| Logic after routing, worst setup slack with a 5% derate (ns) | at least 0 | | 0.073 | 1.314 | routed | flow |
-| Logic after routing, worst hold slack with a 5% derate (ns) | at least 0 | | 0.084 | 0.119 | routed | flow |
+| Logic after routing, worst setup slack with a 5% derate (ns) | at least 0 | | 0.063 | 1.302 | routed | flow |
+| Logic after routing, worst hold slack with a 5% derate (ns) | at least 0 | | 0.324 | 0.118 | routed | flow |
 | Logic after routing, route and antenna violations | 0, 0 | 0, 0 | | | routed | flow |
 
 The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, where
@@ -92,8 +92,8 @@ signoff's fault runs caught all four planted faults in `tests/faults`. Two are s
 the amplifier's layout script, each drawn again in the copy: swapped input labels fail
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
 bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
-vote fails the logic bench's failures row. That `.ci/run` took 31 minutes of wall time and
-178 CPU minutes on 8 cores. The model, lane and edge-vote benches each simulate their own
+vote fails the logic bench's failures row. That `.ci/run` took 32 minutes of wall time and
+179 CPU minutes on 8 cores. The model, lane and edge-vote benches each simulate their own
 block decks in their own folder and print each deck's CPU seconds (about 180 to 250 a
 corner).
 
@@ -112,8 +112,8 @@ pair counted.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.py`, `make flow`) with
 CORNERS slow and fast and a 5% derate, clk125 at 8 ns and the demultiplexer half-words
-given 2 ns of setup and hold about clk125's edges. In that run it placed 5,520 cells in a
-core of 174,237 um2 (die 211,025 um2) in 351 s of wall time and 587 CPU seconds on 4 cores.
+given 2 ns of setup and hold about clk125's edges. In that run it placed 5,788 cells in a
+core of 180,656 um2 (die 218,411 um2) in 345 s of wall time and 560 CPU seconds on 4 cores.
 
 ![Routed logic](doc/flow_layout.png)
 
@@ -143,7 +143,7 @@ trace is `benches/logic.py train` on the committed typical-corner model paramete
 (`model/params_tt.json`, written by `make params` on commit a369af0 with the extracted
 amplifier), drawn by `benches/plot_training.py` on commit 95d5cdb: code and trims against
 word clocks, RTL in Icarus around the model. The routed logic is drawn by `flow/plot.py`
-from the flow of commit 81d768b, whose figures equal those of the run above.
+from `make flow` on commit 6fb0439, whose figures equal those of the run above.
 
 ## Using it
 
