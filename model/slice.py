@@ -128,13 +128,12 @@ class Slice:
         # A silent far end leaves the samplers their own offsets and the noise, as in calibration
         signal = self.received(jittered) if self.far_end_on and not cal else np.zeros(16)
         noise = self.rng.normal(0.0, self.noise_v, 16) if self.noise_v > 0 else 0.0
-        decision = (signal + noise > limit).astype(int)
+        decision = (signal + noise > limit).astype(int).reshape(4, 4)
         if self.random_sampler:
             column = ("d0", "e0", "d1", "e1").index(self.random_sampler)
-            decision.reshape(4, 4)[:, column] = self.coin.integers(0, 2, 4)
+            decision[:, column] = self.coin.integers(0, 2, 4)
         self.half_words += 1
 
-        decision = decision.reshape(4, 4)
         data = decision[:, [0, 2]].ravel().tolist()
         edges = decision[:, [1, 3]].ravel().tolist()
         for index in range(8):
