@@ -26,7 +26,7 @@ SystemVerilog, and a Python model of the slice trains it.
 The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 6fb0439, and every CDR figure from the model.
+`.ci/run` ran them in a fresh clone of commit 01b5b29, and every CDR figure from the model.
 The last column names the bench of that run. `signoff/pending` lists every row still open.
 Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
 run (20 fixed-seed samples) runs at every corner.
@@ -92,8 +92,8 @@ signoff's fault runs caught all four planted faults in `tests/faults`. Two are s
 the amplifier's layout script, each drawn again in the copy: swapped input labels fail
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
 bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
-vote fails the logic bench's failures row. That `.ci/run` took 32 minutes of wall time and
-179 CPU minutes on 8 cores. The model, lane and edge-vote benches each simulate their own
+vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
+166 CPU minutes on 8 cores (32 and 179 in the run on 6fb0439, with the same figures). The model, lane and edge-vote benches each simulate their own
 block decks in their own folder and print each deck's CPU seconds (about 180 to 250 a
 corner).
 
