@@ -81,20 +81,42 @@ def slice_deck(title, header, netlist, k, control, high=()):
 
 # OPERATING POINT
 
+PORTS = {"inp": "corep", "inn": "coren", "outp": "outp", "outn": "outn"}
+
+
+def deck_node(name):
+    return PORTS.get(name, f"xla.{name}")
+
+
 def capacitances(folder, header, netlist, sides):
-    """Gate-drain capacitance of each side's input devices and the value of its Miller cap."""
+    """Gate capacitances of each side's input devices, its Miller cap and each stage's gain."""
+    cgs = {}
     cgd = {}
     cmim = {}
     for side in sides.values():
         for device in side["devices"]:
             instance = f"@n.xla.{device}.nsg13_lv_nmos"
+            cgs[device] = (f"{instance}[cgs]", f"{instance}[cgsol]")
             cgd[device] = (f"{instance}[cgd]", f"{instance}[cgdol]")
         cmim[side["miller"]] = f"@c.xla.{side['miller']}.c1[capacitance]"
-    names = [name for pair in cgd.values() for name in pair] + list(cmim.values())
-    control = ["op"] + [f"print {name}" for name in names]
+    names = ([name for pair in list(cgs.values()) + list(cgd.values()) for name in pair]
+             + list(cmim.values()))
+
+    # Differential gain of each stage at 100 MHz, above the offset loop and below the poles.
+    # Every print comes after the last analysis, so that no note on stderr splits a number.
+    control = [f"let stage_gains = vector({len(miller.STAGES)})",
+               f"ac lin 1 {miller.REFERENCE_HZ:g} {miller.REFERENCE_HZ:g}"]
+    for index, (first, second) in enumerate(miller.STAGES.values()):
+        gate = f"v({deck_node(first[0])}) - v({deck_node(second[0])})"
+        drain = f"v({deck_node(second[1])}) - v({deck_node(first[1])})"
+        control.append(f"let stage_gains[{index}] = mag({drain}) / mag({gate})")
+    control += ["op"] + [f"print {name}" for name in names]
+    for index, stage in enumerate(miller.STAGES):
+        control += [f"let stage_gain_{stage} = stage_gains[{index}]", f"print stage_gain_{stage}"]
     log = run_ngspice(folder, "miller_op", slice_deck("la_miller: operating point", header,
                                                        netlist, 1, control))
     values = {name: printed(log, name) for name in names}
+    gains = {stage: printed(log, f"stage_gain_{stage}") for stage in miller.STAGES}
 
     # PSP gives the intrinsic and overlap parts apart, and names the drain by its bias
     # whichever way the netlist lists it
@@ -102,8 +124,10 @@ def capacitances(folder, header, netlist, sides):
     for name, side in sides.items():
         gate_drain = side["wire_gd"] + sum(values[part] for device in side["devices"]
                                            for part in cgd[device])
-        result[name] = {"cgd": gate_drain, "cmim": values[cmim[side["miller"]]]}
-    return result
+        gate_source = sum(values[part] for device in side["devices"] for part in cgs[device])
+        result[name] = {"cgd": gate_drain, "cgs": gate_source,
+                        "cmim": values[cmim[side["miller"]]]}
+    return result, gains
 
 
 # SEARCH
@@ -145,13 +169,17 @@ def main():
 
     # RATIOS AT THE DRAWN SIZE
     sides = miller.find_sides(text)
-    drawn = capacitances(folder, header, os.environ["SIGNOFF_NETLIST"], sides)
+    drawn, stage_gains = capacitances(folder, header, os.environ["SIGNOFF_NETLIST"], sides)
     ratios = {name: (drawn[name]["cmim"] + side["wire_miller"]) / drawn[name]["cgd"]
               for name, side in sides.items()}
     stages = {stage: miller.largest({name: ratio for name, ratio in ratios.items()
                                      if sides[name]["stage"] == stage})[1]
               for stage in miller.STAGES}
     worst_stage, worst = miller.largest(stages)
+    inputs = miller.stage_inputs(
+        sides, {name: {"cgs": drawn[name]["cgs"], "cgd": drawn[name]["cgd"],
+                       "cmim": drawn[name]["cmim"] + side["wire_miller"]}
+                for name, side in sides.items()}, stage_gains)
 
     # SCALED COPY
     scaled = {side["miller"]: (side["gate"], side["opposite"], drawn[name]["cmim"])
@@ -172,6 +200,9 @@ def main():
     def peaks(index):
         return worst_state(index)[1] >= miller.PEAKING_LIMIT_DB
 
+    def peaks_past_spec(index):
+        return worst_state(index)[1] >= miller.SPEC_PEAKING_DB
+
     def rings(index):
         state = worst_state(index)[0]
         verdicts[index] = ringing(folder, header, netlist, index, state, gains[index][state][1])
@@ -179,11 +210,17 @@ def main():
 
     limit = miller.first_limit(len(GRID), peaks, rings, STRIDE)
 
+    spec_limit = miller.spec_limit(len(GRID), peaks_past_spec, limit, STRIDE)
+
     for stage, ratio in stages.items():
         print(f"miller_ratio_{stage} = {ratio:.4g}")
     print(f"miller_ratio_drawn = {worst:.4g}")
     print(f"miller_peaking_drawn_db = {worst_state(0)[1]:.3f}")
+    for number, stage in enumerate(miller.STAGES, 1):
+        print(f"stage{number}_gain = {stage_gains[stage]:.4g}")
+        print(f"stage{number}_cin_ff = {inputs[stage] * 1e15:.3f}")
     for name in sorted(sides):
+        print(f"miller_cgs_{name}_ff = {drawn[name]['cgs'] * 1e15:.3f}")
         print(f"miller_cgd_{name}_ff = {drawn[name]['cgd'] * 1e15:.3f}")
         print(f"miller_cmim_{name}_ff = {drawn[name]['cmim'] * 1e15:.3f}")
     if limit is None:
@@ -196,6 +233,11 @@ def main():
               f"{worst_stage}")
         margin = GRID[limit]
     print(f"miller_margin_bound = {int(limit is None)}")
+    if spec_limit is None:
+        print(f"la_miller: no {miller.SPEC_PEAKING_DB} dB peaking up to k of {GRID[-1]}, so the "
+              "margin printed for it is a lower bound")
+    print(f"miller_margin_1p5db_bound = {int(spec_limit is None)}")
+    print(f"miller_margin_1p5db = {GRID[-1] if spec_limit is None else GRID[spec_limit]:.2f}")
     print(f"miller_margin = {margin:.2f}")
     print(f"miller_ratio_limit = {margin * worst:.4g}")
     print(f"miller_ac_runs = {len(gains)}")

@@ -4,6 +4,7 @@ import re
 import numpy as np
 
 PEAKING_LIMIT_DB = 3.0
+SPEC_PEAKING_DB = 1.5
 REFERENCE_HZ = 100e6
 STOP_HZ = 20e9
 
@@ -216,6 +217,35 @@ def sustained(time, value, step_time, output_step):
     return late >= SUSTAIN_RATIO * early and late >= FLOOR_OF_STEP * output_step
 
 
+def net_input(cgs, cgd, cmim, gain):
+    """Input capacitance of one side: Cgs + Cgd (1 + A) - Cm (A - 1) at stage gain A."""
+    for name, value in (("cgs", cgs), ("cgd", cgd), ("cmim", cmim), ("gain", gain)):
+        if not math.isfinite(value) or value < 0:
+            raise MillerError(f"{name} is {value}")
+    if gain == 0:
+        raise MillerError("stage gain is zero")
+    return cgs + cgd * (1 + gain) - cmim * (gain - 1)
+
+
+def stage_inputs(sides, caps, gains):
+    """Larger net input capacitance of the two sides of each stage.
+
+    caps maps a side to its {"cgs", "cgd", "cmim"} with wiring included, and gains a stage
+    to its differential gain at the operating point.
+    """
+    result = {}
+    for stage in STAGES:
+        names = [name for name, side in sides.items() if side["stage"] == stage]
+        if len(names) != 2:
+            raise MillerError(f"{stage}: {len(names)} sides, expected two")
+        if stage not in gains:
+            raise MillerError(f"{stage}: no gain")
+        result[stage] = largest({name: net_input(caps[name]["cgs"], caps[name]["cgd"],
+                                                 caps[name]["cmim"], gains[stage])
+                                 for name in names})[1]
+    return result
+
+
 # SEARCH
 
 def first_index(count, flagged, stride):
@@ -267,3 +297,12 @@ def first_limit(count, peaks, rings, stride):
     if high - low != 1:
         raise MillerError("bisection did not close")
     return high
+
+
+def spec_limit(count, peaks, limit, stride):
+    """Index of the first k that peaks past the specification, or rings or peaks by 3 dB
+    before it (limit, from first_limit); None when neither happens below count."""
+    first = first_index(count, peaks, stride)
+    if limit is not None and (first is None or limit < first):
+        return limit
+    return first

@@ -112,6 +112,47 @@ def test_short_transient_fails():
         miller.sustained(table["time"][short], table["vdiff"][short], 0.2e-9, 10e-3)
 
 
+def test_net_input_known_answer():
+    assert miller.net_input(10e-15, 5e-15, 15e-15, 2) == pytest.approx(10e-15)
+    assert miller.net_input(10e-15, 5e-15, 15e-15, 3) == pytest.approx(0, abs=1e-21)
+    # Cgd and Cm the other way round
+    assert miller.net_input(10e-15, 15e-15, 5e-15, 2) == pytest.approx(50e-15)
+
+
+@pytest.mark.parametrize("values", [
+    (10e-15, 5e-15, 15e-15, float("nan")),
+    (10e-15, -5e-15, 15e-15, 2),
+    (10e-15, 5e-15, 15e-15, 0),
+])
+def test_net_input_refuses_garbled_values(values):
+    with pytest.raises(MillerError):
+        miller.net_input(*values)
+
+
+def side_caps(first, second):
+    caps = {}
+    for stage in miller.STAGES:
+        caps[f"{stage}a"] = {"cgs": 10e-15, "cgd": first, "cmim": 15e-15}
+        caps[f"{stage}b"] = {"cgs": 10e-15, "cgd": second, "cmim": 15e-15}
+    return caps
+
+
+@pytest.mark.parametrize("first, second", [(5e-15, 6e-15), (6e-15, 5e-15)])
+def test_stage_inputs_take_the_larger_side(first, second):
+    sides = miller.find_sides(netlist("la_good.sp"))
+    gains = {"s1": 2, "s2": 3, "s3": 2.5}
+    inputs = miller.stage_inputs(sides, side_caps(first, second), gains)
+    assert inputs["s1"] == pytest.approx(13e-15)
+    assert inputs["s2"] == pytest.approx(4e-15)
+    assert inputs["s3"] == pytest.approx(8.5e-15)
+
+
+def test_stage_inputs_need_every_gain():
+    sides = miller.find_sides(netlist("la_good.sp"))
+    with pytest.raises(MillerError, match="s3: no gain"):
+        miller.stage_inputs(sides, side_caps(5e-15, 5e-15), {"s1": 2, "s2": 3})
+
+
 # WORST PICKS
 
 @pytest.mark.parametrize("values", [{"s1": 1.2, "s2": 1.5}, {"s2": 1.5, "s1": 1.2}])
@@ -168,3 +209,17 @@ def test_limit_when_the_drawn_size_rings_or_peaks():
 
 def test_no_limit_up_to_the_last():
     assert miller.first_limit(61, Probe(None), Probe(None), 5) is None
+
+
+
+def test_spec_limit_before_the_3db_one():
+    assert miller.spec_limit(61, Probe(14), 27, 5) == 14
+
+
+def test_spec_limit_when_a_ring_comes_first():
+    assert miller.spec_limit(61, Probe(14), 9, 5) == 9
+
+
+def test_spec_limit_none_and_bound():
+    assert miller.spec_limit(61, Probe(None), None, 5) is None
+    assert miller.spec_limit(61, Probe(None), 40, 5) == 40
