@@ -865,3 +865,70 @@ out. ``doc/corners.rst`` has the table.
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
   since).
+
+Amplifier gain at the slow crossings
+------------------------------------
+
+The extracted amplifier gave 16.63 dB at slow_cold (ss, 1.14 V, -20 C, wcs passives) and
+15.32 dB at slow_lowres (ss, 1.14 V, 110 C, bcs passives) against 18 dB. The operating
+points below are schematic runs of the la_ac deck on commit a507d64.
+
+- Each stage's gm*R follows the core's gm*Rs to about 1% at every corner, so the loss is in
+  the core. gm*Rs of the diode device is 0.42 at tt, 0.41 at slow, 0.43 at fast and 0.37 at
+  both crossings. Between slow and slow_lowres only the rsil spread changes (core Rs 1676
+  against 1270 ohm), and the core current rises from 31.6 to 42.0 uA while I*Rs stays at
+  54 mV. The core follows 1/Rs there, not the 1/Rs^2 of a square-law device, and the stages
+  need about 56 uA of core current at slow_lowres for the gain they have at slow.
+- At slow_lowres the tails sat at the edge of saturation (0.298 to 0.327 V against a
+  saturation voltage of 0.300 V), and the mirror from the core delivered 3% less than at tt.
+  Neither explains more than a fraction of a dB.
+- Ideal cascodes that held the drains of the core devices at the diode voltages, NMOS and
+  PMOS, lowered the two crossings by 0.3 dB, so channel-length modulation in the core is
+  not the cause.
+- Cores of other sizes were tried at an unchanged mirror: widths of 0.5 and 2.5 um,
+  ratios of 1:4 and 1:8, and 0.3 um channels. The gain spread over the five corners stayed
+  between 3.2 and 4.5 dB in every one.
+- A servo of a replica of stage 2 (0.3 of its width and current) was tried, with a
+  resistor network comparing its output step against a set multiple of its input step and a
+  five-transistor OTA driving ibias_la. An NMOS-input OTA had no input range at 1.14 V and
+  -20 C until the network was divided down to about 0.65 V. The replica pair runs at gm/Id
+  of 9 to 13, so an 80 mV input step unbalanced it 2:1 and its large-signal gain did not
+  follow the amplifier (21.6 dB at slow against 17.8 dB at slow_cold). A step small enough
+  for the small-signal gain is only a few times the pair's mismatch offset, and the single
+  OTA's loop gain left the replica's gain 4 to 15% off its set value. It was not pursued.
+- The stages' gain rises quickly with current. 1.25 times the core current raised slow_cold
+  by 2.8 dB and slow_lowres by 2.4 dB, and the bandwidth rose with it, because the negative
+  Miller capacitors cancel more at the higher stage gain.
+
+The amplifier now takes 1.4 times the core current (``xmo_la`` 14 um, commit 7a8a99b),
+and the core and the other references are unchanged. The Miller capacitors had been sized
+for the old stage gain and over-cancelled at the new one (margin 1.5 at tt before 3 dB of
+peaking), so they are a fifth shorter, at 2.9 times Cgd. The drain wires are widened for
+the new fast-corner tail currents. ``signoff run signoff/la.toml`` on the extracted block
+gives:
+
+============================  =====  =====  =====  =========  ===========
+Figure                        tt     slow   fast   slow_cold  slow_lowres
+============================  =====  =====  =====  =========  ===========
+Gain (dB)                     22.50  22.13  22.49  20.68      18.67
+Bandwidth (GHz)               2.36   1.71   3.05   2.30       1.93
+Peaking (dB)                  0.03   0.00   0.10   0.02       0.00
+Miller margin at 3 dB         1.9    1.9    2.0    1.9        2.7
+Miller margin at 1.5 dB       1.7    1.6    1.7    1.7        2.3
+============================  =====  =====  =====  =========  ===========
+
+The fix spends current and headroom rather than tracking the resistor.
+
+- The gain spread is still 3.8 dB, and the gain reaches 25.9 dB at ffwcs (``make corners``).
+- The tails run below saturation at the slow corners (0.25 V at slow_lowres), so the
+  amplifier's common-mode rejection is lower there.
+- The outputs and vcm_ref sit 75 to 90 mV lower. Through ``xmk_dac`` the trim DAC current
+  rises by 2.3 uA at tt, 1.4 uA at slow and 3.3 uA at fast. ``sampler_codes`` gives a
+  trim range of -62.3 / +62.0 mV at tt, -62.3 / +62.1 mV at slow and -62.9 / +62.0 mV at
+  fast, and -62.0 / +61.3 mV at slow and -20 C. At ssbcs (``corners/crossed.toml``) it is
+  -60.9 / +60.6 mV, and moved to -20 C -60.1 / +59.6 mV, where commit a507d64 gave
+  -60.0 / +59.5 mV. ``ibias_pi`` and ``ibias_c2c`` are unchanged, and ``pi_step`` gives the
+  clock figures of commit a507d64 (clk_d to clk_db 490.6 to 509.9 ps).
+- ``la_offset`` at tt gives a worst output offset of 4.9 mV over 20 samples.
+- The amplifier draws about 0.9 mA more at tt (tails 0.85, 1.33 and 2.0 mA), about 0.5
+  pJ/bit, estimated from the operating point and not from a lane run.
