@@ -44,7 +44,7 @@ xmn_dac ibias_dac iref vss vss sg13_lv_nmos w=0.15u l=0.5u m=3   ; 13 uA
 * COMMON-MODE REPLICA
 * Half of the third stage, scaled down in current and up in resistance.
 xrrep vdd vcm_ref vss rsil w=0.5u l=142.8u   ; 1.98 kohm
-xmrep vcm_ref ibias_la vss vss sg13_lv_nmos w=4u l=0.5u   ; 0.16 mA
+xmrep vcm_ref ibias_la vss vss sg13_lv_nmos w=3.8u l=0.5u   ; 0.15 mA, its drain sits high, so it is narrower than the stage-3 ratio
 
 * WIRE
 cw_la ibias_la vss 50f    ; wire estimate
