@@ -904,14 +904,17 @@ The amplifier now takes 1.4 times the core current (``xmo_la`` 14 um, commit 7a8
 and the core and the other references are unchanged. The Miller capacitors had been sized
 for the old stage gain and over-cancelled at the new one (margin 1.5 at tt before 3 dB of
 peaking), so they are a fifth shorter, at 2.9 times Cgd. The drain wires are widened for
-the new fast-corner tail currents. ``signoff run signoff/la.toml`` on the extracted block
-gives:
+the new fast-corner tail currents. The common-mode replica's drain sits near 0.9 V while
+the tails sit lower, so at 1.4 times the current vcm_ref fell 16 to 23 mV below the
+outputs. ``xmrep`` is now 3.8 um (commit 1fe5b67), which puts vcm_ref within 1 mV of the
+outputs at tt and fast and 2 to 8 mV below them at the slow corners. ``signoff run
+signoff/la.toml`` on the extracted block (commit 1fe5b67) gives:
 
 ============================  =====  =====  =====  =========  ===========
 Figure                        tt     slow   fast   slow_cold  slow_lowres
 ============================  =====  =====  =====  =========  ===========
-Gain (dB)                     22.50  22.13  22.49  20.68      18.67
-Bandwidth (GHz)               2.36   1.71   3.05   2.30       1.93
+Gain (dB)                     22.53  22.16  22.51  20.71      18.72
+Bandwidth (GHz)               2.36   1.72   3.05   2.30       1.93
 Peaking (dB)                  0.03   0.00   0.10   0.02       0.00
 Miller margin at 3 dB         1.9    1.9    2.0    1.9        2.7
 Miller margin at 1.5 dB       1.7    1.6    1.7    1.7        2.3
@@ -919,16 +922,22 @@ Miller margin at 1.5 dB       1.7    1.6    1.7    1.7        2.3
 
 The fix spends current and headroom rather than tracking the resistor.
 
-- The gain spread is still 3.8 dB, and the gain reaches 25.9 dB at ffwcs (``make corners``).
-- The tails run below saturation at the slow corners (0.25 V at slow_lowres), so the
+- The gain spread is still 3.8 dB. ``make corners`` (la_ac, extracted amplifier with the
+  schematic pad, bias and samplers) gives 20.71, 18.72, 21.51 and 25.91 dB at sscold,
+  ssbcs, ffhotlow and ffwcs.
+- The tails run below saturation at the slow corners (stage 1 at 0.26 V against a
+  saturation voltage of 0.34 V at slow_lowres, 0.27 against 0.31 V at slow), so the
   amplifier's common-mode rejection is lower there.
-- The outputs and vcm_ref sit 75 to 90 mV lower. Through ``xmk_dac`` the trim DAC current
-  rises by 2.3 uA at tt, 1.4 uA at slow and 3.3 uA at fast. ``sampler_codes`` gives a
-  trim range of -62.3 / +62.0 mV at tt, -62.3 / +62.1 mV at slow and -62.9 / +62.0 mV at
-  fast, and -62.0 / +61.3 mV at slow and -20 C. At ssbcs (``corners/crossed.toml``) it is
-  -60.9 / +60.6 mV, and moved to -20 C -60.1 / +59.6 mV, where commit a507d64 gave
-  -60.0 / +59.5 mV. ``ibias_pi`` and ``ibias_c2c`` are unchanged, and ``pi_step`` gives the
-  clock figures of commit a507d64 (clk_d to clk_db 490.6 to 509.9 ps).
-- ``la_offset`` at tt gives a worst output offset of 4.9 mV over 20 samples.
+- The outputs and vcm_ref sit 55 to 70 mV lower at tt, slow and fast. Through ``xmk_dac``
+  the trim DAC current rises by 1.8 uA at tt, 1.1 uA at slow and 2.6 uA at fast.
+  ``sampler_codes`` gives a trim range of -62.1 / +61.7 mV at tt, -62.2 / +61.8 mV at slow
+  and -62.6 / +61.6 mV at fast, and -61.7 / +61.2 mV at slow and -20 C. At the crossings it
+  is -61.7 / +61.1 mV at sscold and -60.7 / +60.5 mV at ssbcs. ssbcs moved to -20 C gives
+  -60.0 / +59.4 mV, where commit a507d64 gave -60.0 / +59.5 mV, so that miss is older than
+  this change.
+- ``ibias_pi`` and ``ibias_c2c`` are unchanged, and ``pi_step`` gives the clock figures of
+  commit a507d64 at tt, slow and fast (clk_d to clk_db 490.6 to 509.9 ps).
+- ``la_offset`` gives a worst output offset of 4.9, 7.1 and 3.8 mV over 20 samples at tt,
+  slow and fast.
 - The amplifier draws about 0.9 mA more at tt (tails 0.85, 1.33 and 2.0 mA), about 0.5
   pJ/bit, estimated from the operating point and not from a lane run.
