@@ -114,8 +114,11 @@ are listed here (``signoff sim`` with the commands that ``make corners`` uses, s
 - The amplifier's gain misses 18 dB at sscold (16.74 dB) and at ssbcs (15.43 dB). Its
   bandwidth and peaking hold everywhere. The bias core's gm*Rs falls at the slow process
   unless the wcs resistors and heat of the slow corner offset it, and three stages
-  multiply the error. A 1:4 core was tried and is not enough at ssbcs, so nothing was
-  changed. ``signoff/pending`` carries the case as ``crossed_la_gain``.
+  multiply the error. A 1:4 core was tried and is not enough at ssbcs. The amplifier
+  now takes 1.4 times the core current with shorter Miller capacitors (commits 7a8a99b
+  and 1fe5b67), and ``make corners`` on its extraction gives 20.71, 18.72, 21.51 and
+  25.91 dB at sscold, ssbcs, ffhotlow and ffwcs, with 2.30, 1.93, 2.09 and 2.79 GHz and at
+  most 0.16 dB of peaking. The table's la_ac rows are the first pass, before that change.
 - The trim DAC reached only -53.8 / +53.0 mV at sscold against +-60 mV, because the
   StrongARM's threshold per unit of DAC current follows temperature and the DAC reference
   fell at cold. With the new reference (commit 5b1de3c) sampler_codes gives -61.83 /

@@ -822,10 +822,9 @@ out. ``doc/corners.rst`` has the table.
   this, because the slow corner's wcs resistors and heat offset the slow process. A 1:4
   core with Rs lengthened to 167 um (same tt current) lifted sscold to 17.93 dB and
   ssbcs to 16.26 dB in a trial on la_ac, and gave 18.71 dB at slow, 18.92 dB at fast and
-  21.26 dB at ffwcs. That is not enough at ssbcs, so the core is unchanged, and the case
-  stays in ``signoff/pending`` (``crossed_la_gain``). Closing it needs more gain in the
-  amplifier at the bandwidth it has at slow, or a bias that follows the resistor better
-  than a simple constant-gm core.
+  21.26 dB at ffwcs. That is not enough at ssbcs, so the core was left as it was. The
+  gain was later mended by more current in the amplifier alone (see "Amplifier gain at the
+  slow crossings" below).
 - The trim range is -53.8 / +53.0 mV at sscold against +-60 mV (sampler_codes, commit
   5e94762), and 61 to 73 mV at the other crossings. The StrongARM turns a microampere of
   DAC current into 0.94 mV at sscold, 1.09 mV at slow and 1.29 mV at ffhotlow, so the
