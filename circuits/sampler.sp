@@ -5,19 +5,21 @@ xcal1 calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xcal2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * INPUT SWITCHES
+* The tail's turn-on kicks both gates, and each path recharges them through its own pair of
+* switches, so the mismatch of either pair is an offset that the other path does not see. The
+* data pair stays small for the amplifier's load. The cal pair has the same resistance at three
+* times the length and width, a third of the mismatch.
 xsw1 inp cal gatep vdd sg13_lv_pmos w=1u l=0.13u       ; PMOS passes the 1.0 V common mode
 xsw2 inn cal gaten vdd sg13_lv_pmos w=1u l=0.13u
-xsw3 vcm_ref calb gatep vdd sg13_lv_pmos w=1u l=0.13u   ; calibration input at the amplifier's common mode
-xsw4 vcm_ref calb gaten vdd sg13_lv_pmos w=1u l=0.13u
+xsw3 vcm_ref calb gatep vdd sg13_lv_pmos w=3u l=0.39u   ; calibration input at the amplifier's common mode
+xsw4 vcm_ref calb gaten vdd sg13_lv_pmos w=3u l=0.39u
 
 * GATE CAPACITORS
-* The tail's turn-on kicks both gates down by about 250 mV, and the mismatch of the switches that
-* recharge them turns part of that into a differential. The cal and data paths have different
-* switches, so calibration trimmed a different offset (residuals up to 7.4 mV in 7 samples at
-* tt). The capacitors shrink the kick. At 10 fF they cut the amplifier's bandwidth at slow below
-* 1.5 GHz, so they are 5 fF.
-xcg1 gatep vss cap_cmim w=1.7u l=1.7u   ; about 5 fF
-xcg2 gaten vss cap_cmim w=1.7u l=1.7u
+* The kick is about 250 mV, and the capacitors shrink it. With the off cal switch beside them
+* they load each gate as 4.6 fF did beside a 1 um switch, so the amplifier sees the same input
+* admittance. 10 fF would cut its bandwidth at slow below 1.5 GHz.
+xcg1 gatep vss cap_cmim w=1.38u l=1.38u   ; about 3.1 fF
+xcg2 gaten vss cap_cmim w=1.38u l=1.38u
 
 * STRONGARM
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
