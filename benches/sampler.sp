@@ -1,4 +1,4 @@
-sampler mismatch: untrimmed offset, trim search and trimmed residual
+sampler mismatch: untrimmed offset, trim search, trimmed residual and trim reach
 
 .param code=32 vin=0 calon=0
 .param b5={floor(code/32)}
@@ -76,6 +76,11 @@ let rest = 0
 let weight = 0
 let level = 0
 let vsupply = 0
+let centre = 0
+let towards = 0
+let reach = 0
+let reach_low = 0
+let reach_high = 0
 
 * AMPLIFIER COMMON MODE
 op
@@ -87,11 +92,11 @@ reset
 * UNTRIMMED OFFSET
 * Threshold at the centre code 32 through the input switches, cal deasserted. Each trial
 * takes two decisions at the same input and keeps the second, which follows a real one.
-* 8 steps over +-128 mV leave a 1 mV bin.
+* 10 steps over +-128 mV leave a 0.25 mV bin, fine enough to take the trim's reach from.
 let lo = -0.128
 let hi = 0.128
 let n = 0
-while n < 8
+while n < 10
   let mid = (lo+hi)/2
   let side = mid/2
   alter vsrcp dc = $&side
@@ -178,6 +183,44 @@ while n < 7
 end
 let trimmed = (lo+hi)/2*1000
 
+* TRIM REACH
+* Thresholds at codes 0 and 63 against the threshold at code 32, so that the sample's own
+* offset drops out. 5 steps over 58 to 66 mV from it leave a 0.25 mV bin, and a reach beyond
+* the window reads at its edge (58.1 or 65.9 mV).
+let centre = untrimmed/1000
+let towards = -1
+while towards <= 1
+  let level = (towards+1)/2*vsupply
+  foreach name vt5 vt4 vt3 vt2 vt1 vt0
+    alter $name dc = $&level
+  end
+  let lo = 0.058
+  let hi = 0.066
+  let n = 0
+  while n < 5
+    let mid = (lo+hi)/2
+    let side = (centre+towards*mid)/2
+    alter vsrcp dc = $&side
+    alter vsrcn dc = $&side
+    tran 4p 1.5n 0 20p
+    let half = v(vdd)[0]/2
+    let vq = v(q)[length(v(q))-1]
+    if (vq > half) eq (towards > 0)
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  let reach = (lo+hi)/2*1000
+  if towards < 0
+    let reach_low = reach
+  else
+    let reach_high = reach
+  end
+  let towards = towards + 2
+end
+
 let offset_untrimmed_signed_mv = untrimmed
 let offset_untrimmed_mv = abs(untrimmed)
 let offset_trimmed_signed_mv = trimmed
@@ -188,6 +231,8 @@ echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "trim_code = $&trim_code"
 echo "offset_trimmed_signed_mv = $&offset_trimmed_signed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "trim_reach_low_mv = $&reach_low"
+echo "trim_reach_high_mv = $&reach_high"
 rusage all
 .endc
 

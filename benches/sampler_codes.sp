@@ -174,6 +174,7 @@ meas tran leak_neg avg gate_diff_v from=0.2n to=1.6n
 let cal_leak_mv = 1000*max(leak,abs(leak_neg))
 echo "cal_vote_neg = $&cal_vote_neg"
 echo "cal_leak_mv = $&cal_leak_mv"
+rusage all
 .endc
 
 .end
