@@ -865,3 +865,83 @@ out. ``doc/corners.rst`` has the table.
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
   since).
+
+Sampler calibration switches and trim reach
+-------------------------------------------
+
+The trimmed residual was mostly the calibration path's own offset. The tail's turn-on
+kicks both gates, and each path recharges them through its own switch pair, so the
+pairs' mismatch gives the cal path and the data path different offsets. Trial runs of
+the ``sampler`` bench at fast (20 samples, schematic, on a507d64 with the change in a
+copy) showed it:
+
+- With all four input switches free of mismatch (``mm_ok=0``) the residual fell from
+  sigma 2.94 mV and worst 6.9 mV to sigma 0.85 mV and worst 3.1 mV, about the step's own
+  share. The cal pair alone free gave sigma 1.98 mV, the data pair alone 2.02 mV. Turning
+  mismatch off changes the draws of later devices, so these runs do not compare sample
+  for sample.
+- A 300 ohm ``rppd`` in series with each cal switch, to copy the amplifier's source
+  resistance, gave sigma 2.77 mV and worst 6.9 mV. A PMOS shorting the two gates while
+  cal is asserted gave 2.38 and 6.6 mV. Neither changes the switches' mismatch.
+- Cal switches of 2u/0.26u with gate capacitors of about 3.9 fF gave sigma 1.75 mV and worst
+  4.9 mV, and 3u/0.39u with 3.1 fF gave 1.58 and 3.9 mV. The second was kept (commit
+  386938b). The data pair stays at 1u/0.13u because it loads the amplifier.
+
+The smaller gate capacitors balance the cal switches' larger junctions, so the input
+admittance at inp is unchanged (AC at tt: 11.57 against 11.53 fF in reset and 14.74
+against 14.70 fF while evaluating, at 0.5 GHz). On 386938b ``la_ac`` gives 1.610, 2.253
+and 2.995 GHz at slow, tt and fast against 1.610, 2.255 and 3.001 GHz on a507d64, and
+``sampler_codes`` gives clk-to-q of 224, 314 and 162 ps with the clock load unchanged
+(11.2 fF at tt). The trim range lost up to 0.5 mV at the thin corners: codes 0 and 63
+moved from -61.7 / +61.1 to -61.2 / +60.6 mV at slow and -20 C, and code 63 at fast from
+60.85 to 60.73 mV (``sampler_codes``, a507d64 against 386938b). On 386938b codes 0 and 63
+give -61.5 / +61.1 mV at tt, -62.2 / +62.1 at slow and -62.2 / +60.7 at fast, and
+-61.3 / +61.2 at ssbcs (``corners/crossed.toml``), all schematic. At ss, 1.14 V and
+-20 C with the bcs passives, which no corner file holds, code 63 gives 59.5 mV on both
+commits.
+
+The ``sampler`` bench on 8b694f3 (circuit of 386938b, schematic, amplifier extracted
+for its common mode, 20 samples a corner) gives:
+
+==============================  ======  ======  ======
+Figure (mV)                     tt      slow    fast
+==============================  ======  ======  ======
+Trimmed offset, mean (signed)   -1.16   -0.91   -1.24
+Trimmed offset, sigma           1.62    1.93    1.58
+Trimmed offset, worst           4.4     4.1     3.9
+Untrimmed offset, mean          0.47    0.56    0.24
+Untrimmed offset, sigma         10.12   9.57    10.28
+Untrimmed offset, worst         19.4    18.1    20.1
+Trim reach below code 32, min   58.4    59.9    59.6
+Trim reach above code 32, min   58.1    59.6    58.6
+==============================  ======  ======  ======
+
+The trimmed mean sits near minus half a step because the search keeps a bit while the
+threshold is still below zero. The untrimmed offset is now bisected to 0.25 mV, so that
+the reach can be taken from it.
+
+The bench also bisects codes 0 and 63 against the threshold at code 32, with the bias
+block's DAC reference and each sampler's cells under mismatch. Without mismatch the
+reach above code 32 is 60.4 mV at tt, 61.8 at slow, 60.2 at fast and 60.3 at slow and
+-20 C (``sampler_codes``, codes 63 and 32), and under mismatch it spreads with a sigma of about 2 mV, so 4 of 60 samples miss below code
+32 and 9 above. Reach-only trial decks at fast (20 samples) split the spread. With the
+six ``*_dac`` devices of ``bias`` free of mismatch it was still 1.6 / 1.5 mV sigma
+(lowest 60.9 / 59.1 mV), and with the sampler's cells, diodes and injectors free it was
+1.8 / 2.05 mV, with both ends moving together (lowest 61.1 / 58.9 mV). The reference's
+two narrow devices and the sampler's 0.15 um cells both matter. The kit draws a width
+spread of 4 nm for a whole multiplied device, 2.7% of a 0.15 um cell's current. The
+nominal range cannot simply grow, because an LSB of at most 2 mV caps it at +-63 mV and
+the mean step is already 1.95 mV. The rows ``trim_reach_low`` and ``trim_reach_high``
+stay pending until the reference devices and the cells are made wider and longer, which
+moves the range at every corner.
+
+The planted fault ``sampler_trim_bits_swapped`` crosses trim bits 4 and 5 at the
+steering switches. In a patched copy of 386938b, ``sampler_codes`` at tt gives code 31
+at +28.4 mV against -1.3 mV without the patch, so ``trim_code31`` fails. Codes 0 and 63
+do not move. Signoff's own fault run of the row on a copy of c5838bd gave 27.8 to 28.4 mV
+at tt, slow and fast.
+
+The ``sampler`` bench took 210, 251 and 217 CPU s for 20 samples at tt, slow and fast on
+8b694f3, and ``sampler_codes`` in the fault run 59, 72 and 66 CPU s (sums of ngspice's
+own times, on a machine shared with other runs). In one profiled sample at fast the two
+reach bisections and the two added untrimmed steps took 3.2 s of 12.9 s.
