@@ -916,6 +916,12 @@ Trim reach below code 32, min   58.4    59.9    59.6
 Trim reach above code 32, min   58.1    59.6    58.6
 ==============================  ======  ======  ======
 
+The reach is read in a window of 58 to 66 mV, so the 58.1 mV at tt means 58.1 mV or less.
+At sscold (``corners/crossed.toml``, same commit and bench) the trimmed offset has mean
+-0.75, sigma 2.05 and worst 4.4 mV, the untrimmed offset sigma 8.38 and worst 16.1 mV,
+and the reach is short in 5 of 20 samples below code 32 (lowest 59.1 mV) and in 6 above
+(58.1 mV or less).
+
 The trimmed mean sits near minus half a step because the search keeps a bit while the
 threshold is still below zero. The untrimmed offset is now bisected to 0.25 mV, so that
 the reach can be taken from it.
