@@ -61,9 +61,9 @@ cwqb qb vss 5f  ; wire estimate
 * The code steers cells between two PMOS diodes, and one fixed mirror on each drain injects the copy,
 * so the drains see the same load at every code (1 fF of imbalance there is some 40 mV of offset).
 * The injectors carry no current while the drains are precharged at vdd.
-xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.87u l=0.5u m=3
-xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.87u l=0.5u m=3
-xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.53 sets the range
+xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
+xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.55 sets the range
 xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
 
 xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
