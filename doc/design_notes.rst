@@ -883,63 +883,72 @@ copy) showed it:
 - A 300 ohm ``rppd`` in series with each cal switch, to copy the amplifier's source
   resistance, gave sigma 2.77 mV and worst 6.9 mV. A PMOS shorting the two gates while
   cal is asserted gave 2.38 and 6.6 mV. Neither changes the switches' mismatch.
-- Cal switches of 2u/0.26u with gate capacitors of about 3.9 fF gave sigma 1.75 mV and worst
-  4.9 mV, and 3u/0.39u with 3.1 fF gave 1.58 and 3.9 mV. The second was kept (commit
-  386938b). The data pair stays at 1u/0.13u because it loads the amplifier.
+- Cal switches of 2u/0.26u with gate capacitors of about 3.9 fF gave sigma 1.75 mV and
+  worst 4.9 mV, and 3u/0.39u with 3.1 fF gave 1.58 and 3.9 mV. The second was kept
+  (commit 386938b). The data pair stays at 1u/0.13u because it loads the amplifier.
 
 The smaller gate capacitors balance the cal switches' larger junctions, so the input
 admittance at inp is unchanged (AC at tt: 11.57 against 11.53 fF in reset and 14.74
 against 14.70 fF while evaluating, at 0.5 GHz). On 386938b ``la_ac`` gives 1.610, 2.253
 and 2.995 GHz at slow, tt and fast against 1.610, 2.255 and 3.001 GHz on a507d64, and
 ``sampler_codes`` gives clk-to-q of 224, 314 and 162 ps with the clock load unchanged
-(11.2 fF at tt). The trim range lost up to 0.5 mV at the thin corners: codes 0 and 63
-moved from -61.7 / +61.1 to -61.2 / +60.6 mV at slow and -20 C, and code 63 at fast from
-60.85 to 60.73 mV (``sampler_codes``, a507d64 against 386938b). On 386938b codes 0 and 63
-give -61.5 / +61.1 mV at tt, -62.2 / +62.1 at slow and -62.2 / +60.7 at fast, and
--61.3 / +61.2 at ssbcs (``corners/crossed.toml``), all schematic. At ss, 1.14 V and
--20 C with the bcs passives, which no corner file holds, code 63 gives 59.5 mV on both
-commits.
+(11.2 fF at tt). The trim range lost up to 0.5 mV at the thin corners, though. Codes 0
+and 63 moved from -61.7 / +61.1 to -61.2 / +60.6 mV at slow and -20 C, and code 63 at
+fast from 60.85 to 60.73 mV. The trim diodes were then narrowed from 0.87 to 0.86 um,
+which raises the DAC gain by 1.2% (commit d7842cd). On d7842cd ``sampler_codes`` gives:
 
-The ``sampler`` bench on 8b694f3 (circuit of 386938b, schematic, amplifier extracted
-for its common mode, 20 samples a corner) gives:
+=====================  =======  =======  =========  ===============
+Corner                 Code 0   Code 63  Mean step  Reach above 32
+=====================  =======  =======  =========  ===============
+tt                     -61.95   +61.58   1.96       60.91
+slow                   -62.68   +62.44   1.99       62.01
+fast                   -62.68   +61.71   1.97       61.16
+slow at -20 C          -61.58   +60.97   1.95       60.67
+=====================  =======  =======  =========  ===============
+
+All in mV, schematic. The mean step is the span over 63 codes, and the reach above 32 is
+code 63 less code 32. At the crossings of ``corners/crossed.toml`` on d7842cd, ssbcs
+gives -61.83 / +61.58 mV and ffhotlow -65.49 / +65.00 mV, a mean step of 2.07 mV, over
+the 2 mV LSB as on 5b1de3c. At ss, 1.14 V and -20 C with the bcs passives, which no
+corner file holds, code 63 gives 59.9 mV on d7842cd and gave 59.5 mV on a507d64.
+
+The ``sampler`` bench on d7842cd (deck of 8b694f3, schematic, amplifier extracted for
+its common mode, 20 samples a corner) gives:
 
 ==============================  ======  ======  ======
 Figure (mV)                     tt      slow    fast
 ==============================  ======  ======  ======
-Trimmed offset, mean (signed)   -1.16   -0.91   -1.24
-Trimmed offset, sigma           1.62    1.93    1.58
-Trimmed offset, worst           4.4     4.1     3.9
-Untrimmed offset, mean          0.47    0.56    0.24
-Untrimmed offset, sigma         10.12   9.57    10.28
+Trimmed offset, mean (signed)   -1.19   -0.83   -1.24
+Trimmed offset, sigma           1.60    2.01    1.53
+Trimmed offset, worst           4.4     4.4     4.1
+Untrimmed offset, mean          0.47    0.57    0.24
+Untrimmed offset, sigma         10.12   9.53    10.28
 Untrimmed offset, worst         19.4    18.1    20.1
-Trim reach below code 32, min   58.4    59.9    59.6
-Trim reach above code 32, min   58.1    59.6    58.6
+Trim reach below code 32, min   58.6    60.6    59.9
+Trim reach above code 32, min   58.1    59.9    58.9
 ==============================  ======  ======  ======
-
-The reach is read in a window of 58 to 66 mV, so the 58.1 mV at tt means 58.1 mV or less.
-At sscold (``corners/crossed.toml``, same commit and bench) the trimmed offset has mean
--0.75, sigma 2.05 and worst 4.4 mV, the untrimmed offset sigma 8.38 and worst 16.1 mV,
-and the reach is short in 5 of 20 samples below code 32 (lowest 59.1 mV) and in 6 above
-(58.1 mV or less).
 
 The trimmed mean sits near minus half a step because the search keeps a bit while the
 threshold is still below zero. The untrimmed offset is now bisected to 0.25 mV, so that
-the reach can be taken from it.
+the reach can be taken from it. The reach is read in a window of 58 to 66 mV, so the
+58.1 mV at tt means 58.1 mV or less.
 
-The bench also bisects codes 0 and 63 against the threshold at code 32, with the bias
-block's DAC reference and each sampler's cells under mismatch. Without mismatch the
-reach above code 32 is 60.4 mV at tt, 61.8 at slow, 60.2 at fast and 60.3 at slow and
--20 C (``sampler_codes``, codes 63 and 32), and under mismatch it spreads with a sigma of about 2 mV, so 4 of 60 samples miss below code
-32 and 9 above. Reach-only trial decks at fast (20 samples) split the spread. With the
-six ``*_dac`` devices of ``bias`` free of mismatch it was still 1.6 / 1.5 mV sigma
-(lowest 60.9 / 59.1 mV), and with the sampler's cells, diodes and injectors free it was
-1.8 / 2.05 mV, with both ends moving together (lowest 61.1 / 58.9 mV). The reference's
-two narrow devices and the sampler's 0.15 um cells both matter. The kit draws a width
-spread of 4 nm for a whole multiplied device, 2.7% of a 0.15 um cell's current. The
-nominal range cannot simply grow, because an LSB of at most 2 mV caps it at +-63 mV and
-the mean step is already 1.95 mV. The rows ``trim_reach_low`` and ``trim_reach_high``
-stay pending until the reference devices and the cells are made wider and longer, which
-moves the range at every corner.
+The bench bisects codes 0 and 63 against the threshold at code 32, with the bias
+block's DAC reference and each sampler's cells under mismatch. The reach spreads with a
+sigma of about 2 mV, so 2 of 60 samples miss below code 32 and 6 above on d7842cd (4 and
+9 on 8b694f3). At sscold (``corners/crossed.toml``, 386938b) 5 and 6 of 20 missed.
+Reach-only trial decks at fast (20 samples, 386938b) split the spread. With the six
+``*_dac`` devices of ``bias`` free of mismatch it was still 1.6 / 1.5 mV sigma (lowest
+60.9 / 59.1 mV), and with the sampler's cells, diodes and injectors free it was 1.8 /
+2.05 mV, with both ends moving together (lowest 61.1 / 58.9 mV). The reference's two
+narrow devices and the sampler's 0.15 um cells both matter. The kit draws a width spread
+of 4 nm for a whole multiplied device, 2.7% of a 0.15 um cell's current. The nominal
+range cannot simply grow, because an LSB of at most 2 mV caps it at +-63 mV and the mean
+step is already 1.95 to 1.99 mV. Making ``xmk_dac`` and ``xmn_dac`` four times as wide
+and long, with nothing else changed, took code 63 to 57.6 mV at tt and 55.0 mV at slow
+and -20 C (``sampler_codes``, trial on 970c308), so the reference must be set again
+with them. The rows ``trim_reach_low`` and ``trim_reach_high`` stay pending until the
+reference devices and the cells are wider and longer.
 
 The planted fault ``sampler_trim_bits_swapped`` crosses trim bits 4 and 5 at the
 steering switches. In a patched copy of 386938b, ``sampler_codes`` at tt gives code 31
@@ -947,7 +956,7 @@ at +28.4 mV against -1.3 mV without the patch, so ``trim_code31`` fails. Codes 0
 do not move. Signoff's own fault run of the row on a copy of c5838bd gave 27.8 to 28.4 mV
 at tt, slow and fast.
 
-The ``sampler`` bench took 210, 251 and 217 CPU s for 20 samples at tt, slow and fast on
-8b694f3, and ``sampler_codes`` in the fault run 59, 72 and 66 CPU s (sums of ngspice's
+The ``sampler`` bench took 246, 183 and 228 CPU s for 20 samples at tt, slow and fast on
+d7842cd, and ``sampler_codes`` in the fault run 59, 72 and 66 CPU s (sums of ngspice's
 own times, on a machine shared with other runs). In one profiled sample at fast the two
 reach bisections and the two added untrimmed steps took 3.2 s of 12.9 s.
