@@ -909,7 +909,7 @@ slow at -20 C          -61.58   +60.97   1.95       60.67
 All in mV, schematic. The mean step is the span over 63 codes, and the reach above 32 is
 code 63 less code 32. At the crossings of ``corners/crossed.toml`` on d7842cd, ssbcs
 gives -61.83 / +61.58 mV and ffhotlow -65.49 / +65.00 mV, a mean step of 2.07 mV, over
-the 2 mV LSB as on 5b1de3c. At ss, 1.14 V and -20 C with the bcs passives, which no
+the 2 mV LSB (the mean step reached 2.06 mV over the corners on 5b1de3c). At ss, 1.14 V and -20 C with the bcs passives, which no
 corner file holds, code 63 gives 59.9 mV on d7842cd and gave 59.5 mV on a507d64.
 
 The ``sampler`` bench on d7842cd (deck of 8b694f3, schematic, amplifier extracted for
