@@ -936,7 +936,9 @@ the reach can be taken from it. The reach is read in a window of 58 to 66 mV, so
 The bench bisects codes 0 and 63 against the threshold at code 32, with the bias
 block's DAC reference and each sampler's cells under mismatch. The reach spreads with a
 sigma of about 2 mV, so 2 of 60 samples miss below code 32 and 6 above on d7842cd (4 and
-9 on 8b694f3). At sscold (``corners/crossed.toml``, 386938b) 5 and 6 of 20 missed.
+9 with the 0.87 um diodes). At sscold (``corners/crossed.toml``, d7842cd, 20 samples) 3
+and 1 missed (lowest 59.6 and 58.6 mV), and the trimmed offset had mean -0.59, sigma 2.17
+and worst 4.6 mV, the untrimmed offset sigma 8.37 and worst 16.1 mV.
 Reach-only trial decks at fast (20 samples, 386938b) split the spread. With the six
 ``*_dac`` devices of ``bias`` free of mismatch it was still 1.6 / 1.5 mV sigma (lowest
 60.9 / 59.1 mV), and with the sampler's cells, diodes and injectors free it was 1.8 /
