@@ -953,8 +953,9 @@ with them. The rows ``trim_reach_low`` and ``trim_reach_high`` stay pending unti
 reference devices and the cells are wider and longer.
 
 The planted fault ``sampler_trim_bits_swapped`` crosses trim bits 4 and 5 at the
-steering switches. In a patched copy of 386938b, ``sampler_codes`` at tt gives code 31
-at +28.4 mV against -1.3 mV without the patch, so ``trim_code31`` fails. Codes 0 and 63
+steering switches. In patched copies of 386938b and d7842cd, ``sampler_codes`` at tt
+gives code 31 at +28.4 and +28.6 mV against -1.3 mV without the patch, so
+``trim_code31`` fails. Codes 0 and 63
 do not move. Signoff's own fault run of the row on a copy of c5838bd gave 27.8 to 28.4 mV
 at tt, slow and fast.
 
