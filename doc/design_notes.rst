@@ -909,8 +909,9 @@ slow at -20 C          -61.58   +60.97   1.95       60.67
 All in mV, schematic. The mean step is the span over 63 codes, and the reach above 32 is
 code 63 less code 32. At the crossings of ``corners/crossed.toml`` on d7842cd, ssbcs
 gives -61.83 / +61.58 mV and ffhotlow -65.49 / +65.00 mV, a mean step of 2.07 mV, over
-the 2 mV LSB (the mean step reached 2.06 mV over the corners on 5b1de3c). At ss, 1.14 V and -20 C with the bcs passives, which no
-corner file holds, code 63 gives 59.9 mV on d7842cd and gave 59.5 mV on a507d64.
+the 2 mV LSB (the mean step reached 2.06 mV over the corners on 5b1de3c). At ss, 1.14 V
+and -20 C with the bcs passives, which no corner file holds, code 63 gives 59.9 mV on
+d7842cd and gave 59.5 mV on a507d64.
 
 The ``sampler`` bench on d7842cd (deck of 8b694f3, schematic, amplifier extracted for
 its common mode, 20 samples a corner) gives:
@@ -939,6 +940,7 @@ sigma of about 2 mV, so 2 of 60 samples miss below code 32 and 6 above on d7842c
 9 with the 0.87 um diodes). At sscold (``corners/crossed.toml``, d7842cd, 20 samples) 3
 and 1 missed (lowest 59.6 and 58.6 mV), and the trimmed offset had mean -0.59, sigma 2.17
 and worst 4.6 mV, the untrimmed offset sigma 8.37 and worst 16.1 mV.
+
 Reach-only trial decks at fast (20 samples, 386938b) split the spread. With the six
 ``*_dac`` devices of ``bias`` free of mismatch it was still 1.6 / 1.5 mV sigma (lowest
 60.9 / 59.1 mV), and with the sampler's cells, diodes and injectors free it was 1.8 /
@@ -955,9 +957,8 @@ reference devices and the cells are wider and longer.
 The planted fault ``sampler_trim_bits_swapped`` crosses trim bits 4 and 5 at the
 steering switches. In patched copies of 386938b and d7842cd, ``sampler_codes`` at tt
 gives code 31 at +28.4 and +28.6 mV against -1.3 mV without the patch, so
-``trim_code31`` fails. Codes 0 and 63
-do not move. Signoff's own fault run of the row on a copy of c5838bd gave 27.8 to 28.4 mV
-at tt, slow and fast.
+``trim_code31`` fails. Codes 0 and 63 do not move. Signoff's own fault run of the row on
+a copy of c5838bd gave 27.8 to 28.4 mV at tt, slow and fast.
 
 The ``sampler`` bench took 246, 183 and 228 CPU s for 20 samples at tt, slow and fast on
 d7842cd, and ``sampler_codes`` in the fault run 59, 72 and 66 CPU s (sums of ngspice's
