@@ -293,9 +293,13 @@ the review of the trained lane, the drawn amplifier and the logic.
      - The drawn amplifier's gain is 16.63 dB at ss, 1.14 V, -20 C with wcs passives and
        15.32 dB at ss, 1.14 V, 110 C with bcs passives, against 18 dB.
      - serious
-     - Not yet mended. Both corners are in the amplifier's locked limits, and
-       ``la:spec:la_gain`` stands in ``signoff/pending``.
-     - ``signoff/la.toml`` at five corners (*to come*).
+     - The core's gm*Rs follows 1/Rs rather than 1/Rs^2 between the passives' ends, and no
+       core size or replica servo tried closed the spread. The amplifier now takes 1.4
+       times the core current, with Miller capacitors a fifth shorter (2.9 times Cgd) and a
+       narrower common-mode replica, while the other references keep the core's current.
+     - ``signoff run signoff/la.toml`` on the extraction of commit 1fe5b67: 22.53, 22.16,
+       22.51, 20.71 and 18.72 dB at tt, slow, fast, slow_cold and slow_lowres, every row met
+       (*exists*).
    * - L21
      - LOCK needed only a balanced vote sum over a window, which a slipping loop also gives.
        The rule read LOCK = 1 in every window at 1.2 UIpp, 1 MHz and at +5000 ppm.
