@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
 
 from garvo import pi_phase                   # noqa: E402
 from garvo.waveform import read_wrdata      # noqa: E402
+from model import eye as model_eye          # noqa: E402
 from model.params import CODES, TRIM_CODES, CornerParams  # noqa: E402
 
 PERIOD = 1e-9
@@ -56,6 +57,12 @@ BISECTION_STEPS = 10        # 0.24 mV of differential input at the last step
 BISECTION_SPAN = 0.125
 SAMPLER_MAX_STEP = 10e-12
 SOURCE_OHMS = 300           # about the amplifier's output resistance
+SAMPLER_CLOCK_AT = 0.2e-9   # first falling edge of the bench pulse, 35 ps edges
+SAMPLER_STOP = 1.6e-9       # the second rising clock edge decides, the first clears
+SAMPLER_CLOCK_DELAY = 40e-12   # bench pulse's falling edge to clk's rising crossing, about
+APERTURE_CODE = 32
+APERTURE_EARLY = 60e-12     # search span of the ramp's crossing about the clock's
+APERTURE_LATE = 100e-12
 
 CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
 
@@ -580,9 +587,17 @@ def noise_deck(header, netlist, ports):
                 control)
 
 
-def sampler_deck(header, netlist, ports, common_mode, vdd):
+def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
+    """Thresholds at the trim codes and the aperture of a sampler at APERTURE_CODE.
+
+    slope (V/s) and level (V) shape the aperture sampler's input, a differential ramp from
+    -level to +level whose crossing is bisected against the second rising clock edge.
+    """
+    if not (slope > 0 and level > 0):
+        raise BlockError(f"aperture ramp needs a positive slope and level, not {slope}, {level}")
     rows = [supply_and_bias(), "vcal cal 0 0",
-            pwl_source("ck_s", "ckin", "0", *pulse_train(vdd, 0.0, 0.2e-9, 35e-12, 2e-9)),
+            pwl_source("ck_s", "ckin", "0", *pulse_train(vdd, 0.0, SAMPLER_CLOCK_AT, 35e-12,
+                                                         2e-9)),
             clock_driver("clk", "ckin"),
             ".param " + " ".join(f"vin{k}=0" for k in range(len(TRIM_CODES))),
             f".param cm={common_mode:.6g}"]
@@ -597,24 +612,49 @@ def sampler_deck(header, netlist, ports, common_mode, vdd):
                           sampler_nets(f"inp{index}", f"inn{index}", "clk", nets, f"q{index}")),
                  f"cq{index} q{index} 0 3f",
                  f"cqb{index} q{index}b 0 3f"]
+    # APERTURE SAMPLER
+    # The ramp's crossing is bisected in the same runs as the thresholds, so it costs one
+    # sampler more and no run of its own.
+    clock_at = SAMPLER_CLOCK_AT + PERIOD + SAMPLER_CLOCK_DELAY
+    ramp = level / slope
+    trims, nets = trim_pins("ta_", APERTURE_CODE)
+    rows += [trims, f".param tc={clock_at:.6g}"]
+    for side, sign in (("p", 1), ("n", -1)):
+        start, end = common_mode - sign * level / 2, common_mode + sign * level / 2
+        rows += [f"vap{side} apsrc{side} 0 pwl(0 {start:.6g} {{tc-{ramp:.6g}}} {start:.6g} "
+                 f"{{tc+{ramp:.6g}}} {end:.6g})",
+                 f"rap{side} apsrc{side} ap{side} {SOURCE_OHMS}"]
+    rows += [instance("xsa", "sampler", ports, sampler_nets("app", "apn", "clk", nets, "qa")),
+             "cqa qa 0 3f", "cqab qab 0 3f"]
+
     count = len(TRIM_CODES)
     control = [f"let lo = vector({count})", f"let hi = vector({count})",
                "let mid = 0", "let vq = 0", "let half = 0", "let n = 0", "let j = 0",
-               "let thr = 0"]
+               "let thr = 0", f"let early = {clock_at - APERTURE_EARLY:.6g}",
+               f"let late = {clock_at + APERTURE_LATE:.6g}"]
     control += [f"let lo[{k}] = {-BISECTION_SPAN}" for k in range(count)]
     control += [f"let hi[{k}] = {BISECTION_SPAN}" for k in range(count)]
     control += [f"while n < {BISECTION_STEPS}"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2", f"  alterparam vin{k} = $&mid"]
-    control += ["  reset", f"  tran 1p 1.6n 0 {SAMPLER_MAX_STEP:.4g}", "  let half = v(vdd)[0] / 2"]
+    control += ["  let mid = (early + late) / 2", "  alterparam tc = $&mid"]
+    control += ["  reset", f"  tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_MAX_STEP:.4g}",
+                "  let half = v(vdd)[0] / 2"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2",
                     f"  let vq = v(q{k})[length(v(q{k})) - 1]",
                     "  if vq > half", f"    let hi[{k}] = mid", "  else", f"    let lo[{k}] = mid",
                     "  end"]
+    # a ramp that crossed before the decision leaves q high, so the crossing moves later
+    control += ["  let mid = (early + late) / 2",
+                "  let vq = v(qa)[length(v(qa)) - 1]",
+                "  if vq > half", "    let early = mid", "  else", "    let late = mid", "  end"]
     control += ["  let n = n + 1", "end"]
     for k, code in enumerate(TRIM_CODES):
         control += [f"let thr = 500 * (lo[{k}] + hi[{k}])", f'echo "thr_code{code}_mv = $&thr"']
+    control += ["let crossing = (early + late) / 2", 'echo "ramp_crossing_s = $&crossing"',
+                "meas tran clock_s when v(clk)=$&half rise=2",
+                'echo "clock_crossing_s = $&clock_s"']
     control.append(RUSAGE)
     return deck("model sampler thresholds at four trim codes, slice bias and amplifier common mode",
                 header, netlist, "\n".join(rows), "\n".join(control))
@@ -759,14 +799,39 @@ def run_noise(folder, header, netlist, ports):
             "noise_mv_rms": noise_total(output) * 1e3}
 
 
-def run_sampler(folder, header, netlist, ports, common_mode, vdd):
-    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode, vdd))
+def run_sampler(folder, header, netlist, ports, common_mode, vdd, slope, level):
+    output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode,
+                                                         vdd, slope, level))
     thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
     edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
     for code, value in zip(TRIM_CODES, thresholds):
         if abs(value) >= edge:
             raise BlockError(f"threshold at code {code} is outside the bisection span")
-    return {"trim_thr_mv": thresholds}
+    threshold = thresholds[TRIM_CODES.index(APERTURE_CODE)] * 1e-3
+    aperture = aperture_delay(printed(output, "ramp_crossing_s"),
+                              printed(output, "clock_crossing_s"), threshold, slope)
+    return {"trim_thr_mv": thresholds, "aperture_ps": aperture * 1e12}
+
+
+def aperture_delay(crossing, clock, threshold, slope,
+                   early=APERTURE_EARLY, late=APERTURE_LATE, steps=BISECTION_STEPS):
+    """Delay from the clock crossing to the instant at which the sampler decides (s).
+
+    crossing is where the bisected ramp passed zero differential; the ramp reaches the
+    sampler's own threshold threshold / slope later, and that is the instant it samples.
+    A crossing at either end of the search span gives no answer.
+    """
+    if not (slope > 0 and np.isfinite(threshold)):
+        raise BlockError("aperture needs a positive slope and a finite threshold")
+    resolution = (early + late) / 2 ** steps
+    nominal = SAMPLER_CLOCK_AT + PERIOD + SAMPLER_CLOCK_DELAY
+    if not nominal - early + resolution < crossing < nominal + late - resolution:
+        raise BlockError(f"ramp crossing at {crossing * 1e12:.2f} ps is at the end of the "
+                         f"search span, no decision flip inside it")
+    if abs(clock - nominal) > early:
+        raise BlockError(f"sampler clock crosses at {clock * 1e12:.2f} ps, not near "
+                         f"{nominal * 1e12:.2f} ps")
+    return crossing + threshold / slope - clock
 
 
 def walk_run(folder, header, netlist, ports, vdd, path, codes):
@@ -901,21 +966,26 @@ def characterise(folder, header, netlist, vdd, corner):
     temp = header_temperature(header)
 
     def amplifier_chain():
+        # the sampler's aperture ramp takes the amplifier's own edge, so the sampler waits
         noise = run_noise(folder, header, netlist, ports)
-        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd)
+        amp = run_amplifier(folder, header, netlist, ports, vdd)
+        path = model_eye.amplifier_path(amp["amp_step"], DT_STEP, amp["amp_curve_in_v"],
+                                        amp["amp_curve_out_v"])
+        slope, level = model_eye.data_edges(*path)
+        sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd,
+                              slope, level)
+        sampler["slope_v_per_s"], sampler["level_v"] = slope, level
         clock_noise = run_clock_noise(folder, header, netlist, ports)
-        return noise, sampler, clock_noise
+        return noise, amp, sampler, clock_noise
 
     # the data walk is the longest deck, so it starts first
     with ThreadPoolExecutor(2) as pool:
         data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd)
         chain_run = pool.submit(amplifier_chain)
-        amp_run = pool.submit(run_amplifier, folder, header, netlist, ports, vdd)
         edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd)
         clocks = data_run.result()
         edge = edge_run.result()
-        noise, sampler, clock_noise = chain_run.result()
-        amp = amp_run.result()
+        noise, amp, sampler, clock_noise = chain_run.result()
     offsets, corrections = edge_offsets(clocks["phases"], EDGE_CODES, edge["phases"])
 
     run = f"model.blocks at {corner}"
@@ -955,7 +1025,15 @@ def characterise(folder, header, netlist, vdd, corner):
         f"{NOISE_STOP:.0e} Hz, over the median preamplifier slope of pi.sp "
         f"({clocks['preamp_slope_v_per_s'] * 1e-9:.2f} mV/ps); the CMOS stages after it "
         f"are left out, {run}")
-    sources["sampler_sigma_mv"] = SAMPLER_SIGMA_SOURCE
+    sources["aperture_ps"] = (
+        f"sampler.sp bisection of a ramp's crossing against the second rising clock edge, "
+        f"trim code {APERTURE_CODE}, ramp of the model's median PRBS7 crossing slope "
+        f"({sampler['slope_v_per_s'] * 1e-9:.3f} mV/ps) from -{sampler['level_v'] * 1e3:.0f} "
+        f"to +{sampler['level_v'] * 1e3:.0f} mV through {SOURCE_OHMS} ohm a side at "
+        f"{noise['out_cm_v']:.4f} V, taken where it crosses the code's threshold, {run}")
+    trimmed, untrimmed = sampler_offsets(corner)
+    sources["sampler_sigma_mv"] = UNTRIMMED_SOURCE
+    sources["trimmed_sigma_mv"] = TRIMMED_SOURCE
     return CornerParams(
         corner=corner, vdd=float(vdd), temp=temp,
         amp_step=amp["amp_step"], dt_step=DT_STEP, amp_delay_s=amp["amp_delay_s"],
@@ -963,15 +1041,34 @@ def characterise(folder, header, netlist, vdd, corner):
         pi_phase_ps=(clocks["phases"] * 1e12).tolist(),
         pi_edge_offset_ps=(offsets * 1e12).tolist(),
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
-        trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=SAMPLER_SIGMA_MV,
+        trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=untrimmed,
+        trimmed_sigma_mv=trimmed, aperture_ps=sampler["aperture_ps"],
         noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)
 
 
+# SAMPLER OFFSETS
 # A command bench runs once for each corner and sample, so no mismatch draw is within
-# reach of one characterisation run.
-SAMPLER_SIGMA_MV = 9.0
-SAMPLER_SIGMA_SOURCE = ("stated: the upper end of the 8 to 9 mV untrimmed sampler sigma of the "
-                        "design review of the first lane (finding 18); no mismatch run here")
+# reach of one characterisation run. The sigmas are those of the sampler bench, 20
+# fixed-seed mismatch samples on the schematic sampler at commit 7b4ccad, sigma of the
+# signed offsets. The untrimmed figures come from the same bench run again on a507d64,
+# whose sampler, bias and bench are those of 7b4ccad and gave the same trimmed sigmas.
+SAMPLER_OFFSETS_MV = {      # corner: (trimmed sigma, untrimmed sigma)
+    "tt": (2.48, 10.2),
+    "slow": (2.51, 9.61),
+    "fast": (2.94, 10.5),
+}
+TRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's trimmed offsets, "
+                  "20 fixed-seed mismatch samples, schematic, commit 7b4ccad")
+UNTRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's untrimmed offsets, "
+                    "20 fixed-seed mismatch samples, schematic, the bench of 7b4ccad run on a507d64")
+
+
+def sampler_offsets(corner):
+    """(trimmed, untrimmed) sampler offset sigma in mV at a corner of the table."""
+    if corner not in SAMPLER_OFFSETS_MV:
+        raise BlockError(f"no sampler offsets for corner {corner}; the table holds "
+                         f"{', '.join(SAMPLER_OFFSETS_MV)}")
+    return SAMPLER_OFFSETS_MV[corner]
 
 
 # TYPICAL-CORNER FILE
@@ -1047,6 +1144,7 @@ def main(argv=None):
     print(f"cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     print(f"wall_s = {clock.monotonic() - wall:.1f}")
     print(f"amp_delay_ps = {params.amp_delay_s * 1e12:.2f}")
+    print(f"aperture_ps = {params.aperture_ps:.2f}")
     print(f"noise_mv_rms = {params.noise_mv_rms:.4g}")
     print(f"pi_inl_deg = {params.pi_inl_deg:.3f}")
     print(f"clk_d_to_db_ps = {params.clk_d_to_db_ps:.2f}")

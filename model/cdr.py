@@ -131,9 +131,8 @@ def log10_rate(statistical_eye, phases_ui, threshold_v=0.0):
 
 
 def trim_residual_v(params):
-    """Half a trim step, the offset left after calibration."""
-    low, _, _, high = params.trim_thr_mv
-    return 0.5 * (high - low) / 63 * 1e-3
+    """Offset left after calibration, one sigma of the sampler bench's trimmed offsets."""
+    return params.trimmed_sigma_mv * 1e-3
 
 
 # FIGURES OF A CORNER

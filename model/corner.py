@@ -49,7 +49,10 @@ def check(params):
     finite("trim_thr_mv", 4)
     if len(params.trim_thr_mv) != 4:
         raise ValueError("trim_thr_mv holds the thresholds at codes 0, 31, 32 and 63")
-    for name in ("clk_d_to_db_ps", "noise_mv_rms", "rj_ps_rms"):
-        value = getattr(params, name)
+    for name in ("clk_d_to_db_ps", "noise_mv_rms", "rj_ps_rms", "trimmed_sigma_mv",
+                 "aperture_ps"):
+        value = getattr(params, name, None)
+        if value is None:
+            raise ValueError(f"{name} is missing; model.blocks writes it")
         if not (math.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must be finite and not negative")

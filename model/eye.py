@@ -37,14 +37,36 @@ def sampler_pulse(channel_pulse, amp_step, dt_step, gain, dt=DT):
 
 def path_from_params(params):
     """(pad-referred pulse, curve_in, curve_out) of a corner."""
-    curve_in = np.asarray(params.amp_curve_in_v, dtype=float)
-    curve_out = np.asarray(params.amp_curve_out_v, dtype=float)
+    return amplifier_path(params.amp_step, params.dt_step, params.amp_curve_in_v,
+                          params.amp_curve_out_v)
+
+
+def amplifier_path(amp_step, dt_step, curve_in, curve_out):
+    """(pad-referred pulse, curve_in, curve_out) from the amplifier's step and static curve."""
+    curve_in = np.asarray(curve_in, dtype=float)
+    curve_out = np.asarray(curve_out, dtype=float)
     order = np.argsort(curve_in)
     curve_in, curve_out = curve_in[order], curve_out[order]
     _, matched = channel.fit_pulse()
-    pulse = sampler_pulse(matched, np.asarray(params.amp_step, dtype=float), params.dt_step,
+    pulse = sampler_pulse(matched, np.asarray(amp_step, dtype=float), dt_step,
                           curve_slope(curve_in, curve_out))
     return pulse, curve_in, curve_out
+
+
+def data_edges(pulse, curve_in, curve_out, dt=DT, ui=UI):
+    """(median slope in V/s, limited level in V) of PRBS7 at the sampler input.
+
+    The slope is taken at every zero crossing of the noise-free waveform, both directions
+    alike, and the level is the largest magnitude that the waveform reaches.
+    """
+    eye = StatisticalEye(pulse, dt, curve_in, curve_out, ui=ui)
+    wave = eye.levels[:, eye.margin:eye.margin + eye.per_ui].ravel()
+    sign = np.signbit(wave)
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    if index.size == 0:
+        raise ValueError("the data at the sampler input never crosses zero")
+    slopes = np.abs(wave[index + 1] - wave[index]) / dt
+    return float(np.median(slopes)), float(np.max(np.abs(wave)))
 
 
 def from_params(params):

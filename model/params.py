@@ -32,9 +32,12 @@ class CornerParams:
 
     # SAMPLERS
     trim_thr_mv: list               # thresholds at raw codes 0, 31, 32, 63
-    sampler_sigma_mv: float
+    sampler_sigma_mv: float         # untrimmed offset sigma
     noise_mv_rms: float
     rj_ps_rms: float
+    # A file written before these were measured lacks them, and the model refuses it.
+    trimmed_sigma_mv: float = None  # offset sigma after calibration
+    aperture_ps: float = None       # clock crossing to the effective sampling instant
 
     sources: dict = dataclasses.field(default_factory=dict)
     generated: str = ""             # how a saved file was made, empty when not generated
@@ -126,6 +129,11 @@ def check(params):
     for name in ("sampler_sigma_mv", "noise_mv_rms", "rj_ps_rms"):
         if getattr(params, name) < 0:
             raise ParamsError(f"{name} must not be negative")
+    if params.trimmed_sigma_mv is not None:
+        params.trimmed_sigma_mv = number("trimmed_sigma_mv", params.trimmed_sigma_mv,
+                                         positive=True)
+    if params.aperture_ps is not None:
+        params.aperture_ps = number("aperture_ps", params.aperture_ps)
 
     if not isinstance(params.sources, dict) or not all(
             isinstance(key, str) and isinstance(value, str)

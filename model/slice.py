@@ -55,6 +55,7 @@ class Slice:
         self.edge_ps = np.asarray(params.pi_edge_offset_ps, dtype=float)
         self.noise_v = params.noise_mv_rms * 1e-3
         self.rj_s = params.rj_ps_rms * 1e-12
+        self.aperture_s = params.aperture_ps * 1e-12
 
         # clk_d, clk_e, clk_db, clk_eb of the four bench periods, against clk_d of the first.
         # clk_eb is taken to follow clk_e as clk_db follows clk_d.
@@ -101,8 +102,10 @@ class Slice:
         self.code = code
 
     def sample_times(self):
-        """clk_d, clk_e, clk_db, clk_eb edges of each bench period of this clk250 period."""
-        start = I_CROSSING + 4 * self.half_words * CLOCK_PERIOD + self.clock_ps * 1e-12
+        """Instants at which the samplers on clk_d, clk_e, clk_db, clk_eb decide, in each
+        bench period of this clk250 period: their clock edges and the aperture delay."""
+        start = (I_CROSSING + 4 * self.half_words * CLOCK_PERIOD + self.clock_ps * 1e-12
+                 + self.aperture_s)
         return start + self.offsets[self.code]
 
     def limits(self, trims):

@@ -408,3 +408,53 @@ def test_edge_walk_steps_once_into_each_edge_code():
     assert codes[1::2] == list(blocks.EDGE_CODES)
     assert all(later - earlier == 1 for earlier, later in zip(codes[0::2], codes[1::2]))
     assert len(set(blocks.EDGE_CODES)) == len(blocks.EDGE_CODES) >= 8
+
+
+# APERTURE
+
+APERTURE_CLOCK = blocks.SAMPLER_CLOCK_AT + PERIOD + blocks.SAMPLER_CLOCK_DELAY
+
+
+def test_aperture_from_the_crossing_and_the_clock():
+    delay = blocks.aperture_delay(APERTURE_CLOCK + 15e-12, APERTURE_CLOCK + 3e-12, 0.0, 1.5e9)
+    assert delay == pytest.approx(12e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("threshold, expected", [(1.5e-3, 13e-12), (-3e-3, 10e-12)])
+def test_aperture_takes_the_ramp_to_the_threshold(threshold, expected):
+    # 1.5 mV/ps reaches +1.5 mV a picosecond after zero, -3 mV two before
+    delay = blocks.aperture_delay(APERTURE_CLOCK + 12e-12, APERTURE_CLOCK, threshold, 1.5e9)
+    assert delay == pytest.approx(expected, abs=1e-16)
+
+
+@pytest.mark.parametrize("crossing, clock, slope", [
+    (APERTURE_CLOCK - blocks.APERTURE_EARLY, APERTURE_CLOCK, 1.5e9),
+    (APERTURE_CLOCK + blocks.APERTURE_LATE, APERTURE_CLOCK, 1.5e9),
+    (APERTURE_CLOCK, APERTURE_CLOCK + 0.5e-9, 1.5e9),
+    (APERTURE_CLOCK, APERTURE_CLOCK, 0.0),
+    (APERTURE_CLOCK, APERTURE_CLOCK, -1.5e9),
+])
+def test_aperture_without_a_flip_fails(crossing, clock, slope):
+    with pytest.raises(BlockError):
+        blocks.aperture_delay(crossing, clock, 0.0, slope)
+
+
+def test_sampler_offsets_by_corner():
+    assert blocks.sampler_offsets("fast") == (2.94, 10.5)
+    assert blocks.sampler_offsets("tt")[0] < blocks.sampler_offsets("fast")[0]
+    with pytest.raises(BlockError):
+        blocks.sampler_offsets("nokit")
+
+
+def test_sampler_deck_carries_the_aperture_ramp(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb "
+                       "ibias vcm_ref vdd vss\n.ends\n"
+                       ".subckt bias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd vss\n.ends\n")
+    ports = blocks.subckt_ports(netlist)
+    text = blocks.sampler_deck("h.spice", str(netlist), ports, 0.97, 1.2, 1.5e9, 0.18)
+    # 180 mV at 1.5 mV/ps is a 120 ps half ramp either side of tc
+    assert "{tc-1.2e-10}" in text and "{tc+1.2e-10}" in text
+    assert "xsa app apn clk" in text
+    with pytest.raises(BlockError):
+        blocks.sampler_deck("h.spice", str(netlist), ports, 0.97, 1.2, 0.0, 0.18)

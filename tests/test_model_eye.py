@@ -87,3 +87,36 @@ def test_sampler_pulse_gain_and_delay():
 def test_longest_run_wraps():
     assert eye.longest_run([True, False, True, True]) == 3
     assert eye.longest_run([False, False]) == 0
+
+
+# DATA EDGES
+
+def trapezoid(level, ramp_ps):
+    # one UI of +level with linear ramps of ramp_ps at 1 ps a sample
+    rise = np.linspace(0, level, ramp_ps, endpoint=False)
+    return np.concatenate([np.zeros(50), rise, np.full(500 - ramp_ps, level), rise[::-1],
+                           np.zeros(2000)])
+
+
+@pytest.mark.parametrize("level, ramp_ps", [(0.2, 100), (0.4, 100), (0.2, 50)])
+def test_data_edges_slope_and_level(level, ramp_ps):
+    line = np.linspace(-1, 1, 3)
+    slope, top = eye.data_edges(trapezoid(level, ramp_ps), line, line)
+    # a transition runs from -level to +level over the ramp
+    assert slope == pytest.approx(2 * level / (ramp_ps * 1e-12), rel=0.02)
+    assert top == pytest.approx(level, rel=1e-6)
+
+
+def test_data_edges_through_a_limiting_curve():
+    curve_in = np.linspace(-1, 1, 2001)
+    curve_out = 0.1 * np.tanh(curve_in / 0.1)
+    slope, top = eye.data_edges(trapezoid(0.4, 100), curve_in, curve_out)
+    # gain 1 at zero input, levels limited to about 0.1 V
+    assert slope == pytest.approx(2 * 0.4 / 100e-12, rel=0.02)
+    assert top == pytest.approx(0.1 * np.tanh(4), rel=1e-3)
+
+
+def test_data_edges_without_crossings_fail():
+    line = np.linspace(-1, 1, 3)
+    with pytest.raises(ValueError):
+        eye.data_edges(np.zeros(3000), line, line)

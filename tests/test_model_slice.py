@@ -10,7 +10,7 @@ from model.slice import Slice, gray_to_binary
 CENTRE = [32] * 4
 
 
-def corner(noise_mv=1.0, rj_ps=1.0):
+def corner(noise_mv=1.0, rj_ps=1.0, aperture_ps=0.0):
     """Parameters of a made-up slice: three poles at 3.5 GHz, gain 8.6, a tanh limit."""
     dt = 1e-12
     pole = 2 * np.pi * 3.5e9
@@ -24,8 +24,8 @@ def corner(noise_mv=1.0, rj_ps=1.0):
         amp_curve_in_v=list(curve_in), amp_curve_out_v=list(0.3 * np.tanh(curve_in * gain / 0.3)),
         pi_phase_ps=list((np.arange(64) * 1000 / 64 + 120.0) % 1000),
         pi_edge_offset_ps=[250.0] * 64, pi_inl_deg=0.0, clk_d_to_db_ps=500.0,
-        trim_thr_mv=[-61.0, -1.0, 1.0, 61.0], sampler_sigma_mv=9.0,
-        noise_mv_rms=noise_mv, rj_ps_rms=rj_ps, sources={})
+        trim_thr_mv=[-61.0, -1.0, 1.0, 61.0], sampler_sigma_mv=9.0, trimmed_sigma_mv=2.5,
+        aperture_ps=aperture_ps, noise_mv_rms=noise_mv, rj_ps_rms=rj_ps, sources={})
 
 
 @pytest.fixture(scope="module")
@@ -172,3 +172,24 @@ def test_random_sampler_ignores_its_input(params, path):
     assert plain_edges == coin_edges
     with pytest.raises(ValueError):
         Slice(params, 2, random_sampler="d2", path=path)
+
+
+def test_aperture_delays_every_decision(path):
+    prompt = Slice(corner(), 1, path=path)
+    delayed = Slice(corner(aperture_ps=20.0), 1, path=path)
+    prompt.half_word(9, CENTRE)
+    delayed.half_word(9, CENTRE)
+    assert np.allclose(delayed.last_times - prompt.last_times, 20e-12, rtol=0, atol=1e-15)
+    assert np.allclose(cdr.phase_error(delayed.data_phases_ui - prompt.data_phases_ui, 0.04), 0,
+                       atol=1e-9)
+
+
+def test_loop_sets_the_clock_earlier_by_the_aperture(path):
+    def locked_clock_ps(aperture_ps):
+        model = Slice(corner(noise_mv=0.0, rj_ps=0.0, aperture_ps=aperture_ps), 3, path=path)
+        run = cdr.run_loop(model, 600)
+        return np.mean(np.unwrap(run.codes[-200:] * 2 * np.pi / 64)) * 1000 / (2 * np.pi)
+
+    # three codes of 15.6 ps, so the dither of a code either way cannot hide it
+    shift = locked_clock_ps(47.0) - locked_clock_ps(0.0)
+    assert shift == pytest.approx(-47.0, abs=10.0)
