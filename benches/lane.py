@@ -30,7 +30,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from garvo import bits as bitstream            # noqa: E402
-from garvo import energy, eye, prbs, waveform    # noqa: E402
+from garvo import energy, eye, prbs, votes, waveform    # noqa: E402
 from garvo.pi_phase import crossings             # noqa: E402
 from model import cdr                            # noqa: E402
 from model import eye as model_eye               # noqa: E402
@@ -254,6 +254,7 @@ def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_S
     codes = [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)]
     probes = ["v(padp)", "v(padn)", "v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_db)",
               "v(xs.clk_e)", "v(xs.clk_eb)", "v(clk250)", "i(vdd)"] + [f"v({name})" for name in outputs]
+    probes += [f"v(xs.s{name})" for name in SAMPLERS]
     text = "\n".join([
         "lane: PRBS7 through the channel and the whole slice",
         includes(header, netlist, [ROOT / "channel/channel.sp", ROOT / "circuits/rx_slice.sp"]),
@@ -345,10 +346,34 @@ def measure(sent, table, vdd, settle_bits=SETTLE_BITS, min_eye_bits=MIN_EYE_BITS
     clk_d = clk_d[clk_d > start]
     results["sample_offset_ui"] = float(np.mean([wrap(edge - centre, UI) for edge in clk_d])) / UI
 
+    # VOTES AND THE DECISION DELAY THEY IMPLY
+    results.update(vote_figures_at_code(table, vdd, start))
+
     # ENERGY
     joules = energy.energy_per_bit(time, table["i(vdd)"], vdd, start, stop)
     results["energy_pj_per_bit"] = joules * 1e12
     return results, found, rows
+
+
+def vote_figures_at_code(table, vdd, start):
+    """Alexander votes of the four samplers and the decision delay that they imply."""
+    time = table["time"]
+    level = vdd / 2
+    taken = {name: votes.decisions(time, table[f"v(xs.{clock})"], table[f"v(xs.s{name})"],
+                                   level, start)
+             for name, clock in zip(SAMPLERS, ("clk_d", "clk_db", "clk_e", "clk_eb"))}
+    found = votes.alexander([taken["d0"], taken["d1"]], [taken["e0"], taken["e1"]])
+    leads = votes.crossing_leads(time, table["v(xs.sin_p)"] - table["v(xs.sin_n)"], found)
+    separation = votes.implied_delay(leads, found.late)
+    results = {"votes": separation.votes, "vote_late_share": separation.late_share,
+               "vote_wrong_side": separation.wrong_votes,
+               "crossing_lead_spread_ps": float(np.ptp(leads)) * 1e12}
+    for name, value in (("implied_delay_ps", separation.delay_s),
+                        ("implied_delay_min_ps", separation.minimum_s),
+                        ("implied_delay_max_ps", separation.maximum_s)):
+        if value is not None:
+            results[name] = value * 1e12
+    return results
 
 
 # LOGIC AND MODEL
@@ -512,6 +537,8 @@ def model_figures(params):
     loop = cdr.characterise_loop(params, statistical, path)
     return {"noise_mv_rms": params.noise_mv_rms,
             "rj_ps_rms": params.rj_ps_rms,
+            "aperture_ps": params.aperture_ps,
+            "sampler_sigma_mv": params.sampler_sigma_mv,
             "trim_residual_mv": cdr.trim_residual_v(params) * 1e3,
             "target_ber_log10": float(np.log10(model_eye.TARGET_BER)),
             "statistical_eye_height_mv": figures.height_mv,
@@ -567,6 +594,12 @@ def run_lane():
     results["model_eye_height_mv"] = model_height
     transistor = results["eye_height_mv"]
     results["model_eye_error_pct"] = abs(model_height - transistor) / transistor * 100
+
+    # DECISION INSTANT AGAINST THE MODEL'S APERTURE DELAY
+    results["aperture_ps"] = params.aperture_ps
+    results["decision_offset_ui"] = results["sample_offset_ui"] + params.aperture_ps * 1e-12 / UI
+    if "implied_delay_ps" in results:
+        results["implied_delay_error_ps"] = results["implied_delay_ps"] - params.aperture_ps
 
     print(f"pi_code = {code}")
     for name, value in zip(SAMPLERS, trims):

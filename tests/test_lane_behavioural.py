@@ -47,6 +47,10 @@ def test_behavioural_lane_carries_prbs7(tmp_path):
     assert figures["clk_d_to_db_ps"] == pytest.approx(500, abs=5)
     assert figures["eye_correlation"] > 0.5
     assert figures["cpu_s"] > 0
+    # the stand-in samplers decide at their clock crossing, and at this code the votes split
+    assert figures["votes"] > 100
+    assert 0.05 < figures["vote_late_share"] < 0.95
+    assert figures["implied_delay_ps"] == pytest.approx(0, abs=5)
 
 
 def test_lane_fails_on_an_inverted_amplifier(tmp_path):
