@@ -748,11 +748,11 @@ CPU seconds from the rusage of each deck on a machine shared with other runs.
        - 309
        - 323
 
-One parameter is not measured, and two leave a part out. ``sampler_sigma_mv`` is
-9 mV, the upper end of the 8 to 9 mV untrimmed spread found in the design review of the
-first lane, because a command bench runs once for each sample and one characterisation
-holds no mismatch draw. ``noise_mv_rms`` (1.89 mV at tt on the circuits of b94abff)
-covers the amplifier and the source resistors and leaves out the samplers' own noise.
+Two parameters are not measured by the model's own decks, and two leave a part out.
+``sampler_sigma_mv`` and ``trimmed_sigma_mv`` are the sampler bench's mismatch sigmas at
+each corner (see "Sampler timing in the model"), because a command bench runs once for
+each sample and one characterisation holds no mismatch draw. ``noise_mv_rms`` (1.89 mV at
+tt on the circuits of b94abff) covers the amplifier and the source resistors and leaves out the samplers' own noise.
 ``rj_ps_rms`` (0.56 ps there) is the noise of the data interpolator and the converter's
 preamplifier at a crossing over the preamplifier's slope in the walk, and it leaves out
 the CMOS stages after it.
@@ -865,3 +865,89 @@ out. ``doc/corners.rst`` has the table.
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
   since).
+
+Sampler timing in the model
+---------------------------
+
+The StrongARM decides some picoseconds after its clock crosses half the supply. The model
+first had every sampler decide at the crossing, so the loop trained on it put the edge
+clock on the model's crossings, and in the transistor lane at the trained code 97 to 99%
+of the Alexander votes said late while clk_d sat 0.005 to 0.013 UI after the transistor
+eye centre (lane, schematic, before commit 4df54fd).
+
+- The model's sampler deck now carries a fifth sampler at trim code 32. Its input is a
+  differential ramp from -L to +L through 300 ohm a side at the amplifier's common mode,
+  at the model's own median PRBS7 crossing slope at the sampler input (1.48, 1.13 and
+  1.81 mV/ps with L of 182, 184 and 201 mV at tt, slow and fast). The ramp's crossing is
+  bisected against the clock's second rising crossing in the same ten runs as the
+  thresholds, and the aperture delay runs from the clock crossing to the instant at which
+  the ramp passes the code's own threshold. The fifth sampler costs the deck about 4 CPU
+  seconds. A 2 ps time-step limit in place of 10 ps moved the delay by 0.35 ps at tt.
+- ``Slice`` adds the delay to every sampling instant, data and edge alike, so the loop
+  trains the edge clock one aperture delay before the model's crossings and the data
+  clock one aperture delay before the eye centre.
+- The lane reads each sampler's output just before its clock's next rising crossing,
+  forms the Alexander votes, and takes for each vote the zero crossing of the sampler
+  input nearest the edge clock. The implied decision delay is the delay that leaves the
+  fewest votes on the wrong side. When one sign holds more than 95% of the votes it is
+  bounded on one side only, and only the bound is printed. On the behavioural stand-ins,
+  whose samplers decide at the clock crossing, the lane at code 19 gives 19% late votes
+  and an implied delay of 1.6 ps.
+
+Lane at the trained code and trims, schematic with the extracted amplifier, commit 7b31218
+(model figures from the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Trained code (trims all 31)
+     - 57
+     - 16
+     - 4
+   * - Model aperture delay (ps)
+     - 13.99
+     - 12.39
+     - 9.72
+   * - Late share of the votes (163 votes)
+     - 0.423
+     - 0.988
+     - 0.945
+   * - Implied decision delay (ps)
+     - 13.27
+     - at least 17.74
+     - 7.96
+   * - Implied less model (ps)
+     - -0.72
+     - (bound only)
+     - -1.76
+   * - clk_d against the eye centre (UI)
+     - -0.033
+     - -0.013
+     - -0.005
+   * - Decision instant against the eye centre (UI)
+     - -0.005
+     - +0.012
+     - +0.014
+
+At slow the votes still lean late and the model's 12.4 ps lies at least 5.3 ps under what
+they imply. Two trials (not committed) did not find the cause. A clock from the slice's
+own converter, driven by a 1 GHz sine at the interpolator's output swing, with a sampler
+and four pin inverters on each output as in the slice, gave 14.0 ps at slow but 11.3 ps at
+tt, where the votes agree with the deck's 14.0 ps. The model's mean PRBS7 edge in place of
+the linear ramp gave 10.9 ps at slow. The delay moved by 12 ps when only the deck's bench
+clock edge was slowed from 35 to 100 ps, with the clock's 20 to 80% rise nearly unchanged,
+so the delay follows the foot of the clock edge rather than its mid-point. The lane's
+clock and data crossings are interpolated between points up to 25 ps apart, which may
+account for part of it.
+
+The model's residual offset after calibration was half a trim step (0.98 mV) and its
+untrimmed sampler sigma 9 mV. Both are now the sampler bench's sigmas over 20 fixed-seed
+samples on the schematic, in one table in ``model/blocks.py``: trimmed 2.48, 2.51 and
+2.94 mV at tt, slow and fast (commit 7b4ccad), untrimmed 10.2, 9.61 and 10.5 mV (the same
+bench run again on a507d64, whose sampler, bias and bench are those of 7b4ccad and which
+gave the same trimmed figures). The error rates of the loop are taken at plus and minus
+the trimmed sigma.
