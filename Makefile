@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
 
-.PHONY: setup test lane model signoff channel params plots clean $(DECKS) rtl-lint rtl-synth rtl-reset corners layout flow
+.PHONY: setup test lane model signoff channel params plots clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -22,6 +22,15 @@ $(DECKS): setup layout
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# CODE STEPS
+# Outside CI: every code up and down on both clock paths, about 25 CPU minutes a corner.
+STEP_CORNERS ?= tt,slow,fast
+STEP_OUT ?= build/code_steps
+
+code_steps: setup layout
+	signoff sim benches/code_steps.toml code_steps --corner $(STEP_CORNERS) --out $(STEP_OUT) -j 2
+	cat $(STEP_OUT)/spec/table.md
 
 # CROSSED CORNERS
 # Outside CI. Each bench runs at every corner of CROSSED, a failed run is kept as failed, and

@@ -3,7 +3,8 @@
 Run as the post step of the pi decks: reads the wrdata table that the deck leaves in
 $SIGNOFF_DIR (the bench I clock, the code registers' clock, the sampler clocks and the code
 pins) and prints the figures as "name = number". After a walk it writes pi_phase.csv
-(code, phase_deg, and edge_offset_ps when clk_e is in the table) beside it.
+(code, phase_deg, and edge_offset_ps when clk_e is in the table) beside it. With --word it
+reads a code-step run instead and writes no file.
 """
 
 import argparse
@@ -289,6 +290,99 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
     return result
 
 
+def code_steps(data, sequence, load_name="v(clk500)", word_name="v(clk125)",
+               reset_name="v(rst_n)", reference_name="v(clk_i)", clocks=CLOCKS):
+    """Figures of a run that loads the binary codes of sequence, one on each load edge.
+
+    Only load and word edges after the reset pin rises count. Every clk_d cycle from the first
+    load on is judged: the largest change of phase in one cycle for each clock, the clk_d edges
+    in every whole word clock and load period, the duty and spacing, and the phase of clk_d
+    read over the run (its span and the change from before the first step to the run's end).
+    """
+    if "clk_d" not in clocks:
+        raise PhaseError("clk_d is not among the clocks")
+    time = data["time"]
+    reference_wave = data[reference_name]
+    supply = float(reference_wave.max())
+    low = float(reference_wave.min())
+    if not supply - low > 0.1:
+        raise PhaseError(f"{reference_name} does not swing")
+    reference = crossings(time, reference_wave, (supply + low) / 2.0)
+    if reference.size < 3:
+        raise PhaseError("fewer than three reference edges")
+    period = float(np.median(np.diff(reference)))
+    half = supply / 2.0
+
+    release = crossings(time, data[reset_name], half)
+    if release.size == 0:
+        raise PhaseError(f"{reset_name} never rises")
+    release = float(release[0])
+    rise = {name: crossings(time, data[f"v({name})"], half) for name in clocks}
+    fall = {name: crossings(time, data[f"v({name})"], half, rising=False) for name in clocks}
+    for name in clocks:
+        if rise[name].size < 3 or fall[name].size < 3:
+            raise PhaseError(f"{name} does not run")
+
+    # CODE LOADS
+    expected = np.asarray(sequence, dtype=int)
+    loads = crossings(time, data[load_name], half)
+    loads = loads[loads > release]
+    if loads.size < expected.size:
+        raise PhaseError(f"{loads.size} code loads after reset, expected {expected.size}")
+    loads = loads[:expected.size]
+    found = loaded_codes(data, loads, half)
+    if not np.array_equal(found, expected):
+        wrong = int(np.argmax(found != expected))
+        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
+                         f"expected {expected[wrong]}")
+    changed = np.nonzero(expected != expected[0])[0]
+    if changed.size == 0 or changed[0] < 1:
+        raise PhaseError("the sequence must hold its first code for a load before it steps")
+    first_step = int(changed[0])
+
+    d_rises = rise["clk_d"][rise["clk_d"] >= loads[0]]
+    if d_rises[d_rises > loads[-1]].size < 3:
+        raise PhaseError("the run stops fewer than three clk_d edges after the last load")
+    result = {"period_ps": period * 1e12}
+
+    # PHASE STEP IN ONE CYCLE
+    for name in ("clk_d", "clk_e"):
+        if name in clocks:
+            walk = rise[name][rise[name] >= loads[0]]
+            result[f"{name}_max_step_deg"] = float(np.abs(cycle_steps_deg(walk, period)).max())
+
+    # EDGES PER WORD CLOCK AND PER LOAD
+    words = crossings(time, data[word_name], half)
+    words = words[(words > release) & (words <= d_rises[-1])]
+    if words.size < 2:
+        raise PhaseError(f"fewer than two {word_name} edges after reset")
+    for name, bounds in (("word", words), ("load", loads)):
+        counts = np.diff(np.searchsorted(rise["clk_d"], bounds))
+        result[f"edges_per_{name}_min"] = int(counts.min())
+        result[f"edges_per_{name}_max"] = int(counts.max())
+
+    # DUTY AND SPACING
+    worst = 0.0
+    for name in clocks:
+        duty = clock_cycles(rise[name], fall[name], loads[0])[1]
+        worst = max(worst, float(np.max(np.abs(duty - 50.0))))
+    result["duty_error_pct"] = worst
+    for name, later in (("clk_d_to_db_ps", "clk_db"), ("clk_d_to_e_ps", "clk_e")):
+        if later in clocks:
+            gaps = spacing(d_rises, rise[later]) * 1e12
+            result[name] = (float(gaps.min()), float(gaps.max()))
+
+    # PHASE OVER THE RUN
+    phase = unwrap_deg(edge_phases(d_rises, reference, period))
+    before = (d_rises >= loads[first_step - 1]) & (d_rises < loads[first_step])
+    if not np.any(before):
+        raise PhaseError("no clk_d edge before the first step")
+    start = float(phase[before].mean())
+    result["phase_span_deg"] = float(phase.max() - phase.min())
+    result["phase_return_deg"] = float(phase[-2:].mean() - start)
+    return result
+
+
 def edge_times(time, data, clocks, settled, supply):
     """Mean 20-80% rise and 80-20% fall of each clock after start-up, in ps."""
     edges = {}
@@ -336,8 +430,17 @@ def analysis_seconds(path):
 
 
 def code_list(text):
+    """Codes separated by commas, where a-b stands for every code from a to b in either order."""
+    values = []
     try:
-        values = [int(part) for part in text.split(",")]
+        for part in text.split(","):
+            first, dash, last = part.partition("-")
+            if not dash:
+                values.append(int(part))
+                continue
+            first, last = int(first), int(last)
+            direction = 1 if last >= first else -1
+            values.extend(range(first, last + direction, direction))
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of codes: {text!r}")
     if not values or any(not 0 <= value < CODES_PER_TURN for value in values):
@@ -363,12 +466,18 @@ def main(argv=None):
     parser.add_argument("--clocks", type=clock_list, default=CLOCKS,
                         help="sampler clocks in the table, clk_d first")
     parser.add_argument("--load", default="clk125", help="the code registers' clock")
+    parser.add_argument("--word", help="word clock whose periods count clk_d edges; with "
+                        "--sequence, a code-step run that counts loads after --reset rises")
+    parser.add_argument("--reset", default="rst_n",
+                        help="reset pin of a code-step run, before whose rise no load counts")
     parser.add_argument("--csv", default="pi_phase.csv")
     parser.add_argument("--log", help="ngspice log holding `rusage all`, printed as cpu_s")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     table = os.path.join(folder, args.table)
+    if args.word is not None:
+        return steps_main(args, table, folder)
     names = (["v(clk_i)", f"v({args.load})"] + [f"v({name})" for name in args.clocks]
              + list(CODE_PINS))
     data = read_wrdata(table, names=names)
@@ -401,6 +510,33 @@ def main(argv=None):
     if walk:
         for code, phase in enumerate(result["phases"][:CODES_PER_TURN]):
             print(f"phase_code{code:02d}_deg = {phase:.3f}")
+    if args.log:
+        print(f"cpu_s = {analysis_seconds(os.path.join(folder, args.log)):.1f}")
+    return 0
+
+
+def steps_main(args, table, folder):
+    if args.sequence is None:
+        raise PhaseError("a code-step run needs --sequence")
+    reset = args.reset
+    names = (["v(clk_i)", f"v({args.load})", f"v({args.word})", f"v({reset})"]
+             + [f"v({name})" for name in args.clocks] + list(CODE_PINS))
+    data = read_wrdata(table, names=names)
+    result = code_steps(data, args.sequence, load_name=f"v({args.load})",
+                        word_name=f"v({args.word})", reset_name=f"v({reset})",
+                        clocks=args.clocks)
+    for name in ("clk_d_max_step_deg", "clk_e_max_step_deg"):
+        if name in result:
+            print(f"{name} = {result[name]:.4f}")
+    for name in ("edges_per_word_min", "edges_per_word_max", "edges_per_load_min",
+                 "edges_per_load_max"):
+        print(f"{name} = {result[name]}")
+    print(f"duty_error_pct = {result['duty_error_pct']:.4f}")
+    for name in ("clk_d_to_db_ps", "clk_d_to_e_ps"):
+        for value in result.get(name, ()):
+            print(f"{name} = {value:.4f}")
+    for name in ("phase_span_deg", "phase_return_deg"):
+        print(f"{name} = {result[name]:.4f}")
     if args.log:
         print(f"cpu_s = {analysis_seconds(os.path.join(folder, args.log)):.1f}")
     return 0

@@ -458,3 +458,140 @@ def test_bad_cycle_after_the_first_load_counts(tmp_path, monkeypatch, capsys, cy
     # clk_d rises 40 deg after each reference edge
     assert result["clk_start_ns"] == pytest.approx(cycle + 1.0 + 40.0 / 360.0, abs=0.001)
     assert result["duty_error_pct"] == pytest.approx(2.5 if counted else 0.0, abs=0.01)
+
+
+# CODE-STEP RUN
+
+RELEASE = 3.0e-9
+LOAD_DELAY = 0.3e-9
+WALK = "0,0,1-63,0,63-0"
+
+
+def step_table(path, sequence, extra_step=None, drop_rise=None, extra_rise=None, stop_after=5):
+    """A code-step table: clk500 loads on every second clk_d edge, clk125 on every eighth.
+
+    A code moves clk_d by 5.625 deg a code (unwrapped), from the clk_d edge after its load.
+    extra_step (load index, degrees) adds a step to every edge after that load, drop_rise
+    removes a clk_d edge by index and extra_rise adds one at a time.
+    """
+    positions = [0]
+    for previous, code in zip(sequence, sequence[1:]):
+        positions.append(positions[-1] + (code - previous + 32) % 64 - 32)
+    reference = 0.05e-9 + PERIOD * np.arange(int(2 * len(sequence) + 3 * stop_after + 12))
+    loads, rises, offset, active = [], [], 0.0, 0.0
+    for time in reference:
+        rise = time + (active + offset) / 360.0 * PERIOD
+        rises.append(rise)
+        index = len(rises) - 1
+        # the first clk500 edge comes before the reset release, as the divider gives it
+        if index % 2 == 1 and (rise > RELEASE or not loads):
+            loads.append(rise + LOAD_DELAY)
+            counted = [load for load in loads if load > RELEASE]
+            if counted and len(counted) <= len(sequence):
+                active = pi_phase.IDEAL_STEP_DEG * positions[len(counted) - 1]
+                if extra_step is not None and len(counted) - 1 == extra_step[0]:
+                    offset += extra_step[1]
+        if len([load for load in loads if load > RELEASE]) >= len(sequence) + stop_after:
+            break
+    rises = np.array(rises)
+    words = rises[7::8] + LOAD_DELAY
+    if drop_rise is not None:
+        rises = np.delete(rises, drop_rise)
+    if extra_rise is not None:
+        rises = np.sort(np.append(rises, extra_rise))
+    stop = rises[-1] + 0.6e-9
+    loads = np.array(loads)
+    counted = loads[loads > RELEASE][:len(sequence)]
+    signals = {"v(clk_i)": clock_points(reference, reference + PERIOD / 2, SUPPLY - 0.4, SUPPLY)}
+    widths = np.minimum(np.diff(np.append(rises, rises[-1] + PERIOD)) / 2, PERIOD / 2)
+    for name, delay in (("clk_d", 0.0), ("clk_db", 503e-12), ("clk_e", 244e-12),
+                        ("clk_eb", 750e-12)):
+        signals[f"v({name})"] = clock_points(rises + delay, rises + delay + widths, 0.0, SUPPLY)
+    signals["v(clk500)"] = clock_points(loads, loads + PERIOD, 0.0, SUPPLY)
+    signals["v(clk125)"] = clock_points(words, words + 4 * PERIOD, 0.0, SUPPLY)
+    signals["v(rst_n)"] = step_points([(RELEASE - 0.1e-9, 1)], 0)
+    for bit in range(5, -1, -1):
+        changes = [(load - PERIOD, (gray(code) >> bit) & 1) for load, code in zip(counted, sequence)]
+        signals[f"v(code{bit})"] = step_points(changes, 0)
+    write_table(path, signals, stop)
+
+
+def run_steps(tmp_path, monkeypatch, capsys, sequence=WALK, **table):
+    codes = pi_phase.code_list(sequence)
+    step_table(tmp_path / "code_steps.txt", codes, **table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pi_phase.main(["code_steps.txt", "--sequence", sequence, "--load", "clk500",
+                          "--word", "clk125"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+def test_code_steps_both_ways(tmp_path, monkeypatch, capsys):
+    result = run_steps(tmp_path, monkeypatch, capsys)
+    assert result["clk_d_max_step_deg"] == pytest.approx(5.625, abs=0.01)
+    assert result["clk_e_max_step_deg"] == pytest.approx(5.625, abs=0.01)
+    assert result["edges_per_word_min"] == result["edges_per_word_max"] == 8
+    assert result["edges_per_load_min"] == result["edges_per_load_max"] == 2
+    assert result["phase_span_deg"] == pytest.approx(360.0, abs=0.01)
+    assert result["phase_return_deg"] == pytest.approx(0.0, abs=0.01)
+    assert result["clk_d_to_db_ps"] == pytest.approx([503.0, 503.0], abs=0.05)
+    assert result["clk_d_to_e_ps"] == pytest.approx([244.0, 244.0], abs=0.05)
+
+
+@pytest.mark.parametrize("load, extra", [(10, 5.625), (100, -8.0)])
+def test_code_steps_take_the_largest_step(tmp_path, monkeypatch, capsys, load, extra):
+    result = run_steps(tmp_path, monkeypatch, capsys, extra_step=(load, extra))
+    # up the walk a step adds to the code's own, down the walk the two have opposite signs
+    expected = 5.625 + extra if load < 66 else abs(-5.625 + extra)
+    assert result["clk_d_max_step_deg"] == pytest.approx(expected, abs=0.01)
+    assert result["phase_return_deg"] == pytest.approx(extra, abs=0.01)
+
+
+def test_code_steps_count_a_lost_edge(tmp_path, monkeypatch, capsys):
+    result = run_steps(tmp_path, monkeypatch, capsys, sequence="0,0,1-8,7-0", drop_rise=20)
+    assert result["edges_per_word_min"] == 7
+    assert result["edges_per_word_max"] == 8
+    assert result["edges_per_load_min"] == 1
+    assert result["clk_d_max_step_deg"] == pytest.approx(360.0, abs=6.0)
+
+
+def test_code_steps_count_an_extra_edge(tmp_path, monkeypatch, capsys):
+    result = run_steps(tmp_path, monkeypatch, capsys, sequence="0,0,1-8,7-0",
+                       extra_rise=20.5e-9)
+    assert result["edges_per_word_max"] == 9
+    assert result["edges_per_load_max"] == 3
+
+
+def test_code_steps_with_a_wrong_code_fail(tmp_path, monkeypatch):
+    step_table(tmp_path / "code_steps.txt", pi_phase.code_list("0,0,1-8,6,6-0"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(["code_steps.txt", "--sequence", "0,0,1-8,7-0", "--load", "clk500",
+                       "--word", "clk125"])
+
+
+def test_code_steps_cut_short_fail(tmp_path, monkeypatch):
+    step_table(tmp_path / "code_steps.txt", pi_phase.code_list("0,0,1-8,7-0"), stop_after=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(["code_steps.txt", "--sequence", "0,0,1-8,7-0", "--load", "clk500",
+                       "--word", "clk125"])
+
+
+def test_code_steps_without_a_reset_column_fail(tmp_path, monkeypatch):
+    step_table(tmp_path / "code_steps.txt", pi_phase.code_list("0,0,1-8,7-0"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveformError):
+        pi_phase.main(["code_steps.txt", "--sequence", "0,0,1-8,7-0", "--load", "clk500",
+                       "--word", "clk125", "--reset", "rst"])
+
+
+def test_code_steps_need_a_sequence(tmp_path, monkeypatch):
+    step_table(tmp_path / "code_steps.txt", pi_phase.code_list("0,0,1-8,7-0"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(pi_phase.PhaseError):
+        pi_phase.main(["code_steps.txt", "--load", "clk500", "--word", "clk125"])
+
+
+@pytest.mark.parametrize("text, codes", [("3-1", [3, 2, 1]), ("0,2-4", [0, 2, 3, 4])])
+def test_code_ranges(text, codes):
+    assert pi_phase.code_list(text) == codes
