@@ -23,15 +23,15 @@ vrst rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
 
 * CODE STEPS
 * Gray order up from code 0 through 63 and round to 0, then down through 63 to 0, one step a
-* clk500 period. clk500 is the shortest word clock on which the registers still load, so each
-* step comes 2 ns after the last where the slice waits 8 ns. A code reaches clk_d about 2.2 ns
-* after its load edge, in the first clk_d edge after the next load, so steps still land two
-* cycles apart.
-* The code pins are sources, not the logic. Each pin carries a fixed skew for the logic's flops
-* and routing (code5 0, code4 100, code3 40, code2 80, code1 20, code0 60 ps). A step's pins
-* change 0.7 ns before 8.75 ns + 2 ns a step plus the clk_d drift of 15.6 ps a code. The first
-* load after reset comes at 8.3, 8.6 and 9.0 ns at tt, slow and fast, and the registers clock
-* 0.4 to 0.8 ns after it, so every corner keeps at least 0.5 ns of setup and hold.
+* clk500 period. clk500 is the divider's fastest output, so each step comes 2 ns after the
+* last where the slice waits 8 ns. A code reaches clk_d about 2.2 ns after its load edge, in
+* the first clk_d edge after the next load, so steps still land two cycles apart.
+* The deck leaves out the logic, the amplifier, mismatch and supply noise. The code pins are
+* sources, each with a fixed skew for the logic's flops and routing (code5 0, code4 100,
+* code3 40, code2 80, code1 20, code0 60 ps). A step's pins change 0.7 ns before 8.75 ns +
+* 2 ns a step plus the clk_d drift of 15.6 ps a code. The first load after reset comes at
+* 8.3, 8.6 and 9.0 ns at tt, slow and fast, and the registers clock 0.4 to 0.8 ns after it,
+* so every corner keeps at least 0.5 ns of setup and hold.
 vcode5 code5 0 pwl(0 0
 + 74.5344n 0 74.5844n {vdd} 139.0344n {vdd} 139.0844n 0
 + 141.0500n 0 141.1000n {vdd} 204.5500n {vdd} 204.6000n 0)
