@@ -865,3 +865,102 @@ out. ``doc/corners.rst`` has the table.
   crossings, with at least 848 ps of setup and 1059 ps of hold slack on the load
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
   since).
+
+Code steps and clock-path bench time
+------------------------------------
+
+``benches/code_steps.sp`` (``make code_steps``, outside CI) drives both interpolators,
+both converters, the divider, the four samplers and demultiplexers and the dummy loads as
+the slice does, with bias from ``bias``. The code pins are sources. They step in Gray order
+from code 0 up through 63 and round to 0, then down through 63 to 0, 128 steps, with a
+fixed skew on each pin of up to 100 ps for the logic's flops and routing. The registers
+load on clk500, the divider's fastest output, because clk125 would need 1 us of simulated
+time, about 85 CPU minutes a corner. On clk500 a step lands every second clk_d cycle instead of every eighth. The deck
+leaves out the logic itself, the amplifier (the samplers see a steady input), mismatch
+and supply noise. The post step prints the largest change of phase of clk_d and clk_e in
+one cycle, the clk_d edges in every clk125 and clk500 period, and the span and return of
+the clk_d phase over the run. Its rows are in ``benches/code_steps.toml``.
+
+Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Largest clk_d step in one cycle (deg)
+     - 7.55
+     - 7.66
+     - 9.08
+   * - Largest clk_e step in one cycle (deg)
+     - 6.03
+     - 9.27
+     - 10.60
+   * - clk_d edges in every clk125 period
+     - 8
+     - 8
+     - 8
+   * - clk_d edges in every clk500 period
+     - 2
+     - 2
+     - 2
+   * - clk_d phase span over the run (deg)
+     - 360.99
+     - 360.47
+     - 360.39
+   * - clk_d phase at the end against the start (deg)
+     - 0.33
+     - 0.88
+     - 0.18
+   * - clk_d to clk_db (ps)
+     - 482.9 to 516.2
+     - 489.2 to 508.0
+     - 493.6 to 507.8
+   * - clk_d to clk_e (ps)
+     - 234.9 to 264.1
+     - 244.1 to 256.8
+     - 244.2 to 257.3
+   * - Worst duty error (%)
+     - 1.10
+     - 1.46
+     - 1.68
+   * - CPU s
+     - 1339
+     - 1178
+     - 1444
+
+Every row of the deck holds (at most two codes in one cycle, exactly 8 and 2 edges, a
+whole turn within one code). No edge was lost or added in any of the 384 steps. The
+largest steps come at fast between codes 7 and 8, 23 and 24, 39 and 40, and 55 and 56,
+where the walk's own steps are largest (10.5 deg at fast), so they are the
+interpolator's nonlinearity rather than a glitch. A code reaches
+clk_d about 2.1 to 2.2 ns after its load edge. The spacing figures are wider than in
+``pi_step``, which steps three codes down. Here every code is stepped both ways, and a
+step that lands in the clk_d to clk_db half period lengthens it on the way up, as in the
+walk (515.4 ps at tt), and shortens it on the way down. They are not rows of this deck,
+and the rows on spacing are judged in ``pi_step`` and the walk.
+
+- The code-step deck first needed the load times of clk500. Its first rising edge after
+  the reset release comes at 8.27, 8.61 and 9.04 ns at tt, slow and fast (one clk_d cycle
+  later at fast), and the registers' own clock rises 0.56, 0.78 and 0.42 ns after it.
+  The pins change at one time for all three corners, 0.7 ns before 8.75 ns + 2 ns a step,
+  which leaves at least 0.5 ns of setup and hold at each. The post step counts only the
+  loads after the reset release, because the divider gives one clk500 edge before it.
+- Three ways of cutting the CPU of ``pi`` and ``pi_step`` were tried at tt
+  (``doc/attempts/pi_bench_time_1.rst`` to ``_3``). Nearly all of the time is device
+  evaluation at 54 time points a nanosecond, so only a shorter deck or a longer step can
+  save it. The walk on clk500 halved the walk's cost but gave no settled edge for every
+  code (codes up to 5.5 deg off the clk250 walk). ``pi_step`` on clk250 saved 27% but
+  moved the lowest clk_d to clk_e by 2.3 ps, because clk250 rises 20 ps later after
+  clk_d than clk125 does. A 30 ps maximum step with trtol at 1 cost more than the 20 ps
+  step. In the same session the two decks took 406 + 162 CPU s at tt, 340 + 152 at slow
+(196 more for ``pi_step`` at -20 C) and 425 + 213 at fast.
+- A step that moves its current over more than a period would put at most about half of
+  it in the clk_d to clk_db half period wherever it lands. An RC of about 2 ns on every
+  steering driver output met sscold (490.4 ps against 485.7), but the walk no longer saw
+  settled codes (smallest step 1.11 deg against 3.90 at tt) and still missed 510 ps at
+  tt. About 1 ns let the walk settle but left sscold at 486.4 ps, and a shorter register
+  clock delay moved the miss from tt to slow (484.4 ps). None was kept
+  (``doc/attempts/crossed_pi_spacing_1.rst`` to ``_3``).
