@@ -24,4 +24,7 @@ leaves sscold out, and the 2 ns ramp, which leaves the walk unsettled, no time c
 served both in these runs.
 
 Best figure on the committed design: 485.7 ps at sscold (``pi_step``, commit 8acf45c,
-circuits unchanged since), and 510.8 ps at ssbcs in the first cycle after start-up.
+circuits unchanged since), and 510.8 ps at ssbcs. A rerun at ssbcs on commit 6dee89f put
+that figure on the first clk_d edge of all (1.62 ns), which already meets the 2% duty test
+and so counts, with every later cycle within 490.46 to 501.62 ps. None of the three
+attempts addressed that start-up edge.
