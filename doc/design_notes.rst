@@ -932,7 +932,8 @@ Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
      - 1444
 
 Every row of the deck holds (at most two codes in one cycle, exactly 8 and 2 edges, a
-whole turn within one code). No edge was lost or added in any of the 384 steps. The
+whole turn within one code). The committed configuration, run by signoff from the
+worktree at tt on commit f82964d, gave the same figures in 1502 CPU s. No edge was lost or added in any of the 384 steps. The
 largest steps come at fast between codes 7 and 8, 23 and 24, 39 and 40, and 55 and 56,
 where the walk's own steps are largest (10.5 deg at fast), so they are the
 interpolator's nonlinearity rather than a glitch. A code reaches
