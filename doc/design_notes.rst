@@ -933,7 +933,12 @@ Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
 
 Every row of the deck holds (at most two codes in one cycle, exactly 8 and 2 edges, a
 whole turn within one code). The committed configuration, run by signoff from the
-worktree at tt on commit f82964d, gave the same figures in 1502 CPU s. No edge was lost or added in any of the 384 steps. The
+worktree at tt on commit f82964d, gave the same figures in 1502 CPU s. A trial at sscold
+(ss, 1.14 V, -20 C, wcs, the deck of commit f82964d with the corners of
+``corners/crossed.toml``) also met every row of the deck: 7.11 and 8.55 deg for clk_d and
+clk_e, exactly 8 and 2 edges, a span of 360.92 deg and a return of 1.08 deg, in 1966 CPU s.
+There the worst duty error was 2.15% and clk_d to clk_db 482.0 to 519.5 ps, with a step
+every 2 ns. No edge was lost or added in any of the 384 steps. The
 largest steps come at fast between codes 7 and 8, 23 and 24, 39 and 40, and 55 and 56,
 where the walk's own steps are largest (10.5 deg at fast), so they are the
 interpolator's nonlinearity rather than a glitch. A code reaches
