@@ -865,7 +865,6 @@ out. ``doc/corners.rst`` has the table.
   register (divider_states, commit d48a47d, no circuit change to clkdiv or demux14
   since).
 
-<<<<<<< HEAD
 Amplifier gain at the slow crossings
 ------------------------------------
 
@@ -1071,24 +1070,6 @@ eye centre (lane, schematic, before commit 4df54fd).
 
 Lane at the trained code and trims, schematic with the extracted amplifier, commit 7b31218
 (model figures from the same runs):
-=======
-Code steps and clock-path bench time
-------------------------------------
-
-``benches/code_steps.sp`` (``make code_steps``, outside CI) drives both interpolators,
-both converters, the divider, the four samplers and demultiplexers and the dummy loads as
-the slice does, with bias from ``bias``. The code pins are sources. They step in Gray order
-from code 0 up through 63 and round to 0, then down through 63 to 0, 128 steps, with a
-fixed skew on each pin of up to 100 ps for the logic's flops and routing. The registers
-load on clk500, the divider's fastest output, because clk125 would need 1 us of simulated
-time, about 85 CPU minutes a corner. On clk500 a step lands every second clk_d cycle instead of every eighth. The deck
-leaves out the logic itself, the amplifier (the samplers see a steady input), mismatch
-and supply noise. The post step prints the largest change of phase of clk_d and clk_e in
-one cycle, the clk_d edges in every clk125 and clk500 period, and the span and return of
-the clk_d phase over the run. Its rows are in ``benches/code_steps.toml``.
-
-Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
->>>>>>> clock
 
 .. list-table::
    :header-rows: 1
@@ -1097,7 +1078,6 @@ Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
      - tt
      - slow
      - fast
-<<<<<<< HEAD
    * - Trained code (trims all 31)
      - 57
      - 16
@@ -1145,7 +1125,31 @@ samples on the schematic, in one table in ``model/blocks.py``: trimmed 2.48, 2.5
 bench run again on a507d64, whose sampler, bias and bench are those of 7b4ccad and which
 gave the same trimmed figures). The error rates of the loop are taken at plus and minus
 the trimmed sigma.
-=======
+
+Code steps and clock-path bench time
+------------------------------------
+
+``benches/code_steps.sp`` (``make code_steps``, outside CI) drives both interpolators,
+both converters, the divider, the four samplers and demultiplexers and the dummy loads as
+the slice does, with bias from ``bias``. The code pins are sources. They step in Gray order
+from code 0 up through 63 and round to 0, then down through 63 to 0, 128 steps, with a
+fixed skew on each pin of up to 100 ps for the logic's flops and routing. The registers
+load on clk500, the divider's fastest output, because clk125 would need 1 us of simulated
+time, about 85 CPU minutes a corner. On clk500 a step lands every second clk_d cycle instead of every eighth. The deck
+leaves out the logic itself, the amplifier (the samplers see a steady input), mismatch
+and supply noise. The post step prints the largest change of phase of clk_d and clk_e in
+one cycle, the clk_d edges in every clk125 and clk500 period, and the span and return of
+the clk_d phase over the run. Its rows are in ``benches/code_steps.toml``.
+
+Schematic runs of commit 6dee89f (circuits of commit 8acf45c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
    * - Largest clk_d step in one cycle (deg)
      - 7.55
      - 7.66
@@ -1226,4 +1230,3 @@ and the rows on spacing are judged in ``pi_step`` and the walk.
   tt. About 1 ns let the walk settle but left sscold at 486.4 ps, and a shorter register
   clock delay moved the miss from tt to slow (484.4 ps). None was kept
   (``doc/attempts/crossed_pi_spacing_1.rst`` to ``_3``).
->>>>>>> clock
