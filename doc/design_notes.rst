@@ -1039,3 +1039,86 @@ The ``sampler`` bench took 246, 183 and 228 CPU s for 20 samples at tt, slow and
 d7842cd, and ``sampler_codes`` in the fault run 59, 72 and 66 CPU s (sums of ngspice's
 own times, on a machine shared with other runs). In one profiled sample at fast the two
 reach bisections and the two added untrimmed steps took 3.2 s of 12.9 s.
+
+Trim reach under mismatch after the amplifier's bias change
+-----------------------------------------------------------
+
+On commit 413d7f5 (the amplifier's new bias) the circuit of d7842cd gives a trim range of
+-62.20 / +61.83 mV at tt and -64.88 / +64.27 mV at tt and -20 C (``sampler_codes``,
+schematic), with clk-to-q of 234.7 ps and a clock load of 11.15 fF. The ``sampler`` bench
+(20 samples a corner, schematic) gives:
+
+==============================  ======  ======  ======
+Figure (mV)                     tt      slow    fast
+==============================  ======  ======  ======
+Trim reach below code 32, min   58.6    59.9    58.4
+Trim reach above code 32, min   58.1    59.6    58.1
+Reach sigma below code 32       2.0     1.9     1.9
+Reach sigma above code 32       1.9     1.7     2.1
+Trimmed offset, worst           4.9     5.4     5.1
+==============================  ======  ======  ======
+
+3 of 60 samples miss below code 32 and 5 above. The reach is read in a 58 to 66 mV window,
+so 58.1 means 58.1 mV or less.
+
+A DC deck split the spread by source. It holds the pair drains at 0.7 V, sets codes 0, 32
+and 63, and reads the difference of the two injector currents, with the bias block and
+one sampler's trim DAC under mismatch at tt (60 seeds a group, 100 for all, schematic).
+The current spreads more than the threshold, which grows less than the current.
+
+=========================================  ===========  ===========
+Mismatch only in                           Below 32     Above 32
+=========================================  ===========  ===========
+Cells ``xu0``-``xu5``                      2.25%        1.20%
+Trim diodes and injectors                  0.91%        0.72%
+``xmk_dac`` and ``xmn_dac``                0.89%        0.89%
+``xmd_dac``                                1.62%        1.62%
+``xmr_dac``, ``xmp_dac``, ``xmo_dac``      0.85%        0.85%
+iref diode ``xmr``                         1.60%        1.60%
+Rest of the bias block                     2.15%        2.15%
+Every device                               4.43%        3.71%
+=========================================  ===========  ===========
+
+Relative sigma of the reach current. The rest of the bias block acts mainly through the
+constant-gm core's short devices (``xmn1`` 1.30%, ``xmn2`` 0.97% alone), whose current
+moves ``vcm_ref`` and so the current ``xmk_dac`` takes out. The kit draws one width error
+for a whole multiplied device, so the 32-unit cell has the 2.7% width spread of a single
+0.15 um device.
+
+The ``sampler`` bench on trial copies confirmed it at tt. With every trim DAC device in the
+sampler and the six ``*_dac`` devices free of mismatch, the reach still had a sigma of
+1.34 / 1.32 mV and a lowest of 59.9 / 58.1 mV (1.55 / 1.54 mV and 59.4 / 58.1 mV at fast).
+With the whole bias block free of mismatch as well it had a sigma of 0.30 / 0.34 mV and a
+lowest of 62.4 / 60.9 mV. Larger DAC devices alone cannot bring the rows in, because the
+reference copies the core's and the iref diode's mismatch into every sampler's range.
+
+Larger DAC devices also move the range across the corners. The cells' share of the
+``xmd_dac`` current at each corner comes from the difference between the long, narrow
+cells and the short, wide diode, so cells of the same W/L at twice the width and length
+(0.3u/12u) take more at ss and less at ff. With a shorter diode (1.48u/0.37u), a longer
+``xmk_dac`` (0.3u/4.8u), ``xmn_dac`` at 0.3u/1u and ``xmo_dac`` at 1.47u, fitted on the DC
+deck at the four corners, ``sampler_codes`` gave -61.95 / +61.95 mV at tt, -60.49 / +60.73
+mV at slow, -61.83 / +60.97 mV at fast and -63.54 / +63.29 mV at slow and -20 C, a mean
+step of 2.01 mV there (trial on 413d7f5). Clk-to-q was 235.0 ps at tt against 234.7 ps
+before (327.3 ps at slow and 171.5 ps at fast, where the unchanged circuit was not run),
+and the clock load stayed at 11.15 fF. The cells sit behind the trim diodes, and only the
+unchanged injectors load the StrongARM's nodes. At tt the reach
+sigma was 1.75 / 2.0 mV, lowest 59.9 / 59.1 mV. The trial was not kept.
+
+The records are ``doc/attempts/trim_reach_1.rst`` to ``_3.rst``, and both rows carry
+``out_of_reach``. On the DC deck, ``xmk_dac`` removed (``xmo_dac`` at m=14 for the same tt
+current) leaves no spread from the rest of the bias block (0.00% against 2.20% over 40
+seeds), but the reach current then moves by -4% at slow, +6% at fast and -4% at slow and
+-20 C against the present reference, so the corners would need another compensation. The
+iref diode's 1.6% would still need a larger diode for the copy. Neither was tried in the
+benches.
+
+The planted fault ``sampler_trim_bits_swapped`` still applies to the unchanged
+``circuits/sampler.sp``. In a patched copy of 413d7f5, ``sampler_codes`` at tt gives code
+31 at +28.4 mV and code 32 at -29.1 mV, so ``trim_code31`` fails, while codes 0 and 63 keep
+-62.2 / +61.8 mV.
+
+The benches were not changed. On 413d7f5 and the trial copies the ``sampler`` bench took
+214 to 268 CPU s for 20 samples at tt, slow and fast, and ``sampler_codes`` 77 to 90 CPU s for
+each of its two runs (the corner, and the corner at -20 C for the cold rows), summed from
+ngspice's own times on a shared machine.
