@@ -1087,7 +1087,8 @@ for a whole multiplied device, so the 32-unit cell has the 2.7% width spread of 
 
 The ``sampler`` bench on trial copies confirmed it at tt. With every trim DAC device in the
 sampler and the six ``*_dac`` devices free of mismatch, the reach still had a sigma of
-1.34 / 1.32 mV and a lowest of 59.9 / 58.1 mV (1.55 / 1.54 mV and 59.4 / 58.1 mV at fast).
+1.34 / 1.32 mV and a lowest of 59.9 / 58.1 mV (1.55 / 1.54 mV and 59.4 / 58.1 mV at fast,
+0.83 / 0.72 mV and 61.4 / 60.1 mV at slow).
 With the whole bias block free of mismatch as well it had a sigma of 0.30 / 0.34 mV and a
 lowest of 62.4 / 60.9 mV. Larger DAC devices alone cannot bring the rows in, because the
 reference copies the core's and the iref diode's mismatch into every sampler's range.
@@ -1103,7 +1104,8 @@ step of 2.01 mV there (trial on 413d7f5). Clk-to-q was 235.0 ps at tt against 23
 before (327.3 ps at slow and 171.5 ps at fast, where the unchanged circuit was not run),
 and the clock load stayed at 11.15 fF. The cells sit behind the trim diodes, and only the
 unchanged injectors load the StrongARM's nodes. At tt the reach
-sigma was 1.75 / 2.0 mV, lowest 59.9 / 59.1 mV. The trial was not kept.
+sigma was 1.75 / 2.0 mV, lowest 59.9 / 59.1 mV, and at fast 1.93 / 2.16 mV, lowest 59.1 /
+58.1 mV. The trial was not kept.
 
 The records are ``doc/attempts/trim_reach_1.rst`` to ``_3.rst``, and both rows carry
 ``out_of_reach``. On the DC deck, ``xmk_dac`` removed (``xmo_dac`` at m=14 for the same tt

@@ -7,15 +7,15 @@ tt, slow and fast, at least 60 mV, schematic).
 Change tried (trial on commit 413d7f5, not committed): larger trim DAC devices with the
 reference set again.
 
-==========  =======================  =======================
-Device      Before                   Trial
-==========  =======================  =======================
-``xu0-5``   0.15u/5.5u               0.3u/12u
-``xmk_dac`` 0.15u/0.8u               0.3u/4.8u
-``xmn_dac`` 0.15u/0.5u, m=3          0.3u/1u
-``xmd_dac`` 2u/0.5u                  1.48u/0.37u
-``xmo_dac`` 2u/1u, m=16              1.47u/1u, m=16
-==========  =======================  =======================
+=============  =================  ===============
+Device         Before             Trial
+=============  =================  ===============
+``xu0-5``      0.15u/5.5u         0.3u/12u
+``xmk_dac``    0.15u/0.8u         0.3u/4.8u
+``xmn_dac``    0.15u/0.5u, m=3    0.3u/1u
+``xmd_dac``    2u/0.5u            1.48u/0.37u
+``xmo_dac``    2u/1u, m=16        1.47u/1u, m=16
+=============  =================  ===============
 
 Cells of the same W/L but twice the width and length take a different share of the
 reference at each corner, because the share comes from the difference between the long
@@ -35,15 +35,22 @@ fast           -61.83   +60.97   1.949      171.5 ps
 slow at -20 C  -63.54   +63.29   2.013      361.9 ps
 =============  =======  =======  =========  =========
 
-Before the change the same bench gave -62.20 / +61.83 mV and 234.7 ps at tt. The clock load
+Codes and steps in mV. Before the change the same bench gave -62.20 / +61.83 mV and 234.7 ps at tt. The clock load
 stayed at 11.15 fF.
 
-With mismatch at tt (``sampler`` bench, 20 samples): the lowest reach was 59.9 mV below
-code 32 and 59.1 mV above it, 1 and 2 samples short, sigma 1.75 and 2.0 mV (2.0 and 1.9 mV
-before). The slow and fast mismatch runs were not made, because the nominal ends at slow
-had already fallen to 60.5 mV.
+With mismatch (``sampler`` bench, 20 samples a corner):
 
-Why it fell short: the sigma did not fall, and the corners spread wider. The fit left the
+=========  ======================  ======================  ============
+Corner     Lowest below code 32    Lowest above code 32    Sigma (mV)
+=========  ======================  ======================  ============
+tt         59.9 (1 short)          59.1 (2 short)          1.75 / 2.0
+fast       59.1 (1 short)          58.1 or less (4 short)  1.93 / 2.16
+=========  ======================  ======================  ============
+
+The unchanged circuit gave a sigma of 2.0 / 1.9 mV at tt and 1.9 / 2.1 mV at fast. The slow
+mismatch run was not made, because the nominal ends at slow had already fallen to 60.5 mV.
+
+Why it fell short: the sigma barely moved, and the corners spread wider. The fit left the
 slow corner 2.5% low and slow at -20 C 3.5% high, so no single reference setting holds
 every corner near 62 mV with a mean step of at most 2 mV. Attempt 3 shows that most of the
 spread at tt does not come from the trim DAC at all.
