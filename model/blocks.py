@@ -1049,16 +1049,16 @@ def characterise(folder, header, netlist, vdd, corner):
 # SAMPLER OFFSETS
 # A command bench runs once for each corner and sample, so no mismatch draw is within
 # reach of one characterisation run. The sigmas are those of the sampler bench, 20
-# fixed-seed mismatch samples on the schematic sampler at commit 7b4ccad, sigma of the
-# signed offsets. The untrimmed figures come from the same bench run again on a507d64,
-# whose sampler, bias and bench are those of 7b4ccad and gave the same trimmed sigmas.
+# fixed-seed mismatch samples on the schematic sampler with the extracted amplifier's
+# common mode at commit de6f592, sigma of the signed offsets (the rows
+# sampler_trimmed_sigma and sampler_untrimmed_sigma).
 SAMPLER_OFFSETS_MV = {      # corner: (trimmed sigma, untrimmed sigma)
-    "tt": (2.48, 10.2),
-    "slow": (2.51, 9.61),
-    "fast": (2.94, 10.5),
+    "tt": (1.81, 8.99),
+    "slow": (2.24, 8.53),
+    "fast": (1.96, 9.21),
 }
 TRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's trimmed offsets, "
-                  "20 fixed-seed mismatch samples, schematic, commit 7b4ccad")
+                  "20 fixed-seed mismatch samples, schematic, commit de6f592")
 UNTRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's untrimmed offsets, "
                     "20 fixed-seed mismatch samples, schematic, the bench of 7b4ccad run on a507d64")
 
