@@ -317,9 +317,15 @@ the review of the trained lane, the drawn amplifier and the logic.
      - The trimmed sampler offset was held at tt only, and the model assumed half a trim
        step and an untrimmed sigma of 9 mV.
      - serious
-     - The mismatch run at slow and fast is a locked row. The model's figures follow with
-       the next piece of work.
-     - ``sampler_offset_corners`` (*exists*); the model's measured sigma (*to come*).
+     - The mismatch run at slow and fast is a locked row. Both pairs of input switches
+       set the residual, so the cal switches are three times as long and wide with smaller
+       gate capacitors, and the data switches keep their size for the amplifier's load.
+       Own print-only rows give the mean and sigma beside the worst. The model states the
+       trimmed and untrimmed sigma of that run in one table and names it.
+     - ``sampler_offset_corners`` and the rows ``sampler_trimmed_sigma`` and
+       ``sampler_untrimmed_sigma`` (sampler bench, 20 samples a corner, schematic, commit
+       de6f592: trimmed sigma 1.81, 2.24 and 1.96 mV and worst 4.9, 5.4 and 5.1 mV at tt,
+       slow and fast), and ``SAMPLER_OFFSETS_MV`` in ``model/blocks.py`` (*exists*).
    * - L23
      - The self-synchronising PRBS7 checker counts no errors in a stream of zeros, so a dead
        input gives an error-free bathtub.
@@ -344,9 +350,13 @@ the review of the trained lane, the drawn amplifier and the logic.
      - The model leaves out the StrongARM's 8 to 19 ps decision delay, and no row holds the
        lane's sampling offset at the trained code.
      - moderate
-     - Not yet mended.
-     - Rows on ``lane.sample_offset_ui`` and on the decision delay implied by the lane's
-       votes (*to come*).
+     - The model's sampler deck measures the aperture delay with a ramp at the model's own
+       crossing slope, bisected against the clock crossing, and every model sampler decides
+       that long after its clock. The lane prints the share of late votes at the trained
+       code and the delay that best separates its early and late votes.
+     - Rows ``lane_sample_offset`` (within 0.05 UI) and ``lane_decision_delay`` (implied
+       less model within 4 ps) in the lane bench (*exists*; the slow corner's gap is in
+       ``signoff/pending``).
    * - L26
      - ``make lane`` in a fresh clone stopped at once with no ``build/layout/la.gds``.
      - minor
