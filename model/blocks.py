@@ -63,6 +63,7 @@ SAMPLER_CLOCK_DELAY = 40e-12   # bench pulse's falling edge to clk's rising cros
 APERTURE_CODE = 32
 APERTURE_EARLY = 60e-12     # search span of the ramp's crossing about the clock's
 APERTURE_LATE = 100e-12
+PIN_LAG_MAX = 20e-12        # source resistors into the sampler's input, about 3 ps
 
 CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
 
@@ -591,7 +592,9 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
     """Thresholds at the trim codes and the aperture of a sampler at APERTURE_CODE.
 
     slope (V/s) and level (V) shape the aperture sampler's input, a differential ramp from
-    -level to +level whose crossing is bisected against the second rising clock edge.
+    -level to +level whose crossing is bisected against the second rising clock edge. The
+    ramp reaches the sampler's pins through the source resistors, and the last run prints
+    how much later it crosses there (pin_lag_s).
     """
     if not (slope > 0 and level > 0):
         raise BlockError(f"aperture ramp needs a positive slope and level, not {slope}, {level}")
@@ -630,14 +633,14 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
     count = len(TRIM_CODES)
     control = [f"let lo = vector({count})", f"let hi = vector({count})",
                "let mid = 0", "let vq = 0", "let half = 0", "let n = 0", "let j = 0",
-               "let thr = 0", f"let early = {clock_at - APERTURE_EARLY:.6g}",
+               "let thr = 0", "let last = 0", f"let early = {clock_at - APERTURE_EARLY:.6g}",
                f"let late = {clock_at + APERTURE_LATE:.6g}"]
     control += [f"let lo[{k}] = {-BISECTION_SPAN}" for k in range(count)]
     control += [f"let hi[{k}] = {BISECTION_SPAN}" for k in range(count)]
     control += [f"while n < {BISECTION_STEPS}"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2", f"  alterparam vin{k} = $&mid"]
-    control += ["  let mid = (early + late) / 2", "  alterparam tc = $&mid"]
+    control += ["  let mid = (early + late) / 2", "  alterparam tc = $&mid", "  let last = mid"]
     control += ["  reset", f"  tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_MAX_STEP:.4g}",
                 "  let half = v(vdd)[0] / 2"]
     for k in range(count):
@@ -655,6 +658,10 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
     control += ["let crossing = (early + late) / 2", 'echo "ramp_crossing_s = $&crossing"',
                 "meas tran clock_s when v(clk)=$&half rise=2",
                 'echo "clock_crossing_s = $&clock_s"']
+    # The model's edges are those at the sampler pins (the amplifier deck probes them under
+    # four samplers), so the ramp's crossing is moved to the pins, about 3 ps later.
+    control += ["let pins = v(app) - v(apn)", "meas tran pin_s when pins=0 rise=1",
+                "let lag = pin_s - last", 'echo "pin_lag_s = $&lag"']
     control.append(RUSAGE)
     return deck("model sampler thresholds at four trim codes, slice bias and amplifier common mode",
                 header, netlist, "\n".join(rows), "\n".join(control))
@@ -808,7 +815,10 @@ def run_sampler(folder, header, netlist, ports, common_mode, vdd, slope, level):
         if abs(value) >= edge:
             raise BlockError(f"threshold at code {code} is outside the bisection span")
     threshold = thresholds[TRIM_CODES.index(APERTURE_CODE)] * 1e-3
-    aperture = aperture_delay(printed(output, "ramp_crossing_s"),
+    lag = printed(output, "pin_lag_s")
+    if not 0 < lag < PIN_LAG_MAX:
+        raise BlockError(f"ramp crosses at the sampler pins {lag * 1e12:.2f} ps after its source")
+    aperture = aperture_delay(printed(output, "ramp_crossing_s") + lag,
                               printed(output, "clock_crossing_s"), threshold, slope)
     return {"trim_thr_mv": thresholds, "aperture_ps": aperture * 1e12}
 
@@ -1030,7 +1040,7 @@ def characterise(folder, header, netlist, vdd, corner):
         f"trim code {APERTURE_CODE}, ramp of the model's median PRBS7 crossing slope "
         f"({sampler['slope_v_per_s'] * 1e-9:.3f} mV/ps) from -{sampler['level_v'] * 1e3:.0f} "
         f"to +{sampler['level_v'] * 1e3:.0f} mV through {SOURCE_OHMS} ohm a side at "
-        f"{noise['out_cm_v']:.4f} V, taken where it crosses the code's threshold, {run}")
+        f"{noise['out_cm_v']:.4f} V, taken where it crosses the code's threshold at the sampler pins, {run}")
     trimmed, untrimmed = sampler_offsets(corner)
     sources["sampler_sigma_mv"] = UNTRIMMED_SOURCE
     sources["trimmed_sigma_mv"] = TRIMMED_SOURCE
