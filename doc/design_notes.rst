@@ -1230,3 +1230,63 @@ and the rows on spacing are judged in ``pi_step`` and the walk.
   tt. About 1 ns let the walk settle but left sscold at 486.4 ps, and a shorter register
   clock delay moved the miss from tt to slow (484.4 ps). None was kept
   (``doc/attempts/crossed_pi_spacing_1.rst`` to ``_3``).
+
+Sampler aperture at the pins
+----------------------------
+
+At slow the lane's votes at the trained code split again on commit 1c38d98 (amplifier at
+1.4 times its old bias, larger cal switches), 77.3% late, and imply 24.08 ps against the
+model's 19.00 ps. The waveforms of that lane run (schematic, extracted amplifier) were
+read again before any deck was changed:
+
+- The data edge at the sampler input crosses at a median 1.81 mV/ps at slow against the
+  ramp's 1.824 mV/ps, at 0.875 V of common mode against the deck's 0.877 V.
+- The lane's points are 25 ps apart. The same votes read on a cubic spline at 1 ps imply
+  24.50 ps, so the resolution moves the figure by 0.4 ps only.
+- Rising and falling transitions alone imply 25.08 and 23.43 ps at slow, so no sampler
+  offset is behind it.
+- The clock at the sampler pins rises from 10% to its crossing in 29.4, 37.2 and 25.4 ps
+  at tt, slow and fast in the lane and in 25.6, 34.4 and 20.2 ps in the deck.
+
+Two clocks shaped as the slice drives them (trial decks, not committed, recorded in
+``doc/attempts/lane_decision_delay_3.rst``) matched the lane's pin edge within 3 ps but
+lowered the delay at tt to 14.07 and 11.21 ps and left slow at 18.50 and 18.30 ps.
+
+The fault was in the deck's reference. The model's edges are those at the sampler pins
+(the amplifier deck probes sin_p and sin_n under four clocked samplers), and the lane
+times every crossing there too, but the aperture was taken from the ramp's source ahead of
+the 300 ohm resistors. The ramp reaches the pins 2.81, 3.08 and 2.67 ps later at tt, slow
+and fast. The deck's last bisection run now measures that lag and the aperture includes it.
+The sampler deck alone, on the circuits of commit 3aca279 with the common mode, slope and
+level of the lane runs on 1c38d98, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Aperture delay, source ahead of the resistors (ps)
+     - 17.08
+     - 19.01
+     - 12.49
+   * - Aperture delay at the pins (ps)
+     - 19.89
+     - 22.10
+     - 15.16
+   * - Implied by the votes on 1c38d98 (ps)
+     - 17.28
+     - 24.08
+     - 11.77
+   * - Implied less model (ps)
+     - -2.61
+     - +1.98
+     - -3.39
+   * - Sampler deck (CPU s)
+     - 34.2
+     - 30.3
+     - 32.8
+
+These rows compare the new deck with the old lane. The model now trains its loop on the
+later delay, so the lane has to be run on the new commit before the row counts.
