@@ -1288,5 +1288,6 @@ level of the lane runs on 1c38d98, gives:
      - 30.3
      - 32.8
 
-These rows compare the new deck with the old lane. The model now trains its loop on the
+The model bench run by signoff at slow on commit 3aca279 (extracted amplifier) gives
+22.09 ps, with the sampler deck at 22.4 CPU s. These rows compare the new deck with the old lane. The model now trains its loop on the
 later delay, so the lane has to be run on the new commit before the row counts.
