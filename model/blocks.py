@@ -809,6 +809,11 @@ def run_noise(folder, header, netlist, ports):
 def run_sampler(folder, header, netlist, ports, common_mode, vdd, slope, level):
     output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode,
                                                          vdd, slope, level))
+    return sampler_figures(output, slope)
+
+
+def sampler_figures(output, slope):
+    """Thresholds at the trim codes and the aperture delay from the sampler deck's log."""
     thresholds = [printed(output, f"thr_code{code}_mv") for code in TRIM_CODES]
     edge = BISECTION_SPAN * 1e3 * (1 - 2.0 ** -BISECTION_STEPS)
     for code, value in zip(TRIM_CODES, thresholds):

@@ -458,3 +458,28 @@ def test_sampler_deck_carries_the_aperture_ramp(tmp_path):
     assert "xsa app apn clk" in text
     with pytest.raises(BlockError):
         blocks.sampler_deck("h.spice", str(netlist), ports, 0.97, 1.2, 0.0, 0.18)
+
+
+def sampler_log(lag="3e-12", ramp=None, clock=None):
+    nominal = blocks.SAMPLER_CLOCK_AT + blocks.PERIOD + blocks.SAMPLER_CLOCK_DELAY
+    ramp = nominal + 10e-12 if ramp is None else ramp
+    clock = nominal if clock is None else clock
+    lines = [f"thr_code{code}_mv = {(code - 32) * 2.0 + 0.5}" for code in blocks.TRIM_CODES]
+    lines += [f"ramp_crossing_s = {ramp!r}", f"clock_crossing_s = {clock!r}"]
+    if lag is not None:
+        lines.append(f"pin_lag_s = {lag}")
+    return "\n".join(lines) + "\n"
+
+
+def test_sampler_aperture_counts_the_pin_lag():
+    slope = 1.5e9   # 1.5 mV/ps, so code 32's 0.5 mV threshold is reached 0.333 ps later
+    figures = blocks.sampler_figures(sampler_log(), slope)
+    assert figures["aperture_ps"] == pytest.approx(10 + 3 + 1 / 3, abs=1e-3)
+    later = blocks.sampler_figures(sampler_log(lag="6e-12"), slope)
+    assert later["aperture_ps"] - figures["aperture_ps"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_sampler_aperture_refuses_a_bad_pin_lag():
+    for lag in (None, "0", "-2e-12", "25e-12", "nan", "lag"):
+        with pytest.raises(BlockError):
+            blocks.sampler_figures(sampler_log(lag=lag), 1.5e9)
