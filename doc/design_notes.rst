@@ -1376,3 +1376,11 @@ level of the lane runs on 1c38d98, gives:
 The model bench run by signoff at slow on commit 3aca279 (extracted amplifier) gives
 22.09 ps, with the sampler deck at 22.4 CPU s. These rows compare the new deck with the old lane. The model now trains its loop on the
 later delay, so the lane has to be run on the new commit before the row counts.
+
+The lane on commit e0cd648 (``signoff sim`` at tt, slow and fast, schematic with the
+extracted amplifier) trained codes 56, 15 and 3 and met both own rows. clk_d sat -0.045,
+-0.038 and -0.016 UI from the transistor eye centre, 21%, 77% and 58% of the 163 votes
+said late, and the implied delays of 18.47, 24.08 and 11.77 ps lie -1.43, +1.99 and -3.32
+ps from the model's 19.90, 22.09 and 15.09 ps. The tt and fast figures sit within 0.6 and
+0.7 of their limits (0.05 UI and 4 ps), so a change to the sampler or its clock must run
+the lane at every corner again.

@@ -23,7 +23,7 @@ SystemVerilog, and a Python model of the slice trains it.
 
 ## Results
 
-The limiting amplifier is drawn (`layout/la.py`, 13,320 um2) and every bench simulates its
+The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
 `.ci/run` ran them in a fresh clone of commit 01b5b29, and every CDR figure from the model.
@@ -35,44 +35,55 @@ run (20 fixed-seed samples) runs at every corner.
 
 | Figure | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 18.55 | 18.32 | 18.92 | extracted | la_ac |
-| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.25 | 1.61 | 3.00 | extracted | la_ac |
-| Amplifier peaking (dB) | at most 1.5 dB | 0.02 | 0.00 | 0.06 | extracted | la_ac |
-| Miller capacitance against the extracted Cgd, drawn and at 3 dB peaking or ringing | margin at least 1.25 (own row) | 3.26, 6.52 | 3.68, 7.35 | 2.87, 5.44 | extracted | la_miller |
-| Amplifier output offset with its loop closed, worst of 20 samples a corner (mV) | at most 30 mV (own row) | 10.5 | 14.8 | 7.9 | extracted | la_offset |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 294 | 296 | 299 | extracted amplifier, schematic | lane |
-| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.95 | 0.95 | 0.97 | extracted amplifier, schematic | lane |
+| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 22.53 | 22.16 | 22.51 | extracted | la_ac |
+| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.36 | 1.72 | 3.05 | extracted | la_ac |
+| Amplifier peaking (dB) | at most 1.5 dB | 0.03 | 0.00 | 0.10 | extracted | la_ac |
+| Factor by which every Miller capacitor can grow before 3 dB of peaking or ringing, and before 1.5 dB | at least 1.25 at 3 dB (own row) | 1.9, 1.7 | 1.9, 1.6 | 2.0, 1.7 | extracted | la_miller |
+| Amplifier output offset with its loop closed, worst of 20 samples a corner (mV) | at most 30 mV (own row) | 4.9 | 7.1 | 3.8 | extracted | la_offset |
+| Eye height at the data-sampler input (mV) | at least 120 mV | 447 | 445 | 445 | extracted amplifier, schematic | lane |
+| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.95 | 0.95 | 0.95 | extracted amplifier, schematic | lane |
 | PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | extracted amplifier, schematic | lane |
-| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 315 | 315 | extracted amplifier, schematic | lane |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.3 | 24.6 | 24.1 | extracted amplifier, schematic and RTL | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 6.86 | 4.39 | 10.79 | extracted amplifier, schematic | lane |
-| Model eye height against transistors (error, %) | at most 20% | 2.5 | 0.7 | 0.1 | model and transistors | lane |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.4 | 5.1 | 6.9 | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 19.5 | 18.5 | 20.5 | schematic | sampler |
+| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 314 | 315 | extracted amplifier, schematic | lane |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.2 | 24.5 | 24.1 | extracted amplifier, schematic and RTL | lane |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 7.47 | 4.75 | 11.69 | extracted amplifier, schematic | lane |
+| Model eye height against transistors (error, %) | at most 20% | 0.9 | 2.1 | 0.4 | model and transistors | lane |
+| clk_d against the transistor eye centre at the trained code (UI) | within 0.05 UI (own row) | -0.045 | -0.038 | -0.016 | extracted amplifier, schematic | lane |
+| Decision delay implied by the lane's Alexander votes, less the model's aperture delay (ps) | within 4 ps (own row) | -1.4 | 2.0 | -3.3 | model and transistors | lane |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.9 | 5.4 | 5.1 | schematic | sampler |
+| Sampler offset after trim, mean and sigma of 20 samples (mV) | printed (own rows) | -0.68, 1.81 | -0.73, 2.24 | -0.79, 1.96 | schematic | sampler |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 16.9 | 16.1 | 17.9 | schematic | sampler |
+| Sampler offset before trim, mean and sigma of 20 samples (mV) | printed (own rows) | 1.03, 8.99 | 1.08, 8.53 | 0.73, 9.21 | schematic | sampler |
+| Trim reach from code 32 to codes 0 and 63, lowest of 20 samples (mV) | at least 60 mV (own rows, out of reach) | 58.6, 58.1 | 59.9, 59.6 | 58.4, 58.1 | schematic | sampler |
 | Interpolator smallest step (deg) | above 0 deg | 3.90 | 4.29 | 2.72 | schematic | pi |
 | Interpolator INL (deg) | at most 15 deg | 5.20 | 4.28 | 7.41 | schematic | pi |
 | CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
 | CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
-| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 43 | 45 | 55 | model | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 45 | 45 | model | model |
 | Self-checking logic bench: cases run, failed checks | at least 6, 0 | 14, 0 | | | RTL | logic |
 | Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
 | Logic after routing, worst setup slack with a 5% derate (ns) | at least 0 | | 0.063 | 1.302 | routed | flow |
 | Logic after routing, worst hold slack with a 5% derate (ns) | at least 0 | | 0.324 | 0.118 | routed | flow |
 | Logic after routing, route and antenna violations | 0, 0 | 0, 0 | | | routed | flow |
 
-The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, where
-the extracted amplifier misses the gain row (16.63 dB at -20 C with wcs passives and 15.32
-dB at 110 C with bcs passives, against 18 dB), so `signoff/la.toml` ends SIGNOFF OPEN with
-`la:spec:la_gain` pending. Bandwidth and peaking are met there (2.15 and 1.87 GHz).
+The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, -20 C
+with wcs passives and 110 C with bcs passives. There the extracted amplifier gives 20.71 and
+18.72 dB, 2.30 and 1.93 GHz and at most 0.02 dB of peaking, and `signoff/la.toml` meets
+every row at all five corners. The amplifier takes 1.4 times the bias core's current,
+because the core's gm*R falls at those crossings (`doc/design_notes.rst`).
 
-The model's error rates are Gaussian tails (printed as -953, -992 and -859 at 300 ppm)
+The model's error rates are Gaussian tails (printed as -1082, -1213 and -865 at 300 ppm)
 far past where they mean anything, so we only claim that they lie below 1e-12. They
-assume the voltage noise of a `.noise` run of the amplifier and its sources (2.01, 1.95
-and 2.18 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
+assume the voltage noise of a `.noise` run of the amplifier and its sources (2.87, 2.73
+and 3.03 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
 interpolator and its converter's preamplifier (0.51, 1.00 and 0.28 ps rms), with each
-sampler's threshold off by half a trim step. The samplers' own noise and the jitter of the
-CMOS clock stages are not in them. The model's loop dithers 0.16 to 0.20 UIpp with a peak
-phase error of 0.12 to 0.13 UI.
+sampler's threshold off by the sampler bench's trimmed sigma (1.81, 2.24 and 1.96 mV) and
+each sampler deciding the model's aperture delay after its clock crossing (19.9, 22.1 and
+15.1 ps, from the model's own sampler deck, timed at the sampler pins). The samplers' own
+noise and the jitter of the CMOS clock stages are not in them. The model's loop dithers
+0.16 to 0.19 UIpp with a peak phase error of 0.12 to 0.14 UI. At the trained code the
+lane's transistor samplers cast 163 Alexander votes, 21%, 77% and 58% of them late, and
+the decision delay that best separates them lies within 3.4 ps of the model's aperture
+delay.
 
 The project's own rows in the same run hold the clock path: clk_d to clk_e is 250.0 ps at
 every corner in the lane, and with the code stepping every word clock (`pi_step`) clk_d
@@ -88,11 +99,12 @@ amplifier's own common mode), the divider's 8 start states give the same word or
 every corner (`divider_states`), and the `edge_votes` runs, 8 codes early and 8 late at
 tt, give every Alexander vote (30 each way) and every RTL word the expected sign. Runs
 outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the same run
-signoff's fault runs caught all four planted faults in `tests/faults`. Two are slips in
+signoff's fault runs caught all five planted faults in `tests/faults`. Two are slips in
 the amplifier's layout script, each drawn again in the copy: swapped input labels fail
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
-bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. A turned Alexander
-vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
+bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. Trim bits 4 and 5
+crossed at a sampler's steering switches put code 31 at +28 mV and fail `trim_code31`. A
+turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
 166 CPU minutes on 8 cores (32 and 179 in the run on 6fb0439, with the same figures). The model, lane and edge-vote benches each simulate their own
 block decks in their own folder and print each deck's CPU seconds (about 180 to 250 a
 corner).
@@ -122,7 +134,7 @@ The lane sends 381 PRBS7 bits and compares the ones left after the clocks have s
 Its interpolator code and the four trims come from the logic: the lane characterises the
 blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
 calibration is done and the loop has locked, and then runs the whole transistor deck with
-that code (58, 48 and 4 at tt, slow and fast) and those trims (31 on every sampler, which
+that code (56, 15 and 3 at tt, slow and fast) and those trims (31 on every sampler, which
 carry no mismatch in the lane). The transistor half-words are then replayed through the
 RTL's 2:1 and word register for the latency.
 
@@ -130,9 +142,16 @@ Outside CI, `make corners` runs each block's shortest bench at four crossed corn
 (slow and cold, fast and hot at the low supply, and passives against transistors both
 ways). `doc/corners.rst` has the table. The converter and the trim DAC were mended for
 ss, 1.14 V and -20 C, where the converter did not start and the trim range fell to +-53
-mV, and rows at the slow corner moved to -20 C now hold both. The amplifier gain still
-misses 18 dB there and at ss with low passives, and clk_d to clk_db leaves 490 to 510 ps
-on a code step at those two crossings. These cases are listed in `signoff/pending`.
+mV, and rows at the slow corner moved to -20 C now hold both. The amplifier's gain was
+mended there and at ss with low passives (20.71 and 18.72 dB). clk_d to clk_db leaves 490
+to 510 ps on a code step at those two crossings, which stands out of reach with three
+attempts in `doc/attempts/`. Under mismatch the trim reaches 58.1 mV at worst from code
+32 against the 60 mV of its own rows, because the DAC reference copies the bias core and
+iref into every sampler. Three attempts did not close it, and both cases are listed in
+`signoff/pending`. `make code_steps` steps both interpolators through every code up and
+down with skewed code pins (outside CI, about 22 CPU minutes a corner). It holds the
+largest phase step in one cycle to 7.6, 7.7 and 9.1 degrees for clk_d at tt, slow and fast
+and counts exactly 8 clk_d edges in every clk125 period (`doc/design_notes.rst`).
 
 ![Eye at the data-sampler input, tt](doc/eye_tt.png)
 ![Training trace at tt, from the logic bench](doc/training_tt.png)
@@ -140,8 +159,8 @@ on a code step at those two crossings. These cases are listed in `signoff/pendin
 
 The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
 trace is `benches/logic.py train` on the committed typical-corner model parameters
-(`model/params_tt.json`, written by `make params` on commit a369af0 with the extracted
-amplifier), drawn by `benches/plot_training.py` on commit 95d5cdb: code and trims against
+(`model/params_tt.json`, written by `make params` on commit e0cd648 with the extracted
+amplifier), drawn by `benches/plot_training.py` on commit f221f75: code and trims against
 word clocks, RTL in Icarus around the model. The routed logic is drawn by `flow/plot.py`
 from `make flow` on commit 6fb0439, whose figures equal those of the run above.
 
@@ -172,7 +191,8 @@ one bench (`CORNER=slow` or `CORNER=fast` picks another corner), drawing the amp
 first. `make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset`
 check the logic, and `make flow` takes it through the kit's OpenROAD flow into
 `build/flow` and draws `doc/flow_layout.png`. `make params` writes `model/params_tt.json`
-again from the extracted amplifier, `make corners` runs the crossed corners, `make channel`
+again from the extracted amplifier, `make corners` runs the crossed corners, `make
+code_steps` the code-step deck, `make channel`
 writes `channel/channel.sp` again from its generator, and `make plots` the channel's loss
 plot.
 
