@@ -848,8 +848,9 @@ out. ``doc/corners.rst`` has the table.
   circuit with an unconnected device in the new one's place gives the new untrimmed
   offsets sample for sample and a worst residual of 6.9 mV, so the change is in the
   samples, not the design.
-  The new reference's two small devices scale every sampler's range together, and their
-  mismatch is not in any bench.
+  The new reference's two small devices scale every sampler's range together. Their
+  mismatch was first in no bench; the ``sampler`` bench now reads the trim reach under
+  mismatch (see "Trim reach under mismatch after the amplifier's bias change").
 - Before commit 8acf45c, at sscold (ss, 1.14 V, -20 C) clk_d never started in either pi
   bench (pi and pi_step, commits b90082c and 842885e): clk_d sits at the supply and clk_db at ground from the first
   nanosecond. A 16 ns copy of the pi deck printing the converter's nodes showed the
@@ -1026,8 +1027,9 @@ range cannot simply grow, because an LSB of at most 2 mV caps it at +-63 mV and 
 step is already 1.95 to 1.99 mV. Making ``xmk_dac`` and ``xmn_dac`` four times as wide
 and long, with nothing else changed, took code 63 to 57.6 mV at tt and 55.0 mV at slow
 and -20 C (``sampler_codes``, trial on 970c308), so the reference must be set again
-with them. The rows ``trim_reach_low`` and ``trim_reach_high`` stay pending until the
-reference devices and the cells are wider and longer.
+with them. Later runs (next sections) showed that the spread comes mostly through the
+reference from the bias core and the iref diode, so wider and longer DAC devices alone
+cannot close the rows ``trim_reach_low`` and ``trim_reach_high``.
 
 The planted fault ``sampler_trim_bits_swapped`` crosses trim bits 4 and 5 at the
 steering switches. In patched copies of 386938b and d7842cd, ``sampler_codes`` at tt
@@ -1055,7 +1057,9 @@ eye centre (lane, schematic, before commit 4df54fd).
   1.81 mV/ps with L of 182, 184 and 201 mV at tt, slow and fast). The ramp's crossing is
   bisected against the clock's second rising crossing in the same ten runs as the
   thresholds, and the aperture delay runs from the clock crossing to the instant at which
-  the ramp passes the code's own threshold. The fifth sampler costs the deck about 4 CPU
+  the ramp passes the code's own threshold. The ramp was first timed at its source, ahead
+  of the resistors, and is now timed at the sampler pins (see "Sampler aperture at the
+  pins"). The fifth sampler costs the deck about 4 CPU
   seconds. A 2 ps time-step limit in place of 10 ps moved the delay by 0.35 ps at tt.
 - ``Slice`` adds the delay to every sampling instant, data and edge alike, so the loop
   trains the edge clock one aperture delay before the model's crossings and the data
