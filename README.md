@@ -26,7 +26,7 @@ SystemVerilog, and a Python model of the slice trains it.
 The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every bench simulates its
 extraction, while the other blocks are schematics with estimated wire loads. Every figure
 below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 01b5b29, and every CDR figure from the model.
+`.ci/run` ran them in a fresh clone of commit 3118af1, and every CDR figure from the model.
 The last column names the bench of that run. `signoff/pending` lists every row still open.
 Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
 run (20 fixed-seed samples) runs at every corner.
@@ -67,7 +67,7 @@ run (20 fixed-seed samples) runs at every corner.
 
 The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, -20 C
 with wcs passives and 110 C with bcs passives. There the extracted amplifier gives 20.71 and
-18.72 dB, 2.30 and 1.93 GHz and at most 0.02 dB of peaking, and `signoff/la.toml` meets
+18.72 dB, 2.31 and 1.92 GHz and at most 0.02 dB of peaking, and `signoff/la.toml` meets
 every row at all five corners. The amplifier takes 1.4 times the bias core's current,
 because the core's gm*R falls at those crossings (`doc/design_notes.rst`).
 
@@ -93,7 +93,7 @@ duty error of the four clocks is 0.9, 0.9 and 0.7%, clk_d to clk_db stays within
 (ss, 1.14 V) clk_d runs within 2% from 2.7 ns with a duty error of 1.0%. The 64-code walk
 (`pi`) sees clk_d to clk_db at 515.4 ps in one cycle after a code step at tt, against 510
 ps. That row stays pending as out of reach, with its three attempts in `doc/attempts/`.
-The sampler trim reaches -61.8 to +60.9 mV or beyond at every corner and -61.7 / +61.1 mV
+The sampler trim reaches -62.1 / +61.8 mV or beyond at every corner and -61.7 / +61.1 mV
 at the slow corner moved to -20 C (`sampler_codes`, with the bias block and the
 amplifier's own common mode), the divider's 8 start states give the same word order at
 every corner (`divider_states`), and the `edge_votes` runs, 8 codes early and 8 late at
@@ -104,10 +104,11 @@ the amplifier's layout script, each drawn again in the copy: swapped input label
 the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
 bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. Trim bits 4 and 5
 crossed at a sampler's steering switches put code 31 at +28 mV and fail `trim_code31`. A
-turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 29 minutes of wall time and
-166 CPU minutes on 8 cores (32 and 179 in the run on 6fb0439, with the same figures). The model, lane and edge-vote benches each simulate their own
-block decks in their own folder and print each deck's CPU seconds (about 180 to 250 a
-corner).
+turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 35 minutes of wall time and
+194 CPU minutes on 8 cores (29 and 166 in the run on 01b5b29, before the sampler's larger
+mismatch bench, its planted fault and the lane's vote measurement). The model, lane and
+edge-vote benches each simulate their own block decks in their own folder and print each
+deck's CPU seconds (about 180 to 300 a corner).
 
 Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
 sampler's calibration failure (`doc/registers.rst`). A slip
