@@ -168,14 +168,21 @@ def spacing(edges, later):
     return later[index[keep]] - np.asarray(edges)[keep]
 
 
-def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name="v(clk125)",
-            clocks=CLOCKS, sequence=None):
-    """Every figure of a pi deck from its waveforms.
+def checked_loads(data, loads, expected, half, after=""):
+    """The first len(expected) load edges, each of which must have loaded its expected code."""
+    if loads.size < expected.size:
+        raise PhaseError(f"{loads.size} code loads{after}, expected {expected.size}")
+    loads = loads[:expected.size]
+    found = loaded_codes(data, loads, half)
+    if not np.array_equal(found, expected):
+        wrong = int(np.argmax(found != expected))
+        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
+                         f"expected {expected[wrong]}")
+    return loads
 
-    A walk loads codes 0, 1, ... in turn (codes loads in all) and gives the phase of every
-    code. A stepping run loads the binary codes of sequence in turn and gives only the clock
-    figures.
-    """
+
+def reference_clock(data, reference_name, clocks):
+    """(time, rising reference crossings, reference period, supply) of a pi deck's waveforms."""
     if "clk_d" not in clocks:
         raise PhaseError("clk_d is not among the clocks")
     time = data["time"]
@@ -187,7 +194,18 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
     reference = crossings(time, reference_wave, (supply + low) / 2.0)
     if reference.size < 3:
         raise PhaseError("fewer than three reference edges")
-    period = float(np.median(np.diff(reference)))
+    return time, reference, float(np.median(np.diff(reference))), supply
+
+
+def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name="v(clk125)",
+            clocks=CLOCKS, sequence=None):
+    """Every figure of a pi deck from its waveforms.
+
+    A walk loads codes 0, 1, ... in turn (codes loads in all) and gives the phase of every
+    code. A stepping run loads the binary codes of sequence in turn and gives only the clock
+    figures.
+    """
+    time, reference, period, supply = reference_clock(data, reference_name, clocks)
     half = supply / 2.0
 
     rise = {name: crossings(time, data[f"v({name})"], half) for name in clocks}
@@ -199,15 +217,7 @@ def measure(data, codes=CODES_PER_TURN + 1, reference_name="v(clk_i)", load_name
     # CODE LOADS
     expected = (np.arange(codes) % CODES_PER_TURN if sequence is None
                 else np.asarray(sequence, dtype=int))
-    loads = crossings(time, data[load_name], half)
-    if loads.size < expected.size:
-        raise PhaseError(f"{loads.size} code loads, expected {expected.size}")
-    loads = loads[:expected.size]
-    found = loaded_codes(data, loads, half)
-    if not np.array_equal(found, expected):
-        wrong = int(np.argmax(found != expected))
-        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
-                         f"expected {expected[wrong]}")
+    loads = checked_loads(data, crossings(time, data[load_name], half), expected, half)
 
     # START-UP ON CLK_D
     # Start-up ends after the last cycle out of limit, but never later than the first code
@@ -299,18 +309,7 @@ def code_steps(data, sequence, load_name="v(clk500)", word_name="v(clk125)",
     in every whole word clock and load period, the duty and spacing, and the phase of clk_d
     read over the run (its span and the change from before the first step to the run's end).
     """
-    if "clk_d" not in clocks:
-        raise PhaseError("clk_d is not among the clocks")
-    time = data["time"]
-    reference_wave = data[reference_name]
-    supply = float(reference_wave.max())
-    low = float(reference_wave.min())
-    if not supply - low > 0.1:
-        raise PhaseError(f"{reference_name} does not swing")
-    reference = crossings(time, reference_wave, (supply + low) / 2.0)
-    if reference.size < 3:
-        raise PhaseError("fewer than three reference edges")
-    period = float(np.median(np.diff(reference)))
+    time, reference, period, supply = reference_clock(data, reference_name, clocks)
     half = supply / 2.0
 
     release = crossings(time, data[reset_name], half)
@@ -326,15 +325,7 @@ def code_steps(data, sequence, load_name="v(clk500)", word_name="v(clk125)",
     # CODE LOADS
     expected = np.asarray(sequence, dtype=int)
     loads = crossings(time, data[load_name], half)
-    loads = loads[loads > release]
-    if loads.size < expected.size:
-        raise PhaseError(f"{loads.size} code loads after reset, expected {expected.size}")
-    loads = loads[:expected.size]
-    found = loaded_codes(data, loads, half)
-    if not np.array_equal(found, expected):
-        wrong = int(np.argmax(found != expected))
-        raise PhaseError(f"load {wrong} at {loads[wrong] * 1e9:.3f} ns took code {found[wrong]}, "
-                         f"expected {expected[wrong]}")
+    loads = checked_loads(data, loads[loads > release], expected, half, " after reset")
     changed = np.nonzero(expected != expected[0])[0]
     if changed.size == 0 or changed[0] < 1:
         raise PhaseError("the sequence must hold its first code for a load before it steps")
