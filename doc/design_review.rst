@@ -355,8 +355,9 @@ the review of the trained lane, the drawn amplifier and the logic.
        that long after its clock. The lane prints the share of late votes at the trained
        code and the delay that best separates its early and late votes.
      - Rows ``lane_sample_offset`` (within 0.05 UI) and ``lane_decision_delay`` (implied
-       less model within 4 ps) in the lane bench (*exists*; the slow corner's gap is in
-       ``signoff/pending``).
+       less model within 4 ps) in the lane bench at tt, slow and fast: -0.045, -0.038 and
+       -0.016 UI and -1.4, +2.0 and -3.3 ps in the CI run on commit 3118af1, once the deck
+       timed its ramp at the sampler pins (*exists*).
    * - L26
      - ``make lane`` in a fresh clone stopped at once with no ``build/layout/la.gds``.
      - minor
