@@ -106,7 +106,10 @@ bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. Trim bits 4 
 crossed at a sampler's steering switches put code 31 at +28 mV and fail `trim_code31`. A
 turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 35 minutes of wall time and
 194 CPU minutes on 8 cores (29 and 166 in the run on 01b5b29, before the sampler's larger
-mismatch bench, its planted fault and the lane's vote measurement). The model, lane and
+mismatch bench, its planted fault and the lane's vote measurement). A second fresh-clone
+run on 741466a, whose only change to a bench is a shared helper in `garvo/pi_phase.py`,
+gave the same verdicts in 34 minutes and 205 CPU minutes, over the 200 CPU minutes that
+CI may take, so the budget stands in `signoff/pending` (`ci_time`). The model, lane and
 edge-vote benches each simulate their own block decks in their own folder and print each
 deck's CPU seconds (about 180 to 300 a corner).
 
