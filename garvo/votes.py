@@ -104,10 +104,8 @@ def crossing_leads(time, signal, votes):
     """Zero crossing of signal nearest each vote's edge clock, between its data clocks,
     less the edge clock crossing (s)."""
     time, signal = finite_wave(time, signal, "sampler input")
-    negative = np.signbit(signal)
-    index = np.nonzero(negative[:-1] != negative[1:])[0]
-    span = signal[index + 1] - signal[index]
-    zeros = time[index] - signal[index] * (time[index + 1] - time[index]) / span
+    zeros = np.sort(np.concatenate([crossings(time, signal, 0.0),
+                                    crossings(time, signal, 0.0, rising=False)]))
     leads = np.empty(votes.clock_s.size)
     for k, (clock, low, high) in enumerate(zip(votes.clock_s, votes.before_s, votes.after_s)):
         inside = zeros[(zeros > low) & (zeros < high)]
