@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
 
-.PHONY: setup test lane model signoff channel params plots clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow
+.PHONY: setup test lane model signoff channel params plots datasheet clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -94,6 +94,12 @@ params: layout
 
 plots: setup
 	$(PYTHON) channel/plot_loss.py
+
+# From the sign-off outputs of one run in BUILD_DIR, named by RUN (make datasheet RUN="...").
+BUILD_DIR ?= build
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: give the run that made the outputs, RUN="..."'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(BUILD_DIR) --run "$(RUN)"
 
 clean:
 	rm -rf build
