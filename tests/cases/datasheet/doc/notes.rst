@@ -1,0 +1,4 @@
+Small notes
+===========
+
+Text.
