@@ -23,7 +23,7 @@ def case(tmp_path):
 
 def generate(root, capsys):
     output = root / "out" / "datasheet.rst"
-    status = datasheet.main([str(root / "build"), "--run", RUN, "--root", str(root),
+    status = datasheet.main([str(root / "run"), "--run", RUN, "--root", str(root),
                              "--template", "doc/template.rst", "--settings", "doc/settings.toml",
                              "--output", str(output)])
     captured = capsys.readouterr()
@@ -51,7 +51,7 @@ def result(text, name):
 
 
 def values_path(root):
-    return root / "build" / "signoff" / "small" / "spec" / "values.csv"
+    return root / "run" / "signoff" / "small" / "spec" / "values.csv"
 
 
 def drop_rows(root, name):
@@ -112,7 +112,7 @@ def test_header_plot_and_open_items(case, capsys):
 
 
 def test_extracted_cell_flips_the_view(case, capsys):
-    for folder in (case / "build" / "signoff" / "small" / "spec" / "ac").iterdir():
+    for folder in (case / "run" / "signoff" / "small" / "spec" / "ac").iterdir():
         cells = folder / "cells.spice"
         cells.write_text(cells.read_text().replace("* amp, extracted by Magic", "* amp"))
     _, text, _ = generate(case, capsys)
@@ -194,7 +194,7 @@ def test_missing_values_file_fails(case, capsys):
 
 
 def test_garbled_report_fails(case, capsys):
-    report = case / "build" / "signoff" / "small" / "report.json"
+    report = case / "run" / "signoff" / "small" / "report.json"
     report.write_text(report.read_text()[:200])
     status, _, error = generate(case, capsys)
     assert status == 1
@@ -202,7 +202,7 @@ def test_garbled_report_fails(case, capsys):
 
 
 def test_report_without_row_fails(case, capsys):
-    report = case / "build" / "signoff" / "small" / "report.json"
+    report = case / "run" / "signoff" / "small" / "report.json"
     data = json.loads(report.read_text())
     data["checks"]["spec"]["items"] = [item for item in data["checks"]["spec"]["items"]
                                        if item["name"] != "gain"]
@@ -235,7 +235,7 @@ def test_view_against_run_fails(case, capsys):
 
 
 def test_empty_run_name_fails(case, capsys):
-    status = datasheet.main([str(case / "build"), "--run", " ", "--root", str(case)])
+    status = datasheet.main([str(case / "run"), "--run", " ", "--root", str(case)])
     assert status == 1
     assert "--run is empty" in capsys.readouterr().err
 
