@@ -34,8 +34,8 @@ trains the logic and gives the loop's error-rate estimates.
        interpolators, converters and trim DACs, and the replica common mode ``vcm_ref``.
    * - ``sampler``
      - 4
-     - StrongARM latch with a 6-bit current-DAC offset trim and a calibration switch that
-       shorts its input. d0 and d1 take the data at clk_d and clk_db, e0 and e1 the edges
+     - StrongARM latch with a 6-bit current-DAC offset trim and calibration switches that
+       take ``vcm_ref`` in place of the input. d0 and d1 take the data at clk_d and clk_db, e0 and e1 the edges
        at clk_e and clk_eb.
    * - ``pi``
      - 2
@@ -88,7 +88,8 @@ Analog slice
      - Reset of the interpolators' code registers and the clock divider, asserted low.
    * - ``cal``
      - in
-     - Calibration. While asserted, every sampler's input is shorted to its common mode.
+     - Calibration. While asserted, every sampler takes ``vcm_ref`` on both inputs in
+       place of the amplifier's outputs.
    * - ``code5`` to ``code0``
      - in
      - Interpolator code, Gray, loaded by both interpolators after the rising edge of
