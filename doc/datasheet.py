@@ -428,7 +428,7 @@ class Datasheet:
             figure = escape(row.get("about", name))
             samples = row.get("samples")
             if samples and not row.get("statistic"):
-                figure += f" ({'worst' if limit_text(row) != 'printed' else 'range'} of {samples} samples a corner)"
+                figure += f", {'worst' if limit_text(row) != 'printed' else 'range'} of {samples} samples a corner"
             table.append([f"``{name}``", figure, limit_text(row)] + [cells[corner] for corner in corners]
                          + [row.get("unit", ""), status, view, bench])
         header = ["Row", "Figure", "Limit"] + corners + ["Unit", "Met", "View", "Bench"]

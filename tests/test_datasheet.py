@@ -75,7 +75,7 @@ def test_rows_at_every_corner(case, capsys):
 
 def test_worst_sample_and_range(case, capsys):
     _, text, _ = generate(case, capsys)
-    assert result(text, "offset")[3:6] == ["7.5", "", ""]
+    assert result(text, "offset")[1:6] == ["Offset after trim, worst of 3 samples a corner", "at most 12", "7.5", "", ""]
     assert result(text, "reach")[3:8] == ["58.5", "61.5", "", "mV", "not met, open"]
     assert result(text, "spacing")[3:6] == ["495 to 509", "491 to 505", "498 to 502"]
     assert result(text, "spacing_cold")[3:6] == ["", "491.5 to 507 at -20 C", ""]
