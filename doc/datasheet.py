@@ -44,7 +44,6 @@ class Config:
         self.name = text.get("name", Path(path).stem)
         self.locked_path = text.get("include")
         locked = read_toml(root / self.locked_path) if self.locked_path else {}
-        self.kind = locked.get("kind", text.get("kind"))
         self.corners = locked.get("corner", []) + text.get("corner", [])
         self.locked_rows = locked.get("spec", [])
         self.own_rows = text.get("spec", [])
@@ -133,6 +132,8 @@ def read_report(path):
         raise DatasheetError(f"{path}: not readable JSON ({error})")
     if not isinstance(report, dict) or report.get("verdict") not in VERDICTS:
         raise DatasheetError(f"{path}: no verdict among {', '.join(VERDICTS)}")
+    if report["verdict"] in ("PARTIAL", "ERROR"):
+        raise DatasheetError(f"{path}: verdict {report['verdict']}, so the run is not a whole sign-off run")
     checks = report.get("checks")
     if not isinstance(checks, dict) or not isinstance(checks.get("spec"), dict):
         raise DatasheetError(f"{path}: no spec check")
@@ -160,7 +161,7 @@ def pending_reason(pending, config_name, row_name):
     for key, reason in pending:
         parts = key.split(":")
         if len(parts) >= 2 and parts[1] == "spec" and fnmatch.fnmatchcase(config_name, parts[0]):
-            if len(parts) == 2 or fnmatch.fnmatchcase(row_name, parts[2]):
+            if len(parts) == 2 or fnmatch.fnmatchcase(row_name, parts[2].split("/")[0]):
                 return reason
     return None
 
@@ -215,6 +216,10 @@ def worst(row, values):
     if high is not None and low is None:
         return number(max(values))
     return f"{number(min(values))} to {number(max(values))}"
+
+
+def joined(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def at_text(pairs):
@@ -320,10 +325,10 @@ class Views:
             view = "schematic"
         parts = []
         if extracted:
-            parts.append(f"{', '.join(extracted)} extracted by Magic")
+            parts.append(f"{joined(extracted)} extracted by Magic")
         if schematic:
-            parts.append(f"{', '.join(schematic)} as schematic")
-        return {"view": view, "holds": ", ".join(parts), "cells": cells}
+            parts.append(f"{joined(schematic)} as schematic")
+        return {"view": view, "holds": "; ".join(parts), "cells": cells}
 
     def of_row(self, row):
         bench = row["figure"].split(".")[0]
@@ -455,7 +460,10 @@ class Datasheet:
         lines = []
         for config in self.configs:
             report = self.reports[config.name]
-            lines.append(f"- ``signoff run {config.path}`` printed SIGNOFF {report['verdict']}.")
+            line = f"- ``signoff run {config.path}`` printed SIGNOFF {report['verdict']}."
+            if report.get("not_run"):
+                line += f" It did not run {', '.join(str(item) for item in report['not_run'])}."
+            lines.append(line)
         return "\n".join(lines)
 
     def section_checks(self):

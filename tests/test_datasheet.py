@@ -94,7 +94,7 @@ def test_worst_in_either_order(case, capsys):
 def test_views_from_the_run(case, capsys):
     _, text, _ = generate(case, capsys)
     rows = table_rows(text)["small"]
-    assert ["small", "ac", "schematic (amp extracted)", "amp extracted by Magic, pad as schematic"] in rows
+    assert ["small", "ac", "schematic (amp extracted)", "amp extracted by Magic; pad as schematic"] in rows
     assert ["small", "logic", "RTL", "The logic around the model"] in rows
     assert result(text, "spacing")[8] == "schematic (amp extracted) and RTL"
 
@@ -248,3 +248,11 @@ def test_documents_cited_by_title(tmp_path):
                                     "see doc/missing.rst", tmp_path)
     assert text == ("three attempts (*reach, attempt 1*; *reach, attempt 2*; *reach, attempt 3*); "
                     "see doc/missing.rst")
+
+
+def test_partial_run_fails(case, capsys):
+    report = case / "run" / "signoff" / "small" / "report.json"
+    report.write_text(report.read_text().replace('"verdict": "OPEN"', '"verdict": "PARTIAL"'))
+    status, _, error = generate(case, capsys)
+    assert status == 1
+    assert "verdict PARTIAL" in error
