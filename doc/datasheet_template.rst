@@ -375,8 +375,8 @@ Plots
 .. figure:: doc/la_layout.png
    :width: 70%
 
-   Limiting amplifier layout, drawn by ``layout/la.py`` on commit e5be969. Later commits
-   changed the layout script, so the picture is not the layout that the run extracted.
+   Limiting amplifier layout, drawn by ``layout/la.py`` on commit e5be969, the script's last
+   change, so the picture is the layout that the run extracted.
 
 Open items
 ----------
