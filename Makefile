@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/garvo.toml
 DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
 
-.PHONY: setup test lane model signoff channel params plots clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow
+.PHONY: setup test lane model signoff channel params plots clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow firmware
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv
 
 setup:
@@ -74,6 +74,15 @@ rtl-reset:
 flow:
 	$(PYTHON) flow/run.py
 	klayout -zz -r flow/plot.py
+
+# FIRMWARE
+FIRMWARE_SOURCES := $(wildcard firmware/*.c)
+FIRMWARE_FLAGS := -std=c11 -O2 -Wall -Wextra -Werror
+FIRMWARE_DIR ?= build/firmware
+
+firmware:
+	mkdir -p $(FIRMWARE_DIR)
+	$(CC) $(FIRMWARE_FLAGS) -o $(FIRMWARE_DIR)/bringup $(FIRMWARE_SOURCES)
 
 # LAYOUT
 # The kit's PCell library writes a module to the temp folder under a fixed name, so two

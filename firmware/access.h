@@ -1,0 +1,8 @@
+/* Register access through the map: an address outside it never reaches the shim. */
+#ifndef ACCESS_H
+#define ACCESS_H
+
+int reg_read(unsigned address, unsigned *value);
+int reg_write(unsigned address, unsigned value);
+
+#endif
