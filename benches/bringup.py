@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-# Bring-up bench: the C bring-up tool drives rx_logic in Icarus under cocotb, closed around
-# the model, and its bathtub is compared with the statistical eye.
 
 import importlib.util
 import json

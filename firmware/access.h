@@ -1,4 +1,3 @@
-/* Register access through the map: an address outside it never reaches the shim. */
 #ifndef ACCESS_H
 #define ACCESS_H
 

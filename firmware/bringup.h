@@ -1,4 +1,3 @@
-/* Bring-up sequence: calibration, lock, and the bathtub at a frozen loop. */
 #ifndef BRINGUP_H
 #define BRINGUP_H
 

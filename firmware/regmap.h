@@ -1,4 +1,3 @@
-/* Register map of rx_logic, as in doc/registers.rst. */
 #ifndef REGMAP_H
 #define REGMAP_H
 

@@ -1,4 +1,3 @@
-/* Register shim: one bus access at a time, to the logic or to a bench standing in for it. */
 #ifndef SHIM_H
 #define SHIM_H
 

@@ -1,4 +1,3 @@
-/* Shim over stdin and stdout, one text line an access. */
 #include "shim.h"
 
 #include <stdio.h>

@@ -1,4 +1,3 @@
-/* Exit statuses of the bring-up tool, one for each way it can stop. */
 #ifndef STATUS_H
 #define STATUS_H
 

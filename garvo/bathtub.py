@@ -1,5 +1,3 @@
-"""The bring-up tool's lines, and the widths of its bathtub and of the statistical eye."""
-
 import math
 import re
 from dataclasses import dataclass, field

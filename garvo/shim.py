@@ -1,9 +1,3 @@
-"""The bench's side of the bring-up tool's register shim: one text line an access.
-
-Requests are "read 0x05" and "write 0x04 0x001f"; replies are "ok 0x0025" to a read, "ok"
-to a write and "error" for a bus error.
-"""
-
 import re
 
 # REGISTER MAP (doc/registers.rst)
@@ -19,7 +13,10 @@ class ShimError(ValueError):
 
 
 def parse_request(line):
-    """(kind, address, value) of one request line; value is None for a read."""
+    """(kind, address, value) of "read 0x05\n" or "write 0x04 0x001f\n"; value is None for a read.
+
+    The reply is "ok 0x0025" to a read, "ok" to a write and "error" for a bus error.
+    """
     if isinstance(line, bytes):
         try:
             line = line.decode("ascii")
