@@ -1388,3 +1388,27 @@ said late, and the implied delays of 18.47, 24.08 and 11.77 ps lie -1.43, +1.99 
 ps from the model's 19.90, 22.09 and 15.09 ps. The tt and fast figures sit within 0.6 and
 0.7 of their limits (0.05 UI and 4 ps), so a change to the sampler or its clock must run
 the lane at every corner again.
+
+Bring-up firmware and bathtub
+-----------------------------
+
+The bringup bench (``signoff sim signoff/garvo.toml bringup --corner tt`` on commit 2c0249d,
+RTL in Icarus around the model) met its rows, and these are the points that did not go as
+first expected.
+
+- With the far end off, the dead-input run never set NO_TRANSITIONS. The calibrated samplers
+  follow the amplifier's noise, so the data carries transitions, and the loop simply never
+  locks. A lock time-out alone would have reported a slow loop. The firmware therefore reads
+  the checker at the lock time-out and calls the input dead when at least a quarter of the
+  bits are in error. The run counted 50814 errors in 98304 bits with the far end off
+  against 2658 in 98304 at +5000 ppm, where the loop slips but the data is PRBS7.
+- The bathtub walls are much steeper than one code. Between the last error-free code and
+  the first closed one the rate jumps from below 1e-4 (no error in 10176 bits) to about
+  0.27, so each edge of the bathtub is known only to within the code step around it. The
+  width row allows two code steps for this reason, and the interpolator's uneven steps
+  (10.6 to 21.1 ps over the sweep in the model's parameters, against the nominal 15.6 ps)
+  enter the same budget, as the bathtub counts 1/32 UI a code.
+  The run gave 0.928 UI against 0.938 UI for the statistical eye at 1e-3.
+- The first known-answer log for the width test closed its left edge with 30 checker
+  errors in 10176 bits. The checker counts each bit error three times, so that is a bit
+  error rate of 0.98e-3 and the point was open at 1e-3. The case now has 60 errors.

@@ -200,6 +200,40 @@ code_steps` the code-step deck, `make channel`
 writes `channel/channel.sp` again from its generator, and `make plots` the channel's loss
 plot.
 
+## Bring-up
+
+`make firmware` builds the C bring-up tool into `build/firmware/bringup` (C11, `-O2 -Wall
+-Wextra -Werror`). It reaches the registers through a shim (`firmware/shim.h`), and every
+access first passes the register map of `firmware/regmap.h`. The shim in
+`firmware/shim_stdio.c` sends one text line an access on stdout and reads the reply on
+stdin, which is how the bringup bench serves it on the RTL. `bringup run` calibrates, locks,
+freezes the loop and sweeps the interpolator one UI each side of the locked code, printing
+a line a code on stderr. `bringup read ADDRESS` and `bringup write ADDRESS VALUE` make one
+access.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | Done |
+| 2 | Command line not understood |
+| 3 | Access outside the register map, refused before the bus |
+| 4 | Bus error |
+| 5 | Calibration time-out (STATUS polls, or CAL_TIMEOUT) |
+| 6 | Calibration failure, a sampler beyond the trim range |
+| 7 | Lock time-out |
+| 8 | Dead input (NO_TRANSITIONS, random data at the lock time-out, or no error-free code) |
+| 9 | Shim protocol error |
+| 10 | Lock lost after LOCK was read |
+| 11 | The sweep stalled (CODE or the bit counter) |
+
+![Bathtub of the bring-up tool against the statistical eye, tt](doc/bathtub_tt.png)
+
+The bathtub is from `signoff sim signoff/garvo.toml bringup --corner tt` on commit 2c0249d
+(RTL in Icarus around the model at the committed typical-corner parameters), drawn by
+`benches/plot_bathtub.py` from the bench's `bathtub.json`. At 1e-3, with at least 10176
+bits a code, the bathtub is 0.928 UI wide against 0.938 UI for the statistical eye at the
+thresholds that calibration left. The four failure runs ended with statuses 3, 5, 7 and 8.
+The bench took 58 CPU seconds.
+
 ## Sign-off
 
 `signoff` judges the project against the specification's locked limits. `signoff run
@@ -218,6 +252,7 @@ draws the amplifier (`make layout`), runs `signoff run` on every configuration i
 | `circuits/` | One leaf block a file, and `rx_slice.sp`, which joins them |
 | `layout/` | The amplifier's layout script (KLayout, the kit's PCells) |
 | `rtl/` | `rx_logic` and its modules in SystemVerilog |
+| `firmware/` | The C bring-up tool, its register map and its shim |
 | `flow/` | The logic's OpenROAD flow script, its configuration and constraints, and its report reader |
 | `model/` | Channel fit, statistical eye, bang-bang loop, half-word slice and the block decks that give its parameters |
 | `benches/` | ngspice decks, the model and lane script (which also runs the edge-vote lanes), the logic bench, and plots |
