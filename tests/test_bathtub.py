@@ -254,3 +254,21 @@ def test_plot_from_bench_output(tmp_path):
         plotter.plot(path, tmp_path / "missing.png")
     with pytest.raises(ValueError):
         plotter.read_output(tmp_path / "absent.json")
+
+
+# SAMPLE PHASES
+
+def test_data_phases_match_the_slice():
+    from model.params import CornerParams
+    from model.slice import Slice
+
+    corner = CornerParams.from_json(ROOT / "model" / "params_tt.json")
+    pulse = np.zeros(3000)
+    pulse[1000:1500] = 0.1
+    model = Slice(corner, 1, path=(pulse, np.array([-1.0, 1.0]), np.array([-1.0, 1.0])),
+                  start_phase_ui=0.3)
+    for code in (0, 21, 57):
+        model.half_word(code ^ (code >> 1), [32] * 4)
+        assert bench.data_phases_ui(model, code) == pytest.approx(model.data_phases_ui[:2], abs=1e-9)
+    first, second = bench.data_phases_ui(model, 5)
+    assert (second - first) % 1.0 == pytest.approx(corner.clk_d_to_db_ps / 500 - 1, abs=1e-9)
