@@ -528,31 +528,82 @@ def characterised(folder, header, netlist, vdd):
     return params
 
 
-def model_figures(params):
-    """Statistical eye and bang-bang loop on the corner's parameters."""
+def model_figures(params, folder=None, with_loop=True):
+    """Statistical eye on the corner's parameters, and the bang-bang loop on it unless the
+    lane, which uses the eye alone, leaves the loop out."""
     statistical, path = model_eye.from_params(params)
     figures = statistical.figures()
     height, width = model_eye.run_inner_eye(path[0], model_eye.prbs7(BITS_SENT), SETTLE_BITS,
                                             path[1], path[2])
+    results = {"noise_mv_rms": params.noise_mv_rms,
+               "rj_ps_rms": params.rj_ps_rms,
+               "aperture_ps": params.aperture_ps,
+               "sampler_sigma_mv": params.sampler_sigma_mv,
+               "trim_residual_mv": cdr.trim_residual_v(params) * 1e3,
+               "target_ber_log10": float(np.log10(model_eye.TARGET_BER)),
+               "statistical_eye_height_mv": figures.height_mv,
+               "statistical_eye_width_ui": figures.width_ui,
+               "statistical_inner_height_mv": figures.inner_height_mv,
+               "statistical_inner_width_ui": figures.inner_width_ui,
+               "model_run_inner_height_mv": height,
+               "model_run_inner_width_ui": width}
+    if with_loop:
+        results.update(loop_figures(params, statistical, path, folder))
+    return results
+
+
+def loop_figures(params, statistical, path, folder=None):
+    """Lock, tracking and the rates at 0.4 UIpp, then the jitter tolerance sweep."""
+    start = time.process_time()
     loop = cdr.characterise_loop(params, statistical, path)
-    return {"noise_mv_rms": params.noise_mv_rms,
-            "rj_ps_rms": params.rj_ps_rms,
-            "aperture_ps": params.aperture_ps,
-            "sampler_sigma_mv": params.sampler_sigma_mv,
-            "trim_residual_mv": cdr.trim_residual_v(params) * 1e3,
-            "target_ber_log10": float(np.log10(model_eye.TARGET_BER)),
-            "statistical_eye_height_mv": figures.height_mv,
-            "statistical_eye_width_ui": figures.width_ui,
-            "statistical_inner_height_mv": figures.inner_height_mv,
-            "statistical_inner_width_ui": figures.inner_width_ui,
-            "model_run_inner_height_mv": height,
-            "model_run_inner_width_ui": width,
-            "ber_ppm_log10": loop.ber_ppm_log10,
-            "ber_sj_log10": loop.ber_sj_log10,
-            "lock_word_clocks": loop.lock_word_clocks,
-            "dither_ui": loop.dither_ui,
-            "peak_error_ui": loop.peak_error_ui,
-            "loop_latency_words": cdr.LATENCY_WORDS}
+    results = {"ber_ppm_log10": loop.ber_ppm_log10,
+               "ber_sj_log10": loop.ber_sj_log10,
+               "lock_word_clocks": loop.lock_word_clocks,
+               "dither_ui": loop.dither_ui,
+               "peak_error_ui": loop.peak_error_ui,
+               "loop_latency_words": cdr.LATENCY_WORDS,
+               "loop_cpu_s": time.process_time() - start}
+
+    # JITTER TOLERANCE
+    start = time.process_time()
+    tolerances, tracked, words = cdr.jitter_tolerance(params, statistical, path)
+    seconds = time.process_time() - start
+    for frequency, tolerance in tolerances.items():
+        name = cdr.frequency_name(frequency)
+        results[name] = tolerance.amplitude_uipp
+        if tolerance.at_bound:
+            print(f"{name} passes at the sweep's bound, so the bound is printed")
+    results["jtol_bound_uipp"] = cdr.JTOL_BOUND_UIPP
+    results["jtol_resolution_uipp"] = cdr.JTOL_BOUND_UIPP / 2 ** cdr.JTOL_STEPS
+    results["jtol_track_words"] = tracked
+    results["jtol_words"] = words
+    results["jtol_cpu_s"] = seconds
+    results["jtol_words_per_s"] = words / seconds
+    if folder is not None:
+        write_tolerance(folder / "jtol.json", tolerances, tracked)
+    return results
+
+
+def write_tolerance(path, tolerances, tracked):
+    """The sweep's figures for the plot, with the run that made them."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    rows = [{"frequency_hz": frequency, "amplitude_uipp": tolerance.amplitude_uipp,
+             "failed_uipp": tolerance.failed_uipp, "at_bound": tolerance.at_bound}
+            for frequency, tolerance in tolerances.items()]
+    pathlib.Path(path).write_text(json.dumps({
+        "source": "model",
+        "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+        "commit": commit,
+        "ppm": 300.0,
+        "target_ber_log10": float(np.log10(model_eye.TARGET_BER)),
+        "bound_uipp": cdr.JTOL_BOUND_UIPP,
+        "resolution_uipp": cdr.JTOL_BOUND_UIPP / 2 ** cdr.JTOL_STEPS,
+        "track_words": tracked,
+        "rows": rows}, indent=1) + "\n")
 
 
 def print_figures(results):
@@ -560,18 +611,18 @@ def print_figures(results):
         print(f"{name} = {value:.6g}")
 
 
-def run_model():
+def run_model(with_loop=True):
     start = time.monotonic()
     folder, header, netlist, vdd = signoff_environment()
     params = characterised(folder, header, netlist, vdd)
-    print_figures(model_figures(params))
+    print_figures(model_figures(params, folder, with_loop))
     print(f"model_cpu_s = {blocks.cpu_seconds():.1f}")
     print(f"model_wall_s = {time.monotonic() - start:.1f}")
     return folder, header, netlist, vdd, params
 
 
 def run_lane():
-    folder, header, netlist, vdd, params = run_model()
+    folder, header, netlist, vdd, params = run_model(with_loop=False)
     code, trims = train(folder, folder / "params.json")
 
     sent, table, usage = lane(folder, header, netlist, vdd, code, trims)

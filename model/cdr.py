@@ -1,10 +1,12 @@
+import copy
+import math
 from collections import deque
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.special import logsumexp
 
-from model.eye import LN10, LOG10_FLOOR
+from model.eye import LN10, LOG10_FLOOR, TARGET_BER
 from model.slice import Slice
 
 KP = 410                    # 2^-10 code a word
@@ -15,6 +17,7 @@ INTEGRAL_BITS = 22
 LOCK_WINDOW_UI = 0.15
 SETTLED_WORDS = 500         # the run's last words set the lock point
 START_PHASES = 16
+WORD_S = 8e-9
 
 
 def gray(code):
@@ -79,15 +82,15 @@ class Run:
     codes: np.ndarray           # code applied at each word clock
     phases_ui: np.ndarray       # eye phase of each data sample, [word, 16]
     integral: np.ndarray
+    previous: tuple = field(default=None)   # last data and edge bit, for a run that goes on
 
 
 def run_loop(slice_model, words, kp=KP, ki=KI, latency=LATENCY_WORDS, trims=(32, 32, 32, 32),
-             loop=None):
+             loop=None, previous=None):
     loop = loop or LoopFilter(kp, ki, latency)
     codes = np.zeros(words, dtype=int)
     phases = np.zeros((words, 16))
     integral = np.zeros(words, dtype=int)
-    previous = None
     for index in range(words):
         code = loop.applied()
         data, edges = [], []
@@ -101,7 +104,7 @@ def run_loop(slice_model, words, kp=KP, ki=KI, latency=LATENCY_WORDS, trims=(32,
         codes[index] = code
         integral[index] = loop.integral
         loop.word(total)
-    return Run(codes, phases, integral)
+    return Run(codes, phases, integral, previous)
 
 
 def phase_error(phases_ui, centre_ui):
@@ -178,3 +181,182 @@ def characterise_loop(params, statistical_eye, path, seed=1, lock_words=2500, tr
                 sj_rates.append(rate)
             peak = max(peak, float(np.abs(error).max()))
     return LoopFigures(max(ppm_rates), max(sj_rates), worst_lock, dither, peak)
+
+
+# JITTER TOLERANCE
+JTOL_FREQUENCIES_HZ = (0.1e6, 0.3e6, 1e6, 3e6, 10e6)
+JTOL_BOUND_UIPP = 8.0
+JTOL_STEPS = 7              # 8 UIpp / 2^7, a resolution of 0.0625 UIpp
+JTOL_SEED = 200
+JTOL_LOCK_WORDS = 2500
+JTOL_PERIODS = 2            # jitter periods of the lowest frequency tracked after lock
+
+
+@dataclass
+class Tolerance:
+    amplitude_uipp: float       # largest amplitude that passed, 0 if none did
+    failed_uipp: float          # smallest that failed, None at the bound
+    evaluations: int
+
+    @property
+    def at_bound(self):
+        return self.failed_uipp is None
+
+
+class Bisection:
+    """Bisection on the amplitude in [0, bound], driven by the caller.
+
+    next() gives the amplitude to try, or None when the search is over, and record()
+    takes its verdict. The bound is tried first, and a pass there ends the search at the
+    bound. Otherwise the interval is halved steps times, keeping the largest pass below and
+    the smallest failure above, so the resolution is bound / 2^steps. The bisection assumes
+    a single boundary: a pass above a failure is never looked for, so a pass/fail function
+    that is not monotonic gives whichever boundary the halvings reach, still a tested pass
+    (or 0) with a tested failure one resolution above it.
+    """
+
+    def __init__(self, bound=JTOL_BOUND_UIPP, steps=JTOL_STEPS):
+        if not (isinstance(bound, (int, float)) and math.isfinite(bound) and bound > 0):
+            raise ValueError(f"bound {bound!r} is not a positive amplitude")
+        if not (isinstance(steps, int) and not isinstance(steps, bool) and steps >= 1):
+            raise ValueError(f"steps {steps!r} is not a positive count")
+        self.bound = float(bound)
+        self.steps = steps
+        self.low = 0.0
+        self.high = None
+        self.evaluations = 0
+        self.trying = None
+
+    @property
+    def resolution(self):
+        return self.bound / 2 ** self.steps
+
+    def next(self):
+        if self.trying is not None:
+            raise RuntimeError(f"no verdict yet for {self.trying:g} UIpp")
+        if self.evaluations == 0:
+            self.trying = self.bound
+        elif self.high is None or self.evaluations > self.steps:
+            return None
+        else:
+            self.trying = (self.low + self.high) / 2
+        return self.trying
+
+    def record(self, passed):
+        if self.trying is None:
+            raise RuntimeError("a verdict with no amplitude being tried")
+        if not isinstance(passed, (bool, np.bool_)):
+            raise ValueError(f"verdict {passed!r} at {self.trying:g} UIpp is not pass or fail")
+        if passed:
+            self.low = self.trying
+        else:
+            self.high = self.trying
+        self.evaluations += 1
+        self.trying = None
+
+    def result(self):
+        if (self.trying is not None or self.evaluations == 0
+                or (self.high is not None and self.evaluations <= self.steps)):
+            raise RuntimeError("the search is not over")
+        return Tolerance(self.low, self.high, self.evaluations)
+
+
+def bisect_tolerance(worst_rate, target_log10, bound=JTOL_BOUND_UIPP, steps=JTOL_STEPS):
+    """Largest amplitude in [0, bound] whose worst_rate(amplitude) is at or below target_log10."""
+    search = Bisection(bound, steps)
+    while (amplitude := search.next()) is not None:
+        rate = worst_rate(amplitude)
+        if isinstance(rate, bool) or not isinstance(rate, (int, float, np.floating)) \
+                or not math.isfinite(rate):
+            raise ValueError(f"rate {rate!r} at {amplitude:g} UIpp is not a number")
+        search.record(bool(rate <= target_log10))
+    return search.result()
+
+
+def track_words(frequencies_hz, periods=JTOL_PERIODS):
+    """Word clocks that cover periods of the lowest frequency, the same at every frequency."""
+    lowest = min(frequencies_hz)
+    if not lowest > 0:
+        raise ValueError(f"frequency {lowest!r} Hz is not positive")
+    return math.ceil(periods / (lowest * WORD_S) - 1e-9)
+
+
+@dataclass
+class Locked:
+    model: Slice
+    loop: LoopFilter
+    previous: tuple
+
+
+def lock_state(params, path, ppm, seed=JTOL_SEED, lock_words=JTOL_LOCK_WORDS,
+               latency=LATENCY_WORDS):
+    """Slice and loop after lock_words at ppm, without sinusoidal jitter.
+
+    A loop that has not locked is not stopped here: its phases wander through the
+    crossings, so every amplitude fails on its rate.
+    """
+    model = Slice(params, seed, ppm=ppm, path=path)
+    loop = LoopFilter(latency=latency)
+    run = run_loop(model, lock_words, loop=loop)
+    return Locked(model, loop, run.previous)
+
+
+def start_jitter(model, amplitude_uipp, frequency_hz):
+    """Switch on sinusoidal jitter at a slice's next sample with the far end's phase held."""
+    onset = float(model.sample_times()[0])
+    model.sj_uipp = amplitude_uipp
+    model.sj_hz = frequency_hz
+    model.delay_ui -= 0.5 * amplitude_uipp * math.sin(2 * math.pi * frequency_hz * onset)
+
+
+def jittered_rate(statistical_eye, locked, residual_v, amplitude_uipp, frequency_hz, words):
+    """Estimated rate (log10) over words tracked from a locked state with jitter switched on.
+
+    The run draws the same noise for every amplitude.
+    """
+    model = copy.deepcopy(locked.model)
+    loop = copy.deepcopy(locked.loop)
+    start_jitter(model, amplitude_uipp, frequency_hz)
+    run = run_loop(model, words, loop=loop, previous=locked.previous)
+    return max(log10_rate(statistical_eye, run.phases_ui, side * residual_v) for side in (1, -1))
+
+
+def jitter_tolerance(params, statistical_eye, path, frequencies_hz=JTOL_FREQUENCIES_HZ,
+                     ppm=300.0, target_log10=None, bound=JTOL_BOUND_UIPP, steps=JTOL_STEPS,
+                     seed=JTOL_SEED, lock_words=JTOL_LOCK_WORDS, latency=LATENCY_WORDS):
+    """Tolerated sinusoidal amplitude at each frequency, the worse of +ppm and -ppm.
+
+    Each amplitude runs both locked states on for the same word count, enough for
+    JTOL_PERIODS periods of the lowest frequency. Returns {frequency: Tolerance}, the words
+    tracked at each amplitude and the word clocks that the loop ran in all.
+    """
+    if target_log10 is None:
+        target_log10 = math.log10(TARGET_BER)
+    residual = trim_residual_v(params)
+    states = [lock_state(params, path, sign * ppm, seed, lock_words, latency) for sign in (1, -1)]
+    words = track_words(frequencies_hz)
+    words_run = 2 * lock_words
+    results = {}
+    for frequency in frequencies_hz:
+
+        def worst_rate(amplitude):
+            nonlocal words_run
+            worst = -math.inf
+            for state in states:
+                words_run += words
+                worst = max(worst, jittered_rate(statistical_eye, state, residual, amplitude,
+                                                 frequency, words))
+                if worst > target_log10:
+                    break
+            return worst
+
+        results[frequency] = bisect_tolerance(worst_rate, target_log10, bound, steps)
+    return results, words, words_run
+
+
+def frequency_name(frequency_hz):
+    """jtol_uipp_1mhz, jtol_uipp_0p1mhz and the like."""
+    text = f"{frequency_hz / 1e6:g}"
+    if "e" in text or frequency_hz <= 0:
+        raise ValueError(f"no name for {frequency_hz!r} Hz")
+    return "jtol_uipp_" + text.replace(".", "p") + "mhz"
