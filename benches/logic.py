@@ -38,6 +38,7 @@ CASES = (
     "register_access",
     "override_walk",
     "freeze",
+    "jitter_tolerance",
 )
 
 # Cases that count slip pairs while locked, and the figures that single cases record
@@ -54,6 +55,9 @@ RECORDED = (
     ("slip_words_jitter", "loss_of_lock"),
     ("slip_words_offset", "loss_of_lock"),
 )
+JTOL_CASE = "jitter_tolerance"
+JTOL_FIGURES = ("jtol_uipp_0p1mhz", "jtol_uipp_0p3mhz", "jtol_uipp_1mhz", "jtol_uipp_3mhz",
+                "jtol_uipp_10mhz")
 
 
 class BenchError(RuntimeError):
@@ -152,12 +156,36 @@ def figures(status, records, expected=CASES):
     beyond = records["calibration_beyond_trim"].get("beyond_trim_reported")
     if not is_count(beyond):
         raise BenchError("calibration_beyond_trim: beyond_trim_reported missing")
-    return {
+    values = {
         "failures": sum(records[name]["failed"] for name in expected),
         "cases": len(expected),
         "beyond_trim_reported": beyond,
         **margins(records),
     }
+    if JTOL_CASE in expected:
+        values.update(tolerances(records[JTOL_CASE]))
+    return values
+
+
+def tolerances(record):
+    """Tolerated amplitudes (UIpp), the fewest bits counted in a passing run, and the
+    frequencies whose tolerance lies beyond the sweep's bound."""
+    values = {}
+    for name in JTOL_FIGURES:
+        value = record.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise BenchError(f"{JTOL_CASE}: {name} is {value!r}, not an amplitude")
+        values[name] = float(value)
+    bits = record.get("jtol_bits")
+    if not is_count(bits):
+        raise BenchError(f"{JTOL_CASE}: jtol_bits is {bits!r}, not a count")
+    values["jtol_bits"] = bits
+    at_bound = record.get("jtol_at_bound")
+    if not isinstance(at_bound, list) or not set(at_bound) <= set(JTOL_FIGURES):
+        raise BenchError(f"{JTOL_CASE}: jtol_at_bound is {at_bound!r}, not a list of figures")
+    values["jtol_at_bound"] = list(at_bound)
+    return values
 
 
 def margins(records):
@@ -330,9 +358,11 @@ def run_bench():
     values = figures(read_results(results), read_records(records))
     values["unknown_outputs"] = reset_test(folder)
     for name in ("failures", "cases", "beyond_trim_reported", "unknown_outputs", "slip_pairs_locked",
-                 *(key for key, _ in RECORDED)):
+                 *(key for key, _ in RECORDED), *JTOL_FIGURES, "jtol_bits"):
         if name in values:
             print(f"{name} = {values[name]}")
+    for name in values.get("jtol_at_bound", []):
+        print(f"{name} passes at the sweep's bound, so the bound is printed")
     children = os.times()
     print(f"cpu_s = {time.process_time() - start + children.children_user + children.children_system:.1f}")
 

@@ -29,8 +29,68 @@ def test_figures_from_good_files():
     assert status["lock"] == "failed"
     assert status["freeze"] == "passed"
     values = logic.figures(status, records)
-    assert values == {"failures": 2, "cases": 14, "beyond_trim_reported": 1, "slip_pairs_locked": 1,
-                      "cal_words": 1816, "slip_words_jitter": 320, "slip_words_offset": 32}
+    assert values == {"failures": 2, "cases": 15, "beyond_trim_reported": 1, "slip_pairs_locked": 1,
+                      "cal_words": 1816, "slip_words_jitter": 320, "slip_words_offset": 32,
+                      "jtol_uipp_0p1mhz": 8.0, "jtol_uipp_0p3mhz": 2.25, "jtol_uipp_1mhz": 0.875,
+                      "jtol_uipp_3mhz": 0.625, "jtol_uipp_10mhz": 0.5, "jtol_bits": 39984,
+                      "jtol_at_bound": ["jtol_uipp_0p1mhz"]}
+
+
+# JITTER TOLERANCE SWEEP
+
+def test_tolerance_names_follow_the_model():
+    from model import cdr
+    names = tuple(cdr.frequency_name(frequency) for frequency in cdr.JTOL_FREQUENCIES_HZ)
+    assert logic.JTOL_FIGURES == names
+    assert logic.CASES[-1] == logic.JTOL_CASE
+
+
+def test_tolerance_printed(tmp_path, monkeypatch, capsys):
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    monkeypatch.setattr(logic, "PARAMS_TT", CASES / "params_small.json")
+    monkeypatch.setattr(logic, "work_folder", lambda name: tmp_path)
+    monkeypatch.setattr(logic, "simulate", lambda *arguments: CASES / "results_good.xml")
+    monkeypatch.setattr(logic, "read_results", lambda path: status)
+    monkeypatch.setattr(logic, "read_records", lambda path: records)
+    monkeypatch.setattr(logic, "reset_test", lambda folder: 0)
+    logic.run_bench()
+    printed = capsys.readouterr().out.splitlines()
+    assert "jtol_uipp_1mhz = 0.875" in printed
+    assert "jtol_uipp_10mhz = 0.5" in printed
+    assert "jtol_bits = 39984" in printed
+    assert "jtol_uipp_0p1mhz passes at the sweep's bound, so the bound is printed" in printed
+
+
+@pytest.mark.parametrize("key, value", [
+    ("jtol_uipp_1mhz", None),
+    ("jtol_uipp_1mhz", "0.9"),
+    ("jtol_uipp_3mhz", float("nan")),
+    ("jtol_uipp_10mhz", -0.5),
+    ("jtol_uipp_0p3mhz", True),
+    ("jtol_bits", -1),
+    ("jtol_bits", 4e4),
+    ("jtol_bits", None),
+    ("jtol_at_bound", "jtol_uipp_0p1mhz"),
+    ("jtol_at_bound", ["jtol_uipp_2mhz"]),
+])
+def test_garbled_tolerance_fails(key, value):
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    records[logic.JTOL_CASE][key] = value
+    with pytest.raises(logic.BenchError, match=key):
+        logic.figures(status, records)
+
+
+def test_missing_tolerance_fails():
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    del records[logic.JTOL_CASE]["jtol_uipp_0p1mhz"]
+    with pytest.raises(logic.BenchError, match="jtol_uipp_0p1mhz"):
+        logic.figures(status, records)
+    del records[logic.JTOL_CASE]
+    with pytest.raises(logic.BenchError, match=logic.JTOL_CASE):
+        logic.figures(status, records)
 
 
 @pytest.mark.parametrize("first, last", [(3, 0), (0, 3)])

@@ -1,5 +1,6 @@
 import numpy as np
 
+from model.cdr import JTOL_FREQUENCIES_HZ, Bisection, frequency_name, start_jitter
 from harness import (
     BITS_HIGH, BITS_LOW, CAL_BUSY, CAL_DONE, CAL_FAIL_SHIFT, CAL_START, CAL_TIMEOUT,
     CDR_ENABLE, CHECK_ENABLE, CODE, CODES, CONTROL, COUNT_CLEAR, ERROR_HIGH, ERROR_LOW,
@@ -25,6 +26,11 @@ MODEL_SEED = 3
 POLL_WORDS = 32
 SLIP_LIMIT_WORDS = 2 * LOCK_WINDOW_WORDS
 QUIET_OFFSET_CODES = 6              # about 12 mV, six times the noise
+JTOL_PPM = 300.0
+JTOL_BOUND_UIPP = 8.0
+JTOL_STEPS = 6                      # a resolution of 0.125 UIpp
+JTOL_WORDS = 2500                   # two periods at 0.1 MHz
+JTOL_POLL_WORDS = 250
 
 
 # COMMON STEPS
@@ -522,3 +528,62 @@ async def freeze(dut, record):
     record.check(await loop.read(INTEGRAL) == integral, "integral register moved while frozen")
     record.check(integral != 0, "integral register empty at 300 ppm")
     await lock_and_check(loop, record, "after freeze at 300 ppm")
+
+
+async def jittered_errors(loop, record, amplitude, frequency, label):
+    """Lock at JTOL_PPM, switch the jitter on, then run JTOL_WORDS word clocks while the
+    checker and the slip count stay clean; returns the verdict and the bits counted."""
+    await loop.reset(slice_model(params(), MODEL_SEED, ppm=JTOL_PPM))
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+    waited = await wait_lock(loop)
+    if not record.check(waited is not None,
+                        f"{label}: no LOCK within {LOCK_LIMIT_WORDS} word clocks before the jitter"):
+        return False, 0
+
+    # The read that showed LOCK cleared the sticky bits. A failure ends the run early.
+    start_jitter(loop.model, amplitude, frequency)
+    await loop.pulse(COUNT_CLEAR)
+    loop.slip_pairs = 0
+    first = loop.words
+    errors = bits = 0
+    while loop.words - first < JTOL_WORDS and errors == 0 and loop.slip_pairs == 0:
+        await loop.run(min(JTOL_POLL_WORDS, JTOL_WORDS - (loop.words - first)))
+        errors, bits = await loop.counters()
+    status = await loop.read(STATUS)
+    pairs, loop.slip_pairs = loop.slip_pairs, None
+    slipped = pairs > 0 or bool(status & LOSS_OF_LOCK)
+    passed = errors == 0 and not slipped
+    if passed:
+        passed = record.check(bits >= 16 * (JTOL_WORDS - 4),
+                              f"{label}: checker counted only {bits} bits")
+    loop.dut._log.info("%s: %s, %d errors in %d bits, %d slip pairs, LOSS_OF_LOCK %d", label,
+                       "pass" if passed else "fail", errors, bits, pairs,
+                       bool(status & LOSS_OF_LOCK))
+    return passed, bits
+
+
+@case
+async def jitter_tolerance(dut, record):
+    # Bisection on the amplitude at each frequency, at +300 ppm, from a lock without jitter.
+    # A pass is no checker error and no slip in JTOL_WORDS word clocks.
+    loop = Loop(dut, slice_model(params(), MODEL_SEED, ppm=JTOL_PPM))
+    await loop.start()
+    counted = []
+    for frequency in JTOL_FREQUENCIES_HZ:
+        name = frequency_name(frequency)
+        search = Bisection(JTOL_BOUND_UIPP, JTOL_STEPS)
+        while (amplitude := search.next()) is not None:
+            label = f"{amplitude:g} UIpp at {frequency / 1e6:g} MHz"
+            passed, bits = await jittered_errors(loop, record, amplitude, frequency, label)
+            search.record(passed)
+            if passed:
+                counted.append(bits)
+        tolerance = search.result()
+        record.extra[name] = tolerance.amplitude_uipp
+        if tolerance.at_bound:
+            record.extra.setdefault("jtol_at_bound", []).append(name)
+        dut._log.info("%s = %g (bisection of %d runs, bound %g UIpp)", name,
+                      tolerance.amplitude_uipp, tolerance.evaluations, JTOL_BOUND_UIPP)
+    # fewest bits behind a pass, 0 when nothing passed
+    record.extra["jtol_bits"] = min(counted, default=0)
+    record.extra.setdefault("jtol_at_bound", [])
