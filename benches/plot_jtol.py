@@ -45,7 +45,7 @@ def plot(path, out, run):
     floor = data["resolution_uipp"]
     shown = [max(value, floor) for value in amplitudes]
     axes.loglog(frequencies, shown, "o-", color="k", lw=0.9, ms=4,
-                label=f"tolerated, {data['ppm']:g} ppm, 1e-12 estimated")
+                label=f"tolerated, +-{data['ppm']:g} ppm, 1e-12 estimated")
     for frequency, value, flag in zip(frequencies, shown, at_bound):
         if flag:
             axes.annotate("bound", (frequency, value), textcoords="offset points", xytext=(4, 4),

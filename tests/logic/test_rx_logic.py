@@ -532,13 +532,14 @@ async def freeze(dut, record):
 
 async def jittered_errors(loop, record, amplitude, frequency, label):
     """Lock at JTOL_PPM, switch the jitter on, then run JTOL_WORDS word clocks while the
-    checker and the slip count stay clean; returns the verdict and the bits counted."""
+    checker and the slip count stay clean; returns the verdict, the bits counted and
+    whether the loop locked."""
     await loop.reset(slice_model(params(), MODEL_SEED, ppm=JTOL_PPM))
     await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
     waited = await wait_lock(loop)
     if not record.check(waited is not None,
                         f"{label}: no LOCK within {LOCK_LIMIT_WORDS} word clocks before the jitter"):
-        return False, 0
+        return False, 0, False
 
     # The read that showed LOCK cleared the sticky bits. A failure ends the run early.
     start_jitter(loop.model, amplitude, frequency)
@@ -559,25 +560,35 @@ async def jittered_errors(loop, record, amplitude, frequency, label):
     loop.dut._log.info("%s: %s, %d errors in %d bits, %d slip pairs, LOSS_OF_LOCK %d", label,
                        "pass" if passed else "fail", errors, bits, pairs,
                        bool(status & LOSS_OF_LOCK))
-    return passed, bits
+    return passed, bits, True
 
 
 @case
 async def jitter_tolerance(dut, record):
     # Bisection on the amplitude at each frequency, at +300 ppm, from a lock without jitter.
-    # A pass is no checker error and no slip in JTOL_WORDS word clocks.
+    # A pass is no checker error and no slip in JTOL_WORDS word clocks. A loop that does not
+    # lock without jitter ends the sweep, and every figure not yet found is written as 0.
     loop = Loop(dut, slice_model(params(), MODEL_SEED, ppm=JTOL_PPM))
     await loop.start()
     counted = []
+    locked = True
     for frequency in JTOL_FREQUENCIES_HZ:
         name = frequency_name(frequency)
+        if not locked:
+            record.extra[name] = 0.0
+            continue
         search = Bisection(JTOL_BOUND_UIPP, JTOL_STEPS)
         while (amplitude := search.next()) is not None:
             label = f"{amplitude:g} UIpp at {frequency / 1e6:g} MHz"
-            passed, bits = await jittered_errors(loop, record, amplitude, frequency, label)
+            passed, bits, locked = await jittered_errors(loop, record, amplitude, frequency, label)
+            if not locked:
+                break
             search.record(passed)
             if passed:
                 counted.append(bits)
+        if not locked:
+            record.extra[name] = 0.0
+            continue
         tolerance = search.result()
         record.extra[name] = tolerance.amplitude_uipp
         if tolerance.at_bound:
