@@ -1388,3 +1388,77 @@ said late, and the implied delays of 18.47, 24.08 and 11.77 ps lie -1.43, +1.99 
 ps from the model's 19.90, 22.09 and 15.09 ps. The tt and fast figures sit within 0.6 and
 0.7 of their limits (0.05 UI and 4 ps), so a change to the sampler or its clock must run
 the lane at every corner again.
+
+Jitter tolerance sweep
+----------------------
+
+The model bench now finds, at 0.1, 0.3, 1, 3 and 10 MHz, the largest sinusoidal jitter
+that keeps the estimated rate at or below 1e-12 at +300 and -300 ppm. The loop locks once
+at each offset without jitter, its slice and filter are copied for every amplitude, and
+the jitter starts at the next sample with the far end's phase held. Every amplitude runs
+2500 word clocks, two periods at 0.1 MHz, and the bisection takes 7 steps below an 8 UIpp
+bound (0.0625 UIpp). The logic bench runs the same search on the RTL at +300 ppm in 6
+steps (0.125 UIpp), locking from reset before each amplitude and counting checker errors
+and slips in 2500 word clocks.
+
+The figures below come from ``signoff sim signoff/garvo.toml model`` at tt on commit
+88b91d0 and at slow and fast on commit 83e3f83 (model on schematic blocks with the extracted
+amplifier), and from ``signoff sim signoff/garvo.toml logic --corner tt`` on commit 88b91d0
+(RTL in Icarus around the model of ``model/params_tt.json``). ``doc/jtol_tt.png`` is drawn
+by ``benches/plot_jtol.py`` from the tt run's ``jtol.json``.
+
+.. list-table:: Tolerated sinusoidal jitter (UIpp)
+   :header-rows: 1
+
+   * - Frequency
+     - Model tt
+     - Model slow
+     - Model fast
+     - RTL tt
+   * - 0.1 MHz
+     - 5.625
+     - 5.625
+     - 5.5625
+     - 5.0
+   * - 0.3 MHz
+     - 2.125
+     - 2.125
+     - 2.125
+     - 2.0
+   * - 1 MHz
+     - 0.9375
+     - 0.9375
+     - 0.875
+     - 0.875
+   * - 3 MHz
+     - 0.625
+     - 0.625
+     - 0.625
+     - 0.625
+   * - 10 MHz
+     - 0.625
+     - 0.5
+     - 0.625
+     - 0.5
+
+The RTL figures rest on no error and no slip in 39984 checked bits at each passing
+amplitude, so they bound no rate below about 2.5e-5. The sweep costs 23.6, 27.2 and 24.2
+CPU s at tt, slow and fast on the model bench, and the RTL sweep adds about 48 CPU s to
+the logic bench (76.4 against 28.1 CPU s).
+
+- The tolerated amplitude depends on the noise draw by about one step. At 1 MHz and tt,
+  0.9375 UIpp gives a worst rate of 1e-45 with the sweep's seed and 1e-8.9 with the next
+  seed, while 0.875 UIpp stays below 1e-115 with both (``jittered_rate`` on the committed
+  typical-corner parameters, 2500 and 6000 word clocks alike). The figure is therefore read
+  as about 0.9 UIpp, not as a margin of 0.06 UIpp over 0.875.
+- A check in the lock step that stopped the bench when the loop had not locked would have
+  crashed the model bench under a fault that breaks the loop, so no row would have told
+  which figure moved. The check was dropped. A loop that has not locked wanders through the
+  crossings, so every amplitude fails on its rate and the figure is 0.
+- Under the planted vote-sign fault the first RTL sweep waited 2048 word clocks for LOCK
+  before each of its 35 runs (about 50 CPU s). The sweep now ends at the first run that
+  does not lock, writes 0 for every frequency not yet found and fails its check, which
+  costs 14.6 CPU s under the fault.
+- The model loop runs about 4000 word clocks a second in one thread, so a sweep locked
+  under jitter at every amplitude, as ``characterise_loop`` does, would have cost about
+  twice the 24 to 27 CPU s that the copied lock costs. The slice was not vectorised.
