@@ -1403,8 +1403,9 @@ and slips in 2500 word clocks.
 
 The figures below come from ``signoff sim signoff/garvo.toml model`` at tt on commit
 88b91d0 and at slow and fast on commit 83e3f83 (model on schematic blocks with the extracted
-amplifier), and from ``signoff sim signoff/garvo.toml logic --corner tt`` on commit 88b91d0
-(RTL in Icarus around the model of ``model/params_tt.json``). ``doc/jtol_tt.png`` is drawn
+amplifier), and from ``signoff sim signoff/garvo.toml logic --corner tt`` on commits 88b91d0
+and 1da021f, which gave the same figures (RTL in Icarus around the model of
+``model/params_tt.json``). ``doc/jtol_tt.png`` is drawn
 by ``benches/plot_jtol.py`` from the tt run's ``jtol.json``.
 
 .. list-table:: Tolerated sinusoidal jitter (UIpp)
@@ -1443,8 +1444,8 @@ by ``benches/plot_jtol.py`` from the tt run's ``jtol.json``.
 
 The RTL figures rest on no error and no slip in 39984 checked bits at each passing
 amplitude, so they bound no rate below about 2.5e-5. The sweep costs 23.6, 27.2 and 24.2
-CPU s at tt, slow and fast on the model bench, and the RTL sweep adds about 48 CPU s to
-the logic bench (76.4 against 28.1 CPU s).
+CPU s at tt, slow and fast on the model bench, and the RTL sweep adds 37 to 48 CPU s to
+the logic bench (65.3 and 76.4 against 28.1 CPU s on the same machine under other load).
 
 - The tolerated amplitude depends on the noise draw by about one step. At 1 MHz and tt,
   0.9375 UIpp gives a worst rate of 1e-45 with the sweep's seed and 1e-8.9 with the next
