@@ -36,6 +36,7 @@ from model import cdr                            # noqa: E402
 from model import eye as model_eye               # noqa: E402
 from model import blocks                         # noqa: E402
 from model.corner import check                   # noqa: E402
+from model.params import code_step_jitter_ps, total_jitter_ps, total_noise_mv  # noqa: E402
 from model.blocks import pwl_source, run_ngspice, spiceinit, wrap  # noqa: E402
 
 UI = 500e-12
@@ -535,8 +536,17 @@ def model_figures(params):
     height, width = model_eye.run_inner_eye(path[0], model_eye.prbs7(BITS_SENT), SETTLE_BITS,
                                             path[1], path[2])
     loop = cdr.characterise_loop(params, statistical, path)
-    return {"noise_mv_rms": params.noise_mv_rms,
-            "rj_ps_rms": params.rj_ps_rms,
+    steps = code_step_jitter_ps(params)
+    return {"noise_amplifier_mv_rms": params.noise_mv_rms,
+            "noise_sampler_mv_rms": params.sampler_noise_mv_rms,
+            "noise_mv_rms": total_noise_mv(params),
+            "rj_preamp_ps_rms": params.rj_ps_rms,
+            "rj_cmos_ps_rms": params.cmos_jitter_ps_rms,
+            "rj_ps_rms": total_jitter_ps(params),
+            "code_step_db_low_ps": steps["clk_db"][0],
+            "code_step_db_high_ps": steps["clk_db"][1],
+            "code_step_eb_low_ps": steps["clk_eb"][0],
+            "code_step_eb_high_ps": steps["clk_eb"][1],
             "aperture_ps": params.aperture_ps,
             "sampler_sigma_mv": params.sampler_sigma_mv,
             "trim_residual_mv": cdr.trim_residual_v(params) * 1e3,

@@ -39,6 +39,8 @@ SWEEP_RAMP = 12e-9
 CURVE_STEP = 2.5e-3
 
 # NOISE BAND
+SERVO_GAIN = 30             # held input against its output's rest, a few mV off vdd/2
+REST_LIMIT = 0.02           # a held stage's output this far from vdd/2 has no gain
 NOISE_START = 1e5
 NOISE_STOP = 20e9
 RJ_START = 1e6              # slower wander is tracked by the loop
@@ -64,6 +66,20 @@ APERTURE_CODE = 32
 APERTURE_EARLY = 60e-12     # search span of the ramp's crossing about the clock's
 APERTURE_LATE = 100e-12
 PIN_LAG_MAX = 20e-12        # source resistors into the sampler's input, about 3 ps
+
+# SAMPLER NOISE
+BOLTZMANN = 1.380649e-23
+GAMMA = 1.0                 # channel noise factor, short channel
+NOISE_SAMPLER = f"xs{TRIM_CODES.index(APERTURE_CODE)}"   # ends within a step of its threshold
+INTEGRATION_MAX = 200e-12   # clock crossing to regeneration, far longer means no decision
+SAMPLER_PROBES = {role: vector.format(s=NOISE_SAMPLER) for role, vector in {
+    "clk": "v(clk)",
+    "drainp": "v({s}.drainp)", "drainn": "v({s}.drainn)",
+    "setb": "v({s}.setb)", "resetb": "v({s}.resetb)",
+    "gm_inp": "@n.{s}.xin1.nsg13_lv_nmos[gm]", "gm_inn": "@n.{s}.xin2.nsg13_lv_nmos[gm]",
+    "gm_injp": "@n.{s}.xinjp.nsg13_lv_pmos[gm]", "gm_injn": "@n.{s}.xinjn.nsg13_lv_pmos[gm]",
+    "vth_latchp": "@n.{s}.xn1.nsg13_lv_nmos[vth]", "vth_latchn": "@n.{s}.xn2.nsg13_lv_nmos[vth]",
+}.items()}
 
 CELLS = ("rx_pad", "bias", "la", "sampler", "pi", "c2c", "clkdiv", "demux14")
 
@@ -102,6 +118,103 @@ def instance(name, cell, ports, nets):
     if missing:
         raise BlockError(f"{cell} has ports {missing} that the block decks do not connect")
     return f"{name} {' '.join(nets[port] for port in ports[cell])} {cell}"
+
+
+def subckt_bodies(netlist):
+    """Ports and element lines of every .subckt in a netlist file, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text())
+    found = {}
+    current = None
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) >= 2:
+            current = fields[1].lower()
+            found[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append([field.lower() for field in fields])
+    return found
+
+
+def converter_stages(netlist, cell="c2c", clock="ck"):
+    """The stages of the converter path that drives clock, input to output.
+
+    Each stage is (kind, input net, output net, gates of other devices that drive the
+    output), named inside the converter cell: a net of its path cell as PATH_INSTANCE.NET,
+    a port of the path by the converter's own net. An AC-coupled chain begins with a
+    "coupling" stage, the path's input port to the first inverter's input through the
+    coupling capacitor; every other stage is an "inverter". The last output is the clock.
+    """
+    bodies = subckt_bodies(netlist)
+    if cell not in bodies:
+        raise BlockError(f"cell {cell} is not in the netlist")
+    ports, lines = bodies[cell]
+    drivers = [line for line in lines if line[0].startswith("x") and len(line) > 2
+               and line[-1] in bodies and clock in line[1:-1]]
+    if len(drivers) != 1:
+        raise BlockError(f"{cell}: expected one path instance on {clock}, found {len(drivers)}")
+    path = drivers[0]
+    path_ports, path_lines = bodies[path[-1]]
+    if len(path) - 2 != len(path_ports):
+        raise BlockError(f"{path[0]} connects {len(path) - 2} nets to {len(path_ports)} ports")
+    outer = dict(zip(path_ports, path[1:-1]))
+
+    def name(net):
+        return outer.get(net, f"{path[0]}.{net}")
+
+    def inverters(rows):
+        pairs = {}
+        for row in rows:
+            if len(row) < 6 or not row[0].startswith("x"):
+                continue
+            drain, gate, source, model = row[1], row[2], row[3], row[5]
+            if "nmos" in model and source == "vss":
+                pairs.setdefault((gate, drain), set()).add("n")
+            elif "pmos" in model and source == "vdd":
+                pairs.setdefault((gate, drain), set()).add("p")
+        return [key for key, kinds in pairs.items() if kinds == {"n", "p"}]
+
+    # CHAIN
+    stages = inverters(path_lines)
+    outputs = {drain for _, drain in stages}
+    starts = [gate for gate, _ in stages if gate not in outputs]
+    if len(starts) != 1:
+        raise BlockError(f"{path[-1]}: expected one inverter chain, found inputs {starts}")
+    chain = []
+    net = starts[0]
+    while True:
+        following = [drain for gate, drain in stages if gate == net]
+        if not following:
+            break
+        if len(following) > 1 or len(chain) >= len(stages):
+            raise BlockError(f"{path[-1]}: the inverter chain branches at {net}")
+        chain.append((net, following[0]))
+        net = following[0]
+    if name(chain[-1][1]) != clock:
+        raise BlockError(f"{path[-1]}: the chain ends on {name(chain[-1][1])}, not {clock}")
+
+    # COUPLING CAPACITOR
+    result = []
+    for row in path_lines:
+        nodes = set(row[1:3])
+        if (len(row) >= 4 and "cap" in row[3] and starts[0] in nodes
+                and len(nodes - {starts[0]}) == 1 and (nodes - {starts[0]}) <= set(path_ports)):
+            port = (nodes - {starts[0]}).pop()
+            result.append(("coupling", name(port), name(starts[0]), ()))
+
+    # DEVICES OF THE CONVERTER ON EACH OUTPUT
+    others = inverters(lines)
+    for gate, drain in chain:
+        output = name(drain)
+        aligners = tuple(sorted(other for other, out in others if out == output))
+        result.append(("inverter", name(gate), output, aligners))
+    if [kind for kind, *_ in result].count("coupling") > 1:
+        raise BlockError(f"{path[-1]}: more than one coupling capacitor on {starts[0]}")
+    return result
 
 
 def sampler_nets(inp, inn, clk, trim, q, cal="cal"):
@@ -370,8 +483,9 @@ def static_curve(time, vin, vout, windows, step):
     return grid, out
 
 
-def crossing_slopes(time, values, level=0.0):
-    """Slope of values at each rising crossing of level, from the two points around it."""
+def crossing_slopes(time, values, level=0.0, rising=True):
+    """Slope of values at each crossing of level in one direction, from the two points
+    around it."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
@@ -379,12 +493,41 @@ def crossing_slopes(time, values, level=0.0):
     if not np.all(np.isfinite(values)):
         raise BlockError("slope waveform holds a non-finite value")
     below = values < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
     span = time[index + 1] - time[index]
     index = index[span > 0]
     if index.size == 0:
-        raise BlockError("no rising crossing to take a slope from")
+        raise BlockError(f"no {'rising' if rising else 'falling'} crossing to take a slope from")
     return (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+
+
+def stage_slopes(time, outputs, levels):
+    """Median slope magnitude of each stage output at its level, in the direction that leads
+    to a rising clock: the last output rising, the one before it falling, and so on."""
+    if len(levels) != len(outputs):
+        raise BlockError("stage slopes need one level for each output")
+    slopes = []
+    for index, (values, level) in enumerate(zip(outputs, levels)):
+        rising = (len(outputs) - 1 - index) % 2 == 0
+        slopes.append(float(np.median(np.abs(crossing_slopes(time, values, level, rising)))))
+    return slopes
+
+
+def stage_jitter(noise_v, slopes):
+    """Each stage's jitter, its output noise over its slope, and their sum in power (s)."""
+    noise_v = np.asarray(noise_v, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if noise_v.ndim != 1 or noise_v.size == 0 or noise_v.shape != slopes.shape:
+        raise BlockError("stage jitter needs one noise and one slope for each stage")
+    if not (np.all(np.isfinite(noise_v)) and np.all(np.isfinite(slopes))):
+        raise BlockError("stage noise or slope is not finite")
+    if np.any(noise_v <= 0) or np.any(slopes <= 0):
+        raise BlockError("stage noise and slopes must be positive")
+    each = noise_v / slopes
+    return each, float(np.sqrt(np.sum(each ** 2)))
 
 
 def wrap(value, period):
@@ -489,6 +632,37 @@ def following_delays(edges, others, start=None):
     if not np.any(keep):
         raise BlockError("no following edges")
     return others[index[keep]] - edges[keep]
+
+
+def spacing_spread(edges, later, starts, length=DWELL, period=PERIOD):
+    """Mean, lowest and highest delay from an edge to the next edge of later (s), over the
+    edges inside any window [start, start + length).
+
+    Every delay must lie within a quarter period of half a period, so a missing or an extra
+    edge fails rather than widening the spread.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = np.zeros(edges.shape, dtype=bool)
+    for start in starts:
+        inside |= (edges >= start) & (edges < start + length)
+    if not np.any(inside):
+        raise BlockError("no edge inside the spacing windows")
+    delays = following_delays(edges[inside], later)
+    if delays.size != np.count_nonzero(inside):
+        raise BlockError("an edge inside the spacing windows has no following edge")
+    if not np.all(np.isfinite(delays)):
+        raise BlockError("spacing holds a non-finite delay")
+    if np.any(np.abs(delays - period / 2) > period / 4):
+        worst = delays[np.argmax(np.abs(delays - period / 2))]
+        raise BlockError(f"a spacing of {worst * 1e12:.1f} ps is no half period: an edge is "
+                         f"missing or extra")
+    return float(np.mean(delays)), float(np.min(delays)), float(np.max(delays))
+
+
+def step_windows(loads, latency, period=PERIOD):
+    """Start of each code step's window: the cycle before the first edge that the new code
+    moves, whose later clock may already carry it."""
+    return [load + latency - period for load in loads]
 
 
 def noise_total(output, name="onoise_total"):
@@ -631,7 +805,12 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
              "cqa qa 0 3f", "cqab qab 0 3f"]
 
     count = len(TRIM_CODES)
-    control = [f"let lo = vector({count})", f"let hi = vector({count})",
+    # NOISE PROBES
+    # The last run of the bisection leaves NOISE_SAMPLER's input within a step of its
+    # threshold, so its integration phase is that of a balanced decision.
+    probes = " ".join(SAMPLER_PROBES.values())
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    control += [f"let lo = vector({count})", f"let hi = vector({count})",
                "let mid = 0", "let vq = 0", "let half = 0", "let n = 0", "let j = 0",
                "let thr = 0", "let last = 0", f"let early = {clock_at - APERTURE_EARLY:.6g}",
                f"let late = {clock_at + APERTURE_LATE:.6g}"]
@@ -641,7 +820,9 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2", f"  alterparam vin{k} = $&mid"]
     control += ["  let mid = (early + late) / 2", "  alterparam tc = $&mid", "  let last = mid"]
-    control += ["  reset", f"  tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_MAX_STEP:.4g}",
+    # reset drops the saved device vectors, so each run names them again
+    control += ["  reset", f"  save all {probes}",
+                f"  tran 1p {SAMPLER_STOP:.4g} 0 {SAMPLER_MAX_STEP:.4g}",
                 "  let half = v(vdd)[0] / 2"]
     for k in range(count):
         control += [f"  let mid = (lo[{k}] + hi[{k}]) / 2",
@@ -662,7 +843,7 @@ def sampler_deck(header, netlist, ports, common_mode, vdd, slope, level):
     # four samplers), so the ramp's crossing is moved to the pins, about 3 ps later.
     control += ["let pins = v(app) - v(apn)", "meas tran pin_s when pins=0 rise=1",
                 "let lag = pin_s - last", 'echo "pin_lag_s = $&lag"']
-    control.append(RUSAGE)
+    control += [f"wrdata sampler_noise.dat {probes}", RUSAGE]
     return deck("model sampler thresholds at four trim codes, slice bias and amplifier common mode",
                 header, netlist, "\n".join(rows), "\n".join(control))
 
@@ -704,6 +885,68 @@ def clock_noise_deck(header, netlist, ports):
                 header, netlist, body, control)
 
 
+def converter_net(instance, net, clocks):
+    """A converter net of stages as the top level names it; clocks maps its clock ports."""
+    return clocks.get(net, f"{instance}.{net}")
+
+
+def cmos_noise_deck(header, netlist, ports, stages):
+    """One converter for each stage of the path, that stage's input held at DC, and the noise
+    at its output: an inverter's output rests at vdd/2, the coupling node where its bias
+    resistor puts it."""
+    trims, nets = trim_pins("trim", 32)
+    rows = [supply_and_bias(), "vcal cal 0 0", trims]
+    control = ["op"]
+    for number, (kind, inp, out, aligners) in enumerate(stages, 1):
+        copy = f"xh{number}"
+        clocks = {"ck": f"ck{number}", "ckb": f"ckb{number}"}
+        held = converter_net(copy, inp, clocks)
+        output = converter_net(copy, out, clocks)
+        # Upstream stages only reach the held input, so the converter's input sits at a DC
+        # level near the interpolator's and carries no signal.
+        rows += [f"* STAGE {number}: {inp} TO {out}",
+                 f"vin{number}p in{number}p 0 dc {{vdd-0.2}} ac 1",
+                 f"vin{number}n in{number}n 0 dc {{vdd-0.2}}",
+                 instance(copy, "c2c", ports, c2c_nets(f"in{number}p", f"in{number}n",
+                                                       clocks["ck"], clocks["ckb"]))]
+        # A held net follows a 1e6 s low-pass, so it is set at DC only and nothing from
+        # upstream reaches the stage. An inverter's input is servoed so that its output
+        # rests at vdd/2. The coupling stage's input takes the DC of the same net in the next
+        # copy, where nothing holds it.
+        if kind == "coupling":
+            source = converter_net(f"xh{number + 1}", inp, {})
+            rows += [f"esense{number} sense{number} 0 {source} 0 1",
+                     f"rsense{number} sense{number} slow{number} 1meg",
+                     f"csense{number} slow{number} 0 1",
+                     f"bhold{number} {held} 0 v = v(slow{number})"]
+        else:
+            rows += [f"esense{number} sense{number} 0 {output} 0 1",
+                     f"rsense{number} sense{number} slow{number} 1meg",
+                     f"csense{number} slow{number} 0 1",
+                     f"bhold{number} {held} 0 v = {{vdd/2}} + "
+                     f"{SERVO_GAIN}*(v(slow{number}) - {{vdd/2}})"]
+        # the other path's node crosses with this one, so its aligner gates sit at vdd/2
+        rows += [f"valign{number}_{index} {converter_net(copy, gate, clocks)} 0 {{vdd/2}}"
+                 for index, gate in enumerate(aligners)]
+        if number > len(stages) - 2:
+            for clk, prefix in ((clocks["ck"], f"h{number}"), (clocks["ckb"], f"h{number}b")):
+                rows += [instance(f"xs{prefix}", "sampler", ports,
+                                  sampler_nets("vcm_ref", "vcm_ref", clk, nets, "q" + prefix)),
+                         clock_buffers(clk, 4, prefix)]
+        control += [f"let held = v({held})", f'echo "stage{number}_in_v = $&held"',
+                    f"let rest = v({output})", f'echo "stage{number}_out_v = $&rest"']
+    for number, (_, _, out, _) in enumerate(stages, 1):
+        output = converter_net(f"xh{number}", out, {"ck": f"ck{number}", "ckb": f"ckb{number}"})
+        control += [f"noise v({output}) vin{number}p dec 10 {RJ_START:.4g} {NOISE_STOP:.4g}",
+                    f"setplot noise{2 * number}",
+                    "let onoise_v = onoise_total",
+                    f'echo "stage{number}_noise = $&onoise_v"']
+    control.append(RUSAGE)
+    rows.append(".options sparse")
+    return deck("model clock path: noise of each stage of the converter at its crossing",
+                header, netlist, "\n".join(rows), "\n".join(control))
+
+
 def gray(code):
     return code ^ (code >> 1)
 
@@ -730,8 +973,9 @@ def code_walk(codes, vdd):
     return "\n".join(pins), loads, stop
 
 
-def interpolator_deck(header, netlist, ports, vdd, path, codes):
-    """One clock path as in the slice, its sampler and four pin inverters on each clock."""
+def interpolator_deck(header, netlist, ports, vdd, path, codes, extra=()):
+    """One clock path as in the slice, its sampler and four pin inverters on each clock.
+    extra names more nodes to write."""
     walk, loads, stop = code_walk(codes, vdd)
     trims, nets = trim_pins("trim", 32)
     if path == "data":
@@ -744,6 +988,7 @@ def interpolator_deck(header, netlist, ports, vdd, path, codes):
                  instance("xc2ce", "c2c", ports, c2c_nets("pie_p", "pie_n", "clk_e", "clk_eb"))]
         clocks = (("xse0", "clk_e", "e"), ("xse1", "clk_eb", "eb"))
         probes = "v(ip) v(in) v(clk_e) v(clk_eb)"
+    probes = " ".join([probes] + [f"v({node})" for node in extra if f"v({node})" not in probes])
     clock_loads = []
     for name, clk, prefix in clocks:
         clock_loads.append(instance(name, "sampler", ports,
@@ -806,10 +1051,87 @@ def run_noise(folder, header, netlist, ports):
             "noise_mv_rms": noise_total(output) * 1e3}
 
 
-def run_sampler(folder, header, netlist, ports, common_mode, vdd, slope, level):
+def run_sampler(folder, header, netlist, ports, common_mode, vdd, slope, level, temp):
     output = run_ngspice(folder, "sampler", sampler_deck(header, netlist, ports, common_mode,
                                                          vdd, slope, level))
-    return sampler_figures(output, slope)
+    figures = sampler_figures(output, slope)
+    table = read_wrdata(folder / "sampler_noise.dat", list(SAMPLER_PROBES.values()))
+    waves = {role: table[name] for role, name in SAMPLER_PROBES.items()}
+    waves["time"] = table["time"]
+    figures.update(integration_noise(waves, vdd, temp))
+    return figures
+
+
+def integration_noise(waves, vdd, temp, gamma=GAMMA):
+    """Input-referred noise of a StrongARM from its integration phase.
+
+    The window runs from the clock's last rising crossing of vdd / 2 to the start of
+    regeneration, the first instant at which either cross-coupled NMOS reaches its threshold
+    (its gate less its source, a drain node, against its own vth). Each input device and each
+    trim injector puts 4kT*gamma*gm of channel noise into its drain over the window, and the
+    input pair turns the differential input into charge with the mean of their gm, so
+
+        sigma^2 = 2kT*gamma * int(sum of the four gm) / (int((gm_inp + gm_inn) / 2))^2,
+
+    which is 4kT*gamma*(gm_in + gm_other) / (gm_in^2 * T_int) at constant gm.
+    Returns the noise (mV rms), T_int (ps) and the window's mean gm (mS) of an input device
+    and of an injector.
+    """
+    names = ("time", "clk", "drainp", "drainn", "setb", "resetb", "gm_inp", "gm_inn",
+             "gm_injp", "gm_injn", "vth_latchp", "vth_latchn")
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise BlockError(f"sampler noise needs {missing}")
+    arrays = {name: np.asarray(waves[name], dtype=float) for name in names}
+    time = arrays["time"]
+    if time.ndim != 1 or time.size < 4 or any(arrays[name].shape != time.shape for name in names):
+        raise BlockError("sampler noise waveforms must be 1-D arrays of equal length")
+    if not all(np.all(np.isfinite(value)) for value in arrays.values()):
+        raise BlockError("sampler noise waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise BlockError("sampler noise time does not rise")
+    if not (vdd > 0 and temp > -273.15):
+        raise BlockError("sampler noise needs a positive supply and temperature")
+
+    # WINDOW
+    clock = crossings(time, arrays["clk"], vdd / 2)
+    if clock.size == 0:
+        raise BlockError("sampler clock never rises through vdd/2")
+    start = float(clock[-1])
+    drive = np.maximum(arrays["resetb"] - arrays["drainp"] - arrays["vth_latchp"],
+                       arrays["setb"] - arrays["drainn"] - arrays["vth_latchn"])
+    index = np.nonzero((time > start) & (drive >= 0))[0]
+    if index.size == 0:
+        raise BlockError("no regeneration after the sampler's clock crossing")
+    first = index[0]
+    if drive[first - 1] >= 0:
+        raise BlockError("the latch conducts already at the sampler's clock crossing")
+    fraction = -drive[first - 1] / (drive[first] - drive[first - 1])
+    stop = float(time[first - 1] + fraction * (time[first] - time[first - 1]))
+    length = stop - start
+    if not 0 < length < INTEGRATION_MAX:
+        raise BlockError(f"integration of {length * 1e12:.1f} ps, no usable decision")
+
+    # NOISE OVER THE WINDOW
+    grid = np.linspace(start, stop, 401)
+    spacing = grid[1] - grid[0]
+
+    def integral(name):
+        values = np.interp(grid, time, arrays[name])
+        if np.any(values < -1e-6):
+            raise BlockError(f"{name} goes negative in the integration window")
+        return float(np.sum((values[1:] + values[:-1]) / 2) * spacing)
+
+    input_pair = integral("gm_inp") + integral("gm_inn")
+    injectors = integral("gm_injp") + integral("gm_injn")
+    if not input_pair > 0:
+        raise BlockError("input pair carries no gm in the integration window")
+    kelvin = temp + 273.15
+    variance = 2 * BOLTZMANN * kelvin * gamma * (input_pair + injectors) / (input_pair / 2) ** 2
+    return {"sampler_noise_mv_rms": float(np.sqrt(variance)) * 1e3,
+            "integration_ps": length * 1e12,
+            "gm_in_ms": input_pair / 2 / length * 1e3,
+            "gm_other_ms": injectors / 2 / length * 1e3}
 
 
 def sampler_figures(output, slope):
@@ -849,14 +1171,15 @@ def aperture_delay(crossing, clock, threshold, slope,
     return crossing + threshold / slope - clock
 
 
-def walk_run(folder, header, netlist, ports, vdd, path, codes):
-    text, loads = interpolator_deck(header, netlist, ports, vdd, path, codes)
+def walk_run(folder, header, netlist, ports, vdd, path, codes, extra=()):
+    text, loads = interpolator_deck(header, netlist, ports, vdd, path, codes, extra)
     name = "pi" if path == "data" else "pi_edge"
     run_ngspice(folder, name, text)
     clocks = ("clk_d", "clk_db") if path == "data" else ("clk_e", "clk_eb")
     names = ["v(ip)", "v(in)"] + [f"v({clock})" for clock in clocks]
     if path == "data":
         names += ["v(xc2cd.pp)", "v(xc2cd.pn)"]
+    names += [f"v({node})" for node in extra if f"v({node})" not in names]
     table = read_wrdata(folder / f"{name}.dat", names)
     time = table["time"]
     reference = crossings(time, table["v(ip)"] - table["v(in)"], 0.0)
@@ -882,28 +1205,33 @@ def check_end_steps(unwrapped):
                          f"against a mean of {mean_step:.2f} deg: windows a dwell off the loads")
 
 
-def run_data_walk(folder, header, netlist, ports, vdd):
+def run_data_walk(folder, header, netlist, ports, vdd, stages):
+    outputs = [converter_net("xc2cd", out, {"ck": "clk_d", "ckb": "clk_db"})
+               for _, _, out, _ in stages]
     table, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "data",
-                                              range(CODES))
+                                              range(CODES), outputs)
     latency = load_latency(edges["clk_d"], reference, loads, DWELL)
     starts = [load + latency for load in loads]
     phases, worst, counts = walk_phases(edges["clk_d"], reference, starts, DWELL)
     check_counts(counts, "clk_d")
     unwrapped = pi_phase.unwrap_deg(phases / PERIOD * 360)
     check_end_steps(unwrapped)
-    to_db = following_delays(edges["clk_d"], edges["clk_db"], loads[0])
+    mean, low, high = spacing_spread(edges["clk_d"], edges["clk_db"],
+                                     step_windows(loads, latency))
     time = table["time"]
     walk = time >= loads[0]
     preamp = table["v(xc2cd.pp)"] - table["v(xc2cd.pn)"]
     slopes = crossing_slopes(time[walk], preamp[walk])
+    stage_outputs = [table[f"v({node})"][walk] for node in outputs]
     return {"phases": phases,
             "pi_inl_deg": pi_phase.inl_deg(unwrapped),
             "pi_turn_deg": float(unwrapped[-1] - unwrapped[0]),
             "pi_settle_worst_ps": worst * 1e12,
             "pi_latency_ps": latency * 1e12,
-            "clk_d_to_db_ps": float(np.mean(to_db)) * 1e12,
-            "clk_d_to_db_range_ps": float(np.ptp(to_db)) * 1e12,
-            "preamp_slope_v_per_s": float(np.median(slopes))}
+            "clk_d_to_db_ps": mean * 1e12,
+            "clk_d_to_db_range_ps": [low * 1e12, high * 1e12],
+            "preamp_slope_v_per_s": float(np.median(slopes)),
+            "stage_time": time[walk], "stage_outputs": stage_outputs}
 
 
 def edge_walk_codes():
@@ -919,8 +1247,12 @@ def run_edge_walk(folder, header, netlist, ports, vdd):
     phases, worst, counts = walk_phases(edges["clk_e"], reference,
                                         [load + latency for load in measured], DWELL)
     check_counts(counts, "clk_e")
+    # only the single steps, as the loop makes them: the steps between pairs jump 7 codes
+    mean, low, high = spacing_spread(edges["clk_e"], edges["clk_eb"],
+                                     step_windows(measured, latency))
     return {"phases": phases, "pi_edge_latency_ps": latency * 1e12,
-            "pi_edge_settle_worst_ps": worst * 1e12}
+            "pi_edge_settle_worst_ps": worst * 1e12,
+            "clk_e_to_eb_ps": mean * 1e12, "clk_e_to_eb_range_ps": [low * 1e12, high * 1e12]}
 
 
 def edge_offsets(data_phases, edge_codes, edge_phases, period=PERIOD):
@@ -960,6 +1292,27 @@ def run_clock_noise(folder, header, netlist, ports):
     return {"preamp_noise_v": noise_total(output)}
 
 
+def run_cmos_noise(folder, header, netlist, ports, stages, vdd):
+    output = run_ngspice(folder, "cmos_noise", cmos_noise_deck(header, netlist, ports, stages))
+    return cmos_noise_figures(output, [kind for kind, *_ in stages], vdd)
+
+
+def cmos_noise_figures(output, kinds, vdd):
+    """Output noise (V rms) of each held stage from the CMOS deck's log, and the level at
+    which its output rests: vdd/2 for an inverter, the bias for the coupling node."""
+    noise = []
+    levels = []
+    for number, kind in enumerate(kinds, 1):
+        rest = printed(output, f"stage{number}_out_v")
+        if kind == "inverter" and abs(rest - vdd / 2) > REST_LIMIT:
+            raise BlockError(f"stage {number} rests at {rest:.3f} V, not at its crossing")
+        if not 0 < rest < vdd:
+            raise BlockError(f"stage {number} rests at {rest:.3f} V, outside the supply")
+        noise.append(noise_total(output, f"stage{number}_noise"))
+        levels.append(vdd / 2 if kind == "inverter" else rest)
+    return noise, levels
+
+
 def header_temperature(header):
     found = re.findall(r"^\s*\.temp\s+(\S+)", pathlib.Path(header).read_text(),
                        re.MULTILINE | re.IGNORECASE)
@@ -979,6 +1332,7 @@ def characterise(folder, header, netlist, vdd, corner):
     if missing:
         raise BlockError(f"netlist {netlist} lacks {missing}")
     temp = header_temperature(header)
+    stages = converter_stages(netlist)
 
     def amplifier_chain():
         # the sampler's aperture ramp takes the amplifier's own edge, so the sampler waits
@@ -988,14 +1342,16 @@ def characterise(folder, header, netlist, vdd, corner):
                                         amp["amp_curve_out_v"])
         slope, level = model_eye.data_edges(*path)
         sampler = run_sampler(folder, header, netlist, ports, noise["out_cm_v"], vdd,
-                              slope, level)
+                              slope, level, temp)
         sampler["slope_v_per_s"], sampler["level_v"] = slope, level
         clock_noise = run_clock_noise(folder, header, netlist, ports)
+        clock_noise["stage_noise_v"], clock_noise["stage_levels_v"] = run_cmos_noise(
+            folder, header, netlist, ports, stages, vdd)
         return noise, amp, sampler, clock_noise
 
     # the data walk is the longest deck, so it starts first
     with ThreadPoolExecutor(2) as pool:
-        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd)
+        data_run = pool.submit(run_data_walk, folder, header, netlist, ports, vdd, stages)
         chain_run = pool.submit(amplifier_chain)
         edge_run = pool.submit(run_edge_walk, folder, header, netlist, ports, vdd)
         clocks = data_run.result()
@@ -1026,8 +1382,15 @@ def characterise(folder, header, netlist, vdd, corner):
                              f"{edge['pi_edge_settle_worst_ps']:.2f} ps, {run}",
         "pi_inl_deg": f"pi.sp, INL of pi_phase_ps; phase travel over the walk "
                       f"{clocks['pi_turn_deg']:.1f} deg, {run}",
-        "clk_d_to_db_ps": f"pi.sp, mean over every clk_d edge of the walk; range "
-                          f"{clocks['clk_d_to_db_range_ps']:.2f} ps, {run}",
+        "clk_d_to_db_ps": f"pi.sp, mean delay from a clk_d edge to the next clk_db edge over "
+                          f"every cycle of the walk, a code step every {DWELL * 1e9:g} ns, "
+                          f"from the cycle before the first code's first edge, {run}",
+        "clk_d_to_db_range_ps": f"pi.sp, lowest and highest of those delays, {run}",
+        "clk_e_to_eb_ps": f"pi_edge.sp, mean delay from a clk_e edge to the next clk_eb edge "
+                          f"over the cycles of the edge walk's single code steps, each the "
+                          f"cycle before the new code's first edge and the dwell after it, "
+                          f"{run}",
+        "clk_e_to_eb_range_ps": f"pi_edge.sp, lowest and highest of those delays, {run}",
         "trim_thr_mv": f"sampler.sp bisection at common mode {noise['out_cm_v']:.4f} V from "
                        f"noise.sp's operating point, {run}",
         "noise_mv_rms": f"noise.sp .noise at the sampler input, {NOISE_START:.0e} to "
@@ -1039,7 +1402,33 @@ def characterise(folder, header, netlist, vdd, corner):
         f"crossing, {clock_noise['preamp_noise_v'] * 1e3:.3f} mV rms from {RJ_START:.0e} to "
         f"{NOISE_STOP:.0e} Hz, over the median preamplifier slope of pi.sp "
         f"({clocks['preamp_slope_v_per_s'] * 1e-9:.2f} mV/ps); the CMOS stages after it "
-        f"are left out, {run}")
+        f"are in cmos_jitter_ps_rms, {run}")
+    slopes = stage_slopes(clocks["stage_time"], clocks["stage_outputs"],
+                          clock_noise["stage_levels_v"])
+    stage_each, stage_total = stage_jitter(clock_noise["stage_noise_v"], slopes)
+    sources["cmos_jitter_ps_rms"] = (
+        f"cmos_noise.sp .noise of each stage of the converter path that drives clk_d "
+        f"({', '.join(f'{inp} to {out}' for _, inp, out, _ in stages)}), its input held at "
+        f"DC, an inverter's where its output rests at vdd/2 with the other path's nodes on "
+        f"its aligners at vdd/2, the coupling node at its bias "
+        f"({clock_noise['stage_levels_v'][0]:.3f} V) with its bias resistor's noise, the last "
+        f"two stages with the sampler and four pin inverters on each clock, {RJ_START:.0e} to "
+        f"{NOISE_STOP:.0e} Hz: "
+        f"{', '.join(f'{value * 1e3:.2f}' for value in clock_noise['stage_noise_v'])} mV rms, "
+        f"over each output's median slope at that level toward a rising clk_d in pi.sp "
+        f"({', '.join(f'{value * 1e-9:.1f}' for value in slopes)} mV/ps), "
+        f"{', '.join(f'{value * 1e12:.3f}' for value in stage_each)} ps, summed in power; "
+        f"an inverter's gain held at its crossing for the whole band overstates the noise of "
+        f"an edge that passes in tens of ps, {run}")
+    sources["sampler_noise_mv_rms"] = (
+        f"sampler.sp, last bisection run, the code-{APERTURE_CODE} sampler within a step of its "
+        f"threshold: 2kT*gamma*int(gm of both input devices and both trim injectors) over "
+        f"(int(mean input gm))^2 with gamma {GAMMA:g}, the integral from the clock's rising "
+        f"crossing of vdd/2 to the first instant a cross-coupled NMOS reaches its vth "
+        f"(T_int {sampler['integration_ps']:.1f} ps, mean gm {sampler['gm_in_ms']:.3f} mS an "
+        f"input device, {sampler['gm_other_ms']:.3f} mS an injector), ngspice's devices "
+        f"being silent in transient; the reset noise of the drain nodes and the regeneration "
+        f"phase are left out, {run}")
     sources["aperture_ps"] = (
         f"sampler.sp bisection of a ramp's crossing against the second rising clock edge, "
         f"trim code {APERTURE_CODE}, ramp of the model's median PRBS7 crossing slope "
@@ -1056,9 +1445,13 @@ def characterise(folder, header, netlist, vdd, corner):
         pi_phase_ps=(clocks["phases"] * 1e12).tolist(),
         pi_edge_offset_ps=(offsets * 1e12).tolist(),
         pi_inl_deg=clocks["pi_inl_deg"], clk_d_to_db_ps=clocks["clk_d_to_db_ps"],
+        clk_d_to_db_range_ps=clocks["clk_d_to_db_range_ps"],
+        clk_e_to_eb_ps=edge["clk_e_to_eb_ps"], clk_e_to_eb_range_ps=edge["clk_e_to_eb_range_ps"],
         trim_thr_mv=sampler["trim_thr_mv"], sampler_sigma_mv=untrimmed,
         trimmed_sigma_mv=trimmed, aperture_ps=sampler["aperture_ps"],
-        noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps, sources=sources)
+        noise_mv_rms=noise["noise_mv_rms"], rj_ps_rms=rj_ps,
+        sampler_noise_mv_rms=sampler["sampler_noise_mv_rms"],
+        cmos_jitter_ps_rms=stage_total * 1e12, sources=sources)
 
 
 # SAMPLER OFFSETS
@@ -1161,8 +1554,14 @@ def main(argv=None):
     print(f"amp_delay_ps = {params.amp_delay_s * 1e12:.2f}")
     print(f"aperture_ps = {params.aperture_ps:.2f}")
     print(f"noise_mv_rms = {params.noise_mv_rms:.4g}")
+    print(f"sampler_noise_mv_rms = {params.sampler_noise_mv_rms:.4g}")
+    print(f"rj_ps_rms = {params.rj_ps_rms:.4g}")
+    print(f"cmos_jitter_ps_rms = {params.cmos_jitter_ps_rms:.4g}")
     print(f"pi_inl_deg = {params.pi_inl_deg:.3f}")
     print(f"clk_d_to_db_ps = {params.clk_d_to_db_ps:.2f}")
+    print("clk_d_to_db_range_ps = " + " ".join(f"{value:.2f}" for value in params.clk_d_to_db_range_ps))
+    print(f"clk_e_to_eb_ps = {params.clk_e_to_eb_ps:.2f}")
+    print("clk_e_to_eb_range_ps = " + " ".join(f"{value:.2f}" for value in params.clk_e_to_eb_range_ps))
     print("trim_thr_mv = " + " ".join(f"{value:.2f}" for value in params.trim_thr_mv))
 
 

@@ -49,10 +49,22 @@ def check(params):
     finite("trim_thr_mv", 4)
     if len(params.trim_thr_mv) != 4:
         raise ValueError("trim_thr_mv holds the thresholds at codes 0, 31, 32 and 63")
-    for name in ("clk_d_to_db_ps", "noise_mv_rms", "rj_ps_rms", "trimmed_sigma_mv",
-                 "aperture_ps"):
+    for name in ("clk_d_to_db_ps", "clk_e_to_eb_ps", "noise_mv_rms", "rj_ps_rms",
+                 "sampler_noise_mv_rms", "cmos_jitter_ps_rms", "trimmed_sigma_mv", "aperture_ps"):
         value = getattr(params, name, None)
         if value is None:
             raise ValueError(f"{name} is missing; model.blocks writes it")
         if not (math.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must be finite and not negative")
+
+    # CODE-STEP SPREAD
+    for name, mean in (("clk_d_to_db_range_ps", "clk_d_to_db_ps"),
+                       ("clk_e_to_eb_range_ps", "clk_e_to_eb_ps")):
+        values = getattr(params, name, None)
+        if values is None:
+            raise ValueError(f"{name} is missing; model.blocks writes it")
+        values = np.asarray(values, dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} holds the lowest and the highest spacing")
+        if not values[0] <= getattr(params, mean) <= values[1]:
+            raise ValueError(f"{name} must hold {mean} between its ends")

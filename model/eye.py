@@ -6,6 +6,7 @@ from scipy.special import log_ndtr, logsumexp
 
 from garvo.prbs import prbs7
 from model import channel
+from model.params import code_step_jitter_ps, total_jitter_ps, total_noise_mv
 
 UI = channel.UI
 DT = channel.DT
@@ -70,11 +71,17 @@ def data_edges(pulse, curve_in, curve_out, dt=DT, ui=UI):
 
 
 def from_params(params):
-    """(StatisticalEye with the corner's noise and jitter, path) of a corner."""
+    """(StatisticalEye with the corner's noise and jitter, path) of a corner.
+
+    The data eye is that of the samplers on clk_db, which carry the code-step jitter on top
+    of the random jitter, so it stands for clk_d's samplers as well.
+    """
     path = path_from_params(params)
+    low, high = code_step_jitter_ps(params)["clk_db"]
     statistical = StatisticalEye(path[0], curve_in=path[1], curve_out=path[2],
-                                 noise_v=params.noise_mv_rms * 1e-3,
-                                 rj_s=params.rj_ps_rms * 1e-12)
+                                 noise_v=total_noise_mv(params) * 1e-3,
+                                 rj_s=total_jitter_ps(params) * 1e-12,
+                                 dj_s=(low * 1e-12, high * 1e-12))
     return statistical, path
 
 
@@ -89,7 +96,8 @@ class EyeFigures:
 
 
 class StatisticalEye:
-    """PRBS7 through a linear pulse and a static curve, with noise and random jitter.
+    """PRBS7 through a linear pulse and a static curve, with noise, random jitter and a
+    dual-Dirac deterministic jitter (half the samples at each of dj_s's two offsets).
 
     The pulse is the response to one +1 symbol (half the swing) for one UI, on a grid of
     dt from the far end's bit start. Phase 0 lies half a UI before the centre of the
@@ -98,7 +106,7 @@ class StatisticalEye:
     """
 
     def __init__(self, pulse, dt=DT, curve_in=None, curve_out=None, noise_v=0.0, rj_s=0.0,
-                 ui=UI, pattern=None):
+                 ui=UI, pattern=None, dj_s=(0.0, 0.0)):
         self.pulse = np.asarray(pulse, dtype=float)
         self.dt = dt
         self.ui = ui
@@ -108,11 +116,17 @@ class StatisticalEye:
         self.rj_s = float(rj_s)
         if self.noise_v < 0 or self.rj_s < 0 or not np.all(np.isfinite(self.pulse)):
             raise ValueError("noise, jitter and pulse must be finite and not negative")
+        self.dj_s = tuple(float(value) for value in dj_s)
+        if len(self.dj_s) != 2 or not all(np.isfinite(self.dj_s)) or self.dj_s[0] > self.dj_s[1]:
+            raise ValueError("dj_s holds a finite lower and upper offset")
+        if max(abs(value) for value in self.dj_s) >= ui / 2:
+            raise ValueError("deterministic jitter of half a UI or more")
         self.origin = phase_origin(self.pulse, self.per_ui)
         self.pattern = prbs7(127) if pattern is None else np.asarray(pattern)
 
         # phases reach past the UI by the jitter's tails
-        self.margin = int(np.ceil(7 * self.rj_s / dt)) + 1
+        reach = 7 * self.rj_s + max(abs(value) for value in self.dj_s)
+        self.margin = int(np.ceil(reach / dt)) + 1
         phases = np.arange(-self.margin, self.per_ui + self.margin)
         self.levels = self.curve_of(self.linear_levels(phases))
         self.ones = self.pattern == 1
@@ -150,10 +164,16 @@ class StatisticalEye:
         return logsumexp(per_bit, axis=0) - np.log(len(self.pattern))
 
     def _jitter_kernel(self):
+        """Log weights of the sampling instant's offsets, random and dual-Dirac jitter."""
         steps = np.arange(-self.margin, self.margin + 1)
-        if self.rj_s == 0:
-            return steps, np.where(steps == 0, 0.0, -np.inf)
-        weight = -0.5 * (steps * self.dt / self.rj_s) ** 2
+        parts = []
+        for offset in self.dj_s:
+            if self.rj_s == 0:
+                parts.append(np.where(steps == int(np.rint(offset / self.dt)), 0.0, -np.inf))
+            else:
+                weight = -0.5 * ((steps * self.dt - offset) / self.rj_s) ** 2
+                parts.append(weight - logsumexp(weight))
+        weight = np.logaddexp(*parts) - np.log(2.0)
         return steps, weight - logsumexp(weight)
 
     def log_ber_grid(self, threshold=0.0):

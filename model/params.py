@@ -29,12 +29,17 @@ class CornerParams:
     pi_edge_offset_ps: list         # clk_e less clk_d, per binary code
     pi_inl_deg: float
     clk_d_to_db_ps: float
+    clk_d_to_db_range_ps: list      # lowest and highest spacing over every cycle of the walk
+    clk_e_to_eb_ps: float           # edge walk mean
+    clk_e_to_eb_range_ps: list
 
     # SAMPLERS
     trim_thr_mv: list               # thresholds at raw codes 0, 31, 32, 63
     sampler_sigma_mv: float         # untrimmed offset sigma
-    noise_mv_rms: float
-    rj_ps_rms: float
+    noise_mv_rms: float             # amplifier at the sampler input
+    rj_ps_rms: float                # data interpolator and converter preamplifier
+    sampler_noise_mv_rms: float     # samplers' own, input-referred
+    cmos_jitter_ps_rms: float       # converter's CMOS stages into the sampler clock pins
     # A file written before these were measured lacks them, and the model refuses it.
     trimmed_sigma_mv: float = None  # offset sigma after calibration
     aperture_ps: float = None       # clock crossing to the effective sampling instant
@@ -121,12 +126,23 @@ def check(params):
                                        length=CODES)
     params.pi_inl_deg = number("pi_inl_deg", params.pi_inl_deg)
     params.clk_d_to_db_ps = number("clk_d_to_db_ps", params.clk_d_to_db_ps, positive=True)
+    params.clk_e_to_eb_ps = number("clk_e_to_eb_ps", params.clk_e_to_eb_ps, positive=True)
+
+    for name, mean in (("clk_d_to_db_range_ps", params.clk_d_to_db_ps),
+                       ("clk_e_to_eb_range_ps", params.clk_e_to_eb_ps)):
+        low, high = numbers(name, getattr(params, name), length=2)
+        if not low <= mean <= high:
+            raise ParamsError(f"{name} {low:.2f}..{high:.2f} ps does not hold its mean {mean:.2f} ps")
+        setattr(params, name, [low, high])
 
     params.trim_thr_mv = numbers("trim_thr_mv", params.trim_thr_mv, length=len(TRIM_CODES))
     params.sampler_sigma_mv = number("sampler_sigma_mv", params.sampler_sigma_mv)
     params.noise_mv_rms = number("noise_mv_rms", params.noise_mv_rms)
     params.rj_ps_rms = number("rj_ps_rms", params.rj_ps_rms)
-    for name in ("sampler_sigma_mv", "noise_mv_rms", "rj_ps_rms"):
+    params.sampler_noise_mv_rms = number("sampler_noise_mv_rms", params.sampler_noise_mv_rms)
+    params.cmos_jitter_ps_rms = number("cmos_jitter_ps_rms", params.cmos_jitter_ps_rms)
+    for name in ("sampler_sigma_mv", "noise_mv_rms", "rj_ps_rms", "sampler_noise_mv_rms",
+                 "cmos_jitter_ps_rms"):
         if getattr(params, name) < 0:
             raise ParamsError(f"{name} must not be negative")
     if params.trimmed_sigma_mv is not None:
@@ -141,3 +157,26 @@ def check(params):
         raise ParamsError("sources must map field names to text")
     if not isinstance(params.generated, str):
         raise ParamsError("generated must be text")
+
+
+# BUDGET
+
+def total_noise_mv(params):
+    """Random noise at the sampler input, amplifier and samplers in power (mV rms)."""
+    return math.hypot(params.noise_mv_rms, params.sampler_noise_mv_rms)
+
+
+def total_jitter_ps(params):
+    """Random jitter of the sampling clocks, preamplifier and CMOS stages in power (ps rms)."""
+    return math.hypot(params.rj_ps_rms, params.cmos_jitter_ps_rms)
+
+
+def code_step_jitter_ps(params):
+    """Ends of the code-step jitter of clk_db and clk_eb about their mean spacing (ps).
+
+    Each is (lowest less mean, highest less mean) of the spacing over every cycle of its walk.
+    """
+    return {"clk_db": (params.clk_d_to_db_range_ps[0] - params.clk_d_to_db_ps,
+                       params.clk_d_to_db_range_ps[1] - params.clk_d_to_db_ps),
+            "clk_eb": (params.clk_e_to_eb_range_ps[0] - params.clk_e_to_eb_ps,
+                       params.clk_e_to_eb_range_ps[1] - params.clk_e_to_eb_ps)}

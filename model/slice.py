@@ -2,6 +2,7 @@ import numpy as np
 
 from model import eye
 from model.corner import check
+from model.params import code_step_jitter_ps, total_jitter_ps, total_noise_mv
 
 UI = eye.UI
 CLOCK_PERIOD = 1e-9
@@ -53,17 +54,28 @@ class Slice:
         # CLOCKS
         self.phase_ps = np.asarray(params.pi_phase_ps, dtype=float)
         self.edge_ps = np.asarray(params.pi_edge_offset_ps, dtype=float)
-        self.noise_v = params.noise_mv_rms * 1e-3
-        self.rj_s = params.rj_ps_rms * 1e-12
+        self.noise_v = total_noise_mv(params) * 1e-3
+        self.rj_s = total_jitter_ps(params) * 1e-12
         self.aperture_s = params.aperture_ps * 1e-12
 
+        # CODE-STEP JITTER
+        # Each clk_db and clk_eb sample lands at the lowest or the highest spacing of its
+        # walk, at even odds (dual-Dirac), from a stream of its own so the noise draws stay.
+        ends = code_step_jitter_ps(params)
+        zero = (0.0, 0.0)
+        per_clock = [zero, zero, ends["clk_db"], ends["clk_eb"]] * 4
+        self.step_low = np.array([low for low, _ in per_clock]) * 1e-12
+        self.step_high = np.array([high for _, high in per_clock]) * 1e-12
+        self.step_draw = np.random.default_rng([seed, 2])
+
         # clk_d, clk_e, clk_db, clk_eb of the four bench periods, against clk_d of the first.
-        # clk_eb is taken to follow clk_e as clk_db follows clk_d.
+        # clk_db and clk_eb sit at the mean spacing of their walks.
         spacing = params.clk_d_to_db_ps * 1e-12
+        edge_spacing = params.clk_e_to_eb_ps * 1e-12
         period = np.arange(4)[None, :, None] * CLOCK_PERIOD
         edge = self.edge_ps[:, None, None] * 1e-12
         self.offsets = (period + np.concatenate(
-            [0 * edge, edge, 0 * edge + spacing, edge + spacing], axis=2)).reshape(64, 16)
+            [0 * edge, edge, 0 * edge + spacing, edge + edge_spacing], axis=2)).reshape(64, 16)
         self.thresholds = {}
 
         self.half_words = 0
@@ -128,6 +140,10 @@ class Slice:
         limit = self.limits(trims)
         times = self.last_times = self.sample_times()
         jittered = times + self.rng.normal(0.0, self.rj_s, 16) if self.rj_s > 0 else times
+        if np.any(self.step_low) or np.any(self.step_high):
+            jittered = jittered + np.where(self.step_draw.random(16) < 0.5, self.step_low,
+                                           self.step_high)
+        self.last_jittered = jittered
         # A silent far end leaves the samplers their own offsets and the noise, as in calibration
         signal = self.received(jittered) if self.far_end_on and not cal else np.zeros(16)
         noise = self.rng.normal(0.0, self.noise_v, 16) if self.noise_v > 0 else 0.0

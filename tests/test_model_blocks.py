@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import numpy as np
@@ -456,6 +457,10 @@ def test_sampler_deck_carries_the_aperture_ramp(tmp_path):
     # 180 mV at 1.5 mV/ps is a 120 ps half ramp either side of tc
     assert "{tc-1.2e-10}" in text and "{tc+1.2e-10}" in text
     assert "xsa app apn clk" in text
+    # every run of the bisection saves the code-32 sampler's gm, the last one writes them
+    assert "  reset\n  save all v(clk) v(xs2.drainp)" in text
+    assert "@n.xs2.xin1.nsg13_lv_nmos[gm]" in text and "@n.xs2.xn2.nsg13_lv_nmos[vth]" in text
+    assert text.index("wrdata sampler_noise.dat") > text.rindex("tran 1p")
     with pytest.raises(BlockError):
         blocks.sampler_deck("h.spice", str(netlist), ports, 0.97, 1.2, 0.0, 0.18)
 
@@ -483,3 +488,257 @@ def test_sampler_aperture_refuses_a_bad_pin_lag():
     for lag in (None, "0", "-2e-12", "25e-12", "nan", "lag"):
         with pytest.raises(BlockError):
             blocks.sampler_figures(sampler_log(lag=lag), 1.5e9)
+
+
+# SAMPLER NOISE
+
+BOLTZMANN = 1.380649e-23
+
+
+def strongarm(length=50e-12, gm_in=1e-3, gm_other=0.25e-3, first="p", vdd=1.2):
+    """Integration phase of a StrongARM: the clock crosses vdd/2 at 1 ns, and the first
+    cross-coupled NMOS on side first reaches its 0.5 V threshold length later."""
+    time = np.linspace(0.8e-9, 1.3e-9, 501)
+    clock = np.clip((time - 0.96e-9) / 80e-12, 0, 1) * vdd
+    drain = vdd - np.clip(time - 1e-9, 0, None) * 0.5 / length
+    other = vdd - np.clip(time - 1e-9, 0, None) * 0.4 / length
+    latch = np.full(time.size, vdd)
+    flat = np.ones(time.size)
+    waves = {"time": time, "clk": clock, "setb": latch, "resetb": latch,
+             "drainp": drain if first == "p" else other, "drainn": other if first == "p" else drain,
+             "gm_inp": gm_in * flat, "gm_inn": gm_in * flat,
+             "gm_injp": gm_other * flat, "gm_injn": gm_other * flat,
+             "vth_latchp": 0.5 * flat, "vth_latchn": 0.5 * flat}
+    return waves
+
+
+def test_integration_noise_known_answer():
+    figures = blocks.integration_noise(strongarm(), 1.2, 27.0)
+    assert figures["integration_ps"] == pytest.approx(50.0, abs=0.05)
+    assert figures["gm_in_ms"] == pytest.approx(1.0)
+    assert figures["gm_other_ms"] == pytest.approx(0.25)
+    variance = 4 * BOLTZMANN * 300.15 * 1.25e-3 / (1e-3 ** 2 * 50e-12)
+    assert figures["sampler_noise_mv_rms"] == pytest.approx(np.sqrt(variance) * 1e3, rel=2e-3)
+
+
+@pytest.mark.parametrize("first", ["p", "n"])
+def test_integration_ends_at_either_latch_side(first):
+    figures = blocks.integration_noise(strongarm(length=40e-12, first=first), 1.2, 27.0)
+    assert figures["integration_ps"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_integration_noise_scales_with_its_inputs():
+    base = blocks.integration_noise(strongarm(), 1.2, 27.0)["sampler_noise_mv_rms"]
+    longer = blocks.integration_noise(strongarm(length=100e-12), 1.2, 27.0)
+    assert longer["sampler_noise_mv_rms"] == pytest.approx(base / np.sqrt(2), rel=2e-3)
+    stronger = blocks.integration_noise(strongarm(gm_in=2e-3, gm_other=0.5e-3), 1.2, 27.0)
+    assert stronger["sampler_noise_mv_rms"] == pytest.approx(base / np.sqrt(2), rel=2e-3)
+    quiet = blocks.integration_noise(strongarm(gm_other=0.0), 1.2, 27.0)
+    assert quiet["sampler_noise_mv_rms"] == pytest.approx(base / np.sqrt(1.25), rel=2e-3)
+    hot = blocks.integration_noise(strongarm(), 1.2, 2 * 300.15 - 273.15)
+    assert hot["sampler_noise_mv_rms"] == pytest.approx(base * np.sqrt(2), rel=2e-3)
+
+
+def test_integration_weighs_a_late_gm():
+    # gm only in the second half of the window: half the charge gain, half the noise charge
+    waves = strongarm()
+    late = waves["time"] >= 1.025e-9
+    for name in ("gm_inp", "gm_inn", "gm_injp", "gm_injn"):
+        waves[name] = np.where(late, waves[name], 0.0)
+    figures = blocks.integration_noise(waves, 1.2, 27.0)
+    # the step lands between two 1 ps samples, one of the window's 50
+    assert figures["gm_in_ms"] == pytest.approx(0.5, rel=3e-2)
+    base = blocks.integration_noise(strongarm(), 1.2, 27.0)["sampler_noise_mv_rms"]
+    assert figures["sampler_noise_mv_rms"] == pytest.approx(base * np.sqrt(2), rel=2e-2)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "short", "no_clock", "no_regeneration",
+                                    "latched", "no_gm", "negative_gm", "time_back"])
+def test_integration_noise_garbled_fails(change):
+    waves = strongarm()
+    if change == "missing":
+        del waves["vth_latchn"]
+    elif change == "nan":
+        waves["gm_inp"][250] = np.nan
+    elif change == "short":
+        waves["clk"] = waves["clk"][:-1]
+    elif change == "no_clock":
+        waves["clk"] = np.zeros(waves["time"].size)
+    elif change == "no_regeneration":
+        waves["vth_latchp"] = waves["vth_latchn"] = np.full(waves["time"].size, 100.0)
+    elif change == "latched":
+        waves["vth_latchp"] = np.full(waves["time"].size, -0.1)
+    elif change == "no_gm":
+        waves["gm_inp"] = waves["gm_inn"] = np.zeros(waves["time"].size)
+    elif change == "negative_gm":
+        waves["gm_injn"] = -waves["gm_injn"]
+    elif change == "time_back":
+        waves["time"] = waves["time"][::-1].copy()
+    with pytest.raises(BlockError):
+        blocks.integration_noise(waves, 1.2, 27.0)
+
+
+# CMOS STAGES
+
+CONVERTER = pathlib.Path(__file__).parent / "cases" / "model" / "converter.spice"
+
+
+def test_converter_stages_from_input_to_clock():
+    stages = blocks.converter_stages(CONVERTER)
+    assert stages == [("coupling", "pn", "xr.a", ()), ("inverter", "xr.a", "xr.b", ()),
+                      ("inverter", "xr.b", "xn", ()), ("inverter", "xn", "cn", ("cp",)),
+                      ("inverter", "cn", "ck", ())]
+    other = blocks.converter_stages(CONVERTER, clock="ckb")
+    assert other[0] == ("coupling", "pp", "xq.a", ())
+    assert other[-1] == ("inverter", "cp", "ckb", ()) and other[3] == ("inverter", "xp", "cp", ("cn",))
+
+
+def test_converter_without_a_coupling_capacitor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CONVERTER.read_text().replace("xcc in a cap_cmim", "xcc in a rsil"))
+    stages = blocks.converter_stages(netlist)
+    assert [kind for kind, *_ in stages] == ["inverter"] * 4
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("xa2n x b vss", "xa2n x a vss", "inverter chain"),
+    ("xr pn vm xn cn ck vdd vss conv_path", "xr pn vm xn cn ckx vdd vss conv_path", "one path"),
+    ("xa4p out c vdd", "xa4p out c vss", "ends on"),
+    (".subckt c2c ", ".subckt c2d ", "not in the netlist"),
+    ("xr pn vm xn cn ck vdd vss conv_path", "xr pn vm xn cn ck vdd conv_path", "connects"),
+])
+def test_converter_stages_garbled_fails(tmp_path, old, new, match):
+    text = CONVERTER.read_text()
+    assert old in text
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text.replace(old, new))
+    with pytest.raises(BlockError, match=match):
+        blocks.converter_stages(netlist)
+
+
+def test_cmos_noise_deck_holds_each_stage(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CONVERTER.read_text()
+                       + ".subckt sampler inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb "
+                         "ibias vcm_ref vdd vss\n.ends\n"
+                         ".subckt bias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd vss\n.ends\n")
+    stages = blocks.converter_stages(netlist)
+    text = blocks.cmos_noise_deck("h.spice", str(netlist), blocks.subckt_ports(netlist), stages)
+    # the coupling stage holds its input at the DC of the next copy's, unheld
+    assert "esense1 sense1 0 xh2.pn 0 1" in text
+    assert "bhold1 xh1.pn 0 v = v(slow1)" in text
+    assert "noise v(xh1.xr.a) vin1p" in text
+    assert "bhold2 xh2.xr.a 0 v = {vdd/2} + 30*(v(slow2) - {vdd/2})" in text
+    assert "esense3 sense3 0 xh3.xn 0 1" in text
+    assert "valign4_0 xh4.cp 0 {vdd/2}" in text
+    assert "esense5 sense5 0 ck5 0 1" in text
+    assert "noise v(ck5) vin5p" in text and "setplot noise10" in text
+    # clock loads on the last two stages only
+    assert "xsh4 vcm_ref vcm_ref ck4" in text and "xsh5b vcm_ref vcm_ref ckb5" in text
+    assert "xsh3 " not in text
+
+
+KINDS = ["coupling", "inverter", "inverter"]
+
+
+def cmos_log(rest=0.6, noise="0.0012", bias=0.617):
+    lines = ["stage1_in_v = 1.0", f"stage1_out_v = {bias}"]
+    for number in (2, 3):
+        lines += [f"stage{number}_in_v = 0.62", f"stage{number}_out_v = {rest}"]
+    lines += ["stage1_noise = 0.00016", "stage2_noise = 0.0015"]
+    if noise is not None:
+        lines.append(f"stage3_noise = {noise}")
+    return "\n".join(lines) + "\n"
+
+
+def test_cmos_noise_figures():
+    noise, levels = blocks.cmos_noise_figures(cmos_log(), KINDS, 1.2)
+    assert noise == pytest.approx([0.16e-3, 1.5e-3, 1.2e-3])
+    assert levels == pytest.approx([0.617, 0.6, 0.6])
+    # the coupling node rests at its bias, an inverter's output at vdd/2
+    _, levels = blocks.cmos_noise_figures(cmos_log(bias=0.55), KINDS, 1.2)
+    assert levels[0] == pytest.approx(0.55)
+    for log in (cmos_log(rest=0.65), cmos_log(noise=None), cmos_log(noise="0"),
+                cmos_log(noise="garbage"), cmos_log(bias=1.3)):
+        with pytest.raises(BlockError):
+            blocks.cmos_noise_figures(log, KINDS, 1.2)
+
+
+def clock_chain(rise=20e9, fall=12e9, count=3, vdd=1.2):
+    """A wave that rises at rise V/s and falls at fall V/s through vdd/2, count periods."""
+    time = np.arange(0, count * PERIOD, 0.5e-12)
+    phase = time % PERIOD
+    rising = np.clip(vdd / 2 + rise * (phase - 0.25e-9), 0, vdd)
+    falling = np.clip(vdd / 2 - fall * (phase - 0.75e-9), 0, vdd)
+    return time, np.where(phase < 0.5e-9, rising, falling)
+
+
+def test_stage_slopes_alternate_toward_a_rising_clock():
+    time, wave = clock_chain()
+    slopes = blocks.stage_slopes(time, [wave, wave, wave], [0.6] * 3)
+    # the last output rises, the one before it falls, the first rises again
+    assert slopes == pytest.approx([20e9, 12e9, 20e9], rel=1e-3)
+    assert blocks.stage_slopes(time, [wave, wave], [0.6] * 2) == pytest.approx([12e9, 20e9],
+                                                                               rel=1e-3)
+    with pytest.raises(BlockError):
+        blocks.stage_slopes(time, [wave, wave], [0.6])
+
+
+def test_stage_slopes_at_each_level():
+    time = np.arange(0, 3 * PERIOD, 0.5e-12)
+    # a sine of 0.3 V about 0.7 V is steepest at 0.7 V and half as steep 0.26 V off it
+    wave = 0.7 + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    steepest = 0.3 * 2 * np.pi / PERIOD
+    slopes = blocks.stage_slopes(time, [wave, wave], [0.7, 0.7 + 0.3 * np.sin(np.pi / 3)])
+    assert slopes == pytest.approx([steepest, steepest / 2], rel=1e-3)
+
+
+def test_crossing_slopes_falling():
+    time, wave = clock_chain()
+    slopes = blocks.crossing_slopes(time, wave, 0.6, rising=False)
+    assert slopes == pytest.approx([-12e9] * 3, rel=1e-3)
+    with pytest.raises(BlockError, match="no falling"):
+        blocks.crossing_slopes(time, np.full(time.size, 0.2), 0.6, rising=False)
+
+
+def test_stage_jitter_in_power():
+    each, total = blocks.stage_jitter([2e-3, 1.2e-3], [20e9, 3e9])
+    assert each == pytest.approx([0.1e-12, 0.4e-12])
+    assert total == pytest.approx(np.hypot(0.1e-12, 0.4e-12))
+    _, swapped = blocks.stage_jitter([1.2e-3, 2e-3], [3e9, 20e9])
+    assert swapped == pytest.approx(total)
+    for noise, slopes in (([2e-3], [20e9, 3e9]), ([], []), ([2e-3, 0.0], [20e9, 3e9]),
+                          ([2e-3, 1e-3], [20e9, -3e9]), ([2e-3, np.nan], [20e9, 3e9])):
+        with pytest.raises(BlockError):
+            blocks.stage_jitter(noise, slopes)
+
+
+# CODE-STEP SPREAD
+
+def spaced(delays, start=10e-9):
+    edges = start + np.arange(len(delays)) * PERIOD
+    return edges, edges + np.asarray(delays)
+
+
+def test_spacing_spread_over_the_windows():
+    edges, later = spaced([500e-12, 495e-12, 517e-12, 503e-12, 560e-12])
+    mean, low, high = blocks.spacing_spread(edges, later, [10e-9 - 0.5e-9], 4e-9)
+    assert (low, high) == pytest.approx((495e-12, 517e-12))
+    assert mean == pytest.approx(503.75e-12)
+    # a window that leaves out the fourth cycle
+    _, low, high = blocks.spacing_spread(edges, later, [9.5e-9, 13.5e-9], 3e-9)
+    assert (low, high) == pytest.approx((495e-12, 560e-12))
+
+
+def test_step_windows_start_a_cycle_early():
+    assert blocks.step_windows([11e-9, 13e-9], 1.25e-9) == pytest.approx([11.25e-9, 13.25e-9])
+
+
+def test_spacing_spread_missing_edge_fails():
+    edges, later = spaced([500e-12] * 5)
+    with pytest.raises(BlockError, match="half period"):
+        blocks.spacing_spread(edges, np.delete(later, 2), [9.5e-9], 5e-9)
+    with pytest.raises(BlockError, match="no following"):
+        blocks.spacing_spread(edges, later[:-1], [9.5e-9], 5e-9)
+    with pytest.raises(BlockError, match="no edge"):
+        blocks.spacing_spread(edges, later, [30e-9], 5e-9)

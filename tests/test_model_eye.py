@@ -57,6 +57,52 @@ def test_jitter_only_edge():
     assert model.log10_ber(0.5) < -50
 
 
+# DUAL-DIRAC JITTER
+
+def test_dual_dirac_edge_with_random_jitter():
+    # half the samples 8 ps early, half 11 ps late, each with 10 ps of random jitter
+    sigma, low, high = 10e-12, -8e-12, 11e-12
+    model = eye.StatisticalEye(cursors(0.020), rj_s=sigma, dj_s=(low, high))
+    offset = 50e-12
+    early = 0.5 * sum(norm.sf((offset + 0.5e-12 + shift) / sigma) for shift in (low, high))
+    late = 0.5 * sum(norm.sf((offset - 0.5e-12 - shift) / sigma) for shift in (low, high))
+    assert model.log10_ber(offset / UI) == pytest.approx(np.log10(64 / 127 * early), abs=0.01)
+    assert model.log10_ber(1 - offset / UI) == pytest.approx(np.log10(64 / 127 * late), abs=0.01)
+    # the late end costs the end of the bit more than the early end
+    assert model.log10_ber(1 - offset / UI) > model.log10_ber(offset / UI)
+
+
+def test_dual_dirac_ends_swap_with_their_signs():
+    sigma = 10e-12
+    forward = eye.StatisticalEye(cursors(0.020), rj_s=sigma, dj_s=(-8e-12, 11e-12))
+    mirrored = eye.StatisticalEye(cursors(0.020), rj_s=sigma, dj_s=(-11e-12, 8e-12))
+    offset = 50e-12
+    assert forward.log10_ber(1 - offset / UI) == pytest.approx(
+        mirrored.log10_ber((offset - 1e-12) / UI), abs=0.01)
+
+
+def test_dual_dirac_without_random_jitter():
+    model = eye.StatisticalEye(cursors(0.020), dj_s=(-20e-12, 10e-12))
+    # 15 ps into a bit the early half of the samples lands in the bit before
+    assert model.log10_ber(15e-12 / UI) == pytest.approx(np.log10(64 / 127 * 0.5), abs=0.01)
+    assert model.log10_ber(25e-12 / UI) < -100
+    assert model.log10_ber(1 - 15e-12 / UI) < -100
+    assert model.log10_ber(1 - 5e-12 / UI) == pytest.approx(np.log10(64 / 127 * 0.5), abs=0.01)
+
+
+def test_dual_dirac_narrows_the_eye():
+    plain = eye.StatisticalEye(cursors(0.020), rj_s=2e-12).figures()
+    stepped = eye.StatisticalEye(cursors(0.020), rj_s=2e-12, dj_s=(-10e-12, 10e-12)).figures()
+    assert plain.width_ui - stepped.width_ui == pytest.approx(20e-12 / UI, abs=2e-3)
+
+
+@pytest.mark.parametrize("dj_s", [(10e-12, -10e-12), (0.0, float("nan")), (0.0, 0.5 * UI),
+                                  (1e-12,)])
+def test_dual_dirac_garbled_fails(dj_s):
+    with pytest.raises(ValueError):
+        eye.StatisticalEye(cursors(0.020), rj_s=2e-12, dj_s=dj_s)
+
+
 def test_tanh_stage_after_the_pulse():
     curve_in = np.linspace(-0.1, 0.1, 2001)
     curve_out = 0.3 * np.tanh(curve_in / 0.03)

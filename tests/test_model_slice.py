@@ -10,8 +10,10 @@ from model.slice import Slice, gray_to_binary
 CENTRE = [32] * 4
 
 
-def corner(noise_mv=1.0, rj_ps=1.0, aperture_ps=0.0):
-    """Parameters of a made-up slice: three poles at 3.5 GHz, gain 8.6, a tanh limit."""
+def corner(noise_mv=1.0, rj_ps=1.0, aperture_ps=0.0, sampler_mv=0.0, cmos_ps=0.0,
+           db_range=(500.0, 500.0), eb=(500.0, 500.0, 500.0)):
+    """Parameters of a made-up slice: three poles at 3.5 GHz, gain 8.6, a tanh limit.
+    eb holds the clk_e to clk_eb spacing's mean, lowest and highest."""
     dt = 1e-12
     pole = 2 * np.pi * 3.5e9
     _, response = step(lti([pole ** 3], [1, 3 * pole, 3 * pole ** 2, pole ** 3]),
@@ -25,7 +27,10 @@ def corner(noise_mv=1.0, rj_ps=1.0, aperture_ps=0.0):
         pi_phase_ps=list((np.arange(64) * 1000 / 64 + 120.0) % 1000),
         pi_edge_offset_ps=[250.0] * 64, pi_inl_deg=0.0, clk_d_to_db_ps=500.0,
         trim_thr_mv=[-61.0, -1.0, 1.0, 61.0], sampler_sigma_mv=9.0, trimmed_sigma_mv=2.5,
-        aperture_ps=aperture_ps, noise_mv_rms=noise_mv, rj_ps_rms=rj_ps, sources={})
+        aperture_ps=aperture_ps, noise_mv_rms=noise_mv, rj_ps_rms=rj_ps,
+        sampler_noise_mv_rms=sampler_mv, cmos_jitter_ps_rms=cmos_ps,
+        clk_d_to_db_range_ps=list(db_range), clk_e_to_eb_ps=eb[0],
+        clk_e_to_eb_range_ps=[eb[1], eb[2]], sources={})
 
 
 @pytest.fixture(scope="module")
@@ -193,3 +198,59 @@ def test_loop_sets_the_clock_earlier_by_the_aperture(path):
     # three codes of 15.6 ps, so the dither of a code either way cannot hide it
     shift = locked_clock_ps(47.0) - locked_clock_ps(0.0)
     assert shift == pytest.approx(-47.0, abs=10.0)
+
+
+# NOISE AND JITTER BUDGET
+
+@pytest.mark.parametrize("amplifier, sampler, preamp, cmos", [(0.6, 0.8, 0.3, 0.4),
+                                                               (0.8, 0.6, 0.4, 0.3)])
+def test_every_source_reaches_the_samples(path, amplifier, sampler, preamp, cmos):
+    params = corner(noise_mv=amplifier, rj_ps=preamp, sampler_mv=sampler, cmos_ps=cmos)
+    model = Slice(params, 1, path=path)
+    assert model.noise_v == pytest.approx(1.0e-3)
+    assert model.rj_s == pytest.approx(0.5e-12)
+    statistical, _ = eye.from_params(params)
+    assert statistical.noise_v == pytest.approx(1.0e-3)
+    assert statistical.rj_s == pytest.approx(0.5e-12)
+
+
+def test_eye_carries_the_clk_db_code_steps(path):
+    params = corner(db_range=(494.0, 511.0), eb=(502.0, 497.0, 513.0))
+    statistical, _ = eye.from_params(params)
+    assert statistical.dj_s == pytest.approx((-6e-12, 11e-12))
+
+
+def stepped_offsets(seed, params, path, count=400):
+    model = Slice(params, seed, path=path)
+    found = []
+    for _ in range(count):
+        model.half_word(9, CENTRE)
+        found.append((model.last_jittered - model.last_times).reshape(4, 4))
+    return np.array(found) * 1e12
+
+
+def test_code_step_jitter_on_clk_db_and_clk_eb(path):
+    params = corner(noise_mv=0.0, rj_ps=0.0, db_range=(494.0, 511.0), eb=(502.0, 497.0, 513.0))
+    offsets = stepped_offsets(2, params, path)
+    assert np.all(offsets[:, :, :2] == 0)
+    for column, (low, high) in ((2, (-6.0, 11.0)), (3, (-5.0, 11.0))):
+        values = offsets[:, :, column].ravel()
+        assert np.allclose(np.minimum(np.abs(values - low), np.abs(values - high)), 0, atol=1e-6)
+        assert np.mean(np.isclose(values, high)) == pytest.approx(0.5, abs=0.05)
+
+
+def test_code_step_jitter_keeps_the_noise_draws(path):
+    plain = Slice(corner(), 4, path=path)
+    stepped = Slice(corner(db_range=(494.0, 511.0), eb=(502.0, 497.0, 513.0)), 4, path=path)
+    plain.half_word(9, CENTRE)
+    stepped.half_word(9, CENTRE)
+    difference = (stepped.last_jittered - plain.last_jittered).reshape(4, 4)
+    assert np.all(difference[:, :2] == 0)
+
+
+def test_clk_eb_sits_at_its_own_mean_spacing(path):
+    model = Slice(corner(eb=(506.0, 506.0, 506.0)), 1, path=path)
+    model.half_word(9, CENTRE)
+    times = model.last_times.reshape(4, 4)
+    assert np.allclose(times[:, 3] - times[:, 1], 506e-12, rtol=0, atol=1e-16)
+    assert np.allclose(times[:, 2] - times[:, 0], 500e-12, rtol=0, atol=1e-16)
