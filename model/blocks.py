@@ -1235,19 +1235,21 @@ def run_data_walk(folder, header, netlist, ports, vdd, stages):
 
 
 def edge_walk_codes():
-    # each measured code comes one step after the code below it, as in the data walk
-    return [code for edge_code in EDGE_CODES for code in (edge_code - 1, edge_code)]
+    # Each measured code comes one step after the code below it, as in the data walk, and
+    # two dwells after the jump from the last group. Straight after a seven-code jump clk_eb
+    # had not settled at slow (the first new edge 28 ps off), and a step one dwell after the
+    # jump read that as its own spread.
+    return [code for edge_code in EDGE_CODES for code in (edge_code - 2, edge_code - 1, edge_code)]
 
 
 def run_edge_walk(folder, header, netlist, ports, vdd):
     _, reference, edges, loads = walk_run(folder, header, netlist, ports, vdd, "edge",
                                           edge_walk_codes())
-    measured = loads[1::2]
+    measured = loads[2::3]
     latency = load_latency(edges["clk_e"], reference, measured, DWELL)
     phases, worst, counts = walk_phases(edges["clk_e"], reference,
                                         [load + latency for load in measured], DWELL)
     check_counts(counts, "clk_e")
-    # only the single steps, as the loop makes them: the steps between pairs jump 7 codes
     mean, low, high = spacing_spread(edges["clk_e"], edges["clk_eb"],
                                      step_windows(measured, latency))
     return {"phases": phases, "pi_edge_latency_ps": latency * 1e12,
@@ -1387,9 +1389,9 @@ def characterise(folder, header, netlist, vdd, corner):
                           f"from the cycle before the first code's first edge, {run}",
         "clk_d_to_db_range_ps": f"pi.sp, lowest and highest of those delays, {run}",
         "clk_e_to_eb_ps": f"pi_edge.sp, mean delay from a clk_e edge to the next clk_eb edge "
-                          f"over the cycles of the edge walk's single code steps, each the "
-                          f"cycle before the new code's first edge and the dwell after it, "
-                          f"{run}",
+                          f"over the cycles of the edge walk's single steps into its measured "
+                          f"codes, each the cycle before the new code's first edge and the "
+                          f"dwell after it, {run}",
         "clk_e_to_eb_range_ps": f"pi_edge.sp, lowest and highest of those delays, {run}",
         "trim_thr_mv": f"sampler.sp bisection at common mode {noise['out_cm_v']:.4f} V from "
                        f"noise.sp's operating point, {run}",

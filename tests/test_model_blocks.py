@@ -404,10 +404,11 @@ def test_code_walk_loads_each_gray_code():
             assert level == pytest.approx(1.2 if (blocks.gray(code) >> bit) & 1 else 0.0)
 
 
-def test_edge_walk_steps_once_into_each_edge_code():
+def test_edge_walk_steps_twice_into_each_edge_code():
     codes = blocks.edge_walk_codes()
-    assert codes[1::2] == list(blocks.EDGE_CODES)
-    assert all(later - earlier == 1 for earlier, later in zip(codes[0::2], codes[1::2]))
+    assert codes[2::3] == list(blocks.EDGE_CODES)
+    assert all(later - earlier == 1 for earlier, later in zip(codes[1::3], codes[2::3]))
+    assert all(later - earlier == 1 for earlier, later in zip(codes[0::3], codes[1::3]))
     assert len(set(blocks.EDGE_CODES)) == len(blocks.EDGE_CODES) >= 8
 
 
