@@ -1388,3 +1388,198 @@ said late, and the implied delays of 18.47, 24.08 and 11.77 ps lie -1.43, +1.99 
 ps from the model's 19.90, 22.09 and 15.09 ps. The tt and fast figures sit within 0.6 and
 0.7 of their limits (0.05 UI and 4 ps), so a change to the sampler or its clock must run
 the lane at every corner again.
+
+Noise and jitter budget in the model
+------------------------------------
+
+The model used to carry two random sources, the amplifier's output noise and the jitter
+of the data interpolator and the converter's preamplifier. It now names every source, each
+a parameter of its own with its ``sources`` text, and the totals add in power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (parameter)
+     - How it is made
+     - tt
+     - slow
+     - fast
+   * - Amplifier noise at the sampler input (``noise_mv_rms``, mV rms)
+     - ``.noise`` of the amplifier deck, as before
+     - 2.87
+     - 2.73
+     - 3.03
+   * - Sampler noise, input-referred (``sampler_noise_mv_rms``, mV rms)
+     - integration-phase estimate from the sampler deck's transient
+     - 0.60
+     - 0.65
+     - 0.58
+   * - Total voltage noise (mV rms)
+     - in power
+     - 2.93
+     - 2.81
+     - 3.09
+   * - Interpolator and preamplifier jitter (``rj_ps_rms``, ps rms)
+     - ``.noise`` of the clock deck over the preamplifier's slope, as before
+     - 0.51
+     - 1.00
+     - 0.28
+   * - Converter stages (``cmos_jitter_ps_rms``, ps rms)
+     - ``.noise`` of each held stage over its slope in the walk
+     - 0.64
+     - 1.19
+     - 0.41
+   * - Total random jitter (ps rms)
+     - in power
+     - 0.81
+     - 1.56
+     - 0.50
+   * - clk_d to clk_db over the data walk (ps)
+     - lowest and highest of every cycle
+     - 498.1..517.2
+     - 494.9..521.3
+     - 498.1..523.3
+   * - clk_e to clk_eb over the edge walk's single steps (ps)
+     - lowest and highest
+     - 498.5..517.9
+     - 497.2..512.1
+     - 499.5..512.4
+
+The figures come from ``signoff sim signoff/garvo.toml model`` at tt, slow and fast on
+commit cdbd4a6 (model, with the schematic cells and the extracted amplifier).
+
+The samplers' noise is an estimate, because ngspice's devices are silent in transient.
+The sampler deck's last bisection run leaves the code-32 sampler's input within a step of
+its threshold, and that run now saves the gm of both input devices and both trim
+injectors and the threshold voltage of the cross-coupled NMOS pair. The integration window
+runs from the clock's rising crossing of vdd/2 to the first instant at which either
+cross-coupled NMOS reaches its threshold (T_int 55.4, 82.1 and 39.6 ps at tt, slow and
+fast). Each device puts 4kT*gamma*gm of channel noise into its drain over the window, with
+gamma taken as 1, and the input pair turns the input into charge with its mean gm::
+
+  sigma^2 = 2kT*gamma * int(sum of the four gm) dt / (int(mean input gm) dt)^2
+
+This is 4kT*gamma*(gm_in + gm_other)/(gm_in^2*T_int) at constant gm, and the integrals
+also weigh the first picoseconds after the crossing, where the tail is barely on. The
+reset noise of the drain nodes and the noise of the regeneration phase are left out.
+
+The converter's stages are read in a short deck of their own (``cmos_noise``), one copy of
+the converter for each stage of the path that drives clk_d. Each stage's input is held at
+DC by a source that follows a 1e6 s low-pass, so nothing upstream reaches the stage. An
+inverter's input is servoed so that its output rests at vdd/2, and the other path's node on
+an aligner's gate is held at vdd/2, because it crosses with this one. The coupling node
+ahead of the first inverter is a stage too, with its bias resistor's noise, which no figure
+held before. The last two copies carry a sampler and four pin inverters on each clock. The
+output noise of each copy is divided by the median slope of the same node at its rest
+level in the data walk, in the direction that leads to a rising clk_d. The first inverter
+(0.46, 0.90 and 0.30 ps) and the coupling node (0.30, 0.48 and 0.20 ps) dominate, because
+their edges are slow (3.5 and 0.5 mV/ps at tt). An inverter held at its crossing keeps its
+full gain over the whole band, so this overstates the noise of an edge that passes in tens
+of ps.
+
+The code-step jitter is read in the two walks. The spacing from each clock edge to the
+next edge of its complement is taken over the cycle before each step's first new edge and
+the dwell after it, and its lowest and highest values are kept. The data walk steps every
+code once, so every cycle counts. The edge walk now walks its codes in groups of three, and
+only the step into the measured code counts. The statistical eye takes the data samples at
+clk_db with a dual-Dirac jitter at the two ends (half the samples each) about the mean
+spacing, on top of the random jitter, so it stands for the clk_d samplers as well. The
+bit-level slice draws each clk_db and clk_eb sample at one end or the other from a stream
+of its own, and clk_eb now sits at the edge walk's own mean spacing.
+
+The model bench's figures before (commit a6f4869) and after (commit cdbd4a6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - Statistical eye width at 1e-12 (UI)
+     - 0.918
+     - 0.876
+     - 0.898
+     - 0.836
+     - 0.918
+     - 0.864
+   * - Statistical eye height at 1e-12 (mV)
+     - 406.4
+     - 403.7
+     - 419.6
+     - 416.6
+     - 404.7
+     - 393.7
+   * - ``ber_ppm_log10`` (300 ppm)
+     - -1082
+     - -1011
+     - -1213
+     - -1007
+     - -865
+     - -819
+   * - ``ber_sj_log10`` (0.4 UIpp at 1 MHz)
+     - -1040
+     - -966
+     - -1113
+     - -937
+     - -812
+     - -777
+   * - Dither (UIpp)
+     - 0.163
+     - 0.162
+     - 0.176
+     - 0.171
+     - 0.186
+     - 0.190
+   * - Peak phase error (UI)
+     - 0.120
+     - 0.121
+     - 0.117
+     - 0.124
+     - 0.141
+     - 0.140
+
+The lock time stays at 45 word clocks at every corner, and every CDR row is met. The eye
+loses 0.04 to 0.06 UI of width. At tt the random sources alone take 0.004 UI of it (the
+eye on the committed tt parameters with the code-step jitter set to zero is 0.914 UI
+wide), so the code-step jitter is nearly all of the loss.
+
+``cmos_noise`` took 13.0, 18.4 and 10.6 CPU s at tt, slow and fast. It runs in the
+amplifier chain, which ends well before the data walk, so the characterisation's wall
+time is unchanged. The edge walk's eight more codes lengthen its transient from 45.6 to
+61.6 ns, and its deck took 37.2, 45.5 and 51.8 CPU s against 32.8, 28.2 and 29.9 CPU s
+before, on a shared machine whose load also moved the unchanged data walk by up to 40%.
+Together the two add about 25 CPU s to each characterisation, about 2.5 CPU minutes to a
+CI run, which already sits at its budget. The saved device vectors cost the sampler deck
+nothing that the machine's noise shows.
+
+What did not work:
+
+- The sampler deck first saved the device vectors once, ahead of the bisection loop.
+  ``reset`` drops them, and ``wrdata`` then wrote each device's value at the last point
+  as a constant (0.16 mS of input gm over the whole run) without an error, which gave
+  2.3 mV. Each run of the loop now saves them after its ``reset``, and a test holds the
+  deck to that.
+- The first clk_e to clk_eb spread was read over every cycle of the edge walk, which
+  stepped seven codes between its pairs. That gave 491.9..595.7 ps at tt, and windows on the
+  single steps alone still read -30.5 ps at slow, because the step came one dwell after a
+  jump and clk_eb had not settled (its first new edge 28 ps off). The walk now reaches each
+  measured code by two single steps, two dwells after the jump, for eight more codes of
+  walk.
+- One copy of the whole clock path (interpolator, converter, full loads) for each stage in
+  a single deck took about 40 CPU s, nearly all in the operating point that each ``noise``
+  repeats over every copy. The interpolator is left out (the held input blocks everything
+  upstream) and only the last two copies carry the clock loads, which brings it to 10 to
+  18 CPU s. In that first deck, ``setplot noise2`` after each analysis read the first
+  stage's total five times, because the k-th analysis writes ``noise(2k)``.
+- ``srcsteps=5`` cut the deck from 15.2 to 8.4 CPU s at tt, but at slow it found an
+  operating point with the first inverter's output at 0.06 V, which the deck's rest check
+  refused. Plain Newton from nodesets at vdd/2 found a different point at tt, where the
+  second inverter's output read 4.43 mV against 3.24 mV, because the later stages and their
+  aligners can rest either way and load the node differently. The deck keeps the source
+  stepping of every block deck, which gave the same figures as the nodeset run at all
+  three corners, and that stage's figure is known to depend on the operating point by
+  about 40%.
