@@ -928,7 +928,10 @@ def cmos_noise_deck(header, netlist, ports, stages):
         # the other path's node crosses with this one, so its aligner gates sit at vdd/2
         rows += [f"valign{number}_{index} {converter_net(copy, gate, clocks)} 0 {{vdd/2}}"
                  for index, gate in enumerate(aligners)]
-        if number > len(stages) - 2:
+        # The clock loads sit on the last copy only. On the copy before it they moved that
+        # stage's noise by 5% at tt, through the last inverter's Miller capacitance, and
+        # doubled the deck's time.
+        if number == len(stages):
             for clk, prefix in ((clocks["ck"], f"h{number}"), (clocks["ckb"], f"h{number}b")):
                 rows += [instance(f"xs{prefix}", "sampler", ports,
                                   sampler_nets("vcm_ref", "vcm_ref", clk, nets, "q" + prefix)),
@@ -1414,7 +1417,7 @@ def characterise(folder, header, netlist, vdd, corner):
         f"DC, an inverter's where its output rests at vdd/2 with the other path's nodes on "
         f"its aligners at vdd/2, the coupling node at its bias "
         f"({clock_noise['stage_levels_v'][0]:.3f} V) with its bias resistor's noise, the last "
-        f"two stages with the sampler and four pin inverters on each clock, {RJ_START:.0e} to "
+        f"stage with the sampler and four pin inverters on each clock, {RJ_START:.0e} to "
         f"{NOISE_STOP:.0e} Hz: "
         f"{', '.join(f'{value * 1e3:.2f}' for value in clock_noise['stage_noise_v'])} mV rms, "
         f"over each output's median slope at that level toward a rising clk_d in pi.sp "

@@ -634,9 +634,9 @@ def test_cmos_noise_deck_holds_each_stage(tmp_path):
     assert "valign4_0 xh4.cp 0 {vdd/2}" in text
     assert "esense5 sense5 0 ck5 0 1" in text
     assert "noise v(ck5) vin5p" in text and "setplot noise10" in text
-    # clock loads on the last two stages only
-    assert "xsh4 vcm_ref vcm_ref ck4" in text and "xsh5b vcm_ref vcm_ref ckb5" in text
-    assert "xsh3 " not in text
+    # clock loads on the last stage only
+    assert "xsh5 vcm_ref vcm_ref ck5" in text and "xsh5b vcm_ref vcm_ref ckb5" in text
+    assert "xsh4 " not in text
 
 
 KINDS = ["coupling", "inverter", "inverter"]
