@@ -1446,7 +1446,7 @@ a parameter of its own with its ``sources`` text, and the totals add in power:
      - 499.5..512.4
 
 The figures come from ``signoff sim signoff/garvo.toml model`` at tt, slow and fast on
-commit cdbd4a6 (model, with the schematic cells and the extracted amplifier).
+commit 3ccc973 (model, with the schematic cells and the extracted amplifier).
 
 The samplers' noise is an estimate, because ngspice's devices are silent in transient.
 The sampler deck's last bisection run leaves the code-32 sampler's input within a step of
@@ -1469,7 +1469,7 @@ DC by a source that follows a 1e6 s low-pass, so nothing upstream reaches the st
 inverter's input is servoed so that its output rests at vdd/2, and the other path's node on
 an aligner's gate is held at vdd/2, because it crosses with this one. The coupling node
 ahead of the first inverter is a stage too, with its bias resistor's noise, which no figure
-held before. The last two copies carry a sampler and four pin inverters on each clock. The
+held before. The last copy carries a sampler and four pin inverters on each clock. The
 output noise of each copy is divided by the median slope of the same node at its rest
 level in the data walk, in the direction that leads to a rising clk_d. The first inverter
 (0.46, 0.90 and 0.30 ps) and the coupling node (0.30, 0.48 and 0.20 ps) dominate, because
@@ -1487,7 +1487,7 @@ spacing, on top of the random jitter, so it stands for the clk_d samplers as wel
 bit-level slice draws each clk_db and clk_eb sample at one end or the other from a stream
 of its own, and clk_eb now sits at the edge walk's own mean spacing.
 
-The model bench's figures before (commit a6f4869) and after (commit cdbd4a6):
+The model bench's figures before (commit a6f4869) and after (commit 3ccc973):
 
 .. list-table::
    :header-rows: 1
@@ -1547,14 +1547,16 @@ loses 0.04 to 0.06 UI of width. At tt the random sources alone take 0.004 UI of 
 eye on the committed tt parameters with the code-step jitter set to zero is 0.914 UI
 wide), so the code-step jitter is nearly all of the loss.
 
-``cmos_noise`` took 13.0, 18.4 and 10.6 CPU s at tt, slow and fast. It runs in the
-amplifier chain, which ends well before the data walk, so the characterisation's wall
-time is unchanged. The edge walk's eight more codes lengthen its transient from 45.6 to
-61.6 ns, and its deck took 37.2, 45.5 and 51.8 CPU s against 32.8, 28.2 and 29.9 CPU s
-before, on a shared machine whose load also moved the unchanged data walk by up to 40%.
-Together the two add about 25 CPU s to each characterisation, about 2.5 CPU minutes to a
-CI run, which already sits at its budget. The saved device vectors cost the sampler deck
-nothing that the machine's noise shows.
+``cmos_noise`` took 5.3, 11.1 and 10.0 CPU s at tt, slow and fast in those runs, and
+6.9 to 7.7 CPU s alone at each corner. It runs in the amplifier chain, which ends well
+before the data walk, so the characterisation's wall time is unchanged. The edge walk's
+eight more codes lengthen its transient from 45.6 to 61.6 ns, about 11 CPU s by that
+length. Its deck took 31.0, 46.3 and 37.6 CPU s against 32.8, 28.2 and 29.9 CPU s before,
+on a shared machine whose load also moved the unchanged data walk by up to a third. Together the
+two add about 18 CPU s to each characterisation. The lane, edge-vote and model benches
+each characterise their corner, so a CI run pays this nine times, about 3 CPU minutes,
+and it already sits at its budget. The saved device vectors cost the sampler deck nothing
+that the machine's noise shows.
 
 What did not work:
 
@@ -1572,8 +1574,9 @@ What did not work:
 - One copy of the whole clock path (interpolator, converter, full loads) for each stage in
   a single deck took about 40 CPU s, nearly all in the operating point that each ``noise``
   repeats over every copy. The interpolator is left out (the held input blocks everything
-  upstream) and only the last two copies carry the clock loads, which brings it to 10 to
-  18 CPU s. In that first deck, ``setplot noise2`` after each analysis read the first
+  upstream) and only the last copy carries the clock loads, which brings it to about
+  7 CPU s. Loads on the last two copies cost 15.0 against 7.2 CPU s at tt and moved the
+  penultimate stage's noise by 5% only. In the first deck, ``setplot noise2`` after each analysis read the first
   stage's total five times, because the k-th analysis writes ``noise(2k)``.
 - ``srcsteps=5`` cut the deck from 15.2 to 8.4 CPU s at tt, but at slow it found an
   operating point with the first inverter's output at 0.06 V, which the deck's rest check

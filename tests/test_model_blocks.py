@@ -729,6 +729,11 @@ def test_spacing_spread_over_the_windows():
     # a window that leaves out the fourth cycle
     _, low, high = blocks.spacing_spread(edges, later, [9.5e-9, 13.5e-9], 3e-9)
     assert (low, high) == pytest.approx((495e-12, 560e-12))
+    # the same delays in the other order
+    edges, later = spaced([560e-12, 503e-12, 517e-12, 495e-12, 500e-12])
+    mean, low, high = blocks.spacing_spread(edges, later, [10.5e-9], 4e-9)
+    assert (low, high) == pytest.approx((495e-12, 517e-12))
+    assert mean == pytest.approx(503.75e-12)
 
 
 def test_step_windows_start_a_cycle_early():

@@ -79,7 +79,7 @@ interpolator and its converter's preamplifier (0.51, 1.00 and 0.28 ps rms), with
 sampler's threshold off by the sampler bench's trimmed sigma (1.81, 2.24 and 1.96 mV) and
 each sampler deciding the model's aperture delay after its clock crossing (19.9, 22.1 and
 15.1 ps, from the model's own sampler deck, timed at the sampler pins). Since commit
-cdbd4a6 the model also carries the samplers' own noise, the jitter of the converter's CMOS
+3ccc973 the model also carries the samplers' own noise, the jitter of the converter's CMOS
 stages and the code-step jitter of clk_db and clk_eb, which bring the printed rates at 300
 ppm to -1011, -1007 and -819 (model bench at tt, slow and fast on that commit, budget in
 the design notes under "Noise and jitter budget in the model"). The model's loop dithers
