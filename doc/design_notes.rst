@@ -1552,11 +1552,11 @@ wide), so the code-step jitter is nearly all of the loss.
 before the data walk, so the characterisation's wall time is unchanged. The edge walk's
 eight more codes lengthen its transient from 45.6 to 61.6 ns, about 11 CPU s by that
 length. Its deck took 31.0, 46.3 and 37.6 CPU s against 32.8, 28.2 and 29.9 CPU s before,
-on a shared machine whose load also moved the unchanged data walk by up to a third. Together the
-two add about 18 CPU s to each characterisation. The lane, edge-vote and model benches
-each characterise their corner, so a CI run pays this nine times, about 3 CPU minutes,
-and it already sits at its budget. The saved device vectors cost the sampler deck nothing
-that the machine's noise shows.
+on a shared machine whose load also moved the unchanged data walk by up to a third.
+Together the two add about 18 CPU s to each characterisation. The lane, edge-vote and
+model benches each characterise their corner, so a CI run pays this nine times, about
+3 CPU minutes, and it already sits at its budget. The saved device vectors cost the
+sampler deck nothing that the machine's noise shows.
 
 What did not work:
 
@@ -1576,8 +1576,9 @@ What did not work:
   repeats over every copy. The interpolator is left out (the held input blocks everything
   upstream) and only the last copy carries the clock loads, which brings it to about
   7 CPU s. Loads on the last two copies cost 15.0 against 7.2 CPU s at tt and moved the
-  penultimate stage's noise by 5% only. In the first deck, ``setplot noise2`` after each analysis read the first
-  stage's total five times, because the k-th analysis writes ``noise(2k)``.
+  penultimate stage's noise by 5% only. In the first deck, ``setplot noise2`` after each
+  analysis read the first stage's total five times, because the k-th analysis writes
+  the plot ``noise(2k)``.
 - ``srcsteps=5`` cut the deck from 15.2 to 8.4 CPU s at tt, but at slow it found an
   operating point with the first inverter's output at 0.06 V, which the deck's rest check
   refused. Plain Newton from nodesets at vdd/2 found a different point at tt, where the
