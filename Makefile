@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/garvo.toml
-DECKS := la_ac la_compression sampler_codes divider_states pi pi_step edge_votes
+DECKS := la_ac la_compression sampler_codes divider_states pi pi_step
 
 .PHONY: setup test lane model signoff channel params plots clean $(DECKS) code_steps rtl-lint rtl-synth rtl-reset corners layout flow
 RTL := rtl/rx_logic.sv rtl/demux2.sv rtl/cdr_filter.sv rtl/offset_cal.sv rtl/prbs.sv rtl/regs.sv

@@ -5,8 +5,9 @@
 # hand with the SIGNOFF_* variables set (see the Makefile).
 #
 #   python3 benches/lane.py model                block decks and the model
-#   python3 benches/lane.py                      the same, then the logic and the lane
-#   python3 benches/lane.py edge_votes           short lanes 8 codes early and late
+#   python3 benches/lane.py                      the same, then the logic and the lane, and at
+#                                                tt (or with LANE_EDGE_VOTES=1) short lanes 8
+#                                                codes early and late beside it
 #   python3 benches/lane.py deck --code N        the deck alone at a given code
 
 import os
@@ -53,6 +54,7 @@ CODES = 64
 SAMPLERS = ("d0", "d1", "e0", "e1")
 EDGE_STEP = 8               # codes off the trained code in the edge-vote runs
 EDGE_BITS = 128
+EDGE_CORNERS = ("tt",)      # where the lane bench runs the edge-vote lanes unasked
 SPICE_OPTIONS = ".options reltol=2e-3"   # against a full tt lane at 1e-3, see the design notes
 TRAN = "tran 25p {stop} 0 25p"
 
@@ -378,11 +380,14 @@ def vote_figures_at_code(table, vdd, start):
 
 # LOGIC AND MODEL
 
-def logic(command, *arguments):
+def logic(command, *arguments, work=None):
     # logic.py runs from the project's root, so every path goes over absolute
+    environment = dict(os.environ)
+    if work is not None:
+        environment["SIGNOFF_DIR"] = str(pathlib.Path(work).resolve())
     result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), command,
                              *[str(pathlib.Path(argument).resolve()) for argument in arguments]],
-                            cwd=ROOT, capture_output=True, text=True)
+                            cwd=ROOT, capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise RuntimeError(f"logic.py {command} failed (exit {result.returncode}):\n{tail}")
@@ -418,10 +423,11 @@ def write_halfwords(path, rows):
 
 
 def replay(folder, rows, name):
+    # logic.py works in folder/replay, so replays that may overlap take a folder each
     source = folder / f"{name}_halfwords.csv"
     write_halfwords(source, rows)
     out = folder / f"{name}_replay.json"
-    logic("replay", source, out)
+    logic("replay", source, out, work=folder)
     replayed = json.loads(out.read_text())
     check_words(replayed, rows)
     return replayed
@@ -493,7 +499,7 @@ def vote_figures(folder, name, table, vdd, expected):
     demuxes = {demux: {f"q{k}": table[f"v({demux}_{k})"] for k in range(4)}
                for demux in ("data0", "data1", "edge0", "edge1")}
     rows = bitstream.half_words(time, demuxes, table["v(clk250)"], vdd / 2)
-    replayed = replay(folder, rows, name)
+    replayed = replay(folder / name, rows, name)
 
     # bits of a row were taken up to 16 UI before its clk250 edge
     first = next(index for index, row in enumerate(rows) if row[0] >= (SETTLE_BITS + 16) * UI)
@@ -570,11 +576,24 @@ def run_model():
     return folder, header, netlist, vdd, params
 
 
+def edge_votes_wanted():
+    return (os.environ.get("SIGNOFF_CORNER") in EDGE_CORNERS
+            or os.environ.get("LANE_EDGE_VOTES") == "1")
+
+
 def run_lane():
     folder, header, netlist, vdd, params = run_model()
     code, trims = train(folder, folder / "params.json")
 
-    sent, table, usage = lane(folder, header, netlist, vdd, code, trims)
+    # EDGE-VOTE LANES
+    # They run in a thread beside the main lane and take its blocks and training, so they
+    # add two short ngspice runs and little wall time.
+    with ThreadPoolExecutor(1) as pool:
+        edges = None
+        if edge_votes_wanted():
+            edges = pool.submit(edge_votes, folder, header, netlist, vdd, code, trims)
+        sent, table, usage = lane(folder, header, netlist, vdd, code, trims)
+        edge_results = edges.result() if edges else {}
     results, found, rows = measure(sent, table, vdd)
     results["cpu_s"] = usage["cpu_s"]
     results["cpu_s_per_bit"] = usage["cpu_s"] / len(sent)
@@ -605,15 +624,7 @@ def run_lane():
     for name, value in zip(SAMPLERS, trims):
         print(f"trim_{name} = {value}")
     print_figures(results)
-    print(f"bench_cpu_s = {blocks.cpu_seconds():.1f}")
-
-
-def run_edge_votes():
-    folder, header, netlist, vdd = signoff_environment()
-    characterised(folder, header, netlist, vdd)
-    code, trims = train(folder, folder / "params.json")
-    print(f"pi_code = {code}")
-    print_figures(edge_votes(folder, header, netlist, vdd, code, trims))
+    print_figures({f"edge_{name}": value for name, value in edge_results.items()})
     print(f"bench_cpu_s = {blocks.cpu_seconds():.1f}")
 
 
@@ -632,7 +643,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lane.py")
     commands = parser.add_subparsers(dest="command")
     commands.add_parser("model")
-    commands.add_parser("edge_votes")
     deck = commands.add_parser("deck")
     deck.add_argument("--code", type=int, required=True)
     deck.add_argument("--trims", type=int, nargs=4, default=[32, 32, 32, 32])
@@ -640,8 +650,6 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.command == "model":
         run_model()
-    elif arguments.command == "edge_votes":
-        run_edge_votes()
     elif arguments.command == "deck":
         run_deck(arguments)
     else:
