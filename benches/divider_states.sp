@@ -77,7 +77,7 @@ let tstop = 22n
 while start lt starts
   alterparam start = $&start
   reset
-  tran 20p 22n
+  tran 20p 22n 0 40p
   let vh = vecmax(v(vdd))/2
   let signature = 0
   let weight = 1
