@@ -81,6 +81,9 @@ let towards = 0
 let reach = 0
 let reach_low = 0
 let reach_high = 0
+let window = 0
+let steps = 0
+let again = 0
 
 * AMPLIFIER COMMON MODE
 op
@@ -92,25 +95,35 @@ reset
 * UNTRIMMED OFFSET
 * Threshold at the centre code 32 through the input switches, cal deasserted. Each trial
 * takes two decisions at the same input and keeps the second, which follows a real one.
-* 10 steps over +-128 mV leave a 0.25 mV bin, fine enough to take the trim's reach from.
-let lo = -0.128
-let hi = 0.128
-let n = 0
-while n < 10
-  let mid = (lo+hi)/2
-  let side = mid/2
-  alter vsrcp dc = $&side
-  alter vsrcn dc = $&side
-  tran 4p 1.5n 0 20p
-  let vsupply = v(vdd)[0]
-  let half = vsupply/2
-  let vq = v(q)[length(v(q))-1]
-  if vq > half
-    let hi = mid
-  else
-    let lo = mid
+* 8 steps over +-32 mV leave a 0.25 mV bin, fine enough to take the trim's reach from. A
+* threshold in an outer bin may lie beyond it, so the search then runs again over +-128 mV
+* in 10 steps, on the same bins.
+let window = 0.032
+let steps = 8
+let again = 1
+while again > 0
+  let lo = -window
+  let hi = window
+  let n = 0
+  while n < steps
+    let mid = (lo+hi)/2
+    let side = mid/2
+    alter vsrcp dc = $&side
+    alter vsrcn dc = $&side
+    tran 4p 1.5n 0 20p
+    let vsupply = v(vdd)[0]
+    let half = vsupply/2
+    let vq = v(q)[length(v(q))-1]
+    if vq > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  let again = ((hi gt window*0.999) + (lo lt -window*0.999))*(window lt 0.1)
+  let window = 0.128
+  let steps = 10
 end
 let untrimmed = (lo+hi)/2*1000
 
@@ -152,8 +165,9 @@ while bit >= 1
 end
 
 * TRIMMED RESIDUAL
-* Threshold at the final code, cal deasserted, through the input switches again. 7 steps
-* over +-16 mV leave a 0.25 mV bin, and a residual beyond the range reads 15.9 mV.
+* Threshold at the final code, cal deasserted, through the input switches again. 5 steps
+* over +-4 mV leave a 0.25 mV bin. A residual in an outer bin runs again over +-16 mV in
+* 7 steps on the same bins, and one beyond that range reads 15.9 mV.
 alter vcal dc = 0
 let rest = final
 let weight = 32
@@ -163,23 +177,31 @@ foreach name vt5 vt4 vt3 vt2 vt1 vt0
   alter $name dc = $&level
   let weight = weight/2
 end
-let lo = -0.016
-let hi = 0.016
-let n = 0
-while n < 7
-  let mid = (lo+hi)/2
-  let side = mid/2
-  alter vsrcp dc = $&side
-  alter vsrcn dc = $&side
-  tran 4p 1.5n 0 20p
-  let half = v(vdd)[0]/2
-  let vq = v(q)[length(v(q))-1]
-  if vq > half
-    let hi = mid
-  else
-    let lo = mid
+let window = 0.004
+let steps = 5
+let again = 1
+while again > 0
+  let lo = -window
+  let hi = window
+  let n = 0
+  while n < steps
+    let mid = (lo+hi)/2
+    let side = mid/2
+    alter vsrcp dc = $&side
+    alter vsrcn dc = $&side
+    tran 4p 1.5n 0 20p
+    let half = v(vdd)[0]/2
+    let vq = v(q)[length(v(q))-1]
+    if vq > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  let again = ((hi gt window*0.999) + (lo lt -window*0.999))*(window lt 0.01)
+  let window = 0.016
+  let steps = 7
 end
 let trimmed = (lo+hi)/2*1000
 
