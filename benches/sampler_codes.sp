@@ -63,7 +63,26 @@ let codes[2] = 32
 let codes[3] = 63
 let codes[4] = 30
 let codes[5] = 34
+let first = vector(6)
+let first[0] = 1408
+let first[1] = 2016
+let first[2] = 2016
+let first[3] = 2432
+let first[4] = 1984
+let first[5] = 1984
+let steps = vector(6)
+let steps[0] = 8
+let steps[1] = 6
+let steps[2] = 6
+let steps[3] = 8
+let steps[4] = 7
+let steps[5] = 7
 let thr = vector(6)
+let bin = 0.5/4096
+let count = 0
+let again = 0
+let bottom = 0
+let top = 0
 let j = 0
 let n = 0
 let c = 0
@@ -74,34 +93,66 @@ let half = 0
 let leak = 0
 let vq = 0
 let vcentre = 0
+let side = 0
+let rest = 0
+let weight = 0
+let level = 0
+let vsupply = 0
 
 * AMPLIFIER COMMON MODE
 op
 let cm_op = v(cm)
+let vsupply = v(vdd)
 alterparam amplifier_cm = $&cm_op
 alterparam amplifier = 0
+reset
 
 * THRESHOLD BY BISECTION
+* Every search ends in a bin of the 12-step search over +-250 mV (0.122 mV). Each code
+* starts in a window of that grid about its expected threshold (bins from -250 mV in first,
+* steps in steps). A threshold in the window's outer bin may lie beyond it, so the code
+* then runs the whole 12-step search.
+* Each step alters the source values in place. alterparam and reset would expand the whole
+* netlist again at every step.
 let j = 0
 while j < 6
   let c = codes[j]
-  alterparam code = $&c
-  let lo = -0.25
-  let hi = 0.25
-  let n = 0
-  while n < 12
-    let mid = (lo+hi)/2
-    alterparam vin = $&mid
-    reset
-    tran 1p 1.6n 0 5p
-    let half = v(vdd)[0]/2
-    let vq = v(q)[length(v(q))-1]
-    if vq > half
-      let hi = mid
-    else
-      let lo = mid
+  let rest = c
+  let weight = 32
+  foreach name vt5 vt4 vt3 vt2 vt1 vt0
+    let level = floor(rest/weight)*vsupply
+    let rest = rest - floor(rest/weight)*weight
+    alter $name dc = $&level
+    let weight = weight/2
+  end
+  let count = steps[j]
+  let lo = -0.25 + first[j]*bin
+  let again = 1
+  while again > 0
+    let hi = lo + 2^count*bin
+    let bottom = lo
+    let top = hi
+    let n = 0
+    while n < count
+      let mid = (lo+hi)/2
+      let side = mid/2
+      alter @vsrcp[pulse] = [ $&side $&side 0.95n 20p 20p 980p 2n ]
+      alter @vsrcn[pulse] = [ $&side $&side 0.95n 20p 20p 980p 2n ]
+      tran 1p 1.6n 0 5p
+      let half = v(vdd)[0]/2
+      let vq = v(q)[length(v(q))-1]
+      if vq > half
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    let again = ((hi gt top - bin/2) + (lo lt bottom + bin/2))*(count lt 12)
+    if again > 0
+      let count = 12
+      let lo = -0.25
+    end
   end
   let thr[j] = (lo+hi)/2*1000
   let j = j + 1
