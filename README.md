@@ -96,7 +96,7 @@ ps. That row stays pending as out of reach, with its three attempts in `doc/atte
 The sampler trim reaches -62.1 / +61.8 mV or beyond at every corner and -61.7 / +61.1 mV
 at the slow corner moved to -20 C (`sampler_codes`, with the bias block and the
 amplifier's own common mode), the divider's 8 start states give the same word order at
-every corner (`divider_states`), and the `edge_votes` runs, 8 codes early and 8 late at
+every corner (`divider_states`), and the edge-vote runs, 8 codes early and 8 late at
 tt, give every Alexander vote (30 each way) and every RTL word the expected sign. Runs
 outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the same run
 signoff's fault runs caught all five planted faults in `tests/faults`. Two are slips in
@@ -109,9 +109,10 @@ turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 
 mismatch bench, its planted fault and the lane's vote measurement). A second fresh-clone
 run on 741466a, whose only change to a bench is a shared helper in `garvo/pi_phase.py`,
 gave the same verdicts in 34 minutes and 205 CPU minutes, over the 200 CPU minutes that
-CI may take, so the budget stands in `signoff/pending` (`ci_time`). The model, lane and
-edge-vote benches each simulate their own block decks in their own folder and print each
-deck's CPU seconds (about 180 to 300 a corner).
+CI may take, so the budget stands in `signoff/pending` (`ci_time`). The model and lane
+benches each simulate their own block decks in their own folder and print each deck's CPU
+seconds (about 180 to 300 a corner). At tt the lane bench also runs the two short
+edge-vote lanes beside its main lane, on its own blocks and training.
 
 Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
 sampler's calibration failure (`doc/registers.rst`). A slip
@@ -190,9 +191,10 @@ In a fresh clone of commit 0e8c9ae with an empty HOME it took 21 minutes of wall
 23 CPU minutes at tt, on an 8-core machine shared with other runs, and ended with every
 lane row met.
 `make model` stops after the model. `make la_ac`, `make la_compression`, `make
-sampler_codes`, `make divider_states`, `make pi`, `make pi_step` and `make edge_votes` run
-one bench (`CORNER=slow` or `CORNER=fast` picks another corner), drawing the amplifier
-first. `make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset`
+sampler_codes`, `make divider_states`, `make pi` and `make pi_step` run one bench
+(`CORNER=slow` or `CORNER=fast` picks another corner), drawing the amplifier first.
+`LANE_EDGE_VOTES=1 make lane CORNER=slow` adds the edge-vote lanes to the lane at
+another corner. `make rtl-lint`, `make rtl-synth` (which fails on any latch) and `make rtl-reset`
 check the logic, and `make flow` takes it through the kit's OpenROAD flow into
 `build/flow` and draws `doc/flow_layout.png`. `make params` writes `model/params_tt.json`
 again from the extracted amplifier, `make corners` runs the crossed corners, `make
