@@ -84,6 +84,8 @@ let reach_high = 0
 let window = 0
 let steps = 0
 let again = 0
+let counted = 0
+let tend = 0
 
 * AMPLIFIER COMMON MODE
 op
@@ -130,7 +132,9 @@ let untrimmed = (lo+hi)/2*1000
 * TRIM SEARCH
 * Successive approximation from the MSB with cal asserted and the amplifier side at zero: the
 * trial bit stays when at least 3 of 4 decisions are 1 (threshold still below zero). One
-* decision near balance is a coin toss, so each step counts four.
+* decision near balance is a coin toss, so each step counts four. The first three decisions
+* settle the vote unless exactly two are 1, and only then does the step run again for the
+* whole 3.56 ns and count all four.
 alter vcal dc = $&vsupply
 alter vsrcp dc = 0
 alter vsrcn dc = 0
@@ -146,17 +150,23 @@ while bit >= 1
     alter $name dc = $&level
     let weight = weight/2
   end
-  tran 4p 3.56n 0 20p
-  let half = v(vdd)[0]/2
-  let ones = 0
-  let k = 0
-  while k < 4
-    let tread = 0.55e-9 + k*1e-9
-    meas tran vq find v(q) at=$&tread
-    if vq > half
-      let ones = ones + 1
+  let counted = 3
+  let tend = 2.56e-9
+  while counted > 0
+    tran 4p $&tend 0 20p
+    let half = v(vdd)[0]/2
+    let ones = 0
+    let k = 0
+    while k < counted
+      let tread = 0.55e-9 + k*1e-9
+      meas tran vq find v(q) at=$&tread
+      if vq > half
+        let ones = ones + 1
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let counted = (ones eq 2)*(counted eq 3)*4
+    let tend = 3.56e-9
   end
   if ones >= 3
     let final = trial
