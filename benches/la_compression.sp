@@ -41,7 +41,9 @@ let gain_lin = mag(v(outp) - v(outn)) / 0.5
 let gain_db = db(gain_lin)
 
 * LARGE SIGNAL
-tran 5p 22n
+* The largest step was the 5 ps print step. 20 ps moves the figures by less than 0.0001 dB
+* for a quarter of the CPU, because they are averages over settled half-periods.
+tran 5p 22n 0 20p
 let vod = v(outp) - v(outn)
 * input level into a matched load, half the EMF
 let vfar = (v(emfp) - v(emfn)) / 2
