@@ -312,3 +312,15 @@ def test_clock_figures_fail_on_a_stopped_clock():
     table["v(xs.clk_eb)"] = np.zeros_like(table["time"])
     with pytest.raises(lane.ClockError):
         lane.clock_figures(table, 1.2, 20e-9, 40e-9)
+
+
+@pytest.mark.parametrize("corner, asked, wanted", [
+    ("tt", None, True), ("slow", None, False), ("fast", None, False),
+    ("slow", "1", True), ("fast", "0", False), (None, None, False)])
+def test_edge_vote_lanes_at_tt_or_when_asked(monkeypatch, corner, asked, wanted):
+    for name, value in (("SIGNOFF_CORNER", corner), ("LANE_EDGE_VOTES", asked)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert lane.edge_votes_wanted() is wanted
