@@ -1388,3 +1388,131 @@ said late, and the implied delays of 18.47, 24.08 and 11.77 ps lie -1.43, +1.99 
 ps from the model's 19.90, 22.09 and 15.09 ps. The tt and fast figures sit within 0.6 and
 0.7 of their limits (0.05 UI and 4 ps), so a change to the sampler or its clock must run
 the lane at every corner again.
+
+Bench CPU for the CI budget
+---------------------------
+
+The CI run on 741466a took 205.0 CPU minutes on 8 cores against a budget of 200, and
+further benches are due, so the decks had to give back about 25 CPU minutes without
+weakening a row. The rules stand: no bench reads what another bench, corner or run wrote,
+and every figure that a row reads stays the same within its printed resolution, or moves
+only towards the harsher side.
+
+We took the split from that run's logs (ngspice's ``Total elapsed time`` for a deck, the
+printed ``bench_cpu_s`` or ``model_cpu_s`` for a command bench). Under the CI's load these
+read higher than the CPU of the same deck on a quieter machine (the sampler bench at tt:
+440 s in CI, about 185 s here), so each saving below comes from a pair of runs of the old
+and new deck in one session on this machine, and is scaled to the CI figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CI on 741466a (s)
+     - Old and new deck here (s)
+     - Estimate for CI (s)
+   * - ``edge_votes`` (tt)
+     - 890.7
+     - moved into ``lane``
+     - 0
+   * - ``lane`` (tt, slow, fast)
+     - 1338 + 1276 + 1427
+     - edge lanes 293 + 307 at tt
+     - 4647
+   * - ``sampler`` (20 samples at tt, slow, fast)
+     - 440 + 364 + 304
+     - 55.4 and 45.2 for 6 samples at tt
+     - 904
+   * - ``sampler_codes`` (tt, slow, fast, slow at -20 C)
+     - 87 + 88 + 80 + 94
+     - 55.5 and 30.2 at tt
+     - 190
+   * - ``divider_states`` (tt, slow, fast)
+     - 219 + 219 + 236
+     - 147.0 and 105.8 at tt
+     - 485
+   * - ``la_compression`` (tt, slow, fast)
+     - 41 + 43 + 40
+     - 30.6 and 7.5 at tt
+     - 30
+   * - Fault ``la_layout_inputs_swapped``
+     - 187 + 195 + 172 (model)
+     - tt only
+     - 187
+   * - Fault ``sampler_trim_bits_swapped``
+     - 66 + 66 + 59 (``sampler_codes``)
+     - tt only, 52.9 against 55.5
+     - 64
+
+Together these give back about 1420 s (23.7 CPU minutes) in the CI's terms. The ``pi``
+and ``pi_step`` decks, the lane deck and the model's block decks are unchanged.
+
+The cuts, and the runs behind them:
+
+- The lane bench runs the two 128-bit edge-vote lanes (8 codes early and late) at tt in
+  a thread beside its main lane, on its own block decks and training, and the
+  ``edge_votes`` bench is gone with its second characterisation and training. Its rows
+  read ``lane.edge_*``. ``signoff sim signoff/garvo.toml lane --corner tt`` on 2bb04c9
+  printed 30 votes each way, none on the wrong side, and two RTL words each way with the
+  expected sign, as the ``edge_votes`` bench did in the CI run. The lanes' replays work
+  in folders of their own. ``LANE_EDGE_VOTES=1`` adds them at another corner.
+- ``sampler``: the untrimmed search starts over +-32 mV in 8 steps and the trimmed
+  residual over +-4 mV in 5 steps. Both windows lie on the bins of the old searches
+  (0.25 mV), and a threshold in an outer bin runs the old search (+-128 mV in 10 steps,
+  +-16 mV in 7) again, so no value is clipped at the window. A trim step reads three
+  decisions in a 2.56 ns run and runs the whole 3.56 ns for the fourth only when exactly
+  two are 1, because three decide a 3-of-4 vote otherwise. ``signoff sim ... sampler
+  --corner tt,slow,fast`` on 2069fc8 printed every figure of all 60 samples as the CI
+  run did, with 16% fewer Newton iterations (805,131 against 955,587).
+- ``sampler_codes`` alters the trim and input sources in place in place of
+  ``alterparam`` and ``reset`` at each of the 72 steps, and each code's search starts in a
+  window of the old grid (0.122 mV bins from -250 mV) about its expected threshold: 8
+  steps for codes 0 and 63, 6 for 31 and 32 and 7 for 30 and 34, with the full 12-step
+  search when it lands in an outer bin. On aeb426c every printed figure at tt, slow, fast
+  and both -20 C runs equals the CI run's. With the planted fault of crossed trim bits
+  code 31 falls back to the full search and reads +28.3813 mV, as before.
+- ``divider_states`` takes a 40 ps largest step in place of the 20 ps print step. The
+  slacks, against a 10 ps run at tt (893.29 and 1081.87 ps), were:
+
+  ==============  ==========  ==========  ==========  ==========  ==========
+  Largest step     10 ps       20 ps       30 ps       40 ps       50 ps
+  ==============  ==========  ==========  ==========  ==========  ==========
+  Setup, tt (ps)   893.29      891.96      886.43      884.23      881.13
+  Hold, tt (ps)    1081.87     1082.14     1078.38     1074.69     1084.74
+  CPU at tt (s)    232.2       147.0       133.8       105.8       105.3
+  ==============  ==========  ==========  ==========  ==========  ==========
+
+  At 40 ps slow gave 842.78 / 1119.30 ps (847.97 / 1118.59 at 20 ps) and fast 910.88 /
+  1049.71 ps (920.37 / 1057.98), so the worst setup and hold slacks over the corners fall
+  by 5.2 and 8.3 ps, and the slow hold slack, which is not the worst, rises by 0.7 ps.
+  Word order, word errors and the 8 starts are unchanged. The slacks sit 840 to 1120 ps
+  above a bar of 0, so a step that reads them up to 10 ps low is a fair trade. 50 ps cost
+  no less and read the hold slack 2.6 ps high at tt, so it was not taken.
+- ``la_compression`` had its 5 ps print step as its largest step. At 20 ps the
+  compression moved from 2.157424 / 2.305713 / 1.609373 dB to 2.157441 / 2.305766 /
+  1.609402 dB at tt, slow and fast (printed only), because the levels are averages over
+  settled half-periods.
+- The two planted faults that act at every corner are caught by rows at tt alone:
+  ``cdr_track_ppm_typ`` (the model's tracking error rate) and ``trim_code31_typ``. The
+  swapped amplifier inputs invert the data at every corner (log10 error rate 0 at all
+  three in the CI run), and the crossed trim bits put code 31 at +27.3 to +28.4 mV at
+  all three, so the copies run the model and ``sampler_codes`` at one corner in place of
+  three. The locked and own rows at every corner are unchanged.
+
+Tried and not kept:
+
+- ``sampler_codes`` searches with a 10 or 20 ps largest step in place of 5 ps moved codes
+  0 and 63 outward by three bins (-62.561 and +62.195 mV at 10 ps against -62.195 and
+  +61.829 mV), a kinder trim range, so the 5 ps step stays.
+- In the trim search, a stopped transient resumed after the third decision gave other
+  time points after the stop (233 against 230 in a small deck), so the fourth decision
+  could move. The step runs the whole transient again instead.
+- Each transient of the sampler bench spends about 20% of its Newton iterations on its
+  operating point (about 83 each). Starting each from the last one, or with uic, would
+  change the state that every trial starts from, so it was left.
+- ``la_offset`` with ``noopiter`` skipped the failing direct Newton attempt (205 against
+  305 iterations) but moved the offsets in the seventh digit for about 20 s over 60
+  runs, so it was left.
+- Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
+  lane rests on its points), the model's block decks, which set the trained code, and the
+  flow's thread count.
