@@ -1464,7 +1464,7 @@ The cuts, and the runs behind them:
   two are 1, because three decide a 3-of-4 vote otherwise. ``signoff sim ... sampler
   --corner tt,slow,fast`` on 2069fc8 printed every figure of all 60 samples as the CI
   run did, with 16% fewer Newton iterations (805,131 against 955,587).
-- ``sampler_codes`` alters the trim and input sources in place in place of
+- ``sampler_codes`` alters the trim and input sources in place, where it ran
   ``alterparam`` and ``reset`` at each of the 72 steps, and each code's search starts in a
   window of the old grid (0.122 mV bins from -250 mV) about its expected threshold: 8
   steps for codes 0 and 63, 6 for 31 and 32 and 7 for 30 and 34, with the full 12-step
