@@ -116,8 +116,8 @@ the review of the trained lane, the drawn amplifier and the logic.
      - serious
      - The 270 deg edge bit is retimed on clk_e at 1250 ps, half a period after it is
        taken. The d0, e90 and d180 bits are retimed on the next clk_d rise.
-     - The ``edge_votes`` bench: short transistor lanes at tt with the code 8 steps early
-       and 8 late, whose half-words go through the RTL, with every vote of the expected
+     - The ``lane`` bench's edge-vote lanes: short transistor lanes at tt with the code 8
+       steps early and 8 late, whose half-words go through the RTL, with every vote of the expected
        sign (*exists*).
    * - 12
      - The sampler's trim and the calibration logic could read the code differently
@@ -185,12 +185,12 @@ the review of the trained lane, the drawn amplifier and the logic.
      - serious
      - Two short transistor lanes with the code 8 steps before and after the trained
        code, whose half-words are replayed through the RTL.
-     - ``edge_votes`` at tt, rows ``edge_votes_*`` (*exists*). A run outside signoff at
+     - The ``lane`` bench's edge-vote lanes at tt, rows ``edge_votes_*`` (*exists*). A run outside signoff at
        tt (128 bits each, schematic, codes 48 and 0 about the code 56 that the logic
        trained on the parameters of the ``make lane`` run below) gave 33 votes all early
        and 30 all late, and the RTL's 3 and 2 words after settling all had the expected
-       sign. At slow and fast the bench runs outside CI (``make edge_votes CORNER=slow``
-       and ``CORNER=fast``). On the circuits of commit 3aa2236 it trained codes 15 and 4,
+       sign. At slow and fast the lanes run outside CI (``LANE_EDGE_VOTES=1 make lane
+       CORNER=slow`` and ``CORNER=fast``). On the circuits of commit 3aa2236 it trained codes 15 and 4,
        and the lanes 8 codes early and late gave 29 and 29 votes at slow and 28 and 33
        at fast, every vote and every replayed RTL word with the expected sign.
    * - L16
@@ -287,7 +287,7 @@ the review of the trained lane, the drawn amplifier and the logic.
      - The store is removed. ``benches/lane.py model`` and ``benches/lane.py`` are one
        script, the lane going on from where the model stops, and every run simulates its
        own decks in its own folder and prints each deck's folder and CPU seconds.
-     - ``model``, ``lane`` and ``edge_votes`` logs in every ``signoff run`` (*exists*). At
+     - ``model`` and ``lane`` logs in every ``signoff run`` (*exists*). At
        tt (commit de844ec, extracted amplifier) the model bench's six decks took 216 CPU s.
    * - L20
      - The drawn amplifier's gain is 16.63 dB at ss, 1.14 V, -20 C with wcs passives and
