@@ -1508,8 +1508,12 @@ Tried and not kept:
   time points after the stop (233 against 230 in a small deck), so the fourth decision
   could move. The step runs the whole transient again instead.
 - Each transient of the sampler bench spends about 20% of its Newton iterations on its
-  operating point (about 83 each). Starting each from the last one, or with uic, would
-  change the state that every trial starts from, so it was left.
+  operating point (83 of 404 in a trial of sample 1 at tt). Nodesets on all 59 nodes
+  from the first operating point cut that to 6, and nodesets on the bias block's nodes
+  alone to about 43. It would put about 30 of the sampler's and the bias block's
+  internal node names into the bench, and each operating point would converge to a
+  slightly different point, so it was left. With uic each trial would start from another
+  state.
 - ``la_offset`` with ``noopiter`` skipped the failing direct Newton attempt (205 against
   305 iterations) but moved the offsets in the seventh digit for about 20 s over 60
   runs, so it was left.
