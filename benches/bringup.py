@@ -43,18 +43,9 @@ STATUS_FIGURES = {
 
 def read_records(path):
     """The record that each scenario writes as one JSON line: {scenario: record}."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"scenario records not found: {path}")
     records = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            record = json.loads(line)
-        except json.JSONDecodeError as error:
-            raise BenchError(f"{path}:{number}: not JSON: {error}") from error
-        name = record.get("scenario") if isinstance(record, dict) else None
+    for number, record in logic.json_lines(path, "scenario records"):
+        name = record.get("scenario")
         if name not in SCENARIOS:
             raise BenchError(f"{path}:{number}: unknown scenario {name!r}")
         if name in records:

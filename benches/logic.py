@@ -96,12 +96,11 @@ def read_results(path):
     return status
 
 
-def read_records(path):
-    """The check record that each case writes as one JSON line: {name: record}."""
+def json_lines(path, what):
+    """(line number, record) of each non-empty line of a file of one JSON object a line."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise BenchError(f"check records not found: {path}")
-    records = {}
+        raise BenchError(f"{what} not found: {path}")
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
@@ -111,6 +110,13 @@ def read_records(path):
             raise BenchError(f"{path}:{number}: not JSON: {error}") from error
         if not isinstance(record, dict):
             raise BenchError(f"{path}:{number}: not a record")
+        yield number, record
+
+
+def read_records(path):
+    """The check record that each case writes as one JSON line: {name: record}."""
+    records = {}
+    for number, record in json_lines(path, "check records"):
         for key, kind in (("case", str), ("checks", int), ("failed", int), ("complete", bool)):
             value = record.get(key)
             if not isinstance(value, kind) or (kind is int and isinstance(value, bool)):
