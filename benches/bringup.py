@@ -203,7 +203,7 @@ def run_bench():
     values, output = bathtub_figures(records, corner)
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    output["run"] = (f"signoff sim signoff/garvo.toml bringup at tt on commit {commit()}, "
+    output["run"] = (f"bringup bench of signoff/garvo.toml at tt on commit {commit()}, "
                      f"RTL in Icarus around the model")
     (folder / "bathtub.json").write_text(json.dumps(output, indent=1) + "\n")
     children = os.times()

@@ -34,7 +34,7 @@ def read_output(path):
     return data
 
 
-def plot(path, out):
+def plot(path, out, run=None):
     data = read_output(path)
     figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
 
@@ -71,7 +71,7 @@ def plot(path, out):
     axes.set_ylabel("log10 bit error rate")
     axes.set_title(f"Bring-up bathtub and statistical eye, model at tt: width "
                    f"{data['bathtub_width_ui']:.3f} and {data['eye_width_ui']:.3f} UI", fontsize=9)
-    figure.text(0.01, 0.01, f"{data['run']}, {data['bits_per_point']} bits a point or more",
+    figure.text(0.01, 0.01, f"{run or data['run']}, {data['bits_per_point']} bits a point or more",
                 fontsize=6, color="0.3")
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -86,9 +86,10 @@ def main():
                                     "bringup" / "bathtub.json"),
                         help="bathtub.json that the bringup bench wrote")
     parser.add_argument("--out", default=str(ROOT / "doc" / "bathtub_tt.png"))
+    parser.add_argument("--run", help="the run that made the file, in place of the one it names")
     arguments = parser.parse_args()
     try:
-        plot(arguments.output, arguments.out)
+        plot(arguments.output, arguments.out, arguments.run)
     except ValueError as error:
         print(f"plot_bathtub: {error}", file=sys.stderr)
         return 1

@@ -308,12 +308,70 @@ run once, with the flow timing its own slow and fast corners.
 .. generated:: locked:garvo
 
 The model's error rates are Gaussian tail estimates, printed as the run gave them. A value
-far below -12 means only that the estimated rate lies below 1e-12. They assume the voltage
-noise of a ``.noise`` run of the amplifier and its sources and the random jitter of the
-interpolator and its converter, with each sampler's threshold off by the sampler bench's
-trimmed sigma. The samplers' own noise and the jitter of the CMOS clock stages are not in
-them. The lane sends 381 PRBS7 bits through ngspice, whose devices are noiseless in
-transient, so a lane with no error proves no low error rate.
+far below -12 means only that the estimated rate lies below 1e-12, so the loop's margin is
+given as the sinusoidal jitter it tolerates (own rows below, and the jitter tolerance
+plot). The estimates assume the noise and jitter below, each from the model bench's own
+block decks at the corner in the fresh-clone CI run on commit 61445a9. Random sources add
+in power. Each sampler's threshold is also off by the sampler bench's trimmed sigma (1.81,
+2.24 and 1.96 mV), and each sampler decides the model's aperture delay after its clock
+(19.9, 22.1 and 15.1 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 30
+
+   * - Source
+     - tt
+     - slow
+     - fast
+     - How it is made
+   * - Amplifier, its termination and the far end's source resistors, at the sampler input (mV rms)
+     - 2.87
+     - 2.73
+     - 3.03
+     - ``.noise``, 100 kHz to 20 GHz
+   * - Samplers' own input-referred noise (mV rms)
+     - 0.60
+     - 0.65
+     - 0.58
+     - Estimate: integration-phase formula with the input and trim devices' gm and the
+       integration time read from the model's sampler transient, gamma 1; drain reset and
+       regeneration noise left out
+   * - Total voltage noise (mV rms)
+     - 2.93
+     - 2.81
+     - 3.09
+     -
+   * - Interpolator and converter preamplifier (ps rms)
+     - 0.51
+     - 1.00
+     - 0.28
+     - ``.noise`` at a crossing, 1 MHz to 20 GHz, over the preamplifier's slope in the walk
+   * - CMOS stages of the converter and the sampler clock pins (ps rms)
+     - 0.64
+     - 1.19
+     - 0.41
+     - Estimate: ``.noise`` of each stage held at its switching point, over that node's
+       slope in the walk, stages added in power
+   * - Total random jitter (ps rms)
+     - 0.81
+     - 1.56
+     - 0.50
+     -
+   * - Code-step jitter of clk_db about its mean, lowest and highest (ps)
+     - -5.7, +13.3
+     - -9.0, +17.4
+     - -5.9, +19.3
+     - Spread of clk_d to clk_db over every cycle of the model's code walk, applied as
+       dual-Dirac jitter
+   * - Code-step jitter of clk_eb about its mean, lowest and highest (ps)
+     - -5.5, +13.9
+     - -6.2, +8.7
+     - -3.7, +9.3
+     - Spread of clk_e to clk_eb over every cycle of the edge walk, as above
+
+The lane sends 381 PRBS7 bits through ngspice, whose devices are noiseless in transient, so
+a lane with no error proves no low error rate.
 
 Specification rows, drawn amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -342,8 +400,7 @@ Plots
    :width: 70%
 
    Eye at the data-sampler input at tt, drawn by ``benches/plot_eye.py`` from the lane
-   folder of the CI run on commit 21b9c87. Schematic, before the amplifier was drawn, so
-   its height (about 289 mV) is not that of the tables above.
+   bench's folder of @RUN@. Schematic blocks with the extracted amplifier.
 
 .. figure:: doc/bathtub_tt.png
    :width: 70%
@@ -361,10 +418,9 @@ Plots
 .. figure:: doc/training_tt.png
    :width: 70%
 
-   Training at tt: interpolator code and trims against word clocks, from
-   ``benches/logic.py train`` on the committed typical-corner model parameters (written by
-   ``make params`` on commit e0cd648 with the extracted amplifier), drawn by
-   ``benches/plot_training.py`` on commit f221f75. RTL in Icarus around the model.
+   Training at tt: interpolator code and trims against word clocks, from the lane bench's
+   training run of @RUN@ (``train.json``), drawn by ``benches/plot_training.py``. RTL in
+   Icarus around the model on that run's own block parameters.
 
 .. figure:: doc/channel_loss.png
    :width: 70%

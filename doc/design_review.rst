@@ -364,7 +364,17 @@ the review of the trained lane, the drawn amplifier and the logic.
      - The ``lane``, ``model`` and deck targets of the Makefile draw the amplifier first.
      - ``make lane`` in a fresh clone with an empty HOME (README, *exists*).
    * - L27
-     - The CDR rows print estimated rates near 1e-900, which carry no margin.
+     - The CDR rows print estimated rates near 1e-900, which carry no margin, and the
+       model's noise and jitter left out the samplers' own noise, the converter's CMOS
+       stages and the code-step spread of clk_db and clk_eb.
      - moderate
-     - Not yet mended.
-     - The tolerated sinusoidal jitter at 1 MHz and the whole noise budget (*to come*).
+     - The model bench bisects the sinusoidal amplitude that keeps the estimated rate at
+       1e-12 with +-300 ppm at 0.1, 0.3, 1, 3 and 10 MHz, and the logic bench runs the same
+       sweep on the RTL. The model states each source of noise and jitter from its own
+       block decks at the corner: the samplers' integration noise and the CMOS stages'
+       jitter as stated estimates, and the walk's clk_d to clk_db and clk_e to clk_eb
+       spread as dual-Dirac jitter.
+     - Rows ``cdr_jtol_amplitude`` (model, at least 0.4 UIpp at 1 MHz at every corner:
+       0.88, 0.88 and 0.81 UIpp) and ``logic_jtol_amplitude`` (RTL, 0.88 UIpp) in the
+       fresh-clone CI run on commit 61445a9, with the budget printed by the model bench
+       (*exists*).

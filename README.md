@@ -23,154 +23,100 @@ SystemVerilog, and a Python model of the slice trains it.
 
 ## Results
 
-The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every bench simulates its
-extraction, while the other blocks are schematics with estimated wire loads. Every figure
-below comes from `signoff run signoff/garvo.toml` and `signoff run signoff/la.toml` as
-`.ci/run` ran them in a fresh clone of commit 3118af1, and every CDR figure from the model.
-The last column names the bench of that run. `signoff/pending` lists every row still open.
-Energy is held at tt only, so its other columns are printed figures. The sampler's mismatch
-run (20 fixed-seed samples) runs at every corner.
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registers and
+operating conditions and every figure of every row at every corner, each marked model,
+schematic or extracted with the run that made it. `make datasheet RUN="..."` writes it
+from a run's sign-off outputs. The figures below come from the same run, `.ci/run` in a
+fresh clone of commit 61445a9 with an empty HOME: `signoff run signoff/garvo.toml` ended
+SIGNOFF OPEN with only the rows of `signoff/pending` open, `signoff run signoff/la.toml`
+ended SIGNOFF PASS, and the run took 22 minutes of wall time and 135 CPU minutes on 8
+cores. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
+simulates its extraction, while the other blocks are schematics with estimated wire loads.
 
 ![Amplifier layout](doc/la_layout.png)
 
-| Figure | Limit | tt | slow | fast | View | Run |
-|---|---|---|---|---|---|---|
-| Amplifier gain, pad to sampler input (dB) | at least 18 dB | 22.53 | 22.16 | 22.51 | extracted | la_ac |
-| Amplifier -3 dB bandwidth (GHz) | at least 1.5 GHz (stretch 2.0) | 2.36 | 1.72 | 3.05 | extracted | la_ac |
-| Amplifier peaking (dB) | at most 1.5 dB | 0.03 | 0.00 | 0.10 | extracted | la_ac |
-| Factor by which every Miller capacitor can grow before 3 dB of peaking or ringing, and before 1.5 dB | at least 1.25 at 3 dB (own row) | 1.9, 1.7 | 1.9, 1.6 | 2.0, 1.7 | extracted | la_miller |
-| Amplifier output offset with its loop closed, worst of 20 samples a corner (mV) | at most 30 mV (own row) | 4.9 | 7.1 | 3.8 | extracted | la_offset |
-| Eye height at the data-sampler input (mV) | at least 120 mV | 447 | 445 | 445 | extracted amplifier, schematic | lane |
-| Eye width at the data-sampler input (UI) | at least 0.6 UI | 0.95 | 0.95 | 0.95 | extracted amplifier, schematic | lane |
-| PRBS7 bit errors, codes and trims from the logic | 0 | 0 | 0 | 0 | extracted amplifier, schematic | lane |
-| PRBS7 bits compared (of 381 sent) | at least 254 | 313 | 314 | 315 | extracted amplifier, schematic | lane |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 UI | 24.2 | 24.5 | 24.1 | extracted amplifier, schematic and RTL | lane |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 pJ/bit at tt | 7.47 | 4.75 | 11.69 | extracted amplifier, schematic | lane |
-| Model eye height against transistors (error, %) | at most 20% | 0.9 | 2.1 | 0.4 | model and transistors | lane |
-| clk_d against the transistor eye centre at the trained code (UI) | within 0.05 UI (own row) | -0.045 | -0.038 | -0.016 | extracted amplifier, schematic | lane |
-| Decision delay implied by the lane's Alexander votes, less the model's aperture delay (ps) | within 4 ps (own row) | -1.4 | 2.0 | -3.3 | model and transistors | lane |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 mV | 4.9 | 5.4 | 5.1 | schematic | sampler |
-| Sampler offset after trim, mean and sigma of 20 samples (mV) | printed (own rows) | -0.68, 1.81 | -0.73, 2.24 | -0.79, 1.96 | schematic | sampler |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 16.9 | 16.1 | 17.9 | schematic | sampler |
-| Sampler offset before trim, mean and sigma of 20 samples (mV) | printed (own rows) | 1.03, 8.99 | 1.08, 8.53 | 0.73, 9.21 | schematic | sampler |
-| Trim reach from code 32 to codes 0 and 63, lowest of 20 samples (mV) | at least 60 mV (own rows, out of reach) | 58.6, 58.1 | 59.9, 59.6 | 58.4, 58.1 | schematic | sampler |
-| Interpolator smallest step (deg) | above 0 deg | 3.90 | 4.29 | 2.72 | schematic | pi |
-| Interpolator INL (deg) | at most 15 deg | 5.20 | 4.28 | 7.41 | schematic | pi |
-| CDR error rate at +-300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
-| CDR error rate, 0.4 UIpp at 1 MHz and 300 ppm (log10) | at most -12 | below -12 | below -12 | below -12 | model | model |
-| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 45 | 45 | model | model |
-| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 14, 0 | | | RTL | logic |
-| Logic reset test: unknown outputs | 0 | 0 | | | RTL | logic |
-| Logic after routing, worst setup slack with a 5% derate (ns) | at least 0 | | 0.063 | 1.302 | routed | flow |
-| Logic after routing, worst hold slack with a 5% derate (ns) | at least 0 | | 0.324 | 0.118 | routed | flow |
-| Logic after routing, route and antenna violations | 0, 0 | 0, 0 | | | routed | flow |
+| Figure | Limit | tt | slow | fast | View |
+|---|---|---|---|---|---|
+| Amplifier gain, pad to sampler input (dB) | at least 18 | 22.53 | 22.16 | 22.51 | extracted |
+| Amplifier -3 dB bandwidth (GHz) | at least 1.5 (stretch 2.0) | 2.36 | 1.72 | 3.05 | extracted |
+| Amplifier peaking (dB) | at most 1.5 | 0.03 | 0.00 | 0.10 | extracted |
+| Eye at the data-sampler input, height (mV) and width (UI) | at least 120, 0.6 | 447, 0.95 | 445, 0.95 | 445, 0.95 | schematic, amplifier extracted |
+| PRBS7 bit errors (bits compared of 381 sent) | 0 (at least 254) | 0 (313) | 0 (314) | 0 (315) | schematic, amplifier extracted |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 | 24.2 | 24.5 | 24.1 | schematic and RTL |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 at tt | 7.47 | | | schematic, amplifier extracted |
+| Model eye height against transistors (error, %) | at most 20 | 0.9 | 2.1 | 0.4 | model and schematic |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 | 4.9 | 5.4 | 5.1 | schematic |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 16.9 | 16.1 | 17.9 | schematic |
+| Interpolator smallest step and INL (deg) | above 0, at most 15 | 3.90, 5.20 | 4.29, 4.28 | 2.71, 7.41 | schematic |
+| CDR estimated error rate at +-300 ppm, and with 0.4 UIpp at 1 MHz | below 1e-12 | met | met | met | model |
+| Sinusoidal jitter tolerated at 1 MHz with 300 ppm at 1e-12 (UIpp) | at least 0.4 (own row) | 0.88 | 0.88 | 0.81 | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 45 | 45 | model |
+| Bathtub of the bring-up code against the statistical eye at 1e-3 (UI) | within 0.0625 (own row) | 0.899, 0.902 | | | RTL around the model |
+| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 15, 0 | | | RTL |
+| Logic after routing, worst setup and hold slack with a 5% derate (ns) | at least 0 | | 0.063, 0.324 | 1.302, 0.118 | routed |
 
-The amplifier's locked limits also hold two crossings of the slow process at 1.14 V, -20 C
-with wcs passives and 110 C with bcs passives. There the extracted amplifier gives 20.71 and
-18.72 dB, 2.31 and 1.92 GHz and at most 0.02 dB of peaking, and `signoff/la.toml` meets
-every row at all five corners. The amplifier takes 1.4 times the bias core's current,
-because the core's gm*R falls at those crossings (`doc/design_notes.rst`).
+Open rows, each out of reach after three recorded attempts (`signoff/pending`, with its
+attempts in `doc/attempts/`): clk_d to clk_db reaches 515.4 ps in one cycle after a code
+step in the 64-code walk at tt against 510 ps, and under mismatch the sampler trim
+reaches 58.1 mV at worst from code 32 against the 60 mV of its own rows. The
+interpolator benches' CPU time and the clock spacing at two crossed corners outside CI
+are recorded the same way.
 
-The model's error rates are Gaussian tails (printed as -1082, -1213 and -865 at 300 ppm)
-far past where they mean anything, so we only claim that they lie below 1e-12. They
-assume the voltage noise of a `.noise` run of the amplifier and its sources (2.87, 2.73
-and 3.03 mV rms at the sampler input at tt, slow and fast) and the random jitter of the
-interpolator and its converter's preamplifier (0.51, 1.00 and 0.28 ps rms), with each
-sampler's threshold off by the sampler bench's trimmed sigma (1.81, 2.24 and 1.96 mV) and
-each sampler deciding the model's aperture delay after its clock crossing (19.9, 22.1 and
-15.1 ps, from the model's own sampler deck, timed at the sampler pins). Since commit
-3ccc973 the model also carries the samplers' own noise, the jitter of the converter's CMOS
-stages and the code-step jitter of clk_db and clk_eb, which bring the printed rates at 300
-ppm to -1011, -1007 and -819 (model bench at tt, slow and fast on that commit, budget in
-the design notes under "Noise and jitter budget in the model"). The model's loop dithers
-0.16 to 0.19 UIpp with a peak phase error of 0.12 to 0.14 UI. At the trained code the
-lane's transistor samplers cast 163 Alexander votes, 21%, 77% and 58% of them late, and
-the decision delay that best separates them lies within 3.4 ps of the model's aperture
-delay.
+![Eye at the data-sampler input, tt](doc/eye_tt.png)
 
-The project's own rows in the same run hold the clock path: clk_d to clk_e is 250.0 ps at
-every corner in the lane, and with the code stepping every word clock (`pi_step`) clk_d
-runs within 2% of 50% duty 1.4, 2.7 and 1.3 ns after the first bench clock edge, the worst
-duty error of the four clocks is 0.9, 0.9 and 0.7%, clk_d to clk_db stays within 490.6 to
-509.9 ps and clk_d to clk_e within 243.1 to 252.7 ps. At the slow corner moved to -20 C
-(ss, 1.14 V) clk_d runs within 2% from 2.7 ns with a duty error of 1.0%. The 64-code walk
-(`pi`) sees clk_d to clk_db at 515.4 ps in one cycle after a code step at tt, against 510
-ps. That row stays pending as out of reach, with its three attempts in `doc/attempts/`.
-The sampler trim reaches -62.1 / +61.8 mV or beyond at every corner and -61.7 / +61.1 mV
-at the slow corner moved to -20 C (`sampler_codes`, with the bias block and the
-amplifier's own common mode), the divider's 8 start states give the same word order at
-every corner (`divider_states`), and the edge-vote runs, 8 codes early and 8 late at
-tt, give every Alexander vote (30 each way) and every RTL word the expected sign. Runs
-outside CI gave the same at slow and fast (`doc/design_review.rst`, L11). In the same run
-signoff's fault runs caught all five planted faults in `tests/faults`. Two are slips in
-the amplifier's layout script, each drawn again in the copy: swapped input labels fail
-the model's error-rate rows, and stage 3's Miller capacitors on their own side fail the
-bandwidth row in `signoff/garvo.toml` and LVS in `signoff/la.toml`. Trim bits 4 and 5
-crossed at a sampler's steering switches put code 31 at +28 mV and fail `trim_code31`. A
-turned Alexander vote fails the logic bench's failures row. That `.ci/run` took 35 minutes of wall time and
-194 CPU minutes on 8 cores (29 and 166 in the run on 01b5b29, before the sampler's larger
-mismatch bench, its planted fault and the lane's vote measurement). A second fresh-clone
-run on 741466a, whose only change to a bench is a shared helper in `garvo/pi_phase.py`,
-gave the same verdicts in 34 minutes and 205 CPU minutes, over the 200 CPU minutes that
-CI may take, so the budget stands in `signoff/pending` (`ci_time`). The model and lane
-benches each simulate their own block decks in their own folder and print each deck's CPU
-seconds (about 180 to 300 a corner). At tt the lane bench also runs the two short
-edge-vote lanes beside its main lane, on its own blocks and training.
+The model states every source of noise and jitter it assumes, each from its own block
+decks at the corner (the datasheet has the table): the amplifier's `.noise` (2.87, 2.73
+and 3.03 mV rms at tt, slow and fast), the samplers' own noise (0.60, 0.65 and 0.58 mV,
+an integration-phase estimate), the interpolator and converter preamplifier (0.51, 1.00
+and 0.28 ps rms), the converter's CMOS stages and the sampler clock pins (0.64, 1.19 and
+0.41 ps, a `.noise` estimate at each stage's switching point), and the code-step spread
+of clk_db and clk_eb as dual-Dirac jitter (up to +19.3 ps). Its error rates are Gaussian
+tails far past where they mean anything, so the loop's margin is given as the jitter it
+tolerates: 5.6, 2.1, 0.88, 0.63 and 0.56 UIpp at 0.1, 0.3, 1, 3 and 10 MHz at tt, and
+0.81 UIpp at 1 MHz at worst (fast). The logic bench sweeps the RTL loop around the model
+the same way at +300 ppm (0.88 UIpp at 1 MHz, no checker error or slip in 39,984 bits a
+point, so it bounds no rate below about 2.5e-5).
 
-Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
-sampler's calibration failure (`doc/registers.rst`). A slip
-detector counts slip pairs (two equal data bits around an edge bit of the other value) and
-sets the sticky LOSS_OF_LOCK bit, which drops LOCK, and LOCK needs two good windows in a
-row. A window with fewer than 16 words carrying a data transition sets NO_TRANSITIONS.
-Each calibration step ends on a clear majority of its decisions or is extended, and a
-search that runs into the 2048-word time-out sets its sampler's CAL_FAIL bit. In the same
-run the logic bench saw LOSS_OF_LOCK 320 word clocks into 1.2 UIpp at 1 MHz and 32 word
-clocks into +5000 ppm and NO_TRANSITIONS with the far end silent, and a sampler deciding
-at random timed out alone while the other three calibrated. Calibration took 1816 word
-clocks in the plain calibration case, and the in-range cases ended locked with no slip
-pair counted.
-
-The logic goes through the kit's stock OpenROAD flow (`flow/run.py`, `make flow`) with
-CORNERS slow and fast and a 5% derate, clk125 at 8 ns and the demultiplexer half-words
-given 2 ns of setup and hold about clk125's edges. In that run it placed 5,788 cells in a
-core of 180,656 um2 (die 218,411 um2) in 345 s of wall time and 560 CPU seconds on 4 cores.
-
-![Routed logic](doc/flow_layout.png)
+![Jitter tolerance on the model, tt](doc/jtol_tt.png)
 
 A short run proves no low error rate, and ngspice's devices are noiseless in transient.
 The lane sends 381 PRBS7 bits and compares the ones left after the clocks have settled.
 Its interpolator code and the four trims come from the logic: the lane characterises the
 blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
 calibration is done and the loop has locked, and then runs the whole transistor deck with
-that code (56, 15 and 3 at tt, slow and fast) and those trims (31 on every sampler, which
-carry no mismatch in the lane). The transistor half-words are then replayed through the
-RTL's 2:1 and word register for the latency.
+that code (56, 15 and 3 at tt, slow and fast) and those trims. The transistor half-words
+are then replayed through the RTL's 2:1 and word register for the latency. At tt the lane
+bench also runs two short lanes 8 codes early and 8 late beside the main lane, and every
+Alexander vote (30 each way) and every replayed RTL word has the expected sign.
+
+![Training trace at tt, from the lane bench's training run](doc/training_tt.png)
+
+Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
+sampler's calibration failure (`doc/registers.rst`). A slip detector counts slip pairs
+(two equal data bits around an edge bit of the other value) and sets the sticky
+LOSS_OF_LOCK bit, which drops LOCK. A window with fewer than 16 words carrying a data
+transition sets NO_TRANSITIONS. Each calibration step ends on a clear majority of its
+decisions or is extended, and a search that runs into the 2048-word time-out sets its
+sampler's CAL_FAIL bit.
+
+In the same run signoff's fault runs caught all four planted faults in `tests/faults`:
+swapped input labels in the amplifier's layout script fail the model's error-rate row at
+tt, stage 3's Miller capacitors on their own side fail the bandwidth row and LVS, trim
+bits 4 and 5 crossed at a sampler's steering switches put code 31 at +28 mV, and a turned
+Alexander vote fails the logic bench.
+
+The logic goes through the kit's stock OpenROAD flow (`flow/run.py`, `make flow`) with
+CORNERS slow and fast and a 5% derate, clk125 at 8 ns and the demultiplexer half-words
+given 2 ns of setup and hold about clk125's edges.
+
+![Routed logic](doc/flow_layout.png)
 
 Outside CI, `make corners` runs each block's shortest bench at four crossed corners
-(slow and cold, fast and hot at the low supply, and passives against transistors both
-ways). `doc/corners.rst` has the table. The converter and the trim DAC were mended for
-ss, 1.14 V and -20 C, where the converter did not start and the trim range fell to +-53
-mV, and rows at the slow corner moved to -20 C now hold both. The amplifier's gain was
-mended there and at ss with low passives (20.71 and 18.72 dB). clk_d to clk_db leaves 490
-to 510 ps on a code step at those two crossings, which stands out of reach with three
-attempts in `doc/attempts/`. Under mismatch the trim reaches 58.1 mV at worst from code
-32 against the 60 mV of its own rows, because the DAC reference copies the bias core and
-iref into every sampler. Three attempts did not close it, and both cases are listed in
-`signoff/pending`. `make code_steps` steps both interpolators through every code up and
-down with skewed code pins (outside CI, about 22 CPU minutes a corner). It holds the
-largest phase step in one cycle to 7.6, 7.7 and 9.1 degrees for clk_d at tt, slow and fast
-and counts exactly 8 clk_d edges in every clk125 period (`doc/design_notes.rst`).
+(`doc/corners.rst`), and `make code_steps` steps both interpolators through every code up
+and down with skewed code pins (about 22 CPU minutes a corner), holding the largest phase
+step in one cycle to 7.6, 7.7 and 9.1 degrees for clk_d at tt, slow and fast.
 
-![Eye at the data-sampler input, tt](doc/eye_tt.png)
-![Training trace at tt, from the logic bench](doc/training_tt.png)
 ![Channel loss](doc/channel_loss.png)
-
-The eye plot is from an earlier lane run at tt (commit 21b9c87, schematic). The training
-trace is `benches/logic.py train` on the committed typical-corner model parameters
-(`model/params_tt.json`, written by `make params` on commit e0cd648 with the extracted
-amplifier), drawn by `benches/plot_training.py` on commit f221f75: code and trims against
-word clocks, RTL in Icarus around the model. The routed logic is drawn by `flow/plot.py`
-from `make flow` on commit 6fb0439, whose figures equal those of the run above.
 
 ## Using it
 
@@ -232,12 +178,12 @@ access.
 
 ![Bathtub of the bring-up tool against the statistical eye, tt](doc/bathtub_tt.png)
 
-The bathtub is from `signoff sim signoff/garvo.toml bringup --corner tt` on commit 2c0249d
-(RTL in Icarus around the model at the committed typical-corner parameters), drawn by
+The bathtub is from the bringup bench in the fresh-clone CI run on commit 61445a9 (RTL in
+Icarus around the model at the committed typical-corner parameters), drawn by
 `benches/plot_bathtub.py` from the bench's `bathtub.json`. At 1e-3, with at least 10176
-bits a code, the bathtub is 0.928 UI wide against 0.938 UI for the statistical eye at the
+bits a code, the bathtub is 0.899 UI wide against 0.902 UI for the statistical eye at the
 thresholds that calibration left. The four failure runs ended with statuses 3, 5, 7 and 8.
-The bench took 58 CPU seconds.
+The bench took 50 CPU seconds.
 
 ## Sign-off
 
@@ -266,4 +212,4 @@ draws the amplifier (`make layout`), runs `signoff run` on every configuration i
 | `corners/` | The crossed corners, outside CI |
 | `tests/` | pytest cases with inputs in `tests/cases/`, the cocotb bench in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the slice and of the drawn amplifier, the locked limits and the pending list |
-| `doc/` | Design review, design notes, register map, crossed corners, attempts and plots |
+| `doc/` | Datasheet and its generator, design review, design notes, register map, crossed corners, attempts and plots |
