@@ -30,7 +30,9 @@ from a run's sign-off outputs. The figures below come from the same run, `.ci/ru
 fresh clone of commit 61445a9 with an empty HOME: `signoff run signoff/garvo.toml` ended
 SIGNOFF OPEN with only the rows of `signoff/pending` open, `signoff run signoff/la.toml`
 ended SIGNOFF PASS, and the run took 22 minutes of wall time and 135 CPU minutes on 8
-cores. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
+cores. A second fresh-clone run on fdbd8ed, after the datasheet, the redrawn plots and two
+small changes to the bring-up bench's record reading and plot label, gave every figure of
+both `values.csv` files the same in 23 minutes and 139 CPU minutes. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
 simulates its extraction, while the other blocks are schematics with estimated wire loads.
 
 ![Amplifier layout](doc/la_layout.png)
