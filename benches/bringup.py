@@ -17,6 +17,7 @@ if str(ROOT) not in sys.path:
 
 from garvo import bathtub  # noqa: E402
 from model import eye  # noqa: E402
+from model.blocks import source_commit  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 from model.slice import I_CROSSING, Slice, trim_threshold_mv  # noqa: E402
 
@@ -156,17 +157,6 @@ def bathtub_figures(records, corner):
     return values, output
 
 
-def commit():
-    try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return result.stdout.strip() + (" with changes" if dirty else "")
-
-
 # COMMANDS
 
 def build_firmware(folder):
@@ -203,7 +193,7 @@ def run_bench():
     values, output = bathtub_figures(records, corner)
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    output["run"] = (f"bringup bench of signoff/garvo.toml at tt on commit {commit()}, "
+    output["run"] = (f"bringup bench of signoff/garvo.toml at tt on commit {source_commit()}, "
                      f"RTL in Icarus around the model")
     (folder / "bathtub.json").write_text(json.dumps(output, indent=1) + "\n")
     children = os.times()

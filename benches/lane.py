@@ -602,11 +602,7 @@ def loop_figures(params, statistical, path, folder=None):
 
 def write_tolerance(path, tolerances, tracked):
     """The sweep's figures for the plot, with the run that made them."""
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown"
+    commit = blocks.source_commit()
     rows = [{"frequency_hz": frequency, "amplitude_uipp": tolerance.amplitude_uipp,
              "failed_uipp": tolerance.failed_uipp, "at_bound": tolerance.at_bound}
             for frequency, tolerance in tolerances.items()]

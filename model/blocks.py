@@ -100,14 +100,7 @@ class BlockError(RuntimeError):
 
 def subckt_ports(netlist):
     """Port names of every .subckt in a netlist file, continuation lines joined."""
-    text = pathlib.Path(netlist).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            found[fields[1].lower()] = [field.lower() for field in fields[2:] if "=" not in field]
-    return found
+    return {cell: ports for cell, (ports, _) in subckt_bodies(netlist).items()}
 
 
 def instance(name, cell, ports, nets):
@@ -1510,6 +1503,15 @@ def kit_header(folder, corner):
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     return header, float(row["vdd"])
+
+
+def source_commit():
+    """The commit of the project's tree, marked -dirty with tracked changes, or "unknown"."""
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
 
 
 def cpu_seconds():
