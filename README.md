@@ -32,7 +32,7 @@ SIGNOFF OPEN with only the rows of `signoff/pending` open, `signoff run signoff/
 ended SIGNOFF PASS, and the run took 22 minutes of wall time and 135 CPU minutes on 8
 cores. A second fresh-clone run on fdbd8ed, after the datasheet, the redrawn plots and two
 small changes to the bring-up bench's record reading and plot label, gave every figure of
-both `values.csv` files the same in 23 minutes and 139 CPU minutes. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
+both `values.csv` files the same in 23 minutes and 139 CPU minutes, and a third on b73f9ca (one commit helper and one netlist reader shared) the same again in 27 minutes and 164 CPU minutes. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
 simulates its extraction, while the other blocks are schematics with estimated wire loads.
 
 ![Amplifier layout](doc/la_layout.png)
