@@ -17,6 +17,7 @@ module cdr_filter (
   output logic [5:0]  code_binary,
   output logic [15:0] integral_high,
   output logic        lock,
+  output logic        settled,      // the last window's votes balanced: the integral holds the offset
   output logic        slip          // a word clock for each word of slip pairs past the threshold
 );
 
@@ -204,6 +205,7 @@ module cdr_filter (
   logic [5:0]        invalid_next;
   logic              slip_now;
   logic              window_good;
+  logic              window_balanced;
   logic              last_good;       // the window before was good
 
   always_comb begin
@@ -220,8 +222,10 @@ module cdr_filter (
 
   assign invalid_next = {1'b0, window_invalid} + {1'b0, invalid_count};
   assign slip_now     = invalid_count != 5'd0 && invalid_next >= {1'b0, SlipPairs};
-  assign window_good  = active_next >= 9'd128 && sum_next < 10'sd64 && sum_next > -10'sd64
-                        && invalid_next < {1'b0, SlipPairs};
+  // The vote sum stays out of LOCK, because the votes are one-sided for a whole window
+  // while the loop tracks slow jitter without error.
+  assign window_good     = active_next >= 9'd128 && invalid_next < {1'b0, SlipPairs};
+  assign window_balanced = sum_next < 10'sd64 && sum_next > -10'sd64;
 
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -231,6 +235,7 @@ module cdr_filter (
       window_invalid <= '0;
       last_good      <= 1'b0;
       lock           <= 1'b0;
+      settled        <= 1'b0;
       slip           <= 1'b0;
     end else if (!running) begin
       window_count   <= '0;
@@ -239,12 +244,14 @@ module cdr_filter (
       window_invalid <= '0;
       last_good      <= 1'b0;
       lock           <= 1'b0;
+      settled        <= 1'b0;
       slip           <= 1'b0;
     end else begin
       window_count <= window_count + 8'd1;
       slip         <= slip_now;
       if (window_count == 8'd255) begin
         lock           <= window_good && last_good;
+        settled        <= window_good && window_balanced;
         last_good      <= window_good;
         window_sum     <= '0;
         window_active  <= '0;

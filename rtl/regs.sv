@@ -26,6 +26,7 @@ module regs (
   input  logic        cal_timed_out,
   input  logic [3:0]  cal_failed,
   input  logic        lock,
+  input  logic        settled,
   input  logic        slip,
   input  logic        quiet,
   input  logic [5:0]  code_binary,
@@ -151,7 +152,7 @@ module regs (
     case (addr)
       AddrControl:   read_value = {9'd0, generator_enable, 1'b0, check_enable, override_enable,
                                    freeze, cdr_enable, 1'b0};
-      AddrStatus:    read_value = {6'd0, no_transitions, loss_of_lock, lock, cal_timed_out,
+      AddrStatus:    read_value = {5'd0, settled, no_transitions, loss_of_lock, lock, cal_timed_out,
                                    cal_failed, cal_busy, cal_done};
       AddrKp:        read_value = {6'd0, kp};
       AddrKi:        read_value = {6'd0, ki};

@@ -65,6 +65,7 @@ module rx_logic (
   logic        cal_timed_out;
   logic [3:0]  cal_failed;
   logic        lock;
+  logic        settled;
   logic        slip;
   logic        quiet;
   logic [5:0]  code_binary;
@@ -98,6 +99,7 @@ module rx_logic (
     .cal_timed_out    (cal_timed_out),
     .cal_failed       (cal_failed),
     .lock             (lock),
+    .settled          (settled),
     .slip             (slip),
     .quiet            (quiet),
     .code_binary      (code_binary),
@@ -126,6 +128,7 @@ module rx_logic (
     .code_binary     (code_binary),
     .integral_high   (integral_high),
     .lock            (lock),
+    .settled         (settled),
     .slip            (slip)
   );
 
