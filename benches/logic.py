@@ -31,6 +31,8 @@ CASES = (
     "calibration_random_sampler",
     "lock",
     "sinusoidal_jitter",
+    "slow_jitter_100khz",
+    "slow_jitter_300khz",
     "loss_of_lock",
     "phase_step",
     "checker_counts_errors",
@@ -38,6 +40,7 @@ CASES = (
     "register_access",
     "override_walk",
     "freeze",
+    "settled",
     "jitter_tolerance",
 )
 
@@ -46,6 +49,8 @@ LOCKED_CASES = (
     "calibration_with_prbs",
     "lock",
     "sinusoidal_jitter",
+    "slow_jitter_100khz",
+    "slow_jitter_300khz",
     "phase_step",
     "checker_counts_errors",
     "freeze",
@@ -54,6 +59,13 @@ RECORDED = (
     ("cal_words", "calibration"),
     ("slip_words_jitter", "loss_of_lock"),
     ("slip_words_offset", "loss_of_lock"),
+    ("settled_words", "settled"),
+    ("settled_words_step", "settled"),
+)
+# STATUS polls that read LOCK under slow jitter, and the polls made
+POLLS = (
+    ("lock_polls_100khz", "polls_100khz", "slow_jitter_100khz"),
+    ("lock_polls_300khz", "polls_300khz", "slow_jitter_300khz"),
 )
 JTOL_CASE = "jitter_tolerance"
 JTOL_FIGURES = ("jtol_uipp_0p1mhz", "jtol_uipp_0p3mhz", "jtol_uipp_1mhz", "jtol_uipp_3mhz",
@@ -167,6 +179,7 @@ def figures(status, records, expected=CASES):
         "cases": len(expected),
         "beyond_trim_reported": beyond,
         **margins(records),
+        **polls(records),
     }
     if JTOL_CASE in expected:
         values.update(tolerances(records[JTOL_CASE]))
@@ -215,6 +228,21 @@ def margins(records):
         if not is_count(record[key]):
             raise BenchError(f"{name}: {key} is {record[key]!r}, not a count")
         values[key] = record[key]
+    return values
+
+
+def polls(records):
+    """STATUS polls with LOCK and the polls made in each slow-jitter case."""
+    values = {}
+    for locked_key, polls_key, name in POLLS:
+        record = records.get(name, {})
+        locked, made = record.get(locked_key), record.get(polls_key)
+        if not is_count(locked) or not is_count(made):
+            raise BenchError(f"{name}: {locked_key} is {locked!r} and {polls_key} is {made!r}, "
+                             f"not counts")
+        if made == 0 or locked > made:
+            raise BenchError(f"{name}: LOCK in {locked} of {made} polls")
+        values[locked_key], values[polls_key] = locked, made
     return values
 
 
@@ -364,7 +392,8 @@ def run_bench():
     values = figures(read_results(results), read_records(records))
     values["unknown_outputs"] = reset_test(folder)
     for name in ("failures", "cases", "beyond_trim_reported", "unknown_outputs", "slip_pairs_locked",
-                 *(key for key, _ in RECORDED), *JTOL_FIGURES, "jtol_bits"):
+                 *(key for key, _ in RECORDED), *(key for row in POLLS for key in row[:2]),
+                 *JTOL_FIGURES, "jtol_bits"):
         if name in values:
             print(f"{name} = {values[name]}")
     for name in values.get("jtol_at_bound", []):

@@ -17,7 +17,7 @@ module cdr_filter (
   output logic [5:0]  code_binary,
   output logic [15:0] integral_high,
   output logic        lock,
-  output logic        settled,      // the last window's votes balanced: the integral holds the offset
+  output logic        settled,      // last window good and balanced: integral within KP/4 of the offset
   output logic        slip          // a word clock for each word of slip pairs past the threshold
 );
 
@@ -225,6 +225,8 @@ module cdr_filter (
   // The vote sum stays out of LOCK, because the votes are one-sided for a whole window
   // while the loop tracks slow jitter without error.
   assign window_good     = active_next >= 9'd128 && invalid_next < {1'b0, SlipPairs};
+  // A tracking loop's mean vote is (offset - integral) / KP, so a sum within +-63 in 256
+  // words puts the integral within a quarter of KP of the frequency offset, not on it.
   assign window_balanced = sum_next < 10'sd64 && sum_next > -10'sd64;
 
   always_ff @(negedge clk or negedge reset_n) begin

@@ -29,8 +29,11 @@ def test_figures_from_good_files():
     assert status["lock"] == "failed"
     assert status["freeze"] == "passed"
     values = logic.figures(status, records)
-    assert values == {"failures": 2, "cases": 15, "beyond_trim_reported": 1, "slip_pairs_locked": 1,
+    assert values == {"failures": 3, "cases": 18, "beyond_trim_reported": 1, "slip_pairs_locked": 1,
                       "cal_words": 1816, "slip_words_jitter": 320, "slip_words_offset": 32,
+                      "settled_words": 904, "settled_words_step": 2048,
+                      "lock_polls_100khz": 48, "polls_100khz": 48, "lock_polls_300khz": 47,
+                      "polls_300khz": 48,
                       "jtol_uipp_0p1mhz": 8.0, "jtol_uipp_0p3mhz": 2.25, "jtol_uipp_1mhz": 0.875,
                       "jtol_uipp_3mhz": 0.625, "jtol_uipp_10mhz": 0.5, "jtol_bits": 39984,
                       "jtol_at_bound": ["jtol_uipp_0p1mhz"]}
@@ -59,6 +62,8 @@ def test_tolerance_printed(tmp_path, monkeypatch, capsys):
     assert "jtol_uipp_1mhz = 0.875" in printed
     assert "jtol_uipp_10mhz = 0.5" in printed
     assert "jtol_bits = 39984" in printed
+    assert "lock_polls_300khz = 47" in printed and "polls_300khz = 48" in printed
+    assert "settled_words = 904" in printed
     assert "jtol_uipp_0p1mhz passes at the sweep's bound, so the bound is printed" in printed
 
 
@@ -103,6 +108,31 @@ def test_worst_slip_pairs_in_either_order(first, last):
     assert logic.margins(records)["slip_pairs_locked"] == 3
 
 
+@pytest.mark.parametrize("name, key, value", [
+    ("slow_jitter_100khz", "lock_polls_100khz", None),
+    ("slow_jitter_100khz", "lock_polls_100khz", 49),
+    ("slow_jitter_300khz", "polls_300khz", 0),
+    ("slow_jitter_300khz", "polls_300khz", "48"),
+    ("slow_jitter_300khz", "lock_polls_300khz", -1),
+    ("slow_jitter_100khz", "polls_100khz", True),
+])
+def test_bad_poll_counts_fail(name, key, value):
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    records[name][key] = value
+    with pytest.raises(logic.BenchError, match=name):
+        logic.polls(records)
+
+
+@pytest.mark.parametrize("name, key", [("slow_jitter_100khz", "polls_100khz"),
+                                       ("slow_jitter_300khz", "lock_polls_300khz")])
+def test_missing_poll_counts_fail(name, key):
+    status = logic.read_results(CASES / "results_good.xml")
+    records = logic.read_records(CASES / "checks_good.jsonl")
+    del records[name][key]
+    with pytest.raises(logic.BenchError, match=key):
+        logic.figures(status, records)
+
+
 def test_slip_time_not_measured_is_left_out():
     records = logic.read_records(CASES / "checks_good.jsonl")
     records["loss_of_lock"]["slip_words_offset"] = None
@@ -125,7 +155,8 @@ def test_bad_margin_figures_fail(name, key, value):
 
 @pytest.mark.parametrize("name, key", [("sinusoidal_jitter", "slip_pairs_locked"),
                                        ("calibration", "cal_words"),
-                                       ("loss_of_lock", "slip_words_offset")])
+                                       ("loss_of_lock", "slip_words_offset"),
+                                       ("settled", "settled_words")])
 def test_missing_margin_figures_fail(name, key):
     status = logic.read_results(CASES / "results_good.xml")
     records = logic.read_records(CASES / "checks_good.jsonl")

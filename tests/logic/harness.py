@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import eye  # noqa: E402
 from model.params import CornerParams  # noqa: E402
-from model.slice import Slice, trim_threshold_mv  # noqa: E402
+from model.slice import UI, Slice, trim_threshold_mv  # noqa: E402
 
 WORD_NS = 8
 HALF_NS = WORD_NS // 2
@@ -116,6 +116,13 @@ def wrap_ui(value):
     return (value + 0.5) % 1.0 - 0.5
 
 
+def change_offset(model, ppm):
+    """Move the far end to ppm at the slice's next sample with its phase held."""
+    onset = float(model.sample_times()[0])
+    model.delay_ui += onset * (ppm - model.ppm) * 1e-6 / UI
+    model.ppm = ppm
+
+
 def data_phase_error(model):
     """Mean distance of the last half-word's data samples from the eye centre (UI)."""
     errors = [wrap_ui(phase - eye_centre_ui(model)) for phase in model.data_phases_ui]
@@ -183,6 +190,9 @@ class Loop:
         self.control = 0
         self.cal_halves = 0
         self.slip_pairs = None
+        self.watching = False
+        self.last_error = None
+        self.slip_half = None           # first half-word whose data samples crossed a bit edge
         self.pins = None                # handles of the outputs that the model reads
 
     async def start(self, reset_words=4):
@@ -242,6 +252,8 @@ class Loop:
             if self.slip_pairs is not None and self.halves % 2 == 0:
                 self.slip_pairs += dut.u_cdr_filter.invalid_count.value.to_unsigned()
             data, edge = self.model.half_word(code, trims, bool(cal))
+            if self.watching:
+                self.watch()
             dut.data_half.value = pack(data)
             dut.edge_half.value = pack(edge)
             self.halves += 1
@@ -252,6 +264,24 @@ class Loop:
                 if self.trace is not None:
                     self.trace.append([self.words, binary(code), *trims])
             await Timer(HALF_NS, unit="ns")
+
+    def watch_slips(self):
+        """Look for the first half-word in which a data sample lies across a bit edge from
+        the sample before it, so the model's slips are timed apart from the logic's own
+        slip detector."""
+        self.watching = True
+        self.last_error = None
+        self.slip_half = None
+
+    def watch(self):
+        centre = eye_centre_ui(self.model)
+        for phase in self.model.data_phases_ui:
+            error = wrap_ui(phase - centre)
+            if self.last_error is not None and abs(error - self.last_error) > 0.5:
+                self.slip_half = self.halves
+                self.watching = False
+                return
+            self.last_error = error
 
     async def run(self, words):
         await ClockCycles(self.dut.clk125, words)
@@ -311,6 +341,7 @@ CAL_TIMEOUT = 1 << 6
 LOCK = 1 << 7
 LOSS_OF_LOCK = 1 << 8
 NO_TRANSITIONS = 1 << 9
+SETTLED = 1 << 10
 KP = 0x02
 KI = 0x03
 OVERRIDE = 0x04

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from model.cdr import JTOL_FREQUENCIES_HZ, Bisection, frequency_name, start_jitter
@@ -5,8 +7,9 @@ from harness import (
     BITS_HIGH, BITS_LOW, CAL_BUSY, CAL_DONE, CAL_FAIL_SHIFT, CAL_START, CAL_TIMEOUT,
     CDR_ENABLE, CHECK_ENABLE, CODE, CODES, CONTROL, COUNT_CLEAR, ERROR_HIGH, ERROR_LOW,
     FREEZE, GENERATE, INTEGRAL, KI, KI_RESET, KP, KP_RESET, LOCK, LOSS_OF_LOCK,
-    NO_TRANSITIONS, OVERRIDE, OVERRIDE_ENABLE, SAMPLERS, STATUS, TRIM_CENTRE, TRIMS, Loop,
-    binary, case, code_distance, gray, params, right_trim, slice_model, trim_threshold_mv)
+    NO_TRANSITIONS, OVERRIDE, OVERRIDE_ENABLE, SAMPLERS, SETTLED, STATUS, TRIM_CENTRE, TRIMS,
+    Loop, binary, case, change_offset, code_distance, gray, params, right_trim, slice_model,
+    trim_threshold_mv)
 
 CAL_WORDS = 1560                    # six steps of 4 + 256 words
 STEP_EXTENSION_WORDS = 256          # a second block for a step whose tally stays near half
@@ -25,6 +28,14 @@ OFFSET_SEED = 7
 MODEL_SEED = 3
 POLL_WORDS = 32
 SLIP_LIMIT_WORDS = 2 * LOCK_WINDOW_WORDS
+SLIP_POLL_WORDS = 8
+SLOW_JITTER_POLLS = 48              # one a window, 196,608 bits
+SETTLED_PPM = 300.0
+SETTLED_POLLS = 8
+SETTLED_STEP_POLLS = 12
+INTEGRAL_PER_PPM = 16e-6 * 32 * 1024    # INTEGRAL units for 1 ppm, 32 codes a UI
+INTEGRAL_TOLERANCE = 16                 # a tenth of the 300 ppm offset
+SETTLED_RESIDUAL = KP_RESET / 4         # a window sum of +-64 in 256 words
 QUIET_OFFSET_CODES = 6              # about 12 mV, six times the noise
 JTOL_PPM = 300.0
 JTOL_BOUND_UIPP = 8.0
@@ -253,9 +264,58 @@ async def sinusoidal_jitter(dut, record):
                          check_words=SJ_PERIODS * SJ_PERIOD_WORDS)
 
 
+async def slow_jitter(dut, record, amplitude, frequency):
+    """Lock at +300 ppm with the jitter on, then read STATUS once a window."""
+    label = f"{amplitude:g} UIpp at {frequency / 1e3:g} kHz and {JTOL_PPM:+.0f} ppm"
+    loop = Loop(dut, slice_model(params(), MODEL_SEED, ppm=JTOL_PPM, sj_uipp=amplitude,
+                                 sj_hz=frequency))
+    await loop.start()
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+    waited = await wait_lock(loop)
+    record.check(waited is not None, f"{label}: no LOCK within {LOCK_LIMIT_WORDS} word clocks")
+
+    await loop.pulse(COUNT_CLEAR)
+    loop.slip_pairs = 0
+    start = loop.words
+    locked = clear = 0
+    for poll in range(1, SLOW_JITTER_POLLS + 1):
+        await loop.run(start + poll * LOCK_WINDOW_WORDS - loop.words)
+        status = await loop.read(STATUS)
+        locked += bool(status & LOCK)
+        clear += not status & LOSS_OF_LOCK
+    words = loop.words - start
+    errors, bits = await loop.counters()
+    pairs, loop.slip_pairs = loop.slip_pairs, None
+    record.check(locked == SLOW_JITTER_POLLS,
+                 f"{label}: LOCK read in {locked} of {SLOW_JITTER_POLLS} polls")
+    record.check(clear == SLOW_JITTER_POLLS,
+                 f"{label}: LOSS_OF_LOCK read in {SLOW_JITTER_POLLS - clear} of {SLOW_JITTER_POLLS} polls")
+    record.check(pairs == 0, f"{label}: {pairs} slip pairs in {words} word clocks")
+    record.check(errors == 0, f"{label}: {errors} checker errors in {bits} bits")
+    record.check(bits >= 16 * (words - 8), f"{label}: checker counted only {bits} bits")
+    tag = f"{frequency / 1e3:g}khz"
+    record.extra.update({f"lock_polls_{tag}": locked, f"polls_{tag}": SLOW_JITTER_POLLS,
+                         "slip_pairs_locked": pairs})
+    dut._log.info("%s: LOCK after %s words, then LOCK in %d of %d polls, LOSS_OF_LOCK clear "
+                  "in %d, %d slip pairs, %d errors in %d bits", label, waited, locked,
+                  SLOW_JITTER_POLLS, clear, pairs, errors, bits)
+
+
+@case
+async def slow_jitter_100khz(dut, record):
+    await slow_jitter(dut, record, 1.5, 100e3)
+
+
+@case
+async def slow_jitter_300khz(dut, record):
+    await slow_jitter(dut, record, 1.0, 300e3)
+
+
 @case
 async def loss_of_lock(dut, record):
     # Beyond the loop's slew and beyond its pull-in the loop slips on with a balanced vote.
+    # The time to LOSS_OF_LOCK counts from the first half-word in which the model's data
+    # samples crossed a bit edge, to the STATUS read that shows the bit.
     loop = None
     for name, label, options in (
             ("slip_words_jitter", "1.2 UIpp at 1 MHz and 300 ppm",
@@ -267,11 +327,17 @@ async def loss_of_lock(dut, record):
             await loop.start()
         else:
             await loop.reset(model)
+        loop.watch_slips()
         await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
-        waited, _ = await wait_status(loop, LOSS_OF_LOCK, SLIP_LIMIT_WORDS)
-        record.check(waited is not None,
-                     f"{label}: LOSS_OF_LOCK not set within {SLIP_LIMIT_WORDS} word clocks")
-        record.extra[name] = waited
+        enabled = loop.words
+        seen = None
+        while seen is None and loop.words - enabled < 2 * SLIP_LIMIT_WORDS:
+            if loop.slip_half is not None and loop.words - loop.slip_half // 2 > SLIP_LIMIT_WORDS:
+                break
+            await loop.run(SLIP_POLL_WORDS)
+            if await loop.read(STATUS) & LOSS_OF_LOCK:
+                seen = loop.words
+        record.check(seen is not None, f"{label}: LOSS_OF_LOCK not set")
 
         # The slips go on: the bit comes back after the read that cleared it, LOCK stays low
         # and the checker counts errors.
@@ -284,11 +350,21 @@ async def loss_of_lock(dut, record):
             locked += bool(status & LOCK)
             again += bool(status & LOSS_OF_LOCK)
         errors, bits = await loop.counters()
+        slipped = loop.slip_half
+        loop.watching = False
+        words = None if seen is None or slipped is None else seen - slipped // 2
+        record.check(slipped is not None, f"{label}: the model's data samples never crossed a bit edge")
+        record.check(words is not None and words <= SLIP_LIMIT_WORDS,
+                     f"{label}: LOSS_OF_LOCK read {words} word clocks after the slip, "
+                     f"limit {SLIP_LIMIT_WORDS}")
+        record.extra[name] = None if words is None else max(words, 0)
         record.check(locked == 0, f"{label}: LOCK read in {locked} of {polls} polls while slipping")
         record.check(again > 0, f"{label}: LOSS_OF_LOCK not set again in {polls} polls")
         record.check(errors > 0, f"{label}: no checker errors in {bits} bits while slipping")
-        dut._log.info("%s: LOSS_OF_LOCK after %s words, then in %d of %d polls, LOCK in %d, "
-                      "%d errors in %d bits", label, waited, again, polls, locked, errors, bits)
+        dut._log.info("%s: first slip of the model %s words after CDR_ENABLE, LOSS_OF_LOCK read "
+                      "%s words after it, then in %d of %d polls, LOCK in %d, %d errors in %d "
+                      "bits", label, None if slipped is None else slipped // 2 - enabled, words,
+                      again, polls, locked, errors, bits)
 
 
 async def stepped_run(loop, step_half=None, record_words=200):
@@ -528,6 +604,112 @@ async def freeze(dut, record):
     record.check(await loop.read(INTEGRAL) == integral, "integral register moved while frozen")
     record.check(integral != 0, "integral register empty at 300 ppm")
     await lock_and_check(loop, record, "after freeze at 300 ppm")
+
+
+def signed(value):
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+def integral_after(words, start, offset):
+    """INTEGRAL that a tracking loop reaches words after holding start, with the far end
+    offset INTEGRAL units away.
+
+    The mean vote of a tracking loop is (offset - integral) / KP, so the integral closes
+    on the offset with a time constant of KP * 64 / KI word clocks.
+    """
+    return offset + (start - offset) * math.exp(-words * KI_RESET / (64 * KP_RESET))
+
+
+async def settling_polls(loop, start, polls):
+    """(words after start, STATUS, STATUS again, INTEGRAL) in the middle of each of the
+    next windows.
+
+    The lock window starts with the loop's first running word, within a word clock of
+    start, so reads 128 word clocks into a window never see it end between them.
+    """
+    readings = []
+    first = (loop.words - start) // LOCK_WINDOW_WORDS + 1
+    for window in range(first, first + polls):
+        await loop.run(start + window * LOCK_WINDOW_WORDS + LOCK_WINDOW_WORDS // 2 - loop.words)
+        status = await loop.read(STATUS)
+        again = await loop.read(STATUS)
+        integral = signed(await loop.read(INTEGRAL))
+        readings.append((loop.words - start, status, again, integral))
+    return readings
+
+
+def check_settling(record, label, readings, predicted, offset, since=0):
+    """INTEGRAL against the tracking loop's answer, and SETTLED against the balance of the
+    last whole window, where that lies clear of the threshold and began after since."""
+    for words, status, again, integral in readings:
+        expected = predicted(words)
+        record.check(abs(integral - expected) <= INTEGRAL_TOLERANCE,
+                     f"{label}: INTEGRAL {integral} {words} words on, expected {expected:.0f}")
+        record.check(bool(status & SETTLED) == bool(again & SETTLED),
+                     f"{label}: SETTLED changed between two reads {words} words on")
+        residual = abs(offset - predicted(words - LOCK_WINDOW_WORDS - LOCK_WINDOW_WORDS // 2))
+        if words - 2 * LOCK_WINDOW_WORDS < since:
+            continue
+        if residual >= SETTLED_RESIDUAL + INTEGRAL_TOLERANCE:
+            record.check(not status & SETTLED, f"{label}: SETTLED read {words} words on, with "
+                                               f"the integral {residual:.0f} from the offset")
+        elif residual <= SETTLED_RESIDUAL - INTEGRAL_TOLERANCE:
+            record.check(status & SETTLED, f"{label}: SETTLED not read {words} words on, with "
+                                           f"the integral {residual:.0f} from the offset")
+
+
+@case
+async def settled(dut, record):
+    # The integral starts from zero, so at +300 ppm the votes lean one way at first and
+    # SETTLED must follow LOCK. A step of the far end to -300 ppm must then clear it with
+    # LOCK held, until the integral has moved to the new offset. A faster far end needs an
+    # ever earlier clock, and the clock moves earlier as the code falls.
+    model = slice_model(params(), MODEL_SEED, ppm=SETTLED_PPM)
+    loop = Loop(dut, model)
+    await loop.start()
+    offset = -SETTLED_PPM * INTEGRAL_PER_PPM
+    await loop.set_control(CDR_ENABLE | CHECK_ENABLE)
+    start = loop.words
+    readings = await settling_polls(loop, start, SETTLED_POLLS)
+    check_settling(record, "+300 ppm", readings, lambda words: integral_after(words, 0, offset),
+                   offset)
+    first_lock = next((index for index, row in enumerate(readings) if row[1] & LOCK), None)
+    first_settled = next((row[0] for row in readings if row[1] & SETTLED), None)
+    record.check(first_lock is not None, "+300 ppm: no LOCK")
+    record.check(first_settled is not None, f"+300 ppm: SETTLED not read in {SETTLED_POLLS} windows")
+    if first_lock is not None:
+        locked = readings[first_lock:]
+        record.check(not locked[0][1] & SETTLED, "+300 ppm: SETTLED read with the first LOCK")
+        record.check(all(status & LOCK and not status & LOSS_OF_LOCK for _, status, _, _ in locked[1:]),
+                     "+300 ppm: LOCK lost or LOSS_OF_LOCK set after the first LOCK")
+    record.extra["settled_words"] = first_settled
+    for words, status, again, integral in readings:
+        dut._log.info("+300 ppm, %d words after CDR_ENABLE: STATUS %#06x then %#06x, INTEGRAL %d "
+                      "(tracking loop %.0f)", words, status, again, integral,
+                      integral_after(words, 0, offset))
+
+    # STEP TO -300 PPM
+    change_offset(model, -SETTLED_PPM)
+    step = loop.words - start
+    held = integral_after(step, 0, offset)
+    readings = await settling_polls(loop, start, SETTLED_STEP_POLLS)
+    check_settling(record, "-300 ppm step", readings,
+                   lambda words: (integral_after(words, 0, offset) if words < step
+                                  else integral_after(words - step, held, -offset)), -offset,
+                   since=step)
+    cleared = next((row[0] for row in readings if not row[1] & SETTLED), None)
+    back = next((row[0] for row in readings
+                 if cleared is not None and row[0] > cleared and row[1] & SETTLED), None)
+    record.check(cleared is not None and cleared - step <= 2 * LOCK_WINDOW_WORDS,
+                 f"-300 ppm step: SETTLED not cleared within {2 * LOCK_WINDOW_WORDS} word clocks")
+    record.check(back is not None, f"-300 ppm step: SETTLED not back in {SETTLED_STEP_POLLS} windows")
+    record.check(all(status & LOCK and not status & LOSS_OF_LOCK for _, status, _, _ in readings),
+                 "-300 ppm step: LOCK lost or LOSS_OF_LOCK set")
+    record.extra["settled_words_step"] = None if back is None else back - step
+    for words, status, again, integral in readings:
+        dut._log.info("-300 ppm, %d words after the step: STATUS %#06x then %#06x, INTEGRAL %d "
+                      "(tracking loop %.0f)", words - step, status, again, integral,
+                      integral_after(words - step, held, -offset))
 
 
 async def jittered_errors(loop, record, amplitude, frequency, label):
