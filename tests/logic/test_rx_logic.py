@@ -277,12 +277,13 @@ async def slow_jitter(dut, record, amplitude, frequency):
     await loop.pulse(COUNT_CLEAR)
     loop.slip_pairs = 0
     start = loop.words
-    locked = clear = 0
+    locked = clear = balanced = 0
     for poll in range(1, SLOW_JITTER_POLLS + 1):
         await loop.run(start + poll * LOCK_WINDOW_WORDS - loop.words)
         status = await loop.read(STATUS)
         locked += bool(status & LOCK)
         clear += not status & LOSS_OF_LOCK
+        balanced += bool(status & SETTLED)
     words = loop.words - start
     errors, bits = await loop.counters()
     pairs, loop.slip_pairs = loop.slip_pairs, None
@@ -297,8 +298,8 @@ async def slow_jitter(dut, record, amplitude, frequency):
     record.extra.update({f"lock_polls_{tag}": locked, f"polls_{tag}": SLOW_JITTER_POLLS,
                          "slip_pairs_locked": pairs})
     dut._log.info("%s: LOCK after %s words, then LOCK in %d of %d polls, LOSS_OF_LOCK clear "
-                  "in %d, %d slip pairs, %d errors in %d bits", label, waited, locked,
-                  SLOW_JITTER_POLLS, clear, pairs, errors, bits)
+                  "in %d, SETTLED in %d, %d slip pairs, %d errors in %d bits", label, waited,
+                  locked, SLOW_JITTER_POLLS, clear, balanced, pairs, errors, bits)
 
 
 @case
@@ -357,6 +358,7 @@ async def loss_of_lock(dut, record):
         record.check(words is not None and words <= SLIP_LIMIT_WORDS,
                      f"{label}: LOSS_OF_LOCK read {words} word clocks after the slip, "
                      f"limit {SLIP_LIMIT_WORDS}")
+        # Slip pairs arise as the samples near the edge, so a read before it counts as 0.
         record.extra[name] = None if words is None else max(words, 0)
         record.check(locked == 0, f"{label}: LOCK read in {locked} of {polls} polls while slipping")
         record.check(again > 0, f"{label}: LOSS_OF_LOCK not set again in {polls} polls")
