@@ -198,8 +198,8 @@ reset values and the sequences of calibration, lock and slip detection are given
        counter clear, generator on ``word``.
    * - 0x01
      - STATUS
-     - Calibration done, busy, failure per sampler and time-out, LOCK, and the sticky
-       LOSS_OF_LOCK and NO_TRANSITIONS bits.
+     - Calibration done, busy, failure per sampler and time-out, LOCK, SETTLED, and the
+       sticky LOSS_OF_LOCK and NO_TRANSITIONS bits.
    * - 0x02
      - KP
      - Proportional gain of the CDR filter.

@@ -547,6 +547,20 @@ Logic bench
   57 to 65 when it slips at 1.2 UIpp. Slip pairs (two equal data bits around an edge bit
   of the other value) read 0 in lock up to 0.8 UIpp and trip from 0.9 UIpp, where the
   loop starts to slip (RTL runs of 2000 words, not kept in the bench).
+- With the balanced vote sum in the lock window, LOCK fell while the loop tracked slow
+  jitter without error. At +300 ppm, 1.5 UIpp at 100 kHz and 1.0 UIpp at 300 kHz read
+  LOCK in 20 and 19 of 48 polls, one a window, with no slip pair and no checker error (the
+  RTL of commit 5c955da around the model, with the cases of commit 61c3ad2). A jitter slope
+  that lasts a whole window leans every vote of that window one way. A good window now
+  needs only 128 voting words and fewer than two slip pairs, the balanced sum drives
+  SETTLED, and both cases read LOCK in 48 of 48 polls on commit 1991e05.
+- SETTLED was first described as the integral holding the frequency offset. From a
+  cleared integral at +300 ppm it was first read with INTEGRAL at -69 of the -157 that the
+  offset needs (RTL around the model, commit 1991e05). A window sum within -63 to +63
+  bounds the mean vote, (offset - integral) / KP, only to a quarter, so the integral lies
+  within KP/4 of the offset (195 ppm at the reset KP). The comment and the register map
+  now say this, and the settled case checks SETTLED and INTEGRAL against the first-order
+  settling of a tracking loop.
 - A calibration step that ends on a plain majority cannot tell a sampler that decides at
   random from one whose offset sits on a trial threshold. Each sampler now searches on
   its own with a clear-majority band and one extension a step, so a working sampler

@@ -112,6 +112,12 @@ later.
      - 0
      - NO_TRANSITIONS. Set at the end of a window of 256 words in which fewer than 16
        words carried a data transition, see below.
+   * -
+     -
+     - 10
+     - r
+     - 0
+     - SETTLED. The last lock window was good and its votes balanced, see below.
    * - 0x02
      - KP
      - 9:0
@@ -216,12 +222,38 @@ times KP plus the new integral register shifted right by 6 bits. The code is the
 accumulator's integer part.
 
 LOCK is updated every 256 word clocks. A window is good when the loop ran on every word,
-at least 128 words had s other than 0, the sum of s lies within -63 to +63, and fewer than
-2 slip pairs were seen. LOCK is set at the end of the second good window in a row and
-cleared at the end of any other window. One good window is not enough, because a loop
-acquiring a 300 ppm offset can balance its first window while the integral register is
-still far from that offset. LOCK also clears at once on a slip and when the loop stops
-running.
+at least 128 words had s other than 0, and fewer than 2 slip pairs were seen. LOCK is set
+at the end of the second good window in a row and cleared at the end of any other window,
+so a single clean window between slips does not show LOCK. LOCK also clears at once on a
+slip and when the loop stops running.
+
+The sum of s is no part of LOCK, because the votes stay one-sided for a whole window
+while the loop tracks slow jitter without error. With the far end at +300 ppm and 1.5
+UIpp at 100 kHz, or 1.0 UIpp at 300 kHz, LOCK was read in 48 of 48 STATUS polls, one a
+window, with no slip pair and no checker error in 196,640 bits each (RTL around the
+model, commit 1991e05). The same cases on the RTL of commit 5c955da, whose good window
+also needed a sum within -63 to +63, read LOCK in 20 and 19 of 48 polls.
+
+SETTLED is updated at the end of every window as well. It is set when that window was
+good and its sum of s lay within -63 to +63, and cleared at the end of any other window
+and when the loop stops running. It is not sticky, and a slip clears it only at the end
+of the window. The mean s of a tracking loop is (offset - integral) / KP, where the offset
+is the far end's phase drift a word, so a set bit puts the integral register within a
+quarter of KP of that drift averaged over the window. At the reset KP of 410 that is
+about 100 INTEGRAL units, or 195 ppm. It does not show that the integral has reached the
+offset. From a cleared integral at +300 ppm, LOCK was first read 648 word clocks after
+CDR_ENABLE and SETTLED 904, with INTEGRAL at -69 of the -157 that the offset needs (RTL
+around the model, commit 1991e05). A far end faster than the local clock needs a falling
+code, so its INTEGRAL is negative.
+
+Software can wait for SETTLED after LOCK to know that the integral has taken up the
+frequency offset to within about 195 ppm, for example before it reads INTEGRAL as an
+estimate of that offset. With SETTLED set, at least three quarters of KP (0.30 code a
+word at the reset KP) are left for the proportional path to follow jitter, a little less
+than the 0.32 code a word of 0.4 UIpp at 1 MHz. SETTLED may fall while LOCK holds, under
+slow jitter (it was read in 33 and 31 of the 48 polls of the cases above) and after a
+change of the far end's frequency, and neither is a fault. Slips are reported by
+LOSS_OF_LOCK alone.
 
 Slip detection
 --------------
@@ -232,7 +264,11 @@ equal bits takes their value, so a slip pair needs a data sampler near a crossin
 wrong decision. Every slip carries the data samplers across a crossing. While the loop
 runs, the slip pairs of each lock window are counted, and a word that brings the count to
 2 or more is a slip, as is every later word of that window with a slip pair. A slip sets
-LOSS_OF_LOCK and clears LOCK at once.
+LOSS_OF_LOCK and clears LOCK at once. LOSS_OF_LOCK must be read within two windows (512
+word clocks) of the first half-word in which a data sample lies across a bit edge. On the
+RTL around the model (commit 1991e05), with STATUS read every 8 word clocks, it was read
+9 word clocks after that half-word at 1.2 UIpp, 1 MHz and +300 ppm, and 19 word clocks
+after it at +5000 ppm.
 
 We did not use a limit on runs of same-sign votes. On the model, a loop slipping at +5000
 ppm gives runs of at most 8 words against up to 7 in the dither of a locked loop, and a
