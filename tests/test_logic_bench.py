@@ -1,9 +1,11 @@
 """Known answers for the logic bench's parsing and its own measurements."""
 
 import importlib.util
+import math
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -12,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 import harness  # noqa: E402
 from model.params import CornerParams  # noqa: E402
+from model.slice import Slice  # noqa: E402
 
 # benches/ holds a model.py of its own, so the bench script is loaded by its path
 _spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
@@ -296,6 +299,74 @@ def test_prbs7_errors():
     assert prbs7_errors(bits) == 0
     bits[30] ^= 1
     assert prbs7_errors(bits) == 3
+
+
+def test_signed_integral():
+    assert harness.signed(0x0000) == 0
+    assert harness.signed(0x7FFF) == 32767
+    assert harness.signed(0x8000) == -32768
+    assert harness.signed(0xFFB1) == -79
+
+
+def test_integral_after_closes_on_the_offset():
+    # KP 410 and KI 16 give a time constant of 1640 word clocks
+    assert harness.integral_after(0, 20.0, -157.0) == pytest.approx(20.0)
+    assert harness.integral_after(1640, 0.0, -157.0) == pytest.approx(-157.0 * (1 - math.exp(-1)))
+    assert harness.integral_after(1640, 0.0, 157.0) == pytest.approx(157.0 * (1 - math.exp(-1)))
+    assert harness.integral_after(820, -110.0, 157.0) == pytest.approx(157.0 - 267.0 * math.exp(-0.5))
+    assert harness.integral_after(10**6, -110.0, 157.0) == pytest.approx(157.0)
+
+
+class FarEnd:
+    far_end_ui = Slice.far_end_ui
+
+    def __init__(self, ppm, onset):
+        self.ppm, self.delay_ui, self.sj_uipp, self.sj_hz = ppm, 0.3, 0.0, 1e6
+        self.onset = onset
+
+    def sample_times(self):
+        return np.array([self.onset, self.onset + 1e-9])
+
+
+def test_offset_change_holds_the_phase():
+    far = FarEnd(300.0, 20e-6)
+    before = far.far_end_ui(20e-6)
+    harness.change_offset(far, -300.0)
+    assert far.ppm == -300.0
+    assert far.far_end_ui(20e-6) == pytest.approx(before, abs=1e-9)
+    # a microsecond later the far end has sent 2000 UI less 300 ppm
+    moved = far.far_end_ui(21e-6) - far.far_end_ui(20e-6)
+    assert moved == pytest.approx(2000 * (1 - 300e-6), rel=1e-9)
+
+
+class Samples:
+    def __init__(self):
+        self.data_phases_ui = []
+
+
+def first_slip(monkeypatch, phases, per_half=8):
+    """Half-word of the first crossing that the loop's watch finds in these data phases."""
+    monkeypatch.setattr(harness, "eye_centre_ui", lambda model: 0.5)
+    loop = harness.Loop(None, Samples())
+    loop.watch_slips()
+    for half in range(len(phases) // per_half):
+        loop.model.data_phases_ui = [value % 1.0 for value in phases[half * per_half:(half + 1) * per_half]]
+        loop.halves = half
+        if loop.watching:
+            loop.watch()
+    return loop.slip_half
+
+
+def test_model_slip_found_in_either_direction(monkeypatch):
+    # the bit edge lies half a UI from the eye centre at 0.5, so at phase 0
+    assert first_slip(monkeypatch, [0.80 + 0.02 * index for index in range(40)]) == 1
+    assert first_slip(monkeypatch, [0.30 - 0.02 * index for index in range(40)]) == 2
+    # dither about the centre crosses no edge, and the same dither on a drift finds it
+    assert first_slip(monkeypatch, [0.5 + 0.2 * (-1) ** index for index in range(40)]) is None
+    assert first_slip(monkeypatch, [0.6 + 0.01 * index + 0.2 * (-1) ** index
+                                    for index in range(40)]) == 2
+    # a loop that cannot see garbled phases never finds a slip, which fails its case
+    assert first_slip(monkeypatch, [float("nan")] * 40) is None
 
 
 def trim_corner(thresholds):

@@ -123,6 +123,20 @@ def change_offset(model, ppm):
     model.ppm = ppm
 
 
+def signed(value):
+    return value - (1 << 16) if value & 0x8000 else value
+
+
+def integral_after(words, start, offset):
+    """INTEGRAL that a tracking loop reaches words after holding start, with the far end
+    offset INTEGRAL units away.
+
+    The mean vote of a tracking loop is (offset - integral) / KP, so the integral closes
+    on the offset with a time constant of KP * 64 / KI word clocks.
+    """
+    return offset + (start - offset) * math.exp(-words * KI_RESET / (64 * KP_RESET))
+
+
 def data_phase_error(model):
     """Mean distance of the last half-word's data samples from the eye centre (UI)."""
     errors = [wrap_ui(phase - eye_centre_ui(model)) for phase in model.data_phases_ui]

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from model.cdr import JTOL_FREQUENCIES_HZ, Bisection, frequency_name, start_jitter
@@ -8,8 +6,8 @@ from harness import (
     CDR_ENABLE, CHECK_ENABLE, CODE, CODES, CONTROL, COUNT_CLEAR, ERROR_HIGH, ERROR_LOW,
     FREEZE, GENERATE, INTEGRAL, KI, KI_RESET, KP, KP_RESET, LOCK, LOSS_OF_LOCK,
     NO_TRANSITIONS, OVERRIDE, OVERRIDE_ENABLE, SAMPLERS, SETTLED, STATUS, TRIM_CENTRE, TRIMS,
-    Loop, binary, case, change_offset, code_distance, gray, params, right_trim, slice_model,
-    trim_threshold_mv)
+    Loop, binary, case, change_offset, code_distance, gray, integral_after, params, right_trim,
+    signed, slice_model, trim_threshold_mv)
 
 CAL_WORDS = 1560                    # six steps of 4 + 256 words
 STEP_EXTENSION_WORDS = 256          # a second block for a step whose tally stays near half
@@ -606,20 +604,6 @@ async def freeze(dut, record):
     record.check(await loop.read(INTEGRAL) == integral, "integral register moved while frozen")
     record.check(integral != 0, "integral register empty at 300 ppm")
     await lock_and_check(loop, record, "after freeze at 300 ppm")
-
-
-def signed(value):
-    return value - (1 << 16) if value & 0x8000 else value
-
-
-def integral_after(words, start, offset):
-    """INTEGRAL that a tracking loop reaches words after holding start, with the far end
-    offset INTEGRAL units away.
-
-    The mean vote of a tracking loop is (offset - integral) / KP, so the integral closes
-    on the offset with a time constant of KP * 64 / KI word clocks.
-    """
-    return offset + (start - offset) * math.exp(-words * KI_RESET / (64 * KP_RESET))
 
 
 async def settling_polls(loop, start, polls):
