@@ -553,10 +553,10 @@ Logic bench
   RTL of commit 5c955da around the model, with the cases of commit 61c3ad2). A jitter slope
   that lasts a whole window leans every vote of that window one way. A good window now
   needs only 128 voting words and fewer than two slip pairs, the balanced sum drives
-  SETTLED, and both cases read LOCK in 48 of 48 polls on commit 1991e05.
+  SETTLED, and both cases read LOCK in 48 of 48 polls on commit 17da1b8.
 - SETTLED was first described as the integral holding the frequency offset. From a
   cleared integral at +300 ppm it was first read with INTEGRAL at -69 of the -157 that the
-  offset needs (RTL around the model, commit 1991e05). A window sum within -63 to +63
+  offset needs (RTL around the model, commit 17da1b8). A window sum within -63 to +63
   bounds the mean vote, (offset - integral) / KP, only to a quarter, so the integral lies
   within KP/4 of the offset (195 ppm at the reset KP). The comment and the register map
   now say this, and the settled case checks SETTLED and INTEGRAL against the first-order

@@ -231,7 +231,7 @@ The sum of s is no part of LOCK, because the votes stay one-sided for a whole wi
 while the loop tracks slow jitter without error. With the far end at +300 ppm and 1.5
 UIpp at 100 kHz, or 1.0 UIpp at 300 kHz, LOCK was read in 48 of 48 STATUS polls, one a
 window, with no slip pair and no checker error in 196,640 bits each (RTL around the
-model, commit 1991e05). The same cases on the RTL of commit 5c955da, whose good window
+model, commit 17da1b8). The same cases on the RTL of commit 5c955da, whose good window
 also needed a sum within -63 to +63, read LOCK in 20 and 19 of 48 polls.
 
 SETTLED is updated at the end of every window as well. It is set when that window was
@@ -243,7 +243,7 @@ quarter of KP of that drift averaged over the window. At the reset KP of 410 tha
 about 100 INTEGRAL units, or 195 ppm. It does not show that the integral has reached the
 offset. From a cleared integral at +300 ppm, LOCK was first read 648 word clocks after
 CDR_ENABLE and SETTLED 904, with INTEGRAL at -69 of the -157 that the offset needs (RTL
-around the model, commit 1991e05). A far end faster than the local clock needs a falling
+around the model, commit 17da1b8). A far end faster than the local clock needs a falling
 code, so its INTEGRAL is negative.
 
 Software can wait for SETTLED after LOCK to know that the integral has taken up the
@@ -266,7 +266,7 @@ runs, the slip pairs of each lock window are counted, and a word that brings the
 2 or more is a slip, as is every later word of that window with a slip pair. A slip sets
 LOSS_OF_LOCK and clears LOCK at once. LOSS_OF_LOCK must be read within two windows (512
 word clocks) of the first half-word in which a data sample lies across a bit edge. On the
-RTL around the model (commit 1991e05), with STATUS read every 8 word clocks, it was read
+RTL around the model (commit 17da1b8), with STATUS read every 8 word clocks, it was read
 9 word clocks after that half-word at 1.2 UIpp, 1 MHz and +300 ppm, and 19 word clocks
 after it at +5000 ppm.
 
