@@ -6,7 +6,7 @@
 
 /* Time-outs in STATUS or CODE polls. Every read takes at least one word clock, so each
  * limit is at least as many word clocks. */
-#define CAL_POLLS    2048u              /* the logic ends every search 2048 word clocks after CAL_START */
+#define CAL_POLLS    4096u              /* twice the logic's 2048 word clocks, so CAL_FAIL names the sampler first */
 #define LOCK_POLLS   2048u
 #define WATCH_POLLS  128u               /* LOCK held and no slip after LOCK is first read */
 #define CODE_POLLS   64u                /* the override walks one code a word clock */

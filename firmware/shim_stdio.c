@@ -1,8 +1,14 @@
+#define _POSIX_C_SOURCE 200809L
+
 #include "shim.h"
 
+#include <errno.h>
+#include <poll.h>
 #include <stdio.h>
 #include <stdlib.h>
 #include <string.h>
+#include <time.h>
+#include <unistd.h>
 
 /*
  * Request on stdout:  "read 0x05" or "write 0x04 0x001f"
@@ -11,14 +17,58 @@
 
 #define LINE_LENGTH 64
 
+/* An access costs about 3 ms of wall time in the bringup bench (three word clocks of Icarus
+ * and the model), and its slowest reply about 20 ms. 500 ms leaves room for a loaded 2-core
+ * machine and still ends a silent bus well within a second. */
+#define REPLY_DEADLINE_MS 500
+
+/* The reply is read from the descriptor into this buffer, never through stdin's own
+ * buffer, so that poll() sees every byte that has not been used yet. */
+static char pending[LINE_LENGTH];
+static size_t pending_length;
+
+static long milliseconds_since(const struct timespec *start)
+{
+    struct timespec now;
+
+    clock_gettime(CLOCK_MONOTONIC, &now);
+    return (long)(now.tv_sec - start->tv_sec) * 1000 + (now.tv_nsec - start->tv_nsec) / 1000000;
+}
+
 static int reply(char *line)
 {
-    if (fgets(line, LINE_LENGTH, stdin) == NULL)
-        return SHIM_PROTOCOL;
-    size_t length = strlen(line);
-    if (length == 0 || line[length - 1] != '\n')
-        return SHIM_PROTOCOL;
-    line[length - 1] = '\0';
+    struct timespec start;
+    char *end;
+
+    clock_gettime(CLOCK_MONOTONIC, &start);
+    while ((end = memchr(pending, '\n', pending_length)) == NULL) {
+        if (pending_length == sizeof pending)
+            return SHIM_PROTOCOL;
+
+        long left = REPLY_DEADLINE_MS - milliseconds_since(&start);
+        if (left <= 0)
+            return SHIM_PROTOCOL;
+        struct pollfd input = {.fd = STDIN_FILENO, .events = POLLIN};
+        int ready = poll(&input, 1, (int)left);
+        if (ready < 0 && errno == EINTR)
+            continue;
+        if (ready <= 0)
+            return SHIM_PROTOCOL;
+
+        ssize_t count = read(STDIN_FILENO, pending + pending_length,
+                             sizeof pending - pending_length);
+        if (count < 0 && errno == EINTR)
+            continue;
+        if (count <= 0)
+            return SHIM_PROTOCOL;
+        pending_length += (size_t)count;
+    }
+
+    size_t length = (size_t)(end - pending);
+    memcpy(line, pending, length);
+    line[length] = '\0';
+    pending_length -= length + 1;
+    memmove(pending, end + 1, pending_length);
     if (strcmp(line, "error") == 0)
         return SHIM_BUS_ERROR;
     return SHIM_OK;

@@ -2,6 +2,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -38,11 +39,12 @@ class FakeLogic:
 
     def __init__(self, cal_words=20, cal_bits=0, lock_words=40, lock_lost=False, quiet=False,
                  error_share=0.0, eye=(-32, *range(-10, 11)), code_stuck=False, bus_error_at=None,
-                 garbled_at=None, hang_up_at=None):
+                 garbled_at=None, hang_up_at=None, silent_at=None):
         self.cal_words, self.cal_bits = cal_words, cal_bits
         self.lock_words, self.lock_lost, self.quiet = lock_words, lock_lost, quiet
         self.error_share, self.eye, self.code_stuck = error_share, set(eye), code_stuck
         self.bus_error_at, self.garbled_at, self.hang_up_at = bus_error_at, garbled_at, hang_up_at
+        self.silent_at, self.silent_s = silent_at, None
         self.control = self.override = self.code = 0
         self.status = 0
         self.countdown = None
@@ -126,6 +128,12 @@ def run(firmware, fake, *arguments):
             kind, address, value = shim.parse_request(line)
             assert shim.mapped(kind, address), f"firmware put {line!r} on the bus"
             count = len(fake.accesses)
+            if count == fake.silent_at:
+                # the request stays unanswered and both pipes stay open
+                start = time.monotonic()
+                process.wait(timeout=10)
+                fake.silent_s = time.monotonic() - start
+                continue
             if count == fake.hang_up_at:
                 process.stdin.close()
                 continue
@@ -205,6 +213,20 @@ def test_read_and_write_commands(firmware):
 def test_exit_statuses(firmware, fake, expected):
     status, log = run(firmware, fake, "run", "--bits", str(BITS))
     assert status == expected
+
+
+def test_calibration_waits_past_the_logic_time_out(firmware):
+    # the logic gives up 2048 word clocks after CAL_START, and each access here is one
+    fake = FakeLogic(cal_words=3000)
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == OK and log.calibration["polls"] > 2048
+
+
+def test_silent_bus_ends_within_a_second(firmware):
+    fake = FakeLogic(silent_at=30)
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == PROTOCOL and "protocol" in log.error[1]
+    assert fake.silent_s < 1.0
 
 
 def test_statuses_are_distinct():
