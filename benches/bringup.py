@@ -30,14 +30,19 @@ BenchError = logic.BenchError
 PARAMS_TT = ROOT / "model" / "params_tt.json"
 TARGET_RATE = 1e-3
 BITS_PER_POINT = 10000              # ten errors a point at the target rate
-SCENARIOS = ("normal", "outside_map", "calibration_timeout", "lock_timeout", "dead_input")
+SCENARIOS = ("normal", "outside_map", "calibration_timeout", "lock_timeout", "dead_input",
+             "far_end_0p1_ppm", "far_end_1_ppm", "far_end_100_ppm")
 STATUS_FIGURES = {
     "normal": "status",
     "outside_map": "outside_map_status",
     "calibration_timeout": "calibration_timeout_status",
     "lock_timeout": "lock_timeout_status",
     "dead_input": "dead_input_status",
+    "far_end_0p1_ppm": "far_end_0p1_ppm_status",
+    "far_end_1_ppm": "far_end_1_ppm_status",
+    "far_end_100_ppm": "far_end_100_ppm_status",
 }
+SWEEPS = ("normal", "far_end_0p1_ppm", "far_end_1_ppm")
 
 
 # RECORDS
@@ -111,10 +116,10 @@ def eye_curve(corner, record):
 
 # FIGURES
 
-def bathtub_figures(records, corner):
-    record = records["normal"]
+def bathtub_figures(record, corner):
     log = firmware_log(record)
     points = bathtub.check_sweep(log)
+    drift = bathtub.drift_figures(log)
     if log.calibration["trims"] != record["trims"]:
         raise BenchError(f"firmware read trims {log.calibration['trims']}, pins {record['trims']}")
     locked = log.done["locked"]
@@ -128,9 +133,10 @@ def bathtub_figures(records, corner):
     rows = []
     for point in points:
         rate, bound = bathtub.bit_error_rate(point.errors, point.bits)
-        nominal = point.offset * bathtub.CODE_UI
-        moved = phases[point.code] - phases[locked]
-        rows.append({"offset": point.offset, "code": point.code, "errors": point.errors,
+        nominal = point.phase * bathtub.CODE_UI
+        moved = phases[point.code] - phases[point.locked] + (point.phase - point.offset) * bathtub.CODE_UI
+        rows.append({"offset": point.offset, "code": point.code, "locked": point.locked,
+                     "moved": point.moved, "errors": point.errors,
                      "bits": point.bits, "rate": rate, "upper_bound": bound,
                      "phase_ui": nominal,
                      "interpolator_phase_ui": nominal + (moved - nominal + 0.5) % 1.0 - 0.5})
@@ -142,6 +148,10 @@ def bathtub_figures(records, corner):
         "eye_width_ui": statistical,
         "width_error_ui": measured - statistical,
         "clean_codes": sum(point.errors == 0 for point in points),
+        "probe_ppm": log.probe["ppm"],
+        "drift_ppm": drift["ppm"],
+        "drift_codes_per_point": drift["codes_per_point"],
+        "drift_largest_codes": drift["largest_codes"],
     }
     output = {
         "target_rate": TARGET_RATE,
@@ -185,17 +195,22 @@ def run_bench():
         if status.get(name) != "passed":
             raise BenchError(f"{name}: cocotb case {status.get(name, 'not run')}:\n"
                              f"{logic.tail(folder / 'sim.log')}")
-        if name != "normal":
-            firmware_log(records[name])
+        log = firmware_log(records[name])
         print(f"{STATUS_FIGURES[name]} = {records[name]['status']}")
+        print(f"{name}_slowest_reply_ms = {records[name]['slowest_reply_ms']:.1f}")
+        if log.probe is not None:
+            print(f"{name}_probe_ppm = {log.probe['ppm']:.2f}")
 
     corner = CornerParams.from_json(PARAMS_TT)
-    values, output = bathtub_figures(records, corner)
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    output["run"] = (f"bringup bench of signoff/garvo.toml at tt on commit {source_commit()}, "
-                     f"RTL in Icarus around the model")
-    (folder / "bathtub.json").write_text(json.dumps(output, indent=1) + "\n")
+    for name in SWEEPS:
+        values, output = bathtub_figures(records[name], corner)
+        prefix = "" if name == "normal" else f"{name}_"
+        for key, value in values.items():
+            print(f"{prefix}{key} = {value:.4f}" if isinstance(value, float) else f"{prefix}{key} = {value}")
+        output["run"] = (f"bringup bench of signoff/garvo.toml at tt on commit {source_commit()}, "
+                         f"RTL in Icarus around the model, far end at {records[name]['options'].get('ppm', 0.0)} ppm")
+        (folder / f"bathtub_{name}.json" if prefix else folder / "bathtub.json").write_text(
+            json.dumps(output, indent=1) + "\n")
     children = os.times()
     print(f"cpu_s = {time.process_time() - start + children.children_user + children.children_system:.1f}")
 

@@ -296,3 +296,70 @@ Reset
 
 ``rst_n`` is asserted low. Inside, it clears every flop at once and is released through
 two flops on the falling edge of clk125.
+
+Bring-up sweep
+--------------
+
+``bringup run`` calibrates, waits for LOCK and watches it, and then measures the bathtub one
+code at a time from 32 codes below the loop's code to 32 above. Each point is counted in a
+frozen interval of its own:
+
+- CONTROL gets FREEZE and COUNT_CLEAR, and CODE is read.
+- OVERRIDE takes the point's code and OVERRIDE_ENABLE walks there.
+- The errors and bits are the difference of two counter snapshots at least the requested
+  bits apart, so the walks and the relock never count.
+- The code walks back to the frozen code, FREEZE and OVERRIDE_ENABLE are cleared, and the
+  loop runs while CODE is read four times, then STATUS (LOSS_OF_LOCK ends the run with
+  status 10) and the counters, which give the interval's length in bits.
+
+The code read at a freeze carries the loop's dither of about one code, so the offsets count
+from a mean of the loop's recent codes (about 8 reads), rounded and moved only when the
+mean leaves it by more than 0.75 code. The fraction left over is printed as the point's
+phase, and the edges of the bathtub are placed at the phases.
+
+Drift
+~~~~~
+
+A far end that runs off frequency moves the eye while the loop is frozen. When the loop runs
+again it follows, and the CODE reads after a freeze show the movement. Every read adds its
+movement since the read before, taken the shorter way round the 64 codes, so the sum over
+the sweep is the loop's whole movement. The tool prints it in codes a point and as the far
+end's offset, -10^6 × codes / (32 × bits) in ppm. A positive offset lowers the code.
+
+A point whose interval drifts by d codes averages the error rate over d codes of phase,
+which narrows the bathtub by up to d codes. The width row allows 0.0625 UI (2 codes) for
+the code steps at the two edges and the interpolator's uneven steps, and we give drift a
+quarter of it. A bathtub therefore holds while the drift is at most 0.5 code (1/64 UI) an
+interval. With 10000 bits a point an interval lasts about 11,400 bits in the bringup bench,
+which puts the bound at 0.5 / (32 × 11,400) = 1.4e-6, or 1.4 ppm. The default of 20000
+bits halves it to about 0.7 ppm.
+
+The loop settles every 32 codes, because d0 and d1 swap eyes, so the movement after a
+frozen interval is known only while it stays well inside 16 codes. Before the sweep the
+tool therefore measures the drift with the loop tracking. It reads CODE eight times between
+counter reads until at least one point's bits have passed, and those reads are too close
+together for any offset the loop can follow to be mistaken. The tool exits with status 12
+(drift) in any of these cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Check
+     - Limit
+     - Reason
+   * - Probe, loop tracking, before the sweep
+     - 4 codes in one point's bits
+     - Each reading carries up to 2 codes of dither, so a point then drifts at most about
+       6 codes and a frozen interval of twice its bits stays short of 16.
+   * - One frozen interval
+     - 8 codes
+     - A larger movement is too near the 16 codes at which the loop would settle on the
+       neighbouring eye to be trusted.
+   * - Sweep, after every point
+     - 0.5 code a point, with 4 codes of room for dither until the last point
+     - The drift bound above.
+
+The probe assumes CODE reads less than about 40 word clocks apart, which keeps the
+movement between reads under 16 codes at the 780 ppm that the proportional path alone
+follows (0.4 code a word). The bringup bench reads every three word clocks.

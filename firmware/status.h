@@ -12,7 +12,8 @@ enum bringup_status {
     BRINGUP_DEAD_INPUT = 8,
     BRINGUP_PROTOCOL = 9,
     BRINGUP_LOCK_LOST = 10,
-    BRINGUP_SWEEP_STALLED = 11
+    BRINGUP_SWEEP_STALLED = 11,
+    BRINGUP_DRIFT = 12          /* the far end drifts too far for a frozen bathtub */
 };
 
 /* Prints "error status=N message" on stderr and returns status. */

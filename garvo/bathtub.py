@@ -19,13 +19,18 @@ class Point:
     offset: int
     errors: int
     bits: int
+    locked: int = None          # code that the offset counts from
+    moved: int = 0              # codes the loop moved over the point's frozen interval
+    phase: float = None         # codes from the loop's smoothed code, the offset when None
 
 
 @dataclass
 class FirmwareLog:
     calibration: dict = None    # status, polls, trims
     lock: dict = None           # polls, code
+    probe: dict = None          # codes, bits, ppm
     points: list = field(default_factory=list)
+    drift: dict = None          # codes, points, bits, largest, per_point, ppm
     done: dict = None           # locked, points, bits_per_point
     error: tuple = None         # (status, message)
     value: dict = None          # address, data of a read command
@@ -33,11 +38,16 @@ class FirmwareLog:
 
 
 _NUMBER = r"(0x[0-9a-fA-F]+|-?[0-9]+)"
+_DECIMAL = r"(-?[0-9]+\.[0-9]+)"
 _LINES = {
     "calibration": re.compile(rf"calibration status={_NUMBER} polls={_NUMBER} "
                               rf"trims={_NUMBER},{_NUMBER},{_NUMBER},{_NUMBER}"),
     "lock": re.compile(rf"lock polls={_NUMBER} code={_NUMBER}"),
-    "point": re.compile(rf"point code={_NUMBER} offset={_NUMBER} errors={_NUMBER} bits={_NUMBER}"),
+    "probe": re.compile(rf"probe codes={_NUMBER} bits={_NUMBER} ppm={_DECIMAL}"),
+    "point": re.compile(rf"point code={_NUMBER} offset={_NUMBER} phase={_DECIMAL} locked={_NUMBER} "
+                        rf"moved={_NUMBER} errors={_NUMBER} bits={_NUMBER}"),
+    "drift": re.compile(rf"drift codes={_NUMBER} points={_NUMBER} bits={_NUMBER} largest={_NUMBER} "
+                        rf"per_point={_DECIMAL} ppm={_DECIMAL}"),
     "done": re.compile(rf"done locked={_NUMBER} points={_NUMBER} bits_per_point={_NUMBER}"),
     "error": re.compile(r"error status=([0-9]+) (\S.*)"),
     "value": re.compile(rf"value address={_NUMBER} data={_NUMBER}"),
@@ -46,6 +56,8 @@ _LINES = {
 
 
 def _number(text):
+    if "." in text:
+        return float(text)
     return int(text, 16) if text.startswith("0x") else int(text)
 
 
@@ -63,10 +75,11 @@ def parse_firmware_log(text):
         else:
             values = [_number(group) for group in match.groups()]
         if kind == "point":
-            code, offset, errors, bits = values
-            if not 0 <= code < 64 or errors < 0 or bits <= 0 or errors > bits:
+            code, offset, phase, locked, moved, errors, bits = values
+            if (not (0 <= code < 64 and 0 <= locked < 64) or abs(phase - offset) >= 1
+                    or errors < 0 or bits <= 0 or errors > bits):
                 raise BathtubError(f"firmware line {number}: impossible point {line!r}")
-            log.points.append(Point(code, offset, errors, bits))
+            log.points.append(Point(code, offset, errors, bits, locked, moved, phase))
             continue
         if getattr(log, kind) is not None:
             raise BathtubError(f"firmware line {number}: a second {kind} line")
@@ -74,6 +87,12 @@ def parse_firmware_log(text):
             values = {"status": values[0], "polls": values[1], "trims": values[2:]}
         elif kind == "lock":
             values = {"polls": values[0], "code": values[1]}
+        elif kind == "probe":
+            values = dict(zip(("codes", "bits", "ppm"), values))
+        elif kind == "drift":
+            values = dict(zip(("codes", "points", "bits", "largest", "per_point", "ppm"), values))
+            if values["points"] <= 0 or values["bits"] <= 0:
+                raise BathtubError(f"firmware line {number}: impossible drift {line!r}")
         elif kind == "done":
             values = {"locked": values[0], "points": values[1], "bits_per_point": values[2]}
         elif kind in ("value", "wrote"):
@@ -83,17 +102,19 @@ def parse_firmware_log(text):
 
 
 def check_sweep(log):
-    """The points of a finished run: one a code, consecutive offsets about the locked code."""
+    """The points of a finished run: one an offset, consecutive about the loop's code."""
     if log.done is None or log.error is not None:
         raise BathtubError("the firmware did not finish its sweep")
+    if log.probe is None or log.drift is None:
+        raise BathtubError("the firmware printed no drift for its sweep")
     points = log.points
-    if len(points) != log.done["points"]:
+    if len(points) != log.done["points"] or log.drift["points"] != len(points):
         raise BathtubError(f"{len(points)} points printed, the firmware counted {log.done['points']}")
     offsets = [point.offset for point in points]
     if offsets != list(range(offsets[0], offsets[0] + len(offsets))) or 0 not in offsets:
         raise BathtubError(f"offsets {offsets[:3]}... are not consecutive about the locked code")
     for point in points:
-        if point.code != (log.done["locked"] + point.offset) % 64:
+        if point.code != (point.locked + point.offset) % 64:
             raise BathtubError(f"point at offset {point.offset} has code {point.code}")
         if point.bits < log.done["bits_per_point"]:
             raise BathtubError(f"point at offset {point.offset} counted {point.bits} bits")
@@ -134,8 +155,9 @@ def bathtub_width(points, target, step_ui=CODE_UI):
 
     A point is open when its rate, or its upper bound, is at most target. Each edge lies
     between the last open point and the first closed one, interpolated in log10 of the
-    rate. A point without errors stands at its upper bound, which places the edge no
-    further out than the true one. A closed locked code gives a width of zero.
+    rate at the points' phases (their offsets where no phase is given). A point without
+    errors stands at its upper bound, which places the edge no further out than the true
+    one. A closed locked code gives a width of zero.
     """
     if not 0 < target < 0.5:
         raise BathtubError(f"target rate {target} outside (0, 0.5)")
@@ -143,6 +165,9 @@ def bathtub_width(points, target, step_ui=CODE_UI):
     offsets = [point.offset for point in ordered]
     if not offsets or offsets != list(range(offsets[0], offsets[0] + len(offsets))) or 0 not in offsets:
         raise BathtubError("the points need consecutive offsets that include 0")
+    positions = [point.offset if point.phase is None else point.phase for point in ordered]
+    if any(later <= earlier for earlier, later in zip(positions, positions[1:])):
+        raise BathtubError("the points' phases do not rise with their offsets")
     logs = [math.log10(bit_error_rate(point.errors, point.bits)[0]) for point in ordered]
     log_target = math.log10(target)
     centre = offsets.index(0)
@@ -157,7 +182,7 @@ def bathtub_width(points, target, step_ui=CODE_UI):
         outer = index + direction
         if not 0 <= outer < len(ordered):
             raise BathtubError("the bathtub is open to the end of the sweep, so its edge is unknown")
-        edges.append(_crossing((offsets[index], logs[index]), (offsets[outer], logs[outer]),
+        edges.append(_crossing((positions[index], logs[index]), (positions[outer], logs[outer]),
                                log_target))
     return (edges[1] - edges[0]) * step_ui, edges[0], edges[1]
 
@@ -186,3 +211,24 @@ def eye_width(log10_rates, centre_index, target):
         outer = rates[(centre + direction * (step + 1)) % count]
         edges.append(direction * _crossing((step, inner), (step + 1, outer), math.log10(target)))
     return (edges[1] - edges[0]) / count
+
+
+# DRIFT
+
+def drift_figures(log):
+    """Drift of a finished sweep, checked against its points: codes a point, far-end ppm and
+    the movement of largest size in one frozen interval."""
+    drift = log.drift
+    if drift is None:
+        raise BathtubError("the firmware printed no drift line")
+    moved = [point.moved for point in log.points]
+    if len(moved) != drift["points"]:
+        raise BathtubError(f"drift over {drift['points']} points, {len(moved)} printed")
+    largest = max(moved, key=abs)
+    if largest != drift["largest"]:
+        raise BathtubError(f"largest movement {drift['largest']}, the points give {largest}")
+    per_point = drift["codes"] / drift["points"]
+    ppm = -1e6 * drift["codes"] / (32 * drift["bits"])
+    if abs(per_point - drift["per_point"]) > 6e-4 or abs(ppm - drift["ppm"]) > 6e-3:
+        raise BathtubError(f"drift line {drift} does not follow from its own counts")
+    return {"codes_per_point": per_point, "ppm": ppm, "largest_codes": largest}

@@ -85,6 +85,20 @@ def test_edge_interpolated_in_log_rate():
     assert width == pytest.approx(19.5 / 32, abs=1e-4)
 
 
+def test_edges_at_the_points_phases():
+    # each side's phases lie a quarter code further out than the offsets
+    points = [Point(point.code, point.offset, point.errors, point.bits,
+                    phase=point.offset + (0.25 if point.offset >= 0 else -0.25))
+              for point in sweep(range(-9, 10))]
+    width, left, right = bathtub.bathtub_width(points, 1e-4)
+    assert (left, right) == pytest.approx((-9.75, 9.75), abs=1e-3)
+    assert width == pytest.approx(19.5 / 32, abs=1e-4)
+    falling = [Point(point.code, point.offset, point.errors, point.bits,
+                     phase=point.offset - 1.2 * (point.offset == 3)) for point in points]
+    with pytest.raises(BathtubError):
+        bathtub.bathtub_width(falling, 1e-4)
+
+
 def test_zero_errors_are_an_upper_bound():
     # no error in a hundred bits does not show a rate of 1e-3
     points = sweep(range(-9, 10))
@@ -138,26 +152,33 @@ def test_firmware_log_parsed():
     log = bathtub.parse_firmware_log((CASES / "normal_good.log").read_text())
     assert log.calibration == {"status": 1, "polls": 606, "trims": [31, 30, 33, 35]}
     assert log.lock == {"polls": 171, "code": 57}
+    assert log.probe == {"codes": 1, "bits": 10176, "ppm": -3.07}
     assert log.done == {"locked": 57, "points": 7, "bits_per_point": 10000}
     points = bathtub.check_sweep(log)
     assert [point.offset for point in points] == list(range(-3, 4))
-    assert points[0] == Point(54, -3, 4747, 10176)
+    assert points[0] == Point(54, -3, 4747, 10176, locked=57, moved=0, phase=-3.2)
     width, left, right = bathtub.bathtub_width(points, 1e-3)
-    assert -2 < left < -1 and 2 < right < 3
+    assert -2.25 < left < -1.3 and 2.05 < right < 3
 
 
 @pytest.mark.parametrize("name", ["normal_garbled.log", "normal_missing_point.log",
-                                  "normal_unfinished.log"])
+                                  "normal_unfinished.log", "normal_no_drift.log",
+                                  "drift_refused.log"])
 def test_bad_firmware_log_fails(name):
     with pytest.raises(BathtubError):
         bathtub.check_sweep(bathtub.parse_firmware_log((CASES / name).read_text()))
 
 
 @pytest.mark.parametrize("text", [
-    "point code=64 offset=0 errors=0 bits=10\n",
-    "point code=1 offset=0 errors=11 bits=10\n",
+    "point code=64 offset=0 phase=0.00 locked=0 moved=0 errors=0 bits=10\n",
+    "point code=1 offset=0 phase=0.00 locked=1 moved=0 errors=11 bits=10\n",
+    "point code=1 offset=0 phase=1.20 locked=1 moved=0 errors=0 bits=10\n",
+    "point code=1 offset=0 errors=0 bits=10\n",
     "lock polls=1 code=2\nlock polls=1 code=2\n",
     "calibration status=0x0001 polls=1 trims=1,2,3\n",
+    "drift codes=1 points=0 bits=100 largest=1 per_point=0.000 ppm=-312.50\n",
+    "drift codes=1 points=1 bits=100 largest=1 per_point=1.000 ppm=-312\n",
+    "probe codes=1 bits=100\n",
     "bringup finished\n",
 ])
 def test_garbled_firmware_lines_fail(text):
@@ -165,9 +186,50 @@ def test_garbled_firmware_lines_fail(text):
         bathtub.parse_firmware_log(text)
 
 
+# DRIFT
+
+def test_drift_known_answer():
+    log = bathtub.parse_firmware_log((CASES / "normal_good.log").read_text())
+    figures = bathtub.drift_figures(log)
+    # -1 code in 80000 bits: the loop moved down, so the far end runs fast
+    assert figures["ppm"] == pytest.approx(1e6 / (32 * 80000))
+    assert figures["codes_per_point"] == pytest.approx(-1 / 7)
+    assert figures["largest_codes"] == -2
+
+
+def drift_log(moved):
+    log = bathtub.FirmwareLog()
+    log.points = [Point(code, code, 0, 1000, locked=0, moved=value) for code, value in enumerate(moved)]
+    codes = sum(moved)
+    log.drift = {"codes": codes, "points": len(moved), "bits": 32000, "largest": None,
+                 "per_point": round(codes / len(moved), 3), "ppm": round(-1e6 * codes / (32 * 32000), 2)}
+    return log
+
+
+@pytest.mark.parametrize("moved, largest", [([1, 3, -5, 2], -5), ([2, -5, 3, 1], -5),
+                                            ([-1, 6, -5], 6), ([-5, 6, -1], 6)])
+def test_drift_picks_the_largest_either_way(moved, largest):
+    log = drift_log(moved)
+    log.drift["largest"] = largest
+    assert bathtub.drift_figures(log)["largest_codes"] == largest
+    log.drift["largest"] = -largest
+    with pytest.raises(BathtubError):
+        bathtub.drift_figures(log)
+
+
+@pytest.mark.parametrize("name", ["normal_no_drift.log", "normal_drift_sign.log",
+                                  "normal_drift_largest.log", "normal_missing_point.log"])
+def test_bad_drift_fails(name):
+    log = bathtub.parse_firmware_log((CASES / name).read_text())
+    with pytest.raises(BathtubError):
+        bathtub.drift_figures(log)
+
+
 def test_error_line():
     log = bathtub.parse_firmware_log((CASES / "calibration_timeout.log").read_text())
     assert log.error == (5, "calibration search timed out, failed: d1 (0x0049)")
+    log = bathtub.parse_firmware_log((CASES / "drift_refused.log").read_text())
+    assert log.error[0] == 12 and log.probe["ppm"] == pytest.approx(98.27)
 
 
 # SHIM REQUESTS

@@ -20,7 +20,7 @@ CAL_DONE, CAL_BUSY, CAL_TIMEOUT, LOCK, LOSS_OF_LOCK, NO_TRANSITIONS = 1, 2, 64, 
 
 # EXIT STATUSES (firmware/status.h)
 OK, USAGE, OUTSIDE_MAP, BUS_ERROR, CAL_TIMEOUT_EXIT, CAL_FAILURE = 0, 2, 3, 4, 5, 6
-LOCK_TIMEOUT, DEAD_INPUT, PROTOCOL, LOCK_LOST, SWEEP_STALLED = 7, 8, 9, 10, 11
+LOCK_TIMEOUT, DEAD_INPUT, PROTOCOL, LOCK_LOST, SWEEP_STALLED, DRIFT = 7, 8, 9, 10, 11, 12
 
 BITS = 64
 
@@ -39,12 +39,13 @@ class FakeLogic:
 
     def __init__(self, cal_words=20, cal_bits=0, lock_words=40, lock_lost=False, quiet=False,
                  error_share=0.0, eye=(-32, *range(-10, 11)), code_stuck=False, bus_error_at=None,
-                 garbled_at=None, hang_up_at=None, silent_at=None):
+                 garbled_at=None, hang_up_at=None, silent_at=None, drift=0.0, jumps=None):
         self.cal_words, self.cal_bits = cal_words, cal_bits
         self.lock_words, self.lock_lost, self.quiet = lock_words, lock_lost, quiet
         self.error_share, self.eye, self.code_stuck = error_share, set(eye), code_stuck
         self.bus_error_at, self.garbled_at, self.hang_up_at = bus_error_at, garbled_at, hang_up_at
         self.silent_at, self.silent_s = silent_at, None
+        self.drift, self.jumps, self.overrides = drift, jumps or {}, 0   # far end, codes an access
         self.control = self.override = self.code = 0
         self.status = 0
         self.countdown = None
@@ -53,9 +54,14 @@ class FakeLogic:
         self.snapshot = (0, 0)
         self.trims = [32] * 4
         self.accesses = []
-        self.locked_code = 21
+        self.far_end = 21.0
+
+    @property
+    def locked_code(self):
+        return round(self.far_end) % 64
 
     def tick(self):
+        self.far_end += self.drift
         if self.countdown is not None:
             self.countdown -= 1
             if self.countdown <= 0:
@@ -92,6 +98,9 @@ class FakeLogic:
                     self.status = (self.status | CAL_BUSY) & ~(CAL_DONE | 0x7C)
                 if value & COUNT_CLEAR:
                     self.errors = self.bits = 0
+                if value & OVERRIDE_ENABLE and not self.control & OVERRIDE_ENABLE:
+                    self.far_end += self.jumps.get(self.overrides, 0)
+                    self.overrides += 1
                 self.control = value & ~(CAL_START | COUNT_CLEAR)
             elif address == OVERRIDE:
                 self.override = value & 63
@@ -229,10 +238,60 @@ def test_silent_bus_ends_within_a_second(firmware):
     assert fake.silent_s < 1.0
 
 
+# DRIFT
+# The fake's far end moves a set number of codes an access, and an access counts 16 bits,
+# so the far end runs at -drift * 1e6 / (32 * 16) ppm.
+
+@pytest.mark.parametrize("drift, ppm", [(0.004, -7.8125), (-0.004, 7.8125)])
+def test_drift_known_answer(firmware, drift, ppm):
+    fake = FakeLogic(drift=drift)
+    status, log = run(firmware, fake, "run", "--bits", "512")
+    assert status == OK
+    figures = bathtub.drift_figures(log)
+    assert figures["ppm"] == pytest.approx(ppm, rel=0.1)
+    assert log.drift["ppm"] == pytest.approx(ppm, rel=0.1)
+    intervals = bathtub.check_sweep(log)
+    assert figures["codes_per_point"] == pytest.approx(
+        drift * log.drift["bits"] / 16 / len(intervals), rel=0.1)
+    assert [point.locked for point in intervals] != [intervals[0].locked] * len(intervals)
+
+
+def test_drift_refused_while_tracking(firmware):
+    fake = FakeLogic(drift=0.5)
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == DRIFT and log.probe["codes"] >= 5 and log.points == []
+    assert not any(kind == "write" and address == OVERRIDE for kind, address, _ in fake.accesses)
+
+
+def test_drift_refused_over_the_sweep(firmware):
+    # about 1.3 codes a point: the probe passes, and the sweep stops once past its bound
+    fake = FakeLogic(drift=0.02)
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == DRIFT and 0 < len(log.points) < 20
+    assert log.drift["per_point"] > 0.5
+
+
+@pytest.mark.parametrize("jumps, largest", [({10: 6, 40: -3}, 6), ({10: -3, 40: 6}, 6),
+                                            ({10: -6, 40: 3}, -6)])
+def test_largest_movement_in_either_order(firmware, jumps, largest):
+    fake = FakeLogic(jumps=jumps)
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == OK
+    assert log.drift["largest"] == bathtub.drift_figures(log)["largest_codes"] == largest
+    assert log.drift["codes"] == sum(jumps.values())
+    assert [point.moved for point in log.points if point.moved] == list(jumps.values())
+
+
+def test_one_interval_too_far_is_refused(firmware):
+    fake = FakeLogic(jumps={20: 10})
+    status, log = run(firmware, fake, "run", "--bits", str(BITS))
+    assert status == DRIFT and len(log.points) == 21 and log.drift["largest"] == 10
+
+
 def test_statuses_are_distinct():
     header = (ROOT / "firmware" / "status.h").read_text()
     values = [int(value) for value in re.findall(r"BRINGUP_\w+ = (\d+)", header)]
-    assert len(values) == 11 and len(set(values)) == len(values)
+    assert len(values) == 12 and len(set(values)) == len(values)
 
 
 # BENCH SERVER

@@ -2,6 +2,7 @@ import json
 import os
 import select
 import subprocess
+import time
 
 import cocotb
 import numpy as np
@@ -21,6 +22,9 @@ SCENARIOS = {
     "calibration_timeout": (("run",), {"random_sampler": "d1"}),
     "lock_timeout": (("run",), {"ppm": 5000.0}),
     "dead_input": (("run",), {"far_end_on": False}),
+    "far_end_0p1_ppm": (("run",), {"ppm": 0.1}),
+    "far_end_1_ppm": (("run",), {"ppm": 1.0}),
+    "far_end_100_ppm": (("run",), {"ppm": 100.0}),
 }
 
 
@@ -31,8 +35,9 @@ def drawn_offsets(model_params, seed):
 
 def access_limit(bits):
     # the firmware's own poll limits, with room to spare
-    point = 70 + 4 * (bits // 16 + 64)
-    return 10000 + (SWEEP_POINTS + 1) * point
+    point = 200 + 4 * (bits // 16 + 64)
+    probe = 12 * (bits // 192 + 64)
+    return 10000 + probe + (SWEEP_POINTS + 1) * point
 
 
 class Firmware:
@@ -44,6 +49,7 @@ class Firmware:
         self.process = subprocess.Popen(command, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=self.log, bufsize=0)
         self.accesses = 0
+        self.slowest_reply_s = 0.0
         self.outside = []
         self.problems = []
 
@@ -62,6 +68,7 @@ class Firmware:
                 line = self.request()
                 if not line:
                     break
+                received = time.monotonic()
                 kind, address, value = shim.parse_request(line)
                 self.accesses += 1
                 if self.accesses > limit:
@@ -74,6 +81,7 @@ class Firmware:
                 else:
                     await self.loop.write(address, value)
                     self.reply(shim.WRITE_REPLY)
+                self.slowest_reply_s = max(self.slowest_reply_s, time.monotonic() - received)
         except (shim.ShimError, TimeoutError, RuntimeError, BrokenPipeError) as error:
             self.problems.append(str(error))
             self.process.kill()
@@ -105,7 +113,8 @@ async def run_scenario(dut, name):
         status = await firmware.serve(access_limit(bits))
         code, trims, _ = loop.outputs()
         record.update(status=status, accesses=firmware.accesses, problems=firmware.problems,
-                      trims=trims, code=binary(code), words=loop.words, complete=True)
+                      trims=trims, code=binary(code), words=loop.words,
+                      slowest_reply_ms=1e3 * firmware.slowest_reply_s, complete=True)
         dut._log.info("%s: firmware exit %d after %d accesses and %d word clocks", name, status,
                       firmware.accesses, loop.words)
     finally:
@@ -137,3 +146,18 @@ async def lock_timeout(dut):
 @cocotb.test()
 async def dead_input(dut):
     await run_scenario(dut, "dead_input")
+
+
+@cocotb.test()
+async def far_end_0p1_ppm(dut):
+    await run_scenario(dut, "far_end_0p1_ppm")
+
+
+@cocotb.test()
+async def far_end_1_ppm(dut):
+    await run_scenario(dut, "far_end_1_ppm")
+
+
+@cocotb.test()
+async def far_end_100_ppm(dut):
+    await run_scenario(dut, "far_end_100_ppm")

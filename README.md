@@ -159,10 +159,13 @@ plot.
 -Wextra -Werror`). It reaches the registers through a shim (`firmware/shim.h`), and every
 access first passes the register map of `firmware/regmap.h`. The shim in
 `firmware/shim_stdio.c` sends one text line an access on stdout and reads the reply on
-stdin, which is how the bringup bench serves it on the RTL. `bringup run` calibrates, locks,
-freezes the loop and sweeps the interpolator one UI each side of the locked code, printing
-a line a code on stderr. `bringup read ADDRESS` and `bringup write ADDRESS VALUE` make one
-access.
+stdin, which is how the bringup bench serves it on the RTL, and gives up on a reply after
+500 ms. `bringup run` calibrates, locks, measures the far end's drift with the loop tracking,
+and then sweeps the interpolator one UI each side of the loop's code. Every code is counted
+in a frozen interval of its own, after which the loop follows the far end again, and the
+tool refuses a sweep that drifts more than half a code an interval (Logic registers,
+Bring-up sweep). It prints a line a code and the measured drift on stderr. `bringup read
+ADDRESS` and `bringup write ADDRESS VALUE` make one access.
 
 | Exit status | Meaning |
 |---|---|
@@ -174,9 +177,10 @@ access.
 | 6 | Calibration failure, a sampler beyond the trim range |
 | 7 | Lock time-out |
 | 8 | Dead input (NO_TRANSITIONS, random data at the lock time-out, or no error-free code) |
-| 9 | Shim protocol error |
+| 9 | Shim protocol error, or no reply within 500 ms |
 | 10 | Lock lost after LOCK was read |
 | 11 | The sweep stalled (CODE or the bit counter) |
+| 12 | The far end drifts too far for the bathtub |
 
 ![Bathtub of the bring-up tool against the statistical eye, tt](doc/bathtub_tt.png)
 
