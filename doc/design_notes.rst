@@ -1413,6 +1413,95 @@ first expected.
   errors in 10176 bits. The checker counts each bit error three times, so that is a bit
   error rate of 0.98e-3 and the point was open at 1e-3. The case now has 60 errors.
 
+Bathtub at a frequency offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tool froze the loop once for the whole sweep of 65 codes, about 730,000 bits in
+the bench, over which a far end at 1 ppm moves the eye by 0.73 UI. The bathtub then held
+only a few tenths of a ppm from the near end's frequency, and nothing in the tool could
+tell. Each code now has a frozen interval of its own, the loop follows the far end between
+them, and the tool sums the loop's movement and refuses the sweep with status 12 beyond
+half a code an interval (Logic registers, Bring-up sweep). A probe with the loop tracking
+comes first and refuses a large offset before the sweep.
+
+The figures below are from ``signoff sim signoff/garvo.toml bringup --corner tt`` on
+commit 31f2dc7 (RTL in Icarus around the model at the committed typical-corner parameters,
+10000 bits a code).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Far end
+     - Exit status
+     - Bathtub at 1e-3 (UI)
+     - Width error (UI)
+     - Drift (codes a point)
+     - Drift (ppm)
+     - Probe (ppm)
+   * - 0 ppm
+     - 0
+     - 0.9079
+     - +0.0057
+     - 0.000
+     - 0.00
+     - -3.01
+   * - +0.1 ppm
+     - 0
+     - 0.9225
+     - +0.0204
+     - -0.046
+     - +0.13
+     - -3.01
+   * - +1 ppm
+     - 0
+     - 0.9234
+     - +0.0213
+     - -0.369
+     - +1.01
+     - -3.01
+   * - +100 ppm
+     - 12
+     -
+     -
+     -
+     -
+     - +102.48
+
+The statistical eye is 0.9021 UI wide at 1e-3 in every run. The probe reads 1 code in about
+10,400 bits at the three lower offsets, which is its dither and not a drift. The sweep's own
+sum carries at most about 2 codes of dither in 740,000 bits, or 0.08 ppm.
+
+- The first trial of the relocked sweep counted each point from the code read at its
+  freeze. At 0 ppm its width error was -0.036 UI, against -0.003 UI for the frozen sweep on
+  eeac189, because that code carries the loop's dither of about one code and so moved every
+  point on its own. The offsets now count from a mean of the loop's recent codes, and the
+  fraction that the whole code leaves out enters the edges as the point's phase. That trial
+  ran the bench on eeac189 with the change not yet committed.
+- A resumed loop settles on the nearer of two eyes 32 codes apart. In a scratch cocotb run
+  on eeac189 (RTL around the model, outside the benches) a loop at +300 ppm frozen for 129
+  word clocks, 19.8 codes of drift, moved +7 codes in the next 12 reads on its way to +12
+  instead of -20, and the run at -300 ppm did the mirror image. A frozen interval of 2048
+  bits drifts 20 codes at 300 ppm, so its movement would have been read the wrong way. The
+  probe therefore runs with the loop tracking, where reads three word clocks apart see at
+  most about 1.2 codes of movement each.
+- In the same scratch run LOCK came 513 word clocks after CDR_ENABLE at 0, +1, +100, +300
+  and -300 ppm. SETTLED came at the same time at +100 ppm with INTEGRAL at -16, against the
+  -52 that 100 ppm needs at 1.9 ppm a step, and INTEGRAL was still at -44 some 2,300 word
+  clocks later. At +300 ppm SETTLED came at 1029 word clocks with about -74 of -157. A balanced
+  window may sum to 63 in 256 words, so the proportional path can still carry 0.25 x 0.4 =
+  0.1 code a word, about 195 ppm, and SETTLED shows the integral near the offset only to
+  within that. The bring-up code reads neither SETTLED nor INTEGRAL.
+- A register read of two word clocks in the bringup testbench, against three in the
+  harness, cut the normal run from 50,621 to 49,119 word clocks, because the counting
+  windows set the run's length. It was not kept.
+- One access costs about 3 ms of wall time in the bench, and the slowest reply of a run was
+  3.2 to 13.9 ms in the run above and 18.8 ms in a trial. The shim's reply deadline is
+  500 ms, and the firmware test's silent bus ends the tool in 0.52 s.
+- The bench took 164.1 CPU s on 31f2dc7 against 64.6 CPU s on eeac189, on this machine
+  while it ran other work. By their word clocks the two sweeps at +0.1 and +1 ppm take about
+  48 CPU s each, the refusal at +100 ppm about 3 s, and the normal run's own intervals about
+  5 s more than the single frozen sweep.
+
 Jitter tolerance sweep
 ----------------------
 

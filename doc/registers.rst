@@ -330,8 +330,8 @@ A point whose interval drifts by d codes averages the error rate over d codes of
 which narrows the bathtub by up to d codes. The width row allows 0.0625 UI (2 codes) for
 the code steps at the two edges and the interpolator's uneven steps, and we give drift a
 quarter of it. A bathtub therefore holds while the drift is at most 0.5 code (1/64 UI) an
-interval. With 10000 bits a point an interval lasts about 11,400 bits in the bringup bench,
-which puts the bound at 0.5 / (32 × 11,400) = 1.4e-6, or 1.4 ppm. The default of 20000
+interval. With 10000 bits a point an interval lasts about 11,400 bits in the bringup bench
+(commit 31f2dc7, RTL in Icarus around the model), which puts the bound at 0.5 / (32 × 11,400) = 1.4e-6, or 1.4 ppm. The default of 20000
 bits halves it to about 0.7 ppm.
 
 The loop settles every 32 codes, because d0 and d1 swap eyes, so the movement after a

@@ -152,7 +152,7 @@ static int follow_code(struct drift *drift)
 static double far_end_ppm(int codes, unsigned long bits)
 {
     /* the loop lowers the code to follow a far end that runs fast */
-    return bits ? -1e6 * codes / ((double)CODE_COUNT / 2 * (double)bits) : 0.0;
+    return bits && codes ? -1e6 * codes / ((double)CODE_COUNT / 2 * (double)bits) : 0.0;
 }
 
 /* The loop tracks the far end during the probe and CODE is read every few word clocks, so
