@@ -1471,6 +1471,11 @@ The statistical eye is 0.9021 UI wide at 1e-3 in every run. The probe reads 1 co
 10,400 bits at the three lower offsets, which is its dither and not a drift. The sweep's own
 sum carries at most about 2 codes of dither in 740,000 bits, or 0.08 ppm.
 
+- A scratch run of the bringup testbench with four more offsets on commit 55285c2 (RTL in
+  Icarus around the model, outside the configuration's benches) gave status 0 at -1 ppm
+  with a width error of -0.0204 UI and +0.369 codes a point (-1.01 ppm). At +2 ppm it
+  stopped with status 12 after 15 points at -0.80 codes a point (+2.15 ppm), and at +300
+  and -300 ppm the probe read +298.4 and -301.4 ppm and refused before the first point.
 - The first trial of the relocked sweep counted each point from the code read at its
   freeze. At 0 ppm its width error was -0.036 UI, against -0.003 UI for the frozen sweep on
   eeac189, because that code carries the loop's dither of about one code and so moved every
