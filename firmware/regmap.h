@@ -39,7 +39,7 @@
 #define STATUS_LOCK            (1u << 7)
 #define STATUS_LOSS_OF_LOCK    (1u << 8)   /* sticky, cleared by the read */
 #define STATUS_NO_TRANSITIONS  (1u << 9)   /* sticky, cleared by the read */
-#define STATUS_SETTLED         (1u << 10)  /* last window's votes balanced */
+#define STATUS_SETTLED         (1u << 10)  /* last window good and its votes balanced */
 
 /* FIELDS */
 #define CODE_COUNT   64u
