@@ -170,6 +170,12 @@ module rx_logic (
     .quiet        (quiet)
   );
 
-  assign word = generator_enable ? generated : word_data;
+  // WORD REGISTER
+  // Loaded on the rising edge, half a word clock after the word register, so that the
+  // pins leave a flop with a whole period ahead of the integrator's register.
+  always_ff @(posedge clk125 or negedge reset_n) begin
+    if (!reset_n) word <= '0;
+    else word <= generator_enable ? generated : word_data;
+  end
 
 endmodule

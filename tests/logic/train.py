@@ -77,7 +77,8 @@ class Recorded:
     """Half-words from a recorded run, in place of the model.
 
     Before it is armed it sends its own call count as data, so that the bench can see
-    which clk125 edge loads the word and which halves pair. After the rows it sends zeros.
+    which clk125 edge changes the word pins, which halves pair, and how many halves the
+    word at the pins lags the last one driven. After the rows it sends zeros.
     """
 
     def __init__(self, rows):
@@ -100,7 +101,9 @@ class Recorded:
 
 
 async def load_edge(dut, recorded):
-    """The clk125 edge that loads the word register, and the parity of older halves."""
+    """The clk125 edge that changes the word pins, the parity of older halves, and the
+    halves by which the word at the pins and the word that votes lag the last half driven
+    at that edge."""
     rising, falling = RisingEdge(dut.clk125), FallingEdge(dut.clk125)
     await First(rising, falling)
     await ReadOnly()
@@ -112,9 +115,24 @@ async def load_edge(dut, recorded):
         if word != previous:
             older, newer = word & 0xFF, word >> 8
             assert newer == (older + 1) & 0xFF, f"word {word:#06x} is not two following halves"
-            return ("rising" if edge is rising else "falling"), older % 2
+            newest = (recorded.calls - 1) & 0xFF
+            voting = dut.u_demux2.word_data.value.to_unsigned()
+            assert voting >> 8 == ((voting & 0xFF) + 1) & 0xFF, \
+                f"voting word {voting:#06x} is not two following halves"
+            lags = ((newest - newer) % 256, (newest - (voting >> 8)) % 256)
+            assert max(lags) < 8, f"word pins and votes lag {lags} halves"
+            return ("rising" if edge is rising else "falling"), older % 2, lags
         previous = word
     raise AssertionError("the word register never loaded")
+
+
+def edge_time(rows, newest):
+    """Lane time of the clk125 edge that follows half-word row newest, which the lane
+    drives 2 ns before that edge. Rows beyond the recording follow at their mean spacing."""
+    if newest < len(rows):
+        return rows[newest][0] + 2e-9
+    spacing = (rows[-1][0] - rows[0][0]) / (len(rows) - 1)
+    return rows[-1][0] + (newest - len(rows) + 1) * spacing + 2e-9
 
 
 @cocotb.test()
@@ -126,28 +144,36 @@ async def replay(dut):
     await loop.start()
     await loop.set_control(CDR_ENABLE | FREEZE)
     code = binary(loop.outputs()[0])
-    edge_name, recorded.parity = await load_edge(dut, recorded)
+    edge_name, recorded.parity, (word_lag, vote_lag) = await load_edge(dut, recorded)
     loads = RisingEdge(dut.clk125) if edge_name == "rising" else FallingEdge(dut.clk125)
 
-    # At a loading edge the last half driven is the newer half of the word.
-    words = []
+    # At a loading edge the word pins hold the pair of halves that ends word_lag halves
+    # before the last one driven, and the votes count the pair that ends vote_lag before it.
+    # The word's time is that edge's, so every register stage on the way counts.
+    found = []
+    votes = {}
     while recorded.first_half is None or loop.halves < recorded.first_half + len(rows) + 2 * TAIL_WORDS:
         await loads
         await ReadOnly()
         if recorded.first_half is None:
             continue
-        newer = loop.halves - 1 - recorded.first_half
+        newest = loop.halves - 1 - recorded.first_half
+        votes[newest - vote_lag] = (dut.u_cdr_filter.early_count.value.to_unsigned()
+                                    - dut.u_cdr_filter.late_count.value.to_unsigned())
+        newer = newest - word_lag
         older = newer - 1
         if older < 0 or newer >= len(rows):
             continue
-        votes = (dut.u_cdr_filter.early_count.value.to_unsigned()
-                 - dut.u_cdr_filter.late_count.value.to_unsigned())
+        found.append((older, newer, edge_time(rows, newest), dut.word.value.to_unsigned()))
+    words = []
+    for older, newer, time_s, word in found:
+        assert newer in votes, f"no votes recorded for rows {older} and {newer}"
         words.append({
             "edge": len(words),
-            "time_s": rows[newer][0] + 2e-9,
+            "time_s": time_s,
             "rows": [older, newer],
-            "word": dut.word.value.to_unsigned(),
-            "votes": votes,
+            "word": word,
+            "votes": votes[newer],
         })
     assert binary(loop.outputs()[0]) == code, "code moved during the replay"
     result = {
@@ -155,6 +181,8 @@ async def replay(dut):
         "rows": len(rows),
         "code": code,
         "load_edge": edge_name,
+        "word_lag_halves": word_lag,
+        "vote_lag_halves": vote_lag,
         "words": words,
     }
     with open(os.environ["LOGIC_OUT"], "w") as handle:
