@@ -100,6 +100,80 @@ def derate_pct(text, name="sdc"):
     return min(margins)
 
 
+# OUTPUT DELAYS
+OUTPUT_PORT = re.compile(r"^\s*output\s+logic\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*,?\s*(?://.*)?$")
+PORT_LIST = re.compile(r"^set\s+(\w+)\s+\[get_ports\s+\{([^}]*)\}\]\s*$")
+OUTPUT_DELAY = re.compile(r"^set_output_delay\s+(.*?)\s*(\$\w+|\[get_ports\s+\{[^}]*\}\]|\[.*\])\s*$")
+
+
+def output_ports(verilog_text, name="rtl"):
+    """Output ports of a module header, {name: width}."""
+    ports = {}
+    for line in verilog_text.splitlines():
+        found = OUTPUT_PORT.match(line)
+        if found:
+            high, low, port = found.groups()
+            ports[port] = abs(int(high) - int(low)) + 1 if high is not None else 1
+    if not ports:
+        raise ReportError(f"{name}: no output port")
+    return ports
+
+
+def output_delays(sdc_text, outputs, name="sdc"):
+    """Max and min output delay (ns) of each output, {port: (max, min)}.
+
+    Every output must be named, as port[*] for a bus, in a get_ports list of its own
+    set_output_delay or of a variable set to one, and get exactly one max and one min.
+    """
+    lists = {}
+    delays = {port: {} for port in outputs}
+    for line in sdc_text.replace("\\\n", " ").splitlines():
+        line = line.strip()
+        found = PORT_LIST.match(line)
+        if found:
+            lists[found.group(1)] = found.group(2).split()
+            continue
+        if not line.startswith("set_output_delay"):
+            continue
+        found = OUTPUT_DELAY.match(line)
+        if not found:
+            raise ReportError(f"{name}: unparsed output delay {line!r}")
+        options, target = found.groups()
+        if target.startswith("$"):
+            if target[1:] not in lists:
+                raise ReportError(f"{name}: {target} is no get_ports list")
+            patterns = lists[target[1:]]
+        elif target.startswith("[get_ports"):
+            patterns = PORT_LIST.match(f"set x {target}").group(2).split()
+        else:
+            raise ReportError(f"{name}: output delay on {target}, not on named ports")
+        words = options.split()
+        values = [word for index, word in enumerate(words)
+                  if not word.startswith("-") and (index == 0 or words[index - 1] != "-clock")]
+        if len(values) != 1:
+            raise ReportError(f"{name}: no single delay in {line!r}")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise ReportError(f"{name}: unparsed delay {values[0]!r}") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{name}: delay {value} is not finite")
+        sides = [side for side in ("max", "min") if f"-{side}" in words] or ["max", "min"]
+        for pattern in patterns:
+            port = pattern[:-3] if pattern.endswith("[*]") else pattern
+            if port not in outputs or (outputs[port] > 1) != pattern.endswith("[*]"):
+                raise ReportError(f"{name}: {pattern} is not an output, or not named whole")
+            for side in sides:
+                if side in delays[port]:
+                    raise ReportError(f"{name}: {port} has a second {side} output delay")
+                delays[port][side] = value
+    missing = [f"{port} {side}" for port, given in delays.items() for side in ("max", "min")
+               if side not in given]
+    if missing:
+        raise ReportError(f"{name}: no output delay for {', '.join(missing)}")
+    return {port: (given["max"], given["min"]) for port, given in delays.items()}
+
+
 # ROUTING AND ANTENNAS
 def route_violations(log_text, drc_text, name="route"):
     """Detailed routing's last count, which its DRC report must repeat."""

@@ -66,6 +66,46 @@ def test_incomplete_or_garbled_derate_fails(name):
         reports.derate_pct(case(name))
 
 
+# OUTPUT DELAYS
+CASE_OUTPUTS = {"word": 16, "code": 6, "cal": 1}
+
+
+def test_output_ports_of_a_module():
+    assert reports.output_ports(case("outputs_module.sv")) == CASE_OUTPUTS
+
+
+def test_module_without_outputs_fails():
+    with pytest.raises(reports.ReportError):
+        reports.output_ports(case("route.log"))
+
+
+@pytest.mark.parametrize("name", ["outputs_good.sdc", "outputs_min_first.sdc"])
+def test_output_delays_in_either_order(name):
+    assert reports.output_delays(case(name), CASE_OUTPUTS) == {
+        "word": (5.0, 0.3), "code": (1.6, 0.1), "cal": (1.6, 0.1)}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("outputs_blanket.sdc", "not on named ports"),
+    ("outputs_missing.sdc", "cal max, cal min"),
+    ("outputs_twice.sdc", "word has a second max"),
+    ("outputs_garbled.sdc", "unparsed delay"),
+    ("outputs_one_bit.sdc", "not named whole"),
+])
+def test_blanket_missing_or_garbled_output_delays_fail(name, message):
+    with pytest.raises(reports.ReportError, match=message):
+        reports.output_delays(case(name), CASE_OUTPUTS)
+
+
+def test_every_output_of_the_logic_has_its_own_delays():
+    outputs = reports.output_ports((ROOT / "rtl" / "rx_logic.sv").read_text())
+    delays = reports.output_delays((ROOT / "flow" / "constraint.sdc").read_text(), outputs)
+    assert set(delays) == {"rdata", "word", "code", "trim_d0", "trim_d1", "trim_e0", "trim_e1",
+                           "cal"}
+    assert delays["word"] == delays["rdata"] == (5.0, 0.0)
+    assert all(delays[port] == (1.6, 0.0) for port in set(delays) - {"word", "rdata"})
+
+
 # ROUTING AND ANTENNAS
 def test_route_violations_clean():
     assert reports.route_violations(case("route.log"), case("route_clean.drc")) == 0

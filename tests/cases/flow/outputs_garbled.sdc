@@ -1,0 +1,5 @@
+create_clock -name clk125 -period 8.0 [get_ports clk125]
+set_output_delay fast -max -clock clk125 [get_ports {word[*]}]
+set_output_delay 0.3 -min -clock clk125 [get_ports {word[*]}]
+set_output_delay 1.6 -max -clock clk125 [get_ports {code[*] cal}]
+set_output_delay 0.1 -min -clock clk125 [get_ports {code[*] cal}]
