@@ -1,4 +1,5 @@
 import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from model.cdr import JTOL_FREQUENCIES_HZ, Bisection, frequency_name, start_jitter
 from harness import (
@@ -465,13 +466,23 @@ async def register_access(dut, record):
     record.check(value != 5, "TRIM_D0 took a bus write while calibrating")
 
     # GENERATOR ON THE WORD OUTPUT
+    # The pins load on the rising edge, so each word is read there and again at the falling
+    # edge, where it must not have moved.
     await loop.set_control(GENERATE)
     await loop.run(2)
     bits = []
+    held = True
     for _ in range(16):
-        await loop.run(1)
-        bits += [(dut.word.value.to_unsigned() >> index) & 1 for index in range(16)]
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        loaded = dut.word.value.to_unsigned()
+        await FallingEdge(dut.clk125)
+        await ReadOnly()
+        word = dut.word.value.to_unsigned()
+        held = held and word == loaded
+        bits += [(word >> index) & 1 for index in range(16)]
     record.check(prbs7_errors(bits) == 0 and any(bits), "word does not carry PRBS7 with GENERATE")
+    record.check(held, "word changed on the falling edge of clk125")
 
 
 @case
