@@ -164,7 +164,8 @@ and so on from bit 0.
    * - ``word``
      - out
      - 16
-     - Received word, or the PRBS7 generator under GENERATE. Bit 0 is the oldest.
+     - Received word, or the PRBS7 generator under GENERATE, from a register on the
+       rising edge of clk125. Bit 0 is the oldest.
    * - ``code``
      - out
      - 6

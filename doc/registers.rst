@@ -182,14 +182,70 @@ Word and votes
 --------------
 
 The 2:1 takes one half-word on the rising edge of clk125 and the next on the falling
-edge, and the falling edge loads both into the word register, so ``word`` changes on the
-falling edge. The half-word taken on the rising edge is the older one and forms
-``word[7:0]``, and the one taken on the falling edge forms ``word[15:8]``. Bit 0 of
-``word`` is the oldest.
+edge, and the falling edge loads both into the word register. The half-word taken on the
+rising edge is the older one and forms bits 7:0, and the one taken on the falling edge
+forms bits 15:8. Bit 0 is the oldest. The votes, the calibration and the checker read the
+word register. The ``word`` pins come from an output register, which takes the word
+register, or the PRBS7 generator under GENERATE, on the next rising edge. ``word``
+therefore changes on the rising edge of clk125 and holds for a whole period, half a word
+clock after the word register loads.
 
 Each word gives 16 Alexander votes. The first pairs the previous word's last data bit and
 last edge bit with the word's own data bit 0. The others pair data bits j and j+1 with
 edge bit j for j = 0 to 14. The edge bit 15 of a word votes with the next word.
+
+Pin timing
+----------
+
+Every output leaves a flop. The output delays below are the flow's constraints, relative
+to the rising edge of clk125 at the block's clock pin, with 0.2 ns of setup uncertainty
+and a 5% derate. The routed logic of commit 18801e1 meets them. Its worst setup slack,
+0.383 ns at the slow corner, is on the ``code`` pins, and its worst hold slack over the
+whole block is 0.073 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 40
+
+   * - Pins
+     - Launched on
+     - Max (ns)
+     - Min (ns)
+     - Taken by
+   * - ``word``, ``rdata``
+     - rising edge
+     - 5.0
+     - 0.0
+     - The integrator's registers on the next rising edge
+   * - ``code``
+     - falling edge
+     - 1.6
+     - 0.0
+     - The interpolators' code registers after the next rising edge
+   * - ``trim_d0`` to ``trim_e1``, ``cal``
+     - falling edge
+     - 1.6
+     - 0.0
+     - The samplers, as levels
+
+The integrator thus has 5 ns of each period for its route and setup on ``word`` and
+``rdata``. The pins hold at least until the rising edge, so the integrator's route must
+cover its registers' hold time. The trims and ``cal`` reach no register, and calibration
+lets 4 words pass after every change, so they keep the budget of the code pins. On the
+inputs, each half-word changes 2.0 ns after an edge of clk125 and holds 2.0 ns either
+side of the next edge, and the bus inputs arrive at most 1.6 ns and at least 0.4 ns after
+the rising edge.
+
+Word latency
+------------
+
+The worst bit of a word reaches the ``word`` pins 32.2 UI after it reaches the pads,
+about 2 word clocks, against a limit of 56 UI. The output register adds half a word clock
+(8 UI) of this, and the same lane gave 24.2 UI without it (fresh-clone CI run on commit
+61445a9). The figure is the lane's ``latency_ui`` at tt on commit 6e86ff2, from the
+schematic lane with the drawn amplifier's extraction and its demultiplexer outputs
+replayed through the RTL. The replay times each word at the clk125 edge where it reaches
+the pins, so it counts every register stage of the RTL.
 
 Loop latency
 ------------

@@ -170,7 +170,7 @@ module rx_logic (
     .quiet        (quiet)
   );
 
-  // WORD REGISTER
+  // OUTPUT REGISTER
   // Loaded on the rising edge, half a word clock after the word register, so that the
   // pins leave a flop with a whole period ahead of the integrator's register.
   always_ff @(posedge clk125 or negedge reset_n) begin

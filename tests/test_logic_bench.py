@@ -18,6 +18,10 @@ _spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logi
 logic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic)
 
+_spec = importlib.util.spec_from_file_location("replay_train", ROOT / "tests" / "logic" / "train.py")
+train = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(train)
+
 CASES = ROOT / "tests" / "cases" / "logic"
 
 
@@ -215,6 +219,26 @@ def test_halfwords_read():
 def test_bad_halfwords_fail(name):
     with pytest.raises(logic.BenchError):
         logic.read_halfwords(CASES / name)
+
+
+# REPLAY TIMING
+
+def test_replayed_word_takes_the_edge_after_the_newest_row():
+    # uneven rows, so that a wrong row or spacing moves the answer
+    rows = [[10e-9, 0, 0], [14e-9, 0, 0], [19e-9, 0, 0]]
+    assert train.edge_time(rows, 0) == pytest.approx(12e-9, abs=1e-15)
+    assert train.edge_time(rows, 1) == pytest.approx(16e-9, abs=1e-15)
+    assert train.edge_time(rows, 2) == pytest.approx(21e-9, abs=1e-15)
+    # beyond the recording, at the mean spacing of 4.5 ns
+    assert train.edge_time(rows, 3) == pytest.approx(25.5e-9, abs=1e-15)
+    assert train.edge_time(rows, 4) == pytest.approx(30e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("rows, newest", [([], 0), ([[10e-9, 0, 0]], 1),
+                                          ([[10e-9, 0, 0], [14e-9, 0, 0]], -1)])
+def test_replayed_word_without_rows_fails(rows, newest):
+    with pytest.raises(ValueError):
+        train.edge_time(rows, newest)
 
 
 # BENCH MEASUREMENTS

@@ -129,6 +129,8 @@ async def load_edge(dut, recorded):
 def edge_time(rows, newest):
     """Lane time of the clk125 edge that follows half-word row newest, which the lane
     drives 2 ns before that edge. Rows beyond the recording follow at their mean spacing."""
+    if len(rows) < 2 or newest < 0:
+        raise ValueError(f"no edge after row {newest} of {len(rows)} rows")
     if newest < len(rows):
         return rows[newest][0] + 2e-9
     spacing = (rows[-1][0] - rows[0][0]) / (len(rows) - 1)
