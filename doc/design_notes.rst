@@ -582,17 +582,18 @@ OpenROAD flow for ihp-sg13g2, with 4 cores.
   and the flow takes 460 to 540 CPU seconds (commit 81d768b). Setup slack at slow fell
   from 0.153 to 0.073 ns, which moves with the timing repair after global routing from
   run to run (0.034 ns in a trial without the padding).
-- The slow corner's setup slack of 0.063 ns rested on one output delay of 1.6 ns for
-  every output, and the ``word`` pins left the GENERATE multiplexer half a period before
-  the edge it was counted against. The pins now come from an output register on the
-  rising edge, and each output has its own delay and reason in the constraints: 5.0 ns on
-  ``word`` and ``rdata``, which leaves the integrator 5 ns of the period, and 1.6 ns kept
-  on the code, trims and ``cal``. On commit 18801e1 (2 cores, 476 CPU s) setup slack is
-  0.383 ns at slow and 1.438 ns at fast, both on the path from the phase register to
-  ``code[5]`` (Yosys merges the Gray code's top bit with the phase's), and hold slack is
-  0.073 ns at slow (``wdata[2]`` to the FREEZE register) and 0.117 ns at fast, with 5,608
-  cells. The hold figure at slow fell from 0.324 ns, on an input path whose logic the change did
-  not touch, and stays below the flow's 0.1 ns repair margin.
+- The slow corner's setup slack of 0.063 ns (CI run on commit 61445a9) rested on one
+  output delay of 1.6 ns for every output, while the ``word`` pins came straight from the
+  GENERATE multiplexer and had only the half period from the falling edge. The pins
+  now come from an output register on the rising edge, and each output has its own delay
+  and reason in the constraints: 5.0 ns on ``word`` and ``rdata``, which leaves the
+  integrator 5 ns of the period, and 1.6 ns kept on the code, trims and ``cal``. On
+  commit 18801e1 (2 cores, 476 CPU s) setup slack is 0.383 ns at slow and 1.438 ns at
+  fast, both on the path from the phase register to ``code[5]`` (Yosys merges the Gray
+  code's top bit with the phase's), and hold slack is 0.073 ns at slow (``wdata[2]`` to
+  the FREEZE register) and 0.117 ns at fast, with 5,608 cells. The hold figure at slow
+  fell from 0.324 ns on an input path whose logic the change did not touch, and stays
+  below the flow's 0.1 ns repair margin.
 
 Model characterisation
 ----------------------
