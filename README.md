@@ -93,23 +93,31 @@ Alexander vote (30 each way) and every replayed RTL word has the expected sign.
 
 ![Training trace at tt, from the lane bench's training run](doc/training_tt.png)
 
-Besides LOCK, the logic's STATUS register reports loss of lock, a dead input and each
-sampler's calibration failure (`doc/registers.rst`). A slip detector counts slip pairs
+Besides LOCK, the logic's STATUS register reports loss of lock, a dead input, whether the
+integral has taken up most of the frequency offset (SETTLED) and each sampler's
+calibration failure (`doc/registers.rst`). LOCK needs two windows of 256 word clocks in a
+row, each with at least 128 voting words and fewer than two slip pairs. The vote sum is no
+part of it, because the votes stay one-sided for a whole window while the loop tracks slow
+jitter without error. A slip detector counts slip pairs
 (two equal data bits around an edge bit of the other value) and sets the sticky
 LOSS_OF_LOCK bit, which drops LOCK. A window with fewer than 16 words carrying a data
 transition sets NO_TRANSITIONS. Each calibration step ends on a clear majority of its
 decisions or is extended, and a search that runs into the 2048-word time-out sets its
 sampler's CAL_FAIL bit.
 
-In the same run signoff's fault runs caught all four planted faults in `tests/faults`:
-swapped input labels in the amplifier's layout script fail the model's error-rate row at
-tt, stage 3's Miller capacitors on their own side fail the bandwidth row and LVS, trim
-bits 4 and 5 crossed at a sampler's steering switches put code 31 at +28 mV, and a turned
-Alexander vote fails the logic bench.
+There are five planted faults in `tests/faults`, each a patch that signoff applies to a
+copy: swapped input labels in the amplifier's layout script fail the model's error-rate
+row at tt, stage 3's Miller capacitors on their own side fail the bandwidth row and LVS,
+trim bits 4 and 5 crossed at a sampler's steering switches put code 31 at +28 mV, Gray
+bits 0 and 2 crossed at the interpolator's code registers fail the model's tracking row at
+tt (10^-1.4 against 10^-12 in a model run on commit 57a12ed), and a turned Alexander vote
+fails the logic bench.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/run.py`, `make flow`) with
 CORNERS slow and fast and a 5% derate, clk125 at 8 ns and the demultiplexer half-words
-given 2 ns of setup and hold about clk125's edges.
+given 2 ns of setup and hold about clk125's edges. The word leaves a rising-edge register
+after the generator's multiplexer, and every output has its own output delay in
+`flow/constraint.sdc` (Logic registers, Pin timing).
 
 ![Routed logic](doc/flow_layout.png)
 
