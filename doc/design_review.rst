@@ -9,7 +9,11 @@ plan had. The last column says which run covers it now, or that the run is still
 Runs marked *exists* are in this repository and run in CI. Runs marked *to come* are
 listed in ``signoff/pending`` under the part that will carry them. Rows numbered L11 to
 L18 are the cases of the review of the first transistor lane, and rows L19 to L27 those of
-the review of the trained lane, the drawn amplifier and the logic.
+the review of the trained lane, the drawn amplifier and the logic. Rows L28 to L34 are
+cases of the release review and of the review of the plan for signal detect, and row N1 is
+a note of the release review without a failing case. The cases of those reviews that are
+not in the table yet (29, 33 and 35 to 42) belong to the circuit repairs and to signal
+detect, which are still to come.
 
 .. list-table::
    :header-rows: 1
@@ -378,3 +382,75 @@ the review of the trained lane, the drawn amplifier and the logic.
        0.88, 0.88 and 0.81 UIpp) and ``logic_jtol_amplitude`` (RTL, 0.88 UIpp) in the
        fresh-clone CI run on commit 61445a9, with the budget printed by the model bench
        (*exists*).
+
+   * - L28
+     - LOCK needed a window vote sum within +-63, so it fell while the loop tracked slow
+       jitter without error: at +300 ppm, 1.5 UIpp at 100 kHz read LOCK in 18 of 48 polls
+       and 1.0 UIpp at 300 kHz in 22 of 48, with no slip pair and no checker error.
+     - serious
+     - LOCK comes from voting words and slip pairs only (two windows in a row, each with at
+       least 128 voting words and fewer than two slip pairs). The balanced vote sum drives
+       its own STATUS bit, SETTLED (bit 10), which shows the integral within a quarter of
+       KP of the offset.
+     - Logic-bench cases at +300 ppm with 1.5 UIpp at 100 kHz and 1.0 UIpp at 300 kHz
+       (RTL around the model, commit 17da1b8): LOCK in 48 of 48 polls each, LOSS_OF_LOCK
+       clear, no slip pair and no checker error in 196,640 bits. The RTL of 5c955da reads
+       LOCK in 20 and 19 of 48 in the same cases. The loss-of-lock cases read their bit 9
+       and 19 word clocks after the model's first slip (limit 512), and the planted
+       ``logic_cdr_sign`` fault gives 93 failed checks (*exists*).
+   * - L30
+     - The frozen-loop bathtub held only at zero frequency offset: at +1 ppm the bring-up
+       tool reported 0.676 UI against 0.899 UI, and at +300 ppm it reported a live link as
+       a dead input.
+     - serious
+     - Every code is counted in its own frozen interval, and the loop follows the far end
+       between them. The tool sums the loop's code movement over the sweep and refuses
+       with status 12 beyond half a code an interval (about 1.4 ppm at 10,000 bits a
+       point), after a tracking probe before the sweep.
+     - Bring-up bench scenarios and rows (C tool on the RTL around the model, commit
+       31f2dc7): +0.1 ppm gives a width 0.0204 UI from the statistical eye, +1 ppm 0.0213
+       UI (row +-0.0625 UI), and +100 ppm status 12 from the probe (102.5 ppm) before any
+       point. The 0 ppm run stays at +0.0057 UI (*exists*).
+   * - L31
+     - The bring-up tool waited for ever on a bus that stayed open and never answered, and
+       its calibration poll limit equalled the logic's own time-out.
+     - moderate
+     - The shim reads each reply through ``poll()`` and ``read()`` into its own line
+       buffer with a 500 ms deadline that ends in the protocol status (9). The calibration
+       poll limit is 4096, twice the logic's 2048-word-clock time-out.
+     - A pytest case whose fake logic stops answering with both pipes open sees status 9
+       after 0.52 s (commit 6af8a5e). One access costs about 3 ms in the bring-up bench and
+       at most 18.8 ms was seen (*exists*).
+   * - L32
+     - Only one planted fault was a slip in a circuit, and none of the circuit faults moved
+       a row of the model.
+     - moderate
+     - A second circuit fault: Gray bits 0 and 2 crossed at the interpolator's code
+       registers (``pi_gray_bits_crossed``). Each eighth of the turn keeps its phases, but
+       the codes visit them out of order in jumps of up to 13 codes.
+     - Model bench at tt (commit 57a12ed, blocks from their schematics and the extracted
+       amplifier): the fault spreads clk_d to clk_db over 430.5 to 673.0 ps and the
+       tracking row ``cdr_track_ppm_typ`` goes from 10^-1011 to 10^-1.42 against 10^-12.
+       The pi bench's monotonic and INL rows miss as well (-35.7 deg, 37.7 deg). The fault
+       entry runs in signoff's fault check (*exists*).
+   * - L34
+     - A gate on INTEGRAL cannot see the offsets that spoil a frozen bathtub. One INTEGRAL
+       step is 1.9 ppm, at LOCK the integral holds about a third of the offset, and a
+       frozen sweep holds only below about 0.2 ppm.
+     - serious
+     - The bring-up tool measures the drift itself and reads neither INTEGRAL nor SETTLED:
+       a tracking probe before the sweep, then the summed code movement over the 65
+       per-point frozen intervals.
+     - Bring-up bench (commit 31f2dc7): 0.13 ppm measured at +0.1 ppm, 1.01 ppm at +1 ppm,
+       and status 12 at +100 ppm, each an own row (*exists*).
+   * - N1
+     - The routed logic's 0.063 ns of setup slack at slow rested on an assumed 1.6 ns
+       output delay from the generator's multiplexer on the word pins.
+     - minor
+     - The word leaves a rising-edge register after the multiplexer, which adds half a
+       word clock of latency. Every output has its own output delay with its reason in the
+       constraints: word and rdata 5.0 ns, code, trims and cal 1.6 ns.
+     - Flow on commit 18801e1 (routed): setup slack 0.383 and 1.438 ns and hold slack
+       0.073 and 0.117 ns at slow and fast with the 5% derate, 0 route and antenna
+       violations. Lane at tt on commit 6e86ff2 (schematic, amplifier extracted, replayed
+       through the RTL): latency 32.2 UI against 56 UI (*exists*).
