@@ -27,12 +27,10 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registe
 operating conditions and every figure of every row at every corner, each marked model,
 schematic or extracted with the run that made it. `make datasheet RUN="..."` writes it
 from a run's sign-off outputs. The figures below come from the same run, `.ci/run` in a
-fresh clone of commit 61445a9 with an empty HOME: `signoff run signoff/garvo.toml` ended
-SIGNOFF OPEN with only the rows of `signoff/pending` open, `signoff run signoff/la.toml`
-ended SIGNOFF PASS, and the run took 22 minutes of wall time and 135 CPU minutes on 8
-cores. A second fresh-clone run on fdbd8ed, after the datasheet, the redrawn plots and two
-small changes to the bring-up bench's record reading and plot label, gave every figure of
-both `values.csv` files the same in 23 minutes and 139 CPU minutes, and a third on b73f9ca (one commit helper and one netlist reader shared) the same again in 27 minutes and 164 CPU minutes. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
+fresh clone of commit 25d1d6f with an empty HOME: `signoff run signoff/garvo.toml` ended
+SIGNOFF OPEN with only the rows of `signoff/pending` open and all five planted faults
+caught, `signoff run signoff/la.toml` ended SIGNOFF PASS, and the run took 25 minutes of
+wall time and 158 CPU minutes on 8 cores. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
 simulates its extraction, while the other blocks are schematics with estimated wire loads.
 
 ![Amplifier layout](doc/la_layout.png)
@@ -44,7 +42,7 @@ simulates its extraction, while the other blocks are schematics with estimated w
 | Amplifier peaking (dB) | at most 1.5 | 0.03 | 0.00 | 0.10 | extracted |
 | Eye at the data-sampler input, height (mV) and width (UI) | at least 120, 0.6 | 447, 0.95 | 445, 0.95 | 445, 0.95 | schematic, amplifier extracted |
 | PRBS7 bit errors (bits compared of 381 sent) | 0 (at least 254) | 0 (313) | 0 (314) | 0 (315) | schematic, amplifier extracted |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 | 24.2 | 24.5 | 24.1 | schematic and RTL |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 | 32.2 | 32.6 | 32.1 | schematic and RTL |
 | Energy per bit, every transistor block (pJ/bit) | at most 14 at tt | 7.47 | | | schematic, amplifier extracted |
 | Model eye height against transistors (error, %) | at most 20 | 0.9 | 2.1 | 0.4 | model and schematic |
 | Sampler offset after trim, worst of 20 samples (mV) | at most 12 | 4.9 | 5.4 | 5.1 | schematic |
@@ -53,9 +51,9 @@ simulates its extraction, while the other blocks are schematics with estimated w
 | CDR estimated error rate at +-300 ppm, and with 0.4 UIpp at 1 MHz | below 1e-12 | met | met | met | model |
 | Sinusoidal jitter tolerated at 1 MHz with 300 ppm at 1e-12 (UIpp) | at least 0.4 (own row) | 0.88 | 0.88 | 0.81 | model |
 | CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 45 | 45 | model |
-| Bathtub of the bring-up code against the statistical eye at 1e-3 (UI) | within 0.0625 (own row) | 0.899, 0.902 | | | RTL around the model |
-| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 15, 0 | | | RTL |
-| Logic after routing, worst setup and hold slack with a 5% derate (ns) | at least 0 | | 0.063, 0.324 | 1.302, 0.118 | routed |
+| Bathtub of the bring-up code against the statistical eye at 1e-3 (UI) | within 0.0625 (own row) | 0.908, 0.902 | | | RTL around the model |
+| Self-checking logic bench: cases run, failed checks | at least 6, 0 | 18, 0 | | | RTL |
+| Logic after routing, worst setup and hold slack with a 5% derate (ns) | at least 0 | | 0.383, 0.073 | 1.438, 0.117 | routed |
 
 Open rows, each out of reach after three recorded attempts (`signoff/pending`, with its
 attempts in `doc/attempts/`): clk_d to clk_db reaches 515.4 ps in one cycle after a code
@@ -192,12 +190,14 @@ ADDRESS` and `bringup write ADDRESS VALUE` make one access.
 
 ![Bathtub of the bring-up tool against the statistical eye, tt](doc/bathtub_tt.png)
 
-The bathtub is from the bringup bench in the fresh-clone CI run on commit 61445a9 (RTL in
+The bathtub is from the bringup bench in the fresh-clone CI run on commit 25d1d6f (RTL in
 Icarus around the model at the committed typical-corner parameters), drawn by
 `benches/plot_bathtub.py` from the bench's `bathtub.json`. At 1e-3, with at least 10176
-bits a code, the bathtub is 0.899 UI wide against 0.902 UI for the statistical eye at the
-thresholds that calibration left. The four failure runs ended with statuses 3, 5, 7 and 8.
-The bench took 50 CPU seconds.
+bits a code, the bathtub is 0.908 UI wide against 0.902 UI for the statistical eye at the
+thresholds that calibration left. With the far end at +0.1 and +1 ppm the tool measured
+0.13 and 1.01 ppm of drift and widths 0.020 and 0.021 UI from the statistical eye, and at
++100 ppm it refused the sweep with status 12 from its tracking probe (102.5 ppm). The four
+failure runs ended with statuses 3, 5, 7 and 8. The bench took 154 CPU seconds.
 
 ## Sign-off
 
