@@ -228,7 +228,7 @@ def drift_figures(log):
     if largest != drift["largest"]:
         raise BathtubError(f"largest movement {drift['largest']}, the points give {largest}")
     per_point = drift["codes"] / drift["points"]
-    ppm = -1e6 * drift["codes"] / (32 * drift["bits"])
+    ppm = -1e6 * drift["codes"] * CODE_UI / drift["bits"]
     if abs(per_point - drift["per_point"]) > 6e-4 or abs(ppm - drift["ppm"]) > 6e-3:
         raise BathtubError(f"drift line {drift} does not follow from its own counts")
     return {"codes_per_point": per_point, "ppm": ppm, "largest_codes": largest}
