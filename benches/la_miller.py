@@ -24,6 +24,7 @@ AC = "ac dec 100 10meg 20g"
 TRAN = "tran 2p 4n 0 5p"
 PARAMETER = "kmiller"
 CLOCKS = ("vclkd", "vclkdb", "vclke", "vclkeb")
+ROUTE_CAP = 30e-15          # top-level route to the samplers a side, drawn by no layout
 
 # Static clocks as in the slice: all samplers in reset, or two of them evaluating. The four
 # load the same nodes alike, so one pair stands for both halves of the clocking.
@@ -61,6 +62,9 @@ def slice_deck(title, header, netlist, k, control, high=()):
         "xpadn padn coren vdd 0 rx_pad",
         "xla corep coren outp outn vcm_ref ibias_la vdd 0 la",
         "xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias",
+        "",
+        "* ROUTE TO THE SAMPLERS",
+        *[f"cw{side} out{side} 0 {ROUTE_CAP:g}" for side in "pn"],
         "",
         "* SAMPLER LOAD",
         "vtrim5 trimhi 0 {vdd}",

@@ -18,6 +18,12 @@ xpadn padn coren vdd 0 rx_pad
 xla corep coren outp outn vcm_ref ibias_la vdd 0 la
 xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
 
+* ROUTE TO THE SAMPLERS
+* The amplifier's layout ends at its pins, and the top-level route to the four samplers is drawn
+* by no layout, so its estimate stays beside them.
+cwp outp 0 30f   ; route estimate
+cwn outn 0 30f   ; route estimate
+
 * SAMPLER LOAD
 vtrim5 trimhi 0 {vdd}
 xs0 outp outn 0 0 trimhi 0 0 0 0 0 q0 qb0 ibias_dac vcm_ref vdd 0 sampler

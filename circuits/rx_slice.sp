@@ -19,6 +19,11 @@ xbias iref ib_la ib_pi ib_c2c ib_dac vcm_ref vdd vss bias
 * AMPLIFIER
 xla corep coren sin_p sin_n vcm_ref ib_la vdd vss la
 
+* ROUTE TO THE SAMPLERS
+* No layout draws the top-level route from the amplifier to the samplers, so its estimate stays.
+cw_sin_p sin_p vss 30f   ; route estimate
+cw_sin_n sin_n vss 30f   ; route estimate
+
 * CLOCK PATH
 * The edge interpolator takes (Q, -I) in place of (I, Q), so it sits 90 deg after the
 * data interpolator at every code.

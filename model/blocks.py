@@ -37,6 +37,7 @@ SWEEP_START = STEP_AT + STEP_LENGTH
 SWEEP_EDGE = 2e-9
 SWEEP_RAMP = 12e-9
 CURVE_STEP = 2.5e-3
+ROUTE_CAP = 30e-15          # top-level route to the samplers a side, drawn by no layout
 
 # NOISE BAND
 SERVO_GAIN = 30             # held input against its output's rest, a few mV off vdd/2
@@ -692,6 +693,9 @@ def amplifier_body(ports, stimulus):
         instance("xla", "la", ports, {"inp": "corep", "inn": "coren", "outp": "sin_p",
                                       "outn": "sin_n", "vcm_ref": "vcm_ref", "ibias": "ib_la",
                                       "vdd": "vdd", "vss": "0"}),
+        "* ROUTE TO THE SAMPLERS",
+        f"cwp sin_p 0 {ROUTE_CAP:g}",
+        f"cwn sin_n 0 {ROUTE_CAP:g}",
         "* SAMPLER LOADS, TRIM AT THE CENTRE",
         trims,
         "\n".join(samplers),
