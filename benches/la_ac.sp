@@ -17,8 +17,26 @@ xpadp padp corep vdd 0 rx_pad
 xpadn padn coren vdd 0 rx_pad
 
 * AMPLIFIER AND BIAS
-xla corep coren outp outn vcm_ref ibias_la vdd 0 la
+vsense_la vdd vdd_la 0   ; amplifier supply current
+xla corep coren outp outn vcm_ref ibias_la vdd_la 0 la
 xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
+
+* ROUTE TO THE SAMPLERS
+* The amplifier's layout ends at its pins, and the top-level route to the four samplers is drawn
+* by no layout, so its estimate stays beside them.
+cwp outp 0 30f   ; route estimate
+cwn outn 0 30f   ; route estimate
+
+* TAIL COPIES
+* The extraction renumbers the tail fingers, so each tail's operating point is read from a copy
+* of one of its fingers held at that tail's own gate and drain voltages.
+egate gate_copy 0 ibias_la 0 1
+edrain1 drain_copy1 0 xla.t1 0 1
+edrain2 drain_copy2 0 xla.t2 0 1
+edrain3 drain_copy3 0 xla.t3 0 1
+xtail1 drain_copy1 gate_copy 0 0 sg13_lv_nmos w=26u l=0.5u   ; stage 1 finger
+xtail2 drain_copy2 gate_copy 0 0 sg13_lv_nmos w=36u l=0.5u   ; stage 2 finger
+xtail3 drain_copy3 gate_copy 0 0 sg13_lv_nmos w=35u l=0.5u   ; stage 3 finger
 
 * SAMPLER LOAD
 * Half-rate quadrature clocks hold two samplers in evaluation at every instant, with their input
@@ -51,6 +69,24 @@ let tail3_v = v(xla.t3)
 let vcm_ref_v = v(vcm_ref)
 let out_cm_v = (v(outp) + v(outn)) / 2
 print tail1_v tail2_v tail3_v vcm_ref_v out_cm_v
+
+* TAIL SATURATION
+let tail1_margin_mv = (v(xla.t1) - @n.xtail1.nsg13_lv_nmos[vdss]) * 1000
+let tail2_margin_mv = (v(xla.t2) - @n.xtail2.nsg13_lv_nmos[vdss]) * 1000
+let tail3_margin_mv = (v(xla.t3) - @n.xtail3.nsg13_lv_nmos[vdss]) * 1000
+let tail1_gm_gds = @n.xtail1.nsg13_lv_nmos[gm] / @n.xtail1.nsg13_lv_nmos[gds]
+let tail2_gm_gds = @n.xtail2.nsg13_lv_nmos[gm] / @n.xtail2.nsg13_lv_nmos[gds]
+let tail3_gm_gds = @n.xtail3.nsg13_lv_nmos[gm] / @n.xtail3.nsg13_lv_nmos[gds]
+let tail_margin_mv = tail1_margin_mv
+if tail2_margin_mv < tail_margin_mv
+  let tail_margin_mv = tail2_margin_mv
+end
+if tail3_margin_mv < tail_margin_mv
+  let tail_margin_mv = tail3_margin_mv
+end
+let la_supply_ma = i(vsense_la) * 1000
+print tail1_margin_mv tail2_margin_mv tail3_margin_mv tail_margin_mv
+print tail1_gm_gds tail2_gm_gds tail3_gm_gds la_supply_ma
 
 let vdd_op = v(vdd)
 set clock_high = "$&vdd_op"

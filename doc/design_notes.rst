@@ -39,6 +39,28 @@ Limiting amplifier, bias and pad
 - With a 4u/2u preamplifier pair the loop gain rose only 2.1 times, because at 12 uA the
   pair ran in moderate inversion (gm/Id near 10). A 16u/1u pair reaches gm/Id near 20.
 
+- Every tail sat 9 to 120 mV below Vdsat (worst stage 2 at slow_lowres, tail gm/gds 1.9 to
+  7.7), because the tails were sized for current alone at 0.5 um and each stage's headroom
+  at 1.14 V went on the load drop and the next pair's Vgs. Out of saturation the tails
+  carried less than their mirror ratio, so the gain at slow_lowres followed vcm_ref. The
+  tails and the xmd_la diode are ten times wider at the same length (fingers of 26 to
+  36 um), which brings Vdsat down near 0.2 V at slow_lowres. With the tails in saturation
+  the currents rose to their ratio, which raised the load drops and the pairs' Vgs and
+  took back most of the margin. A sweep over the diode width, the stage 1 and 2 loads and
+  the injecting pair's current settled on a diode of 23.5 um (about 15% less amplifier
+  current), a stage 2 load of 410 ohm and 0.09 mA in the injecting pair, whose drop on the
+  stage 1 loads had cost stage 2's tail some 25 mV. The tails now hold 58 to 146 mV
+  above Vdsat with gm/gds of 16 to 22.
+- The halved injecting pair current lowered the offset loop's gain. The worst output
+  offset of 20 samples rose from 7.1 to 22.4 mV at slow, inside the 30 mV row. Twice the
+  current gave 10.9 mV but left stage 2's tail 41 mV above Vdsat at slow_lowres.
+- The first sweep read Vdsat from tail copies of the old 4 um fingers while the tails had
+  fingers of 26 to 43 um, and it overstated the margins by 10 to 20 mV. The PSP Vdsat and
+  the mirror ratio both move with finger width, so the copies in ``la_ac`` use the tails'
+  own fingers, and the diode is one finger of about the same width. Regrouping the same
+  width from 6, 11 and 16 fingers into 10, 12 and 18 moved the amplifier current by 5%
+  and its gain by 1 dB at slow_lowres.
+
 Amplifier layout
 ----------------
 
@@ -1943,3 +1965,16 @@ Tried and not kept:
 - Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
   lane rests on its points), the model's block decks, which set the trained code, and the
   flow's thread count.
+- When the amplifier was drawn, the 30 fF wire estimates on outp and outn left the
+  schematic with its internal ones, and no deck took their place, so every bench drove the
+  samplers with no route between them. The internal estimates belong to the drawn block,
+  but the top-level route to the four samplers is drawn by no layout. Its 30 fF a side now
+  stands in ``rx_slice.sp`` and in every deck that builds the same load (``la_ac``,
+  ``la_miller``, ``la_offset``, ``la_compression`` and the model's amplifier deck). It
+  took the bandwidth from 1.716 to 1.645 GHz at slow and from 2.362 to 2.266 GHz at tt.
+- The ten times wider tails grew the tail fingers from about 4 to 36 um, which put the
+  pairs some 40 um above the tie under the vss rail and failed LU.b (20 um from any N+
+  active to a substrate tie) at five places. Substrate ties now stand in every gap between
+  tail columns, strapped to the rail on Metal2. The tap and filter capacitors are placed
+  from the floorplan levels, so that the input resistors and the filter-node verticals
+  still land on their plates as the tail row grows.

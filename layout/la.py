@@ -8,22 +8,22 @@ SIZES = {
     'xrt1': (2.0, 13.07), 'xrt2': (2.0, 13.07),
     'xrtap': (0.5, 71.55),
     'xctap': (25.8, 25.8),
-    'xm1a': (20, 0.13, 8), 'xm1b': (20, 0.13, 8), 'xm1t': (26, 0.5, 6),
+    'xm1a': (20, 0.13, 8), 'xm1b': (20, 0.13, 8), 'xm1t': (260, 0.5, 10),
     'xr1a': (0.5, 46.8), 'xr1b': (0.5, 46.8),
     'xc1a': (2.71, 6.04), 'xc1b': (2.71, 6.04),
-    'xm2a': (26, 0.13, 10), 'xm2b': (26, 0.13, 10), 'xm2t': (43, 0.5, 11),
-    'xr2a': (0.75, 51.22), 'xr2b': (0.75, 51.22),
+    'xm2a': (26, 0.13, 10), 'xm2b': (26, 0.13, 10), 'xm2t': (432, 0.5, 12),
+    'xr2a': (0.75, 43), 'xr2b': (0.75, 43),
     'xc2a': (3.08, 6.85), 'xc2b': (3.08, 6.85),
-    'xm3a': (40, 0.13, 16), 'xm3b': (40, 0.13, 16), 'xm3t': (63, 0.5, 16),
+    'xm3a': (40, 0.13, 16), 'xm3b': (40, 0.13, 16), 'xm3t': (630, 0.5, 18),
     'xr3a': (1.1, 45.02), 'xr3b': (1.1, 45.02),
     'xc3a': (3.81, 8.45), 'xc3b': (3.81, 8.45),
     'xcb': (10, 10),
     'xmfa1': (0.15, 2, 1), 'xmfa2': (0.15, 58, 1), 'xmfb1': (0.15, 2, 1), 'xmfb2': (0.15, 58, 1),
     'xcf': (25.8, 25.8),
-    'xmpa': (16, 1, 4), 'xmpb': (16, 1, 4), 'xmpt': (1, 0.5, 1),
+    'xmpa': (16, 1, 4), 'xmpb': (16, 1, 4), 'xmpt': (12, 0.5, 2),
     'xrpa': (0.5, 37), 'xrpb': (0.5, 37),
     'xcp': (10, 10),
-    'xmoa': (8, 0.2, 4), 'xmob': (8, 0.2, 4), 'xmot': (5, 0.5, 1),
+    'xmoa': (8, 0.2, 4), 'xmob': (8, 0.2, 4), 'xmot': (30, 0.5, 4),
 }
 
 # Tail currents at the fast corner in mA; drain wires carry half of each at 1 mA/um
@@ -188,10 +188,14 @@ def drain_width(k):
     return max(LINE, snap(TAIL_FAST[k] / 2))
 
 
+TAILS = []
+
+
 def tail(name, centre):
     """Tail device with its gate row on ibias below and its sources strapped to the vss rail."""
     w, l, ng = SIZES[name]
     strips, gates, box = mos(name, centre - (ng * (l + 0.38) + 0.3) / 2, Y_T0)
+    TAILS.append(box)
     finger = box.height()
     rect('GatPoly', gates[0].left, Y_T0 - 0.48, gates[-1].right, Y_T0 - 0.1)
     poly_contact_row([g.center().x for g in gates], Y_IBIAS - 0.08)
@@ -280,6 +284,14 @@ def drain_up(x, strap, y_top, width):
     vwire('Metal3', x, sy1 + 0.05, y_top, width)
 
 
+def tie(x):
+    """Substrate tie standing between tail columns, strapped to the vss rail on Metal2."""
+    y1, y2 = Y_T0 + 0.6, Y_TB0 - 0.6
+    place('ptap1', {'w': um(1.0), 'l': um(y2 - y1)}, x - 0.5, y1)
+    stack(x, (y1 + y2) / 2, 1, 2, 0.4, y2 - y1 - 1.0)
+    vwire('Metal2', x, 0, y2, 1.0)
+
+
 # STAGES
 def stage(k, pl, in_a_x):
     """Pair over its tail with the Miller capacitors above it and the loads above those.
@@ -340,7 +352,7 @@ def termination():
     xcb = capacitor('xcb', 1.0, Y_T0)
     stack(xcb.right + 2.0, Y_IBIAS, 1, 6, 0.42, 0.42)
     rect('TopMetal1', xcb.right - 2.0, Y_IBIAS - 0.82, xcb.right + 2.82, Y_T0 + 2.5)
-    ctap = capacitor('xctap', 0.6, xcb.top + 1.6)
+    ctap = capacitor('xctap', 0.6, Y_TA + 0.4)   # level with the input resistors, whose tops land on it
     rect('Metal5', xcb.right + 3.5, 1.0, ctap.right + 0.6, ctap.bottom)
     rect('Metal5', xcb.left, xcb.top, ctap.right, ctap.bottom)
     stack((xcb.right + 3.5 + ctap.right + 0.6) / 2, RAIL / 2, 2, 5, ctap.right - xcb.right - 4.0, 2.0)
@@ -461,8 +473,8 @@ def offset_loop(x_b, x_a, pap_x, pan_x):
 
     # filter capacitor, fp on the top plate
     cap_x = right + 3.2
-    cf = capacitor('xcf', cap_x, Y_T0)
-    y_fp, y_fn = Y_T0 + 14.0, Y_T0 + 19.5
+    cf = capacitor('xcf', cap_x, Y_TB0 - 5.3)   # the filter-node verticals start above the tall tails
+    y_fp, y_fn = cf.bottom + 14.0, cf.bottom + 19.5
     stack(fp_x, y_fp, 3, 6, 0.42, 0.42)
     rect('TopMetal1', fp_x, y_fp - 0.82, cf.left + 0.5, y_fp + 0.82)
     stack(fn_x, y_fn, 3, 5, 0.3, 0.3)
@@ -472,7 +484,7 @@ def offset_loop(x_b, x_a, pap_x, pan_x):
     pan_m4, pap_m4 = right + 0.6, right + 1.3
     cp = capacitor('xcp', cap_x, cf.top + 2.0)
     y_pap, y_pan = cp.center().y - 2.0, cp.center().y + 2.0
-    for xv, xm, yv, yc in ((xa, pan_m4, 12.5, y_pan), (xb, pap_m4, 11.5, y_pap)):
+    for xv, xm, yv, yc in ((xa, pan_m4, Y_TB0 - 0.4, y_pan), (xb, pap_m4, Y_TB0 - 1.4, y_pap)):
         stack(xv, yv, 3, 4, 0.3, 0.3)
         hwire('Metal4', xv - 0.15, xm + 0.15, yv, LINE)
         vwire('Metal4', xm, yv - 0.15, yc, LINE)
@@ -518,6 +530,17 @@ def build():
     label('Metal2', chain_b - 0.6, Y_TB, 'outn')
     label('Metal2', chain_a - 0.6, Y_TA, 'outp')
     x_right = offset_loop(chain_b, chain_a, pap_x, pan_x)
+
+    # substrate ties between the tails
+    # The tails' tall fingers put the pairs some 40 um above the rail's tie, past the 20 um
+    # that latch-up allows, so ties stand in every gap between tail columns wide enough.
+    columns = sorted(TAILS, key=lambda box: box.left)
+    gaps = [(columns[0].left - 3.0, columns[0].left)]
+    gaps += [(a.right, b.left) for a, b in zip(columns, columns[1:])]
+    gaps.append((columns[-1].right, columns[-1].right + 3.0))
+    for x1, x2 in gaps:
+        if x2 - x1 >= 2.2:
+            tie((x1 + x2) / 2)
 
     # rails, substrate ties and the bias line
     rect('Metal2', 0, 0, x_right, RAIL)

@@ -1,0 +1,2 @@
+.subckt la inp inn outp outn vcm_ref ibias vdd vss
+X1 vdd o1n vss rsil l=46.8u w=0.5u
