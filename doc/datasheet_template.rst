@@ -432,7 +432,7 @@ Plots
 .. figure:: doc/la_layout.png
    :width: 70%
 
-   Limiting amplifier layout, drawn by ``layout/la.py`` on commit e5be969, the script's last
+   Limiting amplifier layout, drawn by ``layout/la.py`` on commit 9f95f03, the script's last
    change, so the picture is the layout that the run extracted.
 
 Open items

@@ -50,10 +50,11 @@ Limiting amplifier, bias and pad
   the injecting pair's current settled on a diode of 23.5 um (about 15% less amplifier
   current), a stage 2 load of 410 ohm and 0.09 mA in the injecting pair, whose drop on the
   stage 1 loads had cost stage 2's tail some 25 mV. The tails now hold 58 to 146 mV
-  above Vdsat with gm/gds of 16 to 22.
+  above Vdsat with gm/gds of 16 to 22 (``la_ac`` on the extracted block, commit 9f95f03).
 - The halved injecting pair current lowered the offset loop's gain. The worst output
-  offset of 20 samples rose from 7.1 to 22.4 mV at slow, inside the 30 mV row. Twice the
-  current gave 10.9 mV but left stage 2's tail 41 mV above Vdsat at slow_lowres.
+  offset of 20 samples rose from 7.1 to 22.4 mV at slow, inside the 30 mV row (extracted,
+  commit 9f95f03). Twice the current gave 10.9 mV in 10 samples of the schematic but left
+  stage 2's tail 41 mV above Vdsat at slow_lowres.
 - The first sweep read Vdsat from tail copies of the old 4 um fingers while the tails had
   fingers of 26 to 43 um, and it overstated the margins by 10 to 20 mV. The PSP Vdsat and
   the mirror ratio both move with finger width, so the copies in ``la_ac`` use the tails'
@@ -1971,7 +1972,8 @@ Tried and not kept:
   but the top-level route to the four samplers is drawn by no layout. Its 30 fF a side now
   stands in ``rx_slice.sp`` and in every deck that builds the same load (``la_ac``,
   ``la_miller``, ``la_offset``, ``la_compression`` and the model's amplifier deck). It
-  took the bandwidth from 1.716 to 1.645 GHz at slow and from 2.362 to 2.266 GHz at tt.
+  took the bandwidth from 1.716 to 1.645 GHz at slow and from 2.362 to 2.266 GHz at tt
+  (``la_ac`` on the extracted block with the sizes of commit c04f78d).
 - The ten times wider tails grew the tail fingers from about 4 to 36 um, which put the
   pairs some 40 um above the tie under the vss rail and failed LU.b (20 um from any N+
   active to a substrate tie) at five places. Substrate ties now stand in every gap between
