@@ -22,10 +22,10 @@ RAISED_FACTOR = 1.01
 COMMON_STEP = 50e-3         # far-end common mode, both sides at once
 SUPPLY_STEP = -50e-3        # a droop of the slice's supply, bias block included
 EDGE = 100e-12
-COMMON_AT = 3e-9
-SUPPLY_AT = 11e-9
-SETTLE = 3e-9               # vcm_ref's tap filter and the bias block settle within it
-WINDOW = 3e-9
+COMMON_AT = 2e-9
+SUPPLY_AT = 8e-9
+SETTLE = 2e-9               # the common-mode response settles within it, the supply's is read by its peak
+WINDOW = 2e-9
 ROUTE_CAP = 30e-15          # top-level route to the samplers a side, drawn by no layout
 CLOCKS = ("vclkd", "vclkdb", "vclke", "vclkeb")
 
