@@ -82,6 +82,7 @@ let reach = 0
 let reach_low = 0
 let reach_high = 0
 let window = 0
+let bottom = 0
 let steps = 0
 let again = 0
 let counted = 0
@@ -217,8 +218,9 @@ let trimmed = (lo+hi)/2*1000
 
 * TRIM REACH
 * Thresholds at codes 0 and 63 against the threshold at code 32, so that the sample's own
-* offset drops out. 5 steps over 58 to 66 mV from it leave a 0.25 mV bin, and a reach beyond
-* the window reads at its edge (58.1 or 65.9 mV).
+* offset drops out. 6 steps over 56 to 72 mV from it leave a 0.25 mV bin. A reach in an
+* outer bin may lie beyond the window, so the search then runs again over 0 to 128 mV in
+* 9 steps, on the same bins. No cell current reaches 128 mV, twice the nominal reach.
 let centre = untrimmed/1000
 let towards = -1
 while towards <= 1
@@ -226,23 +228,33 @@ while towards <= 1
   foreach name vt5 vt4 vt3 vt2 vt1 vt0
     alter $name dc = $&level
   end
-  let lo = 0.058
-  let hi = 0.066
-  let n = 0
-  while n < 5
-    let mid = (lo+hi)/2
-    let side = (centre+towards*mid)/2
-    alter vsrcp dc = $&side
-    alter vsrcn dc = $&side
-    tran 4p 1.5n 0 20p
-    let half = v(vdd)[0]/2
-    let vq = v(q)[length(v(q))-1]
-    if (vq > half) eq (towards > 0)
-      let hi = mid
-    else
-      let lo = mid
+  let bottom = 0.056
+  let window = 0.016
+  let steps = 6
+  let again = 1
+  while again > 0
+    let lo = bottom
+    let hi = bottom + window
+    let n = 0
+    while n < steps
+      let mid = (lo+hi)/2
+      let side = (centre+towards*mid)/2
+      alter vsrcp dc = $&side
+      alter vsrcn dc = $&side
+      tran 4p 1.5n 0 20p
+      let half = v(vdd)[0]/2
+      let vq = v(q)[length(v(q))-1]
+      if (vq > half) eq (towards > 0)
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    let again = ((hi gt bottom+window*0.999) + (lo lt bottom+window*0.001))*(window lt 0.1)
+    let bottom = 0
+    let window = 0.128
+    let steps = 9
   end
   let reach = (lo+hi)/2*1000
   if towards < 0

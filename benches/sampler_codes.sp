@@ -56,28 +56,55 @@ xctap tap 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 
 * Control vectors are made before the first run because vectors made later are lost with each new plot.
-let codes = vector(6)
+* Codes 0, 31, 32 and 63 set the range rows. The codes after them give the steps at both ends
+* and at the carries into bits 3, 4 and 5 (7 to 8 and on, every eighth code), 31 to 32
+* already among them.
+let codes = vector(18)
+let first = vector(18)
+let steps = vector(18)
+let reference = vector(18)
+let kind = vector(18)
 let codes[0] = 0
 let codes[1] = 31
 let codes[2] = 32
 let codes[3] = 63
-let codes[4] = 30
-let codes[5] = 34
-let first = vector(6)
 let first[0] = 1408
 let first[1] = 2016
 let first[2] = 2016
 let first[3] = 2432
-let first[4] = 1984
-let first[5] = 1984
-let steps = vector(6)
 let steps[0] = 8
 let steps[1] = 6
 let steps[2] = 6
 let steps[3] = 8
-let steps[4] = 7
-let steps[5] = 7
-let thr = vector(6)
+
+* The later codes take their windows from a code already searched: the lower code of a carry
+* 32 bins about the mean step's line from the code below it (kind 0), and the upper code and
+* the end codes 16 bins from 1.2 to 3.2 mV beyond their neighbour (kind 1 above, -1 below).
+let codes[4] = 1
+let reference[4] = 0
+let kind[4] = 1
+let j = 5
+let c = 7
+while c < 63
+  if c <> 31
+    let codes[j] = c
+    let reference[j] = j - 1
+    let kind[j] = 0
+    let codes[j+1] = c + 1
+    let reference[j+1] = j
+    let kind[j+1] = 1
+    let j = j + 2
+  end
+  let c = c + 8
+end
+let reference[11] = 2
+let codes[17] = 62
+let reference[17] = 3
+let kind[17] = -1
+let mean = 0
+let line = 0
+let anchor = 0
+let thr = vector(18)
 let bin = 0.5/4096
 let count = 0
 let again = 0
@@ -115,7 +142,7 @@ reset
 * Each step alters the source values in place. alterparam and reset would expand the whole
 * netlist again at every step.
 let j = 0
-while j < 6
+while j < 18
   let c = codes[j]
   let rest = c
   let weight = 32
@@ -124,6 +151,13 @@ while j < 6
     let rest = rest - floor(rest/weight)*weight
     alter $name dc = $&level
     let weight = weight/2
+  end
+  if j >= 4
+    let mean = (thr[3]-thr[0])/63
+    let anchor = floor((0.25 + thr[reference[j]]/1000)/bin)
+    let line = thr[reference[j]] + (c - codes[reference[j]])*mean
+    let first[j] = (kind[j] eq 0)*(floor((0.25 + line/1000)/bin) - 16) + (kind[j] eq 1)*(anchor + 10) + (kind[j] eq -1)*(anchor - 26)
+    let steps[j] = 4 + (kind[j] eq 0)
   end
   let count = steps[j]
   let lo = -0.25 + first[j]*bin
@@ -162,14 +196,50 @@ let thr_code0_mv = thr[0]
 let thr_code31_mv = thr[1]
 let thr_code32_mv = thr[2]
 let thr_code63_mv = thr[3]
-let step_mv = (thr[5]-thr[4])/4
+let step_mv = (thr[11]-thr[10])/15
 let step_mid_mv = thr[2]-thr[1]
+
+* LARGEST AND MEAN STEP
+* A step from code k to k+1 swaps the cell of the lowest zero bit of k against all the cells
+* below it, so its error from a binary weight grows with the order of the carry. Steps that
+* carry into bit 2 or below swap at most 7 LSB of cells. The StrongARM's conversion bends
+* most at the ends of the range, where one trim diode carries the least current, and its
+* slope changes by a few percent over eight codes. The largest step therefore lies at one
+* of the seven carries into bits 3, 4 and 5 or at one of the two end steps, and all nine
+* are measured here. step_mv is the mean step from code 24 to code 39.
+let step_code1_mv = thr[4]-thr[0]
+let step_code8_mv = thr[6]-thr[5]
+let step_code16_mv = thr[8]-thr[7]
+let step_code24_mv = thr[10]-thr[9]
+let step_code32_mv = step_mid_mv
+let step_code40_mv = thr[12]-thr[11]
+let step_code48_mv = thr[14]-thr[13]
+let step_code56_mv = thr[16]-thr[15]
+let step_code63_mv = thr[3]-thr[17]
+let step_max_mv = max(step_mid_mv, max(step_code1_mv, step_code63_mv))
+let j = 5
+while j < 17
+  let step_max_mv = max(step_max_mv, thr[j+1]-thr[j])
+  let j = j + 2
+end
+let step_mean_mv = (thr[3]-thr[0])/63
 echo "thr_code0_mv = $&thr_code0_mv"
 echo "thr_code31_mv = $&thr_code31_mv"
 echo "thr_code32_mv = $&thr_code32_mv"
 echo "thr_code63_mv = $&thr_code63_mv"
 echo "step_mv = $&step_mv"
 echo "step_mid_mv = $&step_mid_mv"
+echo "step_code1_mv = $&step_code1_mv"
+echo "step_code8_mv = $&step_code8_mv"
+echo "step_code16_mv = $&step_code16_mv"
+echo "step_code24_mv = $&step_code24_mv"
+echo "step_code32_mv = $&step_code32_mv"
+echo "step_code40_mv = $&step_code40_mv"
+echo "step_code48_mv = $&step_code48_mv"
+echo "step_code56_mv = $&step_code56_mv"
+echo "step_code63_mv = $&step_code63_mv"
+echo "step_max_mv = $&step_max_mv"
+echo "step_mean_mv = $&step_mean_mv"
 
 * CLK-TO-Q WITH 10 MV OVERDRIVE
 alterparam code = 32

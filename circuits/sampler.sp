@@ -61,9 +61,9 @@ cwqb qb vss 5f  ; wire estimate
 * The code steers cells between two PMOS diodes, and one fixed mirror on each drain injects the copy,
 * so the drains see the same load at every code (1 fF of imbalance there is some 40 mV of offset).
 * The injectors carry no current while the drains are precharged at vdd.
-xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
-xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
-xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.55 sets the range
+xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.755u l=0.5u m=3
+xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.755u l=0.5u m=3
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.77 sets the range
 xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
 
 xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -98,5 +98,12 @@ xsp1 sourcep trim1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
 xsn1 sourcen trimb1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
 xsp0 sourcep trim0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
 xsn0 sourcen trimb0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
+
+* KEEP-ALIVE CELLS
+* At codes 0 and 63 one diode would carry no cell current, and the first unit into it
+* moved the threshold by 1.6 times the mean step at slow. Two units on each side keep
+* both diodes conducting at every code.
+xkp sourcep ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
+xkn sourcen ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
 
 .ends sampler
