@@ -1943,3 +1943,102 @@ Tried and not kept:
 - Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
   lane rests on its points), the model's block decks, which set the trained code, and the
   flow's thread count.
+
+Trim reach and step
+-------------------
+
+The rows ``trim_reach_low`` and ``trim_reach_high`` missed in 3 and 5 of 60 mismatch
+samples, and the largest trim step at fast was already 2.44 mV (code 31 to 32). The
+shared DAC reference spreads every sampler's reach by up to 8% (see "Trim reach under
+mismatch after the amplifier's bias change"), and an LSB held at 2 mV capped the nominal
+reach near 62 mV, so a sample 1.5 sigma low fell short. The reach bench read a 58 to 66
+mV window, and a reach below it read 58.1 mV whatever its value.
+
+The DAC now runs at the plan's larger step. Half the largest step counts against the 12
+mV trimmed offset, so the largest step may reach 3 mV, and the mean step (code 0 to code
+63 over 63) 2.1 mV.
+
+- The trim diodes are narrower, 0.755 um against 0.86 um, which raises the injectors'
+  gain from 1.55 to 1.77.
+- At the higher gain the steps into codes 0 and 63 came out 2.93 mV at tt and 3.30 mV at
+  slow (3.42 mV at slow and -20 C) on a trial with 0.79 um diodes (schematic, not
+  committed), against a mean of 2.06 to 2.09 mV. At those codes one diode carries no
+  cell current. Two always-on unit cells on each diode (``xkp``, ``xkn``) brought the end
+  steps to 2.32 and 2.44 mV, and they take 3 to 6% off the span, which the narrower
+  diodes restore.
+- The reach bench searches 56 to 72 mV in 6 steps of the same 0.25 mV bins. A reach in an
+  outer bin runs again over 0 to 128 mV in 9 steps, so it reads its true value.
+- ``sampler_codes`` also searches codes 1 and 62 and both codes of every carry into bits
+  3, 4 and 5 (7 and 8, 15 and 16, 23 and 24, 39 and 40, 47 and 48, 55 and 56). A step
+  swaps the cell of the lowest zero bit against all the cells below it, so its error grows
+  with the order of the carry. The conversion bends most at the ends of the range, so the
+  largest step lies among these nine. The later codes take narrow windows from a code
+  already searched. The rows ``trim_step_max`` (at most 3 mV) and ``trim_step_mean`` (at
+  most 2.1 mV) read them at tt, slow and fast. ``step_mv`` is now the mean step from code
+  24 to code 39, as codes 30 and 34 are no longer searched.
+
+Without mismatch (``sampler_codes``, schematic sampler and bias with the extracted
+amplifier's common mode, run on 36df954):
+
+=====================  =======  =======  =========  =============  ==========
+Corner                 Code 0   Code 63  Mean step  Largest step   clk-to-q
+=====================  =======  =======  =========  =============  ==========
+tt                     -65.37   +64.88   2.067      2.32 (ends)    238.2 ps
+slow                   -62.81   +62.56   1.990      2.44 (ends)    333.1 ps
+fast                   -66.47   +65.25   2.091      2.69 (31-32)   174.3 ps
+slow at -20 C          -62.32   +61.83   1.971      2.56 (62-63)   364.9 ps
+=====================  =======  =======  =========  =============  ==========
+
+Codes and steps in mV. Before the change the same bench gave -62.20 / +61.83 mV, 234.7
+ps at tt and a mean step of 1.97 mV at tt and 1.98 mV at fast. At tt and -20 C, which no
+row holds, the mean step is 2.159 mV. Codes 31 and 32 stay within their rows (-2.14 to
+-1.53 and +0.55 mV), the calibration votes hold and the clock load is 11.14 fF at tt
+against 11.15 fF.
+
+With mismatch (``sampler`` bench, 20 samples a corner, same commit):
+
+==============================  ======  ======  ======
+Figure (mV)                     tt      slow    fast
+==============================  ======  ======  ======
+Trim reach below code 32, min   61.9    61.1    61.9
+Trim reach above code 32, min   61.1    60.4    60.6
+Reach sigma below code 32       2.23    2.21    2.61
+Reach sigma above code 32       1.88    1.61    2.25
+Trimmed offset, worst           5.6     5.6     5.9
+Trimmed offset, sigma (signed)  2.31    2.29    2.26
+Untrimmed offset, worst         16.6    15.9    17.6
+==============================  ======  ======  ======
+
+The unchanged circuit and bench (6454d11) on the same machine gave a lowest reach of 58.6
+/ 58.1 mV at tt, 59.9 / 59.6 mV at slow and 58.4 / 58.1 mV at fast (58.1 mV is the
+window's floor), and a trimmed offset of sigma 1.81 to 2.24 mV and worst 4.9 to 5.4 mV.
+Both reach rows are now met in every sample and no longer carry ``out_of_reach`` (the
+records ``trim_reach_1`` to ``_3`` stay), and the trimmed offset rows hold with about 6 mV
+of 12 mV. The trimmed sigma grows with the step, and the model's stated trimmed sigmas
+(``SAMPLER_OFFSETS_MV``, 1.81, 2.24 and 1.96 mV) date from before the change.
+
+The margin is small. The reach above code 32 spans 31 steps, so a mean step of at most
+2.1 mV holds it near 65 mV at fast, and the lowest of 20 samples there lies 6% below
+nominal (sample 4, a low draw of the bias block's reference). The fast corner's mean step
+must therefore lie between about 2.08 and 2.1 mV, and it is 2.091 mV. The keep-alive cells
+take more off the span at slow than at fast, so slow now has the least margin (sample 17,
+65.1 mV below code 32 and 60.4 mV above). Without them slow met the reach with 2.9 mV to
+spare, but its end steps broke 3 mV. A smaller spread of the reference (a larger core and
+iref diode in bias) would widen the window.
+
+The trial with 0.79 um diodes and no keep-alive cells gave a lowest reach of 62.1 / 61.4,
+62.9 / 62.9 and 61.6 / 60.1 mV at tt, slow and fast with the same samples, and
+``trim_step_max`` missed at slow (3.30 mV).
+
+The planted fault ``sampler_trim_bits_swapped`` still applies to ``circuits/sampler.sp``
+(``git apply --check``), since the keep-alive cells come after the steering switches.
+
+Bench CPU, ngspice's own elapsed time on this machine with two runs at a time:
+
+- ``sampler_codes`` takes 58 to 70 s a run against 29 to 39 s before, about +29 s for each
+  of its four CI runs (tt, slow, fast and slow at -20 C). It searches 18 codes in 90
+  transients against 6 codes in 42.
+- ``sampler`` took 204, 174 and 201 s for 20 samples at tt, slow and fast against 174,
+  169 and 204 s for the unchanged bench in the same session. The reach search adds two
+  transients a sample and the wide search 9 more for a sample outside 56.25 to 71.75 mV,
+  about +10 to +15 s a corner, within the runs' own scatter.
