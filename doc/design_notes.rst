@@ -2042,3 +2042,51 @@ Bench CPU, ngspice's own elapsed time on this machine with two runs at a time:
   169 and 204 s for the unchanged bench in the same session. The reach search adds two
   transients a sample and the wide search 9 more for a sample outside 56.25 to 71.75 mV,
   about +10 to +15 s a corner, within the runs' own scatter.
+
+Bias core current over the supply
+---------------------------------
+
+The constant-gm core's current rises by 15.9 to 19.2% from 1.14 to 1.26 V at the five
+corners of the drawn amplifier, and ``vcm_ref`` moves by 68 to 73 mV (``bias`` bench,
+circuits of 6454d11, extracted amplifier on ``vcm_ref`` and ``ibias_la``). Every CML
+current mirrors the core, so the supply adds to the process spread, and supply ripple
+becomes bias ripple.
+
+==============  ======================================  =========  ===============
+Corner          Core current at 1.14 / 1.20 / 1.26 V    Change     vcm_ref change
+==============  ======================================  =========  ===============
+tt              45.25 / 49.41 / 53.41 uA                16.52%     73.3 mV
+slow            31.57 / 34.51 / 37.35 uA                16.75%     72.7 mV
+fast            66.72 / 72.63 / 78.25 uA                15.88%     72.1 mV
+slow_cold       39.33 / 43.61 / 47.72 uA                19.22%     72.7 mV
+slow_lowres     41.96 / 46.35 / 50.60 uA                18.64%     68.4 mV
+==============  ======================================  =========  ===============
+
+The supply reaches the core through two drains. ``xmn2`` has its drain on the PMOS diode
+``vp``, which follows vdd, while ``xmn1`` is a diode at a fixed voltage, and ``xmp1`` has its
+drain on the NMOS diode ``vn`` while ``xmp2`` is a diode. At tt the core's 1u/0.13u NMOS
+carries 5.2% more current per 100 mV of Vds, and the 10u/1u PMOS 0.8% per 100 mV of Vsd.
+The loop multiplies such a ratio error between its branches (about 2.4 times at 1:2).
+With the drain of ``xmn2`` held by an ideal source and an ideal PMOS copy the change was
+0.00% at every corner, so nothing else in the block follows the supply.
+
+No repair fitted, and the block is unchanged. The trials (operating points of the bias
+block alone on 6454d11, schematic, not committed) are recorded in
+``doc/attempts/bias_core_supply_1.rst`` to ``_3.rst``:
+
+- Longer core devices leave too much. 0.5 um at 1:2 gave 10.8 to 13.5%, and 1 um at 1:4
+  still 6.2 to 7.4%, because the kit's NMOS carries 2.25% more per 100 mV even at 1 um.
+- A cascode on ``xmn2`` must fit under ``vp``, only 0.39 to 0.45 V at 1.14 V. With an ideal
+  gate bias and a 1:4 core the best trial gave 2.8 to 4.5%, with ``xmn2`` at 0.13 V of Vds
+  and the PMOS mirror's ratio still moving by 1%. A gate taken from the core's own nodes
+  squeezed ``xmn2`` until the current collapsed.
+- A cascode of the PMOS half has no room above ``vn`` (about 0.7 V), and wider PMOS
+  devices raised ``vp`` by only 10 to 20 mV. A full cascode with ideal gate biases gave
+  7.5 to 14.5%.
+
+The row ``bias_core_supply`` in ``signoff/la.toml`` prints the change at the five corners
+and stays unmet. A regulated cascode holding the drain of ``xmn2`` at that of ``xmn1``, or a
+regulated local supply for the core and every PMOS mirror of the block, are the untried
+routes. Either changes the start-up and the corner currents that the amplifier's gain
+rows rest on, so the amplifier, interpolator and sampler rows would all need running
+again.
