@@ -52,6 +52,7 @@ echo "vcm_ref_120 = $&vcm_ref_120"
 echo "vcm_ref_126 = $&vcm_ref_126"
 echo "core_change_pct = $&core_change_pct"
 echo "vcm_ref_change_mv = $&vcm_ref_change_mv"
+rusage all
 .endc
 
 .end
