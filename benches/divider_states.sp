@@ -133,14 +133,15 @@ while start lt starts
         let tload[k] = tedge
 
         * WORD AND EXPECTED BITS
-        * Bit i of the word loaded at tedge was retimed at clock rise base+i, where base counts
-        * back four periods from the clk_d falling edge that made the load edge.
+        * Bit i of the word loaded at tedge was first retimed at clock rise base+i, where base
+        * counts back five periods from the clk_d falling edge that made the load edge (four
+        * through the 1:4 tree and one through the second retiming flip-flop).
         let tsample = tedge + 2n
         if tsample lt tstop
           let word = 0
           let expect = 0
           let bitweight = 1
-          let base = floor((tedge - 0.6n)/1n) - 4
+          let base = floor((tedge - 0.6n)/1n) - 5
           foreach bit 0 1 2 3
             let qv = -1e9
             meas tran qv find output$bit at=$&tsample > /dev/null

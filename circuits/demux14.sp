@@ -31,7 +31,7 @@ xm16 sf2 q vss vss sg13_lv_nmos w=0.15u l=0.13u
 * CLOCK BUFFERS
 xmpck ck_n ck vdd vdd sg13_lv_pmos w=1u l=0.13u   ; clock-buffer inverter, the only load on ck
 xmnck ck_n ck vss vss sg13_lv_nmos w=0.5u l=0.13u
-xckp ck_n ck_p vdd vss demux14_inv wp=1u wn=0.5u   ; one flip-flop
+xckp ck_n ck_p vdd vss demux14_inv wp=1.6u wn=0.8u   ; two flip-flops
 xmp500 half_n clk500 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn500 half_n clk500 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xhalfp half_n half_p vdd vss demux14_inv wp=1.6u wn=0.8u   ; five flip-flops
@@ -40,9 +40,12 @@ xmn250 quarter_n clk250 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xquarterp quarter_n quarter_p vdd vss demux14_inv wp=1.6u wn=0.8u   ; four flip-flops
 
 * RETIMING
-* The stream runs inverted from here to the output inverters.
+* The stream runs inverted from here to the output inverters. A late sampler decision can leave
+* the first flip-flop metastable, so a second one on the same clock gives it a whole period to
+* resolve. Every demultiplexer has both, so the four streams stay aligned.
 xdin d d_n vdd vss demux14_inv   ; minimum load on the sampler output
-xretime d_n ck_p ck_n stream vdd vss demux14_dff
+xretime d_n ck_p ck_n stream_early vdd vss demux14_dff
+xresolve stream_early ck_p ck_n stream vdd vss demux14_dff
 
 * STREAM DELAY
 * The clk500 edges reach the 1:2 stage about 360 ps after the falling edge of clk_d at tt. The
