@@ -50,10 +50,13 @@ xd4 qb set vss vss sg13_lv_nmos w=1u l=0.13u
 * Each dummy loads the same node from the opposite output. A dummy as wide as xd1 over-compensates.
 xdum1 qb setb qb vdd sg13_lv_pmos w=0.5u l=0.13u
 xdum2 q resetb q vdd sg13_lv_pmos w=0.5u l=0.13u
-xk1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; keeper
-xk2 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xk3 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xk4 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u
+* A decision still unresolved when clk falls leaves q and qb between the rails, and only this
+* latch regenerates them while the StrongARM precharges, so it has the strength of a normal
+* inverter. The drivers still overcome it about two to one.
+xk1 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; cross-coupled latch
+xk2 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk3 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xk4 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 cwq q vss 5f    ; wire estimate
 cwqb qb vss 5f  ; wire estimate
 
