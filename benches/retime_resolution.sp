@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * As clk_d in the slice, from the converter's output inverter and wire. The sampler's clock
 * pin is the 10.5 fF that sampler_codes reads at the slow corner, and three pin inverters with
 * like inverters behind them stand for the other demultiplexers and clkdiv. clk500 and clk250
-* are held low, so the 1:2 and load stages stay still and cost little.
+* are held low, so the 1:2 and load stages stay still.
 bck ckin 0 v = {vdd}*pwl(time-0.2n-1n*floor((time-0.2n)/1n), 0,1, 40p,0, 500p,0, 540p,1, 1n,1)
 xdrp clk ckin vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 xdrn clk ckin 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=2

@@ -35,7 +35,7 @@ bsrcn srcn 0 v = v(vcm_ref) - 0.5*v(step)
 rsrcp srcp inp 300
 rsrcn srcn inn 300
 
-* DEVICE UNDER TEST
+* DEVICE UNDER TEST, TRIM AT THE CENTRE
 vcal cal 0 0
 vtr5 trim5 0 {vdd}
 vtr4 trim4 0 0
@@ -47,7 +47,7 @@ xdut inp inn clk cal trim5 trim4 trim3 trim2 trim1 trim0 q qb ib_dac vcm_ref vdd
 
 * LOAD
 * The demultiplexer that takes q in the slice. clk500 and clk250 are held low, so its 1:2 and
-* load stages stay still and cost little. qb has no load in the slice.
+* load stages stay still. qb has no load in the slice.
 vhalf clk500 0 0
 vquarter clk250 0 0
 xdemux q clk clk500 clk250 dq3 dq2 dq1 dq0 vdd 0 demux14

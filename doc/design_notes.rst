@@ -1943,3 +1943,76 @@ Tried and not kept:
 - Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
   lane rests on its points), the model's block decks, which set the trained code, and the
   flow's thread count.
+
+Sampler output near a metastable decision
+-----------------------------------------
+
+At the slow corner an edge sampler's output sat between 20% and 80% of vdd at its
+retiming edge in 4 of 339 edge retimes of a lane, and a lone sampler with a 2 ps input step
+crossed mid-rail up to 821 ps after its clock. Two things combine. Near a balanced input the
+StrongARM itself regenerates slowly at slow (ss, 1.14 V, 110 C): setb and resetb settle near
+0.55 V, where its latch devices have little overdrive, and in a lone-sampler trial their
+difference grew with a time constant of 70 to 90 ps, so the StrongARM was often still
+undecided when clk fell. Precharge then turns every output driver off, and q and qb were
+left to the 0.15 um keepers, which took several hundred picoseconds more to pull them apart.
+``sd1`` and ``se1`` are retimed 500 ps after their own clock, so the first retiming
+flip-flop could take a mid-rail input.
+
+The ``sampler_resolution`` deck measures it. It drives one sampler with the bias block, the
+amplifier's common mode (vcm_ref) and 300 ohm per side, with a 2 ps step of 120 mVppd, the
+slice's clk_d edge and a demultiplexer on q. It bisects the step's crossing against the
+clock, then sweeps the crossing in 0.1 ps steps on a grid fixed to the bench's time base,
+so the point nearest the flip lies anywhere within 0.05 ps of it, and prints the latest
+time after the clock at which q or qb is between 10% and 90% of vdd. Each side of the sweep
+runs out until a point takes that side's decision within 10% of the nominal clock to rail,
+with the step doubling after six points. It costs 77 CPU s at slow and 95 CPU s at slow and
+-20 C, and ``retime_resolution`` 50 CPU s at slow (ngspice's elapsed time on a shared
+machine, commit a4c8aa0).
+
+The keepers are now cross-coupled inverters of normal strength (0.6 um and 0.3 um), which
+regenerate q and qb while the StrongARM precharges, and the drivers still overcome them
+about two to one. At slow (schematic, direct ngspice runs with signoff's header on the base
+commit 6454d11, ``signoff sim`` on a4c8aa0):
+
+=================================  ================  ================
+Figure                             6454d11           a4c8aa0
+=================================  ================  ================
+Worst time to the rails            938.5 ps (1)      907.6 ps
+Point nearest the flip             0.035 ps off      0.049 ps off
+About 0.15 ps from the flip        875.7 ps          763.5 ps
+About 0.25 ps from the flip        907.3 ps          707.4 ps
+About 0.55 ps from the flip        763.1 ps          611.1 ps
+About 2 ps from the flip           481.6 ps          489.7 ps
+Full step 60 ps before the clock   281.6 ps          289.6 ps
+=================================  ================  ================
+
+(1) Still between the rails at the end of the 950 ps window.
+
+At slow and -20 C the worst point moved from 939.7 ps (still between the rails) to 914.0
+ps, and a point about 0.13 ps from the flip from 922.0 to 753.9 ps. The row
+(``sampler_q_rail``, at most 450 ps) is not met. The worst points are those where the
+StrongARM is still undecided when clk falls, and no output stage can finish a decision that
+the StrongARM has not made. Even 2 ps from the flip q reaches the rails only near 490 ps,
+which the StrongARM sets. Two second latches between the StrongARM and the drivers were
+tried (see the row's attempt records). The stronger one brought the worst point to 753 ps
+but every full decision to 369 ps, 80 ps later, so neither was kept. With 10 mV of overdrive the clock to
+mid-rail moved from 327.9 to 338.2 ps at slow (``sampler_codes``), the supply current rose
+from 132.4 to 136.2 uA, and the clock load stayed at 10.57 fF.
+
+Because the sampler cannot always reach the rails in time, every demultiplexer now takes
+its input through two flip-flops on the same clock (``xretime`` and ``xresolve``). The
+first one keeps its edge (sd0, sd1 and se0 on clk_d, se1 on clk_e), so a late decision can
+leave it nearly metastable, but it then has a whole clk_d period to resolve. The
+``retime_resolution`` deck sweeps the data edge at one demultiplexer's input through the
+first flip-flop's own window in the same way, and on a4c8aa0 at slow its output reached the
+rails (outside 20% to 80% of vdd) at most 541.4 ps after ck_p, 0.004 ps from its flip,
+against 1000.5 ps less the second flip-flop's setup time of 145.3 ps, a slack of 313.8 ps.
+The slave's output dips to about 89% of vdd as ck_p falls, a glitch that the second
+flip-flop never samples, so the 10% band is not used there.
+
+The stream is one clk_d period later, so the four streams stay aligned and the word
+latency grows by 2 UI. The internal clock buffer that drives both flip-flops is 1.6 um and
+0.8 um, as for the other stages. ``divider_states`` expects every bit one period earlier
+and gave no word error or order mismatch at tt, slow and fast, with setup slack 888.2,
+845.7 and 912.7 ps (884.2, 842.8 and 910.9 ps before) and hold slack 1074.9, 1121.5 and
+1048.7 ps (1074.7, 1119.3 and 1049.7 ps before).
