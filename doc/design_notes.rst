@@ -1995,7 +1995,10 @@ StrongARM is still undecided when clk falls, and no output stage can finish a de
 the StrongARM has not made. Even 2 ps from the flip q reaches the rails only near 490 ps,
 which the StrongARM sets. Two second latches between the StrongARM and the drivers were
 tried (see the row's attempt records). The stronger one brought the worst point to 753 ps
-but every full decision to 369 ps, 80 ps later, so neither was kept. With 10 mV of overdrive the clock to
+but every full decision to 369 ps, 80 ps later, so neither was kept. Keepers twice as
+strong, each turned off through a series device on the side that its driver pulls (2 um
+and 1 um, a trial not kept), gave 876.6 ps at the worst point and 353.6 ps for a full
+decision, because their gates load q and qb. With 10 mV of overdrive the clock to
 mid-rail moved from 327.9 to 338.2 ps at slow (``sampler_codes``), the supply current rose
 from 132.4 to 136.2 uA, and the clock load stayed at 10.57 fF.
 
