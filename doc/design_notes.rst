@@ -1260,7 +1260,7 @@ and the rows on spacing are judged in ``pi_step`` and the walk.
   moved the lowest clk_d to clk_e by 2.3 ps, because clk250 rises 20 ps later after
   clk_d than clk125 does. A 30 ps maximum step with trtol at 1 cost more than the 20 ps
   step. In the same session the two decks took 406 + 162 CPU s at tt, 340 + 152 at slow
-(196 more for ``pi_step`` at -20 C) and 425 + 213 at fast.
+  (196 more for ``pi_step`` at -20 C) and 425 + 213 at fast.
 - A step that moves its current over more than a period would put at most about half of
   it in the clk_d to clk_db half period wherever it lands. An RC of about 2 ns on every
   steering driver output met sscold (490.4 ps against 485.7), but the walk no longer saw
