@@ -50,10 +50,13 @@ xd4 qb set vss vss sg13_lv_nmos w=1u l=0.13u
 * Each dummy loads the same node from the opposite output. A dummy as wide as xd1 over-compensates.
 xdum1 qb setb qb vdd sg13_lv_pmos w=0.5u l=0.13u
 xdum2 q resetb q vdd sg13_lv_pmos w=0.5u l=0.13u
-xk1 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.13u    ; keeper
-xk2 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xk3 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xk4 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u
+* A decision still unresolved when clk falls leaves q and qb between the rails, and only this
+* latch regenerates them while the StrongARM precharges, so it has the strength of a normal
+* inverter. The drivers still overcome it about two to one.
+xk1 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; cross-coupled latch
+xk2 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk3 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xk4 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
 cwq q vss 5f    ; wire estimate
 cwqb qb vss 5f  ; wire estimate
 
@@ -61,9 +64,9 @@ cwqb qb vss 5f  ; wire estimate
 * The code steers cells between two PMOS diodes, and one fixed mirror on each drain injects the copy,
 * so the drains see the same load at every code (1 fF of imbalance there is some 40 mV of offset).
 * The injectors carry no current while the drains are precharged at vdd.
-xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
-xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.86u l=0.5u m=3
-xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.55 sets the range
+xdiop sourcep sourcep vdd vdd sg13_lv_pmos w=0.755u l=0.5u m=3
+xdion sourcen sourcen vdd vdd sg13_lv_pmos w=0.755u l=0.5u m=3
+xinjp drainp sourcep vdd vdd sg13_lv_pmos w=1u l=0.5u m=4    ; gain of 1.77 sets the range
 xinjn drainn sourcen vdd vdd sg13_lv_pmos w=1u l=0.5u m=4
 
 xtp5 trimb5 trim5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -98,5 +101,12 @@ xsp1 sourcep trim1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
 xsn1 sourcen trimb1 cell1 vss sg13_lv_nmos w=0.3u l=0.13u m=2
 xsp0 sourcep trim0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
 xsn0 sourcen trimb0 cell0 vss sg13_lv_nmos w=0.3u l=0.13u
+
+* KEEP-ALIVE CELLS
+* At codes 0 and 63 one diode would carry no cell current, and the first unit into it
+* moved the threshold by 1.6 times the mean step at slow. Two units on each side keep
+* both diodes conducting at every code.
+xkp sourcep ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
+xkn sourcen ibias vss vss sg13_lv_nmos w=0.15u l=5.5u m=2
 
 .ends sampler

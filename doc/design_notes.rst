@@ -106,6 +106,20 @@ These come from ``signoff run signoff/la.toml`` and ``signoff sim`` on the extra
   module to the temp folder under a fixed name and deletes it, and signoff drew two fault
   copies at once. ``make layout`` now gives KLayout a temp folder inside the copy's
   ``build/layout``; three copies drawn at once all finish.
+- When the amplifier was drawn, the 30 fF wire estimates on outp and outn left the
+  schematic with its internal ones, and no deck took their place, so every bench drove the
+  samplers with no route between them. The internal estimates belong to the drawn block,
+  but the top-level route to the four samplers is drawn by no layout. Its 30 fF a side now
+  stands in ``rx_slice.sp`` and in every deck that builds the same load (``la_ac``,
+  ``la_miller``, ``la_offset``, ``la_compression`` and the model's amplifier deck). It
+  took the bandwidth from 1.716 to 1.645 GHz at slow and from 2.362 to 2.266 GHz at tt
+  (``la_ac`` on the extracted block with the sizes of commit c04f78d).
+- The ten times wider tails grew the tail fingers from about 4 to 36 um, which put the
+  pairs some 40 um above the tie under the vss rail and failed LU.b (20 um from any N+
+  active to a substrate tie) at five places. Substrate ties now stand in every gap between
+  tail columns, strapped to the rail on Metal2. The tap and filter capacitors are placed
+  from the floorplan levels, so that the input resistors and the filter-node verticals
+  still land on their plates as the tail row grows.
 
 Sampler
 -------
@@ -1283,7 +1297,7 @@ and the rows on spacing are judged in ``pi_step`` and the walk.
   moved the lowest clk_d to clk_e by 2.3 ps, because clk250 rises 20 ps later after
   clk_d than clk125 does. A 30 ps maximum step with trtol at 1 cost more than the 20 ps
   step. In the same session the two decks took 406 + 162 CPU s at tt, 340 + 152 at slow
-(196 more for ``pi_step`` at -20 C) and 425 + 213 at fast.
+  (196 more for ``pi_step`` at -20 C) and 425 + 213 at fast.
 - A step that moves its current over more than a period would put at most about half of
   it in the clk_d to clk_db half period wherever it lands. An RC of about 2 ns on every
   steering driver output met sscold (490.4 ps against 485.7), but the walk no longer saw
@@ -1966,17 +1980,226 @@ Tried and not kept:
 - Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
   lane rests on its points), the model's block decks, which set the trained code, and the
   flow's thread count.
-- When the amplifier was drawn, the 30 fF wire estimates on outp and outn left the
-  schematic with its internal ones, and no deck took their place, so every bench drove the
-  samplers with no route between them. The internal estimates belong to the drawn block,
-  but the top-level route to the four samplers is drawn by no layout. Its 30 fF a side now
-  stands in ``rx_slice.sp`` and in every deck that builds the same load (``la_ac``,
-  ``la_miller``, ``la_offset``, ``la_compression`` and the model's amplifier deck). It
-  took the bandwidth from 1.716 to 1.645 GHz at slow and from 2.362 to 2.266 GHz at tt
-  (``la_ac`` on the extracted block with the sizes of commit c04f78d).
-- The ten times wider tails grew the tail fingers from about 4 to 36 um, which put the
-  pairs some 40 um above the tie under the vss rail and failed LU.b (20 um from any N+
-  active to a substrate tie) at five places. Substrate ties now stand in every gap between
-  tail columns, strapped to the rail on Metal2. The tap and filter capacitors are placed
-  from the floorplan levels, so that the input resistors and the filter-node verticals
-  still land on their plates as the tail row grows.
+
+Trim reach and step
+-------------------
+
+The rows ``trim_reach_low`` and ``trim_reach_high`` missed in 3 and 5 of 60 mismatch
+samples, and the largest trim step at fast was already 2.44 mV (code 31 to 32). The
+shared DAC reference spreads every sampler's reach by up to 8% (see "Trim reach under
+mismatch after the amplifier's bias change"), and an LSB held at 2 mV capped the nominal
+reach near 62 mV, so a sample 1.5 sigma low fell short. The reach bench read a 58 to 66
+mV window, and a reach below it read 58.1 mV whatever its value.
+
+The DAC now runs at the plan's larger step. Half the largest step counts against the 12
+mV trimmed offset, so the largest step may reach 3 mV, and the mean step (code 0 to code
+63 over 63) 2.1 mV.
+
+- The trim diodes are narrower, 0.755 um against 0.86 um, which raises the injectors'
+  gain from 1.55 to 1.77.
+- At the higher gain the steps into codes 0 and 63 came out 2.93 mV at tt and 3.30 mV at
+  slow (3.42 mV at slow and -20 C) on a trial with 0.79 um diodes (schematic, not
+  committed), against a mean of 2.06 to 2.09 mV. At those codes one diode carries no
+  cell current. Two always-on unit cells on each diode (``xkp``, ``xkn``) brought the end
+  steps to 2.32 and 2.44 mV, and they take 3 to 6% off the span, which the narrower
+  diodes restore.
+- The reach bench searches 56 to 72 mV in 6 steps of the same 0.25 mV bins. A reach in an
+  outer bin runs again over 0 to 128 mV in 9 steps, so it reads its true value.
+- ``sampler_codes`` also searches codes 1 and 62 and both codes of every carry into bits
+  3, 4 and 5 (7 and 8, 15 and 16, 23 and 24, 39 and 40, 47 and 48, 55 and 56). A step
+  swaps the cell of the lowest zero bit against all the cells below it, so its error grows
+  with the order of the carry. The conversion bends most at the ends of the range, so the
+  largest step lies among these nine. The later codes take narrow windows from a code
+  already searched. The rows ``trim_step_max`` (at most 3 mV) and ``trim_step_mean`` (at
+  most 2.1 mV) read them at tt, slow and fast. ``step_mv`` is now the mean step from code
+  24 to code 39, as codes 30 and 34 are no longer searched.
+
+Without mismatch (``sampler_codes``, schematic sampler and bias with the extracted
+amplifier's common mode, run on 36df954):
+
+=====================  =======  =======  =========  =============  ==========
+Corner                 Code 0   Code 63  Mean step  Largest step   clk-to-q
+=====================  =======  =======  =========  =============  ==========
+tt                     -65.37   +64.88   2.067      2.32 (ends)    238.2 ps
+slow                   -62.81   +62.56   1.990      2.44 (ends)    333.1 ps
+fast                   -66.47   +65.25   2.091      2.69 (31-32)   174.3 ps
+slow at -20 C          -62.32   +61.83   1.971      2.56 (62-63)   364.9 ps
+=====================  =======  =======  =========  =============  ==========
+
+Codes and steps in mV. Before the change the same bench gave -62.20 / +61.83 mV, 234.7
+ps at tt and a mean step of 1.97 mV at tt and 1.98 mV at fast. At tt and -20 C, which no
+row holds, the mean step is 2.159 mV. Codes 31 and 32 stay within their rows (-2.14 to
+-1.53 and +0.55 mV), the calibration votes hold and the clock load is 11.14 fF at tt
+against 11.15 fF.
+
+With mismatch (``sampler`` bench, 20 samples a corner, same commit):
+
+==============================  ======  ======  ======
+Figure (mV)                     tt      slow    fast
+==============================  ======  ======  ======
+Trim reach below code 32, min   61.9    61.1    61.9
+Trim reach above code 32, min   61.1    60.4    60.6
+Reach sigma below code 32       2.23    2.21    2.61
+Reach sigma above code 32       1.88    1.61    2.25
+Trimmed offset, worst           5.6     5.6     5.9
+Trimmed offset, sigma (signed)  2.31    2.29    2.26
+Untrimmed offset, worst         16.6    15.9    17.6
+==============================  ======  ======  ======
+
+The unchanged circuit and bench (6454d11) on the same machine gave a lowest reach of 58.6
+/ 58.1 mV at tt, 59.9 / 59.6 mV at slow and 58.4 / 58.1 mV at fast (58.1 mV is the
+window's floor), and a trimmed offset of sigma 1.81 to 2.24 mV and worst 4.9 to 5.4 mV.
+Both reach rows are now met in every sample and no longer carry ``out_of_reach`` (the
+records ``trim_reach_1`` to ``_3`` stay), and the trimmed offset rows hold with about 6 mV
+of 12 mV. The trimmed sigma grows with the step, and the model's stated trimmed sigmas
+(``SAMPLER_OFFSETS_MV``, 1.81, 2.24 and 1.96 mV) date from before the change.
+
+The margin is small. The reach above code 32 spans 31 steps, so a mean step of at most
+2.1 mV holds it near 65 mV at fast, and the lowest of 20 samples there lies 6% below
+nominal (sample 4, a low draw of the bias block's reference). The fast corner's mean step
+must therefore lie between about 2.08 and 2.1 mV, and it is 2.091 mV. The keep-alive cells
+take more off the span at slow than at fast, so slow now has the least margin (sample 17,
+65.1 mV below code 32 and 60.4 mV above). Without them slow met the reach with 2.9 mV to
+spare, but its end steps broke 3 mV. A smaller spread of the reference (a larger core and
+iref diode in bias) would widen the window.
+
+The trial with 0.79 um diodes and no keep-alive cells gave a lowest reach of 62.1 / 61.4,
+62.9 / 62.9 and 61.6 / 60.1 mV at tt, slow and fast with the same samples, and
+``trim_step_max`` missed at slow (3.30 mV).
+
+The planted fault ``sampler_trim_bits_swapped`` still applies to ``circuits/sampler.sp``
+(``git apply --check``), since the keep-alive cells come after the steering switches.
+
+Bench CPU, ngspice's own elapsed time on this machine with two runs at a time:
+
+- ``sampler_codes`` takes 58 to 70 s a run against 29 to 39 s before, about +29 s for each
+  of its four CI runs (tt, slow, fast and slow at -20 C). It searches 18 codes in 90
+  transients against 6 codes in 42.
+- ``sampler`` took 204, 174 and 201 s for 20 samples at tt, slow and fast against 174,
+  169 and 204 s for the unchanged bench in the same session. The reach search adds two
+  transients a sample and the wide search 9 more for a sample outside 56.25 to 71.75 mV,
+  about +10 to +15 s a corner, within the runs' own scatter.
+
+Bias core current over the supply
+---------------------------------
+
+The constant-gm core's current rises by 15.9 to 19.2% from 1.14 to 1.26 V at the five
+corners of the drawn amplifier, and ``vcm_ref`` moves by 68 to 73 mV (``bias`` bench,
+circuits of 6454d11, extracted amplifier on ``vcm_ref`` and ``ibias_la``). Every CML
+current mirrors the core, so the supply adds to the process spread, and supply ripple
+becomes bias ripple.
+
+==============  ======================================  =========  ===============
+Corner          Core current at 1.14 / 1.20 / 1.26 V    Change     vcm_ref change
+==============  ======================================  =========  ===============
+tt              45.25 / 49.41 / 53.41 uA                16.52%     73.3 mV
+slow            31.57 / 34.51 / 37.35 uA                16.75%     72.7 mV
+fast            66.72 / 72.63 / 78.25 uA                15.88%     72.1 mV
+slow_cold       39.33 / 43.61 / 47.72 uA                19.22%     72.7 mV
+slow_lowres     41.96 / 46.35 / 50.60 uA                18.64%     68.4 mV
+==============  ======================================  =========  ===============
+
+The supply reaches the core through two drains. ``xmn2`` has its drain on the PMOS diode
+``vp``, which follows vdd, while ``xmn1`` is a diode at a fixed voltage, and ``xmp1`` has its
+drain on the NMOS diode ``vn`` while ``xmp2`` is a diode. At tt the core's 1u/0.13u NMOS
+carries 5.2% more current per 100 mV of Vds, and the 10u/1u PMOS 0.8% per 100 mV of Vsd.
+The loop multiplies such a ratio error between its branches (about 2.4 times at 1:2).
+With the drain of ``xmn2`` held by an ideal source and an ideal PMOS copy the change was
+0.00% at every corner, so nothing else in the block follows the supply.
+
+No repair fitted, and the block is unchanged. The trials (operating points of the bias
+block alone on 6454d11, schematic, not committed) are recorded in
+``doc/attempts/bias_core_supply_1.rst`` to ``_3.rst``:
+
+- Longer core devices leave too much. 0.5 um at 1:2 gave 10.8 to 13.5%, and 1 um at 1:4
+  still 6.2 to 7.4%, because the kit's NMOS carries 2.25% more per 100 mV even at 1 um.
+- A cascode on ``xmn2`` must fit under ``vp``, only 0.39 to 0.45 V at 1.14 V. With an ideal
+  gate bias and a 1:4 core the best trial gave 2.8 to 4.5%, with ``xmn2`` at 0.13 V of Vds
+  and the PMOS mirror's ratio still moving by 1%. A gate taken from the core's own nodes
+  squeezed ``xmn2`` until the current collapsed.
+- A cascode of the PMOS half has no room above ``vn`` (about 0.7 V), and wider PMOS
+  devices raised ``vp`` by only 10 to 20 mV. A full cascode with ideal gate biases gave
+  7.5 to 14.5%.
+
+The row ``bias_core_supply`` in ``signoff/la.toml`` prints the change at the five corners
+and stays unmet. A regulated cascode holding the drain of ``xmn2`` at that of ``xmn1``, or a
+regulated local supply for the core and every PMOS mirror of the block, are the untried
+routes. Either changes the start-up and the corner currents that the amplifier's gain
+rows rest on, so the amplifier, interpolator and sampler rows would all need running
+again.
+
+Sampler output near a metastable decision
+-----------------------------------------
+
+At the slow corner an edge sampler's output sat between 20% and 80% of vdd at its
+retiming edge in 4 of 339 edge retimes of a lane, and a lone sampler with a 2 ps input step
+crossed mid-rail up to 821 ps after its clock. Two things combine. Near a balanced input the
+StrongARM itself regenerates slowly at slow (ss, 1.14 V, 110 C): setb and resetb settle near
+0.55 V, where its latch devices have little overdrive, and in a lone-sampler trial their
+difference grew with a time constant of 70 to 90 ps, so the StrongARM was often still
+undecided when clk fell. Precharge then turns every output driver off, and q and qb were
+left to the 0.15 um keepers, which took several hundred picoseconds more to pull them apart.
+``sd1`` and ``se1`` are retimed 500 ps after their own clock, so the first retiming
+flip-flop could take a mid-rail input.
+
+The ``sampler_resolution`` deck measures it. It drives one sampler with the bias block, the
+amplifier's common mode (vcm_ref) and 300 ohm per side, with a 2 ps step of 120 mVppd, the
+slice's clk_d edge and a demultiplexer on q. It bisects the step's crossing against the
+clock, then sweeps the crossing in 0.1 ps steps on a grid fixed to the bench's time base,
+so the point nearest the flip lies anywhere within 0.05 ps of it, and prints the latest
+time after the clock at which q or qb is between 10% and 90% of vdd. Each side of the sweep
+runs out until a point takes that side's decision within 10% of the nominal clock to rail,
+with the step doubling after six points. It costs 77 CPU s at slow and 95 CPU s at slow and
+-20 C, and ``retime_resolution`` 50 CPU s at slow (ngspice's elapsed time on a shared
+machine, commit a4c8aa0).
+
+The keepers are now cross-coupled inverters of normal strength (0.6 um and 0.3 um), which
+regenerate q and qb while the StrongARM precharges, and the drivers still overcome them
+about two to one. At slow (schematic, direct ngspice runs with signoff's header on the base
+commit 6454d11, ``signoff sim`` on a4c8aa0):
+
+=================================  ================  ================
+Figure                             6454d11           a4c8aa0
+=================================  ================  ================
+Worst time to the rails            938.5 ps (1)      907.6 ps
+Point nearest the flip             0.035 ps off      0.049 ps off
+About 0.15 ps from the flip        875.7 ps          763.5 ps
+About 0.25 ps from the flip        907.3 ps          707.4 ps
+About 0.55 ps from the flip        763.1 ps          611.1 ps
+About 2 ps from the flip           481.6 ps          489.7 ps
+Full step 60 ps before the clock   281.6 ps          289.6 ps
+=================================  ================  ================
+
+(1) Still between the rails at the end of the 950 ps window.
+
+At slow and -20 C the worst point moved from 939.7 ps (still between the rails) to 914.0
+ps, and a point about 0.13 ps from the flip from 922.0 to 753.9 ps. The row
+(``sampler_q_rail``, at most 450 ps) is not met. The worst points are those where the
+StrongARM is still undecided when clk falls, and no output stage can finish a decision that
+the StrongARM has not made. Even 2 ps from the flip q reaches the rails only near 490 ps,
+which the StrongARM sets. Two second latches between the StrongARM and the drivers were
+tried (see the row's attempt records). The stronger one brought the worst point to 753 ps
+but every full decision to 369 ps, 80 ps later, so neither was kept. Keepers twice as
+strong, each turned off through a series device on the side that its driver pulls (2 um
+and 1 um, a trial not kept), gave 876.6 ps at the worst point and 353.6 ps for a full
+decision, because their gates load q and qb. With 10 mV of overdrive the clock to
+mid-rail moved from 327.9 to 338.2 ps at slow (``sampler_codes``), the supply current rose
+from 132.4 to 136.2 uA, and the clock load stayed at 10.57 fF.
+
+Because the sampler cannot always reach the rails in time, every demultiplexer now takes
+its input through two flip-flops on the same clock (``xretime`` and ``xresolve``). The
+first one keeps its edge (sd0, sd1 and se0 on clk_d, se1 on clk_e), so a late decision can
+leave it nearly metastable, but it then has a whole clk_d period to resolve. The
+``retime_resolution`` deck sweeps the data edge at one demultiplexer's input through the
+first flip-flop's own window in the same way, and on a4c8aa0 at slow its output reached the
+rails (outside 20% to 80% of vdd) at most 541.4 ps after ck_p, 0.004 ps from its flip,
+against 1000.5 ps less the second flip-flop's setup time of 145.3 ps, a slack of 313.8 ps.
+The slave's output dips to about 89% of vdd as ck_p falls, a glitch that the second
+flip-flop never samples, so the 10% band is not used there.
+
+The stream is one clk_d period later, so the four streams stay aligned and the word
+latency grows by 2 UI. The internal clock buffer that drives both flip-flops is 1.6 um and
+0.8 um, as for the other stages. ``divider_states`` expects every bit one period earlier
+and gave no word error or order mismatch at tt, slow and fast, with setup slack 888.2,
+845.7 and 912.7 ps (884.2, 842.8 and 910.9 ps before) and hold slack 1074.9, 1121.5 and
+1048.7 ps (1074.7, 1119.3 and 1049.7 ps before).
