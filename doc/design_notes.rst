@@ -51,10 +51,13 @@ Limiting amplifier, bias and pad
   current), a stage 2 load of 410 ohm and 0.09 mA in the injecting pair, whose drop on the
   stage 1 loads had cost stage 2's tail some 25 mV. The tails now hold 58 to 146 mV
   above Vdsat with gm/gds of 16 to 22 (``la_ac`` on the extracted block, commit 9f95f03).
-- The halved injecting pair current lowered the offset loop's gain. The worst output
-  offset of 20 samples rose from 7.1 to 22.4 mV at slow, inside the 30 mV row (extracted,
-  commit 9f95f03). Twice the current gave 10.9 mV in 10 samples of the schematic but left
-  stage 2's tail 41 mV above Vdsat at slow_lowres.
+- The halved injecting pair current halved the offset loop's gain, from about 5 to 2.2.
+  The worst output offset of 20 samples rose from 7.1 to 22.4 mV at slow, inside the 30 mV
+  row (extracted, commit 9f95f03). In 10 samples of the schematic at slow the signed
+  output offset has a sigma of 6.0 mV on the old sizes, 11.3 mV at 0.09 mA, 8.3 mV at
+  0.135 mA and 6.7 mV at 0.18 mA, but stage 2's tail then sits 64, 53 and 41 mV above
+  Vdsat at slow_lowres. A wider injecting pair at 0.09 mA (16 and 24 um) gave 9.7 and
+  9.0 mV for 3 and 5% of the bandwidth at slow. The pair is kept at 0.09 mA.
 - The first sweep read Vdsat from tail copies of the old 4 um fingers while the tails had
   fingers of 26 to 43 um, and it overstated the margins by 10 to 20 mV. The PSP Vdsat and
   the mirror ratio both move with finger width, so the copies in ``la_ac`` use the tails'
