@@ -31,7 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from garvo import bits as bitstream            # noqa: E402
-from garvo import energy, eye, prbs, votes, waveform    # noqa: E402
+from garvo import energy, eye, levels, prbs, votes, waveform    # noqa: E402
 from garvo.pi_phase import crossings             # noqa: E402
 from model import cdr                            # noqa: E402
 from model import eye as model_eye               # noqa: E402
@@ -56,6 +56,11 @@ SAMPLERS = ("d0", "d1", "e0", "e1")
 EDGE_STEP = 8               # codes off the trained code in the edge-vote runs
 EDGE_BITS = 128
 EDGE_CORNERS = ("tt",)      # where the lane bench runs the edge-vote lanes unasked
+SUPPLY_START_WINDOW = 30e-9     # start-up window of the supply current figures
+# Clock at each sampler output's demultiplexer pin. Its crossing comes before the
+# retiming flop's own clock, so it reads the output earlier than the flop does.
+RETIMING = {"v(xs.sd0)": "v(xs.clk_d)", "v(xs.sd1)": "v(xs.clk_d)", "v(xs.se0)": "v(xs.clk_d)",
+            "v(xs.se1)": "v(xs.clk_e)"}
 SPICE_OPTIONS = ".options reltol=2e-3"   # against a full tt lane at 1e-3, see the design notes
 TRAN = "tran 25p {stop} 0 25p"
 
@@ -352,9 +357,20 @@ def measure(sent, table, vdd, settle_bits=SETTLE_BITS, min_eye_bits=MIN_EYE_BITS
     # VOTES AND THE DECISION DELAY THEY IMPLY
     results.update(vote_figures_at_code(table, vdd, start))
 
-    # ENERGY
+    # SAMPLER OUTPUTS AT THEIR RETIMING EDGES
+    level = levels.worst_level(table, RETIMING, vdd, start)
+    results["sampler_level_worst_pct"] = level.level_pct
+    results["sampler_level_worst_ns"] = level.time_s * 1e9
+    results["sampler_level_edges"] = level.edges
+    print(f"worst sampler level: {level.output} at {level.time_s * 1e9:.3f} ns")
+
+    # ENERGY AND SUPPLY CURRENT
     joules = energy.energy_per_bit(time, table["i(vdd)"], vdd, start, stop)
     results["energy_pj_per_bit"] = joules * 1e12
+    for suffix, window in (("30ns", (0.0, SUPPLY_START_WINDOW)), ("measured", (start, stop))):
+        peak, step_rms = energy.supply_current(time, table["i(vdd)"], *window)
+        results[f"supply_peak_ma_{suffix}"] = peak * 1e3
+        results[f"supply_step_rms_ma_{suffix}"] = step_rms * 1e3
     return results, found, rows
 
 

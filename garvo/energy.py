@@ -1,4 +1,4 @@
-"""Energy per bit from a supply source's current and voltage over a time window.
+"""Energy per bit, and the peak and point-to-point rms of the supply current.
 
 ngspice gives the current of a voltage source as flowing into its positive terminal,
 so a supply that delivers power shows a negative current. The power drawn from the
@@ -53,3 +53,26 @@ def energy_per_bit(time, current, voltage, start, stop, bit_rate=2e9):
         raise EnergyError(f"the source absorbs {-energy:.4g} J over the window; "
                           "pass the supply source's own ngspice current")
     return energy / ((stop - start) * bit_rate)
+
+
+def supply_current(time, current, start, stop):
+    """Peak and point-to-point rms (A) of the current drawn from a supply between start and stop.
+
+    current is the ngspice branch current of the source, so the drawn current is -current.
+    The points are the simulator's own. The point-to-point rms is the rms of the change
+    from each point to the next inside the window, which trapezoidal ringing in a branch
+    on the ideal supply would inflate to tens of milliamperes.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or current.shape != time.shape:
+        raise EnergyError("current must be a 1-D array as long as time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise EnergyError("time or current holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise EnergyError("time is not monotonic")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise EnergyError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
+    drawn = -current[inside]
+    return float(np.max(drawn)), float(np.sqrt(np.mean(np.diff(drawn) ** 2)))

@@ -1,9 +1,10 @@
-"""Energy per bit: known answers, the ngspice current sign and bad windows."""
+"""Energy per bit and supply current figures: known answers, the ngspice current sign and bad
+windows."""
 
 import numpy as np
 import pytest
 
-from garvo.energy import EnergyError, energy_per_bit
+from garvo.energy import EnergyError, energy_per_bit, supply_current
 
 TIME = np.linspace(0, 100e-9, 1001)
 
@@ -49,3 +50,43 @@ def test_missing_or_garbled_data_fails():
     current[7] = np.nan
     with pytest.raises(EnergyError):
         energy_per_bit(TIME, current, 1.2, 10e-9, 90e-9)
+
+
+# SUPPLY CURRENT
+
+def test_alternating_current_known_answer():
+    # 18 mA drawn with 5 mA alternating from point to point, and a 40 mA spike outside
+    drawn = 18e-3 + 5e-3 * (-1.0) ** np.arange(TIME.size)
+    drawn[TIME > 95e-9] = 40e-3
+    peak, step_rms = supply_current(TIME, -drawn, 0.0, 30e-9)
+    assert peak == pytest.approx(23e-3)
+    assert step_rms == pytest.approx(10e-3)
+
+
+def test_ramp_has_a_small_step_rms_and_its_peak_at_the_end():
+    drawn = 10e-3 + 10e-3 * TIME / 100e-9
+    peak, step_rms = supply_current(TIME, -drawn, 10e-9, 30e-9)
+    assert peak == pytest.approx(13e-3)
+    assert step_rms == pytest.approx(10e-3 / 1000)
+
+
+@pytest.mark.parametrize("order", [(30e-3, 25e-3), (25e-3, 30e-3)])
+def test_peak_is_the_drawn_current_in_either_order(order):
+    drawn = np.full_like(TIME, 10e-3)
+    drawn[100], drawn[200] = order
+    drawn[300] = -50e-3           # the supply absorbing is no peak of drawn current
+    peak, _ = supply_current(TIME, -drawn, 0.0, 40e-9)
+    assert peak == pytest.approx(30e-3)
+
+
+def test_supply_current_missing_or_garbled_fails():
+    current = np.full_like(TIME, -1e-3)
+    with pytest.raises(EnergyError):
+        supply_current(TIME[:0], current[:0], 0.0, 30e-9)
+    with pytest.raises(EnergyError):
+        supply_current(TIME, current[:-1], 0.0, 30e-9)
+    with pytest.raises(EnergyError):
+        supply_current(TIME, current, 200e-9, 230e-9)
+    current[7] = np.nan
+    with pytest.raises(EnergyError):
+        supply_current(TIME, current, 0.0, 30e-9)
