@@ -56,6 +56,8 @@ SAMPLERS = ("d0", "d1", "e0", "e1")
 EDGE_STEP = 8               # codes off the trained code in the edge-vote runs
 EDGE_BITS = 128
 EDGE_CORNERS = ("tt",)      # where the lane bench runs the edge-vote lanes unasked
+PACKAGE_OHMS = 0.2
+PACKAGE_HENRIES = 1e-9
 SUPPLY_START_WINDOW = 30e-9     # start-up window of the supply current figures
 # Clock at each sampler output's demultiplexer pin. Its crossing comes before the
 # retiming flop's own clock, so it reads the output earlier than the flop does.
@@ -115,6 +117,14 @@ def far_end(sent):
         "cacn farn chn 10n",
         "xchannel chp chn padp padn 0 channel",
     ])
+
+
+def package_supply():
+    # The supply loop through the package, vdd and ground wires together. i(vdd) is the
+    # current drawn through it, and the slice's own decoupling feeds each clock edge.
+    return "\n".join(["vdd board 0 {vdd}",
+                      f"rpackage board package {PACKAGE_OHMS:g}",
+                      f"lpackage package vdd {PACKAGE_HENRIES:g}"])
 
 
 def static_level(name, node, high):
@@ -261,12 +271,13 @@ def lane(folder, header, netlist, vdd, code, trims=(32, 32, 32, 32), bits=BITS_S
     outputs += [f"edge0_{k}" for k in (3, 2, 1, 0)] + [f"edge1_{k}" for k in (3, 2, 1, 0)]
     codes = [f"code{bit}" for bit in (5, 4, 3, 2, 1, 0)]
     probes = ["v(padp)", "v(padn)", "v(xs.sin_p)", "v(xs.sin_n)", "v(xs.clk_d)", "v(xs.clk_db)",
-              "v(xs.clk_e)", "v(xs.clk_eb)", "v(clk250)", "i(vdd)"] + [f"v({name})" for name in outputs]
+              "v(xs.clk_e)", "v(xs.clk_eb)", "v(clk250)", "i(vdd)", "v(vdd)"]
+    probes += [f"v({name})" for name in outputs]
     probes += [f"v(xs.s{name})" for name in SAMPLERS]
     text = "\n".join([
         "lane: PRBS7 through the channel and the whole slice",
         includes(header, netlist, [ROOT / "channel/channel.sp", ROOT / "circuits/rx_slice.sp"]),
-        "vdd vdd 0 {vdd}",
+        package_supply(),
         "iiref vdd iref 50u",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 100e-12:.4g} {{vdd}})",
         "vcal cal 0 0",
@@ -371,6 +382,8 @@ def measure(sent, table, vdd, settle_bits=SETTLE_BITS, min_eye_bits=MIN_EYE_BITS
         peak, step_rms = energy.supply_current(time, table["i(vdd)"], *window)
         results[f"supply_peak_ma_{suffix}"] = peak * 1e3
         results[f"supply_step_rms_ma_{suffix}"] = step_rms * 1e3
+    droop = energy.supply_droop(time, table["v(vdd)"], vdd, start, stop)
+    results["supply_droop_mv"] = droop * 1e3
     return results, found, rows
 
 

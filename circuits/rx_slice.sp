@@ -11,6 +11,11 @@
 + edge0_3 edge0_2 edge0_1 edge0_0 edge1_3 edge1_2 edge1_1 edge1_0
 + clk250 clk125 vdd vss
 
+* SUPPLY DECOUPLING
+* The package inductance can't deliver each clock edge's charge, so it comes from here. With
+* the lane bench's 1 nH package it resonates near 360 MHz, between the clk125 harmonics.
+xcdec vdd vss cap_cmim w=30u l=30u m=148   ; 200 pF, about 0.13 mm2 of MIM over the slice
+
 * PADS AND BIAS
 xpadp padp corep vdd vss rx_pad
 xpadn padn coren vdd vss rx_pad

@@ -76,3 +76,17 @@ def supply_current(time, current, start, stop):
         raise EnergyError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
     drawn = -current[inside]
     return float(np.max(drawn)), float(np.sqrt(np.mean(np.diff(drawn) ** 2)))
+
+
+def supply_droop(time, voltage, nominal, start, stop):
+    """Largest fall (V) of a supply node below its nominal level between start and stop."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or voltage.shape != time.shape:
+        raise EnergyError("voltage must be a 1-D array as long as time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise EnergyError("time or voltage holds non-finite values")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise EnergyError(f"no point between {start:.6g} and {stop:.6g} s")
+    return float(nominal - np.min(voltage[inside]))

@@ -4,7 +4,7 @@ windows."""
 import numpy as np
 import pytest
 
-from garvo.energy import EnergyError, energy_per_bit, supply_current
+from garvo.energy import EnergyError, energy_per_bit, supply_current, supply_droop
 
 TIME = np.linspace(0, 100e-9, 1001)
 
@@ -90,3 +90,23 @@ def test_supply_current_missing_or_garbled_fails():
     current[7] = np.nan
     with pytest.raises(EnergyError):
         supply_current(TIME, current, 0.0, 30e-9)
+
+
+@pytest.mark.parametrize("order", [(1.190, 1.185), (1.185, 1.190)])
+def test_droop_is_the_lowest_level_in_either_order(order):
+    voltage = np.full_like(TIME, 1.198)
+    voltage[300], voltage[400] = order
+    voltage[900] = 1.100           # outside the window
+    voltage[100] = 1.250           # overshoot is no droop
+    assert supply_droop(TIME, voltage, 1.2, 5e-9, 60e-9) == pytest.approx(0.015)
+
+
+def test_droop_missing_or_garbled_fails():
+    voltage = np.full_like(TIME, 1.2)
+    with pytest.raises(EnergyError):
+        supply_droop(TIME, voltage[:-1], 1.2, 0.0, 30e-9)
+    with pytest.raises(EnergyError):
+        supply_droop(TIME, voltage, 1.2, 200e-9, 230e-9)
+    voltage[3] = np.inf
+    with pytest.raises(EnergyError):
+        supply_droop(TIME, voltage, 1.2, 0.0, 30e-9)

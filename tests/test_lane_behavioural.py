@@ -13,10 +13,11 @@ BLOCKS = ROOT / "tests/cases/behavioural"
 
 
 def run_lane(tmp_path, blocks, code=19):
-    # The kit's typical models serve the bench's own clock-buffer loads.
+    # The kit's typical models serve the slice's own clock-buffer loads and decoupling.
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
-    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 27\n")
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerCAP.lib cap_typ\n"
+                      ".param vdd=1.2\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in sorted(blocks.glob("*.sp"))))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
