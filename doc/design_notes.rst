@@ -1943,3 +1943,178 @@ Tried and not kept:
 - Not tried: the lane deck's 25 ps step (about 970 CPU s a corner, every figure of the
   lane rests on its points), the model's block decks, which set the trained code, and the
   flow's thread count.
+
+Supply current of the lane
+--------------------------
+
+The lane's ``i(vdd)`` alternated from one time point to the next with an amplitude that
+grew along the run. In the whole lane at tt on commit 6454d11 the rms change from one
+point to the next was 1.26 mA over the first 30 ns and 10.9 mA over the last 45 ns,
+against a mean of 12.4 mA. The energy row integrated it away, but no peak current could
+be read.
+
+We found the element with trial copies of the slice that put a 0 V source in each
+block's supply pin, in 64-bit lanes at fast (code 20, trims 32, schematic with the
+extracted amplifier, all vectors saved). From 32 to 36 ns the supply current alternated
+by 5.0 mA. The clock-load dummies gave 1.8 mA of it, each converter 0.7 mA and each
+sampler 0.3 to 0.5 mA. The node voltages that alternated most were the PSP model's
+internal gate nodes (``#gp`` in the saved vectors) of the dummies' second inverters
+(``xdlndb1`` and its like, 9.8 mV), whose outputs ``dz*`` carry nothing but their own
+drains, then the gate nodes of the samplers' ``xd2`` and of the demultiplexers' clock
+inverters.
+
+- Cause. The internal gate node sits behind next to no resistance, so its time constant
+  is far below the 25 ps step. Trapezoidal integration gives such a stiff mode a growth
+  factor near -1 a step, so any error flips sign at every point and hardly decays. The
+  charge current that reaches the ideal supply feeds back into no node, so nothing damps
+  it there. The bench's sources are B sources without breakpoints, so ngspice never
+  drops back to first order, which would clear it. In the fast trial the point-to-point
+  rms rose from 0.9 to 6.2 mA over the first 16 ns, fell at the reset source's
+  breakpoint at 16 ns, and rose again to 5.0 mA by 36 ns.
+- Fix. The lane's supply now comes through the package (0.2 ohm and 1 nH for the vdd
+  and ground wires together, in the bench), and the slice carries 200 pF of MIM
+  decoupling in ``rx_slice.sp``. The ringing stays inside the slice, between the
+  gate nodes and the decoupling, and ``i(vdd)`` is the current drawn through the
+  package. The lane prints its peak and point-to-point rms over the first 30 ns and
+  over the measured interval, and the largest droop of the on-chip supply.
+
+The choice rests on 64-bit trial lanes at tt against a reference with a 5 ps step and
+reltol 1e-3 (7,214 points). CPU seconds on the shared machine vary by a fifth, so the
+counts decide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Newton iterations
+     - Supply current in the first 30 ns, peak and point-to-point rms (mA)
+     - Sampler input against the reference, largest and rms (mV)
+     - clk_d against the reference (ps)
+   * - Trapezoidal, ideal supply
+     - 1,455
+     - 7,306
+     - 14.67, 1.240
+     - 11.4, 3.0
+     - +3.5
+   * - Gear
+     - 1,865 (272 rejected)
+     - 8,937
+     - 14.10, 0.220
+     - 29.8, 8.0
+     - +4.5
+   * - Gear, trtol 15
+     - 1,455
+     - 7,325
+     - 14.06, 0.222
+     - 31.2, 9.1
+     - +5.7
+   * - Trapezoidal, package and decoupling
+     - 1,455
+     - 7,311
+     - 13.32, 0.024
+     - 11.3, 3.5
+     - +5.6
+   * - Reference, 5 ps step
+     - 7,214
+     - 24,169
+     - 14.16, 0.078
+     -
+     -
+
+Gear took 28% more points at the same tolerance. With trtol 15 it took none, but at the
+25 ps step it damped the amplifier's output, and the sampler input moved three times as
+far from the reference as with trapezoidal integration, so the lane's eye and every
+figure read from it would have moved with the integrator. The package costs no points.
+Its clock edges move 2.1 ps later than with the ideal supply, which the 2.5 mV mean drop
+across the package explains, and the sampler input stays as close to the reference. At
+fast the supply current's point-to-point rms in the first 30 ns fell from 3.05 mA
+(trapezoidal, ideal supply) to 0.045 mA, and the on-chip supply fell at most 8.6 mV below
+1.26 V.
+
+Whole lanes (``signoff sim signoff/garvo.toml lane``, schematic with the extracted
+amplifier), tt before and after on commits 6454d11 and acd22f4, fast and slow after on
+acd22f4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, ideal supply
+     - tt, package
+     - fast, package
+     - slow, package
+   * - Supply current in the first 30 ns, peak (mA)
+     - 14.79
+     - 13.70
+     - 19.88
+     - 9.43
+   * - Same, point-to-point rms (mA)
+     - 1.259
+     - 0.023
+     - 0.031
+     - 0.023
+   * - Supply current after settling, peak (mA)
+     - 20.05
+     - 12.77
+     - 18.86
+     - 8.59
+   * - Same, point-to-point rms (mA)
+     - 7.180
+     - 0.011
+     - 0.014
+     - 0.008
+   * - Largest droop of the on-chip supply after settling (mV)
+     - not printed
+     - 3.75
+     - 5.28
+     - 2.51
+   * - Energy (pJ/bit)
+     - 7.466
+     - 7.433
+     - 11.641
+     - 4.738
+   * - clk_d against the eye centre (UI)
+     - -0.0449
+     - -0.0416
+     - -0.0127
+     - -0.0335
+   * - Decision instant against the eye centre (UI)
+     - -0.0051
+     - -0.0018
+     - +0.0175
+     - +0.0106
+   * - Eye height (mV)
+     - 447.1
+     - 444.0
+     - 440.5
+     - 443.1
+   * - Lane deck time points and Newton iterations
+     - 7,795 and 39,396
+     - 7,795 and 39,316
+     - 7,796 and 43,427
+     - 7,794 and 36,168
+   * - Lane deck CPU s
+     - 734
+     - 807
+     - 860
+     - 819
+
+The ideal-supply figures at tt come from the old run's ``lane.dat`` read by the new
+measurement. The lane deck's points and iterations did not change at tt, and the block
+decks of the same bench, which did not change either, took 250 and 201 CPU s in the two
+runs, so the CPU seconds show the machine's load rather than the deck.
+
+Note that the corner's supply is now the board's, so the slice runs 2 to 5 mV lower than
+before. The on-chip ripple follows the package resonance with the decoupling near
+355 MHz, which lies between the clk125 harmonics.
+
+Sampler output levels at the retiming edges
+-------------------------------------------
+
+The lane reads sd0, sd1 and se0 at every rising crossing of half the supply by clk_d at
+the demultiplexers' clock pin, and se1 at those of clk_e, from 32 ns on. The pin's
+crossing comes before the retiming flop's own clock, so this is the harder read. The
+row ``lane_sample_level`` holds the largest distance from the nearer rail to 10% of vdd.
+On acd22f4 (schematic, extracted amplifier) the worst was 0.54% at tt (se0), 0.25% at
+fast (se0) and 7.68% at slow (se1 at 145.194 ns), over 651, 651 and 649 edges.
