@@ -14,7 +14,7 @@
 * SUPPLY DECOUPLING
 * The package inductance can't deliver each clock edge's charge, so it comes from here. With
 * the lane bench's 1 nH package it resonates near 360 MHz, between the clk125 harmonics.
-xcdec vdd vss cap_cmim w=30u l=30u m=148   ; 200 pF, about 0.13 mm2 of MIM over the slice
+xcdec vdd vss cap_cmim w=30u l=30u m=148   ; 200 pF, about 0.13 mm2 of MIM
 
 * PADS AND BIAS
 xpadp padp corep vdd vss rx_pad
