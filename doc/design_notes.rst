@@ -1971,12 +1971,12 @@ inverters.
   drops back to first order, which would clear it. In the fast trial the point-to-point
   rms rose from 0.9 to 6.2 mA over the first 16 ns, fell at the reset source's
   breakpoint at 16 ns, and rose again to 5.0 mA by 36 ns.
-- Fix. The lane's supply now comes through the package (0.2 ohm and 1 nH for the vdd
-  and ground wires together, values assumed for a bond wire and lead each, in the bench), and the slice carries 200 pF of MIM
-  decoupling in ``rx_slice.sp``. The ringing stays inside the slice, between the
-  gate nodes and the decoupling, and ``i(vdd)`` is the current drawn through the
-  package. The lane prints its peak and point-to-point rms over the first 30 ns and
-  over the measured interval, and the largest droop of the on-chip supply.
+- Fix. The lane's supply now comes through the package (0.2 ohm and 1 nH for the vdd and
+  ground wires together, values assumed for a bond wire and lead each, in the bench), and
+  the slice carries 200 pF of MIM decoupling in ``rx_slice.sp``. The ringing stays inside
+  the slice, between the gate nodes and the decoupling, and ``i(vdd)`` is the current
+  drawn through the package. The lane prints its peak and point-to-point rms over the
+  first 30 ns and over the measured interval, and the largest droop of the on-chip supply.
 
 The choice rests on 64-bit trial lanes at tt against a reference with a 5 ps step and
 reltol 1e-3 (7,214 points). CPU seconds on the shared machine vary by a fifth, so the
