@@ -1,8 +1,9 @@
 bias: constant-gm core current and vcm_ref over the supply range
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-iiref vdd iref 50u
+* The ramps serve the power-up run at the end. The operating points use the DC values.
+vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+iiref vdd iref dc 50u pwl(0 0 1u 50u)
 
 * DEVICE UNDER TEST
 xbias iref ibias_la ibias_pi ibias_c2c ibias_dac vcm_ref vdd 0 bias
@@ -52,6 +53,27 @@ echo "vcm_ref_120 = $&vcm_ref_120"
 echo "vcm_ref_126 = $&vcm_ref_126"
 echo "core_change_pct = $&core_change_pct"
 echo "vcm_ref_change_mv = $&vcm_ref_change_mv"
+
+* POWER-UP
+* An operating point can land on the zero-current state, so the block is also brought up
+* from zero by ramping the supply and the reference together, and the core current at the
+* end is held against the operating point at the corner's supply.
+save v(vdd) @n.xbias.xmn1.nsg13_lv_nmos[ids]
+tran 5n 3u uic
+let core_tran = 1e6*@n.xbias.xmn1.nsg13_lv_nmos[ids]
+meas tran startup_ua find core_tran at=2.9u
+meas tran startup_vdd find v(vdd) at=2.9u
+let startup_ref = 0
+let k = 0
+while k < 3
+  if abs(supply[k] - startup_vdd) < 1e-3
+    let startup_ref = core_ua[k]
+  end
+  let k = k + 1
+end
+let startup_error_pct = 100*abs(startup_ua - startup_ref)/startup_ref
+echo "startup_ua = $&startup_ua"
+echo "startup_error_pct = $&startup_error_pct"
 rusage all
 .endc
 

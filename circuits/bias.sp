@@ -2,20 +2,34 @@
 * CONSTANT-GM CORE
 * The core pair is short-channel like the amplifier's input devices, so that gm*R of the
 * CML stages follows the rsil resistor over corners. gm of xmn1 is set by xrs.
+* Neither PMOS is a diode. The amplifier below drives their gates so that the drain of xmn2
+* sits at vn, so both PMOS see the same Vsd and both NMOS drains stay put as the supply moves.
 xmp1 vn vp vdd vdd sg13_lv_pmos w=10u l=1u
-xmp2 vp vp vdd vdd sg13_lv_pmos w=10u l=1u
+xmp2 vd2 vp vdd vdd sg13_lv_pmos w=10u l=1u
 xmn1 vn vn vss vss sg13_lv_nmos w=1u l=0.13u
-xmn2 vp vn vs vss sg13_lv_nmos w=1u l=0.13u m=2
-xrs vs vss vss rsil w=0.5u l=85.53u   ; 1.19 kohm
-xcvp vdd vp cap_cmim w=10u l=10u   ; holds the PMOS gate line to the supply
+xmn2 vd2 vn vs vss sg13_lv_nmos w=1u l=0.13u m=2
+xrs vs vss vss rsil w=0.5u l=105.5u   ; 1.48 kohm, refitted for the core current at tt with xmn2 at Vds = vn
+xcvp vdd vp cap_cmim w=14u l=14u   ; dominant pole of the drain loop, phase margin 43 deg at fast
+
+* DRAIN AMPLIFIER
+* The output sits at vp, only 0.39 V at the low supply, while the inputs sit at vn. Thick-oxide
+* inputs have the Vgs that puts the tail near ground and keeps xma2 saturated. A thin-oxide
+* pair left xma2 in triode at slow_lowres and the loop lost its gain.
+xma1 da vd2 at vss sg13_hv_nmos w=8u l=1u m=2   ; large for offset, 1 mV moves the core about 0.15%
+xma2 vp vn at vss sg13_hv_nmos w=8u l=1u m=2
+xma3 da da vdd vdd sg13_lv_pmos w=2u l=1u   ; small, its gate pole stays above the loop's unity gain
+xma4 vp da vdd vdd sg13_lv_pmos w=2u l=1u
+xmat at vn vss vss sg13_lv_nmos w=0.5u l=4u   ; about 2 uA, in triode, low current keeps the loop's unity gain below the vd2 pole
 
 * START-UP FROM IREF
 * While the core is off, st is high and a mirror of the 50 uA reference pulls vp down.
-* Once vn rises, xms3 pulls st low and the start-up path carries no current.
+* Once vd2 rises, xms3 pulls st low and the start-up path carries no current.
+* xms3 watches vd2 and not vn, because the core can rest with vn at about 0.45 V and the
+* thick-oxide amplifier still off, which would release a start-up that watched vn.
 xmr iref iref vss vss sg13_lv_nmos w=2u l=0.5u
 xms1 vp st sx vss sg13_lv_nmos w=1u l=0.13u
 xms2 sx iref vss vss sg13_lv_nmos w=0.5u l=0.5u
-xms3 st vn vss vss sg13_lv_nmos w=1u l=0.5u
+xms3 st vd2 vss vss sg13_lv_nmos w=1u l=0.5u
 xms4 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, about 2 uA
 
 * OUTPUT REFERENCES
