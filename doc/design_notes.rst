@@ -2166,3 +2166,28 @@ latency grows by 2 UI. The internal clock buffer that drives both flip-flops is 
 and gave no word error or order mismatch at tt, slow and fast, with setup slack 888.2,
 845.7 and 912.7 ps (884.2, 842.8 and 910.9 ps before) and hold slack 1074.9, 1121.5 and
 1048.7 ps (1074.7, 1119.3 and 1049.7 ps before).
+
+StrongARM regeneration at the slow corner
+-----------------------------------------
+
+Near the flip at slow the StrongARM's setb and resetb settle at 0.55 to 0.6 V, while the
+pair's drains sit near 50 mV and the tail node near 25 mV. The input pair and the tail are
+then in triode, and each side carries only the crowbar current of the cross-coupled
+inverters at their trip point, where both latch devices are near threshold. On a quick deck
+(one sampler as in ``sampler_resolution``, DC input 1 mV beyond the threshold, direct
+ngspice runs with signoff's slow header on commit 1185138, schematic) setb and resetb part
+with a time constant of 84 ps and are 300 mV apart 460 ps after the clock. A 2 um PMOS
+latch gives 69 ps, a 6 um tail 80 ps, and removing the whole output stage from the nodes
+56 ps, because the latch's own gates and drains are about two thirds of the load.
+
+A trial with a 2 um PMOS latch, a 5 um tail and an output stage that drives xd1 and xd3
+through a second inverter (the dummies left out) read 617.0 ps at slow and 939.2 ps at
+slow and -20 C (``sampler_resolution``), against 829.4 and 924.4 ps for the drawn circuit
+on the same commit, but the sweep's point nearest the flip lay 0.048 ps from it against
+0.007 ps, and its neighbours 0.1 ps away gained 68 to 180 ps. It added about 40 ps to every
+full decision, clock to q grew by 7 to 9% (``sampler_codes``) and the clock load by 15%
+with the tail, 12.85 against 11.14 fF at tt. At slow and -20 C q rose more than 400 ps after
+the clock and that run gave no figures, and the mean trim step at fast fell to 2.066 mV,
+under the 2.08 mV the reach needs. It was not kept, and the row's fourth attempt record has
+the figures. A decision that the StrongARM has not made by the time clk falls is still
+taken by the second retiming flip-flop.
