@@ -2110,19 +2110,15 @@ The loop multiplies such a ratio error between its branches (about 2.4 times at 
 With the drain of ``xmn2`` held by an ideal source and an ideal PMOS copy the change was
 0.00% at every corner, so nothing else in the block follows the supply.
 
-No repair fitted, and the block is unchanged. The trials (operating points of the bias
-block alone on 6454d11, schematic, not committed) are recorded in
-``doc/attempts/bias_core_supply_1.rst`` to ``_3.rst``:
+Three recorded attempts found no passive repair (trials on 6454d11, schematic, recorded as
+attempts 1 to 3 of the row):
 
 - Longer core devices leave too much. 0.5 um at 1:2 gave 10.8 to 13.5%, and 1 um at 1:4
   still 6.2 to 7.4%, because the kit's NMOS carries 2.25% more per 100 mV even at 1 um.
 - A cascode on ``xmn2`` must fit under ``vp``, only 0.39 to 0.45 V at 1.14 V. With an ideal
-  gate bias and a 1:4 core the best trial gave 2.8 to 4.5%, with ``xmn2`` at 0.13 V of Vds
-  and the PMOS mirror's ratio still moving by 1%. A gate taken from the core's own nodes
-  squeezed ``xmn2`` until the current collapsed.
-- A cascode of the PMOS half has no room above ``vn`` (about 0.7 V), and wider PMOS
-  devices raised ``vp`` by only 10 to 20 mV. A full cascode with ideal gate biases gave
-  7.5 to 14.5%.
+  gate bias and a 1:4 core the best trial gave 2.8 to 4.5%.
+- A cascode of the PMOS half has no room above ``vn`` (about 0.7 V). A full cascode with
+  ideal gate biases gave 7.5 to 14.5%.
 
 The row ``bias_core_supply`` in ``signoff/la.toml`` prints the change at the five corners
 and stays unmet. A regulated cascode holding the drain of ``xmn2`` at that of ``xmn1``, or a
@@ -2381,3 +2377,57 @@ crossing comes before the retiming flop's own clock, so this is the harder read.
 row ``lane_sample_level`` holds the largest distance from the nearer rail to 10% of vdd.
 On acd22f4 (schematic, extracted amplifier) the worst was 0.54% at tt (se0), 0.25% at
 fast (se0) and 7.68% at slow (se1 at 145.194 ns), over 651, 651 and 649 edges.
+
+The fix is a drain amplifier. Neither core PMOS is a diode. An NMOS pair with a PMOS mirror
+load holds ``vd2``, the drain of ``xmn2``, at ``vn`` and drives the gate line ``vp``, so both
+PMOS devices run at the same Vsd and both NMOS drains stay put. This needs no stacked
+headroom. The change is now 0.06 to 0.35% (``bias`` bench, extracted amplifier, circuits
+of fade6c4), with details in attempt 4 of the row. Four failures on the way:
+
+- A thin-oxide input pair left its output device in triode at slow_lowres and 1.14 V,
+  because its tail sits at ``vn`` less a Vgs while its output must reach ``vp`` at 0.37 V.
+  The change there stayed at 5 to 7%. Thick-oxide inputs have the Vgs that puts the tail
+  near ground.
+- A tail current that grows with ``vn`` faster than the mirror load can carry latched the
+  amplifier with both inputs in triode and the core at 130 uA. The load is now sized well
+  above the tail.
+- A start-up switch watching ``vn`` let go with the core at a few microamperes and the
+  thick-oxide pair still off. The operating points were right at every corner, but a
+  power-up ramp at fast stayed at 5 uA. The switch now watches ``vd2``, and the ``bias``
+  bench ramps the block up from zero at every corner (row ``bias_startup``).
+- At 10 uA of tail current the loop had 11 to 35 degrees of phase margin against the pole
+  at ``vd2``. At 2 uA, with ``xcvp`` grown to 14u x 14u, it has 43 to 63 degrees.
+
+The corner currents at 1.20 V moved by -4.6% (slow) to +12.6% (slow_cold), because the old
+core's short-channel ``xmn2`` lost current at its lower drain voltage at cold and with low
+rsil, which is the same drain dependence that made the supply fault. The amplifier's gain
+rose at slow_lowres and slow_cold (18.72 to 20.09 dB and 20.71 to 22.58 dB) and fell at
+fast (22.51 to 21.93 dB) in ``signoff run signoff/la.toml`` (extracted amplifier, before
+on 9fbbb59 and after on fade6c4). The bias block's supply current at tt and 1.20 V is
+523.5 uA against 522.9 uA (schematic operating point) and no longer follows the supply.
+The power-up run takes the ``bias`` bench from about 1.6 to 4.4 s a corner.
+
+StrongARM regeneration at the slow corner
+-----------------------------------------
+
+Near the flip at slow the StrongARM's setb and resetb settle at 0.55 to 0.6 V, while the
+pair's drains sit near 50 mV and the tail node near 25 mV. The input pair and the tail are
+then in triode, and each side carries only the crowbar current of the cross-coupled
+inverters at their trip point, where both latch devices are near threshold. On a quick deck
+(one sampler as in ``sampler_resolution``, DC input 1 mV beyond the threshold, direct
+ngspice runs with signoff's slow header on commit 1185138, schematic) setb and resetb part
+with a time constant of 84 ps and are 300 mV apart 460 ps after the clock. A 2 um PMOS
+latch gives 69 ps, a 6 um tail 80 ps, and removing the whole output stage from the nodes
+56 ps, because the latch's own gates and drains are about two thirds of the load.
+
+A trial with a 2 um PMOS latch, a 5 um tail and an output stage that drives xd1 and xd3
+through a second inverter (the dummies left out) read 617.0 ps at slow and 939.2 ps at
+slow and -20 C (``sampler_resolution``), against 829.4 and 924.4 ps for the drawn circuit
+on the same commit, but the sweep's point nearest the flip lay 0.048 ps from it against
+0.007 ps, and its neighbours 0.1 ps away gained 68 to 180 ps. It added about 40 ps to every
+full decision, clock to q grew by 7 to 9% (``sampler_codes``) and the clock load by 15%
+with the tail, 12.85 against 11.14 fF at tt. At slow and -20 C q rose more than 400 ps after
+the clock and that run gave no figures, and the mean trim step at fast fell to 2.066 mV,
+under the 2.08 mV the reach needs. It was not kept, and the row's fourth attempt record has
+the figures. A decision that the StrongARM has not made by the time clk falls is still
+taken by the second retiming flip-flop.
