@@ -36,7 +36,7 @@ xms4 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, about 2 uA
 * The amplifier takes 1.4 times the core current. The core's gm*Rs falls by a tenth at the slow
 * process with low rsil or at the cold end, and the extra current holds 18 dB of gain there.
 xmo_la ibias_la vp vdd vdd sg13_lv_pmos w=14u l=1u   ; 1.4 x the core
-xmd_la ibias_la ibias_la vss vss sg13_lv_nmos w=23.5u l=0.5u   ; wide like the amplifier's tails
+xmd_la ibias_la ibias_la vss vss sg13_lv_nmos w=27.5u l=0.5u   ; wide like the amplifier's tails
 xmo_pi ibias_pi vp vdd vdd sg13_lv_pmos w=10u l=1u
 xmd_pi ibias_pi ibias_pi vss vss sg13_lv_nmos w=2u l=0.5u
 xmo_c2c ibias_c2c vp vdd vdd sg13_lv_pmos w=10u l=1u
