@@ -58,6 +58,13 @@ Limiting amplifier, bias and pad
   0.135 mA and 6.7 mV at 0.18 mA, but stage 2's tail then sits 64, 53 and 41 mV above
   Vdsat at slow_lowres. A wider injecting pair at 0.09 mA (16 and 24 um) gave 9.7 and
   9.0 mV for 3 and 5% of the bandwidth at slow. The pair is kept at 0.09 mA.
+- The bias core with its drain amplifier, refitted at tt, gives the amplifier some 17%
+  more current at slow_lowres and slow_cold and 4.5% less at fast. With the 23.5 um diode
+  stage 3's tail fell to -4 mV at slow_lowres and 49 mV at slow_cold (``la_ac``,
+  schematic, commit 4d3be5e). The xmd_la diode is 27.5 um, which leaves every tail 55 mV
+  or more above Vdsat, and the gain at 18.59 dB at fast and 18.70 dB at slow_lowres
+  (extracted, commit fc781e0). The amplifier current at tt falls from 4.46 to 3.78 mA,
+  and its output common mode at tt rises from 0.895 to 0.941 V, with vcm_ref beside it.
 - The first sweep read Vdsat from tail copies of the old 4 um fingers while the tails had
   fingers of 26 to 43 um, and it overstated the margins by 10 to 20 mV. The PSP Vdsat and
   the mirror ratio both move with finger width, so the copies in ``la_ac`` use the tails'
