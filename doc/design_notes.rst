@@ -65,6 +65,9 @@ Limiting amplifier, bias and pad
   or more above Vdsat, and the gain at 18.59 dB at fast and 18.70 dB at slow_lowres
   (extracted, commit fc781e0). The amplifier current at tt falls from 4.46 to 3.78 mA,
   and its output common mode at tt rises from 0.895 to 0.941 V, with vcm_ref beside it.
+  At fast the common mode rises to 0.97 V, and ``sampler_codes`` puts code 32 at -0.06 mV,
+  one bisection bin below the row's 0 mV, where the 23.5 um diode gave +0.55 mV. A 27.2 um
+  diode gave the same -0.06 mV with stage 3's tail 51.5 mV above Vdsat at slow_lowres.
 - The first sweep read Vdsat from tail copies of the old 4 um fingers while the tails had
   fingers of 26 to 43 um, and it overstated the margins by 10 to 20 mV. The PSP Vdsat and
   the mirror ratio both move with finger width, so the copies in ``la_ac`` use the tails'
