@@ -33,8 +33,8 @@ xms3 st vd2 vss vss sg13_lv_nmos w=1u l=0.5u
 xms4 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u   ; weak pull-up, about 2 uA
 
 * OUTPUT REFERENCES
-* The amplifier takes 1.4 times the core current. The core's gm*Rs falls by a tenth at the slow
-* process with low rsil or at the cold end, and the extra current holds 18 dB of gain there.
+* xmo_la carries 1.4 times the core current into a wide diode, and the amplifier's tails copy
+* it in the ratio of their widths to xmd_la, so they run at a low Vdsat.
 xmo_la ibias_la vp vdd vdd sg13_lv_pmos w=14u l=1u   ; 1.4 x the core
 xmd_la ibias_la ibias_la vss vss sg13_lv_nmos w=27.5u l=0.5u   ; wide like the amplifier's tails
 xmo_pi ibias_pi vp vdd vdd sg13_lv_pmos w=10u l=1u
