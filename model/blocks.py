@@ -1460,17 +1460,17 @@ def characterise(folder, header, netlist, vdd, corner):
 # A command bench runs once for each corner and sample, so no mismatch draw is within
 # reach of one characterisation run. The sigmas are those of the sampler bench, 20
 # fixed-seed mismatch samples on the schematic sampler with the extracted amplifier's
-# common mode at commit de6f592, sigma of the signed offsets (the rows
+# common mode at commit c4af17c, sigma of the signed offsets (the rows
 # sampler_trimmed_sigma and sampler_untrimmed_sigma).
 SAMPLER_OFFSETS_MV = {      # corner: (trimmed sigma, untrimmed sigma)
-    "tt": (1.81, 8.99),
-    "slow": (2.24, 8.53),
-    "fast": (1.96, 9.21),
+    "tt": (2.46, 7.76),
+    "slow": (3.09, 7.27),
+    "fast": (2.32, 8.33),
 }
 TRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's trimmed offsets, "
-                  "20 fixed-seed mismatch samples, schematic, commit de6f592")
+                  "20 fixed-seed mismatch samples, schematic, commit c4af17c")
 UNTRIMMED_SOURCE = ("stated in SAMPLER_OFFSETS_MV: sigma of the sampler bench's untrimmed offsets, "
-                    "20 fixed-seed mismatch samples, schematic, the bench of 7b4ccad run on a507d64")
+                    "20 fixed-seed mismatch samples, schematic, commit c4af17c")
 
 
 def sampler_offsets(corner):
