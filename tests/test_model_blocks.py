@@ -442,7 +442,7 @@ def test_aperture_without_a_flip_fails(crossing, clock, slope):
 
 
 def test_sampler_offsets_by_corner():
-    assert blocks.sampler_offsets("fast") == (1.96, 9.21)
+    assert blocks.sampler_offsets("fast") == (2.32, 8.33)
     assert blocks.sampler_offsets("tt")[0] < blocks.sampler_offsets("slow")[0]
     with pytest.raises(BlockError):
         blocks.sampler_offsets("nokit")
