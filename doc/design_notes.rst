@@ -2130,12 +2130,34 @@ attempts 1 to 3 of the row):
 - A cascode of the PMOS half has no room above ``vn`` (about 0.7 V). A full cascode with
   ideal gate biases gave 7.5 to 14.5%.
 
-The row ``bias_core_supply`` in ``signoff/la.toml`` prints the change at the five corners
-and stays unmet. A regulated cascode holding the drain of ``xmn2`` at that of ``xmn1``, or a
-regulated local supply for the core and every PMOS mirror of the block, are the untried
-routes. Either changes the start-up and the corner currents that the amplifier's gain
-rows rest on, so the amplifier, interpolator and sampler rows would all need running
-again.
+The fix is a drain amplifier. Neither core PMOS is a diode. An NMOS pair with a PMOS mirror
+load holds ``vd2``, the drain of ``xmn2``, at ``vn`` and drives the gate line ``vp``, so both
+PMOS devices run at the same Vsd and both NMOS drains stay put. This needs no stacked
+headroom. The change is now 0.06 to 0.35% (``bias`` bench, extracted amplifier, circuits
+of fade6c4), with details in attempt 4 of the row. Four failures on the way:
+
+- A thin-oxide input pair left its output device in triode at slow_lowres and 1.14 V,
+  because its tail sits at ``vn`` less a Vgs while its output must reach ``vp`` at 0.37 V.
+  The change there stayed at 5 to 7%. Thick-oxide inputs have the Vgs that puts the tail
+  near ground.
+- A tail current that grows with ``vn`` faster than the mirror load can carry latched the
+  amplifier with both inputs in triode and the core at 130 uA. The load is now sized well
+  above the tail.
+- A start-up switch watching ``vn`` let go with the core at a few microamperes and the
+  thick-oxide pair still off. The operating points were right at every corner, but a
+  power-up ramp at fast stayed at 5 uA. The switch now watches ``vd2``, and the ``bias``
+  bench ramps the block up from zero at every corner (row ``bias_startup``).
+- At 10 uA of tail current the loop had 11 to 35 degrees of phase margin against the pole
+  at ``vd2``. At 2 uA, with ``xcvp`` grown to 14u x 14u, it has 43 to 63 degrees.
+
+The corner currents at 1.20 V moved by -4.6% (slow) to +12.6% (slow_cold), because the old
+core's short-channel ``xmn2`` lost current at its lower drain voltage at cold and with low
+rsil, which is the same drain dependence that made the supply fault. The amplifier's gain
+rose at slow_lowres and slow_cold (18.72 to 20.09 dB and 20.71 to 22.58 dB) and fell at
+fast (22.51 to 21.93 dB) in ``signoff run signoff/la.toml`` (extracted amplifier, before
+on 9fbbb59 and after on fade6c4). The bias block's supply current at tt and 1.20 V is
+523.5 uA against 522.9 uA (schematic operating point) and no longer follows the supply.
+The power-up run takes the ``bias`` bench from about 1.6 to 4.4 s a corner.
 
 Sampler output near a metastable decision
 -----------------------------------------
@@ -2387,35 +2409,6 @@ crossing comes before the retiming flop's own clock, so this is the harder read.
 row ``lane_sample_level`` holds the largest distance from the nearer rail to 10% of vdd.
 On acd22f4 (schematic, extracted amplifier) the worst was 0.54% at tt (se0), 0.25% at
 fast (se0) and 7.68% at slow (se1 at 145.194 ns), over 651, 651 and 649 edges.
-
-The fix is a drain amplifier. Neither core PMOS is a diode. An NMOS pair with a PMOS mirror
-load holds ``vd2``, the drain of ``xmn2``, at ``vn`` and drives the gate line ``vp``, so both
-PMOS devices run at the same Vsd and both NMOS drains stay put. This needs no stacked
-headroom. The change is now 0.06 to 0.35% (``bias`` bench, extracted amplifier, circuits
-of fade6c4), with details in attempt 4 of the row. Four failures on the way:
-
-- A thin-oxide input pair left its output device in triode at slow_lowres and 1.14 V,
-  because its tail sits at ``vn`` less a Vgs while its output must reach ``vp`` at 0.37 V.
-  The change there stayed at 5 to 7%. Thick-oxide inputs have the Vgs that puts the tail
-  near ground.
-- A tail current that grows with ``vn`` faster than the mirror load can carry latched the
-  amplifier with both inputs in triode and the core at 130 uA. The load is now sized well
-  above the tail.
-- A start-up switch watching ``vn`` let go with the core at a few microamperes and the
-  thick-oxide pair still off. The operating points were right at every corner, but a
-  power-up ramp at fast stayed at 5 uA. The switch now watches ``vd2``, and the ``bias``
-  bench ramps the block up from zero at every corner (row ``bias_startup``).
-- At 10 uA of tail current the loop had 11 to 35 degrees of phase margin against the pole
-  at ``vd2``. At 2 uA, with ``xcvp`` grown to 14u x 14u, it has 43 to 63 degrees.
-
-The corner currents at 1.20 V moved by -4.6% (slow) to +12.6% (slow_cold), because the old
-core's short-channel ``xmn2`` lost current at its lower drain voltage at cold and with low
-rsil, which is the same drain dependence that made the supply fault. The amplifier's gain
-rose at slow_lowres and slow_cold (18.72 to 20.09 dB and 20.71 to 22.58 dB) and fell at
-fast (22.51 to 21.93 dB) in ``signoff run signoff/la.toml`` (extracted amplifier, before
-on 9fbbb59 and after on fade6c4). The bias block's supply current at tt and 1.20 V is
-523.5 uA against 522.9 uA (schematic operating point) and no longer follows the supply.
-The power-up run takes the ``bias`` bench from about 1.6 to 4.4 s a corner.
 
 StrongARM regeneration at the slow corner
 -----------------------------------------
