@@ -55,6 +55,19 @@ def energy_per_bit(time, current, voltage, start, stop, bit_rate=2e9):
     return energy / ((stop - start) * bit_rate)
 
 
+def _trace(time, values, name):
+    """time and one waveform as float arrays, checked for shape, finite values and order."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise EnergyError(f"{name} must be a 1-D array as long as time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise EnergyError(f"time or {name} holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise EnergyError("time is not monotonic")
+    return time, values
+
+
 def supply_current(time, current, start, stop):
     """Peak and point-to-point rms (A) of the current drawn from a supply between start and stop.
 
@@ -63,14 +76,7 @@ def supply_current(time, current, start, stop):
     from each point to the next inside the window, which trapezoidal ringing in a branch
     on the ideal supply would inflate to tens of milliamperes.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or current.shape != time.shape:
-        raise EnergyError("current must be a 1-D array as long as time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise EnergyError("time or current holds non-finite values")
-    if np.any(np.diff(time) < 0):
-        raise EnergyError("time is not monotonic")
+    time, current = _trace(time, current, "current")
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise EnergyError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
@@ -80,12 +86,7 @@ def supply_current(time, current, start, stop):
 
 def supply_droop(time, voltage, nominal, start, stop):
     """Largest fall (V) of a supply node below its nominal level between start and stop."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or voltage.shape != time.shape:
-        raise EnergyError("voltage must be a 1-D array as long as time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise EnergyError("time or voltage holds non-finite values")
+    time, voltage = _trace(time, voltage, "voltage")
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise EnergyError(f"no point between {start:.6g} and {stop:.6g} s")
