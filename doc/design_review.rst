@@ -10,10 +10,11 @@ Runs marked *exists* are in this repository and run in CI. Runs marked *to come*
 listed in ``signoff/pending`` under the part that will carry them. Rows numbered L11 to
 L18 are the cases of the review of the first transistor lane, and rows L19 to L27 those of
 the review of the trained lane, the drawn amplifier and the logic. Rows L28 to L34 are
-cases of the release review and of the review of the plan for signal detect, and row N1 is
-a note of the release review without a failing case. The cases of those reviews that are
-not in the table yet (29, 33 and 35 to 42) belong to the circuit repairs and to signal
-detect, which are still to come.
+cases of the release review and of the review of the plan for signal detect, rows L36 and
+L39 to L42 those of the review of the clock path and the lane's waveforms and of the read
+of the netlists' history after it, and row N1 is a note of the release review without a
+failing case. The cases of those reviews that are not in the table yet (35, 37 and 38)
+belong to signal detect, which is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +399,26 @@ detect, which are still to come.
        LOCK in 20 and 19 of 48 in the same cases. The loss-of-lock cases read their bit 9
        and 19 word clocks after the model's first slip (limit 512), and the planted
        ``logic_cdr_sign`` fault gives 93 failed checks (*exists*).
+   * - L29
+     - The amplifier's tails sat 9 to 120 mV below Vdsat at every corner (worst stage 2 at
+       slow_lowres, tail gm/gds 1.9 to 7.7), so each stage rejected common mode by only 12
+       to 22 dB and the gain followed every error of vcm_ref.
+     - serious
+     - Tails ten times wider at the same 0.5 um length (xm1t 260 um, xm2t 432 um, xm3t
+       630 um) with the mirror diode xmd_la at 27.5 um and the replica at 34 um, stage 2's
+       load at 406 ohm and the offset loop's injecting pair at 0.09 mA. The layout was
+       redrawn with substrate ties between the taller tails. ``la_ac`` reads each tail's
+       Vds less Vdsat from a copy of one finger held at the tail's own voltages, because
+       the extraction renumbers the devices.
+     - ``signoff run signoff/la.toml`` on commit fc781e0 (extracted amplifier, five
+       corners): row ``la_tail_saturation`` at least 55.6 mV (slow_lowres; tt 198, 185
+       and 173 mV), tail gm/gds 15.7 to 24.2, gain 18.59 to 19.55 dB, bandwidth at least
+       1.586 GHz, Miller margin at least 2.2, DRC and LVS clean, both layout faults
+       caught. ``la_common_mode`` (printed rows, one stage 1 load 1% high) gives 0.23 to
+       0.29 mV of output for a 50 mV common-mode step and -1.37 to -1.45 mV peak for a
+       50 mV supply droop. The margins it cost: gain at fast is 0.59 dB above 18 dB (was
+       4.5 dB) and the worst ``la_offset`` sample is 23.6 mV at slow against 30 mV (was
+       7.1 mV) (*exists*).
    * - L30
      - The frozen-loop bathtub held only at zero frequency offset: at +1 ppm the bring-up
        tool reported 0.676 UI against 0.899 UI, and at +300 ppm it reported a live link as
@@ -433,6 +454,17 @@ detect, which are still to come.
        tracking row ``cdr_track_ppm_typ`` goes from 10^-1011 to 10^-1.42 against 10^-12.
        The pi bench's monotonic and INL rows miss as well (-35.7 deg, 37.7 deg). The fault
        entry runs in signoff's fault check (*exists*).
+   * - L33
+     - ``lane_sample_offset`` held the clock edge within 0.05 UI, but the model places the
+       clock early by the samplers' aperture, so the figure that matters is the decision
+       instant, which had no row.
+     - moderate
+     - Own row ``lane_decision_offset`` on ``lane.decision_offset_ui`` within -0.025 to
+       +0.025 UI at tt, slow and fast. The clock edge's offset is printed against its old
+       limits as a row that gates nothing.
+     - Lane in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3 (schematic, extracted amplifier): decision instant +0.0081, +0.0112
+       and +0.0086 UI at tt, slow and fast, with clk_d at -0.0302, -0.0246 and
+       -0.0194 UI (*exists*).
    * - L34
      - A gate on INTEGRAL cannot see the offsets that spoil a frozen bathtub. One INTEGRAL
        step is 1.9 ppm, at LOCK the integral holds about a third of the offset, and a
@@ -443,6 +475,75 @@ detect, which are still to come.
        per-point frozen intervals.
      - Bring-up bench (commit 31f2dc7): 0.13 ppm measured at +0.1 ppm, 1.01 ppm at +1 ppm,
        and status 12 at +100 ppm, each an own row (*exists*).
+   * - L36
+     - The trim DAC's largest step was 2.44 mV at fast, so a 2.1 mV step row would fail,
+       and the reach under mismatch fell to the bench's 58.1 mV window floor against 60 mV.
+     - moderate
+     - Trim diodes of 0.755 um (injector gain 1.77) and two keep-alive cells on each
+       diode, so that neither diode runs dry at codes 0 and 63. The reach is read over 56
+       to 72 mV and searched again over 0 to 128 mV when it falls in an outer bin. Own
+       rows ``trim_step_max`` (at most 3 mV, the steps into codes 0 and 63 and every carry
+       into bits 3 to 5) and ``trim_step_mean`` (at most 2.1 mV).
+     - ``sampler_codes`` and ``sampler`` (20 mismatch samples a corner) in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3 (schematic sampler, extracted amplifier's common mode): largest step 2.32, 2.56 and 2.69 mV, mean step 2.079, 1.988 and 2.091 mV at tt, slow and fast; lowest reach 61.4 mV below and 60.6 mV above code 32 (slow), worst trimmed offset 6.4 mV. The rows are met. Row ``trim_code32`` now misses at fast (-0.061 mV against 0), listed in ``signoff/pending`` (*exists*).
+   * - L39
+     - At slow an edge sampler's output sat between 20% and 80% of vdd at its retiming edge
+       in 4 of 339 edge retimes of the lane, and a lone sampler crossed mid-rail up to
+       821 ps after its clock, with q and qb held only by 0.15 um keepers during precharge
+       and se1 and sd1 retimed 500 ps after their clocks.
+     - serious
+     - The output keepers are cross-coupled inverters of normal strength (0.6 and 0.3 um),
+       and every demultiplexer has a second retiming flip-flop on the same clock, so that
+       the first has a whole clk_d period to resolve and the four streams stay aligned (2 UI
+       more latency). The StrongARM itself regenerates with a time constant of about 84 ps
+       near the flip at slow, and four attempts (output stage, second latches, StrongARM
+       sizes) did not bring a decision 0.05 ps from the flip to the rails within 450 ps.
+     - ``sampler_resolution`` (lone sampler with its bias, vcm_ref and a demultiplexer,
+       input crossing in 0.1 ps steps) and ``retime_resolution``: 804.0 ps at slow and 939.7 ps at slow and -20 C against 450 ps (rows ``sampler_q_rail`` and ``sampler_q_rail_cold``, out of reach after four attempts), and the first retiming flip-flop resolves with 313.8 ps of slack at slow (row ``retime_slack``, commit a4c8aa0). Lane row
+       ``lane_sample_level`` (every first retiming edge, nearer rail within 10% of vdd) in
+       the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3: 0.38% at fast but 24.6% at tt and 48.2% at slow, each one se1 edge of about 650. The rows that miss are in ``signoff/pending`` with their attempts
+       (*exists*).
+   * - L40
+     - The lane's ``i(vdd)`` alternated from one time point to the next with a growing
+       amplitude (+56 and -19 mA against an 18.6 mA mean at fast), so no peak current or
+       supply noise could be read.
+     - moderate
+     - The ringing element is the PSP model's internal gate node, worst in the clock-load
+       dummies' second inverters, which trapezoidal integration flips every point on an
+       ideal supply with no breakpoints. The lane's supply now comes through a package
+       (0.2 ohm and 1 nH, assumed values) to 200 pF of cap_cmim decoupling in
+       ``rx_slice``. Gear was rejected because it took 28% more points, or at trtol 15 moved
+       the amplifier's output three times as far from a fine-step reference.
+     - Lane in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3, first 30 ns: peak 13.03, 9.27 and 17.78 mA and
+       point-to-point rms 0.024, 0.022 and 0.024 mA at tt, slow and fast
+       (1.259 mA rms at tt with the ideal supply on 6454d11), on-chip droop 2.6 to
+       5.1 mV, energy 7.11, 4.70 and 10.69 pJ/bit (*exists*).
+   * - L41
+     - The constant-gm core's current rose 15.9 to 19.2% from 1.14 to 1.26 V at the five
+       amplifier corners and vcm_ref moved 68 to 73 mV, because the core's drains followed
+       the supply. Every CML current mirrors the core.
+     - serious
+     - A drain amplifier (thick-oxide NMOS inputs, PMOS mirror load) holds the drain of
+       xmn2 at vn and drives the PMOS gates, so neither core PMOS is a diode and both see
+       the same Vsd. The start-up switch watches that drain. Longer core devices and
+       cascodes (attempts 1 to 3) had no room at 1.14 V. Own rows ``bias_core_supply``
+       (at most 3%) and ``bias_startup`` (power-up from zero within 1% of the operating
+       point), and a planted fault ``bias_startup_watches_vn``.
+     - ``bias`` bench in ``signoff run signoff/la.toml`` on commit fade6c4 (extracted
+       amplifier): core change 0.09, 0.06, 0.16, 0.14 and 0.35% at tt, slow, fast,
+       slow_cold and slow_lowres, start-up within 8e-5%, the fault caught at 3 of 5
+       corners. The corner currents at 1.20 V moved by -4.6% (slow) to +12.6% (slow_cold).
+       The slice's rows were run again with it in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3 (*exists*).
+   * - L42
+     - When the amplifier was drawn its 30 fF wire estimates at outp and outn went with its
+       internal ones, so every bench drove the four samplers with no route between them.
+     - moderate
+     - 30 fF a side of top-level route in ``rx_slice.sp`` and in every deck that builds the
+       amplifier's load: ``la_ac``, ``la_miller``, ``la_offset``, ``la_compression`` and the
+       model's amplifier deck.
+     - ``signoff run signoff/la.toml`` on commit fc781e0 (five corners) and ``la_ac``,
+       ``la_offset``, ``la_compression`` and ``model`` at tt: every amplifier row met with
+       the route in place, bandwidth 1.586 GHz at slow and 2.135 GHz at tt. The same amplifier in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3 met ``la_bandwidth``, ``la_gain``, ``la_peaking``, ``la_offset`` and ``la_compression`` at tt, slow and fast, and ``signoff run signoff/la.toml`` on b8fd6d3 passed.
+       (*exists*).
    * - N1
      - The routed logic's 0.063 ns of setup slack at slow rested on an assumed 1.6 ns
        output delay from the generator's multiplexer on the word pins.
