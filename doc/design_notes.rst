@@ -2410,6 +2410,16 @@ row ``lane_sample_level`` holds the largest distance from the nearer rail to 10%
 On acd22f4 (schematic, extracted amplifier) the worst was 0.54% at tt (se0), 0.25% at
 fast (se0) and 7.68% at slow (se1 at 145.194 ns), over 651, 651 and 649 edges.
 
+That run still had the 0.15 um keepers, the old bias core and the amplifier before its
+tails were widened. With all of the repairs in place (``signoff run signoff/garvo.toml`` on
+b8fd6d3, schematic with the extracted amplifier) the lane trains to other codes (57, 16
+and 3), and se1 is between the rails at one of its clk_e edges at tt (24.6% at 47.649 ns)
+and at slow (48.2% at 155.207 ns), while fast reads 0.38%. Each is a decision that the
+StrongARM had not made when clk fell, the case of the ``sampler_q_rail`` rows. Every bit of
+those lanes was received without error, because the second retiming flip-flop gives the
+first a whole period. The row stays in ``signoff/pending`` until the StrongARM regenerates
+faster at slow.
+
 StrongARM regeneration at the slow corner
 -----------------------------------------
 
@@ -2434,3 +2444,22 @@ the clock and that run gave no figures, and the mean trim step at fast fell to 2
 under the 2.08 mV the reach needs. It was not kept, and the row's fourth attempt record has
 the figures. A decision that the StrongARM has not made by the time clk falls is still
 taken by the second retiming flip-flop.
+
+Rows that the circuit repairs moved
+-----------------------------------
+
+Two rows that were met before the repairs miss in ``signoff run signoff/garvo.toml`` on
+b8fd6d3 (schematic with the extracted amplifier), and both are in ``signoff/pending``:
+
+- ``trim_code32`` reads -0.061 mV at fast against 0 to 3 mV. The threshold at raw code 32
+  follows the sampler's input common mode, which rose to 0.97 V at fast when the amplifier's
+  mirror diode went to 27.5 um to keep stage 3's tail saturated with the new bias core. With
+  the 23.5 um diode it read +0.55 mV. Centring the DAC against the common mode, or a tail
+  margin won elsewhere than the mirror ratio, are the repairs to try.
+- ``lane_decision_delay`` gives no figure at slow. At the trained code 96.3% of the 163
+  votes say late, so the votes only bound the implied delay (at least 21.69 ps) against the
+  model's aperture of 17.85 ps. The model's slow aperture fell from 21.69 ps with the bias
+  core's higher slow-corner current and the amplifier's higher common mode, while the
+  transistor votes did not move with it. The decision instant itself sits +0.011 UI from
+  the eye centre. The model's aperture deck should take the sampler's input common mode and
+  load from the slice's own amplifier and demultiplexer, which it approximates today.
