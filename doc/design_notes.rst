@@ -2461,5 +2461,6 @@ b8fd6d3 (schematic with the extracted amplifier), and both are in ``signoff/pend
   model's aperture of 17.85 ps. The model's slow aperture fell from 21.69 ps with the bias
   core's higher slow-corner current and the amplifier's higher common mode, while the
   transistor votes did not move with it. The decision instant itself sits +0.011 UI from
-  the eye centre. The model's aperture deck should take the sampler's input common mode and
-  load from the slice's own amplifier and demultiplexer, which it approximates today.
+  the eye centre. The cause is not found yet. The model's aperture deck loads each sampler
+  with 3 fF where the slice has a demultiplexer, and drives its clock from an ideal edge
+  shaped like the slice's, and those are the differences to check first.
