@@ -2462,5 +2462,6 @@ b8fd6d3 (schematic with the extracted amplifier), and both are in ``signoff/pend
   core's higher slow-corner current and the amplifier's higher common mode, while the
   transistor votes did not move with it. The decision instant itself sits +0.011 UI from
   the eye centre. The cause is not found yet. The model's aperture deck loads each sampler
-  with 3 fF where the slice has a demultiplexer, and drives its clock from an ideal edge
-  shaped like the slice's, and those are the differences to check first.
+  with 3 fF where the slice has a demultiplexer, and drives its clock through a copy of the
+  converter's output inverter from a bench pulse, and those are the differences to check
+  first.
