@@ -312,10 +312,10 @@ The model's error rates are Gaussian tail estimates, printed as the run gave the
 far below -12 means only that the estimated rate lies below 1e-12, so the loop's margin is
 given as the sinusoidal jitter it tolerates (own rows below, and the jitter tolerance
 plot). The estimates assume the noise and jitter below, each from the model bench's own
-block decks at the corner in the fresh-clone CI run on commit 61445a9. Random sources add
-in power. Each sampler's threshold is also off by the sampler bench's trimmed sigma (1.81,
-2.24 and 1.96 mV), and each sampler decides the model's aperture delay after its clock
-(19.9, 22.1 and 15.1 ps).
+block decks at the corner in the fresh-clone CI run on commit 08f28c2. Random sources add
+in power. Each sampler's threshold is also off by the sampler bench's trimmed sigma (2.46,
+3.09 and 2.32 mV), and each sampler decides the model's aperture delay after its clock
+(19.2, 17.9 and 14.0 ps).
 
 .. list-table::
    :header-rows: 1
@@ -327,9 +327,9 @@ in power. Each sampler's threshold is also off by the sampler bench's trimmed si
      - fast
      - How it is made
    * - Amplifier, its termination and the far end's source resistors, at the sampler input (mV rms)
-     - 2.87
-     - 2.73
-     - 3.03
+     - 1.90
+     - 2.03
+     - 1.86
      - ``.noise``, 100 kHz to 20 GHz
    * - Samplers' own input-referred noise (mV rms)
      - 0.60
@@ -339,36 +339,36 @@ in power. Each sampler's threshold is also off by the sampler bench's trimmed si
        integration time read from the model's sampler transient, gamma 1; drain reset and
        regeneration noise left out
    * - Total voltage noise (mV rms)
-     - 2.93
-     - 2.81
-     - 3.09
+     - 2.00
+     - 2.13
+     - 1.95
      -
    * - Interpolator and converter preamplifier (ps rms)
      - 0.51
-     - 1.00
-     - 0.28
+     - 0.95
+     - 0.30
      - ``.noise`` at a crossing, 1 MHz to 20 GHz, over the preamplifier's slope in the walk
    * - CMOS stages of the converter and the sampler clock pins (ps rms)
-     - 0.64
-     - 1.19
-     - 0.41
+     - 0.63
+     - 1.11
+     - 0.45
      - Estimate: ``.noise`` of each stage held at its switching point, over that node's
        slope in the walk, stages added in power
    * - Total random jitter (ps rms)
      - 0.81
-     - 1.56
-     - 0.50
+     - 1.46
+     - 0.54
      -
    * - Code-step jitter of clk_db about its mean, lowest and highest (ps)
-     - -5.7, +13.3
-     - -9.0, +17.4
-     - -5.9, +19.3
+     - -5.7, +13.5
+     - -9.3, +17.3
+     - -5.5, +19.3
      - Spread of clk_d to clk_db over every cycle of the model's code walk, applied as
        dual-Dirac jitter
    * - Code-step jitter of clk_eb about its mean, lowest and highest (ps)
      - -5.5, +13.9
-     - -6.2, +8.7
-     - -3.7, +9.3
+     - -5.8, +8.8
+     - -4.4, +10.9
      - Spread of clk_e to clk_eb over every cycle of the edge walk, as above
 
 The lane sends 381 PRBS7 bits through ngspice, whose devices are noiseless in transient, so

@@ -27,53 +27,62 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the pins, registe
 operating conditions and every figure of every row at every corner, each marked model,
 schematic or extracted with the run that made it. `make datasheet RUN="..."` writes it
 from a run's sign-off outputs. The figures below come from the same run, `.ci/run` in a
-fresh clone of commit 25d1d6f with an empty HOME: `signoff run signoff/garvo.toml` ended
+fresh clone of commit 08f28c2 with an empty HOME: `signoff run signoff/garvo.toml` ended
 SIGNOFF OPEN with only the rows of `signoff/pending` open and all five planted faults
-caught, `signoff run signoff/la.toml` ended SIGNOFF PASS, and the run took 25 minutes of
-wall time and 158 CPU minutes on 8 cores. The limiting amplifier is drawn (`layout/la.py`, 13,017 um2) and every slice bench
+caught, `signoff run signoff/la.toml` ended SIGNOFF PASS with its own two faults caught,
+and the run took 29 minutes of wall time and 190 CPU minutes on 8 cores. The limiting
+amplifier is drawn (`layout/la.py`, 17,434 um2) and every slice bench
 simulates its extraction, while the other blocks are schematics with estimated wire loads.
 
 ![Amplifier layout](doc/la_layout.png)
 
 | Figure | Limit | tt | slow | fast | View |
 |---|---|---|---|---|---|
-| Amplifier gain, pad to sampler input (dB) | at least 18 | 22.53 | 22.16 | 22.51 | extracted |
-| Amplifier -3 dB bandwidth (GHz) | at least 1.5 (stretch 2.0) | 2.36 | 1.72 | 3.05 | extracted |
-| Amplifier peaking (dB) | at most 1.5 | 0.03 | 0.00 | 0.10 | extracted |
-| Eye at the data-sampler input, height (mV) and width (UI) | at least 120, 0.6 | 447, 0.95 | 445, 0.95 | 445, 0.95 | schematic, amplifier extracted |
-| PRBS7 bit errors (bits compared of 381 sent) | 0 (at least 254) | 0 (313) | 0 (314) | 0 (315) | schematic, amplifier extracted |
-| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 | 32.2 | 32.6 | 32.1 | schematic and RTL |
-| Energy per bit, every transistor block (pJ/bit) | at most 14 at tt | 7.47 | | | schematic, amplifier extracted |
-| Model eye height against transistors (error, %) | at most 20 | 0.9 | 2.1 | 0.4 | model and schematic |
-| Sampler offset after trim, worst of 20 samples (mV) | at most 12 | 4.9 | 5.4 | 5.1 | schematic |
-| Sampler offset before trim, worst of 20 samples (mV) | printed | 16.9 | 16.1 | 17.9 | schematic |
-| Interpolator smallest step and INL (deg) | above 0, at most 15 | 3.90, 5.20 | 4.29, 4.28 | 2.71, 7.41 | schematic |
+| Amplifier gain, pad to sampler input (dB) | at least 18 | 18.99 | 19.55 | 18.59 | extracted |
+| Amplifier -3 dB bandwidth (GHz) | at least 1.5 (stretch 2.0) | 2.14 | 1.59 | 2.73 | extracted |
+| Amplifier peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.01 | extracted |
+| Eye at the data-sampler input, height (mV) and width (UI) | at least 120, 0.6 | 301, 0.95 | 323, 0.94 | 292, 0.95 | schematic, amplifier extracted |
+| PRBS7 bit errors (bits compared of 381 sent) | 0 (at least 254) | 0 (311) | 0 (312) | 0 (313) | schematic, amplifier extracted |
+| Latency, pad to the 16-bit word, worst bit (UI) | at most 56 | 34.2 | 34.6 | 34.1 | schematic and RTL |
+| Energy per bit, every transistor block (pJ/bit) | at most 14 at tt | 7.11 | | | schematic, amplifier extracted |
+| Model eye height against transistors (error, %) | at most 20 | 0.2 | 1.6 | 1.2 | model and schematic |
+| Sampler offset after trim, worst of 20 samples (mV) | at most 12 | 6.1 | 6.4 | 4.9 | schematic |
+| Sampler offset before trim, worst of 20 samples (mV) | printed | 22.6 | 21.1 | 24.1 | schematic |
+| Interpolator smallest step and INL (deg) | above 0, at most 15 | 3.91, 5.20 | 4.22, 4.35 | 3.03, 7.20 | schematic |
 | CDR estimated error rate at +-300 ppm, and with 0.4 UIpp at 1 MHz | below 1e-12 | met | met | met | model |
-| Sinusoidal jitter tolerated at 1 MHz with 300 ppm at 1e-12 (UIpp) | at least 0.4 (own row) | 0.88 | 0.88 | 0.81 | model |
-| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 45 | 45 | model |
+| Sinusoidal jitter tolerated at 1 MHz with 300 ppm at 1e-12 (UIpp) | at least 0.4 (own row) | 0.88 | 0.88 | 0.88 | model |
+| CDR lock from +-300 ppm and any of 16 phases (word clocks) | at most 2,000 (stretch) | 45 | 43 | 48 | model |
 | Bathtub of the bring-up code against the statistical eye at 1e-3 (UI) | within 0.0625 (own row) | 0.908, 0.902 | | | RTL around the model |
 | Self-checking logic bench: cases run, failed checks | at least 6, 0 | 18, 0 | | | RTL |
 | Logic after routing, worst setup and hold slack with a 5% derate (ns) | at least 0 | | 0.383, 0.073 | 1.438, 0.117 | routed |
+| Decision instant from the transistor eye centre (UI) | within 0.025 (own row) | +0.008 | +0.011 | +0.009 | schematic, amplifier extracted |
+| Supply current in the first 30 ns, peak and point-to-point rms (mA) | printed | 13.0, 0.024 | 9.3, 0.022 | 17.8, 0.024 | schematic, amplifier extracted |
 
-Open rows, each out of reach after three recorded attempts (`signoff/pending`, with its
-attempts in `doc/attempts/`): clk_d to clk_db reaches 515.4 ps in one cycle after a code
-step in the 64-code walk at tt against 510 ps, and under mismatch the sampler trim
-reaches 58.1 mV at worst from code 32 against the 60 mV of its own rows. The
-interpolator benches' CPU time and the clock spacing at two crossed corners outside CI
-are recorded the same way.
+Open rows (`signoff/pending`, with attempts in `doc/attempts/`). Out of reach after three
+or four recorded attempts: clk_d to clk_db reaches 515.4 ps in one cycle after a code step
+in the 64-code walk at tt against 510 ps, and a lone sampler whose input crosses within
+0.05 ps of its flip point reaches a rail 804 ps after its clock at slow (940 ps at -20 C)
+against 450 ps, because the StrongARM regenerates with a time constant of about 84 ps
+there. For that reason an edge sampler's output is still between the rails at one of
+about 650 retiming edges of the lane at tt and at slow, and every demultiplexer retimes
+twice so that the data stay error-free. Unmet and not yet attempted: the decision delay
+that the lane's votes imply at slow, where 96% of the votes fall on one side and give only
+a bound, and the sampler threshold at code 32 at fast (-0.061 mV against 0). The
+interpolator benches' CPU time and the clock spacing at two crossed corners outside CI are
+recorded the same way.
 
 ![Eye at the data-sampler input, tt](doc/eye_tt.png)
 
 The model states every source of noise and jitter it assumes, each from its own block
-decks at the corner (the datasheet has the table): the amplifier's `.noise` (2.87, 2.73
-and 3.03 mV rms at tt, slow and fast), the samplers' own noise (0.60, 0.65 and 0.58 mV,
-an integration-phase estimate), the interpolator and converter preamplifier (0.51, 1.00
-and 0.28 ps rms), the converter's CMOS stages and the sampler clock pins (0.64, 1.19 and
-0.41 ps, a `.noise` estimate at each stage's switching point), and the code-step spread
+decks at the corner (the datasheet has the table): the amplifier's `.noise` (1.90, 2.03
+and 1.86 mV rms at tt, slow and fast), the samplers' own noise (0.60, 0.65 and 0.58 mV,
+an integration-phase estimate), the interpolator and converter preamplifier (0.51, 0.95
+and 0.30 ps rms), the converter's CMOS stages and the sampler clock pins (0.63, 1.11 and
+0.45 ps, a `.noise` estimate at each stage's switching point), and the code-step spread
 of clk_db and clk_eb as dual-Dirac jitter (up to +19.3 ps). Its error rates are Gaussian
 tails far past where they mean anything, so the loop's margin is given as the jitter it
-tolerates: 5.6, 2.1, 0.88, 0.63 and 0.56 UIpp at 0.1, 0.3, 1, 3 and 10 MHz at tt, and
-0.81 UIpp at 1 MHz at worst (fast). The logic bench sweeps the RTL loop around the model
+tolerates: 5.6, 2.2, 0.88, 0.63 and 0.56 UIpp at 0.1, 0.3, 1, 3 and 10 MHz at tt, and
+0.88 UIpp at 1 MHz at every corner. The logic bench sweeps the RTL loop around the model
 the same way at +300 ppm (0.88 UIpp at 1 MHz, no checker error or slip in 39,984 bits a
 point, so it bounds no rate below about 2.5e-5).
 
@@ -84,10 +93,10 @@ The lane sends 381 PRBS7 bits and compares the ones left after the clocks have s
 Its interpolator code and the four trims come from the logic: the lane characterises the
 blocks at its corner for the model, runs `rx_logic` in Icarus around the model until
 calibration is done and the loop has locked, and then runs the whole transistor deck with
-that code (56, 15 and 3 at tt, slow and fast) and those trims. The transistor half-words
+that code (57, 16 and 3 at tt, slow and fast) and those trims. The transistor half-words
 are then replayed through the RTL's 2:1 and word register for the latency. At tt the lane
 bench also runs two short lanes 8 codes early and 8 late beside the main lane, and every
-Alexander vote (30 each way) and every replayed RTL word has the expected sign.
+Alexander vote (29 each way) and every replayed RTL word has the expected sign.
 
 ![Training trace at tt, from the lane bench's training run](doc/training_tt.png)
 
@@ -103,8 +112,10 @@ transition sets NO_TRANSITIONS. Each calibration step ends on a clear majority o
 decisions or is extended, and a search that runs into the 2048-word time-out sets its
 sampler's CAL_FAIL bit.
 
-There are five planted faults in `tests/faults`, each a patch that signoff applies to a
-copy: swapped input labels in the amplifier's layout script fail the model's error-rate
+There are six planted faults in `tests/faults`, each a patch that signoff applies to a
+copy. In the amplifier's own configuration a bias start-up switch that watches the wrong
+node leaves the block at a few microamperes after power-up at three of five corners. In the
+slice's: swapped input labels in the amplifier's layout script fail the model's error-rate
 row at tt, stage 3's Miller capacitors on their own side fail the bandwidth row and LVS,
 trim bits 4 and 5 crossed at a sampler's steering switches put code 31 at +28 mV, Gray
 bits 0 and 2 crossed at the interpolator's code registers fail the model's tracking row at
@@ -190,7 +201,7 @@ ADDRESS` and `bringup write ADDRESS VALUE` make one access.
 
 ![Bathtub of the bring-up tool against the statistical eye, tt](doc/bathtub_tt.png)
 
-The bathtub is from the bringup bench in the fresh-clone CI run on commit 25d1d6f (RTL in
+The bathtub is from the bringup bench in the fresh-clone CI run on commit 08f28c2 (RTL in
 Icarus around the model at the committed typical-corner parameters), drawn by
 `benches/plot_bathtub.py` from the bench's `bathtub.json`. At 1e-3, with at least 10176
 bits a code, the bathtub is 0.908 UI wide against 0.902 UI for the statistical eye at the
