@@ -8,6 +8,8 @@ rejected, because it means the wrong source or sign was passed.
 
 import numpy as np
 
+from garvo import waveform
+
 
 class EnergyError(ValueError):
     """Missing, garbled or too short data, or a window the supply does not feed."""
@@ -55,19 +57,6 @@ def energy_per_bit(time, current, voltage, start, stop, bit_rate=2e9):
     return energy / ((stop - start) * bit_rate)
 
 
-def _trace(time, values, name):
-    """time and one waveform as float arrays, checked for shape, finite values and order."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or values.shape != time.shape:
-        raise EnergyError(f"{name} must be a 1-D array as long as time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise EnergyError(f"time or {name} holds non-finite values")
-    if np.any(np.diff(time) < 0):
-        raise EnergyError("time is not monotonic")
-    return time, values
-
-
 def supply_current(time, current, start, stop):
     """Peak and point-to-point rms (A) of the current drawn from a supply between start and stop.
 
@@ -76,7 +65,7 @@ def supply_current(time, current, start, stop):
     from each point to the next inside the window, which trapezoidal ringing in a branch
     on the ideal supply would inflate to tens of milliamperes.
     """
-    time, current = _trace(time, current, "current")
+    time, current = waveform.trace(time, current, "current", EnergyError)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise EnergyError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
@@ -86,7 +75,7 @@ def supply_current(time, current, start, stop):
 
 def supply_droop(time, voltage, nominal, start, stop):
     """Largest fall (V) of a supply node below its nominal level between start and stop."""
-    time, voltage = _trace(time, voltage, "voltage")
+    time, voltage = waveform.trace(time, voltage, "voltage", EnergyError)
     inside = (time >= start) & (time <= stop)
     if not np.any(inside):
         raise EnergyError(f"no point between {start:.6g} and {stop:.6g} s")

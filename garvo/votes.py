@@ -16,6 +16,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from garvo import waveform
 from garvo.pi_phase import crossings
 
 READ_BEFORE = 50e-12        # decision read this long before the clock's next rising crossing
@@ -45,15 +46,7 @@ class Separation:
 
 
 def finite_wave(time, values, what):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise VoteError(f"{what} must be a 1-D waveform as long as time")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise VoteError(f"{what} holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise VoteError("time is not monotonic")
-    return time, values
+    return waveform.trace(time, values, what, VoteError, shortest=2)
 
 
 def decisions(time, clock, output, level, start=0.0):

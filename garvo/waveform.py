@@ -1,4 +1,4 @@
-"""Reader of ngspice wrdata tables and a resampler onto a uniform time grid.
+"""Reader of ngspice wrdata tables, a check of one waveform and a resampler onto a uniform grid.
 
 The tables are written with `set wr_singlescale` and `set wr_vecnames`, so the first
 line names the columns (the scale, time or frequency, then one name per vector) and
@@ -62,6 +62,20 @@ def read_wrdata(path, names=None):
         if name.lower() not in data:
             raise WaveformError(f"{path}: vector '{name}' missing, columns are {header}")
     return data
+
+
+def trace(time, values, name, error=WaveformError, shortest=1):
+    """time and one waveform as float arrays, or error for a bad shape, a non-finite value
+    or a falling time."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < shortest:
+        raise error(f"{name} must be a 1-D waveform as long as time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise error(f"time or {name} holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise error("time is not monotonic")
+    return time, values
 
 
 def resample(time, values, step, start=None, stop=None):
