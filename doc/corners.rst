@@ -116,9 +116,11 @@ are listed here (``signoff sim`` with the commands that ``make corners`` uses, s
   unless the wcs resistors and heat of the slow corner offset it, and three stages
   multiply the error. A 1:4 core was tried and is not enough at ssbcs. The amplifier
   now takes 1.4 times the core current with shorter Miller capacitors (commits 7a8a99b
-  and 1fe5b67), and ``make corners`` on its extraction gives 20.71, 18.72, 21.51 and
-  25.91 dB at sscold, ssbcs, ffhotlow and ffwcs, with 2.30, 1.93, 2.09 and 2.79 GHz and at
-  most 0.16 dB of peaking. The table's la_ac rows are the first pass, before that change.
+  and 1fe5b67). On the current circuit, ``signoff sim corners/crossed.toml la_ac
+  --corner sscold,ffhotlow,ssbcs,ffwcs`` (extracted amplifier, schematic pad, bias and
+  samplers, commit e5e9dce) gives 18.85, 18.70, 18.77 and 20.13 dB and 2.20, 1.92, 1.95
+  and 2.30 GHz at sscold, ssbcs, ffhotlow and ffwcs, with at most 0.006 dB of peaking. The
+  table's la_ac rows are the first pass, before that change.
 - The trim DAC reached only -53.8 / +53.0 mV at sscold against +-60 mV, because the
   StrongARM's threshold per unit of DAC current follows temperature and the DAC reference
   fell at cold. With the new reference (commit 5b1de3c) sampler_codes gives -61.83 /

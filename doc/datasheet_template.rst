@@ -8,10 +8,11 @@ recovery is a half-rate bang-bang loop: four samplers take two data and two edge
 decisions per 1 GHz clock period, and the logic turns their Alexander votes into one
 interpolator code through a second-order filter.
 
-The analog and clock blocks are ngspice subcircuits on the kit's sg13_lv MOS, rsil and
-cap_cmim devices, joined in ``rx_slice``. The logic, ``rx_logic``, is synthesisable
-SystemVerilog. A Python model of the slice, built from block simulations at each corner,
-trains the logic and gives the loop's error-rate estimates.
+The analog and clock blocks, joined in ``rx_slice``, are ngspice subcircuits on the kit's
+sg13_lv MOS, rsil and cap_cmim devices, except two sg13_hv_nmos devices in the bias
+block's drain amplifier. The logic, ``rx_logic``, is synthesisable SystemVerilog. A
+Python model of the slice, built from block simulations at each corner, trains the logic
+and gives the loop's error-rate estimates.
 
 .. list-table::
    :header-rows: 1

@@ -1006,9 +1006,10 @@ Miller margin at 1.5 dB       1.7    1.6    1.7    1.7        2.3
 
 The fix spends current and headroom rather than tracking the resistor.
 
-- The gain spread is still 3.8 dB. ``make corners`` (la_ac, extracted amplifier with the
-  schematic pad, bias and samplers) gives 20.71, 18.72, 21.51 and 25.91 dB at sscold,
-  ssbcs, ffhotlow and ffwcs.
+- The gain spread was still 3.8 dB. ``make corners`` (la_ac, extracted amplifier with the
+  schematic pad, bias and samplers, commit 1fe5b67) gave 20.71, 18.72, 21.51 and 25.91 dB
+  at sscold, ssbcs, ffhotlow and ffwcs. The bias core's drain amplifier later moved these;
+  "Crossed corners" gives the figures of the current circuit.
 - The tails run below saturation at the slow corners (stage 1 at 0.26 V against a
   saturation voltage of 0.34 V at slow_lowres, 0.27 against 0.31 V at slow), so the
   amplifier's common-mode rejection is lower there.

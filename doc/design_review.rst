@@ -544,6 +544,12 @@ belong to signal detect, which is still to come.
        ``la_offset``, ``la_compression`` and ``model`` at tt: every amplifier row met with
        the route in place, bandwidth 1.586 GHz at slow and 2.135 GHz at tt. The same amplifier in the run of ``signoff run signoff/garvo.toml`` on commit b8fd6d3 met ``la_bandwidth``, ``la_gain``, ``la_peaking``, ``la_offset`` and ``la_compression`` at tt, slow and fast, and ``signoff run signoff/la.toml`` on b8fd6d3 passed.
        (*exists*).
+   * - L43
+     - Crossed corners gave amplifier figures older than the bias repair; README and
+       datasheet omitted the bias block's two sg13_hv_nmos devices.
+     - minor
+     - Figures replaced; the device lists name the exception.
+     - ``la_ac``, four crossed corners, commit e5e9dce, extracted amplifier (*exists*).
    * - N1
      - The routed logic's 0.063 ns of setup slack at slow rested on an assumed 1.6 ns
        output delay from the generator's multiplexer on the word pins.

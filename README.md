@@ -4,7 +4,8 @@ Garvo is a 2 Gb/s NRZ receive slice with a half-rate bang-bang clock and data re
 loop, for the retimer chip of a short-reach optical module, on IHP SG13G2 at 1.2 V. It
 takes a TIA's differential output over a flex-and-package trace and delivers a 16-bit word
 at 125 MHz. The analog and clock blocks are hand-written ngspice subcircuits on the kit's
-sg13_lv MOS, rsil and cap_cmim devices. The limiting amplifier cancels each stage's
+sg13_lv MOS, rsil and cap_cmim devices, except two sg13_hv_nmos devices in the bias
+block's drain amplifier. The limiting amplifier cancels each stage's
 gate-drain capacitance with cross-coupled negative Miller capacitors. The logic that
 calibrates the samplers, closes the CDR loop and builds the word is synthesisable
 SystemVerilog, and a Python model of the slice trains it.
